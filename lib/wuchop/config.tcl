@@ -1,0 +1,79 @@
+# wuchop::config -- read a chip configuration and check it against wuchop::schema.
+#
+# A configuration is a Tcl-native key/value file: one `key value` per line, # comments.
+# It is evaluated in an empty safe interpreter, so it can run no command: every line is
+# taken as a key and its single value. All keys of the schema are required, none other allowed.
+namespace eval ::wuchop::config {}
+
+# read_pairs PATH -- the ordered list {key value ...} written in PATH, or an error naming the
+# file and the line's key.
+proc ::wuchop::config::read_pairs {path} {
+    set text [::wuchop::util::read_file $path]
+    set i [interp create -safe]
+    foreach c [$i eval {info commands}] { $i hide $c }
+    set ::wuchop::config::_pairs {}
+    $i alias unknown ::wuchop::config::_record $path
+    set rc [catch {$i invokehidden eval $text} err]
+    interp delete $i
+    if {$rc} {
+        ::wuchop::util::die "$path: not a key/value configuration: $err"
+    }
+    return $::wuchop::config::_pairs
+}
+
+proc ::wuchop::config::_record {path key args} {
+    if {[llength $args] != 1} {
+        ::wuchop::util::die "$path: key $key: expected exactly one value, got [llength $args]\
+            ([::wuchop::schema::expectation_or_unknown $key])"
+    }
+    lappend ::wuchop::config::_pairs $key [lindex $args 0]
+    return
+}
+
+proc ::wuchop::schema::expectation_or_unknown {key} {
+    if {[rule $key] eq ""} { return "unknown key" }
+    return [expectation $key]
+}
+
+# load PATH -- the checked configuration as a dict key -> value (SI). Every problem found is
+# reported at once, each naming file, key and expectation.
+proc ::wuchop::config::load {path} {
+    set pairs [read_pairs $path]
+    set cfg [dict create]
+    set errs {}
+    foreach {k v} $pairs {
+        if {[dict exists $cfg $k]} { lappend errs "$path: key $k: given twice"; continue }
+        if {[::wuchop::schema::rule $k] eq ""} {
+            set near [lsearch -all -inline -glob [::wuchop::schema::keys] "*[lindex [split $k .] end]*"]
+            lappend errs "$path: key $k: unknown key[expr {$near ne "" ? " (did you mean [join $near {, }]?)" : ""}]"
+            continue
+        }
+        lassign [::wuchop::schema::check $k $v] st val
+        if {$st eq "error"} {
+            lappend errs "$path: key $k: $val; expected [::wuchop::schema::expectation $k]"
+            continue
+        }
+        dict set cfg $k $val
+    }
+    foreach k [::wuchop::schema::keys] {
+        if {![dict exists $cfg $k] && ![dict exists $pairs $k]} {
+            lappend errs "$path: key $k: missing; expected [::wuchop::schema::expectation $k]"
+        }
+    }
+    if {[dict exists $cfg chip] && [dict get $cfg chip] ne [file rootname [file tail $path]]} {
+        lappend errs "$path: key chip: '[dict get $cfg chip]' differs from the file name;\
+            expected '[file rootname [file tail $path]]'"
+    }
+    if {[dict exists $cfg ota1.pair.nf] && [dict get $cfg ota1.pair.nf] % 2} {
+        lappend errs "$path: key ota1.pair.nf: [dict get $cfg ota1.pair.nf] is odd;\
+            expected an even number of fingers (the pair is laid out common-centroid)"
+    }
+    if {[llength $errs]} { ::wuchop::util::die [join $errs \n] CONFIG }
+    ::wuchop::kit::require [dict get $cfg pdk]
+    return $cfg
+}
+
+# um CFG KEY -- a length key of CFG in microns, as the kit's netlists and layouts want it.
+proc ::wuchop::config::um {cfg key} {
+    return [format %.4g [expr {[dict get $cfg $key] * 1e6}]]
+}

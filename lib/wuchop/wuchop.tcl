@@ -1,0 +1,10 @@
+# wuchop -- sizing and generation of capacitively-coupled chopper instrumentation amplifiers.
+# Loading this file loads every part of the package.
+package require Tcl 8.6
+namespace eval ::wuchop {
+    variable version 0.1
+}
+foreach part {util schema config kit xschem cli} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+package provide wuchop $::wuchop::version

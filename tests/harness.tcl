@@ -1,0 +1,47 @@
+# A small test harness: `test NAME BODY` runs BODY; an error or a failed `expect` fails it.
+# run.tcl sources every tests/test_*.tcl (or the files named on its command line) and ends
+# with the line "N passed, N failed".
+namespace eval ::th { variable passed 0 failed 0 failures {} }
+
+proc test {name body} {
+    set t0 [::tcl::clock::milliseconds]
+    set rc [catch {uplevel 1 $body} err opts]
+    set dt [format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]]
+    if {$rc == 0 || $rc == 2} {
+        incr ::th::passed
+        puts "PASS $name (${dt}s)"
+    } else {
+        incr ::th::failed
+        lappend ::th::failures $name
+        puts "FAIL $name (${dt}s): $err"
+        if {![string match "expect*" $err] && [info exists ::env(WUCHOP_TRACE)]} {
+            puts [dict get $opts -errorinfo]
+        }
+    }
+    flush stdout
+}
+
+# expect COND MSG -- fail the test with MSG unless the expression COND is true.
+proc expect {cond msg} {
+    if {![uplevel 1 [list expr $cond]]} { error "expect: $msg" }
+}
+
+# expect_error SCRIPT PATTERN -- fail unless SCRIPT raises an error matching glob PATTERN;
+# returns the message.
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} err]} { error "expect: no error, wanted '$pattern'" }
+    if {![string match $pattern $err]} { error "expect: error '$err' does not match '$pattern'" }
+    return $err
+}
+
+# sh CMD... -- run a command from the repo root; returns {rc output}.
+proc sh {args} {
+    set here [pwd]; cd $::ROOT
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    cd $here
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 127}]
+    }
+    return [list $rc $out]
+}

@@ -1,0 +1,15 @@
+#!/usr/bin/env tclsh
+# wuchop test runner: tclsh tests/run.tcl ?tests/test_x.tcl ...?
+set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $::ROOT lib]
+package require wuchop
+source [file join $::ROOT tests harness.tcl]
+set files $argv
+if {![llength $files]} { set files [lsort [glob -directory [file join $::ROOT tests] test_*.tcl]] }
+foreach f $files {
+    puts "== [file tail $f]"
+    source $f
+}
+if {$::th::failed} { puts "failed: [join $::th::failures {, }]" }
+puts "$::th::passed passed, $::th::failed failed"
+exit [expr {$::th::failed || !$::th::passed ? 1 : 0}]
