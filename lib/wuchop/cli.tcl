@@ -1,11 +1,13 @@
 # wuchop::cli -- one proc a step; each takes the option dict of bin/wuchop.
 namespace eval ::wuchop::cli {}
 
-# job OPTS DEFAULT -- the run folder for this step: -run JOB, else build/CHIP-DEFAULT.
-proc ::wuchop::cli::job {opts cfg default} {
+# job OPTS CFG SUB -- the folder of step SUB inside this flow's run folder: build/JOB/SUB where
+# JOB is -run, else the chip's name. Every step of one flow shares build/JOB (sch/, sim/,
+# layout/, pex/, results/ ...); concurrent flows use different JOBs.
+proc ::wuchop::cli::job {opts cfg sub} {
     set j [dict get $opts -run]
-    if {$j eq ""} { set j [dict get $cfg chip]/$default }
-    return [::wuchop::util::run_dir $j]
+    if {$j eq ""} { set j [dict get $cfg chip] }
+    return [::wuchop::util::run_dir $j/$sub]
 }
 
 proc ::wuchop::cli::check {opts} {

@@ -21,18 +21,11 @@ proc ::wuchop::config::read_pairs {path} {
     return $::wuchop::config::_pairs
 }
 
+# _record PATH KEY ARGS -- what the safe interpreter calls for every line: keeps KEY with its
+# words; load checks them, so that every problem of a file is reported in one go.
 proc ::wuchop::config::_record {path key args} {
-    if {[llength $args] != 1} {
-        ::wuchop::util::die "$path: key $key: expected exactly one value, got [llength $args]\
-            ([::wuchop::schema::expectation_or_unknown $key])"
-    }
-    lappend ::wuchop::config::_pairs $key [lindex $args 0]
+    lappend ::wuchop::config::_pairs $key $args
     return
-}
-
-proc ::wuchop::schema::expectation_or_unknown {key} {
-    if {[rule $key] eq ""} { return "unknown key" }
-    return [expectation $key]
 }
 
 # load PATH -- the checked configuration as a dict key -> value (SI). Every problem found is
@@ -41,13 +34,21 @@ proc ::wuchop::config::load {path} {
     set pairs [read_pairs $path]
     set cfg [dict create]
     set errs {}
-    foreach {k v} $pairs {
-        if {[dict exists $cfg $k]} { lappend errs "$path: key $k: given twice"; continue }
+    set seen {}
+    foreach {k words} $pairs {
+        if {$k in $seen} { lappend errs "$path: key $k: given twice"; continue }
+        lappend seen $k
         if {[::wuchop::schema::rule $k] eq ""} {
             set near [lsearch -all -inline -glob [::wuchop::schema::keys] "*[lindex [split $k .] end]*"]
             lappend errs "$path: key $k: unknown key[expr {$near ne "" ? " (did you mean [join $near {, }]?)" : ""}]"
             continue
         }
+        if {[llength $words] != 1} {
+            lappend errs "$path: key $k: expected exactly one value, got [llength $words];\
+                expected [::wuchop::schema::expectation $k]"
+            continue
+        }
+        set v [lindex $words 0]
         lassign [::wuchop::schema::check $k $v] st val
         if {$st eq "error"} {
             lappend errs "$path: key $k: $val; expected [::wuchop::schema::expectation $k]"
@@ -56,7 +57,7 @@ proc ::wuchop::config::load {path} {
         dict set cfg $k $val
     }
     foreach k [::wuchop::schema::keys] {
-        if {![dict exists $cfg $k] && ![dict exists $pairs $k]} {
+        if {$k ni $seen} {
             lappend errs "$path: key $k: missing; expected [::wuchop::schema::expectation $k]"
         }
     }

@@ -1,0 +1,50 @@
+# wuchop: every step a target. A designer runs `make drc`, `make lvs`, `make pex`, `make sim`.
+#   make              the whole flow on the shipped configuration (ecg-lead): every gate, then
+#                     the spec table (three corners, Monte Carlo, post-layout)
+#   make test         the test suite (what CI runs); ends with "N passed, N failed"
+#   CONFIG=configs/X.cfg  another chip;  RUN=name  another run folder build/name (default: chip)
+CONFIG ?= configs/ecg-lead.cfg
+RUN    ?= $(basename $(notdir $(CONFIG)))
+W      := tclsh bin/wuchop
+A      := -config $(CONFIG) -run $(RUN)
+B      := build/$(RUN)
+
+.PHONY: all tools check sch sim layout drc lvs pex postsim spec test clean
+all: spec
+
+tools:
+	@tclsh tools/check_tools.tcl
+
+check: tools
+	$(W) check $(A)
+
+sch: check
+	$(W) schematic $(A)
+
+sim: sch
+	$(W) sim $(A) -runs "tt ss ff mc"
+
+layout: check
+	$(W) layout $(A)
+
+drc: layout
+	$(W) drc $(A)
+
+lvs: layout sch
+	$(W) lvs $(A)
+
+pex: layout
+	$(W) pex $(A)
+
+postsim: pex
+	$(W) sim $(A) -runs post -netlist $(B)/pex/ota1.spice
+
+# spec waits for every gate: a DRC or LVS failure stops the flow before the table.
+spec: sim drc lvs postsim
+	$(W) spec $(A)
+
+test: tools
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,454 @@
+# wuchop::layout -- ota1 layout in Magic (generator mag/ota1.tcl), its full-deck DRC, a guard
+# ring check, LVS by netgen against the xschem netlist, and parasitic extraction.
+#
+# Folders of a job build/JOB (JOB = -run, else the chip's name):
+#   layout/  params.tcl (sizes from the config), build.tcl, ota1.mag, ota1.gds, ota1.marks.tcl
+#   drc/     drc.tcl, ota1.ext (for the guard check), magic.log, report.txt
+#   lvs/     ota1.ext, ota1.spice (Magic, lvs mode), netgen out.txt out.json, report.txt
+#   pex/     ota1.spice (.subckt ota1 vdd vss inp inn out ibias, with parasitic C), op/ (check)
+# Planted faults (layout -fault NAME) change the copy in layout/ of that job, never a source.
+namespace eval ::wuchop::layout {
+    # The ota1 ports, in subcircuit order.
+    variable pins {vdd vss inp inn out ibias}
+    # Faults that `layout -fault NAME` plants, and what must catch them.
+    variable faults {
+        open    {lvs   "metal3 column of net out cut between its tracks: net opened"}
+        spacing {drc   "metal1 bar (0.2 x 0.45 um) 0.07 um from another metal1 (met1.2 is 0.14 um)"}
+        narrow  {lvs   "input pair drawn at pair.w/4 while the schematic keeps the config's"}
+        noguard {guard "n-tap guard ring around the input pair erased"}
+    }
+}
+
+# magicrc KIT -- the kit's Magic startup file.
+proc ::wuchop::layout::magicrc {kit} {
+    return [::wuchop::kit::techfile $kit magic/$kit.magicrc]
+}
+
+# generator -- the layout generator mag/ota1.tcl of this repository.
+proc ::wuchop::layout::generator {} {
+    set g [file join [::wuchop::util::root] mag ota1.tcl]
+    if {![file readable $g]} { ::wuchop::util::die "layout generator $g not found" }
+    return $g
+}
+
+# params CFG ?PAIRSCALE? -- text of params.tcl: array P of ota1 sizes in microns (w per
+# finger, l) and counts (nf, dummies). PAIRSCALE multiplies pair.w (fault "narrow" only).
+proc ::wuchop::layout::params {cfg {pairscale 1}} {
+    set t "# ota1 layout parameters from [dict get $cfg chip] (written by wuchop; microns)\n"
+    foreach d {pair load tail bias} {
+        set w [expr {[dict get $cfg ota1.$d.w] * 1e6 * ($d eq "pair" ? $pairscale : 1)}]
+        append t [list set P($d.w) [format %.4g $w]] \n
+        append t [list set P($d.l) [::wuchop::config::um $cfg ota1.$d.l]] \n
+        append t [list set P($d.nf) [dict get $cfg ota1.$d.nf]] \n
+    }
+    append t [list set P(pair.dummies) [dict get $cfg ota1.pair.dummies]] \n
+    return $t
+}
+
+# magic KIT DIR NAME BODY -- run Magic in batch in DIR on script DIR/NAME.tcl holding BODY;
+# Magic's own output goes to DIR/NAME.log. A Tcl error in BODY is reported as
+# "WUCHOP-ERROR: ..." and raised here. Returns {log-text seconds}.
+proc ::wuchop::layout::magic {kit dir name body} {
+    set script [file join $dir $name.tcl]
+    set text "# written by wuchop; run by: magic -dnull -noconsole -rcfile <kit magicrc> $name.tcl\n"
+    append text "if {\[catch {\n$body\n} err\]} { puts \"WUCHOP-ERROR: \$err\" }\nquit -noprompt\n"
+    ::wuchop::util::write_atomic $script $text
+    set log [file join $dir $name.log]
+    set t0 [::tcl::clock::milliseconds]
+    set rc [::wuchop::util::exec_tool $dir $log magic -dnull -noconsole -rcfile [magicrc $kit] $name.tcl]
+    set dt [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]
+    set out [::wuchop::util::read_file $log]
+    if {[regexp -line {WUCHOP-ERROR: (.*)$} $out -> msg]} {
+        ::wuchop::util::die "magic ($script): $msg (see $log)"
+    }
+    if {$rc} { ::wuchop::util::die "magic exited with code $rc on $script (see $log)" }
+    return [list $out $dt]
+}
+
+# generate CFG DIR ?PAIRSCALE? -- DIR/ota1.mag, ota1.gds and ota1.marks.tcl from the config.
+# Returns a dict: mag gds bbox (microns) seconds.
+proc ::wuchop::layout::generate {cfg dir {pairscale 1}} {
+    set kit [dict get $cfg pdk]
+    file mkdir $dir
+    foreach f {ota1.mag ota1.gds ota1.marks.tcl} { file delete -force [file join $dir $f] }
+    ::wuchop::util::write_atomic [file join $dir params.tcl] [params $cfg $pairscale]
+    set body "source params.tcl\nsource [list [generator]]\nputs \"WUCHOP-BBOX \[ota1::build P\]\"\n"
+    append body "ota1::marks ota1.marks.tcl\nwriteall force ota1\ngds write ota1.gds\n"
+    lassign [magic $kit $dir build $body] log dt
+    foreach f {ota1.mag ota1.gds ota1.marks.tcl} {
+        if {![file exists [file join $dir $f]]} { ::wuchop::util::die "magic wrote no $f in $dir (see $dir/build.log)" }
+    }
+    regexp -line {WUCHOP-BBOX (.*)$} $log -> bbox
+    return [dict create mag [file join $dir ota1.mag] gds [file join $dir ota1.gds] bbox $bbox seconds $dt]
+}
+
+# marks DIR -- the named boxes the generator wrote (DIR/ota1.marks.tcl) as a dict.
+proc ::wuchop::layout::marks {dir} {
+    set m [dict create]
+    foreach line [split [::wuchop::util::read_file [file join $dir ota1.marks.tcl]] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        dict set m [lindex $line 0] [lindex $line 1]
+    }
+    return $m
+}
+
+# um B -- a box in microns as Magic `box values` arguments.
+proc ::wuchop::layout::um {b} {
+    return [join [lmap v $b {format %.3fum $v}] " "]
+}
+
+# plant_fault KIT DIR NAME -- change the generated copy DIR/ota1.mag (and its GDS) by fault
+# NAME (open, spacing, noguard; "narrow" is planted at generation). Writes DIR/fault.txt.
+proc ::wuchop::layout::plant_fault {kit dir name} {
+    variable faults
+    if {![dict exists $faults $name]} {
+        ::wuchop::util::die "fault '$name': unknown; expected one of [join [dict keys $faults] {, }]"
+    }
+    set m [marks $dir]
+    switch -- $name {
+        open {
+            lassign [lindex [dict get $m col_out] 0] x1 y1 x2 y2
+            set ym [expr {($y1 + $y2) / 2.0}]
+            set edit "box values [um [list $x1 [expr {$ym - 0.5}] $x2 [expr {$ym + 0.5}]]]\nerase m3\n"
+        }
+        spacing {
+            set edit "box values [um [lindex [dict get $m spacing_site] 0]]\npaint m1\n"
+        }
+        noguard {
+            set edit "box values [um [lindex [dict get $m pair_ring_outer] 0]]\nerase nsc\nerase nsd\n"
+        }
+        narrow { set edit "" }
+    }
+    if {$edit ne ""} {
+        set body "drc off\nload ota1\nselect top cell\n$edit\nwriteall force ota1\ngds write ota1.gds\n"
+        magic $kit $dir fault $body
+    }
+    ::wuchop::util::write_atomic [file join $dir fault.txt] "$name: [lindex [dict get $faults $name] 1]\n"
+}
+
+# mag_of OPTS JOBDIR -- the layout a check reads: -layout PATH (a .mag), else layout/ota1.mag.
+proc ::wuchop::layout::mag_of {opts jobdir} {
+    set p [expr {[dict exists $opts -layout] ? [dict get $opts -layout] : [file join $jobdir layout ota1.mag]}]
+    set p [file normalize $p]
+    if {![file readable $p]} {
+        ::wuchop::util::die "$p: layout not found; run `wuchop layout` first (or give -layout PATH.mag)"
+    }
+    if {[file extension $p] ne ".mag"} { ::wuchop::util::die "$p: expected a Magic .mag file" }
+    return $p
+}
+
+# ---------------------------------------------------------------------------- DRC
+
+# drc KIT MAG DIR -- full-deck DRC of the top cell of MAG, run in DIR (Magic extracts the cell
+# first, into DIR, for the guard check). Returns dict: count rules {why n ...} ext seconds.
+proc ::wuchop::layout::drc {kit mag dir} {
+    file mkdir $dir
+    set cell [file rootname [file tail $mag]]
+    file delete -force [file join $dir $cell.ext]
+    set body "load [list [file rootname $mag]]\nselect top cell\nextract do local\nextract all\n"
+    append body "drc style drc(full)\ndrc on\nselect top cell\ndrc check\ndrc catchup\nbox grow c 2\n"
+    append body "puts \"WUCHOP-DRC-COUNT \[drc list count total\]\"\n"
+    append body "foreach {why boxes} \[drc listall why\] { puts \"WUCHOP-DRC-WHY \[llength \$boxes\] \$why\" }\n"
+    lassign [magic $kit $dir drc $body] log dt
+    if {![regexp -line {WUCHOP-DRC-COUNT (\S*)} $log -> count]} {
+        ::wuchop::util::die "magic gave no DRC count (see $dir/drc.log)"
+    }
+    if {![string is integer -strict $count]} { ::wuchop::util::die "DRC count '$count' is not a number (see $dir/drc.log)" }
+    set rules {}
+    foreach {- n why} [regexp -all -line -inline {WUCHOP-DRC-WHY (\d+) (.*)$} $log] { lappend rules $why $n }
+    return [dict create count $count rules $rules ext [file join $dir $cell.ext] seconds $dt]
+}
+
+# ---------------------------------------------------------------------------- guard ring
+
+# mag_rects MAG LAYERS -- rects {x1 y1 x2 y2} (internal units) of the given layers in MAG.
+proc ::wuchop::layout::mag_rects {mag layers} {
+    set rects {}; set on 0
+    foreach line [split [::wuchop::util::read_file $mag] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l in $layers}]; continue }
+        if {$on && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend rects [list $a $b $c $d] }
+    }
+    return $rects
+}
+
+# ext_gates EXT NETS -- points {x y} (internal units) of the devices in EXT whose gate is on
+# one of NETS.
+proc ::wuchop::layout::ext_gates {ext nets} {
+    set pts {}
+    foreach line [split [::wuchop::util::read_file $ext] \n] {
+        if {![string match "device *" $line]} continue
+        set w [regexp -all -inline {\S+} $line]
+        # device msubckt MODEL x1 y1 x2 y2 params... "substrate" "gate" ...
+        set q [lsearch -all -inline -glob $w {"*"}]
+        if {[llength $q] < 2} continue
+        set g [string trim [lindex $q 1] \"]
+        if {$g in $nets} { lappend pts [list [lindex $w 3] [lindex $w 4]] }
+    }
+    return $pts
+}
+
+# guard_check MAG EXT -- is every input-pair gate (devices of EXT gated by inp or inn) enclosed
+# by a closed n-tap loop (nsubdiff/nsubdiffcont of MAG, top cell, flat)? A flood fill over the
+# plane cut at every tap edge, from each gate, must not reach the outside. Returns a dict:
+# ok gates tap_rects tap_area_um2 reason.
+proc ::wuchop::layout::guard_check {mag ext} {
+    set taps [mag_rects $mag {nsubdiff nsubdiffcont}]
+    set gates [ext_gates $ext {inp inn}]
+    set area 0
+    foreach r $taps { lassign $r a b c d; set area [expr {$area + ($c - $a) * ($d - $b)}] }
+    set res [dict create ok 0 gates [llength $gates] tap_rects [llength $taps] \
+        tap_area_um2 [format %.2f [expr {$area * 0.005 * 0.005}]] reason ""]
+    if {![llength $gates]} { dict set res reason "$ext: no device gated by inp or inn (no input pair)"; return $res }
+    if {![llength $taps]} { dict set res reason "$mag: no n-tap shapes at all"; return $res }
+    # cut lines
+    set xs {}; set ys {}
+    foreach r [concat $taps] { lassign $r a b c d; lappend xs $a $c; lappend ys $b $d }
+    foreach p $gates { lappend xs [lindex $p 0]; lappend ys [lindex $p 1] }
+    set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
+    set xs [concat [expr {[lindex $xs 0] - 10}] $xs [expr {[lindex $xs end] + 10}]]
+    set ys [concat [expr {[lindex $ys 0] - 10}] $ys [expr {[lindex $ys end] + 10}]]
+    set nx [expr {[llength $xs] - 1}]; set ny [expr {[llength $ys] - 1}]
+    # blocked cells
+    foreach r $taps {
+        lassign $r a b c d
+        set i0 [lsearch -sorted -integer $xs $a]; set i1 [lsearch -sorted -integer $xs $c]
+        set j0 [lsearch -sorted -integer $ys $b]; set j1 [lsearch -sorted -integer $ys $d]
+        for {set i $i0} {$i < $i1} {incr i} { for {set j $j0} {$j < $j1} {incr j} { set blk($i,$j) 1 } }
+    }
+    foreach p $gates {
+        lassign $p gx gy
+        # the cell whose lower-left corner is the gate point
+        set i [lsearch -sorted -integer $xs $gx]; set j [lsearch -sorted -integer $ys $gy]
+        if {[info exists blk($i,$j)]} {
+            dict set res reason "gate at ($gx,$gy) lies on n-tap"; return $res
+        }
+        if {[info exists seen($i,$j)]} continue
+        set stack [list [list $i $j]]; set seen($i,$j) 1
+        while {[llength $stack]} {
+            lassign [lindex $stack end] ci cj
+            set stack [lrange $stack 0 end-1]
+            if {$ci == 0 || $cj == 0 || $ci == $nx - 1 || $cj == $ny - 1} {
+                dict set res reason "no closed n-tap ring around the input pair: the gate at\
+                    ([format %.3f [expr {$gx * 0.005}]], [format %.3f [expr {$gy * 0.005}]]) um reaches the cell's outside"
+                return $res
+            }
+            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                set a [expr {$ci + $di}]; set b [expr {$cj + $dj}]
+                if {[info exists blk($a,$b)] || [info exists seen($a,$b)]} continue
+                set seen($a,$b) 1
+                lappend stack [list $a $b]
+            }
+        }
+    }
+    dict set res ok 1
+    return $res
+}
+
+# ---------------------------------------------------------------------------- extraction
+
+# extract KIT MAG DIR MODE -- extract the top cell of MAG in DIR and write DIR/CELL.spice:
+# MODE lvs (ext2spice lvs) or pex (parasitic capacitance, cthresh 0). Returns {spice seconds}.
+proc ::wuchop::layout::extract {kit mag dir mode} {
+    file mkdir $dir
+    set cell [file rootname [file tail $mag]]
+    set out [file join $dir $cell.spice]
+    file delete -force $out [file join $dir $cell.ext]
+    set body "load [list [file rootname $mag]]\nselect top cell\nextract do local\n"
+    if {$mode eq "pex"} {
+        append body "extract do capacitance\nextract all\next2spice format ngspice\next2spice subcircuit top on\next2spice cthresh 0\n"
+    } else {
+        append body "extract all\next2spice lvs\n"
+    }
+    append body "ext2spice -o $cell.spice.tmp\nfile rename -force $cell.spice.tmp $cell.spice\n"
+    lassign [magic $kit $dir extract $body] log dt
+    if {![file exists $out]} { ::wuchop::util::die "magic wrote no $out (see $dir/extract.log)" }
+    return [list $out $dt]
+}
+
+# lvs_compare KIT LAY SCH DIR -- netgen LVS of .subckt ota1 in LAY against SCH, in DIR.
+# Passes only on "Circuits match uniquely." with no property error, empty badnets and
+# badelements in the JSON, and the six pins matched on both sides. Returns a dict:
+# ok reasons verdict seconds.
+proc ::wuchop::layout::lvs_compare {kit lay sch dir} {
+    variable pins
+    set setup [::wuchop::kit::techfile $kit netgen/${kit}_setup.tcl]
+    foreach f {out.txt out.json} { file delete -force [file join $dir $f] }
+    set t0 [::tcl::clock::milliseconds]
+    ::wuchop::util::exec_tool $dir [file join $dir netgen.log] netgen -batch lvs \
+        "$lay ota1" "$sch ota1" $setup out.txt -json
+    set dt [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]
+    set reasons {}
+    set txtf [file join $dir out.txt]
+    if {![file exists $txtf]} { ::wuchop::util::die "netgen wrote no $txtf (see $dir/netgen.log)" }
+    set txt [::wuchop::util::read_file $txtf]
+    set verdict "none"
+    regexp -line {^Final result: (.*)$} $txt -> verdict
+    if {![regexp -line {^Final result: Circuits match uniquely\.} $txt]} {
+        lappend reasons "netgen final result: $verdict"
+    }
+    if {[regexp -nocase {property errors} $txt]} {
+        set lines [regexp -all -inline -line {^.*(?:[Pp]roperty errors|circuit1:|circuit2:).*$} $txt]
+        lappend reasons "property errors: [join [lmap l [lrange $lines 0 5] {string trim $l}] { | }]"
+    }
+    set jf [file join $dir out.json]
+    if {![file exists $jf]} {
+        lappend reasons "netgen wrote no $jf"
+    } else {
+        set j [::wuchop::util::read_file $jf]
+        # the top cell's record is the last; check its lists textually (no JSON package needed)
+        set top [string range $j [string last "\"name\"" $j] end]
+        foreach key {badnets badelements} {
+            if {![regexp "\"$key\": \\\[\\s*\\\]" $top]} { lappend reasons "$key not empty in $jf" }
+        }
+        if {[regexp {"properties"} $top]} { lappend reasons "property mismatches listed in $jf" }
+        if {[regexp {"pins": \[\s*\[([^\]]*)\],\s*\[([^\]]*)\]} $top -> p1 p2]} {
+            set p1 [lsort [regexp -all -inline {[^\s",]+} $p1]]
+            set p2 [lsort [regexp -all -inline {[^\s",]+} $p2]]
+            if {$p1 ne [lsort $pins] || $p2 ne [lsort $pins]} {
+                lappend reasons "pins matched: layout {$p1}, schematic {$p2}; expected {[lsort $pins]}"
+            }
+        } else {
+            lappend reasons "no pin list for ota1 in $jf"
+        }
+    }
+    return [dict create ok [expr {![llength $reasons]}] reasons $reasons verdict $verdict seconds $dt]
+}
+
+# ---------------------------------------------------------------------------- PEX check
+
+# pex_check CFG SPICE DIR -- an ngspice .op of the extracted ota1 at tt, biased at the
+# config's supply, vcm and ibias, in DIR. Returns dict: ok vout isupply caps reason.
+proc ::wuchop::layout::pex_check {cfg spice dir} {
+    set kit [dict get $cfg pdk]
+    ::wuchop::sim::check_ota_netlist $spice
+    set caps [llength [regexp -all -inline -line -nocase {^c\S*\s} [::wuchop::util::read_file $spice]]]
+    file mkdir $dir
+    set models [::wuchop::sim::models $kit $dir tt]
+    set vdd [dict get $cfg supply]; set vcm [dict get $cfg vcm]; set ib [dict get $cfg ibias]
+    set deck "* ota1 post-layout operating point (written by wuchop)\n.include $models\n.include $spice\n"
+    append deck "Vdd vdd 0 $vdd\nVss vss 0 0\nVp inp 0 $vcm\nVn inn 0 $vcm\nIb ibias 0 $ib\n"
+    append deck "X1 vdd vss inp inn out ibias ota1\n"
+    append deck ".control\nset num_threads=1\nop\nlet isup = -i(Vdd)\necho \"@P vout \$&v(out)\"\n"
+    append deck "echo \"@P isup \$&isup\"\necho \"@P vtail \$&v(x1.tail)\"\n.endc\n.end\n"
+    ::wuchop::util::write_atomic [file join $dir .spiceinit] \
+        [::wuchop::util::read_file [::wuchop::kit::techfile $kit combined/spinit]]
+    ::wuchop::util::write_atomic [file join $dir op.sp] $deck
+    set log [file join $dir ngspice.log]
+    set rc [::wuchop::util::exec_tool $dir $log ngspice -b op.sp]
+    set out [::wuchop::util::read_file $log]
+    set r [dict create ok 0 caps $caps reason ""]
+    foreach k {vout isup vtail} {
+        if {[regexp -line "^@P $k (\\S+)" $out -> v] && [string is double -strict $v]} { dict set r $k $v }
+    }
+    if {$rc || ![dict exists $r vout] || ![dict exists $r isup] || ![dict exists $r vtail]} {
+        dict set r reason "ngspice .op of $spice failed (rc $rc; see $log)"
+    } elseif {[dict get $r isup] <= 0 || [dict get $r isup] > 1e-3} {
+        dict set r reason "supply current [dict get $r isup] A is not plausible (see $log)"
+    } else {
+        dict set r ok 1
+    }
+    return $r
+}
+
+# ---------------------------------------------------------------------------- CLI steps
+
+# layout: build/JOB/layout/ota1.mag + .gds from the config; -fault NAME plants a fault in it.
+proc ::wuchop::cli::layout {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set dir [job $opts $cfg layout]
+    set fault [expr {[dict exists $opts -fault] ? [dict get $opts -fault] : ""}]
+    if {$fault ne "" && ![dict exists $::wuchop::layout::faults $fault]} {
+        ::wuchop::util::die "-fault $fault: unknown; expected one of [join [dict keys $::wuchop::layout::faults] {, }]"
+    }
+    set r [::wuchop::layout::generate $cfg $dir [expr {$fault eq "narrow" ? 0.25 : 1}]]
+    lassign [dict get $r bbox] x1 y1 x2 y2
+    puts [format "layout: %s (%.2f x %.2f um = %.0f um2) in %.2f s" [dict get $r mag] \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] [dict get $r seconds]]
+    puts "gds: [dict get $r gds]"
+    if {$fault ne ""} {
+        ::wuchop::layout::plant_fault [dict get $cfg pdk] $dir $fault
+        puts "fault planted: $fault ([lindex [dict get $::wuchop::layout::faults $fault] 1])"
+    }
+}
+
+# drc: kit full-deck DRC (must be 0) and the guard ring check; non-zero exit on either.
+proc ::wuchop::cli::drc {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set jobdir [file dirname [job $opts $cfg layout]]
+    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    set dir [job $opts $cfg drc]
+    set r [::wuchop::layout::drc [dict get $cfg pdk] $mag $dir]
+    set rep "drc: $mag: [dict get $r count] errors (drc(full)) in [format %.2f [dict get $r seconds]] s\n"
+    foreach {why n} [dict get $r rules] { append rep "  $why ($n error areas)\n" }
+    set g [::wuchop::layout::guard_check $mag [dict get $r ext]]
+    if {[dict get $g ok]} {
+        append rep "guard ring: ok, n-tap ring encloses all [dict get $g gates] input-pair gates\
+            (tap area [dict get $g tap_area_um2] um2)\n"
+    } else {
+        append rep "guard ring: FAIL: [dict get $g reason]\n"
+    }
+    ::wuchop::util::write_atomic [file join $dir report.txt] $rep
+    puts -nonewline $rep
+    set bad {}
+    if {[dict get $r count] > 0} { lappend bad "[dict get $r count] DRC errors" }
+    if {![dict get $g ok]} { lappend bad "guard ring check failed" }
+    if {[llength $bad]} { ::wuchop::util::die "$mag: [join $bad {; }] (report: $dir/report.txt)" DRC }
+}
+
+# guard: the guard ring check alone (extracts into build/JOB/guard).
+proc ::wuchop::cli::guard {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set jobdir [file dirname [job $opts $cfg layout]]
+    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    set dir [job $opts $cfg guard]
+    set body "load [list [file rootname $mag]]\nselect top cell\nextract do local\nextract all\n"
+    ::wuchop::layout::magic [dict get $cfg pdk] $dir extract $body
+    set g [::wuchop::layout::guard_check $mag [file join $dir ota1.ext]]
+    if {![dict get $g ok]} { ::wuchop::util::die "$mag: guard ring: [dict get $g reason]" GUARD }
+    puts "guard ring: ok, n-tap ring encloses all [dict get $g gates] input-pair gates (tap area [dict get $g tap_area_um2] um2)"
+}
+
+# lvs: Magic extraction (lvs mode) against the xschem LVS netlist, by netgen.
+proc ::wuchop::cli::lvs {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set kit [dict get $cfg pdk]
+    set jobdir [file dirname [job $opts $cfg layout]]
+    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    set dir [job $opts $cfg lvs]
+    # the schematic side, always from the configuration (never from the layout's params)
+    set sdir [job $opts $cfg sch]
+    set sch [::wuchop::util::write_atomic [file join $sdir ota1.sch] [::wuchop::xschem::ota1_sch $cfg]]
+    set schnet [::wuchop::xschem::netlist $kit $sch [file join $sdir lvs] 1]
+    ::wuchop::xschem::check_netlist $cfg $schnet
+    lassign [::wuchop::layout::extract $kit $mag $dir lvs] lay dt
+    lassign [::wuchop::xschem::subckt_of $lay ota1] lpins
+    set r [::wuchop::layout::lvs_compare $kit $lay $schnet $dir]
+    set reasons [dict get $r reasons]
+    if {$lpins ne $::wuchop::layout::pins} {
+        lappend reasons "extracted .subckt ota1 pins are '$lpins'; expected '$::wuchop::layout::pins'"
+    }
+    set rep "lvs: $mag vs $schnet\nnetgen: [dict get $r verdict]\n"
+    append rep [format "times: extract %.2f s, netgen %.2f s\n" $dt [dict get $r seconds]]
+    if {[llength $reasons]} {
+        append rep "LVS FAIL:\n  [join $reasons "\n  "]\n"
+    } else {
+        append rep "LVS ok: circuits match uniquely, no property errors, pins [join $::wuchop::layout::pins { }] matched\n"
+    }
+    ::wuchop::util::write_atomic [file join $dir report.txt] $rep
+    puts -nonewline $rep
+    if {[llength $reasons]} { ::wuchop::util::die "LVS failed: [join $reasons {; }] (see $dir/out.txt)" LVS }
+}
+
+# pex: parasitic extraction to build/JOB/pex/ota1.spice, checked by an ngspice .op.
+proc ::wuchop::cli::pex {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set jobdir [file dirname [job $opts $cfg layout]]
+    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    set dir [job $opts $cfg pex]
+    lassign [::wuchop::layout::extract [dict get $cfg pdk] $mag $dir pex] spice dt
+    set r [::wuchop::layout::pex_check $cfg $spice [file join $dir op]]
+    puts [format "pex: %s (%d parasitic capacitors) in %.2f s" $spice [dict get $r caps] $dt]
+    if {![dict get $r ok]} { ::wuchop::util::die "pex: [dict get $r reason]" PEX }
+    puts [format "pex check: ngspice .op at tt: v(out) = %.4g V, v(tail) = %.4g V, supply current = %.4g uA" \
+        [dict get $r vout] [dict get $r vtail] [expr {[dict get $r isup] * 1e6}]]
+}

@@ -1,0 +1,42 @@
+# Configuration: the shipped configuration reads; each malformed case in tests/cases/ is refused
+# with the error its first line expects (file, key and expectation named).
+
+test config-ecg-lead-reads {
+    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    expect {[dict size $cfg] == [llength [::wuchop::schema::keys]]} "all schema keys present"
+    expect {abs([dict get $cfg supply] - 1.8) < 1e-12} "supply 1.8V read as 1.8 (V)"
+    expect {abs([dict get $cfg ota1.pair.l] - 4e-6) < 1e-15} "4um read as 4e-6 (m)"
+}
+
+foreach case [lsort [glob -directory [file join $::ROOT tests cases] bad-*.cfg nokit-*.cfg]] {
+    test config-refuses-[file rootname [file tail $case]] {
+        set first [lindex [split [::wuchop::util::read_file $case] \n] 0]
+        expect {[regexp {^# expect: (.*)$} $first -> pattern]} "case has an '# expect:' line"
+        set msg [expect_error {::wuchop::config::load $case} $pattern]
+        expect {[string match "$case: *" $msg] || [string match "nokit: *" $msg]} "error names the file: $msg"
+    }
+}
+
+test config-cli-error-exit {
+    lassign [sh bin/wuchop check -config tests/cases/bad-unit.cfg] rc out
+    expect {$rc == 1} "exit 1 on a bad configuration (got $rc)"
+    expect {[string match "*bad-unit.cfg: key supply: *" $out]} "message names file and key: $out"
+}
+
+test nokit-unknown-kit {
+    lassign [sh bin/wuchop check -config tests/cases/nokit-sky130b.cfg] rc out
+    expect {$rc == 3 && [string match "*nokit: sky130B*" $out]} "nokit: sky130B, exit 3 (got $rc: $out)"
+}
+
+test nokit-kit-not-installed {
+    set keep $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/pdk
+    set r [catch {sh bin/wuchop check} res]
+    set ::env(PDK_ROOT) $keep
+    lassign $res rc out
+    expect {$rc == 3 && [string match "*nokit: sky130A*not installed*" $out]} "nokit: sky130A when absent (got $rc: $out)"
+}
+
+test config-file-missing {
+    expect_error {::wuchop::config::load /nonexistent/x.cfg} "/nonexistent/x.cfg: file not found*"
+}
