@@ -9,7 +9,7 @@ W      := tclsh bin/wuchop
 A      := -config $(CONFIG) -run $(RUN)
 B      := build/$(RUN)
 
-.PHONY: all tools check sch sim layout drc lvs pex postsim spec test clean
+.PHONY: all tools check sch sim layout drc lvs pex postsim spec png test clean
 all: spec
 
 tools:
@@ -42,6 +42,11 @@ postsim: pex
 # spec waits for every gate: a DRC or LVS failure stops the flow before the table.
 spec: sim drc lvs postsim
 	$(W) spec $(A)
+
+# a picture of the layout (KLayout's Python: $PYTHON_EXE, else python3)
+PY ?= $(or $(PYTHON_EXE),python3)
+png: layout
+	$(PY) tools/layout_png.py $(B)/layout/ota1.gds $(B)/layout/ota1.png
 
 test: tools
 	tclsh tests/run.tcl

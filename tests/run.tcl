@@ -8,7 +8,11 @@ set files $argv
 if {![llength $files]} { set files [lsort [glob -directory [file join $::ROOT tests] test_*.tcl]] }
 foreach f $files {
     puts "== [file tail $f]"
-    source $f
+    if {[catch {source $f} err]} {
+        incr ::th::failed
+        lappend ::th::failures [file tail $f]
+        puts "FAIL [file tail $f]: could not be read: $err"
+    }
 }
 if {$::th::failed} { puts "failed: [join $::th::failures {, }]" }
 puts "$::th::passed passed, $::th::failed failed"

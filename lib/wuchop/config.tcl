@@ -78,3 +78,25 @@ proc ::wuchop::config::load {path} {
 proc ::wuchop::config::um {cfg key} {
     return [format %.4g [expr {[dict get $cfg $key] * 1e6}]]
 }
+
+# derive SRC DST CHANGES -- write DST, a copy of configuration SRC with the keys of dict
+# CHANGES given new values (text as written, e.g. 2.5um) and chip renamed after DST. Used to
+# plant faults in a run folder; SRC is never touched. Returns DST.
+proc ::wuchop::config::derive {src dst changes} {
+    set chip [file rootname [file tail $dst]]
+    dict set changes chip $chip
+    set out {}
+    set done {}
+    foreach line [split [::wuchop::util::read_file $src] \n] {
+        set k [lindex [regexp -inline {^\s*(\S+)} $line] 1]
+        if {$k ne "" && [dict exists $changes $k]} {
+            set line [format "%-17s %s" $k [dict get $changes $k]]
+            lappend done $k
+        }
+        lappend out $line
+    }
+    foreach k [dict keys $changes] {
+        if {$k ni $done} { ::wuchop::util::die "$src: key $k: not in the file, cannot derive $dst" }
+    }
+    return [::wuchop::util::write_atomic $dst [join $out \n]]
+}

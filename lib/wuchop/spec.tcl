@@ -153,6 +153,29 @@ proc ::wuchop::spec::table {lines} {
     return $t
 }
 
+# summary ROWS LINES -- the CACE-style summary (markdown): a line a row with its limits, the
+# lowest, typical (tt) and highest value over every run it names, and one status.
+proc ::wuchop::spec::summary {rows lines} {
+    set t "| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach {name r} $rows {
+        set mine [lmap l $lines {expr {[dict get $l row] eq $name ? $l : [continue]}}]
+        set vals [lmap l $mine {expr {[dict get $l value] eq "" ? [continue] : [dict get $l value]}}]
+        set typ [lmap l $mine {expr {[dict get $l run] eq "tt" && [dict get $l value] ne "" ? [dict get $l value] : [continue]}}]
+        set stats [lsort -unique [lmap l $mine {dict get $l status}]]
+        set status [expr {"FAIL" in $stats || "missing" in $stats ? "Fail" : ("unmet" in $stats ? "Unmet" : "Pass")}]
+        set u [dict get $r unit]
+        set a [expr {[dict exists $r abs] && [dict get $r abs] ? "abs " : ""}]
+        append t "| $name ($u) | ngspice | [join [dict get $r runs] {, }] |\
+            [expr {[dict exists $r min] ? [dict get $r min] : "-"}] |\
+            [expr {[llength $vals] ? [format %.4g [tcl::mathfunc::min {*}$vals]] : "-"}] | - |\
+            [expr {[llength $typ] ? [format %.4g [lindex $typ 0]] : "-"}] |\
+            [expr {[dict exists $r max] ? "$a[dict get $r max]" : "-"}] |\
+            [expr {[llength $vals] ? [format %.4g [tcl::mathfunc::max {*}$vals]] : "-"}] | $status |\n"
+    }
+    return $t
+}
+
 # spec: wuchop spec ?-config C? ?-run JOB? ?-spec spec/ota1.tcl? ?-unmet spec/unmet.txt?
 # Holds build/JOB/results/*.tcl against the table; prints the table and the unmet list; fails
 # (exit 1) when a row fails or a required result is missing, unless the row is listed unmet.
@@ -186,6 +209,7 @@ proc ::wuchop::cli::spec {opts} {
     puts "spec [file tail $sp] on [file join $dir results] ([dict get $cfg chip], [::wuchop::schema::fmt [dict get $cfg supply] V], the brief's binding rows are at 1.8 V;\
         runs: [join [dict keys $results] { }])"
     puts -nonewline [::wuchop::spec::table $lines]
+    ::wuchop::util::write_atomic [file join $rdir summary.md] [::wuchop::spec::summary $rows $lines]
     set briefs {}
     foreach {name r} $rows { if {[dict exists $r brief]} { lappend briefs "  $name: [dict get $r brief]" } }
     if {[llength $briefs]} { puts "brief figures these rows serve:\n[join $briefs \n]" }

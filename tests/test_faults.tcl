@@ -1,0 +1,73 @@
+# Planted faults: each gate must catch its fault. Faults are planted in copies in their own
+# run folders (layout copies, derived configurations), never in the sources.
+
+proc fault_layout {name} {
+    lassign [sh bin/wuchop layout -run test-fault-$name -fault $name] rc out
+    expect {$rc == 0} "layout with fault $name generated: $out"
+}
+
+test fault-open-net-fails-lvs {
+    fault_layout open
+    lassign [sh bin/wuchop lvs -run test-fault-open] rc out
+    expect {$rc == 1} "LVS exit 1 on an opened net (got $rc)"
+    expect {[string match "*LVS failed*" $out] && ![string match "*LVS ok*" $out]} "LVS reports the failure: $out"
+}
+
+test fault-spacing-fails-drc {
+    fault_layout spacing
+    lassign [sh bin/wuchop drc -run test-fault-spacing] rc out
+    expect {$rc == 1} "DRC exit 1 on a spacing cut (got $rc)"
+    expect {[regexp {: ([1-9]\d*) errors \(drc\(full\)\)} $out]} "DRC counts errors: $out"
+    expect {[string match "*met1*" $out]} "the met1 spacing rule is named"
+}
+
+test fault-quarter-width-pair-fails-lvs-properties {
+    fault_layout narrow
+    lassign [sh bin/wuchop lvs -run test-fault-narrow] rc out
+    expect {$rc == 1} "LVS exit 1 on a quarter-width pair (got $rc)"
+    expect {[string match -nocase "*propert*" $out]} "a property error is reported: $out"
+}
+
+test fault-no-guard-ring-fails-layout-check {
+    fault_layout noguard
+    lassign [sh bin/wuchop guard -run test-fault-noguard] rc out
+    expect {$rc == 1 && [string match "*guard ring*" $out]} "guard check exit 1 (got $rc: $out)"
+    lassign [sh bin/wuchop drc -run test-fault-noguard] rc out
+    expect {$rc == 1 && [string match "*guard ring: FAIL*" $out]} "drc step fails on it too"
+}
+
+# Spec faults: derived configurations in a run folder.
+proc fault_spec {name changes} {
+    set dir [::wuchop::util::run_dir test-fault-$name]
+    set cfg [::wuchop::config::derive [file join $::ROOT configs ecg-lead.cfg] $dir/fault-$name.cfg $changes]
+    lassign [sh bin/wuchop sim -config $cfg -run test-fault-$name -runs {tt ss ff mc}] rc out
+    expect {$rc == 0} "sim of fault $name ran: $out"
+    return [sh bin/wuchop spec -config $cfg -run test-fault-$name]
+}
+
+test fault-quarter-width-pair-fails-noise-and-offset {
+    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    set w [::wuchop::schema::fmt [expr {[dict get $cfg ota1.pair.w] / 4}] m]
+    lassign [fault_spec quarter-pair [list ota1.pair.w $w]] rc out
+    expect {$rc == 1} "spec exit 1 (got $rc)"
+    expect {[regexp -line {^noise_10 +tt .*FAIL$} $out]} "noise_10 fails at tt"
+    expect {[regexp -line {^offset_sigma +mc .*FAIL$} $out]} "offset_sigma fails"
+}
+
+test fault-config-limit-crossed-fails-spec {
+    lassign [fault_spec ibias-high {ibias 1.5uA}] rc out
+    expect {$rc == 1} "spec exit 1 (got $rc)"
+    expect {[regexp -line {^supply_current +tt .*FAIL$} $out]} "supply_current fails at tt"
+}
+
+# The unmet list: a failing row listed there prints as unmet; an unlisted failing row fails;
+# a row the table does not have is refused.
+test spec-unmet-list-semantics {
+    set dir [::wuchop::util::run_dir test-fault-ibias-high]
+    ::wuchop::util::write_atomic $dir/unmet.txt "supply_current planted: test of the unmet list\n"
+    lassign [sh bin/wuchop spec -config $dir/fault-ibias-high.cfg -run test-fault-ibias-high -unmet $dir/unmet.txt] rc out
+    expect {$rc == 0 && [regexp -line {^supply_current +tt .*unmet$} $out]} "listed row is unmet, exit 0 (got $rc)"
+    ::wuchop::util::write_atomic $dir/unmet2.txt "no_such_row reason\n"
+    lassign [sh bin/wuchop spec -config $dir/fault-ibias-high.cfg -run test-fault-ibias-high -unmet $dir/unmet2.txt] rc out
+    expect {$rc != 0 && [string match "*no_such_row*" $out]} "unknown row refused: $out"
+}

@@ -1,0 +1,39 @@
+# wuchop: developers' guide
+
+The binding text is `../shared/reference/brief.txt`; the theory is the paper
+`../shared/reference/000_4eb9905b349eefdc.txt` (eqs. 5-13); tool facts and traps are in
+`../shared/notes/toolchain.md`.
+
+## Rules of the field
+- Draw your own circuits: no kit macro copied, only sky130A processes, no ideal element in a
+  signed-off block (ideal elements live only in benches and macromodels).
+- Write as the field does: xschem or SPICE, ngspice control scripts, Magic Tcl or KLayout Python,
+  Makefiles. wuchop itself is Tcl.
+- Commit sources, small views, datasheets and short reports; never GDS, waveforms, extraction
+  output or logs (all go to `build/`, which git ignores).
+- A spec limit changes once, for a written engineering reason (hand analysis), by a factor of 2
+  at most; the brief's figure is printed beside it. Waive no rule.
+- A figure not yet met stays in ONE list that CI prints: `spec/unmet.txt`. No release while it
+  holds a row; from the first release on, a miss fails CI. A failing row not in the list fails CI.
+- Ask a package registry only for packages the project imports, never for another project's
+  source or test data; what was refused is not asked for again by another name, route or site.
+- No `-march=native`. Never write into `$PDK_ROOT`: Magic needs `extract do local` and
+  explicit save paths. Copy nothing from the kit into the repo.
+
+## How work gets done
+- One issue at a time; done when `bash .ci/run` is green on a fresh clone of main (2 cores).
+- Bad input gets a clear error naming the file, the key and what was expected; outputs are
+  written to a temporary name and renamed.
+- One run folder per job under `build/`; `set num_threads=1` in every ngspice run; fixed seeds;
+  limits by count, never by seconds. Test inputs the project writes go in `tests/cases/`,
+  files from elsewhere in `tests/fixtures/`.
+- An unknown or missing kit is `nokit: <name>`, never a silent pass.
+- Every gate (spec, DRC, LVS, PEX) is shown to fail on a planted fault, in a copy in a run folder.
+
+## Code style
+- Tcl packages with namespaces; short procs whose names say what they return; one place per
+  fact: the config schema (`lib/wuchop/schema.tcl`), the ota1 device list
+  (`::wuchop::xschem::ota1_devices`), the spec table (`spec/ota1.tcl`), the layout rule dict
+  (`mag/ota1.tcl`).
+- Makefile targets are the interface to every step (`make drc`, `make lvs`, `make pex`, `make sim`).
+- A new step is a proc `::wuchop::cli::<step>` taking the option dict of `bin/wuchop`.
