@@ -15,14 +15,9 @@ proc ::wuchop::cli::check {opts} {
     puts "[dict get $opts -config]: [dict size $cfg] keys, all valid"
 }
 
-# schematic: ota1.sch, its LVS netlist (sch/ota1.spice) and simulation netlist (sim/ota1.spice).
+# schematic: ota1.sch, its LVS netlist (sch/lvs/ota1.spice) and simulation netlist (sch/sim/).
 proc ::wuchop::cli::schematic {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
-    set dir [job $opts $cfg sch]
-    set sch [::wuchop::util::write_atomic [file join $dir ota1.sch] [::wuchop::xschem::ota1_sch $cfg]]
-    set kit [dict get $cfg pdk]
-    set lvs [::wuchop::xschem::netlist $kit $sch [file join $dir lvs] 1]
-    set sim [::wuchop::xschem::netlist $kit $sch [file join $dir sim] 0]
-    ::wuchop::xschem::check_netlist $cfg $lvs
-    puts "schematic: $sch\nlvs netlist: $lvs\nsim netlist: $sim"
+    set n [::wuchop::xschem::ota1_netlists $cfg [job $opts $cfg sch]]
+    puts "schematic: [dict get $n sch]\nlvs netlist: [dict get $n lvs]\nsim netlist: [dict get $n sim]"
 }

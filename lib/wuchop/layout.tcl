@@ -352,6 +352,15 @@ proc ::wuchop::layout::pex_check {cfg spice dir} {
 
 # ---------------------------------------------------------------------------- CLI steps
 
+# step_inputs OPTS -- {cfg mag} of a check step: the checked configuration and the layout it
+# reads (-layout PATH, else build/JOB/layout/ota1.mag).
+proc ::wuchop::layout::step_inputs {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set jobdir [file dirname [::wuchop::cli::job $opts $cfg layout]]
+    return [list $cfg [mag_of $opts $jobdir]]
+}
+
+
 # layout: build/JOB/layout/ota1.mag + .gds from the config; -fault NAME plants a fault in it.
 proc ::wuchop::cli::layout {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
@@ -373,9 +382,7 @@ proc ::wuchop::cli::layout {opts} {
 
 # drc: kit full-deck DRC (must be 0) and the guard ring check; non-zero exit on either.
 proc ::wuchop::cli::drc {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
-    set jobdir [file dirname [job $opts $cfg layout]]
-    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set dir [job $opts $cfg drc]
     set r [::wuchop::layout::drc [dict get $cfg pdk] $mag $dir]
     set rep "drc: $mag: [dict get $r count] errors (drc(full)) in [format %.2f [dict get $r seconds]] s\n"
@@ -397,9 +404,7 @@ proc ::wuchop::cli::drc {opts} {
 
 # guard: the guard ring check alone (extracts into build/JOB/guard).
 proc ::wuchop::cli::guard {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
-    set jobdir [file dirname [job $opts $cfg layout]]
-    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set dir [job $opts $cfg guard]
     set body "load [list [file rootname $mag]]\nselect top cell\nextract do local\nextract all\n"
     ::wuchop::layout::magic [dict get $cfg pdk] $dir extract $body
@@ -410,16 +415,11 @@ proc ::wuchop::cli::guard {opts} {
 
 # lvs: Magic extraction (lvs mode) against the xschem LVS netlist, by netgen.
 proc ::wuchop::cli::lvs {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
+    lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set kit [dict get $cfg pdk]
-    set jobdir [file dirname [job $opts $cfg layout]]
-    set mag [::wuchop::layout::mag_of $opts $jobdir]
     set dir [job $opts $cfg lvs]
     # the schematic side, always from the configuration (never from the layout's params)
-    set sdir [job $opts $cfg sch]
-    set sch [::wuchop::util::write_atomic [file join $sdir ota1.sch] [::wuchop::xschem::ota1_sch $cfg]]
-    set schnet [::wuchop::xschem::netlist $kit $sch [file join $sdir lvs] 1]
-    ::wuchop::xschem::check_netlist $cfg $schnet
+    set schnet [dict get [::wuchop::xschem::ota1_netlists $cfg [job $opts $cfg sch]] lvs]
     lassign [::wuchop::layout::extract $kit $mag $dir lvs] lay dt
     lassign [::wuchop::xschem::subckt_of $lay ota1] lpins
     set r [::wuchop::layout::lvs_compare $kit $lay $schnet $dir]
@@ -441,9 +441,7 @@ proc ::wuchop::cli::lvs {opts} {
 
 # pex: parasitic extraction to build/JOB/pex/ota1.spice, checked by an ngspice .op.
 proc ::wuchop::cli::pex {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
-    set jobdir [file dirname [job $opts $cfg layout]]
-    set mag [::wuchop::layout::mag_of $opts $jobdir]
+    lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set dir [job $opts $cfg pex]
     lassign [::wuchop::layout::extract [dict get $cfg pdk] $mag $dir pex] spice dt
     set r [::wuchop::layout::pex_check $cfg $spice [file join $dir op]]

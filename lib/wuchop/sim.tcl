@@ -130,9 +130,9 @@ proc ::wuchop::sim::controlled {name sym x y p m cp cm value} {
 # netlist with ota1's own .subckt removed (runs include the ota1 netlist they are given).
 proc ::wuchop::sim::bench {cfg schdir} {
     set kit [dict get $cfg pdk]
-    set sch [::wuchop::util::write_atomic [file join $schdir ota1.sch] [::wuchop::xschem::ota1_sch $cfg]]
-    set ota [::wuchop::xschem::netlist $kit $sch [file join $schdir sim] 0]
-    ::wuchop::xschem::check_netlist $cfg $ota
+    set n [::wuchop::xschem::ota1_netlists $cfg $schdir]
+    set sch [dict get $n sch]
+    set ota [dict get $n sim]
     set sym [ota1_symbol $kit $sch]
     set tb [::wuchop::util::write_atomic [file join $schdir tb_ota1.sch] [bench_sch $cfg [sym_pins $sym]]]
     set outdir [file join $schdir bench]

@@ -178,3 +178,15 @@ proc ::wuchop::xschem::check_netlist {cfg netlist} {
     if {[llength $errs]} { ::wuchop::util::die "$netlist: [join $errs {; }]" NETLIST }
     return 1
 }
+
+# ota1_netlists CFG DIR -- write DIR/ota1.sch from CFG and netlist it with xschem: the LVS form
+# (DIR/lvs/ota1.spice, checked against the configuration) and the simulation form
+# (DIR/sim/ota1.spice). Returns a dict: sch lvs sim.
+proc ::wuchop::xschem::ota1_netlists {cfg dir} {
+    set kit [dict get $cfg pdk]
+    set sch [::wuchop::util::write_atomic [file join $dir ota1.sch] [ota1_sch $cfg]]
+    set lvs [netlist $kit $sch [file join $dir lvs] 1]
+    check_netlist $cfg $lvs
+    set sim [netlist $kit $sch [file join $dir sim] 0]
+    return [dict create sch $sch lvs $lvs sim $sim]
+}

@@ -17,7 +17,7 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   holds a row; from the first release on, a miss fails CI. A failing row not in the list fails CI.
 - Ask a package registry only for packages the project imports, never for another project's
   source or test data; what was refused is not asked for again by another name, route or site.
-- No `-march=native`. Never write into `$PDK_ROOT`: Magic needs `extract do local` and
+- Never tune for the build host (gcc 12.2 miscompiles under its native-arch flag). Never write into `$PDK_ROOT`: Magic needs `extract do local` and
   explicit save paths. Copy nothing from the kit into the repo.
 
 ## How work gets done
