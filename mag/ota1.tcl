@@ -11,7 +11,8 @@
 # one diffusion with fingers sharing source/drain strips. Islands sit in rows:
 #     top     C3  channel: ibias
 #             bias row (MB, MT) in nwell, n-tap ring
-#             C2  channel: bias-row terminals (down) and pair gates (up)
+#             C2  channel: bias-row terminals (down) and pair gates (up); the tracks
+#                 of inp and inn side by side between two vdd tracks (floor: balance)
 #             pair row (dummies | M1/M2 common-centroid | dummies), n-tap guard ring
 #             C1  channel: pair source/drains (down) and load gates (up)
 #             load row (M3, M4) in p-substrate, p-tap ring
@@ -70,7 +71,15 @@ namespace eval ota1 {
         above   {load C1 pair C2 bias C3}
         ringnet {load vss pair vdd bias vdd}
         ringdir {load down pair up bias down}
+        balance {inp inn}
+        shield  vdd
     }
+    # balance, shield: the input pair's gate tracks (balance) must see the same surroundings,
+    # so that C(inp) = C(inn) in the extraction: in their channel they sit side by side between
+    # two tracks of the shield net (the pair's guard-ring net), "S inp inn S": each input has
+    # one shield track and the other input as its neighbours, the same track length, and gate
+    # straps of the same length (each runs under the other input's track; see route). An extra shield track is named "vdd:s<k>"; it
+    # is tied to its net by a via1 wherever a strap of that net crosses it (the ring's strap).
 }
 
 #--------------------------------------------------------------------------
@@ -298,6 +307,24 @@ proc ota1::uniq_nets {nets} {
     return $ns
 }
 
+# base_net KEY -- the net of a track key ("vdd:s1" -> vdd).
+proc ota1::base_net {key} {
+    return [lindex [split $key :] 0]
+}
+
+# balance_tracks CHAN ORDER PAIR SHIELD -- ORDER (a channel's track keys, top to bottom) with
+# the nets of PAIR moved to the bottom, side by side, between two tracks of SHIELD: the first
+# is the shield net's own track if it is the last of the others, else a shield track "S:s1";
+# the last is a shield track. ORDER is returned unchanged if it lacks a net of PAIR.
+proc ota1::balance_tracks {chan order pair shield} {
+    foreach n $pair { if {$n ni $order} { return $order } }
+    set rest {}
+    foreach n $order { if {$n ni $pair} { lappend rest $n } }
+    set k 0
+    if {[lindex $rest end] ne $shield} { lappend rest $shield:s[incr k] }
+    return [concat $rest $pair [list $shield:s[incr k]]]
+}
+
 # groups XS PITCH -- sorted positions XS split into runs whose neighbours are closer than PITCH.
 proc ota1::groups {xs pitch} {
     set out {}; set cur {}
@@ -386,7 +413,8 @@ proc ota1::plan {specs} {
     }
     set cnets [dict create]
     foreach c [dict get $floor chans] {
-        dict set cnets $c [order_tracks $c [dict get $fromabove $c] [dict get $frombelow $c]]
+        set order [order_tracks $c [dict get $fromabove $c] [dict get $frombelow $c]]
+        dict set cnets $c [balance_tracks $c $order [dict get $floor balance] [dict get $floor shield]]
     }
     return [dict create info $info cnets $cnets]
 }
@@ -450,7 +478,7 @@ proc ota1::columns {cnets right} {
     set xc [+ $right [r col_margin] [/ [r m3_w] 2.0]]
     dict for {c nets} $cnets {
         foreach n $nets {
-            if {[dict exists $cols $n]} continue
+            if {[dict exists $cols $n] || [base_net $n] ne $n} continue
             set k 0
             dict for {c2 n2} $cnets { if {$n in $n2} { incr k } }
             if {$k > 1} { dict set cols $n $xc; set xc [+ $xc [r m3_w] [r m3_sp]] }
@@ -463,12 +491,25 @@ proc ota1::columns {cnets right} {
 # columns (metal3). Fills tracks(chan,net).
 proc ota1::route {cnets ytrack cterms cols right} {
     variable tracks
+    variable floor
+    set bal [dict get $floor balance]
     dict for {c nets} $cnets {
         set xs [dict create]
+        # the balanced nets' straps all end at the far edge of the farthest balanced track
+        # (passing under the other's track without a via): equal strap length and crossings
+        set bt1 {}; set bt2 {}
+        foreach n $bal {
+            if {$n ni $nets} continue
+            lassign [dict get $ytrack $c $n] t1 t2
+            lappend bt1 $t1; lappend bt2 $t2
+        }
         if {[dict exists $cterms $c]} {
             foreach {n x ye d} [dict get $cterms $c] {
                 lassign [dict get $ytrack $c $n] t1 t2
                 set yend [expr {$d eq "up" ? $t2 : $t1}]
+                if {$n in $bal && [llength $bt1] == [llength $bal]} {
+                    set yend [expr {$d eq "up" ? [max {*}$bt2] : [min {*}$bt1]}]
+                }
                 paint m1 [bx [- $x [/ [r m1_w] 2.0]] $ye [+ $x [/ [r m1_w] 2.0]] $yend]
                 dict lappend xs $n $x
             }
@@ -484,6 +525,22 @@ proc ota1::route {cnets ytrack cterms cols right} {
                 paint via1 [bx [- $a [/ [r via1] 2.0]] [- $yc [/ [r via1] 2.0]] [+ $b [/ [r via1] 2.0]] [+ $yc [/ [r via1] 2.0]]]
             }
         }
+        # shield tracks: a via1 wherever a strap of their net crosses them
+        foreach n $nets {
+            if {[base_net $n] eq $n || ![dict exists $cterms $c]} continue
+            lassign [dict get $ytrack $c $n] t1 t2
+            set yc [/ [+ $t1 $t2] 2.0]
+            foreach {tn x ye d} [dict get $cterms $c] {
+                if {$tn ne [base_net $n]} continue
+                lassign [dict get $ytrack $c $tn] m1 m2
+                set yend [expr {$d eq "up" ? $m2 : $m1}]
+                if {[min $ye $yend] <= $t1 && [max $ye $yend] >= $t2} {
+                    paint via1 [centred $x $yc [r via1] [r via1]]
+                    dict lappend xs $n $x
+                }
+            }
+            if {![dict exists $xs $n]} { error "channel $c: shield track $n is crossed by no strap of its net" }
+        }
         foreach n $nets {
             lassign [dict get $ytrack $c $n] t1 t2
             set x1 0.0; set x2 $right
@@ -494,6 +551,7 @@ proc ota1::route {cnets ytrack cterms cols right} {
             }
             set tracks($c,$n) [bx $x1 $t1 $x2 $t2]
             paint m2 $tracks($c,$n)
+            if {$n in $bal} { mark track_$n $tracks($c,$n) }
         }
     }
     dict for {n x} $cols {

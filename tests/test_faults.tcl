@@ -36,6 +36,19 @@ test fault-no-guard-ring-fails-layout-check {
     expect {$rc == 1 && [string match "*guard ring: FAIL*" $out]} "drc step fails on it too"
 }
 
+test fault-inp-stub-fails-pex-input-balance {
+    fault_layout inpstub
+    lassign [sh bin/wuchop pex -run test-fault-inpstub] rc out
+    expect {$rc == 1} "pex exit 1 on an extra stub on inp only (got $rc: $out)"
+    expect {[regexp {C\(inp\) = ([\d.]+) fF, C\(inn\) = ([\d.]+) fF, mismatch ([\d.]+) fF.*limit ([\d.]+) fF: FAIL} $out -> a b d l]} \
+        "the balance figures are printed and marked FAIL: $out"
+    expect {$a > $b && $d > $l} "C(inp) grew past the limit: inp $a, inn $b, mismatch $d, limit $l fF"
+    expect {[string match "*input capacitance unbalanced*" $out]} "the failure is named"
+    # the same stub breaks neither DRC nor LVS: only the balance check catches it
+    lassign [sh bin/wuchop lvs -run test-fault-inpstub] rc out
+    expect {$rc == 0} "LVS still clean with the stub (got $rc)"
+}
+
 # Spec faults: derived configurations in a run folder.
 proc fault_spec {name changes} {
     set dir [::wuchop::util::run_dir test-fault-$name]

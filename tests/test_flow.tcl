@@ -11,6 +11,7 @@ test flow-ecg-lead-every-gate {
     expect {[string match "*guard ring: ok*" $out]} "guard ring check ok"
     expect {[string match "*netgen: Circuits match uniquely.*" $out]} "netgen matches uniquely"
     expect {[string match "*LVS ok*pins vdd vss inp inn out ibias matched*" $out]} "LVS ok with six pins"
+    expect {[regexp {pex input balance: .*: ok} $out]} "input capacitance balanced (C(inp) vs C(inn))"
     expect {[regexp {(\d+) checks: (\d+) pass, 0 fail} $out -> n p]} "spec: no failing row"
     expect {[string match "*unmet list (unmet.txt):*" $out]} "the unmet list is printed"
 }

@@ -16,7 +16,21 @@ namespace eval ::wuchop::layout {
         spacing {drc   "metal1 bar (0.2 x 0.45 um) 0.07 um from another metal1 (met1.2 is 0.14 um)"}
         narrow  {lvs   "input pair drawn at pair.w/4 while the schematic keeps the config's"}
         noguard {guard "n-tap guard ring around the input pair erased"}
+        inpstub {pex   "metal2 stub (40 x 0.4 um) added to the inp track only: input capacitance unbalanced"}
     }
+    # Input capacitance balance (pex step): |C(inp) - C(inn)|, each the sum of the extracted
+    # capacitors from that input to every other net, may be at most
+    #     max(bal_rel * max(C(inp), C(inn)), bal_abs).
+    # Why: behind the chopper the inputs see the MiM input caps Cin; a common-mode signal vcm
+    # then reaches the two OTA inputs through the dividers Cin/(Cin + Cfb + Cp), and a parasitic
+    # mismatch dCp turns it into a differential signal of about vcm * dCp / Cin, i.e.
+    # CMRR ~ Cin / dCp. With Cin/Cfb = 100 and Cfb no smaller than about 100 fF (MiM units of
+    # reasonable size), Cin is of order 10 pF, and the brief's CMRR of 80 dB (1e4) allows a
+    # dCp of about 1 fF. At the present C(inp) ~ 43 fF, 2.5 % is 1.07 fF; the relative form
+    # follows C as the pair is resized. The 0.5 fF floor is the scale below which small cells'
+    # extraction (one track stub, cthresh 0 rounding) is not a layout fault.
+    variable bal_rel 0.025
+    variable bal_abs 0.5e-15
 }
 
 # magicrc KIT -- the kit's Magic startup file.
@@ -98,7 +112,7 @@ proc ::wuchop::layout::um {b} {
 }
 
 # plant_fault KIT DIR NAME -- change the generated copy DIR/ota1.mag (and its GDS) by fault
-# NAME (open, spacing, noguard; "narrow" is planted at generation). Writes DIR/fault.txt.
+# NAME (open, spacing, noguard, inpstub; "narrow" is planted at generation). Writes DIR/fault.txt.
 proc ::wuchop::layout::plant_fault {kit dir name} {
     variable faults
     if {![dict exists $faults $name]} {
@@ -116,6 +130,12 @@ proc ::wuchop::layout::plant_fault {kit dir name} {
         }
         noguard {
             set edit "box values [um [lindex [dict get $m pair_ring_outer] 0]]\nerase nsc\nerase nsd\n"
+        }
+        inpstub {
+            # the inp track extended by a metal2 stub 40 um to the left, out of the cell (no
+            # shape of another net is touched: LVS and DRC stay clean, only C(inp) grows)
+            lassign [lindex [dict get $m track_inp] 0] x1 y1 x2 y2
+            set edit "box values [um [list [expr {$x1 - 40.0}] $y1 [expr {$x1 + 0.4}] $y2]]\npaint m2\n"
         }
         narrow { set edit "" }
     }
@@ -350,6 +370,50 @@ proc ::wuchop::layout::pex_check {cfg spice dir} {
     return $r
 }
 
+# ---------------------------------------------------------------------------- input balance
+
+# spice_value S -- the number of a SPICE value with an optional scale suffix (3.6f, 0.22p, 0).
+proc ::wuchop::layout::spice_value {s} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?} $s -> v u]} {
+        ::wuchop::util::die "'$s' is not a SPICE value"
+    }
+    set scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    return [expr {$u eq "" ? double($v) : $v * [dict get $scale [string tolower $u]]}]
+}
+
+# net_caps SPICE -- dict net -> total extracted capacitance (F) from that net to every other
+# net, summed over the two-terminal capacitors (C... a b value) of SPICE. A capacitor between
+# two nets counts on both.
+proc ::wuchop::layout::net_caps {spice} {
+    set tot [dict create]
+    foreach line [split [::wuchop::util::read_file $spice] \n] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        if {$a eq $b} continue
+        set c [spice_value $v]
+        foreach n [list $a $b] {
+            dict set tot $n [expr {([dict exists $tot $n] ? [dict get $tot $n] : 0.0) + $c}]
+        }
+    }
+    return $tot
+}
+
+# input_balance SPICE -- the input capacitance check: dict cinp cinn delta limit ok (farads)
+# and rel (delta over the larger); see bal_rel, bal_abs for the limit and its reason.
+proc ::wuchop::layout::input_balance {spice} {
+    variable bal_rel
+    variable bal_abs
+    set t [net_caps $spice]
+    foreach n {inp inn} {
+        if {![dict exists $t $n]} { ::wuchop::util::die "$spice: no extracted capacitor on net $n" PEX }
+    }
+    set a [dict get $t inp]; set b [dict get $t inn]
+    set big [expr {max($a, $b)}]
+    set d [expr {abs($a - $b)}]
+    set lim [expr {max($bal_rel * $big, $bal_abs)}]
+    return [dict create cinp $a cinn $b delta $d limit $lim rel [expr {$big > 0 ? $d / $big : 0}] \
+        ok [expr {$d <= $lim}] caps $t]
+}
+
 # ---------------------------------------------------------------------------- CLI steps
 
 # step_inputs OPTS -- {cfg mag} of a check step: the checked configuration and the layout it
@@ -439,14 +503,37 @@ proc ::wuchop::cli::lvs {opts} {
     if {[llength $reasons]} { ::wuchop::util::die "LVS failed: [join $reasons {; }] (see $dir/out.txt)" LVS }
 }
 
-# pex: parasitic extraction to build/JOB/pex/ota1.spice, checked by an ngspice .op.
+# pex: parasitic extraction to build/JOB/pex/ota1.spice, checked by an ngspice .op and by the
+# input capacitance balance (C(inp) against C(inn), limit in bal_rel/bal_abs); writes
+# build/JOB/pex/report.txt. Non-zero exit on either failure.
 proc ::wuchop::cli::pex {opts} {
     lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set dir [job $opts $cfg pex]
     lassign [::wuchop::layout::extract [dict get $cfg pdk] $mag $dir pex] spice dt
+    set b [::wuchop::layout::input_balance $spice]
     set r [::wuchop::layout::pex_check $cfg $spice [file join $dir op]]
-    puts [format "pex: %s (%d parasitic capacitors) in %.2f s" $spice [dict get $r caps] $dt]
+    set fF {x {format %.3f [expr {$x * 1e15}]}}
+    set rep [format "pex: %s (%d parasitic capacitors) in %.2f s\n" $spice [dict get $r caps] $dt]
+    append rep "pex input balance: C(inp) = [apply $fF [dict get $b cinp]] fF, C(inn) =\
+        [apply $fF [dict get $b cinn]] fF, mismatch [apply $fF [dict get $b delta]] fF\
+        ([format %.2f [expr {[dict get $b rel] * 100}]] %), limit [apply $fF [dict get $b limit]] fF:\
+        [expr {[dict get $b ok] ? "ok" : "FAIL"}]\n"
+    set t [dict get $b caps]
+    if {[dict exists $t out] && [dict exists $t xl]} {
+        append rep "pex load nodes (not gated): C(out) = [apply $fF [dict get $t out]] fF,\
+            C(xl) = [apply $fF [dict get $t xl]] fF\n"
+    }
+    if {[dict get $r ok]} {
+        append rep [format "pex check: ngspice .op at tt: v(out) = %.4g V, v(tail) = %.4g V, supply current = %.4g uA\n" \
+            [dict get $r vout] [dict get $r vtail] [expr {[dict get $r isup] * 1e6}]]
+    }
+    ::wuchop::util::write_atomic [file join $dir report.txt] $rep
+    puts -nonewline $rep
     if {![dict get $r ok]} { ::wuchop::util::die "pex: [dict get $r reason]" PEX }
-    puts [format "pex check: ngspice .op at tt: v(out) = %.4g V, v(tail) = %.4g V, supply current = %.4g uA" \
-        [dict get $r vout] [dict get $r vtail] [expr {[dict get $r isup] * 1e6}]]
+    if {![dict get $b ok]} {
+        ::wuchop::util::die "pex: input capacitance unbalanced: |C(inp) - C(inn)| =\
+            [apply $fF [dict get $b delta]] fF exceeds [apply $fF [dict get $b limit]] fF\
+            (max of $::wuchop::layout::bal_rel x the larger, [apply $fF $::wuchop::layout::bal_abs] fF)\
+            (see $dir/report.txt)" PEX
+    }
 }

@@ -67,7 +67,10 @@ writes this table anew on every run.
 Layout results:
 - DRC: 0 errors on `drc(full)`.
 - LVS: "Circuits match uniquely", with no property errors.
-- Size: 88.2 x 33.1 um (2924 um2).
+- Size: 88.2 x 33.8 um (2986 um2).
+- Input balance after extraction: C(inp) 42.76 fF and C(inn) 42.66 fF, a mismatch of 0.10 fF
+  (0.23 %) against a 1.07 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this, and it
+  must be rechecked once Cin is sized.
 
 Each limit has a one-line hand-analysis reason in `spec/ota1.tcl`, and the brief figure it serves
 is printed beside the table. The unmet list is `spec/unmet.txt`. It is empty, and it is printed
@@ -80,7 +83,8 @@ on every run.
 The layout has four device rows:
 - the bias diode and the 4:1 tail, in their own n-tap ring;
 - the input pair, a row of single fingers in ABBA order (common centroid for nf a multiple of 4),
-  with dummies at both ends and an n-tap guard ring to vdd;
+  with dummies at both ends and an n-tap guard ring to vdd. Above the pair, the input tracks run
+  vdd, inp, inn, vdd-shield, so both inputs have the same neighbours;
 - the nfet mirror load, inside a p-tap ring to vss.
 
 Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp inn out ibias.
@@ -96,6 +100,7 @@ only if the gate catches its fault:
 | a spacing cut below the rule | `-fault spacing` (met1 0.07 um from a strap) | DRC (met1.2) |
 | input pair at a quarter width, layout | `-fault narrow` | LVS property error |
 | input pair at a quarter width, config | derived config, `ota1.pair.w` / 4 | spec: noise_10, offset_sigma |
+| an extra stub on inp only | `-fault inpstub` (40 um m2 stub) | PEX input balance |
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
 | a configuration limit crossed | derived config, ibias 1.5 uA | spec: supply_current |
 | a wrong size or a lost pin in the netlist | edited netlist copy | schematic netlist check |
