@@ -8,8 +8,8 @@
 #   pex/     ota1.spice (.subckt ota1 vdd vss inp inn out ibias, with parasitic C), op/ (check)
 # Planted faults (layout -fault NAME) change the copy in layout/ of that job, never a source.
 namespace eval ::wuchop::layout {
-    # The ota1 ports, in subcircuit order.
-    variable pins {vdd vss inp inn out ibias}
+    # The ota1 ports, in subcircuit order (from the one device list's port list).
+    variable pins [dict keys [::wuchop::xschem::ota1_pins]]
     # Faults that `layout -fault NAME` plants, and what must catch them.
     variable faults {
         open    {lvs   "metal3 column of net out cut between its tracks: net opened"}
@@ -350,8 +350,7 @@ proc ::wuchop::layout::pex_check {cfg spice dir} {
     append deck "X1 vdd vss inp inn out ibias ota1\n"
     append deck ".control\nset num_threads=1\nop\nlet isup = -i(Vdd)\necho \"@P vout \$&v(out)\"\n"
     append deck "echo \"@P isup \$&isup\"\necho \"@P vtail \$&v(x1.tail)\"\n.endc\n.end\n"
-    ::wuchop::util::write_atomic [file join $dir .spiceinit] \
-        [::wuchop::util::read_file [::wuchop::kit::techfile $kit combined/spinit]]
+    ::wuchop::sim::spiceinit $kit $dir
     ::wuchop::util::write_atomic [file join $dir op.sp] $deck
     set log [file join $dir ngspice.log]
     set rc [::wuchop::util::exec_tool $dir $log ngspice -b op.sp]

@@ -172,8 +172,9 @@ proc ::wuchop::sim::check_ota_netlist {path} {
         ::wuchop::util::die "$path: no .subckt ota1; expected .subckt ota1 vdd vss inp inn out ibias"
     }
     set pins [lsearch -all -inline -not [regexp -all -inline {\S+} $pins] *=*]
-    if {[string tolower $pins] ne {vdd vss inp inn out ibias}} {
-        ::wuchop::util::die "$path: .subckt ota1 pins are '$pins'; expected 'vdd vss inp inn out ibias' in that order"
+    set want [dict keys [::wuchop::xschem::ota1_pins]]
+    if {[string tolower $pins] ne $want} {
+        ::wuchop::util::die "$path: .subckt ota1 pins are '$pins'; expected '$want' in that order"
     }
 }
 
@@ -226,12 +227,18 @@ proc ::wuchop::sim::mc_control {circuit runs seed} {
 
 # ---------------------------------------------------------------------------- runs
 
+# spiceinit KIT DIR -- the kit's spinit copied as DIR/.spiceinit (ngspice reads it from the
+# folder it runs in).
+proc ::wuchop::sim::spiceinit {kit dir} {
+    set spinit [::wuchop::kit::techfile $kit combined/spinit]
+    ::wuchop::util::write_atomic [file join $dir .spiceinit] [::wuchop::util::read_file $spinit]
+}
+
 # prepare KIT DIR DECK -- a run folder: the kit's spinit as .spiceinit, the deck as run.sp.
 proc ::wuchop::sim::prepare {kit dir deck} {
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
-    set spinit [::wuchop::kit::techfile $kit combined/spinit]
-    ::wuchop::util::write_atomic [file join $dir .spiceinit] [::wuchop::util::read_file $spinit]
+    spiceinit $kit $dir
     ::wuchop::util::write_atomic [file join $dir run.sp] $deck
     return $dir
 }
@@ -392,8 +399,7 @@ proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
             ::wuchop::util::write_atomic [file join $dir circuit.sp] "$circ.end\n"
             set deck [mc_control [file join $dir circuit.sp] [dict get $cfg mc.runs] [dict get $cfg mc.seed]]
             ::wuchop::util::write_atomic [file join $dir run.sp] $deck
-            set spinit [::wuchop::kit::techfile $kit combined/spinit]
-            ::wuchop::util::write_atomic [file join $dir .spiceinit] [::wuchop::util::read_file $spinit]
+            spiceinit $kit $dir
         } else {
             prepare $kit $dir "$circ[main_control $devops]"
         }
