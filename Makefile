@@ -9,8 +9,8 @@ W      := tclsh bin/wuchop
 A      := -config $(CONFIG) -run $(RUN)
 B      := build/$(RUN)
 
-.PHONY: all tools check sch sim layout drc lvs pex postsim spec png test clean
-all: spec
+.PHONY: all tools check sch sim layout drc lvs pex postsim spec png test clean ripple ripple-cases ripple-docs
+all: spec ripple
 
 tools:
 	@tclsh tools/check_tools.tcl
@@ -47,6 +47,18 @@ spec: sim drc lvs postsim
 PY ?= $(or $(PYTHON_EXE),python3)
 png: layout
 	$(PY) tools/layout_png.py $(B)/layout/ota1.gds $(B)/layout/ota1.png
+
+# the ripple model against the linear macromodel: the brief's three sweeps and the paper's
+# prototype (tests/cases/ripple, written by ripple-cases); ripple-docs also rewrites
+# docs/ripple.md, the plots docs/ripple-*.png and the README's sweep tables.
+ripple-cases:
+	$(W) ripple-cases
+
+ripple:
+	$(W) ripple-sweeps -run $(RUN)
+
+ripple-docs:
+	$(W) ripple-sweeps -run ripple-docs -docs docs -readme README.md
 
 test: tools
 	tclsh tests/run.tcl

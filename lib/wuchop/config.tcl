@@ -1,4 +1,5 @@
-# wuchop::config -- read a chip configuration and check it against wuchop::schema.
+# wuchop::config -- read a configuration (kind chip, or macro for the ripple macromodel) and
+# check it against wuchop::schema.
 #
 # A configuration is a Tcl-native key/value file: one `key value` per line, # comments.
 # It is evaluated in an empty safe interpreter, so it can run no command: every line is
@@ -30,7 +31,7 @@ proc ::wuchop::config::_record {path key args} {
 
 # load PATH -- the checked configuration as a dict key -> value (SI). Every problem found is
 # reported at once, each naming file, key and expectation.
-proc ::wuchop::config::load {path} {
+proc ::wuchop::config::load {path {kind chip}} {
     set pairs [read_pairs $path]
     set cfg [dict create]
     set errs {}
@@ -38,31 +39,32 @@ proc ::wuchop::config::load {path} {
     foreach {k words} $pairs {
         if {$k in $seen} { lappend errs "$path: key $k: given twice"; continue }
         lappend seen $k
-        if {[::wuchop::schema::rule $k] eq ""} {
-            set near [lsearch -all -inline -glob [::wuchop::schema::keys] "*[lindex [split $k .] end]*"]
+        if {[::wuchop::schema::rule $k $kind] eq ""} {
+            set near [lsearch -all -inline -glob [::wuchop::schema::keys $kind] "*[lindex [split $k .] end]*"]
             lappend errs "$path: key $k: unknown key[expr {$near ne "" ? " (did you mean [join $near {, }]?)" : ""}]"
             continue
         }
         if {[llength $words] != 1} {
             lappend errs "$path: key $k: expected exactly one value, got [llength $words];\
-                expected [::wuchop::schema::expectation $k]"
+                expected [::wuchop::schema::expectation $k $kind]"
             continue
         }
         set v [lindex $words 0]
-        lassign [::wuchop::schema::check $k $v] st val
+        lassign [::wuchop::schema::check $k $v $kind] st val
         if {$st eq "error"} {
-            lappend errs "$path: key $k: $val; expected [::wuchop::schema::expectation $k]"
+            lappend errs "$path: key $k: $val; expected [::wuchop::schema::expectation $k $kind]"
             continue
         }
         dict set cfg $k $val
     }
-    foreach k [::wuchop::schema::keys] {
+    foreach k [::wuchop::schema::keys $kind] {
         if {$k ni $seen} {
-            lappend errs "$path: key $k: missing; expected [::wuchop::schema::expectation $k]"
+            lappend errs "$path: key $k: missing; expected [::wuchop::schema::expectation $k $kind]"
         }
     }
-    if {[dict exists $cfg chip] && [dict get $cfg chip] ne [file rootname [file tail $path]]} {
-        lappend errs "$path: key chip: '[dict get $cfg chip]' differs from the file name;\
+    set nk [expr {$kind eq "chip" ? "chip" : "name"}]
+    if {[dict exists $cfg $nk] && [dict get $cfg $nk] ne [file rootname [file tail $path]]} {
+        lappend errs "$path: key $nk: '[dict get $cfg $nk]' differs from the file name;\
             expected '[file rootname [file tail $path]]'"
     }
     if {[dict exists $cfg ota1.pair.nf] && [dict get $cfg ota1.pair.nf] % 2} {
@@ -70,7 +72,7 @@ proc ::wuchop::config::load {path} {
             expected an even number of fingers (the pair is laid out common-centroid)"
     }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] CONFIG }
-    ::wuchop::kit::require [dict get $cfg pdk]
+    if {$kind eq "chip"} { ::wuchop::kit::require [dict get $cfg pdk] }
     return $cfg
 }
 

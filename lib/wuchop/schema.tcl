@@ -30,28 +30,57 @@ namespace eval ::wuchop::schema {
         mc.runs         {integer 2 200                          "mismatch Monte Carlo runs (CI's short form)"} \
         mc.seed         {integer 1 2147483647                   "mismatch Monte Carlo seed (fixed: runs repeat exactly)"} \
     ]
+    # A macromodel configuration (kind macro): the linear CCIA model of the ripple benches
+    # (lib/wuchop/macro.tcl). Values as in the ripple model (lib/wuchop/ripple.tcl): one side
+    # of the fully differential circuit; gm1, gm2 of one device.
+    variable macro [dict create \
+        name            {word {^[a-z][a-z0-9-]*$}               "case name; also the configuration's file name"} \
+        gm1             {quantity S 1e-9 1e-2                   "first-stage transconductance (VCCS, one input device)"} \
+        gm2             {quantity S 1e-9 1e-2                   "second-stage transconductance (VCCS)"} \
+        ro1             {quantity ohm 1e3 1e15                  "first-stage output resistance, each side"} \
+        ro2             {quantity ohm 1e3 1e15                  "second-stage output resistance, each side"} \
+        cm              {quantity F 1e-15 1e-9                  "Miller capacitor, each side"} \
+        rm              {quantity ohm 0 1e9                     "nulling resistor in series with Cm, each side"} \
+        cin             {quantity F 1e-15 1e-9                  "input capacitor, each side"} \
+        cfb             {quantity F 1e-16 1e-9                  "feedback capacitor, each side"} \
+        cp              {quantity F 0 1e-9                      "parasitic capacitance of each input node to ground"} \
+        cl              {quantity F 0 1e-9                      "load capacitor at each output"} \
+        fchop           {quantity Hz 1 1e8                      "chopping frequency"} \
+        vos             {quantity V 1e-6 0.1                    "offset source at the first-stage input (differential)"} \
+        tran.periods    {integer 4 2000                         "chop periods simulated from rest (the last two are compared)"} \
+        tran.points     {integer 100 20000                      "time points per chop period (maximum step = period / points)"} \
+    ]
+    variable kinds [dict create chip $keys macro $macro]
     # Manufacturing grid for drawn lengths, m.
     variable grid 5e-9
     # SI prefixes a quantity may carry.
     variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1 k 1e3 M 1e6 G 1e9}
-    variable unitnames {V "a voltage" A "a current" m "a length" F "a capacitance" Hz "a frequency"}
-    variable examples {V 1.8V A 1uA m 5um F 2pF Hz 1kHz}
+    variable unitnames {V "a voltage" A "a current" m "a length" F "a capacitance" Hz "a frequency"
+        S "a transconductance" ohm "a resistance"}
+    variable examples {V 1.8V A 1uA m 5um F 2pF Hz 1kHz S 10uS ohm 1Mohm}
 }
 
-# keys -- the names of all keys, in schema order.
-proc ::wuchop::schema::keys {} { variable keys; return [dict keys $keys] }
+# table KIND -- the key dict of configuration kind KIND (chip or macro).
+proc ::wuchop::schema::table {kind} {
+    variable kinds
+    if {![dict exists $kinds $kind]} { error "unknown configuration kind '$kind'" }
+    return [dict get $kinds $kind]
+}
 
-# rule KEY -- the schema entry of KEY (kind and limits), or "" if KEY is unknown.
-proc ::wuchop::schema::rule {key} {
-    variable keys
-    if {[dict exists $keys $key]} { return [dict get $keys $key] }
+# keys ?KIND? -- the names of all keys of KIND, in schema order.
+proc ::wuchop::schema::keys {{kind chip}} { return [dict keys [table $kind]] }
+
+# rule KEY ?KIND? -- the schema entry of KEY (kind and limits), or "" if KEY is unknown.
+proc ::wuchop::schema::rule {key {kind chip}} {
+    set t [table $kind]
+    if {[dict exists $t $key]} { return [dict get $t $key] }
     return ""
 }
 
 # expectation KEY -- a sentence saying what KEY takes, for error messages and docs.
-proc ::wuchop::schema::expectation {key} {
+proc ::wuchop::schema::expectation {key {kind chip}} {
     variable unitnames; variable examples
-    set r [rule $key]
+    set r [rule $key $kind]
     switch -- [lindex $r 0] {
         quantity {
             lassign $r - u lo hi
@@ -93,9 +122,9 @@ proc ::wuchop::schema::parse_quantity {text unit} {
 
 # check KEY TEXT -- the value of KEY as held (SI number, integer or word); errors name the
 # expectation. The caller adds the file name.
-proc ::wuchop::schema::check {key text} {
+proc ::wuchop::schema::check {key text {kind chip}} {
     variable grid
-    set r [rule $key]
+    set r [rule $key $kind]
     if {$r eq ""} { return [list error "unknown key"] }
     switch -- [lindex $r 0] {
         quantity {

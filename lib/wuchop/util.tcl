@@ -70,3 +70,9 @@ proc ::wuchop::util::exec_tool {dir log args} {
     }
     return 0
 }
+
+# dget DICT KEY DEFAULT -- DICT's KEY, or DEFAULT when absent (Tcl 8.6 has no dict getdef).
+proc ::wuchop::util::dget {d k def} {
+    if {[dict exists $d $k]} { return [dict get $d $k] }
+    return $def
+}

@@ -1,0 +1,272 @@
+# The ripple model (lib/wuchop/ripple.tcl) against closed-form limits and against ngspice on the
+# linear macromodel (lib/wuchop/macro.tcl): the sweeps of the brief, their trends, the
+# committed cases and report, and the faults that must fail.
+
+set ::rp_base {gm1 20e-6 cm 10e-12 cin 10e-12 cfb 100e-15 fchop 20e3 vos 8e-3}
+
+# --------------------------------------------------------------------------- command line
+
+test ripple-cli-prints-every-key {
+    lassign [sh bin/wuchop ripple -gm1 84.1667uS -cm 50p -cin 10pF -cfb 100f -fchop 20kHz -vos 8mV \
+        -gm2 40u -cl 4.5p -ro1 10Meg -ro2 10Mohm] rc out
+    expect {$rc == 0} "exit 0: $out"
+    set got [dict create]
+    foreach line [split [string trim $out] \n] { dict set got [lindex $line 0] [lindex $line 1] }
+    foreach k [::wuchop::ripple::keys] { expect {[dict exists $got $k]} "key $k printed" }
+    expect {[dict get $got regime] eq "triangular"} "regime triangular at tau/Tcp 2.4"
+    expect {abs([dict get $got tau] - 6e-5) < 1e-9} "tau = Cm/gm1 (1 + Cin/Cfb) = 60 us: [dict get $got tau]"
+    expect {abs([dict get $got tcp] - 2.5e-5) < 1e-12} "Tcp = 1/(2 fchop)"
+    expect {abs([dict get $got tri] / (8e-3 * 84.1667e-6 * 2.5e-5 / 50e-12) - 1) < 1e-5} "tri = eq 8"
+    expect {[dict get $got valid] == 1} "valid"
+}
+
+test ripple-cli-config-matches-options {
+    lassign [sh bin/wuchop ripple -config tests/cases/ripple/gm2/gm2-408n.cfg] rc a
+    expect {$rc == 0} "exit 0: $a"
+    lassign [sh bin/wuchop ripple -gm1 631.25n -gm2 407.5n -ro1 10G -ro2 10G -cm 50p -rm 1.08542Meg \
+        -cin 10p -cfb 100f -cp 0 -cl 4.5p -fchop 250 -vos 8m] rc b
+    expect {$rc == 0 && $a eq $b} "same figures from the configuration and from options:\n$a\n---\n$b"
+}
+
+foreach {name args pattern} {
+    missing  {-gm1 10u -cm 50p -cin 10p -cfb 100f -fchop 20k}           "*option -vos missing; expected*"
+    zero     {-gm1 0 -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m}     "*option -gm1: '0' is zero; expected a positive*"
+    negative {-gm1 10u -cm -50p -cin 10p -cfb 100f -fchop 20k -vos 8m}  "*option -cm: '-50p' is negative; expected a positive*"
+    suffix   {-gm1 10u -cm 50q -cin 10p -cfb 100f -fchop 20k -vos 8m}   "*option -cm: unit suffix 'q' in '50q' is not known; expected*F*"
+    unit     {-gm1 10uF -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m}  "*option -gm1: unit suffix 'uF'*expected*in S*"
+    notnum   {-gm1 ten -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m}   "*option -gm1: 'ten' is not a number*"
+    unknown  {-gm1 10u -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m -cx 1p} "*unknown option '-cx'; expected one of*"
+    rmalone  {-gm1 10u -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m -rm 1Meg} "*-rm given without -gm2*"
+    chipcfg  {-config configs/ecg-lead.cfg}                             "*ecg-lead.cfg: a chip configuration holds no ripple design values*"
+    fault    {-config tests/cases/ripple/cm/cm-50p.cfg -fault nosuch}   "*option -fault: 'nosuch' is not a model fault*"
+} {
+    test ripple-cli-refuses-$name {
+        lassign [sh bin/wuchop ripple {*}$args] rc out
+        set want [expr {[string match "*unknown option*" $pattern] ? 2 : 1}]
+        expect {$rc == $want} "exit $want (got $rc: $out)"
+        expect {[string match $pattern $out]} "message '$out' matches '$pattern'"
+    }
+}
+
+# --------------------------------------------------------------------------- model, no ngspice
+
+# With an ideal second stage the exact model (matrix exponential) must give eq 10 exactly: an
+# independent method for the same quantity.
+test ripple-exact-equals-eq10-ideal-stage {
+    foreach ratio {0.1 0.5 1 3 10} {
+        set p [dict merge $::rp_base [list cm [expr {$ratio * 2.5e-5 * 20e-6 / 101.0}]]]
+        set r [::wuchop::ripple::report $p]
+        expect {abs([dict get $r exact] / [dict get $r rc] - 1) < 1e-6} \
+            "tau/Tcp $ratio: exact [dict get $r exact] vs eq 10 [dict get $r rc]"
+        expect {abs([dict get $r ratio] - $ratio) < 1e-9} "ratio reported $ratio"
+    }
+}
+
+# The derived step combination (pp = settling(tau (1+k))/(1+k) + |step|) against the exact
+# model in its quasi-static limit (fast second stage: gm2 1 mS, CL 0.1 pF), both signs of
+# Rm - 1/gm2, in each regime.
+test ripple-step-combination-quasistatic {
+    foreach cm {1e-12 4.5e-12 40e-12} {
+        foreach drm {-400e3 400e3} {
+            set p [dict merge $::rp_base [list cm $cm gm2 1e-3 cl 0.1e-12 rm [expr {1e3 + $drm}]]]
+            set r [::wuchop::ripple::report $p]
+            set rc [expr {2 * 8e-3 * 101 * tanh(2.5e-5 / (2 * [dict get $r tau] * (1 + [dict get $r k])))}]
+            set want [expr {$rc / (1 + [dict get $r k]) + abs([dict get $r step])}]
+            expect {abs([dict get $r exact] / $want - 1) < 0.005} \
+                "Cm $cm, Rm - 1/gm2 = $drm: exact [dict get $r exact] vs derived [format %.6g $want]"
+            expect {abs([dict get $r step]) > 0.02 * [dict get $r exact]} "the step is a visible share"
+            expect {($drm > 0) == ([dict get $r step] > 0)} "step sign follows Rm - 1/gm2"
+        }
+    }
+}
+
+test ripple-regime-bounds {
+    lassign [::wuchop::ripple::bounds] rtri rsq
+    set t $::wuchop::ripple::formtol
+    foreach {r form} [list $rtri tri $rsq sq] {
+        set p [dict merge $::rp_base [list cm [expr {$r * 2.5e-5 * 20e-6 / 101.0}]]]
+        set c [::wuchop::ripple::closed $p]
+        expect {abs([dict get $c $form] / [dict get $c rc] - 1 - $t) < 1e-6} "$form at its bound is formtol from eq 10"
+    }
+    foreach {r want} [list [expr {$rtri * 1.001}] triangular [expr {$rtri * 0.999}] rc-settling \
+                           [expr {$rsq * 1.001}] rc-settling [expr {$rsq * 0.999}] square] {
+        expect {[::wuchop::ripple::regime $r] eq $want} "tau/Tcp $r is $want"
+    }
+}
+
+# The paper-prototype fact: gm2 921 nS, CL 4.5 pF, Tcp 25 us: eq 8 over-predicts by tens of %,
+# and the closed form says it is not valid there.
+test ripple-validity-names-the-second-stage {
+    set p [dict merge $::rp_base {gm1 3e-6 cm 50e-12 gm2 921.3e-9 cl 4.5e-12}]
+    set r [::wuchop::ripple::report $p]
+    expect {[dict get $r valid] == 0} "not valid with CL'/gm2 = [dict get $r tau2] s against Tcp 25 us"
+    expect {[dict get $r tri] > 1.2 * [dict get $r exact]} "eq 8 [dict get $r tri] over-predicts exact [dict get $r exact]"
+    dict set p gm2 100e-6
+    expect {[dict get [::wuchop::ripple::closed $p] valid] == 1} "valid with a 100x faster second stage"
+}
+
+# --------------------------------------------------------------------------- agreement limits
+
+# Every comparison limit: at the limit passes, one least step past fails, on both sides.
+test ripple-agreement-limits-just-past {
+    foreach k {closed exact} {
+        set tol [dict get $::wuchop::macro::tol $k]
+        foreach side {1 -1} {
+            set at [expr {1.0 + $side * $tol * (1 - 1e-9)}]
+            set past [expr {1.0 + $side * $tol * (1 + 1e-6)}]
+            expect {[::wuchop::macro::agree $at 1.0 $tol]} "$k: model at the limit ($at) passes"
+            expect {![::wuchop::macro::agree $past 1.0 $tol]} "$k: model just past the limit ($past) fails"
+        }
+    }
+    expect {![::wuchop::macro::agree NaN 1.0 0.05]} "NaN fails"
+    expect {![::wuchop::macro::agree 1.0 0.0 0.05]} "a zero simulated ripple fails"
+}
+
+# --------------------------------------------------------------------------- cases and sweeps
+
+test ripple-cases-are-current {
+    set dir [::wuchop::util::run_dir test-ripple-cases]
+    file delete -force $dir
+    lassign [sh bin/wuchop ripple-cases -cases $dir] rc out
+    expect {$rc == 0} "ripple-cases: $out"
+    set new [lsort [glob -directory $dir */*]]
+    set old [lsort [glob -directory [file join $::ROOT tests cases ripple] */*]]
+    expect {[llength $new] == [llength $old] && [llength $new] == 44} "22 points, cfg and deck each ([llength $new] vs [llength $old])"
+    foreach f $new {
+        set rel [file join [file tail [file dirname $f]] [file tail $f]]
+        set c [file join $::ROOT tests cases ripple $rel]
+        expect {[file exists $c] && [::wuchop::util::read_file $c] eq [::wuchop::util::read_file $f]} \
+            "committed tests/cases/ripple/$rel equals what wuchop writes now (make ripple-cases)"
+    }
+}
+
+test ripple-sweeps-hold {
+    set t0 [::tcl::clock::milliseconds]
+    lassign [sh bin/wuchop ripple-sweeps -run test-ripple -docs build/test-ripple/docs] rc out
+    puts [lrange [split $out \n] end-3 end]
+    expect {$rc == 0} "ripple-sweeps exit 0:\n$out"
+    expect {[string match "*every check passed*" $out]} "every check passed"
+    set ::rp_results [::wuchop::util::read_file [file join $::ROOT build test-ripple ripple results.tcl]]
+    foreach sw {cm gm2 ratio proto} { expect {[dict exists $::rp_results $sw]} "sweep $sw ran" }
+    expect {[llength [dict get $::rp_results ratio]] >= 13} "at least 13 points in tau/Tcp"
+}
+
+# Each closed form is proven somewhere: every regime and a visible step appear inside validity.
+test ripple-sweeps-cover-every-form {
+    set seen {}
+    dict for {sw rows} $::rp_results {
+        foreach r $rows {
+            if {[dict get $r valid]} { lappend seen [dict get $r regime] }
+            if {[dict get $r valid] && abs([dict get $r step]) > 0.05 * [dict get $r ngspice]} { lappend seen step }
+        }
+    }
+    foreach g {triangular rc-settling square step} { expect {$g in $seen} "$g proven inside validity" }
+}
+
+# The committed report (docs/ripple.md, shown in the README) is what the sweeps give now.
+test ripple-report-is-current {
+    set fresh [::wuchop::util::read_file [file join $::ROOT build test-ripple docs ripple.md]]
+    set doc [::wuchop::util::read_file [file join $::ROOT docs ripple.md]]
+    expect {$fresh eq $doc} "docs/ripple.md is stale: run make ripple-docs"
+    set readme [::wuchop::util::read_file [file join $::ROOT README.md]]
+    expect {[regexp {<!-- ripple:begin -->\n(.*)<!-- ripple:end -->} $readme -> block]} "README has the ripple block"
+    set body [string range $fresh [string first "\n\n" $fresh]+2 end]
+    expect {[string trim $block] eq [string trim $body]} "README's ripple tables are the fresh report (make ripple-docs)"
+    foreach tag {triangular rc-settling square step proto} {
+        expect {[file exists [file join $::ROOT build test-ripple docs ripple-$tag.png]]} "plot $tag drawn"
+        expect {[file exists [file join $::ROOT docs ripple-$tag.png]]} "plot $tag committed in docs/"
+    }
+}
+
+# The decks that ran carry the values their configurations declare (load, capacitors, gm,
+# offset, clock, length, one thread).
+test ripple-decks-ran-declared-values {
+    foreach sw {cm gm2 ratio proto} {
+        foreach {name cfg} [::wuchop::macro::case_cfgs [::wuchop::macro::case_dir] $sw] {
+            set deck [::wuchop::util::read_file [file join $::ROOT build test-ripple ripple $name run.sp]]
+            set per [expr {1.0 / [dict get $cfg fchop]}]
+            foreach {re want what} [list \
+                {\nCLp op 0 (\S+)} [dict get $cfg cl] CL \
+                {\nCinp ap gp (\S+)} [dict get $cfg cin] Cin \
+                {\nCfbp fp gp (\S+)} [dict get $cfg cfb] Cfb \
+                {\nCmp \S+ op (\S+)} [dict get $cfg cm] Cm \
+                {\nVos xp gp DC (\S+)} [dict get $cfg vos] Vos \
+                {\nG1p 0 zp xp gn (\S+)} [expr {[dict get $cfg gm1] / 2}] gm1/2 \
+                {\nG2p op 0 y1p y1n (\S+)} [expr {[dict get $cfg gm2] / 2}] gm2/2 \
+                {\nVph1 ph1 0 PULSE\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $per period \
+                {\ntran \S+ (\S+)} [expr {[dict get $cfg tran.periods] * $per}] length] {
+                expect {[regexp $re $deck -> got]} "$name: $what in the deck"
+                expect {abs($got / $want - 1) < 1e-5} "$name: $what ran $got, declared $want"
+            }
+            if {[dict get $cfg rm] > 0} {
+                expect {[regexp {\nRmp y1p mp (\S+)} $deck -> got] && abs($got / [dict get $cfg rm] - 1) < 1e-5} "$name: Rm"
+            }
+            expect {[string match "*\nset num_threads=1\n*" $deck]} "$name: one thread"
+        }
+    }
+}
+
+# --------------------------------------------------------------------------- faults
+
+# A model fed a fault must fail against the same ngspice results.
+foreach {fault sweeps} {gm1x2 {cm ratio} stepsign gm2 dsign {gm2 proto} cpsign ratio} {
+    test ripple-fault-model-$fault-fails {
+        set sims [dict create]
+        set all [dict create]
+        foreach sw $sweeps {
+            set cfgs [::wuchop::macro::case_cfgs [::wuchop::macro::case_dir] $sw]
+            dict set all $sw $cfgs
+            foreach r [dict get $::rp_results $sw] { dict set sims [dict get $r name] pp_last [dict get $r ngspice] }
+        }
+        set n 0
+        foreach sw $sweeps {
+            set good [::wuchop::macro::failures $sw [::wuchop::macro::rows [dict get $all $sw] $sims]]
+            expect {![llength $good]} "without the fault $sw passes: $good"
+            incr n [llength [::wuchop::macro::failures $sw [::wuchop::macro::rows [dict get $all $sw] $sims $fault]]]
+        }
+        expect {$n > 0} "model fault $fault caught by the comparison against ngspice"
+    }
+}
+
+# The brief's Rm x4 fault on the macromodel: the bench runs Rm x4, the model keeps the design's
+# Rm: the ripple agreement fails. The model fed the faulty Rm agrees again (the fault, not
+# noise, is what was caught).
+test ripple-fault-rm-x4-fails-agreement {
+    set src [file join [::wuchop::macro::case_dir] gm2 gm2-921n.cfg]
+    set dir [::wuchop::util::run_dir test-ripple-rmx4]
+    set good [::wuchop::config::load $src macro]
+    set rm4 [expr {4 * [dict get $good rm]}]
+    set dst [file join $dir gm2-rmx4.cfg]
+    set text [::wuchop::util::read_file $src]
+    regsub -line {^name .*$} $text "name          gm2-rmx4" text
+    regsub -line {^rm .*$} $text "rm            [::wuchop::macro::si $rm4 ohm]" text
+    ::wuchop::util::write_atomic $dst $text
+    set bad [::wuchop::config::load $dst macro]
+    set sims [::wuchop::macro::run [list gm2-921n [::wuchop::macro::deck $bad]] $dir 1]
+    set rows [::wuchop::macro::rows [list gm2-921n $good] $sims]
+    set r [lindex $rows 0]
+    expect {![dict get $r ok_closed] && ![dict get $r ok_exact]} \
+        "Rm x4 caught: closed err [dict get $r err_closed], exact err [dict get $r err_exact]"
+    set rows [::wuchop::macro::rows [list gm2-921n $bad] $sims]
+    expect {[dict get [lindex $rows 0] ok_exact] && [dict get [lindex $rows 0] ok_closed]} "the model fed Rm x4 agrees"
+}
+
+# A run too short to settle is refused, not measured.
+test ripple-unsettled-run-fails {
+    set cfg [lindex [::wuchop::macro::case_cfgs [::wuchop::macro::case_dir] ratio] end]
+    dict set cfg tran.periods 8
+    set dir [::wuchop::util::run_dir test-ripple-short]
+    expect_error {::wuchop::macro::run [list ratio-12 [::wuchop::macro::deck $cfg]] $dir 1} "*ripple not settled after 8 periods*"
+}
+
+# The trend checks fail when the trend is broken (the sweep's rows reversed).
+test ripple-trend-checks-fail-reversed {
+    foreach sw {cm gm2 ratio} {
+        set rows [dict get $::rp_results $sw]
+        expect {[::wuchop::macro::trend $sw $rows] eq ""} "$sw trend holds"
+        expect {[::wuchop::macro::trend $sw [lreverse $rows]] ne ""} "$sw trend reversed is caught"
+    }
+    set rows [dict get $::rp_results proto]
+    set r0 [lindex $rows 0]; dict set r0 valid 1
+    expect {[::wuchop::macro::trend proto [lreplace $rows 0 0 $r0]] ne ""} "a proto point called valid is caught"
+}

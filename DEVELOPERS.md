@@ -34,6 +34,7 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
 - Tcl packages with namespaces; short procs whose names say what they return; one place per
   fact: the config schema (`lib/wuchop/schema.tcl`), the ota1 device list
   (`::wuchop::xschem::ota1_devices`), the spec table (`spec/ota1.tcl`), the layout rule dict
-  (`mag/ota1.tcl`).
+  (`mag/ota1.tcl`), the ripple model's tolerances and options (`::wuchop::ripple`), the
+  macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`, `::wuchop::macro::tol`).
 - Makefile targets are the interface to every step (`make drc`, `make lvs`, `make pex`, `make sim`).
 - A new step is a proc `::wuchop::cli::<step>` taking the option dict of `bin/wuchop`.
