@@ -239,7 +239,7 @@ test ripple-fault-rm-x4-fails-agreement {
     set dst [file join $dir gm2-rmx4.cfg]
     set text [::wuchop::util::read_file $src]
     regsub -line {^name .*$} $text "name          gm2-rmx4" text
-    regsub -line {^rm .*$} $text "rm            [::wuchop::macro::si $rm4 ohm]" text
+    regsub -line {^rm .*$} $text "rm            [::wuchop::schema::fmt $rm4 ohm]" text
     ::wuchop::util::write_atomic $dst $text
     set bad [::wuchop::config::load $dst macro]
     set sims [::wuchop::macro::run [list gm2-921n [::wuchop::macro::deck $bad]] $dir 1]

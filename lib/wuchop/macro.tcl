@@ -101,21 +101,12 @@ proc ::wuchop::macro::cfg_text {name p {title ""}} {
     append t "# Read by wuchop as a macromodel configuration (schema: lib/wuchop/schema.tcl, kind macro).\n"
     append t [format "%-13s %s\n" name $name]
     dict for {k u} $units {
-        append t [format "%-13s %s\n" $k [si [dict get $p $k] $u]]
+        append t [format "%-13s %s\n" $k [::wuchop::schema::fmt [dict get $p $k] $u]]
     }
     append t [format "%-13s %s\n" tran.periods [periods $p]]
     variable points
     append t [format "%-13s %s\n" tran.points $points]
     return $t
-}
-
-# si V UNIT -- V written with an SI prefix the schema reads back exactly (6 significant digits).
-proc ::wuchop::macro::si {v u} {
-    if {$v == 0} { return 0$u }
-    foreach {p m} {G 1e9 M 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
-        if {abs($v) >= $m * 0.999999} { return "[format %.6g [expr {$v / $m}]]$p$u" }
-    }
-    return "[format %.6g [expr {$v / 1e-15}]]f$u"
 }
 
 # deck CFG ?EXTRA? -- the ngspice deck of macromodel configuration CFG (a dict as read). EXTRA
@@ -147,11 +138,7 @@ Vph2 ph2 0 PULSE(1 0 0 [n6 $tr] [n6 $tr] [n6 [expr {$tcp - $tr}]] [n6 $per])
 Vinp inp 0 0
 Vinn inn 0 0
 * input chopper
-Sia inp ap ph1 0 chsw
-Sib inn an ph1 0 chsw
-Sic inp an ph2 0 chsw
-Sid inn ap ph2 0 chsw
-Cinp ap gp [n6 $cin]
+[chopper Si inp inn ap an]Cinp ap gp [n6 $cin]
 Cinn an gn [n6 $cin]
 "
     if {$cp > 0} { append d "Cpp gp 0 [n6 $cp]\nCpn gn 0 [n6 $cp]\n" }
@@ -165,11 +152,7 @@ G1n 0 zn gn xp $g
 Rzp zp 0 [dict get $bench rbias]
 Rzn zn 0 [dict get $bench rbias]
 * demodulating chopper at the first-stage output
-Soa zp y1p ph1 0 chsw
-Sob zn y1n ph1 0 chsw
-Soc zp y1n ph2 0 chsw
-Sod zn y1p ph2 0 chsw
-Ro1p y1p 0 [n6 $ro1]
+[chopper So zp zn y1p y1n]Ro1p y1p 0 [n6 $ro1]
 Ro1n y1n 0 [n6 $ro1]
 * Miller branches: node 1 - Rm - Cm - out
 "
@@ -186,11 +169,7 @@ Ro2n on 0 [n6 $ro2]
 "
     if {$cl > 0} { append d "CLp op 0 [n6 $cl]\nCLn on 0 [n6 $cl]\n" }
     append d "* feedback chopper and Cfb
-Sfa op fp ph1 0 chsw
-Sfb on fn ph1 0 chsw
-Sfc op fn ph2 0 chsw
-Sfd on fp ph2 0 chsw
-Cfbp fp gp [n6 $cfb]
+[chopper Sf op on fp fn]Cfbp fp gp [n6 $cfb]
 Cfbn fn gn [n6 $cfb]
 $extra
 .control
@@ -219,6 +198,16 @@ gnuplot $plot simulated_mV model_mV xlabel 'time in the last two chop periods (u
     }
     append d "echo @R done 1\nquit\n.endc\n.end\n"
     return $d
+}
+
+# chopper NAME AP AN BP BN -- four ideal switches: AP-BP and AN-BN while ph1 is high, crossed
+# (AP-BN, AN-BP) while ph2 is high.
+proc ::wuchop::macro::chopper {name ap an bp bn} {
+    set t ""
+    foreach {s a b ph} [list a $ap $bp ph1 b $an $bn ph1 c $ap $bn ph2 d $an $bp ph2] {
+        append t "$name$s $a $b $ph 0 chsw\n"
+    }
+    return $t
 }
 
 # n6 V -- V as ngspice reads it, 6 significant digits.
