@@ -537,8 +537,7 @@ proc ::wuchop::macro::plots {all results dir docs nj} {
         if {![dict exists $all $sw]} continue
         set cfg [dict get [dict get $all $sw] $name]
         set png [file join $docs ripple-$tag]
-        set r [lsearch -inline -index 1 [lmap x [dict get $results $sw] { list $x [dict get $x name] }] $name]
-        set r [lindex $r 0]
+        foreach r [dict get $results $sw] { if {[dict get $r name] eq $name} break }
         set title [format "%s (%s): ngspice %.4g mV pp, exact %.4g, closed %.4g%s" $name [dict get $r regime] \
             [expr {1e3 * [dict get $r ngspice]}] [expr {1e3 * [dict get $r exact]}] [expr {1e3 * [dict get $r closed]}] \
             [expr {[dict get $r valid] ? "" : " (not valid)"}]]

@@ -155,28 +155,22 @@ proc ::wuchop::ripple::params {opts} {
 
 # ---------------------------------------------------------------------------- derived values
 
-# get P KEY DEFAULT -- P's KEY, or DEFAULT.
-proc ::wuchop::ripple::get {p k {def ""}} {
-    if {[dict exists $p $k]} { return [dict get $p $k] }
-    return $def
-}
-
 # derived P ?FAULT? -- dict of the quantities every form uses: G beta tau tcp d k tau2 clp gloop.
 proc ::wuchop::ripple::derived {p {fault ""}} {
     set gm1 [dict get $p gm1]
     if {$fault eq "gm1x2"} { set gm1 [expr {2 * $gm1}] }
     set cm [dict get $p cm]; set cin [dict get $p cin]; set cfb [dict get $p cfb]
-    set cp [get $p cp 0.0]
+    set cp [::wuchop::util::dget $p cp 0.0]
     if {$fault eq "cpsign"} { set cp [expr {-$cp}] }
     set G [expr {1.0 + ($cin + $cp) / $cfb}]
     set beta [expr {1.0 / $G}]
     set tcp [expr {0.5 / [dict get $p fchop]}]
     set tau [expr {$cm / $gm1 * $G}]
-    set clp [expr {[get $p cl 0.0] + $cfb * (1.0 - $beta)}]
+    set clp [expr {[::wuchop::util::dget $p cl 0.0] + $cfb * (1.0 - $beta)}]
     set d 0.0; set tau2 0.0; set gm2 ""
     if {[dict exists $p gm2]} {
         set gm2 [dict get $p gm2]
-        set rm [get $p rm [expr {1.0 / $gm2}]]
+        set rm [::wuchop::util::dget $p rm [expr {1.0 / $gm2}]]
         set d [expr {$rm - 1.0 / $gm2}]
         if {abs($d * $gm2) < 1e-9} { set d 0.0 }   ;# Rm = 1/gm2 to rounding
         if {$fault eq "dsign"} { set d [expr {-$d}] }
@@ -302,8 +296,8 @@ proc ::wuchop::ripple::system {p {fault ""}} {
         return [list [list [list $a]] [list [list [expr {$gm1 / $cm}]]] [list [list -1.0]] 0.0 {{1.0}}]
     }
     set gm2 [dict get $p gm2]
-    set rm [get $p rm [expr {1.0 / $gm2}]]
-    if {$fault eq "dsign"} { set rm [expr {2.0 / $gm2 - $rm}] }
+    # Rm from derived's d = Rm - 1/gm2 (where a planted fault already acted)
+    set rm [expr {1.0 / $gm2 + [dict get $q d]}]
     set g1 [expr {[dict exists $p ro1] ? 1.0 / [dict get $p ro1] : 0.0}]
     set g2 [expr {[dict exists $p ro2] ? 1.0 / [dict get $p ro2] : 0.0}]
     set clp [dict get $q clp]
@@ -319,7 +313,7 @@ proc ::wuchop::ripple::system {p {fault ""}} {
         [list [expr {($h * $ac - $gm2) / $clp}] [expr {($h * $ao - $gm2 - $g2) / $clp}]]]
     set B [list [list [expr {$aw / $cm}]] [list [expr {$h * $aw / $clp}]]]
     set c [expr {[dict get $p cfb] * (1.0 - $beta)}]
-    set cl [get $p cl 0.0]
+    set cl [::wuchop::util::dget $p cl 0.0]
     set rho [expr {($cl - $c) / ($cl + $c)}]
     return [list $A $B [list [list 0.0 1.0]] 0.0 [list {1.0 0.0} [list 0.0 $rho]]]
 }
