@@ -30,7 +30,7 @@ test flow-every-row-measured {
 test flow-mc-repeats {
     lassign [sh bin/wuchop sim -run test-mc2 -runs mc] rc out
     expect {$rc == 0} "mc rerun exit 0: $out"
-    set a [::wuchop::sim::read_result [file join $::ROOT build test-flow results mc.tcl]]
-    set b [::wuchop::sim::read_result [file join $::ROOT build test-mc2 results mc.tcl]]
+    set a [::wuchop::sim::read_result [::wuchop::sim::result_path [file join $::ROOT build test-flow] ota1 mc]]
+    set b [::wuchop::sim::read_result [::wuchop::sim::result_path [file join $::ROOT build test-mc2] ota1 mc]]
     expect {[dict get $a figures] eq [dict get $b figures]} "same figures: [dict get $a figures] vs [dict get $b figures]"
 }

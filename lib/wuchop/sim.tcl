@@ -5,7 +5,8 @@
 #   sch/       ota1.sch ota1.sym tb_ota1.sch (xschem), sim/ota1.spice, bench/tb_ota1.spice
 #   models/    <section>.spice   the kit's .lib section with its .include lines made absolute
 #   sim/<run>/ one folder per ngspice process: .spiceinit, run.sp, ngspice.log
-#   results/   <run>.tcl         a Tcl dict of the run's figures (spec units: see `units`)
+#   results/   <cell>/<run>.tcl  a Tcl dict of the run's figures (spec units: see `units`);
+#              cell ota1 (the sub-block table spec/ota1.tcl), run tt ss ff mc post
 #
 # Runs: tt ss ff (corners, all analyses after one model load), mc (fixed-seed mismatch
 # Monte Carlo on the tt_mm section) and post (the tt benches on another ota1 netlist).
@@ -355,6 +356,12 @@ proc ::wuchop::sim::mc_figures {m runs info} {
     return [dict merge $info [dict create figures $f samples_uV $v]]
 }
 
+# result_path JOBDIR CELL RUN -- where run RUN of cell CELL keeps its figures:
+# JOBDIR/results/CELL/RUN.tcl (the one place that says so; spec and tests read it here).
+proc ::wuchop::sim::result_path {jobdir cell run} {
+    return [file join $jobdir results $cell $run.tcl]
+}
+
 # write_result DIR NAME DICT -- results/NAME.tcl, a Tcl dict (one key a line).
 proc ::wuchop::sim::write_result {dir name res} {
     set t "# wuchop sim result $name: a Tcl dict (figures in the units of key units)\n"
@@ -370,7 +377,7 @@ proc ::wuchop::sim::read_result {path} {
 }
 
 # run CFG JOBDIR WHAT NETLIST NJOBS -- the benches: WHAT is a list of tt ss ff mc post; post
-# uses NETLIST as ota1. Writes JOBDIR/results/*.tcl; returns dict name -> result file.
+# uses NETLIST as ota1. Writes JOBDIR/results/ota1/*.tcl; returns dict name -> result file.
 proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
     variable corners; variable mc; variable post; variable units
     set kit [dict get $cfg pdk]
@@ -421,8 +428,8 @@ proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
             } else {
                 set res [figures $r $d $info]
             }
-            set fname [expr {$name eq "post" ? "post_tt" : $name}]
-            dict set out $name [write_result [file join $jobdir results] $fname $res]
+            set p [result_path $jobdir ota1 $name]
+            dict set out $name [write_result [file dirname $p] [file rootname [file tail $p]] $res]
         } err]} { lappend errs $err }
     }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] }
@@ -453,7 +460,7 @@ proc ::wuchop::cli::sim {opts} {
         puts [format "%-5s %5.1fs  %s" $name [dict get $r seconds] \
             [join [lmap {k v} $f {format "%s=%.4g" $k $v}] "  "]]
     }
-    puts "sim: results in [file join $dir results] ([format %.1f [dict get $out seconds]] s)"
+    puts "sim: results in [file join $dir results ota1] ([format %.1f [dict get $out seconds]] s)"
 }
 
 # ncpu -- processors available (nproc), 2 when unknown.

@@ -2,8 +2,6 @@
 # and the checker that holds every measured figure (corners, MC, post-layout) against them.
 namespace eval ::wuchop::spec {
     variable runs_known {tt ss ff mc post}
-    # a run's results file (post-layout is written as post_tt)
-    variable result_file {tt tt ss ss ff ff mc mc post post_tt}
     # runs that must have results; post is checked when its results are present
     variable required {tt ss ff mc}
     variable row_keys {figure unit min max abs runs reason brief}
@@ -81,12 +79,12 @@ proc ::wuchop::spec::unmet {path rows} {
     return $u
 }
 
-# results DIR -- dict run -> result dict of the results files present in DIR.
-proc ::wuchop::spec::results {dir} {
-    variable result_file
+# results JOBDIR CELL -- dict run -> result dict of the results files of CELL present in JOBDIR.
+proc ::wuchop::spec::results {jobdir cell} {
+    variable runs_known
     set res [dict create]
-    dict for {run f} $result_file {
-        set p [file join $dir $f.tcl]
+    foreach run $runs_known {
+        set p [::wuchop::sim::result_path $jobdir $cell $run]
         if {[file exists $p]} { dict set res $run [::wuchop::sim::read_result $p] }
     }
     return $res
@@ -187,8 +185,8 @@ proc ::wuchop::cli::spec {opts} {
     set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join $root spec unmet.txt]}]
     set rows [::wuchop::spec::load $sp]
     set unmet [::wuchop::spec::unmet $up $rows]
-    set results [::wuchop::spec::results [file join $dir results]]
-    set rdir [file join $dir results]
+    set results [::wuchop::spec::results $dir ota1]
+    set rdir [file join $dir results ota1]
     if {![dict size $results]} {
         puts "spec: no results in $rdir: run `wuchop sim -config [dict get $opts -config] -run [dict get $opts -run]` first"
     }
@@ -206,10 +204,10 @@ proc ::wuchop::cli::spec {opts} {
         }
     }
     set lines [::wuchop::spec::check $rows $results $unmet]
-    puts "spec [file tail $sp] on [file join $dir results] ([dict get $cfg chip], [::wuchop::schema::fmt [dict get $cfg supply] V], the brief's binding rows are at 1.8 V;\
+    puts "spec [file tail $sp] on $rdir ([dict get $cfg chip], [::wuchop::schema::fmt [dict get $cfg supply] V], the brief's binding rows are at 1.8 V;\
         runs: [join [dict keys $results] { }])"
     puts -nonewline [::wuchop::spec::table $lines]
-    ::wuchop::util::write_atomic [file join $rdir summary.md] [::wuchop::spec::summary $rows $lines]
+    ::wuchop::util::write_atomic [file join $dir results summary.md] [::wuchop::spec::summary $rows $lines]
     set briefs {}
     foreach {name r} $rows { if {[dict exists $r brief]} { lappend briefs "  $name: [dict get $r brief]" } }
     if {[llength $briefs]} { puts "brief figures these rows serve:\n[join $briefs \n]" }
