@@ -9,8 +9,12 @@ W      := tclsh bin/wuchop
 A      := -config $(CONFIG) -run $(RUN)
 B      := build/$(RUN)
 
-.PHONY: all tools check sch sim layout drc lvs pex postsim spec png test clean ripple ripple-cases ripple-docs
+.PHONY: all setup tools check sch sim layout drc lvs pex postsim spec png test clean ripple ripple-cases ripple-docs
 all: spec ripple
+
+# a fresh machine: the Debian packages wuchop uses (installed when missing), then `tools`
+setup:
+	@bash tools/setup.sh
 
 tools:
 	@tclsh tools/check_tools.tcl

@@ -1,11 +1,6 @@
-# ota1 specification table (ecg-lead first stage). Read by `wuchop spec` in an empty safe
-# interpreter: one `row NAME {key value ...}` per row. Keys:
-#   figure   the result figure held against the limit (results/<run>.tcl, dict `figures`)
-#   unit     unit of figure and limits
-#   min/max  limits (either or both); abs 1 holds |figure| against max
-#   runs     the runs the row applies to: tt ss ff (corners), mc (mismatch MC), post (post-layout tt)
-#   reason   one line of hand analysis for the limit
-#   brief    optional: the brief's binding figure this row serves (printed beside the table)
+# ota1 specification table: the sub-block table of the ecg-lead first stage. Read by `wuchop spec`
+# in an empty safe interpreter (keys: lib/wuchop/spec.tcl). The CCIA's own table, the brief's rows,
+# is spec/ecg-lead.tcl; this one holds the first stage that serves it.
 #
 # Limits were set from hand analysis BEFORE the circuit was simulated, and are not tuned to it.
 # Design point (configs/ecg-lead.cfg): 1.8 V, vcm 0.2 V, ibias 1 uA, tail 4:1 (4 uA, 2 uA a side),
@@ -25,7 +20,28 @@
 # to 40 (the brief's 20-60 runs; 10 runs could not tell a 2x sigma) the same formula gives 290 uV. dc_gain kept its 50 dB: corrected for the pair's real VSD
 # (0.4 V, not 0.7 V) the hand estimate is 52.7 dB at ff, so its allowance is now -2.7 dB, not -6 dB.
 
-row supply_current {figure supply_current unit uA min 4.5 max 5.5 runs {tt ss ff post}
+table {cell ota1 title "ota1, first stage of the ecg-lead Miller core (sub-block table)"}
+
+# What every run is simulated at: the brief's binding rows are at 1.8 V; ss cold and ff hot are
+# the extreme corners (slowest and fastest, lowest and highest leakage); the MC is tt with
+# per-instance mismatch (tt_mm) at the brief's 20-60 runs, fixed seed; post-layout is tt.
+# `wuchop sim` takes its corners from here; the configuration's supply, bench.cl, mc.runs and
+# mc.seed must agree with it (checked by `wuchop spec`; a test reads the decks that ran).
+conditions {
+    supply  1.8
+    load    2e-12
+    corners {tt {section tt temp 27} ss {section ss temp -40} ff {section ff temp 85}}
+    mc      {section tt_mm temp 27 runs 40 seed 42}
+    post    {section tt temp 27}
+}
+
+# Physical floors (a value below is a broken bench): the supply current cannot fall below ibias
+# itself (1 uA through the bias diode); the input noise cannot fall below the pair's channel
+# noise at the most transconductance its current can give: weak inversion, 2 uA a device,
+# gm <= ID/(n UT) = 2u/(1.3 x 20.1 mV) = 77 uS at -40 C, Sv = 2 x 2qID/gm^2 -> 14.7 nV/rtHz
+# at -40 C (19 at 27 C); the floor 10 nV/rtHz stays below that with margin for n.
+
+row supply_current {figure supply_current unit uA min 4.5 max 5.5 floor 1.0 runs {tt ss ff post}
     reason "ibias (1 + tail 4:1) = 5 uA; +-10 % for tail/bias VDS mismatch (CLM); ota1 share of the 8 uA CCIA budget"
     brief "CCIA supply current <= 8 uA (binding, 1.8 V)"}
 
@@ -35,14 +51,14 @@ row dc_gain {figure dc_gain unit dB min 50 runs {tt ss ff post}
 row ugf {figure ugf unit MHz min 1.2 runs {tt ss ff post}
     reason "gm1/(2 pi CL) = 2.8 MHz (ff 2.4); /2 for the mirror doublet (gm3/(2 pi Cxl) = 12.9u/(2 pi 0.9p) ~ 2.3 MHz)"}
 
-row noise_10 {figure noise_10 unit nV/rtHz max 830 runs {tt ss ff post}
+row noise_10 {figure noise_10 unit nV/rtHz floor 10 max 830 runs {tt ss ff post}
     reason "flicker: sqrt(2*285^2 + 2*(0.374*877)^2) = 614 (ff 663); +25 % for gm3/gm1 and VDS at the real bias"
     brief "CCIA 100 nV/rtHz at 10 Hz is met only chopped (see noise_10k); unchopped ota1 flicker is ~10x it"}
 
-row noise_1k {figure noise_1k unit nV/rtHz max 120 runs {tt ss ff post}
+row noise_1k {figure noise_1k unit nV/rtHz floor 10 max 120 runs {tt ss ff post}
     reason "16kT/3gm1 (1+gm3/gm1) = 29 nV thermal; with flicker sqrt(2*33^2 + 2*(0.374*137)^2) = 86 (ff 95); +25 %"}
 
-row noise_10k {figure noise_10k unit nV/rtHz max 67 runs {tt ss ff post}
+row noise_10k {figure noise_10k unit nV/rtHz floor 10 max 67 runs {tt ss ff post}
     reason "chopped floor at fchop >= 10 kHz: sqrt(2*19.7^2 + 2*(0.374*70.6)^2) = 46.5 (ff 53.7); +25 %"
     brief "CCIA input noise <= 100 nV/rtHz at 10 Hz (binding): ota1 at fchop is its main term"}
 

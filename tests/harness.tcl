@@ -1,13 +1,18 @@
-# A small test harness: `test NAME BODY` runs BODY; an error or a failed `expect` fails it.
-# run.tcl sources every tests/test_*.tcl (or the files named on its command line) and ends
-# with the line "N passed, N failed".
-namespace eval ::th { variable passed 0 failed 0 failures {} }
+# A small test harness: `test NAME BODY` runs BODY; an error or a failed `expect` fails it, and
+# so does a body that ends early (return, break, continue) or runs no `expect`/`expect_error`:
+# a test that asserts nothing is no test. run.tcl sources every tests/test_*.tcl (or the files
+# named on its command line) and ends with the line "N passed, N failed".
+namespace eval ::th { variable passed 0 failed 0 failures {} expects 0 }
 
 proc test {name body} {
     set t0 [::tcl::clock::milliseconds]
+    set ::th::expects 0
     set rc [catch {uplevel 1 $body} err opts]
     set dt [format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]]
-    if {$rc == 0 || $rc == 2} {
+    if {$rc == 2} { set rc 1; set err "the test returned early (return in its body): what follows was never checked" }
+    if {$rc == 3 || $rc == 4} { set err "the test ended early ([expr {$rc == 3 ? "break" : "continue"}] in its body)"; set rc 1 }
+    if {$rc == 0 && !$::th::expects} { set rc 1; set err "the test ran no expect: it asserts nothing" }
+    if {$rc == 0} {
         incr ::th::passed
         puts "PASS $name (${dt}s)"
     } else {
@@ -23,12 +28,14 @@ proc test {name body} {
 
 # expect COND MSG -- fail the test with MSG unless the expression COND is true.
 proc expect {cond msg} {
+    incr ::th::expects
     if {![uplevel 1 [list expr $cond]]} { error "expect: $msg" }
 }
 
 # expect_error SCRIPT PATTERN -- fail unless SCRIPT raises an error matching glob PATTERN;
 # returns the message.
 proc expect_error {script pattern} {
+    incr ::th::expects
     if {![catch {uplevel 1 $script} err]} { error "expect: no error, wanted '$pattern'" }
     if {![string match $pattern $err]} { error "expect: error '$err' does not match '$pattern'" }
     return $err

@@ -40,3 +40,24 @@ test nokit-kit-not-installed {
 test config-file-missing {
     expect_error {::wuchop::config::load /nonexistent/x.cfg} "/nonexistent/x.cfg: file not found*"
 }
+
+# The set-up check names every missing tool (PATH holding tclsh alone) and the missing kit.
+test setup-check-names-what-is-missing {
+    set dir [::wuchop::util::run_dir test-setup/bin]
+    file delete -force $dir/tclsh
+    file link -symbolic $dir/tclsh [auto_execok tclsh]
+    set keep $::env(PATH)
+    set ::env(PATH) $dir
+    set r [sh $dir/tclsh tools/check_tools.tcl]
+    set ::env(PATH) $keep
+    lassign $r rc out
+    expect {$rc == 1} "exit 1 with tools missing (got $rc: $out)"
+    foreach t {ngspice xschem magic netgen awk gnuplot} { expect {[string match "*$t (*not on PATH*" $out]} "names $t: $out" }
+    set keep $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent
+    lassign [sh tclsh tools/check_tools.tcl] rc out
+    set ::env(PDK_ROOT) $keep
+    expect {$rc == 3 && [string match "nokit: sky130A*" $out]} "nokit: sky130A (got $rc: $out)"
+    lassign [sh tclsh tools/check_tools.tcl] rc out
+    expect {$rc == 0 && [string match "*: ok*" $out]} "all present here: $out"
+}

@@ -73,14 +73,23 @@ test fault-config-limit-crossed-fails-spec {
     expect {[regexp -line {^supply_current +tt .*FAIL$} $out]} "supply_current fails at tt"
 }
 
-# The unmet list: a failing row listed there prints as unmet; an unlisted failing row fails;
-# a row the table does not have is refused.
+# The unmet list on a real failing run: a failing row listed there prints as unmet and the run
+# passes; unlisted, it fails; a row the table does not have is refused. The fault run has no
+# layout, so the table is ota1's without its post runs (derived in the run folder).
 test spec-unmet-list-semantics {
     set dir [::wuchop::util::run_dir test-fault-ibias-high]
-    ::wuchop::util::write_atomic $dir/unmet.txt "supply_current planted: test of the unmet list\n"
-    lassign [sh bin/wuchop spec -config $dir/fault-ibias-high.cfg -run test-fault-ibias-high -unmet $dir/unmet.txt] rc out
-    expect {$rc == 0 && [regexp -line {^supply_current +tt .*unmet$} $out]} "listed row is unmet, exit 0 (got $rc)"
-    ::wuchop::util::write_atomic $dir/unmet2.txt "no_such_row reason\n"
-    lassign [sh bin/wuchop spec -config $dir/fault-ibias-high.cfg -run test-fault-ibias-high -unmet $dir/unmet2.txt] rc out
+    set t [::wuchop::spec::load [file join $::ROOT spec ota1.tcl]]
+    set rows {}
+    foreach {name r} [dict get $t rows] { dict set r runs [lsearch -all -inline -not [dict get $r runs] post]; lappend rows $name $r }
+    dict set t rows $rows
+    ::wuchop::util::write_atomic $dir/spec/ota1.tcl [::wuchop::spec::text $t]
+    set a [list -config $dir/fault-ibias-high.cfg -run test-fault-ibias-high -spec $dir/spec/ota1.tcl]
+    ::wuchop::util::write_atomic $dir/unmet.txt "ota1/supply_current planted: test of the unmet list\n"
+    lassign [sh bin/wuchop spec {*}$a -unmet $dir/unmet.txt] rc out
+    expect {$rc == 0 && [regexp -line {^supply_current +tt .*unmet$} $out]} "listed row is unmet, exit 0 (got $rc: $out)"
+    lassign [sh bin/wuchop spec {*}$a -unmet $dir/none.txt] rc out
+    expect {$rc == 1 && [regexp -line {^supply_current +tt .*FAIL$} $out]} "unlisted: FAIL, exit 1 (got $rc)"
+    ::wuchop::util::write_atomic $dir/unmet2.txt "ota1/no_such_row reason\n"
+    lassign [sh bin/wuchop spec {*}$a -unmet $dir/unmet2.txt] rc out
     expect {$rc != 0 && [string match "*no_such_row*" $out]} "unknown row refused: $out"
 }

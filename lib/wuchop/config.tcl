@@ -71,6 +71,13 @@ proc ::wuchop::config::load {path {kind chip}} {
         lappend errs "$path: key ota1.pair.nf: [dict get $cfg ota1.pair.nf] is odd;\
             expected an even number of fingers (the pair is laid out common-centroid)"
     }
+    if {$kind eq "chip" && [dict exists $cfg spec]} {
+        set sp [file join [::wuchop::util::root] spec [dict get $cfg spec].tcl]
+        if {![file readable $sp]} {
+            lappend errs "$path: key spec: no table $sp; expected the name of a table in spec/\
+                ([join [lmap f [lsort [glob -nocomplain -directory [file dirname $sp] *.tcl]] {file rootname [file tail $f]}] {, }])"
+        }
+    }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] CONFIG }
     if {$kind eq "chip"} { ::wuchop::kit::require [dict get $cfg pdk] }
     return $cfg

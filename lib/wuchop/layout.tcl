@@ -509,6 +509,9 @@ proc ::wuchop::cli::pex {opts} {
     lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set dir [job $opts $cfg pex]
     lassign [::wuchop::layout::extract [dict get $cfg pdk] $mag $dir pex] spice dt
+    # what this netlist was extracted from (post-layout results record it; spec holds it)
+    ::wuchop::util::write_atomic [file join $dir provenance.tcl] \
+        "[list mag $mag]\n[list mag_sha [::wuchop::spec::fingerprint $mag]]\n"
     set b [::wuchop::layout::input_balance $spice]
     set r [::wuchop::layout::pex_check $cfg $spice [file join $dir op]]
     set fF {x {format %.3f [expr {$x * 1e15}]}}

@@ -10,6 +10,7 @@ namespace eval ::wuchop::schema {
     variable keys [dict create \
         chip            {word {^[a-z][a-z0-9-]*$}               "chip name; also the configuration's file name"} \
         pdk             {word {^[A-Za-z0-9_]+$}                 "process kit under PDK_ROOT; only sky130A is supported"} \
+        spec            {word {^[a-z][a-z0-9-]*$}               "the chip's spec table spec/NAME.tcl (the brief's rows it is held against)"} \
         supply          {quantity V 1.62 1.98                   "supply voltage (sky130 1.8 V devices, +-10 %)"} \
         vcm             {quantity V 0.0 0.8                     "input common mode for the benches; a pfet pair wants it low"} \
         ibias           {quantity A 100e-9 20e-6                "bias current drawn out of the ibias pin"} \

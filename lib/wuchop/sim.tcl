@@ -11,14 +11,9 @@
 # Runs: tt ss ff (corners, all analyses after one model load), mc (fixed-seed mismatch
 # Monte Carlo on the tt_mm section) and post (the tt benches on another ota1 netlist).
 namespace eval ::wuchop::sim {
-    # corner -> kit .lib section and temperature (C). All at the configuration's supply.
-    variable corners {
-        tt {section tt temp 27}
-        ss {section ss temp -40}
-        ff {section ff temp 85}
-    }
-    variable mc   {section tt_mm temp 27}
-    variable post {section tt temp 27}
+    # The runs' conditions (kit .lib section, temperature) are those spec/ota1.tcl declares:
+    # see `conditions`. The sub-block table whose conditions the ota1 benches run at:
+    variable table ota1
     # Figures a run reports, with the unit they are held in.
     variable units {supply_current uA dc_gain dB ugf MHz phase_ugf deg noise_10 nV/rtHz noise_1k nV/rtHz noise_10k nV/rtHz offset uV sat_margin mV offset_mean uV offset_sigma uV}
     # ota1 devices whose operating point is reported (names in the xschem netlist).
@@ -29,6 +24,13 @@ namespace eval ::wuchop::sim {
     # Noise and AC sweeps (points by count).
     variable noise_sweep {dec 10 10 1e4}
     variable ac_sweep    {dec 20 0.1 1e9}
+}
+
+# conditions -- the `conditions` dict of the ota1 spec table (supply load corners mc post): the
+# one place that says at which section and temperature each run is simulated.
+proc ::wuchop::sim::conditions {} {
+    variable table
+    return [dict get [::wuchop::spec::load [file join [::wuchop::util::root] spec $table.tcl]] conditions]
 }
 
 # ---------------------------------------------------------------------------- models
@@ -379,7 +381,8 @@ proc ::wuchop::sim::read_result {path} {
 # run CFG JOBDIR WHAT NETLIST NJOBS -- the benches: WHAT is a list of tt ss ff mc post; post
 # uses NETLIST as ota1. Writes JOBDIR/results/ota1/*.tcl; returns dict name -> result file.
 proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
-    variable corners; variable mc; variable post; variable units
+    variable units
+    set cond [conditions]
     set kit [dict get $cfg pdk]
     set t0 [::tcl::clock::milliseconds]
     lassign [bench $cfg [file join $jobdir sch]] ota body
@@ -387,14 +390,17 @@ proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
     set runs [dict create]; set meta [dict create]
     foreach name $what {
         switch -- $name {
-            tt - ss - ff { set c [dict get $corners $name]; set net $ota; set devops 1 }
-            mc   { set c $mc; set net $ota; set devops 0 }
+            mc   { set net $ota; set devops 0 }
             post {
                 if {$netlist eq ""} { ::wuchop::util::die "run post: no -netlist PATH given (the layout's extracted ota1)" }
-                set c $post; set net [file normalize $netlist]; set devops 0
+                set net [file normalize $netlist]; set devops 0
                 check_ota_netlist $net
             }
-            default { ::wuchop::util::die "sim: unknown run '$name'; expected tt ss ff mc post" }
+            default { set net $ota; set devops 1 }
+        }
+        set c [::wuchop::spec::run_conditions $cond $name]
+        if {![dict size $c]} {
+            ::wuchop::util::die "sim: unknown run '$name'; expected mc, post or a corner of spec/ota1.tcl ([dict keys [dict get $cond corners]])"
         }
         set sec [dict get $c section]; set temp [dict get $c temp]
         set mf [file join $mdir $sec.spice]
@@ -413,6 +419,7 @@ proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
         dict set runs $name $dir
         dict set meta $name [dict create run $name chip [dict get $cfg chip] section $sec temp_C $temp supply_V [dict get $cfg supply] \
             netlist $net log [file join $dir ngspice.log] units $units config $cfg]
+        if {$name eq "post"} { dict set meta $name [dict merge [dict get $meta $name] [provenance $net]] }
     }
     set done [pool $runs $njobs]
     set out [dict create]; set errs {}
@@ -437,12 +444,30 @@ proc ::wuchop::sim::run {cfg jobdir what netlist njobs} {
     return $out
 }
 
+# provenance NETLIST -- what a post-layout result records of where its netlist came from: the
+# netlist's fingerprint, and the layout (and its fingerprint) that the pex step extracted it
+# from (provenance.tcl beside the netlist). `wuchop spec` holds them against the present files.
+proc ::wuchop::sim::provenance {net} {
+    set p [dict create netlist_sha [::wuchop::spec::fingerprint $net]]
+    set pf [file join [file dirname $net] provenance.tcl]
+    if {[file exists $pf]} {
+        set d [::wuchop::util::read_file $pf]
+        foreach k {mag mag_sha} { if {[dict exists $d $k]} { dict set p $k [dict get $d $k] } }
+    }
+    return $p
+}
+
 # ---------------------------------------------------------------------------- CLI
 
 # sim: wuchop sim ?-config C? ?-run JOB? ?-runs "tt ss ff mc"? ?-netlist PEX? ?-jobs N?
 # With -netlist, post (the tt benches on that ota1 netlist) is added to the runs.
 proc ::wuchop::cli::sim {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
+    # the benches run at the conditions the ota1 table declares: refuse a configuration that
+    # would run them at others (supply, load, MC count and seed)
+    set t [::wuchop::spec::load [file join [::wuchop::util::root] spec $::wuchop::sim::table.tcl]]
+    set errs [::wuchop::spec::config_errors $t $cfg [dict get $opts -config]]
+    if {[llength $errs]} { ::wuchop::util::die [join $errs \n] CONFIG }
     # the flow's folder build/JOB (sch/ models/ sim/ results/ pex/ inside)
     set dir [file dirname [job $opts $cfg sim]]
     set netlist [expr {[dict exists $opts -netlist] ? [dict get $opts -netlist] : ""}]

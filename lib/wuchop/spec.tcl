@@ -1,27 +1,70 @@
-# wuchop::spec -- the specification table (spec/<cell>.tcl), the unmet list (spec/unmet.txt),
-# and the checker that holds every measured figure (corners, MC, post-layout) against them.
+# wuchop::spec -- the specification tables (spec/<table>.tcl), the unmet list (spec/unmet.txt),
+# and the checker that holds every measured figure (corners, MC, post-layout, layout) against them.
+#
+# A table is read in an empty safe interpreter; it may say only
+#   table      {cell CELL title TEXT}   the cell whose results it holds (build/JOB/results/CELL/)
+#   conditions {supply V load F corners {RUN {section S temp C} ...} mc {section S temp C runs N seed N}
+#               post {section S temp C}}     what every run of the table is simulated at
+#   row NAME   {key value ...}          one row (keys in `row_keys`, meanings below)
+# Row keys:
+#   figure   the result figure held against the limit (results/CELL/RUN.tcl, dict `figures`; in an
+#            mc run a figure may instead be per sample, dict `samples`: every sample is held)
+#   unit     unit of figure and limits
+#   min/max  limits (either or both); abs 1 holds |figure| against max
+#   floor    physical lower bound: a value below it is a broken bench, never a pass (noise and
+#            current rows must have one)
+#   runs     runs the row applies to: tt ss ff (corners), mc, post (post-layout), layout (geometry)
+#   class    binding (the default: gates) or stretch (measured and printed, gates nothing)
+#   reason   one line of hand analysis for the limit
+#   how      how the figure is (or will be) measured
+#   brief    the brief's row this serves, as text (printed beside the table)
+#   bmin/bmax  the brief's own figure, as numbers: a limit that differs from it was revised, once,
+#            by at most a factor of 2 (6 dB, 10 degrees), and then `revised` says why
+#   revised  the hand analysis behind a revised limit
 namespace eval ::wuchop::spec {
-    variable runs_known {tt ss ff mc post}
-    # runs that must have results; post is checked when its results are present
-    variable required {tt ss ff mc}
-    variable row_keys {figure unit min max abs runs reason brief}
+    variable runs_known {tt ss ff mc post layout}
+    variable row_keys {figure unit min max abs floor runs class reason how brief bmin bmax revised}
+    variable table_keys {cell title}
+    variable classes {binding stretch}
+    # units whose rows need a physical floor (current and noise rows)
+    variable floor_units {uA nA mA nV/rtHz uV/rtHz}
+    # how far a limit may move from the brief's figure (the brief: a factor of 2, 6 dB, 10 degrees)
+    variable revision {factor 2.0 dB 6.0 deg 10.0}
+    # the configuration key that sets the bench load of a cell (checked against `conditions load`)
+    variable cell_load {ota1 bench.cl}
 }
 
-# load PATH -- the rows of table PATH, in order: a list {name dict name dict ...}. Every
-# problem is reported at once, naming the file, row and key.
+# ---------------------------------------------------------------------------- tables
+
+# load PATH -- the table in PATH as a dict: name (file root), path, table {cell title},
+# conditions, rows {name dict name dict ...} in order. Every problem is reported at once,
+# naming the file, the row and the key.
 proc ::wuchop::spec::load {path} {
-    variable runs_known; variable row_keys
+    variable runs_known; variable row_keys; variable table_keys; variable classes
+    variable floor_units
     set text [::wuchop::util::read_file $path]
     set i [interp create -safe]
     foreach c [$i eval {info commands}] { $i hide $c }
-    set ::wuchop::spec::_rows {}
-    $i alias row ::wuchop::spec::_row
+    set ::wuchop::spec::_t [dict create rows {} table {} conditions {}]
+    foreach c {row table conditions} { $i alias $c ::wuchop::spec::_$c }
     $i alias unknown ::wuchop::spec::_unknown
     set rc [catch {$i invokehidden eval $text} err]
     interp delete $i
     if {$rc} { ::wuchop::util::die "$path: not a spec table: $err" SPEC }
-    set errs {}; set seen {}
-    foreach {name r} $::wuchop::spec::_rows {
+    set t $::wuchop::spec::_t
+    set errs {}
+    # table
+    if {[catch {dict size [dict get $t table]}] || ![dict exists $t table cell]} {
+        lappend errs "$path: `table {cell CELL title TEXT}` missing; expected the cell whose results it holds"
+    } else {
+        foreach k [dict keys [dict get $t table]] {
+            if {$k ni $table_keys} { lappend errs "$path: table: unknown key '$k'; expected one of {$table_keys}" }
+        }
+    }
+    lappend errs {*}[conditions_errors $path [dict get $t conditions]]
+    # rows
+    set seen {}
+    foreach {name r} [dict get $t rows] {
         if {$name in $seen} { lappend errs "$path: row $name: given twice"; continue }
         lappend seen $name
         if {[catch {dict size $r}]} { lappend errs "$path: row $name: expected a dict of keys {$row_keys}"; continue }
@@ -36,32 +79,159 @@ proc ::wuchop::spec::load {path} {
         if {![dict exists $r min] && ![dict exists $r max]} {
             lappend errs "$path: row $name: no limit; expected min, max or both"
         }
-        foreach k {min max} {
-            if {[dict exists $r $k] && ![string is double -strict [dict get $r $k]]} {
-                lappend errs "$path: row $name: $k '[dict get $r $k]' is not a number"
+        foreach k {min max floor bmin bmax} {
+            if {[dict exists $r $k] && ![finite [dict get $r $k]]} {
+                lappend errs "$path: row $name: $k '[dict get $r $k]' is not a finite number"
             }
+        }
+        if {[dict exists $r abs] && [dict get $r abs] ni {0 1}} {
+            lappend errs "$path: row $name: abs '[dict get $r abs]'; expected 0 or 1"
+        }
+        if {[dict exists $r abs] && [dict get $r abs] && ([dict exists $r min] || ![dict exists $r max])} {
+            lappend errs "$path: row $name: abs 1 holds |figure| against max; expected max and no min"
+        }
+        if {[dict exists $r class] && [dict get $r class] ni $classes} {
+            lappend errs "$path: row $name: class '[dict get $r class]'; expected one of {$classes}"
+        }
+        if {[dict exists $r unit] && [dict get $r unit] in $floor_units && ![dict exists $r floor]} {
+            lappend errs "$path: row $name: a [dict get $r unit] row needs a physical floor (key floor):\
+                a zero noise or current is a broken bench, not a pass"
         }
         if {[dict exists $r runs]} {
             foreach run [dict get $r runs] {
-                if {$run ni $runs_known} { lappend errs "$path: row $name: run '$run' unknown; expected some of {$runs_known}" }
+                if {$run ni $runs_known} { lappend errs "$path: row $name: run '$run' unknown; expected some of {$runs_known}" } \
+                elseif {$run ne "layout" && ![dict exists [run_conditions [dict get $t conditions] $run] section]} {
+                    lappend errs "$path: row $name: run '$run' has no conditions; declare it in `conditions`"
+                }
             }
         }
+        lappend errs {*}[revision_errors $path $name $r]
     }
     if {![llength $seen] && ![llength $errs]} { lappend errs "$path: no rows" }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] SPEC }
-    return $::wuchop::spec::_rows
+    return [dict merge $t [dict create name [file rootname [file tail $path]] path $path]]
 }
 
 proc ::wuchop::spec::_row {args} {
     if {[llength $args] != 2} { error "row: expected `row NAME {key value ...}`, got: row $args" }
-    lappend ::wuchop::spec::_rows {*}$args
+    dict lappend ::wuchop::spec::_t rows {*}$args
     return
 }
-proc ::wuchop::spec::_unknown {args} { error "unknown command '[lindex $args 0]' (only `row` is allowed)" }
+proc ::wuchop::spec::_table {d} { dict set ::wuchop::spec::_t table $d; return }
+proc ::wuchop::spec::_conditions {d} { dict set ::wuchop::spec::_t conditions $d; return }
+proc ::wuchop::spec::_unknown {args} {
+    error "unknown command '[lindex $args 0]' (only `table`, `conditions` and `row` are allowed)"
+}
 
-# unmet PATH ROWS -- dict row -> reason of the unmet list (one `ROW reason...` a line, # comments);
-# a missing file is an empty list; a row not in ROWS or without a reason is an error.
-proc ::wuchop::spec::unmet {path rows} {
+# text T -- table T written back as a table file (a derived copy for a test or a planted fault
+# is written with it, never by hand).
+proc ::wuchop::spec::text {t} {
+    set s "# derived from [dict get $t path] (written by wuchop)\ntable [list [dict get $t table]]\n"
+    append s "conditions [list [dict get $t conditions]]\n"
+    foreach {name r} [dict get $t rows] { append s "row [list $name $r]\n" }
+    return $s
+}
+
+# conditions_errors PATH C -- what is wrong with a table's `conditions` dict C.
+proc ::wuchop::spec::conditions_errors {path c} {
+    set errs {}
+    if {[catch {dict size $c}] || ![dict size $c]} {
+        return [list "$path: `conditions {supply V load F corners {...} mc {...} post {...}}` missing"]
+    }
+    foreach k [dict keys $c] {
+        if {$k ni {supply load corners mc post}} {
+            lappend errs "$path: conditions: unknown key '$k'; expected supply load corners mc post"
+        }
+    }
+    foreach k {supply load} {
+        if {![dict exists $c $k] || ![finite [dict get $c $k]] || [dict get $c $k] <= 0} {
+            lappend errs "$path: conditions: $k missing or not a positive number (SI: V, F)"
+        }
+    }
+    set runs {}
+    if {[dict exists $c corners]} { dict for {run rc} [dict get $c corners] { lappend runs $run $rc } }
+    foreach k {mc post} { if {[dict exists $c $k]} { lappend runs $k [dict get $c $k] } }
+    foreach {run rc} $runs {
+        foreach k [expr {$run eq "mc" ? {section temp runs seed} : {section temp}}] {
+            if {[catch {dict exists $rc $k} e] || !$e} {
+                lappend errs "$path: conditions: run $run: key $k missing"
+            } elseif {$k ne "section" && ![finite [dict get $rc $k]]} {
+                lappend errs "$path: conditions: run $run: $k '[dict get $rc $k]' is not a number"
+            }
+        }
+    }
+    return $errs
+}
+
+# run_conditions C RUN -- the conditions of RUN (tt ss ff from corners, mc, post), or {}.
+proc ::wuchop::spec::run_conditions {c run} {
+    if {[dict exists $c corners $run]} { return [dict get $c corners $run] }
+    if {$run in {mc post} && [dict exists $c $run]} { return [dict get $c $run] }
+    return {}
+}
+
+# revision_errors PATH NAME ROW -- a limit that differs from the brief's figure (bmin, bmax) must
+# say why (revised) and stay within the allowed revision (a factor of 2, 6 dB, 10 degrees).
+proc ::wuchop::spec::revision_errors {path name r} {
+    set errs {}
+    foreach {k b} {min bmin max bmax} {
+        if {![dict exists $r $b]} continue
+        if {![dict exists $r $k]} { lappend errs "$path: row $name: $b given without $k"; continue }
+        set lim [dict get $r $k]; set bf [dict get $r $b]
+        if {$lim == $bf} continue
+        if {![dict exists $r revised] || [string trim [dict get $r revised]] eq ""} {
+            lappend errs "$path: row $name: $k $lim differs from the brief's $bf; expected `revised` with the hand analysis"
+        }
+        if {![revision_ok [dict get $r unit] $lim $bf]} {
+            lappend errs "$path: row $name: $k $lim is more than [revision_text [dict get $r unit]] from the brief's $bf"
+        }
+    }
+    return $errs
+}
+
+# revision_ok UNIT LIMIT BRIEF -- is LIMIT within the allowed revision of the brief's figure?
+proc ::wuchop::spec::revision_ok {unit lim bf} {
+    variable revision
+    switch -- $unit {
+        dB  { return [expr {abs($lim - $bf) <= [dict get $revision dB]}] }
+        deg { return [expr {abs($lim - $bf) <= [dict get $revision deg]}] }
+    }
+    if {$lim == 0 || $bf == 0 || ($lim < 0) != ($bf < 0)} { return 0 }
+    set f [dict get $revision factor]
+    set q [expr {$lim / double($bf)}]
+    return [expr {$q <= $f && $q >= 1.0 / $f}]
+}
+
+proc ::wuchop::spec::revision_text {unit} {
+    variable revision
+    switch -- $unit {
+        dB  { return "[format %g [dict get $revision dB]] dB" }
+        deg { return "[format %g [dict get $revision deg]] degrees" }
+    }
+    return "a factor of [format %g [dict get $revision factor]]"
+}
+
+# finite V -- is V a finite number (not NaN, not infinite, not text)?
+proc ::wuchop::spec::finite {v} {
+    return [expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}]
+}
+
+# next_after X DIR -- the nearest double above (DIR 1) or below (DIR -1) X: the least step past
+# a limit.
+proc ::wuchop::spec::next_after {x dir} {
+    set x [expr {double($x)}]
+    set d [expr {$x == 0 ? 4.9406564584124654e-324 : abs($x) * 2.220446049250313e-16}]
+    while {$x + $dir * $d == $x} { set d [expr {$d * 2}] }
+    while {$x + $dir * $d / 2.0 != $x} { set d [expr {$d / 2.0}] }
+    return [expr {$x + $dir * $d}]
+}
+
+# ---------------------------------------------------------------------------- unmet list
+
+# unmet PATH TABLES -- dict "TABLE/ROW" -> reason of the unmet list (one `TABLE/ROW reason...`
+# a line, # comments); a missing file is an empty list; a row not in TABLES (dict name -> table)
+# or without a reason is an error.
+proc ::wuchop::spec::unmet {path tables} {
     set u [dict create]
     if {![file exists $path]} { return $u }
     set n 0; set errs {}
@@ -69,15 +239,25 @@ proc ::wuchop::spec::unmet {path rows} {
         incr n
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set name [lindex [split $line] 0]
-        set why [string trim [string range $line [string length $name] end]]
-        if {![dict exists $rows $name]} { lappend errs "$path:$n: row '$name' is not in the spec table" }
-        if {$why eq ""} { lappend errs "$path:$n: row '$name' has no reason; expected `ROW reason`" }
-        dict set u $name $why
+        set key [lindex [split $line] 0]
+        set why [string trim [string range $line [string length $key] end]]
+        lassign [split $key /] tn rn
+        if {[llength [split $key /]] != 2} {
+            lappend errs "$path:$n: '$key': expected TABLE/ROW (e.g. ota1/noise_10)"
+        } elseif {![dict exists $tables $tn]} {
+            lappend errs "$path:$n: table '$tn' is not checked here; expected one of {[dict keys $tables]}"
+        } elseif {![dict exists [dict get $tables $tn rows] $rn]} {
+            lappend errs "$path:$n: row '$rn' is not in the spec table [dict get $tables $tn path]"
+        }
+        if {$why eq ""} { lappend errs "$path:$n: '$key' has no reason; expected `TABLE/ROW reason`" }
+        if {[dict exists $u $key]} { lappend errs "$path:$n: '$key' listed twice" }
+        dict set u $key $why
     }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] SPEC }
     return $u
 }
+
+# ---------------------------------------------------------------------------- results
 
 # results JOBDIR CELL -- dict run -> result dict of the results files of CELL present in JOBDIR.
 proc ::wuchop::spec::results {jobdir cell} {
@@ -90,131 +270,305 @@ proc ::wuchop::spec::results {jobdir cell} {
     return $res
 }
 
-# check ROWS RESULTS UNMET -- the table lines: dicts {row run value unit limit margin pct status};
-# status is pass, FAIL, unmet (failing but listed unmet) or missing (no result: a failure).
-proc ::wuchop::spec::check {rows results unmet} {
-    variable required
+# fingerprint PATH -- sha256 of the text of PATH without Magic's timestamp lines (a layout
+# written again from the same sizes is the same layout).
+proc ::wuchop::spec::fingerprint {path} {
+    package require sha256
+    set t [regsub -all -line {^timestamp .*$} [::wuchop::util::read_file $path] ""]
+    return [::sha2::sha256 -hex -- $t]
+}
+
+# stale RES RUN CFG JOBDIR CONDITIONS -- why result RES of RUN does not describe the present
+# design ("" when it does): made from another configuration, at other conditions than the table
+# declares, or (post, layout) from a layout or extraction that has changed since.
+proc ::wuchop::spec::stale {res run cfg jobdir cond} {
+    if {[dict exists $res config]} {
+        set rc [dict get $res config]
+        foreach k [dict keys $cfg] {
+            if {![dict exists $rc $k] || [dict get $rc $k] ne [dict get $cfg $k]} {
+                set was [expr {[dict exists $rc $k] ? [dict get $rc $k] : "none"}]
+                return "made with $k = $was, the configuration has [dict get $cfg $k]"
+            }
+        }
+    } else {
+        return "the result does not say which configuration made it"
+    }
+    set want [run_conditions $cond $run]
+    foreach {k rk} {section section temp temp_C} {
+        if {![dict exists $want $k]} continue
+        if {![dict exists $res $rk] || [dict get $res $rk] ne [dict get $want $k]} {
+            return "ran with $k [::wuchop::util::dget $res $rk none], the table declares [dict get $want $k]"
+        }
+    }
+    if {$run eq "post"} {
+        foreach k {netlist netlist_sha mag mag_sha} {
+            if {![dict exists $res $k]} { return "the result does not record its $k" }
+        }
+        set net [dict get $res netlist]
+        if {![file exists $net]} { return "its netlist $net is gone" }
+        if {[fingerprint $net] ne [dict get $res netlist_sha]} { return "its netlist $net changed since it ran" }
+        set mag [file join $jobdir layout ota1.mag]
+        if {![file exists $mag]} { return "no layout $mag" }
+        if {[fingerprint $mag] ne [dict get $res mag_sha]} { return "the layout $mag changed since its extraction" }
+    }
+    return ""
+}
+
+# ---------------------------------------------------------------------------- the check
+
+# verdict ROW V -- {status margin pct note} of value V against ROW: status pass, FAIL (past a
+# limit, below the floor, or not a finite number) or miss (a stretch row past its limit).
+proc ::wuchop::spec::verdict {r v} {
+    if {![finite $v]} { return [list FAIL "" "" "figure '$v' is not a finite number (NaN or infinite): a broken bench"] }
+    if {[dict exists $r floor] && $v < [dict get $r floor]} {
+        return [list FAIL "" "" "below the physical floor [dict get $r floor] [dict get $r unit]: a broken bench, not a pass"]
+    }
+    set x [expr {[::wuchop::util::dget $r abs 0] ? abs($v) : $v}]
+    set margin ""; set pct ""
+    foreach {k sgn} {min 1 max -1} {
+        if {![dict exists $r $k]} continue
+        set lim [dict get $r $k]
+        set m [expr {$sgn * ($x - $lim)}]
+        set p [expr {$lim == 0 ? 0.0 : 100.0 * $m / abs($lim)}]
+        if {$margin eq "" || $m < $margin} { set margin $m; set pct $p }
+    }
+    if {$margin >= 0} { return [list pass $margin $pct ""] }
+    if {[::wuchop::util::dget $r class binding] eq "stretch"} { return [list miss $margin $pct "stretch row: printed, gates nothing"] }
+    return [list FAIL $margin $pct ""]
+}
+
+# check TABLE RESULTS UNMET ?STALE? -- the table lines: dicts {row run value unit limit margin pct
+# status note}. status: pass; FAIL; miss (stretch, past its limit: gates nothing); missing (no
+# result, no figure, or a stale result: a failure); unmet (a FAIL or missing of a row the unmet
+# list holds). A value that is not finite or lies below the floor fails whatever the list says.
+# STALE is a dict run -> reason for results that do not describe the present design.
+proc ::wuchop::spec::check {t results unmet {stale {}}} {
     set lines {}
-    foreach {name r} $rows {
+    set tn [dict get $t name]
+    foreach {name r} [dict get $t rows] {
+        set listed [dict exists $unmet $tn/$name]
         foreach run [dict get $r runs] {
-            set l [dict create row $name run $run unit [dict get $r unit] value "" limit [limit_text $r] margin "" pct ""]
+            set l [dict create row $name run $run unit [dict get $r unit] value "" limit [limit_text $r] \
+                margin "" pct "" note "" samples ""]
+            set fig [dict get $r figure]
             if {![dict exists $results $run]} {
-                if {$run ni $required} continue
-                dict set l status missing
-                if {[dict exists $unmet $name]} { dict set l status unmet }
-                lappend lines $l; continue
+                dict set l status missing; dict set l note "no result of run $run"
+            } elseif {[dict exists $stale $run]} {
+                dict set l status missing; dict set l note "stale result: [dict get $stale $run]"
+            } else {
+                set res [dict get $results $run]
+                if {[dict exists $res figures $fig]} {
+                    set vals [list [dict get $res figures $fig]]
+                } elseif {[dict exists $res samples $fig]} {
+                    set vals [dict get $res samples $fig]
+                    dict set l samples [llength $vals]
+                } else {
+                    set vals {}
+                }
+                if {![llength $vals]} {
+                    dict set l status missing; dict set l note "run $run reports no $fig"
+                } else {
+                    # the worst value: a failure before a pass, then the least margin
+                    set worst ""
+                    foreach v $vals {
+                        set vd [verdict $r $v]
+                        set rank [expr {[lindex $vd 0] eq "FAIL" ? 0 : ([lindex $vd 0] eq "miss" ? 1 : 2)}]
+                        set m [lindex $vd 1]
+                        if {$worst eq "" || $rank < [lindex $worst 0] ||
+                            ($rank == [lindex $worst 0] && $m ne "" && ([lindex $worst 2] eq "" || $m < [lindex $worst 2]))} {
+                            set worst [list $rank $v {*}$vd]
+                        }
+                    }
+                    lassign $worst - v st m p note
+                    dict set l value $v; dict set l margin $m; dict set l pct $p; dict set l status $st
+                    if {[llength $vals] > 1} { set note [string trim "worst of [llength $vals] samples. $note"] }
+                    dict set l note $note
+                    if {$st eq "FAIL" && $m eq ""} { dict set l hard 1 }
+                }
             }
-            set figs [dict get $results $run figures]
-            if {![dict exists $figs [dict get $r figure]]} {
-                dict set l status missing
-                if {[dict exists $unmet $name]} { dict set l status unmet }
-                lappend lines $l; continue
-            }
-            set v [dict get $figs [dict get $r figure]]
-            set x [expr {[dict exists $r abs] && [dict get $r abs] ? abs($v) : $v}]
-            set margin ""; set pct ""
-            foreach {k sgn} {min 1 max -1} {
-                if {![dict exists $r $k]} continue
-                set lim [dict get $r $k]
-                set m [expr {$sgn * ($x - $lim)}]
-                set p [expr {$lim == 0 ? 0.0 : 100.0 * $m / abs($lim)}]
-                if {$margin eq "" || $m < $margin} { set margin $m; set pct $p }
-            }
-            dict set l value $v
-            dict set l margin $margin
-            dict set l pct $pct
-            dict set l status [expr {$margin >= 0 ? "pass" : ([dict exists $unmet $name] ? "unmet" : "FAIL")}]
+            if {$listed && [dict get $l status] in {FAIL missing} && ![dict exists $l hard]} { dict set l status unmet }
             lappend lines $l
         }
     }
     return $lines
 }
 
+# met_listed TABLE LINES UNMET -- rows of TABLE the unmet list holds that pass in every run.
+proc ::wuchop::spec::met_listed {t lines unmet} {
+    set out {}
+    set tn [dict get $t name]
+    foreach {name r} [dict get $t rows] {
+        if {![dict exists $unmet $tn/$name]} continue
+        set st [lsort -unique [lmap l $lines {expr {[dict get $l row] eq $name ? [dict get $l status] : [continue]}}]]
+        if {$st eq "pass"} { lappend out $name }
+    }
+    return $out
+}
+
 proc ::wuchop::spec::limit_text {r} {
-    set a [expr {[dict exists $r abs] && [dict get $r abs] ? "|x| " : ""}]
+    set a [expr {[::wuchop::util::dget $r abs 0] ? "|x| " : ""}]
     if {[dict exists $r min] && [dict exists $r max]} { return "[dict get $r min]..[dict get $r max]" }
     if {[dict exists $r min]} { return ">= [dict get $r min]" }
     return "${a}<= [dict get $r max]"
 }
 
-# table LINES -- the printed table.
-proc ::wuchop::spec::table {lines} {
-    set fmt "%-15s %-5s %11s %-8s %-11s %-18s %8s  %s"
-    set t [format $fmt row run value unit limit margin margin% status]\n
+# brief_text ROW -- the brief's figure of ROW as a limit ("" when the row has none).
+proc ::wuchop::spec::brief_text {r} {
+    set b [dict create]
+    foreach {k bk} {min bmin max bmax} { if {[dict exists $r $bk]} { dict set b $k [dict get $r $bk] } }
+    if {![dict size $b]} { return "" }
+    if {[dict exists $r abs]} { dict set b abs [dict get $r abs] }
+    return [limit_text $b]
+}
+
+# fmtv V -- a value as printed: 4 digits, "-" for none, the text itself when it is not finite
+# (NaN may not enter an expr).
+proc ::wuchop::spec::fmtv {v} {
+    if {[string equal $v ""]} { return - }
+    if {![finite $v]} { return $v }
+    return [format %.4g $v]
+}
+
+# table T LINES -- the printed table, the brief's figure beside each limit.
+proc ::wuchop::spec::table {t lines} {
+    set fmt "%-15s %-6s %11s %-8s %-13s %-13s %-18s %8s  %s"
+    set out [format $fmt row run value unit limit brief margin margin% status]\n
+    set rows [dict get $t rows]
     foreach l $lines {
         set v [dict get $l value]; set m [dict get $l margin]; set p [dict get $l pct]
-        append t [format $fmt [dict get $l row] [dict get $l run] \
-            [expr {$v eq "" ? "-" : [format %.4g $v]}] [dict get $l unit] [dict get $l limit] \
+        set b [brief_text [dict get $rows [dict get $l row]]]
+        set st [dict get $l status]
+        if {[dict get $l note] ne ""} { append st " ([dict get $l note])" }
+        append out [format $fmt [dict get $l row] [dict get $l run] \
+            [fmtv $v] [dict get $l unit] [dict get $l limit] \
+            [expr {$b eq "" ? "-" : $b}] \
             [expr {$m eq "" ? "-" : "[format %+.4g $m] [dict get $l unit]"}] [expr {$p eq "" ? "-" : [format %+.1f%% $p]}] \
-            [dict get $l status]] \n
+            $st] \n
     }
-    return $t
+    return $out
 }
 
-# summary ROWS LINES -- the CACE-style summary (markdown): a line a row with its limits, the
-# lowest, typical (tt) and highest value over every run it names, and one status.
-proc ::wuchop::spec::summary {rows lines} {
-    set t "| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach {name r} $rows {
+# summary T LINES -- the CACE-style summary (markdown): a line a row with its limits (the
+# brief's figure beside a limit), the lowest, typical (tt) and highest value over every run it
+# names, and one status.
+proc ::wuchop::spec::summary {t lines} {
+    set s "| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |\n"
+    append s "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach {name r} [dict get $t rows] {
         set mine [lmap l $lines {expr {[dict get $l row] eq $name ? $l : [continue]}}]
-        set vals [lmap l $mine {expr {[dict get $l value] eq "" ? [continue] : [dict get $l value]}}]
-        set typ [lmap l $mine {expr {[dict get $l run] eq "tt" && [dict get $l value] ne "" ? [dict get $l value] : [continue]}}]
+        set vals {}; set typ {}
+        foreach l $mine {
+            set v [dict get $l value]
+            if {![finite $v]} continue
+            lappend vals $v
+            if {[dict get $l run] eq "tt"} { lappend typ $v }
+        }
         set stats [lsort -unique [lmap l $mine {dict get $l status}]]
-        set status [expr {"FAIL" in $stats || "missing" in $stats ? "Fail" : ("unmet" in $stats ? "Unmet" : "Pass")}]
+        set status [expr {"FAIL" in $stats || "missing" in $stats ? "Fail" :
+            ("unmet" in $stats ? "Unmet" : ("miss" in $stats ? "Miss (stretch)" : "Pass"))}]
         set u [dict get $r unit]
-        set a [expr {[dict exists $r abs] && [dict get $r abs] ? "abs " : ""}]
-        append t "| $name ($u) | ngspice | [join [dict get $r runs] {, }] |\
-            [expr {[dict exists $r min] ? [dict get $r min] : "-"}] |\
+        set a [expr {[::wuchop::util::dget $r abs 0] ? "abs " : ""}]
+        set cls [expr {[::wuchop::util::dget $r class binding] eq "stretch" ? ", stretch" : ""}]
+        set lim {}
+        foreach {k bk pre} [list min bmin "" max bmax $a] {
+            set x [expr {[dict exists $r $k] ? "$pre[dict get $r $k]" : "-"}]
+            if {[dict exists $r $bk] && [dict get $r $bk] != [dict get $r $k]} { append x " (brief $pre[dict get $r $bk])" }
+            lappend lim $x
+        }
+        append s "| $name ($u$cls) | ngspice | [join [dict get $r runs] {, }] |\
+            [lindex $lim 0] |\
             [expr {[llength $vals] ? [format %.4g [tcl::mathfunc::min {*}$vals]] : "-"}] | - |\
             [expr {[llength $typ] ? [format %.4g [lindex $typ 0]] : "-"}] |\
-            [expr {[dict exists $r max] ? "$a[dict get $r max]" : "-"}] |\
+            [lindex $lim 1] |\
             [expr {[llength $vals] ? [format %.4g [tcl::mathfunc::max {*}$vals]] : "-"}] | $status |\n"
     }
-    return $t
+    return $s
 }
 
-# spec: wuchop spec ?-config C? ?-run JOB? ?-spec spec/ota1.tcl? ?-unmet spec/unmet.txt?
-# Holds build/JOB/results/*.tcl against the table; prints the table and the unmet list; fails
-# (exit 1) when a row fails or a required result is missing, unless the row is listed unmet.
-proc ::wuchop::cli::spec {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
-    set dir [file dirname [job $opts $cfg sim]]
+# ---------------------------------------------------------------------------- the step
+
+# tables_of OPTS CFG -- the spec tables a run is held against: -spec PATH (one table), else the
+# sub-block table spec/ota1.tcl and the chip's own table (configuration key spec: spec/NAME.tcl).
+proc ::wuchop::spec::tables_of {opts cfg} {
     set root [::wuchop::util::root]
-    set sp [expr {[dict exists $opts -spec] ? [dict get $opts -spec] : [file join $root spec ota1.tcl]}]
-    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join $root spec unmet.txt]}]
-    set rows [::wuchop::spec::load $sp]
-    set unmet [::wuchop::spec::unmet $up $rows]
-    set results [::wuchop::spec::results $dir ota1]
-    set rdir [file join $dir results ota1]
-    if {![dict size $results]} {
-        puts "spec: no results in $rdir: run `wuchop sim -config [dict get $opts -config] -run [dict get $opts -run]` first"
-    }
-    # results must come from this configuration (not a stale run with other sizes)
-    dict for {run r} $results {
-        if {![dict exists $r config]} continue
-        set rc [dict get $r config]
-        foreach k [dict keys $cfg] {
-            if {![dict exists $rc $k] || [dict get $rc $k] ne [dict get $cfg $k]} {
-                set was [expr {[dict exists $rc $k] ? [dict get $rc $k] : "none"}]
-                ::wuchop::util::die "$rdir: results of run $run were made with $k = $was, the configuration\
-                    [dict get $opts -config] has [dict get $cfg $k]; expected results of this configuration\
-                    (rerun `wuchop sim`)" SPEC
-            }
+    if {[dict exists $opts -spec]} { return [list [dict get $opts -spec]] }
+    return [list [file join $root spec ota1.tcl] [file join $root spec [dict get $cfg spec].tcl]]
+}
+
+# config_errors T CFG CFGPATH -- where the configuration disagrees with the conditions the
+# table declares: supply, MC count and seed, and the load where the configuration holds the
+# bench's load of the table's cell (cell_load).
+proc ::wuchop::spec::config_errors {t cfg cfgpath} {
+    variable cell_load
+    set c [dict get $t conditions]
+    set tp [dict get $t path]
+    set pairs [list supply supply]
+    if {[dict exists $cell_load [dict get $t table cell]]} { lappend pairs load [dict get $cell_load [dict get $t table cell]] }
+    set errs {}
+    foreach {ck key} $pairs {
+        if {abs([dict get $cfg $key] - [dict get $c $ck]) > 1e-9 * abs([dict get $c $ck])} {
+            lappend errs "$cfgpath: key $key is [dict get $cfg $key]; $tp declares $ck [dict get $c $ck]"
         }
     }
-    set lines [::wuchop::spec::check $rows $results $unmet]
-    puts "spec [file tail $sp] on $rdir ([dict get $cfg chip], [::wuchop::schema::fmt [dict get $cfg supply] V], the brief's binding rows are at 1.8 V;\
-        runs: [join [dict keys $results] { }])"
-    puts -nonewline [::wuchop::spec::table $lines]
-    ::wuchop::util::write_atomic [file join $dir results summary.md] [::wuchop::spec::summary $rows $lines]
-    set briefs {}
-    foreach {name r} $rows { if {[dict exists $r brief]} { lappend briefs "  $name: [dict get $r brief]" } }
-    if {[llength $briefs]} { puts "brief figures these rows serve:\n[join $briefs \n]" }
-    puts "unmet list ([file tail $up]): [expr {[dict size $unmet] ? "[dict size $unmet] rows" : "empty"}]"
+    foreach {ck key} {runs mc.runs seed mc.seed} {
+        if {[dict exists $c mc $ck] && [dict get $cfg $key] != [dict get $c mc $ck]} {
+            lappend errs "$cfgpath: key $key is [dict get $cfg $key]; $tp declares mc $ck [dict get $c mc $ck]"
+        }
+    }
+    return $errs
+}
+
+# spec: wuchop spec ?-config C? ?-run JOB? ?-spec spec/T.tcl? ?-unmet spec/unmet.txt?
+# Holds build/JOB/results/CELL/*.tcl against each table; prints each table, the brief's figures
+# and the unmet list; fails (exit 1) when a row fails or is missing unless the unmet list holds it,
+# when a figure is not finite or below its floor, or when the list holds a row that is met.
+proc ::wuchop::cli::spec {opts} {
+    set cfgpath [dict get $opts -config]
+    set cfg [::wuchop::config::load $cfgpath]
+    set dir [file dirname [job $opts $cfg sim]]
+    set root [::wuchop::util::root]
+    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join $root spec unmet.txt]}]
+    set tables [dict create]
+    foreach p [::wuchop::spec::tables_of $opts $cfg] {
+        set t [::wuchop::spec::load $p]
+        dict set tables [dict get $t name] $t
+    }
+    set unmet [::wuchop::spec::unmet $up $tables]
+    set bad {}; set met {}; set summary ""; set total 0; set nu 0; set nmiss 0
+    dict for {tn t} $tables {
+        set cell [dict get $t table cell]
+        set errs [::wuchop::spec::config_errors $t $cfg $cfgpath]
+        if {[llength $errs]} { ::wuchop::util::die [join $errs \n] SPEC }
+        set results [::wuchop::spec::results $dir $cell]
+        set stale [dict create]
+        dict for {run r} $results {
+            set why [::wuchop::spec::stale $r $run $cfg $dir [dict get $t conditions]]
+            if {$why ne ""} { dict set stale $run $why }
+        }
+        set lines [::wuchop::spec::check $t $results $unmet $stale]
+        set c [dict get $t conditions]
+        puts "\nspec $tn ([dict get $t table title]) on [file join $dir results $cell]:\
+            [::wuchop::schema::fmt [dict get $c supply] V], load [::wuchop::schema::fmt [dict get $c load] F];\
+            runs with results: [expr {[dict size $results] ? [join [dict keys $results] { }] : "none"}]"
+        puts -nonewline [::wuchop::spec::table $t $lines]
+        append summary "### $tn: [dict get $t table title]\n\n[::wuchop::spec::summary $t $lines]\n"
+        foreach l $lines {
+            incr total
+            switch -- [dict get $l status] {
+                FAIL - missing { lappend bad "$tn/[dict get $l row]/[dict get $l run]" }
+                unmet { incr nu }
+                miss  { incr nmiss }
+            }
+        }
+        foreach name [::wuchop::spec::met_listed $t $lines $unmet] { lappend met $tn/$name }
+    }
+    ::wuchop::util::write_atomic [file join $dir results summary.md] $summary
+    puts "\nunmet list ([file tail $up]): [expr {[dict size $unmet] ? "[dict size $unmet] rows" : "empty"}]"
     dict for {k v} $unmet { puts "  $k: $v" }
-    set bad [lmap l $lines {expr {[dict get $l status] in {FAIL missing} ? "[dict get $l row]/[dict get $l run]" : [continue]}}]
-    set nu [llength [lmap l $lines {expr {[dict get $l status] eq "unmet" ? 1 : [continue]}}]]
-    puts "[llength $lines] checks: [expr {[llength $lines] - [llength $bad] - $nu}] pass, [llength $bad] fail, $nu unmet"
-    if {[llength $bad]} { ::wuchop::util::die "failing rows: [join $bad {, }]" SPEC }
+    foreach m $met { puts "  $m: met in every run: remove it from the list" }
+    puts "$total checks: [expr {$total - [llength $bad] - $nu - $nmiss}] pass, [llength $bad] fail, $nu unmet, $nmiss stretch miss"
+    set msg {}
+    if {[llength $bad]} { lappend msg "failing rows: [join $bad {, }]" }
+    if {[llength $met]} { lappend msg "met, remove from the unmet list ([file tail $up]): [join $met {, }]" }
+    if {[llength $msg]} { ::wuchop::util::die [join $msg "; "] SPEC }
 }
