@@ -472,10 +472,13 @@ proc ::wuchop::spec::summary {t lines} {
         set lim {}
         foreach {k bk pre} [list min bmin "" max bmax $a] {
             set x [expr {[dict exists $r $k] ? "$pre[dict get $r $k]" : "-"}]
-            if {[dict exists $r $bk] && [dict get $r $bk] != [dict get $r $k]} { append x " (brief $pre[dict get $r $bk])" }
+            if {[dict exists $r $bk]} {
+                append x [expr {[dict get $r $bk] == [dict get $r $k] ? " (= brief)" : " (brief $pre[dict get $r $bk])"}]
+            }
             lappend lim $x
         }
-        append s "| $name ($u$cls) | ngspice | [join [dict get $r runs] {, }] |\
+        set tool [expr {[dict get $r runs] eq "layout" ? "magic" : "ngspice"}]
+        append s "| $name ($u$cls) | $tool | [join [dict get $r runs] {, }] |\
             [lindex $lim 0] |\
             [expr {[llength $vals] ? [format %.4g [tcl::mathfunc::min {*}$vals]] : "-"}] | - |\
             [expr {[llength $typ] ? [format %.4g [lindex $typ 0]] : "-"}] |\

@@ -13,8 +13,9 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   output or logs (all go to `build/`, which git ignores).
 - A spec limit changes once, for a written engineering reason (hand analysis), by a factor of 2
   at most; the brief's figure is printed beside it. Waive no rule.
-- A figure not yet met stays in ONE list that CI prints: `spec/unmet.txt`. No release while it
-  holds a row; from the first release on, a miss fails CI. A failing row not in the list fails CI.
+- A figure not yet met stays in ONE list that CI prints: `spec/unmet.txt` (`TABLE/ROW reason`).
+  No release while it holds a row; from the first release on, a miss fails CI. A failing or
+  missing row not in the list fails CI; a listed row that is met fails CI until it is removed.
 - Ask a package registry only for packages the project imports, never for another project's
   source or test data; what was refused is not asked for again by another name, route or site.
 - Never tune for the build host (gcc 12.2 miscompiles under its native-arch flag). Never write into `$PDK_ROOT`: Magic needs `extract do local` and
@@ -28,12 +29,15 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   limits by count, never by seconds. Test inputs the project writes go in `tests/cases/`,
   files from elsewhere in `tests/fixtures/`.
 - An unknown or missing kit is `nokit: <name>`, never a silent pass.
-- Every gate (spec, DRC, LVS, PEX) is shown to fail on a planted fault, in a copy in a run folder.
+- Every gate (spec, DRC, LVS, guard, PEX) is shown to fail on a planted fault, in a copy in a run
+  folder, and to fail just past its limit while passing at it, on each side it has.
+- A test runs at least one `expect` and never returns early: the harness fails it otherwise.
 
 ## Code style
 - Tcl packages with namespaces; short procs whose names say what they return; one place per
   fact: the config schema (`lib/wuchop/schema.tcl`), the ota1 device list
-  (`::wuchop::xschem::ota1_devices`), the spec table (`spec/ota1.tcl`), the layout rule dict
+  (`::wuchop::xschem::ota1_devices`), the spec tables (`spec/ecg-lead.tcl`, the brief's rows;
+  `spec/ota1.tcl`, the sub-block) with the conditions each run is simulated at, the layout rule dict
   (`mag/ota1.tcl`), the ripple model's tolerances and options (`::wuchop::ripple`), the
   macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`, `::wuchop::macro::tol`).
 - Makefile targets are the interface to every step (`make drc`, `make lvs`, `make pex`, `make sim`).

@@ -5,23 +5,26 @@ SKY130. It is written in Tcl and drives ngspice 45, xschem 3.4, Magic 8.3 and ne
 `$PDK_ROOT/sky130A`, with models from `libs.tech/combined/sky130.lib.spice`. The brief is in
 `../shared/reference/brief.txt` and the working rules are in `DEVELOPERS.md`.
 
-**Status: the spine and the ripple model.** One cell, `ota1`, goes through every sign-off gate.
+**Status: the spine, the ripple model and the brief's table.** One cell, `ota1`, goes through
+every sign-off gate, each shown to fail just past its limit.
 `ota1` is the first stage of the ecg-lead two-stage Miller core, and the gates run from
 configuration to post-layout. The ripple model (brief requirement 1) is code, `wuchop ripple`,
-proven against ngspice on a linear macromodel over the brief's three sweeps (below). Later
-issues widen this: the full CCIA, gm/ID sizing and the hand-over views.
+proven against ngspice on a linear macromodel over the brief's three sweeps (below). The brief's
+table for the ecg-lead CCIA is the spec; none of its rows is measured yet, and all stand in the
+unmet list. Later issues widen this: the full CCIA, gm/ID sizing and the hand-over views.
 
 ## Set-up and the two commands
 
-The `chip` machine kind already has every EDA tool and the kit. You need `tclsh` 8.6, ngspice,
-xschem, magic, netgen, `$PDK_ROOT/sky130A`, for the ripple plots Debian's `gnuplot-nox` (ngspice's
-`gnuplot` command calls it), and for `make png`, KLayout's Python. `.ci/run` installs
-`gnuplot-nox` with apt-get when it is missing. `make tools` checks all of these and names anything
-missing. A missing kit is reported as `nokit: sky130A`.
+The `chip` machine kind already has every EDA tool and the kit. wuchop needs `tclsh` 8.6 with
+tcllib, ngspice, xschem, magic, netgen, awk, `$PDK_ROOT/sky130A`, and for the ripple plots Debian's
+`gnuplot-nox` (ngspice's `gnuplot` command calls it); `make png` also needs KLayout's Python.
+`tools/setup.sh` installs the Debian packages (tcl, tcllib, gawk, make, gnuplot-nox) with apt-get
+when they are missing, then checks the EDA tools and the kit and names whatever is missing (a
+missing kit is `nokit: sky130A`). On a fresh machine:
 
 ```sh
-make          # main job: ota1 of configs/ecg-lead.cfg through every gate, then the spec table
-make test     # the tests (what CI runs: .ci/run); ends with "N passed, N failed"
+bash tools/setup.sh && make        # main job: ecg-lead through every gate, then both spec tables
+bash tools/setup.sh && make test   # the tests (what CI runs: .ci/run); ends with "N passed, N failed"
 ```
 
 `make` runs the following, in order. Each is a target of its own, and each fails the run on a
@@ -29,15 +32,16 @@ miss:
 
 | target | what it does | gate |
 |---|---|---|
+| `make setup` | `tools/setup.sh`: Debian packages when missing, then `make tools` | a missing tool or kit is named |
 | `make check` | reads `configs/ecg-lead.cfg` against the schema | any bad key, unit or value: error naming the file, the key and what was expected |
 | `make sch` | writes `ota1.sch`; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as configured |
-| `make sim` | xschem bench `tb_ota1.sch`; ngspice at tt 27 C, ss -40 C, ff 85 C (one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42) | - |
+| `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, ss -40 C, ff 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42) | a configuration whose supply, load or MC count and seed differ from the table's conditions |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
 | `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair |
 | `make lvs` | Magic extraction vs the xschem netlist in netgen | "Circuits match uniquely", no property errors, six pins |
 | `make pex` | extraction with parasitic C (`cthresh 0`) | ngspice `.op` check |
 | `make postsim` | the tt benches on the PEX netlist | - |
-| `make spec` | holds every figure against `spec/ota1.tcl` and prints the table and the unmet list | a failing row not in `spec/unmet.txt` |
+| `make spec` | holds every figure against `spec/ota1.tcl` (the sub-block) and `spec/ecg-lead.tcl` (the brief's rows), prints both tables with the brief's figures and the unmet list | a failing or missing row not in `spec/unmet.txt`; a listed row that is met; any NaN or sub-floor figure |
 | `make png` | a picture of the layout (KLayout) | - |
 | `make ripple` | the ripple model against the macromodel: 22 ngspice transients (three sweeps and the paper's prototype) | closed forms within 5 % where valid, exact model within 2 %, the paper's trends |
 | `make ripple-docs` | the same, and rewrites `docs/ripple.md`, `docs/ripple-*.png` and the tables below | as `make ripple` |
@@ -49,21 +53,75 @@ Options:
 - A single step runs directly: `tclsh bin/wuchop STEP -config FILE -run JOB`. Run `bin/wuchop` with
   no arguments for the list of steps.
 
-## ota1 summary (ecg-lead, 1.8 V)
+## The specification
 
-The figures below come from `make`. The runs are tt, ss -40 C and ff 85 C, a 40-run MC
-(`tt_mm`, seed 42), and post-layout at tt with extracted C. `build/ecg-lead/results/summary.md`
-writes this table anew on every run.
+`make spec` holds the figures against two tables, and `build/<chip>/results/summary.md` writes
+both summaries anew on every run:
+- `spec/ecg-lead.tcl`, the brief's table for the whole CCIA: every binding row (closed-loop gain,
+  supply current, input noise at 10 Hz, residual offset over the Monte Carlo, CMRR at 50 Hz,
+  ripple against the `wuchop ripple` prediction) and both stretch rows (bandwidth, area). Each row
+  names its runs, says how it will be measured, and carries the brief's figure (`bmin`/`bmax`).
+  At this first milestone every limit is confirmed at the brief's figure from hand analysis (the
+  `reason` of each row). A later revision would be refused unless it says why and stays within a
+  factor of 2 (6 dB, 10 degrees) of the brief's figure, which is printed beside it.
+- `spec/ota1.tcl`, the sub-block table of the first stage, which is what the flow measures today.
+
+Each table declares the conditions its runs are simulated at (`conditions`: supply, load, the
+corners with their kit section and temperature, the MC's section, count and seed, post-layout).
+`wuchop sim` takes its corners from there, refuses a configuration whose supply, load or MC count
+and seed differ, and a test reads back from the decks that ran what they actually loaded.
+
+The statuses:
+
+| status | when | gates |
+|---|---|---|
+| pass | inside every limit (at the limit passes) | - |
+| FAIL | past a limit; or below the row's physical `floor`, or NaN or infinite (a broken bench: fails even if listed unmet) | yes |
+| missing | no result, no such figure, or a stale result (made from another configuration, at other conditions than the table declares, or a post-layout result whose netlist or layout changed since) | yes |
+| unmet | a FAIL or missing of a row that `spec/unmet.txt` lists | no, but no release while the list holds a row |
+| miss | a stretch row past its limit: printed | no |
+
+`spec/unmet.txt` is the one list of rows not yet met, `TABLE/ROW reason`, and CI prints it. Today it
+holds every ecg-lead row, because the transistor-level CCIA (issue 8) and its layout (issue 9) do
+not exist yet. A listed row that is measured and passes in every run is reported as "met, remove it
+from the list", and the run fails until it is removed.
+
+**The noise row.** The brief asks for the 10 Hz input noise "from .noise with the choppers held
+static". The header of `spec/ecg-lead.tcl` derives how: the output chopper multiplies the
+amplifier's own noise by a square wave, so the density that lands at 10 Hz is
+S_chop(10) = sum over odd k of (2/(pi k))^2 [S(k fchop - 10) + S(k fchop + 10)], read from the
+static spectrum. The weights add to 1. The pair's 1/f noise leaves the band, and what stays is the
+static density around fchop times a folding factor between 0.85 and 1. `lib/wuchop/noise.tcl`
+computes this, and `tests/test_noise.tcl` holds it on spectra with known answers (white, 1/f plus
+white against the zeta(3) closed form, a step spectrum).
+
+### ecg-lead CCIA (the brief's rows): all unmet today
+
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| gain (dB) | ngspice | tt, ss, ff, mc, post | 39.5 (= brief) | - | - | - | 40.5 (= brief) | - | Unmet |
+| supply_current (uA) | ngspice | tt, ss, ff, post | - | - | - | - | 8 (= brief) | - | Unmet |
+| noise (nV/rtHz) | ngspice | tt, ss, ff, post | - | - | - | - | 100 (= brief) | - | Unmet |
+| offset (uV) | ngspice | tt, ss, ff, mc, post | - | - | - | - | abs 20 (= brief) | - | Unmet |
+| cmrr (dB) | ngspice | tt, ss, ff, mc, post | 80 (= brief) | - | - | - | - | - | Unmet |
+| ripple (%) | ngspice | tt, ss, ff, mc, post | - | - | - | - | abs 20 (= brief) | - | Unmet |
+| bandwidth (kHz, stretch) | ngspice | tt, ss, ff, post | 1 (= brief) | - | - | - | - | - | Unmet |
+| area (mm2, stretch) | magic | layout | - | - | - | - | 0.1 (= brief) | - | Unmet |
+
+### ota1 (sub-block), ecg-lead, 1.8 V
+
+The runs are tt 27 C, ss -40 C and ff 85 C, a 40-run MC (`tt_mm`, seed 42), and post-layout at
+tt with extracted C.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | supply_current (uA) | ngspice | tt, ss, ff, post | 4.5 | 4.941 | - | 4.943 | 5.5 | 4.946 | Pass |
 | dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 53.45 | - | 55.05 | - | 56.41 | Pass |
-| ugf (MHz), CL 2 pF | ngspice | tt, ss, ff, post | 1.2 | 1.934 | - | 2.214 | - | 2.738 | Pass |
+| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.934 | - | 2.214 | - | 2.738 | Pass |
 | noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 538.6 | - | 611.4 | 830 | 658.8 | Pass |
 | noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 74.53 | - | 85.97 | 120 | 94.25 | Pass |
 | noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 38.1 | - | 46.49 | 67 | 53.5 | Pass |
-| offset (uV), systematic | ngspice | tt, ss, ff, post | - | -5.858 | - | -4.231 | abs 50 | -3.224 | Pass |
+| offset (uV) | ngspice | tt, ss, ff, post | - | -5.858 | - | -4.231 | abs 50 | -3.224 | Pass |
 | offset_mean (uV) | ngspice | mc | - | 147.6 | - | - | abs 290 | 147.6 | Pass |
 | offset_sigma (uV) | ngspice | mc | - | 461.3 | - | - | 750 | 461.3 | Pass |
 | sat_margin (mV) | ngspice | tt, ss, ff | 100 | 249.7 | - | 337.4 | - | 364.2 | Pass |
@@ -76,9 +134,7 @@ Layout results:
   (0.23 %) against a 1.07 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this, and it
   must be rechecked once Cin is sized.
 
-Each limit has a one-line hand-analysis reason in `spec/ota1.tcl`, and the brief figure it serves
-is printed beside the table. The unmet list is `spec/unmet.txt`. It is empty, and it is printed
-on every run.
+Each limit has a one-line hand-analysis reason in its table.
 
 ![ota1 layout](docs/ota1-layout.png)
 
@@ -210,7 +266,12 @@ only if the gate catches its fault:
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
 | a configuration limit crossed | derived config, ibias 1.5 uA | spec: supply_current |
 | a wrong size or a lost pin in the netlist | edited netlist copy | schematic netlist check |
-| malformed configurations | `tests/cases/bad-*.cfg` (13 cases) | config reader |
+| malformed configurations | `tests/cases/bad-*.cfg` (14 cases) | config reader |
+| every limit of both spec tables, each side (min, max, abs) | value at the limit and one least step past (`spec::next_after`), generated from the tables | spec checker: pass at, FAIL (stretch: miss) past |
+| a figure below its floor, NaN or infinite | generated for every row | spec checker: FAIL even if listed unmet |
+| a stale or missing result | another configuration, a changed layout, no post run | spec checker: missing |
+| a listed row that is met | unmet list copy | spec step fails: "met, remove it from the list" |
+| a test that returns early or asserts nothing | inner test file in a run folder | the harness (`tests/test_harness.tcl`) |
 | unknown or missing kit | `tests/cases/nokit-sky130b.cfg`, `PDK_ROOT` unset | `nokit: <name>` |
 
 ## Files
@@ -218,15 +279,18 @@ only if the gate catches its fault:
 ```
 bin/wuchop            command line (one step a call)
 lib/wuchop/           the Tcl package: util, schema (the one config schema), config, kit,
-                      xschem (schematic writer, ota1 device list), sim (benches, corners, MC),
-                      spec (checker), layout (Magic/netgen driver), cli, linalg,
+                      xschem (schematic writer, ota1 device list), sim (benches, MC),
+                      spec (tables and checker), noise (chopped noise from a static
+                      spectrum), layout (Magic/netgen driver), cli, linalg,
                       ripple (the ripple model), macro (its macromodel benches and sweeps)
 mag/ota1.tcl          the Magic layout generator (rules dict, box helpers)
 configs/*.cfg         per-chip configurations (key value, read in a safe interpreter)
-spec/ota1.tcl         the ota1 spec table;  spec/unmet.txt  the unmet list
+spec/ecg-lead.tcl     the brief's table for the ecg-lead CCIA (binding and stretch rows)
+spec/ota1.tcl         the ota1 sub-block table; each table declares its run conditions
+spec/unmet.txt        the one unmet list (TABLE/ROW reason)
 tests/                run.tcl, harness, test_*.tcl; tests/cases/ inputs the project writes
                       (tests/cases/ripple: the sweeps' configurations and decks)
 docs/                 layout picture, ripple.md and the ripple plots
-tools/                set-up check, layout picture
+tools/                set-up (setup.sh: Debian packages, then the tool check), layout picture
 build/                every run's output (ignored by git: GDS, .ext, PEX netlists, logs, raw)
 ```
