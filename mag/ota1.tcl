@@ -367,6 +367,18 @@ proc ota1::sizes {arrname} {
         error "ota1 parameters: P(pair.dummies) = '$nd', expected an integer >= 0"
     }
     dict set s pair.dummies $nd
+    # the dummies' finger size: the pair's unless given (planted faults change the pair alone)
+    foreach k {w l} {
+        set v [expr {[info exists P(dummy.$k)] ? $P(dummy.$k) : [dict get $s pair.$k]}]
+        if {![string is double -strict $v] || $v <= 0} {
+            error "ota1 parameters: P(dummy.$k) = '$v', expected a positive number (um)"
+        }
+        dict set s dummy.$k $v
+    }
+    # swap.inputs 1 puts the inp label and port on the inn track and back (planted fault only)
+    set sw [expr {[info exists P(swap.inputs)] ? $P(swap.inputs) : 0}]
+    if {![string is boolean -strict $sw]} { error "ota1 parameters: P(swap.inputs) = '$sw', expected 0 or 1" }
+    dict set s swap.inputs $sw
     if {[dict get $s pair.nf] % 2} {
         error "ota1 parameters: P(pair.nf) = [dict get $s pair.nf], expected an even number"
     }
@@ -376,7 +388,7 @@ proc ota1::sizes {arrname} {
 # row_specs S -- dict row -> island specs {kind w l strip-nets gate-nets} for sizes S.
 proc ota1::row_specs {s} {
     dict with s {}
-    set dum [list pfet ${pair.w} ${pair.l} [lrepeat [+ ${pair.dummies} 1] vdd] [lrepeat ${pair.dummies} vdd]]
+    set dum [list pfet ${dummy.w} ${dummy.l} [lrepeat [+ ${pair.dummies} 1] vdd] [lrepeat ${pair.dummies} vdd]]
     set pair {}
     if {${pair.dummies}} { lappend pair $dum }
     lappend pair [list pfet ${pair.w} ${pair.l} {*}[pair_nets ${pair.nf}]]
@@ -563,9 +575,9 @@ proc ota1::route {cnets ytrack cterms cols right} {
     }
 }
 
-# label_net NET PORT -- a metal2 label on the first track of NET (top channel first) at its
-# left end; PORT > 0 makes it port number PORT.
-proc ota1::label_net {net port} {
+# label_net NET PORT ?TEXT? -- a metal2 label TEXT (default NET) on the first track of NET (top
+# channel first) at its left end; PORT > 0 makes it port number PORT.
+proc ota1::label_net {net port {text ""}} {
     variable tracks
     variable floor
     foreach c [lreverse [dict get $floor chans]] {
@@ -574,7 +586,7 @@ proc ota1::label_net {net port} {
         set lb [bx $x1 $y1 [+ $x1 [r track_h]] $y2]
         lassign $lb a b c2 d
         box values ${a}um ${b}um ${c2}um ${d}um
-        label $net c m2
+        label [expr {$text eq "" ? $net : $text}] c m2
         if {$port > 0} { port make $port; mark pin_$net $lb }
         return
     }
@@ -588,7 +600,8 @@ proc ota1::build {arrname} {
     variable marks
     array unset tracks
     set marks [dict create]
-    set specs [row_specs [sizes $arrname]]
+    set sizes [sizes $arrname]
+    set specs [row_specs $sizes]
 
     drc off
     load ota1 -silent
@@ -601,9 +614,14 @@ proc ota1::build {arrname} {
     set cols [columns [dict get $plan cnets] [dict get $rows right]]
     route [dict get $plan cnets] [dict get $pl ytrack] [dict get $rows cterms] $cols [dict get $rows right]
 
-    # pins in subcircuit order; internal nets labelled so extracted netlists name them
-    set i 0
-    foreach pin {vdd vss inp inn out ibias} { label_net $pin [incr i] }
+    # pins in subcircuit order; internal nets labelled so extracted netlists name them. With
+    # swap.inputs the inp track carries label and port number of inn, and the other way round.
+    set pins {vdd vss inp inn out ibias}
+    set text [expr {[dict get $sizes swap.inputs] ? {inp inn inn inp} : {}}]
+    foreach pin $pins {
+        set t [expr {[dict exists $text $pin] ? [dict get $text $pin] : $pin}]
+        label_net $pin [expr {[lsearch $pins $t] + 1}] $t
+    }
     foreach net {tail xl} { label_net $net 0 }
 
     # fault site: a free spot for a metal1 square 0.07 um (< met1.2 0.14 um) from the load

@@ -17,7 +17,21 @@ namespace eval ::wuchop::layout {
         narrow  {lvs   "input pair drawn at pair.w/4 while the schematic keeps the config's"}
         noguard {guard "n-tap guard ring around the input pair erased"}
         inpstub {pex   "metal2 stub (40 x 0.4 um) added to the inp track only: input capacitance unbalanced"}
+        wplus     {lvs  "pair finger w one 5 nm step above netgen's W tolerance: property error on M1, M2"}
+        wplus-in  {none "pair finger w at the last 5 nm step inside netgen's W tolerance, above: LVS passes"}
+        wminus    {lvs  "pair finger w one 5 nm step below netgen's W tolerance: property error on M1, M2"}
+        wminus-in {none "pair finger w at the last 5 nm step inside netgen's W tolerance, below: LVS passes"}
+        lplus     {lvs  "pair L one 5 nm step above netgen's L tolerance: property error on M1, M2"}
+        lplus-in  {none "pair L at the last 5 nm step inside netgen's L tolerance, above: LVS passes"}
+        lminus    {lvs  "pair L one 5 nm step below netgen's L tolerance: property error on M1, M2"}
+        lminus-in {none "pair L at the last 5 nm step inside netgen's L tolerance, below: LVS passes"}
+        fingers {lvs   "pair nf doubled at half the finger w (same total W): netgen merges the fingers and matches; the finger check fails"}
+        short   {lvs   "metal2 bridge (0.4 um wide) across the gap between the inp and inn tracks: pins inp and inn shorted"}
+        swap    {lvs   "inp and inn port labels swapped: the pin check finds the pins paired crosswise"}
     }
+    # (gate "none": a control at the edge of a limit, which no gate may flag)
+    # Faults planted through the generator's parameters (fault_params), not by editing the copy.
+    variable param_faults {narrow wplus wplus-in wminus wminus-in lplus lplus-in lminus lminus-in fingers swap}
     # Input capacitance balance (pex step): |C(inp) - C(inn)|, each the sum of the extracted
     # capacitors from that input to every other net, may be at most
     #     max(bal_rel * max(C(inp), C(inn)), bal_abs).
@@ -45,18 +59,115 @@ proc ::wuchop::layout::generator {} {
     return $g
 }
 
-# params CFG ?PAIRSCALE? -- text of params.tcl: array P of ota1 sizes in microns (w per
-# finger, l) and counts (nf, dummies). PAIRSCALE multiplies pair.w (fault "narrow" only).
-proc ::wuchop::layout::params {cfg {pairscale 1}} {
+# params CFG ?OVER? -- text of params.tcl: array P of ota1 sizes in microns (w per finger, l)
+# and counts (nf, dummies), the dummies' finger at the pair's size. OVER (a dict P-key -> value,
+# from fault_params) overrides entries: planted faults only.
+proc ::wuchop::layout::params {cfg {over {}}} {
     set t "# ota1 layout parameters from [dict get $cfg chip] (written by wuchop; microns)\n"
     foreach d {pair load tail bias} {
-        set w [expr {[dict get $cfg ota1.$d.w] * 1e6 * ($d eq "pair" ? $pairscale : 1)}]
-        append t [list set P($d.w) [format %.4g $w]] \n
+        append t [list set P($d.w) [::wuchop::config::um $cfg ota1.$d.w]] \n
         append t [list set P($d.l) [::wuchop::config::um $cfg ota1.$d.l]] \n
         append t [list set P($d.nf) [dict get $cfg ota1.$d.nf]] \n
     }
     append t [list set P(pair.dummies) [dict get $cfg ota1.pair.dummies]] \n
+    append t [list set P(dummy.w) [::wuchop::config::um $cfg ota1.pair.w]] \n
+    append t [list set P(dummy.l) [::wuchop::config::um $cfg ota1.pair.l]] \n
+    if {[dict size $over]} { append t "# planted fault\n" }
+    dict for {k v} $over { append t [list set P($k) $v] \n }
     return $t
+}
+
+# netgen_tolerance KIT MODEL -- dict property -> tolerance (w 0.01 l 0.01) that the kit's netgen
+# setup gives device MODEL: the setup file is evaluated in a safe interpreter in which netgen's
+# commands only record what `property ... tolerance` sets for MODEL (the last setting wins, as
+# in netgen).
+proc ::wuchop::layout::netgen_tolerance {kit model} {
+    set setup [::wuchop::kit::techfile $kit netgen/${kit}_setup.tcl]
+    set i [interp create -safe]
+    set ::wuchop::layout::_tol [dict create]
+    foreach c {permute equate ignore puts format} {
+        catch {$i hide $c}
+        $i alias $c ::wuchop::layout::_netgen_return ""
+    }
+    $i alias property ::wuchop::layout::_netgen_property $model
+    $i alias cells ::wuchop::layout::_netgen_return $model
+    $i alias model ::wuchop::layout::_netgen_return 0
+    set rc [catch {$i eval [::wuchop::util::read_file $setup]} err]
+    interp delete $i
+    if {$rc} { ::wuchop::util::die "$setup: could not be read as a netgen setup: $err" }
+    set tol $::wuchop::layout::_tol
+    foreach k {w l} {
+        if {![dict exists $tol $k] || ![string is double -strict [dict get $tol $k]]} {
+            ::wuchop::util::die "$setup: no numeric `property ... tolerance {$k ...}` for $model"
+        }
+    }
+    return $tol
+}
+# netgen's commands in the setup, seen by netgen_tolerance: `cells` returns MODEL (so every
+# `lsearch $cells1 $dev` finds it), `model` says no black box, `property "-circuit2 MODEL"
+# tolerance {k v} ...` records; the others do nothing.
+proc ::wuchop::layout::_netgen_return {value args} { return $value }
+proc ::wuchop::layout::_netgen_property {model args} {
+    if {[lindex $args 0] eq "-circuit2 $model" && [lindex $args 1] eq "tolerance"} {
+        foreach kv [lrange $args 2 end] { dict set ::wuchop::layout::_tol {*}$kv }
+    }
+}
+
+# rel_delta A B -- the relative difference netgen holds against a property's tolerance:
+# 2 |A - B| / (A + B), taken on the merged total of parallel fingers (W adds, L must agree).
+# Measured with netgen 1.5 on the kit setup (tolerance 0.01): against W = 10 um, 10.1005 passes
+# and 10.1006 fails, 9.9006 passes and 9.9004 fails; 8 fingers of 10.1 (80.8) against W=80 nf=8
+# pass, of 10.105 fail; 7 fingers of 10 and one of 10.8 against W=80 pass.
+proc ::wuchop::layout::rel_delta {a b} {
+    return [expr {2.0 * abs($a - $b) / ($a + $b)}]
+}
+
+# tol_edge B TOL SIDE -- {inside past} for a drawn size B (um) and a netgen tolerance TOL: the
+# last value on the manufacturing grid that netgen accepts and the first it refuses, above B
+# (SIDE +1) or below it (SIDE -1). A grid value within 1e-9 of the bound itself is skipped as
+# neither (floating-point rounding decides it).
+proc ::wuchop::layout::tol_edge {b tol side} {
+    set g [expr {$::wuchop::schema::grid * 1e6}]
+    set n [expr {round($b / $g)}]
+    set k 0
+    while {[rel_delta [expr {($n + $side * ($k + 1)) * $g}] $b] < $tol * (1 - 1e-9)} { incr k }
+    set inside [expr {($n + $side * $k) * $g}]
+    set k [expr {$k + 1}]
+    while {[rel_delta [expr {($n + $side * $k) * $g}] $b] <= $tol * (1 + 1e-9)} { incr k }
+    set past [expr {($n + $side * $k) * $g}]
+    return [lmap v [list $inside $past] {string trimright [string trimright [format %.6f $v] 0] .}]
+}
+
+# fault_params CFG NAME -- the generator parameters (P key -> value) that plant fault NAME, {}
+# for a fault planted by editing the copy (plant_fault). The tolerance faults put the pair's
+# finger w or L at the edge of the kit's netgen tolerance (netgen_tolerance, tol_edge); the
+# dummies keep the configured size, so only M1 and M2 are off.
+proc ::wuchop::layout::fault_params {cfg name} {
+    set w [::wuchop::config::um $cfg ota1.pair.w]
+    set l [::wuchop::config::um $cfg ota1.pair.l]
+    switch -glob -- $name {
+        narrow  { return [list pair.w [format %.4g [expr {$w / 4.0}]]] }
+        fingers {
+            # half the finger w on the grid: the total W then stays the schematic's
+            set g [expr {$::wuchop::schema::grid * 1e6}]
+            set hw [expr {round($w / 2.0 / $g) * $g}]
+            if {abs(2 * $hw - $w) > 1e-9} {
+                ::wuchop::util::die "fault fingers: ota1.pair.w = $w um has no half on the grid"
+            }
+            return [list pair.nf [expr {2 * [dict get $cfg ota1.pair.nf]}] pair.w [format %.4g $hw]]
+        }
+        swap { return {swap.inputs 1} }
+        [wl]plus* - [wl]minus* {
+            set k [string index $name 0]
+            foreach {n kind -  -} [::wuchop::xschem::ota1_devices $cfg] {
+                if {$n eq "M1"} { set model sky130_fd_pr__${kind}_01v8 }
+            }
+            set tol [dict get [netgen_tolerance [dict get $cfg pdk] $model] $k]
+            lassign [tol_edge [set $k] $tol [expr {[string match ?plus* $name] ? 1 : -1}]] inside past
+            return [list pair.$k [expr {[string match *-in $name] ? $inside : $past}]]
+        }
+    }
+    return {}
 }
 
 # magic KIT DIR NAME BODY -- run Magic in batch in DIR on script DIR/NAME.tcl holding BODY;
@@ -79,13 +190,13 @@ proc ::wuchop::layout::magic {kit dir name body} {
     return [list $out $dt]
 }
 
-# generate CFG DIR ?PAIRSCALE? -- DIR/ota1.mag, ota1.gds and ota1.marks.tcl from the config.
-# Returns a dict: mag gds bbox (microns) seconds.
-proc ::wuchop::layout::generate {cfg dir {pairscale 1}} {
+# generate CFG DIR ?OVER? -- DIR/ota1.mag, ota1.gds and ota1.marks.tcl from the config (OVER:
+# parameter overrides of a planted fault, see params). Returns a dict: mag gds bbox (microns) seconds.
+proc ::wuchop::layout::generate {cfg dir {over {}}} {
     set kit [dict get $cfg pdk]
     file mkdir $dir
     foreach f {ota1.mag ota1.gds ota1.marks.tcl} { file delete -force [file join $dir $f] }
-    ::wuchop::util::write_atomic [file join $dir params.tcl] [params $cfg $pairscale]
+    ::wuchop::util::write_atomic [file join $dir params.tcl] [params $cfg $over]
     set body "source params.tcl\nsource [list [generator]]\nputs \"WUCHOP-BBOX \[ota1::build P\]\"\n"
     append body "ota1::marks ota1.marks.tcl\nwriteall force ota1\ngds write ota1.gds\n"
     lassign [magic $kit $dir build $body] log dt
@@ -112,9 +223,11 @@ proc ::wuchop::layout::um {b} {
 }
 
 # plant_fault KIT DIR NAME -- change the generated copy DIR/ota1.mag (and its GDS) by fault
-# NAME (open, spacing, noguard, inpstub; "narrow" is planted at generation). Writes DIR/fault.txt.
+# NAME (open, spacing, noguard, inpstub, short; those in param_faults are planted at generation,
+# see fault_params). Writes DIR/fault.txt.
 proc ::wuchop::layout::plant_fault {kit dir name} {
     variable faults
+    variable param_faults
     if {![dict exists $faults $name]} {
         ::wuchop::util::die "fault '$name': unknown; expected one of [join [dict keys $faults] {, }]"
     }
@@ -137,7 +250,18 @@ proc ::wuchop::layout::plant_fault {kit dir name} {
             lassign [lindex [dict get $m track_inp] 0] x1 y1 x2 y2
             set edit "box values [um [list [expr {$x1 - 40.0}] $y1 [expr {$x1 + 0.4}] $y2]]\npaint m2\n"
         }
-        narrow { set edit "" }
+        short {
+            # a metal2 bar across the gap between the two adjacent input tracks, 2 um in from
+            # their common left end (clear of the port labels there)
+            lassign [lindex [dict get $m track_inp] 0] a1 b1 a2 b2
+            lassign [lindex [dict get $m track_inn] 0] c1 d1 c2 d2
+            set x [expr {max($a1, $c1) + 2.0}]
+            set edit "box values [um [list $x [expr {min($b1, $d1)}] [expr {$x + 0.4}] [expr {max($b2, $d2)}]]]\npaint m2\n"
+        }
+        default {
+            if {$name ni $param_faults} { ::wuchop::util::die "fault '$name': no way to plant it" }
+            set edit ""
+        }
     }
     if {$edit ne ""} {
         set body "drc off\nload ota1\nselect top cell\n$edit\nwriteall force ota1\ngds write ota1.gds\n"
@@ -287,8 +411,9 @@ proc ::wuchop::layout::extract {kit mag dir mode} {
 
 # lvs_compare KIT LAY SCH DIR -- netgen LVS of .subckt ota1 in LAY against SCH, in DIR.
 # Passes only on "Circuits match uniquely." with no property error, empty badnets and
-# badelements in the JSON, and the six pins matched on both sides. Returns a dict:
-# ok reasons verdict seconds.
+# badelements in the JSON, and every pin of ota1 matched to the pin of the same name (netgen's
+# pin table in out.txt, and pair by pair in the JSON: a pin list that is only the same set would
+# let swapped inputs through). Returns a dict: ok reasons verdict seconds.
 proc ::wuchop::layout::lvs_compare {kit lay sch dir} {
     variable pins
     set setup [::wuchop::kit::techfile $kit netgen/${kit}_setup.tcl]
@@ -307,9 +432,11 @@ proc ::wuchop::layout::lvs_compare {kit lay sch dir} {
         lappend reasons "netgen final result: $verdict"
     }
     if {[regexp -nocase {property errors} $txt]} {
-        set lines [regexp -all -inline -line {^.*(?:[Pp]roperty errors|circuit1:|circuit2:).*$} $txt]
-        lappend reasons "property errors: [join [lmap l [lrange $lines 0 5] {string trim $l}] { | }]"
+        set errs [property_errors $txt]
+        if {![llength $errs]} { set errs [list "netgen reports property errors (see $txtf)"] }
+        lappend reasons "property errors: [join $errs {; }]"
     }
+    lappend reasons {*}[pin_check [pin_table $txt] "$txtf"]
     set jf [file join $dir out.json]
     if {![file exists $jf]} {
         lappend reasons "netgen wrote no $jf"
@@ -322,16 +449,138 @@ proc ::wuchop::layout::lvs_compare {kit lay sch dir} {
         }
         if {[regexp {"properties"} $top]} { lappend reasons "property mismatches listed in $jf" }
         if {[regexp {"pins": \[\s*\[([^\]]*)\],\s*\[([^\]]*)\]} $top -> p1 p2]} {
-            set p1 [lsort [regexp -all -inline {[^\s",]+} $p1]]
-            set p2 [lsort [regexp -all -inline {[^\s",]+} $p2]]
-            if {$p1 ne [lsort $pins] || $p2 ne [lsort $pins]} {
-                lappend reasons "pins matched: layout {$p1}, schematic {$p2}; expected {[lsort $pins]}"
+            set p1 [lmap {- q} [regexp -all -inline {"([^"]*)"} $p1] {set q}]
+            set p2 [lmap {- q} [regexp -all -inline {"([^"]*)"} $p2] {set q}]
+            if {$p1 ne $p2 || [lsort $p1] ne [lsort $pins]} {
+                lappend reasons "pins in $jf, layout against schematic: {$p1} against {$p2}; expected each of {$pins} against itself"
             }
         } else {
             lappend reasons "no pin list for ota1 in $jf"
         }
     }
     return [dict create ok [expr {![llength $reasons]}] reasons $reasons verdict $verdict seconds $dt]
+}
+
+# property_errors TXT -- netgen's property errors in its report TXT, one string each:
+# "M1: w 80.84 (layout) against 80 (schematic), delta=1.04%, cutoff=1%" (the schematic's
+# instance name, without netgen's "model:" prefix).
+proc ::wuchop::layout::property_errors {txt} {
+    set out {}; set dev ""
+    foreach line [split $txt \n] {
+        if {[regexp {^\S+ vs\. (\S+):$} $line -> b]} { set dev [lindex [split $b :] end]; continue }
+        if {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s+\((.*)\)} $line -> k a b why]} {
+            lappend out "$dev: $k $a (layout) against $b (schematic), $why"
+            continue
+        }
+        if {![regexp {^\s} $line]} { set dev "" }
+    }
+    return $out
+}
+
+# pin_table TXT -- the top cell's pin correspondence in netgen's report TXT: the rows
+# {layout schematic} of the last "Subcircuit pins" table (netgen lists ota1 last), netgen's
+# "**Mismatch**" marks dropped.
+proc ::wuchop::layout::pin_table {txt} {
+    set at [string last "Subcircuit pins:" $txt]
+    if {$at < 0} { return {} }
+    set rows {}; set dashes 0
+    foreach line [lrange [split [string range $txt $at end] \n] 1 end] {
+        if {[string match ---* $line]} { if {[incr dashes] == 2} break; continue }
+        if {!$dashes || [string first | $line] < 0} continue
+        lassign [split $line |] a b
+        lappend rows [list [string trim $a] [string trim [string map {**Mismatch** ""} $b]]]
+    }
+    return $rows
+}
+
+# pin_check ROWS SRC -- reasons (none when fine) that the pin table ROWS (pin_table of SRC) does
+# not pair every ota1 pin with the pin of the same name on the other side: two schematic pins on
+# one layout net (netgen writes the second as "(no pin, node is NET)") are shorted, a pin
+# paired with another's name is crossed, a pin absent from a side is missing.
+proc ::wuchop::layout::pin_check {rows src} {
+    variable pins
+    if {![llength $rows]} { return [list "no pin table for ota1 in $src"] }
+    set reasons {}; set crossed {}; set on [dict create]
+    foreach r $rows {
+        lassign $r a b
+        if {[regexp {^\(no pin, node is (\S+)\)$} $a -> net]} {
+            if {$b in $pins} { dict lappend on $net $b }
+            continue
+        }
+        if {$b in $pins} { dict lappend on $a $b }
+        if {$a ne $b} { lappend crossed "layout $a = schematic $b" }
+    }
+    dict for {net ps} $on {
+        if {[llength $ps] > 1} { lappend reasons "pins shorted: schematic pins [join $ps { and }] are one layout net, $net" }
+    }
+    if {[llength $crossed]} { lappend reasons "pins crossed (netgen's pin table in $src): [join $crossed {, }]" }
+    foreach side {0 1} what {layout schematic} {
+        set have [lmap r $rows {lindex $r $side}]
+        set miss [lmap p $pins { if {$p in $have} continue; set p }]
+        if {[llength $miss]} { lappend reasons "ota1 pins missing on the $what side of the pin table: $miss" }
+    }
+    return $reasons
+}
+
+# ---------------------------------------------------------------------------- finger check
+
+# finger_check CFG LAY -- the layout-side finger check netgen cannot make (it merges parallel
+# fingers and ignores nf): the transistors of .subckt ota1 in the extracted LVS netlist LAY are
+# grouped into the devices of ::wuchop::xschem::ota1_devices by model, gate, bulk and the
+# source/drain pair; each device must have the schematic's nf fingers, each of the schematic's
+# W/nf and L within the kit's netgen tolerance (netgen_tolerance, rel_delta). Returns a dict:
+# ok reasons devices (name -> {nf w l} found: finger count, distinct finger w and l).
+proc ::wuchop::layout::finger_check {cfg lay} {
+    set kit [dict get $cfg pdk]
+    lassign [::wuchop::xschem::subckt_of $lay ota1] - xdevs
+    set owner [dict create]; set want [dict create]; set found [dict create]; set tols [dict create]
+    foreach {name kind nets props} [::wuchop::xschem::ota1_devices $cfg] {
+        set model sky130_fd_pr__${kind}_01v8
+        set key [list $model [dict get $nets G] [lsort [list [dict get $nets D] [dict get $nets S]]] [dict get $nets B]]
+        dict set owner $key $name
+        set nf [dict get $props nf]
+        dict set want $name [list $nf [expr {double([dict get $props W]) / $nf}] [dict get $props L]]
+        dict set found $name {}
+        if {![dict exists $tols $model]} { dict set tols $model [netgen_tolerance $kit $model] }
+        dict set tols $name [dict get $tols $model]
+    }
+    set reasons {}; set stray [dict create]
+    dict for {x d} $xdevs {
+        lassign $d model nets props
+        if {[llength $nets] != 4 || ![dict exists $props w] || ![dict exists $props l]} {
+            lappend reasons "$lay: transistor $x: expected 4 nets (d g s b) and w, l; got '$nets' '$props'"
+            continue
+        }
+        lassign $nets dn g sn b
+        set key [list $model $g [lsort [list $dn $sn]] $b]
+        if {![dict exists $owner $key]} { dict incr stray $key; continue }
+        foreach v [list [dict get $props w] [dict get $props l]] {
+            if {![string is double -strict $v]} { ::wuchop::util::die "$lay: transistor $x: w/l '$v' is not a number in microns" }
+        }
+        dict lappend found [dict get $owner $key] [list [dict get $props w] [dict get $props l]]
+    }
+    dict for {key n} $stray {
+        lassign $key model g sd b
+        lappend reasons "$n $model fingers (gate $g, source/drain [join $sd /], bulk $b) belong to no ota1 device"
+    }
+    set devices [dict create]
+    dict for {name fl} $found {
+        lassign [dict get $want $name] nf w l
+        set ws [lsort -real -unique [lmap f $fl {lindex $f 0}]]
+        set ls [lsort -real -unique [lmap f $fl {lindex $f 1}]]
+        dict set devices $name [list [llength $fl] $ws $ls]
+        set bad {}
+        if {[llength $fl] != $nf} { lappend bad "nf $nf expected, [llength $fl] found" }
+        foreach k {w l} vals [list $ws $ls] ref [list $w $l] {
+            set tol [dict get $tols $name $k]
+            set off [lmap v $vals { if {[rel_delta $v $ref] <= $tol} continue; set v }]
+            if {[llength $off]} {
+                lappend bad "finger $k [join $off {, }] um against [expr {$k eq "w" ? "W/nf" : "L"}] = [format %.4g $ref] um (tolerance $tol)"
+            }
+        }
+        if {[llength $bad]} { lappend reasons "$name: [join $bad {; }]" }
+    }
+    return [dict create ok [expr {![llength $reasons]}] reasons $reasons devices $devices]
 }
 
 # ---------------------------------------------------------------------------- PEX check
@@ -432,7 +681,7 @@ proc ::wuchop::cli::layout {opts} {
     if {$fault ne "" && ![dict exists $::wuchop::layout::faults $fault]} {
         ::wuchop::util::die "-fault $fault: unknown; expected one of [join [dict keys $::wuchop::layout::faults] {, }]"
     }
-    set r [::wuchop::layout::generate $cfg $dir [expr {$fault eq "narrow" ? 0.25 : 1}]]
+    set r [::wuchop::layout::generate $cfg $dir [::wuchop::layout::fault_params $cfg $fault]]
     lassign [dict get $r bbox] x1 y1 x2 y2
     puts [format "layout: %s (%.2f x %.2f um = %.0f um2) in %.2f s" [dict get $r mag] \
         [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] [dict get $r seconds]]
@@ -476,7 +725,8 @@ proc ::wuchop::cli::guard {opts} {
     puts "guard ring: ok, n-tap ring encloses all [dict get $g gates] input-pair gates (tap area [dict get $g tap_area_um2] um2)"
 }
 
-# lvs: Magic extraction (lvs mode) against the xschem LVS netlist, by netgen.
+# lvs: Magic extraction (lvs mode) against the xschem LVS netlist, by netgen, and the finger
+# check on the extracted netlist (finger counts and finger sizes, which netgen merges away).
 proc ::wuchop::cli::lvs {opts} {
     lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set kit [dict get $cfg pdk]
@@ -490,12 +740,20 @@ proc ::wuchop::cli::lvs {opts} {
     if {$lpins ne $::wuchop::layout::pins} {
         lappend reasons "extracted .subckt ota1 pins are '$lpins'; expected '$::wuchop::layout::pins'"
     }
+    set f [::wuchop::layout::finger_check $cfg $lay]
+    foreach x [dict get $f reasons] { lappend reasons "finger check: $x" }
     set rep "lvs: $mag vs $schnet\nnetgen: [dict get $r verdict]\n"
-    append rep [format "times: extract %.2f s, netgen %.2f s\n" $dt [dict get $r seconds]]
+    append rep "fingers (nf, finger w, l in um):"
+    dict for {n d} [dict get $f devices] {
+        lassign $d k ws ls
+        append rep " $n [expr {$k ? "$k x [join $ws /] / [join $ls /]" : "none"}],"
+    }
+    append rep [format "\ntimes: extract %.2f s, netgen %.2f s\n" $dt [dict get $r seconds]]
     if {[llength $reasons]} {
         append rep "LVS FAIL:\n  [join $reasons "\n  "]\n"
     } else {
-        append rep "LVS ok: circuits match uniquely, no property errors, pins [join $::wuchop::layout::pins { }] matched\n"
+        append rep "LVS ok: circuits match uniquely, no property errors, pins [join $::wuchop::layout::pins { }]\
+            matched, each to itself; finger counts and sizes as the schematic\n"
     }
     ::wuchop::util::write_atomic [file join $dir report.txt] $rep
     puts -nonewline $rep

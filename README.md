@@ -34,7 +34,7 @@ miss:
 | `make sim` | xschem bench `tb_ota1.sch`; ngspice at tt 27 C, ss -40 C, ff 85 C (one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42) | - |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
 | `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair |
-| `make lvs` | Magic extraction vs the xschem netlist in netgen | "Circuits match uniquely", no property errors, six pins |
+| `make lvs` | Magic extraction vs the xschem netlist in netgen, and a finger check on the extraction | "Circuits match uniquely", no property errors, each of the six pins matched to itself; every device with the schematic's nf fingers of W/nf by L |
 | `make pex` | extraction with parasitic C (`cthresh 0`) | ngspice `.op` check |
 | `make postsim` | the tt benches on the PEX netlist | - |
 | `make spec` | holds every figure against `spec/ota1.tcl` and prints the table and the unmet list | a failing row not in `spec/unmet.txt` |
@@ -70,7 +70,8 @@ writes this table anew on every run.
 
 Layout results:
 - DRC: 0 errors on `drc(full)`.
-- LVS: "Circuits match uniquely", with no property errors.
+- LVS: "Circuits match uniquely", with no property errors; the finger check finds every device
+  with its configured fingers.
 - Size: 88.2 x 33.8 um (2986 um2).
 - Input balance after extraction: C(inp) 42.76 fF and C(inn) 42.66 fF, a mismatch of 0.10 fF
   (0.23 %) against a 1.07 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this, and it
@@ -195,7 +196,7 @@ The layout has four device rows:
 
 Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp inn out ibias.
 
-## Planted faults (tests/test_faults.tcl)
+## Planted faults (tests/test_faults.tcl, tests/test_gates_lvs.tcl)
 
 Each fault is applied to a copy in its own run folder, never to the sources. Each test passes
 only if the gate catches its fault:
@@ -205,6 +206,12 @@ only if the gate catches its fault:
 | a net opened in the layout | `wuchop layout -fault open` (m3 column of `out` cut) | LVS |
 | a spacing cut below the rule | `-fault spacing` (met1 0.07 um from a strap) | DRC (met1.2) |
 | input pair at a quarter width, layout | `-fault narrow` | LVS property error |
+| pair finger w one grid step past netgen's W tolerance, above and below | `-fault wplus`, `wminus` (10.105, 9.9 um for 10 um) | LVS property error on M1, M2 |
+| pair L one grid step past netgen's L tolerance, above and below | `-fault lplus`, `lminus` (4.045, 3.96 um for 4 um) | LVS property error on M1, M2 |
+| controls: the last grid step inside the W and L tolerance | `-fault wplus-in`, `wminus-in`, `lplus-in`, `lminus-in` (10.1, 9.905, 4.04, 3.965 um) | none: LVS must pass |
+| pair nf doubled at half the finger w (same total W) | `-fault fingers` | LVS finger check (netgen matches) |
+| inp shorted to inn | `-fault short` (metal2 bridge between the two input tracks) | LVS: pins shorted |
+| inp and inn swapped | `-fault swap` (the two port labels exchanged) | LVS: pins crossed |
 | input pair at a quarter width, config | derived config, `ota1.pair.w` / 4 | spec: noise_10, offset_sigma |
 | an extra stub on inp only | `-fault inpstub` (40 um m2 stub) | PEX input balance |
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
@@ -212,6 +219,15 @@ only if the gate catches its fault:
 | a wrong size or a lost pin in the netlist | edited netlist copy | schematic netlist check |
 | malformed configurations | `tests/cases/bad-*.cfg` (13 cases) | config reader |
 | unknown or missing kit | `tests/cases/nokit-sky130b.cfg`, `PDK_ROOT` unset | `nokit: <name>` |
+
+The tolerance cases are derived, not typed: the tolerance is read from the kit's netgen setup
+(`tolerance {w 0.01} {l 0.01}` for the MOS devices) and the sizes from the configuration.
+netgen compares the merged total W of parallel fingers and refuses a property when
+2 |a - b| / (a + b) exceeds the tolerance, so the edges are not symmetric: 10.1 um passes and
+9.9 um fails against 10 um. Because netgen merges fingers (7 fingers of 10 um and one of 10.8 um
+still match W = 80) and ignores nf, the `lvs` step also groups the extracted transistors into
+the devices of the one device list and checks each device's finger count and each finger's
+W and L against the schematic's nf, W/nf and L, within the same tolerance.
 
 ## Files
 
