@@ -30,11 +30,14 @@ namespace eval ota1 {
     variable rules [dict create]
     dict set rules grid         0.005  ;# manufacturing grid
     dict set rules cont         0.17   ;# licon / mcon size (licon.1, mcon.1)
+    dict set rules cont_sp      0.17   ;# licon spacing (licon.2): contact pitch is cont + cont_sp
     dict set rules diff_cont    0.06   ;# diffusion surrounds licon (licon.5c)
     dict set rules cont_gate    0.055  ;# licon to gate poly spacing (licon.11)
     dict set rules diff_ext     0.29   ;# diffusion beyond gate, butting-safe (diff/tap.4, poly.7)
     dict set rules gate_ext     0.13   ;# poly endcap beyond diffusion (poly.8)
     dict set rules poly_sp      0.21   ;# poly spacing (poly.2)
+    dict set rules poly_min_w   0.15   ;# poly minimum width (poly.1a)
+    dict set rules poly_diff    0.075  ;# poly to diffusion spacing (poly.4)
     dict set rules poly_cont    0.05   ;# poly surrounds poly contact (licon.8)
     dict set rules poly_cont_d  0.08   ;# ... in one direction (licon.8a)
     dict set rules pc_diff      0.19   ;# poly contact to diffusion spacing (licon.14)
@@ -43,6 +46,8 @@ namespace eval ota1 {
     dict set rules li_sp        0.17   ;# li spacing (li.3)
     dict set rules m1_w         0.32   ;# metal1 strap width (>= via1 0.26 + 2*0.03)
     dict set rules m1_sp        0.14   ;# metal1 spacing (met1.2)
+    dict set rules m1_min_w     0.14   ;# metal1 minimum width (met1.1)
+    dict set rules m1_area      0.083  ;# metal1 minimum area, um2 (met1.6)
     dict set rules m1_mcon      0.06   ;# metal1 surrounds mcon, one direction (met1.5)
     dict set rules via1         0.26   ;# via1 as Magic draws it (via.1a + 2*via.4a)
     dict set rules track_h      0.40   ;# metal2 track height (via1 0.26, via2 0.28 + surround)
@@ -178,6 +183,8 @@ proc ota1::island {kind x y w l dnets gnets} {
         set gx [+ $x $sdw [* $i $p]]
         set gc [+ $gx [/ $l 2.0]]
         paint poly [bx $gx [- $y [r gate_ext]] [+ $gx $l] [+ $pady $padh]]
+        # the first gate's endcap below the diffusion: real poly for the DRC probes (faults)
+        if {$i == 0} { mark gate0_endcap [bx $gx [- $y [r gate_ext]] [+ $gx $l] $y] }
         set pad [bx [- $gc [/ $padw 2.0]] $pady [+ $gc [/ $padw 2.0]] [+ $pady $padh]]
         paint poly $pad
         set cy [+ $pady [/ $padh 2.0]]
@@ -459,7 +466,13 @@ proc ota1::draw_rows {specs rowy} {
         dict set rings $name [list $inner $outer]
         set right [max $right [lindex $outer 2]]
         set dir [dict get $floor ringdir $name]
-        lappend terms {*}[ring_tap $outer [expr {$dir eq "up" ? "ul" : "ll"}] $dir [dict get $floor ringnet $name]]
+        set tap [ring_tap $outer [expr {$dir eq "up" ? "ul" : "ll"}] $dir [dict get $floor ringnet $name]]
+        lappend terms {*}$tap
+        # the metal1 over the ring's tap contact, where its strap starts (faults place probes
+        # beside it and move the pair ring's strap)
+        lassign $tap - xc ye
+        set hm [+ [r cont] [* 2 [r m1_mcon]]]
+        mark ${name}_ring_tap [bx [- $xc [/ [r m1_w] 2.0]] $ye [+ $xc [/ [r m1_w] 2.0]] [expr {$dir eq "up" ? $ye + $hm : $ye - $hm}]]
         foreach {n x ye d} $terms {
             dict lappend cterms [dict get $floor [expr {$d eq "up" ? "above" : "below"}] $name] $n $x $ye $d
         }
@@ -605,13 +618,6 @@ proc ota1::build {arrname} {
     set i 0
     foreach pin {vdd vss inp inn out ibias} { label_net $pin [incr i] }
     foreach net {tail xl} { label_net $net 0 }
-
-    # fault site: a free spot for a metal1 square 0.07 um (< met1.2 0.14 um) from the load
-    # ring's vss strap (painted only by the planted "spacing" fault)
-    set ro [lindex [dict get $rows rings load] 1]
-    set sx [+ [lindex $ro 0] [/ [r tap_band] 2.0] [/ [r m1_w] 2.0] 0.07]
-    set sy [- [lindex $ro 1] 0.5]
-    mark spacing_site [bx $sx [- $sy 0.15] [+ $sx 0.2] [+ $sy 0.3]]
 
     set bb [cellbbox]
     mark cell $bb

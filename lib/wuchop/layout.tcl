@@ -10,13 +10,22 @@
 namespace eval ::wuchop::layout {
     # The ota1 ports, in subcircuit order (from the one device list's port list).
     variable pins [dict keys [::wuchop::xschem::ota1_pins]]
-    # Faults that `layout -fault NAME` plants, and what must catch them.
+    # Faults that `layout -fault NAME` plants, and what must catch them ("pass": a control at
+    # the rule that every gate must pass). Rule values come from the rules dict of mag/ota1.tcl;
+    # "under" is one manufacturing grid step (5 nm) below the rule.
     variable faults {
         open    {lvs   "metal3 column of net out cut between its tracks: net opened"}
-        spacing {drc   "metal1 bar (0.2 x 0.45 um) 0.07 um from another metal1 (met1.2 is 0.14 um)"}
+        spacing {drc   "metal1 probe one grid step under met1.2 (m1_sp) above the load ring's vss strap (real metal1)"}
         narrow  {lvs   "input pair drawn at pair.w/4 while the schematic keeps the config's"}
         noguard {guard "n-tap guard ring around the input pair erased"}
-        inpstub {pex   "metal2 stub (40 x 0.4 um) added to the inp track only: input capacitance unbalanced"}
+        inpstub {pex   "metal2 stub (-stub UM long, default 40, x 0.4 um) added to the inp track only: input capacitance unbalanced"}
+        spacing_at   {pass  "metal1 probe exactly at met1.2 (m1_sp) above the load ring's vss strap (real metal1)"}
+        polyspace    {drc   "poly probe one grid step under poly.2 (poly_sp) beside the first load gate's endcap (real poly)"}
+        polyspace_at {pass  "poly probe exactly at poly.2 (poly_sp) beside the first load gate's endcap (real poly)"}
+        m1width      {drc   "metal1 tab one grid step under met1.1 (m1_min_w) on the load ring's vss strap (real metal1)"}
+        m1width_at   {pass  "metal1 tab exactly at met1.1 (m1_min_w) on the load ring's vss strap (real metal1)"}
+        guardgap     {guard "gap of one contact pitch (cont + cont_sp) cut across the n-tap ring of the input pair"}
+        guardnet     {guard "the pair ring's strap moved from the vdd track to the inp track it crosses: ring on inp"}
     }
     # Input capacitance balance (pex step): |C(inp) - C(inn)|, each the sum of the extracted
     # capacitors from that input to every other net, may be at most
@@ -31,6 +40,10 @@ namespace eval ::wuchop::layout {
     # extraction (one track stub, cthresh 0 rounding) is not a layout fault.
     variable bal_rel 0.025
     variable bal_abs 0.5e-15
+    # The balance figures are compared in whole steps of bal_res (1 aF; the report prints fF to
+    # three decimals): at the limit is then exactly at it, free of floating-point rounding
+    # (40f - 39f is not 0.025 * 40f in doubles), and one step past is one bal_res.
+    variable bal_res 1e-18
 }
 
 # magicrc KIT -- the kit's Magic startup file.
@@ -111,22 +124,115 @@ proc ::wuchop::layout::um {b} {
     return [join [lmap v $b {format %.3fum $v}] " "]
 }
 
-# plant_fault KIT DIR NAME -- change the generated copy DIR/ota1.mag (and its GDS) by fault
-# NAME (open, spacing, noguard, inpstub; "narrow" is planted at generation). Writes DIR/fault.txt.
-proc ::wuchop::layout::plant_fault {kit dir name} {
+# rules -- the layout rule dict of the generator mag/ota1.tcl (the one place for rule values),
+# read in a safe interpreter: the file's procs need Magic, its namespace body does not.
+proc ::wuchop::layout::rules {} {
+    variable rules_read
+    if {![info exists rules_read]} {
+        set i [interp create -safe]
+        set rc [catch {$i eval [::wuchop::util::read_file [generator]]; $i eval {set ota1::rules}} r]
+        interp delete $i
+        if {$rc} { ::wuchop::util::die "[generator]: cannot read the rules dict: $r" }
+        set rules_read $r
+    }
+    return $rules_read
+}
+
+# rule NAME -- one rule value (microns) from the generator's rules dict.
+proc ::wuchop::layout::rule {name} {
+    set r [rules]
+    if {![dict exists $r $name]} { ::wuchop::util::die "[generator]: rules dict has no key '$name'" }
+    return [dict get $r $name]
+}
+
+# ceil_grid V -- V rounded up to the manufacturing grid.
+proc ::wuchop::layout::ceil_grid {v} {
+    set g [rule grid]
+    return [expr {ceil($v / $g - 1e-6) * $g}]
+}
+
+# plant_fault KIT DIR NAME ?STUB? -- change the generated copy DIR/ota1.mag (and its GDS) by
+# fault NAME (see faults; "narrow" is planted at generation). STUB is the inpstub length in um
+# (default 40). Writes DIR/fault.txt: the fault, its description and the values planted.
+proc ::wuchop::layout::plant_fault {kit dir name {stub 40}} {
     variable faults
     if {![dict exists $faults $name]} {
         ::wuchop::util::die "fault '$name': unknown; expected one of [join [dict keys $faults] {, }]"
     }
     set m [marks $dir]
+    set g [rule grid]
+    set under [expr {$name in {spacing polyspace m1width} ? $g : 0}]
+    set detail ""
     switch -- $name {
         open {
             lassign [lindex [dict get $m col_out] 0] x1 y1 x2 y2
             set ym [expr {($y1 + $y2) / 2.0}]
             set edit "box values [um [list $x1 [expr {$ym - 0.5}] $x2 [expr {$ym + 0.5}]]]\nerase m3\n"
         }
-        spacing {
-            set edit "box values [um [lindex [dict get $m spacing_site] 0]]\npaint m1\n"
+        spacing - spacing_at {
+            # above the metal1 over the load ring's tap (its vss strap runs down from there, and
+            # no other metal1 is within met1.2 of the probe: the at-the-rule case has 0 errors);
+            # the probe is as wide as the strap, with twice met1.6's area
+            lassign [lindex [dict get $m load_ring_tap] 0] x1 y1 x2 y2
+            set s [expr {[rule m1_sp] - $under}]
+            set h [ceil_grid [expr {2 * [rule m1_area] / ($x2 - $x1)}]]
+            set b [list $x1 [expr {$y2 + $s}] $x2 [expr {$y2 + $s + $h}]]
+            set edit "box values [um $b]\npaint m1\n"
+            set detail [format "metal1 %.3f x %.3f um at %.3f um from the strap (met1.2 m1_sp %.3f um)" \
+                [expr {$x2 - $x1}] $h $s [rule m1_sp]]
+        }
+        m1width - m1width_at {
+            # a tab on top of the same metal1, centred on it, 4 x m1_w long: one shape, so only
+            # its width is in question (its area is the strap's)
+            lassign [lindex [dict get $m load_ring_tap] 0] x1 y1 x2 y2
+            set w [expr {[rule m1_min_w] - $under}]
+            set xc [expr {($x1 + $x2) / 2.0}]
+            set b [list [expr {$xc - $w / 2.0}] $y2 [expr {$xc + $w / 2.0}] [expr {$y2 + 4 * [rule m1_w]}]]
+            set edit "box values [um $b]\npaint m1\n"
+            set detail [format "metal1 tab %.3f um wide, %.3f um long (met1.1 m1_min_w %.3f um)" \
+                $w [expr {4 * [rule m1_w]}] [rule m1_min_w]]
+        }
+        polyspace - polyspace_at {
+            # left of the endcap (below the diffusion) of the lowest row's first gate; the probe
+            # (2 x poly.1a square) ends poly_diff + 2 grid steps below the diffusion, yet above
+            # the endcap's bottom, so it faces the endcap's side (an edge spacing, not a corner)
+            set e [lindex [lsort -real -index 1 [lsort -real -index 0 [dict get $m gate0_endcap]]] 0]
+            lassign $e e1 e2 e3 e4
+            set s [expr {[rule poly_sp] - $under}]
+            set pw [expr {2 * [rule poly_min_w]}]
+            set top [expr {$e4 - [rule poly_diff] - 2 * $g}]
+            if {$top <= $e2} { ::wuchop::util::die "fault $name: endcap $e too short to face a probe" }
+            set b [list [expr {$e1 - $s - $pw}] [expr {$top - $pw}] [expr {$e1 - $s}] $top]
+            set edit "box values [um $b]\npaint poly\n"
+            set detail [format "poly %.3f x %.3f um at %.3f um from the gate endcap (poly.2 poly_sp %.3f um),\
+                %.3f um below the diffusion (poly.4 poly_diff %.3f um)" $pw $pw $s [rule poly_sp] \
+                [expr {$e4 - $top}] [rule poly_diff]]
+        }
+        guardgap {
+            # across the bottom band of the pair's ring, at its middle: tap diffusion and contacts
+            # erased over one contact pitch; li painted back over the cut (the ring's wiring is
+            # not the guard, and the cut then breaks no other rule)
+            lassign [lindex [dict get $m pair_ring_outer] 0] o1 o2 o3 o4
+            lassign [lindex [dict get $m pair_ring_inner] 0] i1 i2 i3 i4
+            set p [expr {[rule cont] + [rule cont_sp]}]
+            set xm [expr {round(($o1 + $o3) / 2.0 / $g) * $g}]
+            set b [list [expr {$xm - $p / 2.0}] $o2 [expr {$xm + $p / 2.0}] $i2]
+            set edit "box values [um $b]\nerase nsc\nerase nsd\npaint li\n"
+            set detail [format "gap %.3f um wide (licon pitch cont + cont_sp) at x %.3f um, y %.3f to %.3f um" $p $xm $o2 $i2]
+        }
+        guardnet {
+            # the pair ring's strap runs up across the shield, inn and inp tracks to the vdd track
+            # just above inp: cut it between inp and that track and land it on inp with a via1.
+            # The ring (and the shield track it feeds) is then on inp, and through the nwell it
+            # shares with the bias row's vdd ring, inp is shorted to vdd.
+            lassign [lindex [dict get $m pair_ring_tap] 0] x1 - x2 -
+            lassign [lindex [dict get $m track_inp] 0] - t1 - t2
+            set cut [list $x1 $t2 $x2 [expr {$t2 + [rule track_sp]}]]
+            set v [expr {[rule via1] / 2.0}]
+            set xc [expr {($x1 + $x2) / 2.0}]; set yc [expr {($t1 + $t2) / 2.0}]
+            set edit "box values [um $cut]\nerase m1\nbox values [um [list [expr {$xc - $v}] [expr {$yc - $v}] [expr {$xc + $v}] [expr {$yc + $v}]]]\npaint via1\n"
+            set detail [format "strap cut at x %.3f um between y %.3f and %.3f um; via1 on the inp track at y %.3f um" \
+                $xc $t2 [lindex $cut 3] $yc]
         }
         noguard {
             set edit "box values [um [lindex [dict get $m pair_ring_outer] 0]]\nerase nsc\nerase nsd\n"
@@ -134,16 +240,23 @@ proc ::wuchop::layout::plant_fault {kit dir name} {
         inpstub {
             # the inp track extended by a metal2 stub 40 um to the left, out of the cell (no
             # shape of another net is touched: LVS and DRC stay clean, only C(inp) grows)
+            if {![string is double -strict $stub] || $stub <= 0} {
+                ::wuchop::util::die "fault inpstub: stub length '$stub' um, expected a positive number"
+            }
+            set stub [expr {round($stub / $g) * $g}]
             lassign [lindex [dict get $m track_inp] 0] x1 y1 x2 y2
-            set edit "box values [um [list [expr {$x1 - 40.0}] $y1 [expr {$x1 + 0.4}] $y2]]\npaint m2\n"
+            set edit "box values [um [list [expr {$x1 - $stub}] $y1 [expr {$x1 + 0.4}] $y2]]\npaint m2\n"
+            set detail [format "stub %.3f um" $stub]
         }
         narrow { set edit "" }
+        default { ::wuchop::util::die "fault $name: in the fault dict but not planted by plant_fault" }
     }
     if {$edit ne ""} {
         set body "drc off\nload ota1\nselect top cell\n$edit\nwriteall force ota1\ngds write ota1.gds\n"
         magic $kit $dir fault $body
     }
-    ::wuchop::util::write_atomic [file join $dir fault.txt] "$name: [lindex [dict get $faults $name] 1]\n"
+    ::wuchop::util::write_atomic [file join $dir fault.txt] "$name: [lindex [dict get $faults $name] 1]\n[expr {$detail eq "" ? "" : "planted: $detail\n"}]"
+    return $detail
 }
 
 # mag_of OPTS JOBDIR -- the layout a check reads: -layout PATH (a .mag), else layout/ota1.mag.
@@ -160,12 +273,14 @@ proc ::wuchop::layout::mag_of {opts jobdir} {
 # ---------------------------------------------------------------------------- DRC
 
 # drc KIT MAG DIR -- full-deck DRC of the top cell of MAG, run in DIR (Magic extracts the cell
-# first, into DIR, for the guard check). Returns dict: count rules {why n ...} ext seconds.
+# first, into DIR, and names the node of every n-tap, for the guard check). Returns dict: count
+# rules {why n ...} ext nodes (see tap_nodes) seconds.
 proc ::wuchop::layout::drc {kit mag dir} {
     file mkdir $dir
     set cell [file rootname [file tail $mag]]
     file delete -force [file join $dir $cell.ext]
     set body "load [list [file rootname $mag]]\nselect top cell\nextract do local\nextract all\n"
+    append body [tap_query $mag]
     append body "drc style drc(full)\ndrc on\nselect top cell\ndrc check\ndrc catchup\nbox grow c 2\n"
     append body "puts \"WUCHOP-DRC-COUNT \[drc list count total\]\"\n"
     append body "foreach {why boxes} \[drc listall why\] { puts \"WUCHOP-DRC-WHY \[llength \$boxes\] \$why\" }\n"
@@ -176,7 +291,7 @@ proc ::wuchop::layout::drc {kit mag dir} {
     if {![string is integer -strict $count]} { ::wuchop::util::die "DRC count '$count' is not a number (see $dir/drc.log)" }
     set rules {}
     foreach {- n why} [regexp -all -line -inline {WUCHOP-DRC-WHY (\d+) (.*)$} $log] { lappend rules $why $n }
-    return [dict create count $count rules $rules ext [file join $dir $cell.ext] seconds $dt]
+    return [dict create count $count rules $rules ext [file join $dir $cell.ext] nodes [tap_nodes $log] seconds $dt]
 }
 
 # ---------------------------------------------------------------------------- guard ring
@@ -207,61 +322,186 @@ proc ::wuchop::layout::ext_gates {ext nets} {
     return $pts
 }
 
-# guard_check MAG EXT -- is every input-pair gate (devices of EXT gated by inp or inn) enclosed
-# by a closed n-tap loop (nsubdiff/nsubdiffcont of MAG, top cell, flat)? A flood fill over the
-# plane cut at every tap edge, from each gate, must not reach the outside. Returns a dict:
-# ok gates tap_rects tap_area_um2 reason.
-proc ::wuchop::layout::guard_check {mag ext} {
+# tap_query MAG -- Magic script text (run after extraction) that prints, for every n-tap rect
+# of MAG's top cell, the names of its node with all aliases (getnode):
+#     WUCHOP-NODE x1 y1 x2 y2 : name ...      (x1 ... y2: .mag units, 5 nm)
+# A node carrying several labels (nets shorted together) lists each of them.
+proc ::wuchop::layout::tap_query {mag} {
+    set t "getnode alias on\n"
+    foreach layer {nsubdiff nsubdiffcont} {
+        foreach r [mag_rects $mag [list $layer]] {
+            append t "select clear\nbox values [um [lmap v $r {expr {$v * 0.005}}]]\nselect area $layer\n"
+            append t "if {\[catch {getnode} n\]} { set n \"?\" }\nputs \"WUCHOP-NODE $r : \$n\"\n"
+        }
+    }
+    return $t
+}
+
+# tap_nodes LOG -- dict rect ("x1 y1 x2 y2", .mag units) -> sorted node names, from the
+# WUCHOP-NODE lines tap_query printed into LOG.
+proc ::wuchop::layout::tap_nodes {log} {
+    set d [dict create]
+    foreach {- r n} [regexp -all -line -inline {^WUCHOP-NODE (-?\d+ -?\d+ -?\d+ -?\d+) : (.*)$} $log] {
+        dict set d $r [lsort -unique $n]
+    }
+    return $d
+}
+
+# pair_bulk CFG -- the bulk net of the input pair (devices gated by inp or inn) in the one
+# device list ::wuchop::xschem::ota1_devices: the net the pair's guard ring must be on.
+proc ::wuchop::layout::pair_bulk {cfg} {
+    set b {}
+    foreach {name kind nets props} [::wuchop::xschem::ota1_devices $cfg] {
+        if {[dict get $nets G] in {inp inn} && [dict get $nets B] ni $b} { lappend b [dict get $nets B] }
+    }
+    if {[llength $b] != 1} {
+        ::wuchop::util::die "ota1 device list: input pair bulk nets are '$b'; expected exactly one"
+    }
+    return [lindex $b 0]
+}
+
+# guard_check MAG EXT NODES EXPECT -- is every input-pair gate (devices of EXT gated by inp or
+# inn) enclosed by a closed n-tap loop (nsubdiff/nsubdiffcont of MAG, top cell, flat), and is
+# that loop on net EXPECT alone? A flood fill over the plane cut at every tap edge, from each
+# gate, must not reach the outside; if it does, the first cells of its path that lie between
+# two taps are the gap. The taps the fill stops at are the ring; their nodes (NODES, from
+# tap_query/tap_nodes) must carry EXPECT and no other net (another port there is a short).
+# Returns a dict: ok gates tap_rects tap_area_um2 reason gap nets expect.
+proc ::wuchop::layout::guard_check {mag ext nodes expect} {
+    variable pins
     set taps [mag_rects $mag {nsubdiff nsubdiffcont}]
     set gates [ext_gates $ext {inp inn}]
     set area 0
     foreach r $taps { lassign $r a b c d; set area [expr {$area + ($c - $a) * ($d - $b)}] }
     set res [dict create ok 0 gates [llength $gates] tap_rects [llength $taps] \
-        tap_area_um2 [format %.2f [expr {$area * 0.005 * 0.005}]] reason ""]
+        tap_area_um2 [format %.2f [expr {$area * 0.005 * 0.005}]] reason "" gap {} nets {} expect $expect]
     if {![llength $gates]} { dict set res reason "$ext: no device gated by inp or inn (no input pair)"; return $res }
     if {![llength $taps]} { dict set res reason "$mag: no n-tap shapes at all"; return $res }
     # cut lines
     set xs {}; set ys {}
-    foreach r [concat $taps] { lassign $r a b c d; lappend xs $a $c; lappend ys $b $d }
+    foreach r $taps { lassign $r a b c d; lappend xs $a $c; lappend ys $b $d }
     foreach p $gates { lappend xs [lindex $p 0]; lappend ys [lindex $p 1] }
     set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
     set xs [concat [expr {[lindex $xs 0] - 10}] $xs [expr {[lindex $xs end] + 10}]]
     set ys [concat [expr {[lindex $ys 0] - 10}] $ys [expr {[lindex $ys end] + 10}]]
     set nx [expr {[llength $xs] - 1}]; set ny [expr {[llength $ys] - 1}]
-    # blocked cells
+    # blocked cells, each naming the tap rect that blocks it
+    set k 0
     foreach r $taps {
         lassign $r a b c d
         set i0 [lsearch -sorted -integer $xs $a]; set i1 [lsearch -sorted -integer $xs $c]
         set j0 [lsearch -sorted -integer $ys $b]; set j1 [lsearch -sorted -integer $ys $d]
-        for {set i $i0} {$i < $i1} {incr i} { for {set j $j0} {$j < $j1} {incr j} { set blk($i,$j) 1 } }
+        for {set i $i0} {$i < $i1} {incr i} { for {set j $j0} {$j < $j1} {incr j} { set blk($i,$j) $k } }
+        incr k
     }
+    set um {v {format %.3f [expr {$v * 0.005}]}}
+    set ring {}
     foreach p $gates {
         lassign $p gx gy
         # the cell whose lower-left corner is the gate point
         set i [lsearch -sorted -integer $xs $gx]; set j [lsearch -sorted -integer $ys $gy]
         if {[info exists blk($i,$j)]} {
-            dict set res reason "gate at ($gx,$gy) lies on n-tap"; return $res
+            dict set res reason "gate at ([apply $um $gx], [apply $um $gy]) um lies on n-tap"; return $res
         }
-        if {[info exists seen($i,$j)]} continue
-        set stack [list [list $i $j]]; set seen($i,$j) 1
-        while {[llength $stack]} {
-            lassign [lindex $stack end] ci cj
-            set stack [lrange $stack 0 end-1]
+        if {[info exists from($i,$j)]} continue
+        # breadth first, remembering where each cell was reached from
+        set queue [list [list $i $j]]; set from($i,$j) {}
+        for {set q 0} {$q < [llength $queue]} {incr q} {
+            lassign [lindex $queue $q] ci cj
             if {$ci == 0 || $cj == 0 || $ci == $nx - 1 || $cj == $ny - 1} {
-                dict set res reason "no closed n-tap ring around the input pair: the gate at\
-                    ([format %.3f [expr {$gx * 0.005}]], [format %.3f [expr {$gy * 0.005}]]) um reaches the cell's outside"
+                set path {}
+                for {set c [list $ci $cj]} {$c ne ""} {set c $from([join $c ,])} { set path [linsert $path 0 $c] }
+                set gap [path_gap $path blk $xs $ys]
+                set where "([apply $um $gx], [apply $um $gy]) um"
+                if {[llength $gap]} {
+                    lassign $gap a b c d
+                    dict set res gap [lmap v $gap {apply $um $v}]
+                    dict set res reason "n-tap ring around the input pair is open: the gate at $where reaches\
+                        the cell's outside through a gap at ([apply $um $a], [apply $um $b])-([apply $um $c], [apply $um $d]) um\
+                        ([apply $um [expr {$c - $a}]] x [apply $um [expr {$d - $b}]] um)"
+                } else {
+                    dict set res reason "no closed n-tap ring around the input pair: the gate at $where reaches the cell's outside"
+                }
                 return $res
             }
             foreach {di dj} {1 0 -1 0 0 1 0 -1} {
                 set a [expr {$ci + $di}]; set b [expr {$cj + $dj}]
-                if {[info exists blk($a,$b)] || [info exists seen($a,$b)]} continue
-                set seen($a,$b) 1
-                lappend stack [list $a $b]
+                if {[info exists blk($a,$b)]} {
+                    if {$blk($a,$b) ni $ring} { lappend ring $blk($a,$b) }
+                    continue
+                }
+                if {[info exists from($a,$b)]} continue
+                set from($a,$b) [list $ci $cj]
+                lappend queue [list $a $b]
             }
         }
     }
+    # the ring's net: every tap the fill stopped at, by its node's names
+    set nets {}
+    foreach k $ring {
+        set r [lindex $taps $k]
+        if {![dict exists $nodes $r]} {
+            dict set res reason "$mag: no node name found for n-tap rect ([join [lmap v $r {apply $um $v}] {, }]) um of the ring"
+            return $res
+        }
+        foreach n [dict get $nodes $r] { if {$n ni $nets} { lappend nets $n } }
+    }
+    set nets [lsort $nets]
+    dict set res nets $nets
+    if {$nets ne [list $expect]} {
+        set other [lsearch -all -inline -not -exact $nets $expect]
+        set ports {}
+        foreach n $other { if {$n in $pins} { lappend ports $n } }
+        set why [expr {$expect in $nets ? "shorted to [join $other {, }]" : "not on $expect"}]
+        if {[llength $ports]} { append why "; other port net(s) on the ring: [join $ports {, }]" }
+        dict set res reason "n-tap ring around the input pair is on the wrong net: found {$nets},\
+            expected $expect (the pair's bulk) alone: $why"
+        return $res
+    }
     dict set res ok 1
     return $res
+}
+
+# path_gap PATH BLKVAR XS YS -- where the escape PATH (cells {i j} of the cut plane, gate first)
+# slips through the ring: the narrowest passage between two taps across its direction of
+# travel. For each step the free cells across it are followed both ways to the first tap; a
+# passage with a tap on both sides is a candidate, and the narrowest one (its consecutive
+# cells joined) is the gap. Returns its box {x1 y1 x2 y2} (.mag units), {} if the path is
+# nowhere between two taps (no ring at all).
+proc ::wuchop::layout::path_gap {path blkvar xs ys} {
+    upvar 1 $blkvar blk
+    set n [expr {[llength $xs] - 1}]; set m [expr {[llength $ys] - 1}]
+    set best {}; set bw 0; set prev [lindex $path 0]
+    foreach c [lrange $path 1 end] {
+        lassign $prev pi pj; lassign $c i j
+        set prev $c
+        # across a vertical step: along x (i), across a horizontal one: along y (j)
+        set ax [expr {$pj != $j}]
+        set lo [expr {$ax ? $i : $j}]; set hi $lo
+        set top [expr {$ax ? $n : $m}]
+        while {$lo > 0 && ![info exists blk([expr {$ax ? "[expr {$lo - 1}],$j" : "$i,[expr {$lo - 1}]"}])]} { incr lo -1 }
+        while {$hi < $top - 1 && ![info exists blk([expr {$ax ? "[expr {$hi + 1}],$j" : "$i,[expr {$hi + 1}]"}])]} { incr hi }
+        if {$lo == 0 || $hi == $top - 1} continue   ;# open to the plane's edge: not between taps
+        set cuts [expr {$ax ? $xs : $ys}]
+        set a [lindex $cuts $lo]; set b [lindex $cuts [expr {$hi + 1}]]
+        set cb [expr {$ax ? [list $a [lindex $ys $j] $b [lindex $ys [expr {$j + 1}]]] \
+                           : [list [lindex $xs $i] $a [lindex $xs [expr {$i + 1}]] $b]}]
+        set w [expr {$b - $a}]
+        if {[llength $best] && $w == $bw && $ax == $bax && $a == $ba} {
+            # the same passage, one cell further: join
+            lassign $best p1 p2 p3 p4; lassign $cb q1 q2 q3 q4
+            set best [list [expr {min($p1, $q1)}] [expr {min($p2, $q2)}] [expr {max($p3, $q3)}] [expr {max($p4, $q4)}]]
+        } elseif {![llength $best] || $w < $bw} {
+            set best $cb; set bw $w; set bax $ax; set ba $a
+        }
+    }
+    return $best
+}
+
+# guard_ok G -- the report line of a passed guard check G.
+proc ::wuchop::layout::guard_ok {g} {
+    return "guard ring: ok, n-tap ring encloses all [dict get $g gates] input-pair gates\
+        (tap area [dict get $g tap_area_um2] um2) and is on net [dict get $g nets] alone (the pair's bulk)"
 }
 
 # ---------------------------------------------------------------------------- extraction
@@ -397,20 +637,23 @@ proc ::wuchop::layout::net_caps {spice} {
 }
 
 # input_balance SPICE -- the input capacitance check: dict cinp cinn delta limit ok (farads)
-# and rel (delta over the larger); see bal_rel, bal_abs for the limit and its reason.
+# and rel (delta over the larger); see bal_rel, bal_abs for the limit and its reason. C(inp)
+# and C(inn) are rounded to bal_res, and the limit max(bal_rel x larger, bal_abs) too.
 proc ::wuchop::layout::input_balance {spice} {
     variable bal_rel
     variable bal_abs
+    variable bal_res
     set t [net_caps $spice]
     foreach n {inp inn} {
         if {![dict exists $t $n]} { ::wuchop::util::die "$spice: no extracted capacitor on net $n" PEX }
     }
-    set a [dict get $t inp]; set b [dict get $t inn]
+    # in steps of bal_res (wide integers)
+    set a [expr {round([dict get $t inp] / $bal_res)}]; set b [expr {round([dict get $t inn] / $bal_res)}]
     set big [expr {max($a, $b)}]
     set d [expr {abs($a - $b)}]
-    set lim [expr {max($bal_rel * $big, $bal_abs)}]
-    return [dict create cinp $a cinn $b delta $d limit $lim rel [expr {$big > 0 ? $d / $big : 0}] \
-        ok [expr {$d <= $lim}] caps $t]
+    set lim [expr {max(round($bal_rel * $big), round($bal_abs / $bal_res))}]
+    return [dict create cinp [expr {$a * $bal_res}] cinn [expr {$b * $bal_res}] delta [expr {$d * $bal_res}] \
+        limit [expr {$lim * $bal_res}] rel [expr {$big > 0 ? double($d) / $big : 0}] ok [expr {$d <= $lim}] caps $t]
 }
 
 # ---------------------------------------------------------------------------- CLI steps
@@ -429,6 +672,7 @@ proc ::wuchop::cli::layout {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
     set dir [job $opts $cfg layout]
     set fault [expr {[dict exists $opts -fault] ? [dict get $opts -fault] : ""}]
+    if {[dict exists $opts -stub] && $fault ne "inpstub"} { ::wuchop::util::die "-stub: only with -fault inpstub" }
     if {$fault ne "" && ![dict exists $::wuchop::layout::faults $fault]} {
         ::wuchop::util::die "-fault $fault: unknown; expected one of [join [dict keys $::wuchop::layout::faults] {, }]"
     }
@@ -438,8 +682,10 @@ proc ::wuchop::cli::layout {opts} {
         [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] [dict get $r seconds]]
     puts "gds: [dict get $r gds]"
     if {$fault ne ""} {
-        ::wuchop::layout::plant_fault [dict get $cfg pdk] $dir $fault
+        set detail [::wuchop::layout::plant_fault [dict get $cfg pdk] $dir $fault \
+            [expr {[dict exists $opts -stub] ? [dict get $opts -stub] : 40}]]
         puts "fault planted: $fault ([lindex [dict get $::wuchop::layout::faults $fault] 1])"
+        if {$detail ne ""} { puts "fault values: $detail" }
     }
 }
 
@@ -450,10 +696,9 @@ proc ::wuchop::cli::drc {opts} {
     set r [::wuchop::layout::drc [dict get $cfg pdk] $mag $dir]
     set rep "drc: $mag: [dict get $r count] errors (drc(full)) in [format %.2f [dict get $r seconds]] s\n"
     foreach {why n} [dict get $r rules] { append rep "  $why ($n error areas)\n" }
-    set g [::wuchop::layout::guard_check $mag [dict get $r ext]]
+    set g [::wuchop::layout::guard_check $mag [dict get $r ext] [dict get $r nodes] [::wuchop::layout::pair_bulk $cfg]]
     if {[dict get $g ok]} {
-        append rep "guard ring: ok, n-tap ring encloses all [dict get $g gates] input-pair gates\
-            (tap area [dict get $g tap_area_um2] um2)\n"
+        append rep "[::wuchop::layout::guard_ok $g]\n"
     } else {
         append rep "guard ring: FAIL: [dict get $g reason]\n"
     }
@@ -470,10 +715,12 @@ proc ::wuchop::cli::guard {opts} {
     lassign [::wuchop::layout::step_inputs $opts] cfg mag
     set dir [job $opts $cfg guard]
     set body "load [list [file rootname $mag]]\nselect top cell\nextract do local\nextract all\n"
-    ::wuchop::layout::magic [dict get $cfg pdk] $dir extract $body
-    set g [::wuchop::layout::guard_check $mag [file join $dir ota1.ext]]
+    append body [::wuchop::layout::tap_query $mag]
+    lassign [::wuchop::layout::magic [dict get $cfg pdk] $dir extract $body] log
+    set g [::wuchop::layout::guard_check $mag [file join $dir ota1.ext] [::wuchop::layout::tap_nodes $log] \
+        [::wuchop::layout::pair_bulk $cfg]]
     if {![dict get $g ok]} { ::wuchop::util::die "$mag: guard ring: [dict get $g reason]" GUARD }
-    puts "guard ring: ok, n-tap ring encloses all [dict get $g gates] input-pair gates (tap area [dict get $g tap_area_um2] um2)"
+    puts [::wuchop::layout::guard_ok $g]
 }
 
 # lvs: Magic extraction (lvs mode) against the xschem LVS netlist, by netgen.

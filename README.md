@@ -33,7 +33,7 @@ miss:
 | `make sch` | writes `ota1.sch`; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as configured |
 | `make sim` | xschem bench `tb_ota1.sch`; ngspice at tt 27 C, ss -40 C, ff 85 C (one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42) | - |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
-| `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair |
+| `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair and on the pair's bulk net (vdd) alone |
 | `make lvs` | Magic extraction vs the xschem netlist in netgen | "Circuits match uniquely", no property errors, six pins |
 | `make pex` | extraction with parasitic C (`cthresh 0`) | ngspice `.op` check |
 | `make postsim` | the tt benches on the PEX netlist | - |
@@ -189,25 +189,34 @@ curves lie on top of each other; each title gives the three figures.
 The layout has four device rows:
 - the bias diode and the 4:1 tail, in their own n-tap ring;
 - the input pair, a row of single fingers in ABBA order (common centroid for nf a multiple of 4),
-  with dummies at both ends and an n-tap guard ring to vdd. Above the pair, the input tracks run
-  vdd, inp, inn, vdd-shield, so both inputs have the same neighbours;
+  with dummies at both ends and an n-tap guard ring to vdd. The guard check holds the ring
+  closed (a flood fill from each gate) and on vdd alone (Magic's `getnode` on every tap).
+  Above the pair, the input tracks run vdd, inp, inn, vdd-shield, so both inputs have the
+  same neighbours;
 - the nfet mirror load, inside a p-tap ring to vss.
 
 Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp inn out ibias.
 
-## Planted faults (tests/test_faults.tcl)
+## Planted faults (tests/test_faults.tcl, tests/test_gates_drc.tcl)
 
 Each fault is applied to a copy in its own run folder, never to the sources. Each test passes
-only if the gate catches its fault:
+only if the gate catches its fault. The gates are also held at their limits: one manufacturing
+grid step (5 nm) under a rule fails with that rule's name, and exactly at the rule passes (the
+`_at` faults, controls with 0 errors). Rule values come from the rules dict in `mag/ota1.tcl`.
 
 | fault | how it is planted | caught by |
 |---|---|---|
 | a net opened in the layout | `wuchop layout -fault open` (m3 column of `out` cut) | LVS |
-| a spacing cut below the rule | `-fault spacing` (met1 0.07 um from a strap) | DRC (met1.2) |
+| metal1 spacing one step under the rule | `-fault spacing` (m1 probe 0.135 um above the load ring's vss strap) | DRC (met1.2); `spacing_at` (0.14 um) passes |
+| poly spacing one step under the rule | `-fault polyspace` (poly probe 0.205 um beside the first load gate's endcap) | DRC (poly.2); `polyspace_at` (0.21 um) passes |
+| metal1 width one step under the rule | `-fault m1width` (m1 tab 0.135 um wide on the load ring's vss strap) | DRC (met1.1); `m1width_at` (0.14 um) passes |
 | input pair at a quarter width, layout | `-fault narrow` | LVS property error |
 | input pair at a quarter width, config | derived config, `ota1.pair.w` / 4 | spec: noise_10, offset_sigma |
-| an extra stub on inp only | `-fault inpstub` (40 um m2 stub) | PEX input balance |
+| an extra stub on inp only | `-fault inpstub` (m2 stub, `-stub UM`, default 40 um) | PEX input balance; stubs sized for 1.2x the limit fail and 0.8x pass |
+| input balance at its limit | synthetic netlists: mismatch at the limit, and 1 aF past | at passes, past fails (relative and 0.5 fF floor) |
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
+| a gap of one contact pitch in the guard ring | `-fault guardgap` (0.34 um of tap cut across the ring) | guard ring check, naming the gap |
+| guard ring on the wrong net | `-fault guardnet` (the ring's strap moved to the inp track) | guard ring check: found {inp vdd}, expected vdd |
 | a configuration limit crossed | derived config, ibias 1.5 uA | spec: supply_current |
 | a wrong size or a lost pin in the netlist | edited netlist copy | schematic netlist check |
 | malformed configurations | `tests/cases/bad-*.cfg` (13 cases) | config reader |
