@@ -9,7 +9,7 @@ W      := tclsh bin/wuchop
 A      := -config $(CONFIG) -run $(RUN)
 B      := build/$(RUN)
 
-.PHONY: all tools check sch sim layout drc lvs pex postsim spec png test clean ripple ripple-cases ripple-docs
+.PHONY: all tools check sch sim layout drc lvs pex postsim xcheck spec png test clean ripple ripple-cases ripple-docs
 all: spec ripple
 
 tools:
@@ -39,8 +39,12 @@ pex: layout
 postsim: pex
 	$(W) sim $(A) -runs post -netlist $(B)/pex/ota1.spice
 
+# every figure measured a second time by another method (lib/wuchop/xcheck.tcl), in every run
+xcheck: sim postsim
+	$(W) xcheck $(A) -netlist $(B)/pex/ota1.spice
+
 # spec waits for every gate: a DRC or LVS failure stops the flow before the table.
-spec: sim drc lvs postsim
+spec: sim drc lvs postsim xcheck
 	$(W) spec $(A)
 
 # a picture of the layout (KLayout's Python: $PYTHON_EXE, else python3)

@@ -341,7 +341,8 @@ proc ::wuchop::sim::figures {r d info} {
     return [dict merge $info [dict create figures $f op $op]]
 }
 
-# mc_figures M INFO -- offset mean and sigma (sample, N-1) of the MC samples.
+# mc_figures M INFO -- offset mean and sigma (sample, N-1) of the MC samples; the samples'
+# offsets (uV) and supply currents (uA).
 proc ::wuchop::sim::mc_figures {m runs info} {
     if {[llength $m] != $runs} {
         ::wuchop::util::die "[dict get $info log]: $runs MC runs expected, [llength $m] reported"
@@ -353,7 +354,9 @@ proc ::wuchop::sim::mc_figures {m runs info} {
     foreach x $v { set ss [expr {$ss + ($x - $mean) ** 2}] }
     set sigma [expr {sqrt($ss / ($n - 1))}]
     set f [dict create offset_mean $mean offset_sigma $sigma]
-    return [dict merge $info [dict create figures $f samples_uV $v]]
+    # each sample's supply current: lets a rerun of the same seed show it drew the same samples
+    set i [lmap s $m {expr {[lindex $s 2] * 1e6}}]
+    return [dict merge $info [dict create figures $f samples_uV $v samples_isup_uA $i]]
 }
 
 # result_path JOBDIR CELL RUN -- where run RUN of cell CELL keeps its figures:

@@ -90,6 +90,23 @@ proc ::wuchop::spec::results {jobdir cell} {
     return $res
 }
 
+# same_config RDIR RESULTS CFG CFGPATH -- error unless every result in RESULTS (dict run ->
+# result) was made with configuration CFG (not a stale run with other sizes).
+proc ::wuchop::spec::same_config {rdir results cfg cfgpath} {
+    dict for {run r} $results {
+        if {![dict exists $r config]} continue
+        set rc [dict get $r config]
+        foreach k [dict keys $cfg] {
+            if {![dict exists $rc $k] || [dict get $rc $k] ne [dict get $cfg $k]} {
+                set was [expr {[dict exists $rc $k] ? [dict get $rc $k] : "none"}]
+                ::wuchop::util::die "$rdir: results of run $run were made with $k = $was, the configuration\
+                    $cfgpath has [dict get $cfg $k]; expected results of this configuration\
+                    (rerun `wuchop sim`)" SPEC
+            }
+        }
+    }
+}
+
 # check ROWS RESULTS UNMET -- the table lines: dicts {row run value unit limit margin pct status};
 # status is pass, FAIL, unmet (failing but listed unmet) or missing (no result: a failure).
 proc ::wuchop::spec::check {rows results unmet} {
@@ -190,19 +207,7 @@ proc ::wuchop::cli::spec {opts} {
     if {![dict size $results]} {
         puts "spec: no results in $rdir: run `wuchop sim -config [dict get $opts -config] -run [dict get $opts -run]` first"
     }
-    # results must come from this configuration (not a stale run with other sizes)
-    dict for {run r} $results {
-        if {![dict exists $r config]} continue
-        set rc [dict get $r config]
-        foreach k [dict keys $cfg] {
-            if {![dict exists $rc $k] || [dict get $rc $k] ne [dict get $cfg $k]} {
-                set was [expr {[dict exists $rc $k] ? [dict get $rc $k] : "none"}]
-                ::wuchop::util::die "$rdir: results of run $run were made with $k = $was, the configuration\
-                    [dict get $opts -config] has [dict get $cfg $k]; expected results of this configuration\
-                    (rerun `wuchop sim`)" SPEC
-            }
-        }
-    }
+    ::wuchop::spec::same_config $rdir $results $cfg [dict get $opts -config]
     set lines [::wuchop::spec::check $rows $results $unmet]
     puts "spec [file tail $sp] on $rdir ([dict get $cfg chip], [::wuchop::schema::fmt [dict get $cfg supply] V], the brief's binding rows are at 1.8 V;\
         runs: [join [dict keys $results] { }])"

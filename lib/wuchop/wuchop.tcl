@@ -4,7 +4,7 @@ package require Tcl 8.6
 namespace eval ::wuchop {
     variable version 0.1
 }
-foreach part {util linalg schema config kit xschem cli sim spec layout ripple macro} {
+foreach part {util linalg schema config kit xschem cli sim spec layout ripple macro xcheck} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide wuchop $::wuchop::version

@@ -35,6 +35,9 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   fact: the config schema (`lib/wuchop/schema.tcl`), the ota1 device list
   (`::wuchop::xschem::ota1_devices`), the spec table (`spec/ota1.tcl`), the layout rule dict
   (`mag/ota1.tcl`), the ripple model's tolerances and options (`::wuchop::ripple`), the
-  macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`, `::wuchop::macro::tol`).
+  macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`, `::wuchop::macro::tol`),
+  the second measurements and their tolerances (`::wuchop::xcheck::methods`, `::wuchop::xcheck::tol`).
+- A new spec row needs a second measurement in `::wuchop::xcheck::methods`: `wuchop xcheck`
+  (and its test) fail on a row without one.
 - Makefile targets are the interface to every step (`make drc`, `make lvs`, `make pex`, `make sim`).
 - A new step is a proc `::wuchop::cli::<step>` taking the option dict of `bin/wuchop`.

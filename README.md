@@ -37,6 +37,7 @@ miss:
 | `make lvs` | Magic extraction vs the xschem netlist in netgen | "Circuits match uniquely", no property errors, six pins |
 | `make pex` | extraction with parasitic C (`cthresh 0`) | ngspice `.op` check |
 | `make postsim` | the tt benches on the PEX netlist | - |
+| `make xcheck` | every figure of the spec table, in every run, measured a second time by another analysis (below) | each pair within its written tolerance; a row without a second method fails |
 | `make spec` | holds every figure against `spec/ota1.tcl` and prints the table and the unmet list | a failing row not in `spec/unmet.txt` |
 | `make png` | a picture of the layout (KLayout) | - |
 | `make ripple` | the ripple model against the macromodel: 22 ngspice transients (three sweeps and the paper's prototype) | closed forms within 5 % where valid, exact model within 2 %, the paper's trends |
@@ -81,6 +82,31 @@ is printed beside the table. The unmet list is `spec/unmet.txt`. It is empty, an
 on every run.
 
 ![ota1 layout](docs/ota1-layout.png)
+
+## The cross-check of every figure
+
+`wuchop xcheck` (`make xcheck`, before `make spec`) measures each figure of `spec/ota1.tcl` a
+second time in the same run: the same kit section, temperature, supply, load and ota1 netlist,
+but its own SPICE bench without the servo (inn swept by `.dc` to where out reaches the bench's
+replica level). It prints the pairs, writes `build/<run>/xcheck/report.txt` and
+`results/ota1/xcheck.tcl`, and fails on any pair outside its tolerance. Each tolerance is a
+named value in `lib/wuchop/xcheck.tcl` with its one-line reason.
+
+| figure | second measurement | tolerance |
+|---|---|---|
+| supply_current | mean of the supply current over a 1 us transient at DC | 2 reltol |
+| dc_gain | the `.dc` slope at the balance point | 0.05 dB |
+| ugf | gm1 into CL + C(out), with the mirror's doublet gm3 / C(xl) from the `.op` capacitances, solved for \|H\| = 1 | 5 % |
+| noise_10, _1k, _10k | the `.noise` output over \|H\| of a separate `.ac`; and 2 Sv1 + 2 (gm3/gm1)^2 Sv3 from M1 and M3 alone at their bias | 1 %; 2 % |
+| offset | the `.dc` balance point | servo residual + the main `.op`'s convergence + 0.05 uV |
+| offset_mean, offset_sigma, every MC sample | the same seed's 40 samples again, each by the `.dc` crossing; the draws are checked by each sample's supply current | as offset; 1e-4 |
+| offset_sigma | Pelgrom with the kit's own VT mismatch terms (read from its model files) and gm3/gm1 of the tt `.op` | 3/sqrt(2(n-1)) + 5 % |
+| offset_mean | the tt systematic offset | 3 sigma/sqrt(n) |
+| sat_margin | \|V(D) - V(S)\| from node voltages minus vdsat; the same worst device | reltol x supply + 0.3 mV |
+
+At ecg-lead every pair agrees: for example the UGF hand model is 1.0 to 1.2 % above the `.ac`
+crossing at every run, the hand noise formula within 0.03 %, and the `.dc` offsets differ from
+the servo's by the servo's own residual (0.35 uV at tt).
 
 ## The ripple model
 
@@ -220,7 +246,8 @@ bin/wuchop            command line (one step a call)
 lib/wuchop/           the Tcl package: util, schema (the one config schema), config, kit,
                       xschem (schematic writer, ota1 device list), sim (benches, corners, MC),
                       spec (checker), layout (Magic/netgen driver), cli, linalg,
-                      ripple (the ripple model), macro (its macromodel benches and sweeps)
+                      ripple (the ripple model), macro (its macromodel benches and sweeps),
+                      xcheck (every figure measured a second time)
 mag/ota1.tcl          the Magic layout generator (rules dict, box helpers)
 configs/*.cfg         per-chip configurations (key value, read in a safe interpreter)
 spec/ota1.tcl         the ota1 spec table;  spec/unmet.txt  the unmet list
