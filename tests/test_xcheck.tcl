@@ -205,6 +205,18 @@ test xcheck-fails-noise-10-swapped-with-10k {
     only_failing [xc_lines $main] {noise_10/tt noise_10k/tt} "tt noise at 10 Hz and 10 kHz swapped"
 }
 
+test xcheck-fails-gain-slope-positive {
+    # out rising with inn (inputs swapped) with the same gain magnitude: caught by the sign
+    set x [::wuchop::xcheck::read [::wuchop::sim::result_path $::xc_dir ota1 xcheck]]
+    set second [dict get $x second]
+    dict set second tt ctx slope [expr {abs([dict get $second tt ctx slope])}]
+    set rows [::wuchop::spec::load [file join $::ROOT spec ota1.tcl]]
+    set lines [::wuchop::xcheck::compare $rows [xc_main] $second]
+    only_failing $lines {dc_gain/tt} "a positive .dc slope at tt"
+    set l [lindex [lmap l $lines {expr {[dict get $l figure] eq "dc_gain" && [dict get $l run] eq "tt" ? $l : [continue]}}] 0]
+    expect {[string match "out rises with inn*" [dict get $l note]]} "the reason is named: [dict get $l note]"
+}
+
 test xcheck-fails-gain-and-ugf-doubled {
     set main [plant gain2 post { dict set r figures dc_gain [expr {[dict get $r figures dc_gain] + 20 * log10(2)}] }]
     only_failing [xc_lines $main] {dc_gain/post} "post dc_gain doubled"

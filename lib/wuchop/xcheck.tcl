@@ -161,9 +161,9 @@ proc ::wuchop::xcheck::replica {body} {
 # TESTS: list of {role instances} whose single-device copies are biased by sources (set after
 # the balance .op) for their own noise.
 proc ::wuchop::xcheck::bench {cfg title models ota replica temp tests} {
+    variable own
     set f ::wuchop::sim::fmt
     set vcm [$f [dict get $cfg vcm]]
-    variable own
     set t "* $title (written by wuchop xcheck)\n.include $models\n.include $ota\n.temp $temp\n"
     append t ".options reltol=[dict get $own reltol] vntol=[dict get $own vntol]\n"
     append t "x1 vdd vss inp inn out ibias ota1\n"
@@ -190,7 +190,7 @@ proc ::wuchop::xcheck::bench {cfg title models ota replica temp tests} {
 proc ::wuchop::xcheck::balance {tag} {
     variable sweep
     dict with sweep {}
-    set c "dc Vd [expr {-$span}] $span $step\nlet d = v(out) - v(tgt)\nlet vx = 1\nmeas dc vx when d=0\necho \"@C $tag \$&vx\"\n"
+    set c "dc Vd [expr {-$span}] $span $step\nlet d = v(out) - v(tgt)\nlet vx = 1\nmeas dc vx when d=0\n"
     append c "let lo = vx - $fine_span\nlet hi = vx + $fine_span\ndc Vd \$&lo \$&hi $fine_step\n"
     append c "let d = v(out) - v(tgt)\nlet vos = v(inn) - v(inp)\nlet isup = -i(Vdd)\nlet vxf = 1\nmeas dc vxf when d=0\n"
     append c "let n = length(d)\nlet k = 0\nwhile k < n\n  let a = vos\[k\]\n  let b = d\[k\]\n  let c = isup\[k\]\n  let e = v(tgt)\[k\]\n"
@@ -211,7 +211,7 @@ proc ::wuchop::xcheck::freqs {rows} {
     return $out
 }
 
-# corner_control INSTS TESTS FREQS -- control script of a corner run (tt ss ff post): balance;
+# corner_control CFG INSTS TESTS FREQS -- control script of a corner run (tt ss ff post): balance;
 # .op there (supply, node voltages, every device's quantities); the single devices biased at
 # their roles' node voltages; transient at DC; per frequency an .ac, the .noise of out and each
 # single device's own gate-referred noise.
@@ -232,7 +232,7 @@ proc ::wuchop::xcheck::corner_control {cfg insts tests freqs} {
     }
     foreach {role tinsts} $tests {
         set pre t[string tolower $role]
-        set nets [lindex [dict get [::wuchop::xcheck::device $cfg $role] nets]]
+        set nets [dict get [device $cfg $role] nets]
         foreach {pin src} {G g S s B b D d} {
             append c "let vb = v([node [dict get $nets $pin]])\nalter V$pre$src dc = \$&vb\n"
         }
@@ -572,9 +572,14 @@ proc ::wuchop::xcheck::corner_second {cfg log insts roles freqs netlist} {
     # the single devices must sit at their roles' currents (else their noise is not the role's)
     set bias {}
     foreach role $noise_roles {
+        if {![dict exists $o T $role]} { ::wuchop::util::die "$log: no current of the single $role" XCHECK }
         set it [num $log [dict get $o T $role]]
         set id [role_sum $devs $roles $role id]
-        lappend bias $role [expr {abs($it) / $id - 1}]
+        set e [expr {abs($it) / $id - 1}]
+        if {abs($e) > 1e-3} {
+            ::wuchop::util::die "$log: the single $role carries [format %.4g $it] A, its role in ota1 [format %.4g $id] A; expected the same bias (within 0.1 %)" XCHECK
+        }
+        lappend bias $role $e
     }
     set ctx [dict merge [residuals $cfg [list [list $slope [dict get $v tgt]]]] [dict create gain [expr {abs($slope)}] slope $slope vos_uV [expr {$vos * 1e6}] \
         supply_op_uA [expr {[num $log [dict get $o R supply_op_A]] * 1e6}] isup_balance_uA [expr {$isup * 1e6}] \
