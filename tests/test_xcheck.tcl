@@ -34,10 +34,12 @@ proc plant {name run script} {
 # `wuchop xcheck` reads), without its cross-check result; returns the folder.
 proc copy_job {name} {
     set dir [::wuchop::util::run_dir $name]
-    file delete -force $dir/results $dir/sch
-    file mkdir $dir/results $dir/sch
+    file delete -force $dir/results $dir/sch $dir/layout
+    file mkdir $dir/results $dir/sch $dir/layout
     file copy -force $::xc_dir/results/ota1 $dir/results/ota1
     file copy -force $::xc_dir/sch/bench $dir/sch/bench
+    # the layout the post result was extracted from (spec::stale holds its fingerprint)
+    file copy -force $::xc_dir/layout/ota1.mag $dir/layout/ota1.mag
     file delete -force $dir/results/ota1/xcheck.tcl
     return $dir
 }
@@ -263,12 +265,20 @@ test xcheck-tolerance-edges {
 
 # Other draws are told apart: an MC with another seed fails the draws check and the samples.
 test xcheck-other-seed-fails-the-draws {
-    set dir [::wuchop::util::run_dir test-xcheck-seed]
-    set cfg [::wuchop::config::derive [file join $::ROOT configs ecg-lead.cfg] $dir/seed43.cfg {mc.seed 43}]
-    lassign [sh bin/wuchop sim -config $cfg -run test-xcheck-seed -runs mc] rc out
-    expect {$rc == 0} "mc with seed 43 ran: $out"
+    # the normal run's MC deck with another seed (the configuration may not name one: sim runs
+    # the seed the table declares), run in its own folder and read as the main MC result
+    set dir [::wuchop::util::run_dir test-xcheck-seed/mc]
+    foreach f {run.sp circuit.sp .spiceinit} { file copy -force [file join $::xc_dir sim mc $f] $dir/$f }
+    set deck [::wuchop::util::read_file $dir/run.sp]
+    expect {[regsub -line {^setseed 42$} $deck "setseed 43" deck] == 1} "the MC deck seeds 42; reseeded 43"
+    regsub -line {^source .*$} $deck "source $dir/circuit.sp" deck
+    ::wuchop::util::write_atomic $dir/run.sp $deck
+    set done [::wuchop::sim::pool [dict create mc $dir] 1]
+    expect {[lindex [dict get $done mc] 0] == 0} "mc with seed 43 ran"
     set main [xc_main]
-    dict set main mc [::wuchop::sim::read_result [::wuchop::sim::result_path $dir ota1 mc]]
+    lassign [::wuchop::sim::parse_log $dir/ngspice.log] r d m
+    set runs [llength $m]
+    dict set main mc [::wuchop::sim::mc_figures $m $runs [dict merge [dict get $main mc] [dict create log $dir/ngspice.log]]]
     set lines [xc_lines $main]
     expect {[status_of $lines supply_sample mc] eq "FAIL"} "seed 43's supply currents are not seed 42's"
     expect {[status_of $lines offset_sample mc] eq "FAIL"} "seed 43's offsets are not seed 42's"
