@@ -106,8 +106,12 @@ test xcheck-row-without-second-method-fails {
         expect {$l ne "" && [dict get $l status] eq "missing"} "phase_ugf/$run: missing ($l)"
         expect {[string match "no second method for phase_ugf*" [dict get $l note]]} "the reason is named: [dict get $l note]"
     }
-    copy_job test-xcheck-extra
-    lassign [sh tclsh bin/wuchop xcheck -run test-xcheck-extra -runs tt -spec [file join $::ROOT tests cases xcheck-extra-row.tcl]] rc out
+    # the same through the command, on ota1's table with that row added (a derived copy)
+    set dir [copy_job test-xcheck-extra]
+    set t [::wuchop::spec::load [file join $::ROOT spec ota1.tcl]]
+    dict set t rows $rows
+    ::wuchop::util::write_atomic $dir/spec/ota1.tcl [::wuchop::spec::text $t]
+    lassign [sh tclsh bin/wuchop xcheck -run test-xcheck-extra -runs tt -spec $dir/spec/ota1.tcl] rc out
     expect {$rc == 1 && [string match "*cross-check disagrees: phase_ugf/tt/-*" $out]} "the command fails on it (rc $rc): [string range $out end-300 end]"
 }
 
