@@ -288,3 +288,21 @@ test spec-text-round-trips {
         foreach k {table conditions rows name} { expect {[dict get $u $k] eq [dict get $t $k]} "$tn: $k the same" }
     }
 }
+
+# The worst of several MC samples is the one with the least margin (not the last one), and a
+# broken sample (NaN, below the floor) is worse than any failing margin.
+test spec-worst-sample-is-least-margin {
+    set t [dict get $::sp_tables ota1]
+    set r [dict get $t rows supply_current]
+    foreach {vals want st} {
+        {5.0 4.6 5.2}   4.6 pass
+        {4.6 5.45 5.0}  5.45 pass
+        {4.0 4.4 6.0}   4.0 FAIL
+        {6.5 4.0 5.0}   6.5 FAIL
+        {4.0 NaN 6.5}   NaN FAIL
+        {0.5 6.5 4.0}   0.5 FAIL
+    } {
+        lassign [::wuchop::spec::worst $r $vals] v s
+        expect {[string equal $v $want] && $s eq $st} "samples {$vals}: worst $v ($s), expected $want ($st)"
+    }
+}

@@ -337,6 +337,21 @@ proc ::wuchop::spec::verdict {r v} {
     return [list FAIL $margin $pct ""]
 }
 
+# worst ROW VALUES -- {value status margin pct note} of the worst of VALUES against ROW: a hard
+# failure (not finite, below the floor) first, then FAIL, miss and pass, each by least margin.
+proc ::wuchop::spec::worst {r vals} {
+    set best ""
+    foreach v $vals {
+        lassign [verdict $r $v] st m p note
+        set rank [expr {$st eq "FAIL" ? ($m eq "" ? 0 : 1) : ($st eq "miss" ? 2 : 3)}]
+        if {$best eq "" || $rank < [lindex $best 0] ||
+            ($rank == [lindex $best 0] && $m ne "" && $m < [lindex $best 1])} {
+            set best [list $rank $m [list $v $st $m $p $note]]
+        }
+    }
+    return [lindex $best 2]
+}
+
 # check TABLE RESULTS UNMET ?STALE? -- the table lines: dicts {row run value unit limit margin pct
 # status note}. status: pass; FAIL; miss (stretch, past its limit: gates nothing); missing (no
 # result, no figure, or a stale result: a failure); unmet (a FAIL or missing of a row the unmet
@@ -368,18 +383,8 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                 if {![llength $vals]} {
                     dict set l status missing; dict set l note "run $run reports no $fig"
                 } else {
-                    # the worst value: a failure before a pass, then the least margin
-                    set worst ""
-                    foreach v $vals {
-                        set vd [verdict $r $v]
-                        set rank [expr {[lindex $vd 0] eq "FAIL" ? 0 : ([lindex $vd 0] eq "miss" ? 1 : 2)}]
-                        set m [lindex $vd 1]
-                        if {$worst eq "" || $rank < [lindex $worst 0] ||
-                            ($rank == [lindex $worst 0] && $m ne "" && ([lindex $worst 2] eq "" || $m < [lindex $worst 2]))} {
-                            set worst [list $rank $v {*}$vd]
-                        }
-                    }
-                    lassign $worst - v st m p note
+                    set worst [worst $r $vals]
+                    lassign $worst v st m p note
                     dict set l value $v; dict set l margin $m; dict set l pct $p; dict set l status $st
                     if {[llength $vals] > 1} { set note [string trim "worst of [llength $vals] samples. $note"] }
                     dict set l note $note
