@@ -26,11 +26,20 @@ namespace eval ::wuchop::sim {
     variable ac_sweep    {dec 20 0.1 1e9}
 }
 
+# spec_table -- the ota1 spec table whose conditions the benches run at (read once a process).
+proc ::wuchop::sim::spec_table {} {
+    variable table
+    variable table_read
+    if {![info exists table_read]} {
+        set table_read [::wuchop::spec::load [file join [::wuchop::util::root] spec $table.tcl]]
+    }
+    return $table_read
+}
+
 # conditions -- the `conditions` dict of the ota1 spec table (supply load corners mc post): the
 # one place that says at which section and temperature each run is simulated.
 proc ::wuchop::sim::conditions {} {
-    variable table
-    return [dict get [::wuchop::spec::load [file join [::wuchop::util::root] spec $table.tcl]] conditions]
+    return [dict get [spec_table] conditions]
 }
 
 # ---------------------------------------------------------------------------- models
@@ -468,8 +477,7 @@ proc ::wuchop::cli::sim {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
     # the benches run at the conditions the ota1 table declares: refuse a configuration that
     # would run them at others (supply, load, MC count and seed)
-    set t [::wuchop::spec::load [file join [::wuchop::util::root] spec $::wuchop::sim::table.tcl]]
-    set errs [::wuchop::spec::config_errors $t $cfg [dict get $opts -config]]
+    set errs [::wuchop::spec::config_errors [::wuchop::sim::spec_table] $cfg [dict get $opts -config]]
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] CONFIG }
     # the flow's folder build/JOB (sch/ models/ sim/ results/ pex/ inside)
     set dir [file dirname [job $opts $cfg sim]]
