@@ -1,6 +1,7 @@
-# wuchop: every step a target. A designer runs `make drc`, `make lvs`, `make pex`, `make sim`.
-#   make              the whole flow on the shipped configuration (ecg-lead): every gate, then
-#                     the spec table (three corners, Monte Carlo, post-layout)
+# wuchop: every step a target. A designer runs `make size`, `make drc`, `make lvs`, `make pex`, `make sim`.
+#   make              the whole flow on the shipped configuration (ecg-lead): gm/ID tables, sizing
+#                     (closed by simulation), every gate, then the spec tables (three corners,
+#                     Monte Carlo, post-layout)
 #   make test         the test suite (what CI runs); ends with "N passed, N failed"
 #   CONFIG=configs/X.cfg  another chip;  RUN=name  another run folder build/name (default: chip)
 CONFIG ?= configs/ecg-lead.cfg
@@ -8,8 +9,13 @@ RUN    ?= $(basename $(notdir $(CONFIG)))
 W      := tclsh bin/wuchop
 A      := -config $(CONFIG) -run $(RUN)
 B      := build/$(RUN)
+NPROC  := $(shell nproc 2>/dev/null || echo 2)
+# the gm/ID table sets (kit section and temperature): the core's spec corners and the bias's
+GMID_SETS = $(shell $(W) gmid-sets $(A))
+GMID_FILES = $(addprefix $(B)/gmid/,$(addsuffix .tcl,$(GMID_SETS)))
+DESIGN := $(B)/size/design.cfg
 
-.PHONY: all setup tools check sch sim layout drc lvs pex postsim xcheck spec png test clean ripple ripple-cases ripple-docs
+.PHONY: all setup tools check gmid size sch sim layout drc lvs pex postsim xcheck spec png test clean ripple ripple-cases ripple-docs
 all: spec ripple
 
 # a fresh machine: the Debian packages wuchop uses (installed when missing), then `tools`
@@ -22,13 +28,29 @@ tools:
 check: tools
 	$(W) check $(A)
 
-sch: check
+# the gm/ID tables: one ngspice process (one model load) per kit section and temperature, as
+# many at once as the machine has cores; each table is checked by single devices sized from it
+gmid: check
+	@$(MAKE) --no-print-directory -j$(NPROC) $(GMID_FILES)
+
+$(B)/gmid/%.tcl: $(CONFIG) lib/wuchop/gmid.tcl
+	$(W) gmid $(A) -table $*
+
+# the sizer: targets and tables to every device (build/RUN/size/design.cfg, report.txt), closed
+# by simulating the sized core with its bias at the spec's corners
+size: gmid
+	@$(MAKE) --no-print-directory $(DESIGN)
+
+$(DESIGN): $(CONFIG) $(GMID_FILES) lib/wuchop/size.tcl lib/wuchop/core.tcl lib/wuchop/corebench.tcl spec/core.tcl
+	$(W) size $(A)
+
+sch: size
 	$(W) schematic $(A)
 
 sim: sch
 	$(W) sim $(A) -runs "tt ss ff mc"
 
-layout: check
+layout: size
 	$(W) layout $(A)
 
 drc: layout

@@ -41,8 +41,8 @@ conditions {
 # gm <= ID/(n UT) = 2u/(1.3 x 20.1 mV) = 77 uS at -40 C, Sv = 2 x 2qID/gm^2 -> 14.7 nV/rtHz
 # at -40 C (19 at 27 C); the floor 10 nV/rtHz stays below that with margin for n.
 
-row supply_current {figure supply_current unit uA min 4.5 max 5.5 floor 1.0 runs {tt ss ff post}
-    reason "ibias (1 + tail 4:1) = 5 uA; +-10 % for tail/bias VDS mismatch (CLM); ota1 share of the 8 uA CCIA budget"
+row supply_current {figure supply_current unit uA min @sized.ota1_idd_min max @sized.ota1_idd_max floor 1.0 runs {tt ss ff post}
+    reason "ibias (1 + tail:bias fingers), as sized (issue 7: 1 uA + 13 x 0.25 uA = 4.25 uA for ecg-lead); +-10 % for tail/bias VDS mismatch (CLM); ota1 share of the 8 uA CCIA budget"
     brief "CCIA supply current <= 8 uA (binding, 1.8 V)"}
 
 row dc_gain {figure dc_gain unit dB min 50 runs {tt ss ff post}

@@ -52,3 +52,26 @@ proc sh {args} {
     }
     return [list $rc $out]
 }
+
+# The flow's run folder the tests share: the shipped configuration sized once (its gm/ID tables,
+# its sized design) by `make size RUN=test-sized`; test_flow runs the whole flow there.
+set ::sized_job test-sized
+
+# sized_design -- make sure build/test-sized holds an up-to-date sized design (make decides:
+# tables and design are file targets); returns the configuration merged with it.
+proc sized_design {} {
+    if {![info exists ::th::sized]} {
+        lassign [sh make size RUN=$::sized_job] rc out
+        if {$rc} { error "make size RUN=$::sized_job failed:\n[string range $out end-2000 end]" }
+        set ::th::sized 1
+    }
+    return [::wuchop::design::sized [list -config [file join $::ROOT configs ecg-lead.cfg] -run $::sized_job]]
+}
+
+# seed JOB -- the run folder build/JOB with the shared sized design (a test's own job of the
+# shipped configuration); returns the configuration merged with it.
+proc seed {job} {
+    sized_design
+    ::wuchop::design::seed $::sized_job $job
+    return [::wuchop::design::sized [list -config [file join $::ROOT configs ecg-lead.cfg] -run $job]]
+}

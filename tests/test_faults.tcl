@@ -2,6 +2,7 @@
 # run folders (layout copies, derived configurations), never in the sources.
 
 proc fault_layout {name} {
+    seed test-fault-$name
     lassign [sh bin/wuchop layout -run test-fault-$name -fault $name] rc out
     expect {$rc == 0} "layout with fault $name generated: $out"
 }
@@ -49,22 +50,28 @@ test fault-inp-stub-fails-pex-input-balance {
     expect {$rc == 0} "LVS still clean with the stub (got $rc)"
 }
 
-# Spec faults: derived configurations in a run folder.
+# Spec faults: the shared sized design with one value changed (a derived copy in the fault's own
+# run folder; the configuration is the shipped one), simulated and held against the tables.
 proc fault_spec {name changes} {
-    set dir [::wuchop::util::run_dir test-fault-$name]
-    set cfg [::wuchop::config::derive [file join $::ROOT configs ecg-lead.cfg] $dir/fault-$name.cfg $changes]
-    lassign [sh bin/wuchop sim -config $cfg -run test-fault-$name -runs {tt ss ff mc}] rc out
+    set job test-fault-$name
+    seed $job
+    set p [::wuchop::design::path [::wuchop::util::run_dir $job]]
+    ::wuchop::design::derive [::wuchop::design::path [::wuchop::util::run_dir $::sized_job]] $p $changes
+    lassign [sh bin/wuchop sim -run $job -runs {tt ss ff mc}] rc out
     expect {$rc == 0} "sim of fault $name ran: $out"
-    return [sh bin/wuchop spec -config $cfg -run test-fault-$name]
+    return [sh bin/wuchop spec -run $job]
 }
 
+# The brief's planted fault: an input device at a quarter of its width fails the noise and
+# offset rows (ota1's static noise and offset sigma; the core's noise at fchop).
 test fault-quarter-width-pair-fails-noise-and-offset {
-    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    set cfg [sized_design]
     set w [::wuchop::schema::fmt [expr {[dict get $cfg ota1.pair.w] / 4}] m]
     lassign [fault_spec quarter-pair [list ota1.pair.w $w]] rc out
     expect {$rc == 1} "spec exit 1 (got $rc)"
-    expect {[regexp -line {^noise_10 +tt .*FAIL$} $out]} "noise_10 fails at tt"
-    expect {[regexp -line {^offset_sigma +mc .*FAIL$} $out]} "offset_sigma fails"
+    expect {[regexp -line {^noise_10 +tt .*FAIL$} $out]} "ota1 noise_10 fails at tt"
+    expect {[regexp -line {^offset_sigma +mc .*FAIL$} $out]} "ota1 offset_sigma fails"
+    expect {[regexp -line {^noise +tt .*FAIL$} $out]} "the core's noise at fchop fails at tt"
 }
 
 test fault-config-limit-crossed-fails-spec {
@@ -83,7 +90,7 @@ test spec-unmet-list-semantics {
     foreach {name r} [dict get $t rows] { dict set r runs [lsearch -all -inline -not [dict get $r runs] post]; lappend rows $name $r }
     dict set t rows $rows
     ::wuchop::util::write_atomic $dir/spec/ota1.tcl [::wuchop::spec::text $t]
-    set a [list -config $dir/fault-ibias-high.cfg -run test-fault-ibias-high -spec $dir/spec/ota1.tcl]
+    set a [list -run test-fault-ibias-high -spec $dir/spec/ota1.tcl]
     ::wuchop::util::write_atomic $dir/unmet.txt "ota1/supply_current planted: test of the unmet list\n"
     lassign [sh bin/wuchop spec {*}$a -unmet $dir/unmet.txt] rc out
     expect {$rc == 0 && [regexp -line {^supply_current +tt .*unmet$} $out]} "listed row is unmet, exit 0 (got $rc: $out)"

@@ -1,9 +1,10 @@
-# The whole flow on the shipped configuration, as the README's main command runs it:
-# schematic, three corners and Monte Carlo, layout, full DRC, guard ring, LVS, PEX,
-# post-layout benches, spec table. Every gate must pass and every row be measured.
+# The whole flow on the shipped configuration, as the README's main command runs it: gm/ID
+# tables, sizing closed by simulation, schematic, three corners and Monte Carlo, layout, full DRC,
+# guard ring, LVS, PEX, post-layout benches, cross-checks, spec tables. Every gate must pass and
+# every row be measured. Run folder: the tests' shared build/test-sized.
 
 test flow-ecg-lead-every-gate {
-    lassign [sh make RUN=test-flow] rc out
+    lassign [sh make RUN=$::sized_job] rc out
     set ::flow_out $out
     puts $out
     expect {$rc == 0} "make exit 0 (got $rc)"
@@ -17,18 +18,26 @@ test flow-ecg-lead-every-gate {
     set pairs [tcl::mathop::+ {*}[lmap {name r} $ccia {llength [dict get $r runs]}]]
     expect {$u == $pairs} "every (row, run) of the ecg-lead table is unmet, none else: $u of $pairs"
     expect {[string match "*unmet list (unmet.txt):*" $out]} "the unmet list is printed"
+    # the sizer ran from the tables and closed its design by simulation
+    set rep [::wuchop::util::read_file [file join $::ROOT build $::sized_job size report.txt]]
+    expect {[string match "*closed by simulation*every target met; the design stands*" $rep]} "the sizing closed by simulation"
 }
 
 # Every row of the ota1 table is measured in every run it names (tt ss ff mc post); every row of
 # the ecg-lead table, none measured yet, is printed as unmet, each run it names.
 test flow-every-row-measured {
     set out [split $::flow_out \n]
-    set i [lsearch -glob $out "spec ota1 *"]; set j [lsearch -glob $out "spec ecg-lead *"]
-    expect {$i >= 0 && $j > $i} "both tables printed, ota1 first"
-    set ota [join [lrange $out $i $j] \n]; set ccia [join [lrange $out $j end] \n]
+    set i [lsearch -glob $out "spec ota1 *"]; set k [lsearch -glob $out "spec core *"]; set j [lsearch -glob $out "spec ecg-lead *"]
+    expect {$i >= 0 && $k > $i && $j > $k} "the three tables printed: ota1, core, ecg-lead"
+    set ota [join [lrange $out $i $k] \n]; set core [join [lrange $out $k $j] \n]; set ccia [join [lrange $out $j end] \n]
     foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec ota1.tcl]] rows] {
         foreach run [dict get $r runs] {
             expect {[regexp -line "^$name +$run +-?\[0-9\].* pass$" $ota]} "ota1 row $name measured and passing at $run"
+        }
+    }
+    foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec core.tcl]] rows] {
+        foreach run [dict get $r runs] {
+            expect {[regexp -line "^$name +$run +-?\[0-9\].* pass$" $core]} "core row $name measured and passing at $run"
         }
     }
     foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec ecg-lead.tcl]] rows] {
@@ -40,9 +49,10 @@ test flow-every-row-measured {
 
 # The Monte Carlo repeats exactly with its fixed seed (another run folder, same figures).
 test flow-mc-repeats {
+    seed test-mc2
     lassign [sh bin/wuchop sim -run test-mc2 -runs mc] rc out
     expect {$rc == 0} "mc rerun exit 0: $out"
-    set a [::wuchop::sim::read_result [::wuchop::sim::result_path [file join $::ROOT build test-flow] ota1 mc]]
+    set a [::wuchop::sim::read_result [::wuchop::sim::result_path [file join $::ROOT build $::sized_job] ota1 mc]]
     set b [::wuchop::sim::read_result [::wuchop::sim::result_path [file join $::ROOT build test-mc2] ota1 mc]]
     expect {[dict get $a figures] eq [dict get $b figures]} "same figures: [dict get $a figures] vs [dict get $b figures]"
 }
@@ -62,6 +72,7 @@ proc deck_facts {dir} {
             dict set f section [expr {$mm ? "${fet}_mm" : $fet}]
         }
         if {[regexp -line -nocase {^Vdd vdd 0 DC (\S+)} $t -> v]} { dict set f supply $v }
+        if {[regexp -line -nocase {^Vdd vdd 0 DC (\S+)} $text -> v]} { dict set f supply $v }
         if {[regexp -line -nocase {^CL out 0 (\S+)} $t -> c]} { dict set f load $c }
     }
     if {[regexp -line {^\.temp (\S+)} $text -> t]} { dict set f temp $t }
@@ -77,7 +88,7 @@ test flow-decks-ran-declared-conditions {
     expect {[llength $runs] >= 5} "tt, two extreme corners, mc and post declared: $runs"
     foreach run $runs {
         set want [::wuchop::spec::run_conditions $c $run]
-        set got [deck_facts [file join $::ROOT build test-flow sim $run]]
+        set got [deck_facts [file join $::ROOT build $::sized_job sim $run]]
         expect {[dict get $got section] eq [dict get $want section]} "$run ran section [dict get $got section], declared [dict get $want section]"
         expect {[dict get $got temp] == [dict get $want temp]} "$run ran at [dict get $got temp] C, declared [dict get $want temp]"
         expect {[dict get $got supply] == [dict get $c supply]} "$run ran at [dict get $got supply] V, declared [dict get $c supply]"
@@ -90,4 +101,33 @@ test flow-decks-ran-declared-conditions {
     }
     set temps [lmap r [dict keys [dict get $c corners]] {dict get $c corners $r temp}]
     expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "corners span -40..85 C: $temps"
+}
+
+# The core's decks (tt ss ff) against the conditions spec/core.tcl declares: kit section (read
+# from the fet parameter file the models load), temperature, supply and the load on each
+# output; the bench's Cin/Cfb are the sized design's; the tt deck measures gm1 at the bias
+# temperatures too.
+test flow-core-decks-ran-declared-conditions {
+    set c [dict get [::wuchop::spec::load [file join $::ROOT spec core.tcl]] conditions]
+    set cfg [sized_design]
+    set temps {}
+    dict for {run want} [dict get $c corners] {
+        set dir [file join $::ROOT build $::sized_job sim core-$run]
+        set deck [::wuchop::util::read_file $dir/run.sp]
+        set got [deck_facts $dir]
+        expect {[dict get $got section] eq [dict get $want section]} "core $run ran section [dict get $got section], declared [dict get $want section]"
+        expect {[dict get $got temp] == [dict get $want temp]} "core $run at [dict get $got temp] C, declared [dict get $want temp]"
+        expect {[dict get $got supply] == [dict get $c supply]} "core $run at [dict get $got supply] V, declared [dict get $c supply]"
+        foreach side {p n} {
+            set cl none; set ci 0
+            regexp -line "^CL$side out$side 0 (\\S+)$" $deck -> cl
+            regexp -line "^Cin$side \\S+ in$side (\\S+)$" $deck -> ci
+            expect {$cl == [dict get $c load]} "core $run: CL on out$side $cl, declared [dict get $c load]"
+            expect {abs($ci / [dict get $cfg sized.cin] - 1) < 1e-5} "core $run: Cin on in$side $ci, the design's [dict get $cfg sized.cin]"
+        }
+        lappend temps [dict get $want temp]
+        set drift [regexp -all -line {^option temp=(-?[0-9.]+)$} $deck]
+        expect {$run eq "tt" ? $drift == [llength $::wuchop::core::drift_temps] : $drift == 0} "core $run: gm1 measured again at the bias temperatures only at tt ($drift)"
+    }
+    expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "core corners span -40..85 C: $temps"
 }

@@ -12,6 +12,7 @@
 
 # gate_layout RUN ARGS -- `wuchop layout -run RUN ARGS`, which must succeed; returns its output.
 proc gate_layout {run args} {
+    seed $run
     lassign [sh bin/wuchop layout -run $run {*}$args] rc out
     expect {$rc == 0} "layout $run $args generated (got $rc: $out)"
     return $out
@@ -68,7 +69,7 @@ test drc-metal1-width-met1.1-under-fails-at-passes [list drc_edge m1width met1.1
 # --------------------------------------------------------------------------- guard ring
 
 test guard-intact-ring-passes-on-the-pair-bulk {
-    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    set cfg [sized_design]
     set bulk [::wuchop::layout::pair_bulk $cfg]
     gate_layout test-gate-base
     lassign [sh bin/wuchop guard -run test-gate-base] rc out
@@ -96,7 +97,7 @@ test guard-gap-of-one-contact-pitch-fails {
 }
 
 test guard-ring-on-the-wrong-net-fails {
-    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    set cfg [sized_design]
     set bulk [::wuchop::layout::pair_bulk $cfg]
     gate_layout test-gate-guardnet -fault guardnet
     foreach step {guard drc} {

@@ -2,12 +2,13 @@
 # folder build/test-lvs-<fault> (faults dict in lib/wuchop/layout.tcl), run through Magic and
 # netgen by `wuchop lvs`, and held to the exit code and to the reason the gate gives.
 
-set ::lvs_cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+set ::lvs_cfg [sized_design]
 
 # lvs_case FAULT -- plant FAULT ("" for none) in build/test-lvs-FAULT and run the lvs step;
 # returns {rc output}.
 proc lvs_case {fault} {
     set job test-lvs-[expr {$fault eq "" ? "shipped" : $fault}]
+    seed $job
     set args [list bin/wuchop layout -run $job]
     if {$fault ne ""} { lappend args -fault $fault }
     lassign [sh {*}$args] rc out

@@ -1,8 +1,7 @@
 # Schematic: wuchop writes ota1.sch from the configuration; xschem netlists it in batch; the
 # netlist holds .subckt ota1 with its six pins and the configuration's device sizes.
 
-set cfgfile [file join $::ROOT configs ecg-lead.cfg]
-set cfg [::wuchop::config::load $cfgfile]
+set cfg [seed test-sch]
 
 test schematic-netlists-with-sizes {
     lassign [sh bin/wuchop schematic -run test-sch] rc out

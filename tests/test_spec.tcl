@@ -5,9 +5,12 @@
 # tells the truth (every unmeasured row listed, a met row refused); revised limits stay within
 # the brief's factor of 2.
 
+# every table, its limits read from the configuration and the shared sized design where a row
+# names them (@KEY: spec/core.tcl)
 set ::sp_tables [dict create]
+set ::sp_cfg [sized_design]
 foreach f [lsort [glob -directory [file join $::ROOT spec] *.tcl]] {
-    set t [::wuchop::spec::load $f]
+    set t [::wuchop::spec::resolve [::wuchop::spec::load $f] $::sp_cfg]
     dict set ::sp_tables [dict get $t name] $t
 }
 
@@ -35,7 +38,7 @@ proc sp_status {t row v {unmet {}}} {
 }
 
 test spec-both-tables-load {
-    expect {[dict exists $::sp_tables ota1] && [dict exists $::sp_tables ecg-lead]} "spec/ota1.tcl and spec/ecg-lead.tcl: [dict keys $::sp_tables]"
+    expect {[dict exists $::sp_tables ota1] && [dict exists $::sp_tables ecg-lead] && [dict exists $::sp_tables core]} "spec/ota1.tcl, core.tcl and ecg-lead.tcl: [dict keys $::sp_tables]"
     set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
     expect {[lindex [::wuchop::spec::tables_of {} $cfg] end] eq [file join $::ROOT spec ecg-lead.tcl]} "ecg-lead is held against spec/ecg-lead.tcl"
 }
@@ -135,7 +138,9 @@ test spec-missing-and-stale-results {
     set t [dict get $::sp_tables ota1]
     set lines [::wuchop::spec::check $t [dict create] {}]
     expect {[lsort -unique [lmap l $lines {dict get $l status}]] eq "missing"} "no results: every line missing"
-    set res [sp_results $t [dict create supply_current 5.0]]
+    set r [dict get $t rows supply_current]
+    set mid [expr {([dict get $r min] + [dict get $r max]) / 2.0}]
+    set res [sp_results $t [dict create supply_current $mid]]
     set lines [::wuchop::spec::check $t $res {} [dict create post "the layout changed since its extraction"]]
     foreach l $lines {
         if {[dict get $l row] ne "supply_current"} continue
@@ -207,6 +212,24 @@ test spec-revision-within-factor-two {
     }
 }
 
+# A limit read from the configuration or the sized design (@KEY): the value in the row's unit, the
+# key kept beside it; an unknown key, or a reference where the brief's figure is recorded, is
+# refused naming the table and the row.
+test spec-limits-read-from-configuration-and-design {
+    set core [dict get $::sp_tables core rows]
+    expect {[dict get $core pm min] == [dict get $::sp_cfg target.pm] && [dict get $core pm ref_min] eq "target.pm"} "pm min is target.pm: [dict get $core pm min]"
+    expect {abs([dict get $core gm1 min] - [dict get $::sp_cfg sized.gm1] * 1e6) < 1e-9} "gm1 min in uS: [dict get $core gm1 min]"
+    expect {abs([dict get $core noise max] - [dict get $::sp_cfg target.noise] * 1e9) < 1e-9} "noise max in nV/rtHz: [dict get $core noise max]"
+    set dir [::wuchop::util::run_dir test-spec]
+    set head "table {cell x title t}\nconditions {supply 1.8 load 1e-12 corners {tt {section tt temp 27}}}\n"
+    ::wuchop::util::write_atomic $dir/ref.tcl "${head}row a {figure a unit uS min @sized.no_such runs tt reason r}\n"
+    expect_error {::wuchop::spec::resolve [::wuchop::spec::load $dir/ref.tcl] $::sp_cfg} "*ref.tcl: row a: min @sized.no_such: the configuration and its sized design have no sized.no_such*"
+    ::wuchop::util::write_atomic $dir/ref.tcl "${head}row a {figure a unit uS min @sized.gm1 bmin 30 runs tt reason r}\n"
+    expect_error {::wuchop::spec::load $dir/ref.tcl} "*row a: min @sized.gm1 is read from the configuration; a brief's row (bmin) needs a number*"
+    ::wuchop::util::write_atomic $dir/ref.tcl "${head}row a {figure a unit furlong min @sized.gm1 runs tt reason r}\n"
+    expect_error {::wuchop::spec::resolve [::wuchop::spec::load $dir/ref.tcl] $::sp_cfg} "*row a: unit furlong cannot take a limit from @sized.gm1*"
+}
+
 # next_after is the least step: nothing lies between a value and its step.
 test spec-next-after-is-one-ulp {
     foreach x {0.1 1 8 39.5 40.5 100 -20 830 1e-9 0} {
@@ -222,6 +245,7 @@ test spec-next-after-is-one-ulp {
 # row; a listed row that passes is refused ("met, remove it from the list").
 test spec-cli-exit-at-and-past-the-limit {
     set dir [::wuchop::util::run_dir test-spec-cli]
+    seed test-spec-cli
     lassign [sh bin/wuchop sim -run test-spec-cli -runs tt] rc out
     expect {$rc == 0} "sim tt ran: $out"
     set rp [::wuchop::sim::result_path $dir ota1 tt]
@@ -274,7 +298,10 @@ test spec-config-must-match-conditions {
         mc.seed 7     "*key mc.seed is 7; *ota1.tcl declares mc seed 42*"
     } {
         set cfg [::wuchop::config::derive [file join $::ROOT configs ecg-lead.cfg] $dir/cond-[string map {. -} $key].cfg [list $key $val]]
-        lassign [sh bin/wuchop sim -config $cfg -run test-spec-cli -runs tt] rc out
+        # sized for the derived configuration (the fixture's tables: no sweep)
+        set job test-spec-cond-[string map {. -} $key]
+        lassign [sh bin/wuchop size -config $cfg -run $job -tables tests/cases/gmid -close 0] rc out
+        lassign [sh bin/wuchop sim -config $cfg -run $job -runs tt] rc out
         expect {$rc == 1 && [string match $pattern $out]} "$key $val refused by sim (got $rc: $out)"
     }
 }
@@ -294,14 +321,19 @@ test spec-text-round-trips {
 test spec-worst-sample-is-least-margin {
     set t [dict get $::sp_tables ota1]
     set r [dict get $t rows supply_current]
-    foreach {vals want st} {
-        {5.0 4.6 5.2}   4.6 pass
-        {4.6 5.45 5.0}  5.45 pass
-        {4.0 4.4 6.0}   4.0 FAIL
-        {6.5 4.0 5.0}   6.5 FAIL
-        {4.0 NaN 6.5}   NaN FAIL
-        {0.5 6.5 4.0}   0.5 FAIL
-    } {
+    # values placed against the row's limits (lo, hi): inside, at the edges, past them, broken
+    set lo [dict get $r min]; set hi [dict get $r max]; set w [expr {$hi - $lo}]
+    set a [expr {$lo + 0.5 * $w}]; set b [expr {$lo + 0.1 * $w}]; set c [expr {$lo + 0.7 * $w}]
+    set d [expr {$lo + 0.95 * $w}]; set e [expr {$lo - 0.5 * $w}]; set f [expr {$hi + 0.5 * $w}]
+    set g [expr {$lo - 0.2 * $w}]
+    foreach {vals want st} [list \
+        [list $a $b $c]  $b pass \
+        [list $b $d $a]  $d pass \
+        [list $e $g $f]  $e FAIL \
+        [list $f $e $a]  $f FAIL \
+        [list $e NaN $f] NaN FAIL \
+        [list 0.5 $f $e] 0.5 FAIL \
+    ] {
         lassign [::wuchop::spec::worst $r $vals] v s
         expect {[string equal $v $want] && $s eq $st} "samples {$vals}: worst $v ($s), expected $want ($st)"
     }

@@ -3,7 +3,8 @@
 # comparison shown to fail when one side is planted wrong. Plants are made in copies of the
 # results files in their own run folder; only the comparison is rerun (no ngspice).
 
-set ::xc_dir [file join $::ROOT build test-xcheck]
+# the flow's run folder (test_flow ran `make` there: every main result and second bench)
+set ::xc_dir [file join $::ROOT build $::sized_job]
 
 # xc_lines MAIN -- the comparison of MAIN (dict run -> main result) with the normal run's
 # second measurements.
@@ -34,9 +35,11 @@ proc plant {name run script} {
 # `wuchop xcheck` reads), without its cross-check result; returns the folder.
 proc copy_job {name} {
     set dir [::wuchop::util::run_dir $name]
+    seed $name
     file delete -force $dir/results $dir/sch $dir/layout
     file mkdir $dir/results $dir/sch $dir/layout
     file copy -force $::xc_dir/results/ota1 $dir/results/ota1
+    file copy -force $::xc_dir/results/core $dir/results/core
     file copy -force $::xc_dir/sch/bench $dir/sch/bench
     # the layout the post result was extracted from (spec::stale holds its fingerprint)
     file copy -force $::xc_dir/layout/ota1.mag $dir/layout/ota1.mag
@@ -65,9 +68,11 @@ proc only_failing {lines keys what} {
 }
 
 test xcheck-normal-run-every-figure-has-its-pair {
-    lassign [sh make RUN=test-xcheck xcheck] rc out
+    sized_design
+    if {![file exists [file join $::xc_dir pex ota1.spice]]} { sh make RUN=$::sized_job postsim }
+    lassign [sh bin/wuchop xcheck -run $::sized_job -netlist [file join $::xc_dir pex ota1.spice]] rc out
     puts [join [lrange [split $out \n] end-60 end] \n]
-    expect {$rc == 0} "make xcheck exit 0 (got $rc)"
+    expect {$rc == 0} "wuchop xcheck exit 0 (got $rc)"
     set x [::wuchop::xcheck::read [::wuchop::sim::result_path $::xc_dir ota1 xcheck]]
     set lines [dict get $x lines]
     # the list of pairs comes from the spec table: a new row without a cross-check fails here
@@ -118,7 +123,7 @@ test xcheck-row-without-second-method-fails {
 # The second benches run in the main runs' own corner: section, temperature, netlist and
 # models file of each main result; supply, vcm, ibias and CL of the configuration.
 test xcheck-decks-use-the-main-runs-corners {
-    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    set cfg [sized_design]
     dict for {run m} [xc_main] {
         set deck [::wuchop::util::read_file [file join $::xc_dir xcheck $run [expr {$run eq "mc" ? "circuit.sp" : "run.sp"}]]]
         set models [file join $::xc_dir models [dict get $m section].spice]
@@ -144,7 +149,7 @@ test xcheck-pelgrom-reads-the-kit {
     set x [::wuchop::xcheck::read [::wuchop::sim::result_path $::xc_dir ota1 xcheck]]
     set sig [dict get $x second mc ctx sigma_vt_V]
     set sec [file join $::xc_dir models tt_mm.spice]
-    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    set cfg [sized_design]
     foreach {role kind} {M1 pfet M3 nfet} {
         set g [::wuchop::xcheck::lower [dict get [::wuchop::xcheck::kit_model $sec $kind] globals]]
         set avt [dict get $g sw_mm_vth0_sky130_fd_pr__${kind}_01v8]
@@ -198,7 +203,15 @@ test xcheck-fails-sat-margin-best-device {
 
 test xcheck-fails-sat-margin-worst-device-renamed {
     # the right number under another device's name is caught too
-    set main [plant satname ff { dict set r op worst_device M1 }]
+    # renamed to the device with the largest margin (whatever the sizes make the worst one)
+    set main [plant satname ff {
+        set best ""
+        dict for {dev ps} [dict get $r op] {
+            if {[catch {dict get $ps sat_margin_mV} m]} continue
+            if {$best eq "" || $m > $bm} { set best $dev; set bm $m }
+        }
+        dict set r op worst_device $best
+    }]
     only_failing [xc_lines $main] {sat_margin/ff} "ff worst device renamed"
 }
 
@@ -300,4 +313,66 @@ test xcheck-cli-exit-1-on-disagreement {
     expect {$rc == 1} "exit 1 (got $rc): $out"
     expect {[regexp -line {^supply_current +tt +tran_avg .* FAIL} $out]} "the pair is printed as FAIL"
     expect {[string match "*cross-check disagrees: supply_current/tt/tran_avg*" $out]} "the failing pair is named"
+}
+
+# ---------------------------------------------------------------------------- the core (issue 7)
+# The core's figures carry their second measurements in their own results (another analysis in
+# the same run, lib/wuchop/corebench.tcl); `wuchop xcheck` holds them to the core's tolerances.
+
+# core_plant NAME RUN SCRIPT -- build/test-xcheck-core-NAME with the flow's core results, RUN's
+# result changed by SCRIPT (variable r); returns the comparison lines of that job.
+proc core_plant {name run script} {
+    set job test-xcheck-core-$name
+    set dir [::wuchop::util::run_dir $job]
+    set cfg [seed $job]
+    file delete -force $dir/results/core
+    file mkdir $dir/results
+    file copy -force $::xc_dir/results/core $dir/results/core
+    set p [::wuchop::sim::result_path $dir core $run]
+    set r [::wuchop::sim::read_result $p]
+    eval $script
+    ::wuchop::sim::write_result [file dirname $p] $run $r
+    return [::wuchop::xcheck::core_lines $cfg $dir]
+}
+
+test xcheck-core-every-row-has-its-pair {
+    set lines [core_plant none tt {}]
+    set t [::wuchop::spec::load [file join $::ROOT spec core.tcl]]
+    foreach {name r} [dict get $t rows] {
+        foreach run [dict get $r runs] {
+            set mine [lmap l $lines {expr {[dict get $l figure] eq "core/[dict get $r figure]" && [dict get $l run] eq $run ? $l : [continue]}}]
+            expect {[llength $mine] >= 1} "core row $name: a second measurement at $run"
+            foreach l $mine { expect {[dict get $l status] eq "pass"} "core/$name/$run/[dict get $l method]: [dict get $l main] vs [dict get $l second] ([dict get $l note])" }
+        }
+    }
+    # a core row without a second method fails (a figure the bench reports that nothing checks)
+    set rows [concat [dict get $t rows] {fc {figure fc unit Hz min 1 runs {tt} reason "test row"}}]
+    set main [::wuchop::spec::results $::xc_dir core]
+    set second [dict create]
+    dict for {run r} $main { dict set second $run [dict create figures [dict get $r second] ctx {}] }
+    set m $::wuchop::corebench::methods
+    dict unset m fc
+    set l [lindex [lmap l [::wuchop::xcheck::compare $rows $main $second $m $::wuchop::corebench::tol] {expr {[dict get $l figure] eq "fc" ? $l : [continue]}}] 0]
+    expect {[dict get $l status] eq "missing" && [string match "no second method for fc*" [dict get $l note]]} "fc without a method: missing ($l)"
+}
+
+foreach {name run fig script} {
+    pmcm2   ss pm_cm      { dict set r figures pm_cm [expr {2 * [dict get $r figures pm_cm]}] }
+    gm1x2   ff gm1        { dict set r figures gm1 [expr {2 * [dict get $r figures gm1]}] }
+    outsign tt out_cm     { dict set r figures out_cm [expr {-[dict get $r figures out_cm]}] }
+    noiseswap tt noise_fchop { set a [dict get $r figures noise_fchop]; dict set r figures noise_fchop [dict get $r figures noise_10]; dict set r figures noise_10 $a }
+    lg2     tt loop_gain  { dict set r figures loop_gain [expr {[dict get $r figures loop_gain] + 20 * log10(2)}] }
+    drift2  tt gm1_drift  { dict set r figures gm1_drift [expr {2 * [dict get $r figures gm1_drift]}] }
+    satbest tt sat_margin {
+        set best -1e9
+        dict for {cell devs} [dict get $r op margins] { dict for {d v} $devs { if {[lindex $v 0] > $best} { set best [lindex $v 0] } } }
+        dict set r figures sat_margin $best
+    }
+} {
+    test xcheck-core-fails-$name [string map [list @n $name @r $run @f $fig @s $script] {
+        set lines [core_plant @n @r {@s}]
+        set bad [lmap l $lines {expr {[dict get $l status] eq "pass" ? [continue] : "[dict get $l figure]/[dict get $l run]"}}]
+        expect {"core/@f/@r" in $bad} "planted @n: core/@f/@r fails (failing: $bad)"
+        foreach b $bad { expect {$b eq "core/@f/@r" || ("@n" eq "noiseswap" && $b eq "core/noise_10/@r")} "only the planted pair fails: $b" }
+    }]
 }

@@ -17,7 +17,7 @@ proc ::wuchop::cli::check {opts} {
 
 # schematic: ota1.sch, its LVS netlist (sch/lvs/ota1.spice) and simulation netlist (sch/sim/).
 proc ::wuchop::cli::schematic {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set cfg [::wuchop::design::sized $opts]
     set n [::wuchop::xschem::ota1_netlists $cfg [job $opts $cfg sch]]
     puts "schematic: [dict get $n sch]\nlvs netlist: [dict get $n lvs]\nsim netlist: [dict get $n sim]"
 }

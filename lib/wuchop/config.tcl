@@ -40,7 +40,10 @@ proc ::wuchop::config::load {path {kind chip}} {
         if {$k in $seen} { lappend errs "$path: key $k: given twice"; continue }
         lappend seen $k
         if {[::wuchop::schema::rule $k $kind] eq ""} {
-            set near [lsearch -all -inline -glob [::wuchop::schema::keys $kind] "*[lindex [split $k .] end]*"]
+            # near: keys whose last part shares the first three letters of this one's
+            set last [lindex [split $k .] end]
+            set near [lsearch -all -inline -glob [::wuchop::schema::keys $kind] "*[string range $last 0 2]*"]
+            set near [lmap n $near {expr {[string match "*[string range $last 0 2]*" [lindex [split $n .] end]] ? $n : [continue]}}]
             lappend errs "$path: key $k: unknown key[expr {$near ne "" ? " (did you mean [join $near {, }]?)" : ""}]"
             continue
         }
@@ -109,3 +112,7 @@ proc ::wuchop::config::derive {src dst changes} {
     }
     return [::wuchop::util::write_atomic $dst [join $out \n]]
 }
+
+# read_design PATH -- a sized design file (kind design, lib/wuchop/design.tcl), checked key by
+# key like a configuration.
+proc ::wuchop::config::read_design {path} { return [load $path design] }

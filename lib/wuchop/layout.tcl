@@ -909,7 +909,7 @@ proc ::wuchop::layout::input_balance {spice} {
 # step_inputs OPTS -- {cfg mag} of a check step: the checked configuration and the layout it
 # reads (-layout PATH, else build/JOB/layout/ota1.mag).
 proc ::wuchop::layout::step_inputs {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set cfg [::wuchop::design::sized $opts]
     set jobdir [file dirname [::wuchop::cli::job $opts $cfg layout]]
     return [list $cfg [mag_of $opts $jobdir]]
 }
@@ -917,7 +917,7 @@ proc ::wuchop::layout::step_inputs {opts} {
 
 # layout: build/JOB/layout/ota1.mag + .gds from the config; -fault NAME plants a fault in it.
 proc ::wuchop::cli::layout {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set cfg [::wuchop::design::sized $opts]
     set dir [job $opts $cfg layout]
     set fault [expr {[dict exists $opts -fault] ? [dict get $opts -fault] : ""}]
     if {[dict exists $opts -stub] && $fault ne "inpstub"} { ::wuchop::util::die "-stub: only with -fault inpstub" }

@@ -12,21 +12,13 @@ namespace eval ::wuchop::schema {
         pdk             {word {^[A-Za-z0-9_]+$}                 "process kit under PDK_ROOT; only sky130A is supported"} \
         spec            {word {^[a-z][a-z0-9-]*$}               "the chip's spec table spec/NAME.tcl (the brief's rows it is held against)"} \
         supply          {quantity V 1.62 1.98                   "supply voltage (sky130 1.8 V devices, +-10 %)"} \
-        vcm             {quantity V 0.0 0.8                     "input common mode for the benches; a pfet pair wants it low"} \
-        ibias           {quantity A 100e-9 20e-6                "bias current drawn out of the ibias pin"} \
-        ota1.pair.w     {quantity m 0.42e-6 20e-6 grid          "input pair pfet_01v8: width of one finger"} \
-        ota1.pair.l     {quantity m 0.15e-6 20e-6 grid          "input pair pfet_01v8: channel length"} \
-        ota1.pair.nf    {integer 1 32                           "input pair: fingers per device (even for common centroid)"} \
-        ota1.pair.dummies {integer 1 4                          "input pair: dummy fingers at each end of the row"} \
-        ota1.load.w     {quantity m 0.42e-6 20e-6 grid          "nfet_01v8 mirror load: width of one finger"} \
-        ota1.load.l     {quantity m 0.15e-6 20e-6 grid          "nfet_01v8 mirror load: channel length"} \
-        ota1.load.nf    {integer 1 16                           "mirror load: fingers per device"} \
-        ota1.tail.w     {quantity m 0.42e-6 20e-6 grid          "pfet_01v8 tail source: width of one finger"} \
-        ota1.tail.l     {quantity m 0.15e-6 20e-6 grid          "pfet_01v8 tail source: channel length"} \
-        ota1.tail.nf    {integer 1 32                           "tail source: fingers (mirror ratio = tail.nf/bias.nf at equal w, l)"} \
-        ota1.bias.w     {quantity m 0.42e-6 20e-6 grid          "pfet_01v8 diode that takes ibias: width of one finger"} \
-        ota1.bias.l     {quantity m 0.15e-6 20e-6 grid          "bias diode: channel length"} \
-        ota1.bias.nf    {integer 1 16                           "bias diode: fingers"} \
+        vcm             {quantity V 0.0 0.8                     "input common mode of the core's gates; a pfet pair wants it low"} \
+        vocm            {quantity V 0.3 1.5                     "output common mode the core's CMFB holds (its vocm pin)"} \
+        fchop           {quantity Hz 100 1e6                    "chopping frequency (a multiple of 50 Hz keeps the CMRR bench's 50 Hz DFT free of ripple)"} \
+        target.gain     {quantity dB 20 60                      "closed-loop gain the sizer designs for: Cin/Cfb"} \
+        target.noise    {quantity V/rtHz 5e-9 1e-6              "input noise density the sizer designs for at fchop (static .noise, noise gain included): sets gm1"} \
+        target.bw       {quantity Hz 100 20e3                   "closed-loop bandwidth the sizer designs for: sets Cm (and with it the ripple's tau)"} \
+        target.pm       {quantity deg 45 80                     "phase margin into CL of both loops (differential and common mode): sets gm2"} \
         bench.cl        {quantity F 10e-15 100e-12              "load capacitance at out in the ota1 benches"} \
         mc.runs         {integer 2 200                          "mismatch Monte Carlo runs (CI's short form)"} \
         mc.seed         {integer 1 2147483647                   "mismatch Monte Carlo seed (fixed: runs repeat exactly)"} \
@@ -51,19 +43,22 @@ namespace eval ::wuchop::schema {
         tran.periods    {integer 4 2000                         "chop periods simulated from rest (the last two are compared)"} \
         tran.points     {integer 100 20000                      "time points per chop period (maximum step = period / points)"} \
     ]
+    # A sized design (kind design): what `wuchop size` writes into build/JOB/size/design.cfg; its
+    # keys are made from the sizer's role table (lib/wuchop/design.tcl, ::wuchop::design::roles).
     variable kinds [dict create chip $keys macro $macro]
     # Manufacturing grid for drawn lengths, m.
     variable grid 5e-9
     # SI prefixes a quantity may carry.
     variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1 k 1e3 M 1e6 G 1e9}
     variable unitnames {V "a voltage" A "a current" m "a length" F "a capacitance" Hz "a frequency"
-        S "a transconductance" ohm "a resistance"}
-    variable examples {V 1.8V A 1uA m 5um F 2pF Hz 1kHz S 10uS ohm 1Mohm}
+        S "a transconductance" ohm "a resistance" dB "a gain" deg "an angle" V/rtHz "a noise density"}
+    variable examples {V 1.8V A 1uA m 5um F 2pF Hz 1kHz S 10uS ohm 1Mohm dB 40dB deg 60deg V/rtHz 50nV/rtHz}
 }
 
-# table KIND -- the key dict of configuration kind KIND (chip or macro).
+# table KIND -- the key dict of configuration kind KIND (chip, macro or design).
 proc ::wuchop::schema::table {kind} {
     variable kinds
+    if {$kind eq "design"} { return [::wuchop::design::schema] }
     if {![dict exists $kinds $kind]} { error "unknown configuration kind '$kind'" }
     return [dict get $kinds $kind]
 }
@@ -110,7 +105,7 @@ proc ::wuchop::schema::fmt {v u} {
 proc ::wuchop::schema::parse_quantity {text unit} {
     variable prefixes
     set pfx [join [lmap {p -} $prefixes {expr {$p eq "" ? [continue] : $p}}] ""]
-    if {![regexp "^(\[-+\]?(?:\[0-9\]+\\.?\[0-9\]*|\\.\[0-9\]+)(?:\[eE\]\[-+\]?\[0-9\]+)?)\\s*(\[$pfx\]?)(\[A-Za-z\]+)\$" \
+    if {![regexp "^(\[-+\]?(?:\[0-9\]+\\.?\[0-9\]*|\\.\[0-9\]+)(?:\[eE\]\[-+\]?\[0-9\]+)?)\\s*(\[$pfx\]?)(\[A-Za-z/\]+)\$" \
             $text -> num p u]} {
         return [list error "not a number with a unit"]
     }

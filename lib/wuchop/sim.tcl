@@ -474,7 +474,7 @@ proc ::wuchop::sim::provenance {net} {
 # sim: wuchop sim ?-config C? ?-run JOB? ?-runs "tt ss ff mc"? ?-netlist PEX? ?-jobs N?
 # With -netlist, post (the tt benches on that ota1 netlist) is added to the runs.
 proc ::wuchop::cli::sim {opts} {
-    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set cfg [::wuchop::design::sized $opts]
     # the benches run at the conditions the ota1 table declares: refuse a configuration that
     # would run them at others (supply, load, MC count and seed)
     set errs [::wuchop::spec::config_errors [::wuchop::sim::spec_table] $cfg [dict get $opts -config]]
@@ -497,6 +497,17 @@ proc ::wuchop::cli::sim {opts} {
             [join [lmap {k v} $f {format "%s=%.4g" $k $v}] "  "]]
     }
     puts "sim: results in [file join $dir results ota1] ([format %.1f [dict get $out seconds]] s)"
+    # the sized core with its PTAT bias at the corners of spec/core.tcl that were asked for
+    set cruns [lmap r [dict keys [dict get [::wuchop::core::conditions] corners]] {expr {$r in $what ? $r : [continue]}}]
+    if {[llength $cruns]} {
+        set t0 [::tcl::clock::milliseconds]
+        set res [::wuchop::core::run $cfg $dir $cruns $n]
+        dict for {name r} $res {
+            puts [format "core %-3s %5.1fs  %s" $name [dict get $r seconds] \
+                [join [lmap {k v} [dict get $r figures] {format "%s=%.4g" $k $v}] "  "]]
+        }
+        puts "sim: core results in [file join $dir results core] ([format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]] s)"
+    }
 }
 
 # ncpu -- processors available (nproc), 2 when unknown.

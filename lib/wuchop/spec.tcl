@@ -10,7 +10,10 @@
 #   figure   the result figure held against the limit (results/CELL/RUN.tcl, dict `figures`; in an
 #            mc run a figure may instead be per sample, dict `samples`: every sample is held)
 #   unit     unit of figure and limits
-#   min/max  limits (either or both); abs 1 holds |figure| against max
+#   min/max  limits (either or both); abs 1 holds |figure| against max. A limit may name a value of
+#            the configuration or its sized design as @KEY (e.g. @target.pm, @sized.gm1): it is read
+#            from there (SI, converted to the row's unit) when the table is checked, so the target
+#            lives in one place
 #   floor    physical lower bound: a value below it is a broken bench, never a pass (noise and
 #            current rows must have one)
 #   runs     runs the row applies to: tt ss ff (corners), mc, post (post-layout), layout (geometry)
@@ -23,7 +26,7 @@
 #   revised  the hand analysis behind a revised limit
 namespace eval ::wuchop::spec {
     variable runs_known {tt ss ff mc post layout}
-    variable row_keys {figure unit min max abs floor runs class reason how brief bmin bmax revised}
+    variable row_keys {figure unit min max abs floor runs class reason how brief bmin bmax revised ref_min ref_max}
     variable table_keys {cell title}
     variable classes {binding stretch}
     # units whose rows need a physical floor (current and noise rows)
@@ -32,6 +35,37 @@ namespace eval ::wuchop::spec {
     variable revision {factor 2.0 dB 6.0 deg 10.0}
     # the configuration key that sets the bench load of a cell (checked against `conditions load`)
     variable cell_load {ota1 bench.cl}
+    # the sub-block tables every chip is held against besides its own (spec/NAME.tcl)
+    variable subblocks {ota1 core}
+    # SI value of one of a row's unit (for limits read from the configuration or design, @KEY)
+    variable unit_si {uS 1e-6 nS 1e-9 mS 1e-3 uA 1e-6 nA 1e-9 mA 1e-3 nV/rtHz 1e-9 uV/rtHz 1e-6
+        uV 1e-6 mV 1e-3 V 1 dB 1 deg 1 % 1 Hz 1 kHz 1e3 MHz 1e6 pF 1e-12 fF 1e-15 mm2 1}
+}
+
+# is_ref V -- is limit V a reference @KEY to the configuration or the sized design?
+proc ::wuchop::spec::is_ref {v} { return [regexp {^@[a-z][a-z0-9_.]*$} $v] }
+
+# resolve T CFG -- table T with every @KEY limit replaced by CFG's value of KEY in the row's unit
+# (the row keeps `ref_min`/`ref_max` naming the key); an error names the table, row and key.
+proc ::wuchop::spec::resolve {t cfg} {
+    variable unit_si
+    set rows {}
+    foreach {name r} [dict get $t rows] {
+        foreach k {min max} {
+            if {![dict exists $r $k] || ![is_ref [dict get $r $k]]} continue
+            set key [string range [dict get $r $k] 1 end]
+            if {![dict exists $cfg $key]} {
+                ::wuchop::util::die "[dict get $t path]: row $name: $k [dict get $r $k]: the configuration and its sized design have no $key" SPEC
+            }
+            set u [dict get $r unit]
+            if {![dict exists $unit_si $u]} { ::wuchop::util::die "[dict get $t path]: row $name: unit $u cannot take a limit from @$key; expected one of [dict keys $unit_si]" SPEC }
+            dict set r ref_$k $key
+            dict set r $k [expr {[dict get $cfg $key] / [dict get $unit_si $u]}]
+        }
+        lappend rows $name $r
+    }
+    dict set t rows $rows
+    return $t
 }
 
 # ---------------------------------------------------------------------------- tables
@@ -80,6 +114,10 @@ proc ::wuchop::spec::load {path} {
             lappend errs "$path: row $name: no limit; expected min, max or both"
         }
         foreach k {min max floor bmin bmax} {
+            if {$k in {min max} && [dict exists $r $k] && [is_ref [dict get $r $k]]} {
+                if {[dict exists $r b$k]} { lappend errs "$path: row $name: $k [dict get $r $k] is read from the configuration; a brief's row (b$k) needs a number" }
+                continue
+            }
             if {[dict exists $r $k] && ![finite [dict get $r $k]]} {
                 lappend errs "$path: row $name: $k '[dict get $r $k]' is not a finite number"
             }
@@ -99,7 +137,7 @@ proc ::wuchop::spec::load {path} {
         }
         if {[dict exists $r runs]} {
             foreach run [dict get $r runs] {
-                if {$run ni $runs_known} { lappend errs "$path: row $name: run '$run' unknown; expected some of {$runs_known}" } \
+                if {$run ni $runs_known && ![dict exists [dict get $t conditions] corners $run]} { lappend errs "$path: row $name: run '$run' unknown; expected some of {$runs_known}" } \
                 elseif {$run ne "layout" && ![dict exists [run_conditions [dict get $t conditions] $run] section]} {
                     lappend errs "$path: row $name: run '$run' has no conditions; declare it in `conditions`"
                 }
@@ -176,6 +214,7 @@ proc ::wuchop::spec::revision_errors {path name r} {
     set errs {}
     foreach {k b} {min bmin max bmax} {
         if {![dict exists $r $b]} continue
+        if {[dict exists $r $k] && [is_ref [dict get $r $k]]} continue
         if {![dict exists $r $k]} { lappend errs "$path: row $name: $b given without $k"; continue }
         set lim [dict get $r $k]; set bf [dict get $r $b]
         if {$lim == $bf} continue
@@ -412,9 +451,11 @@ proc ::wuchop::spec::met_listed {t lines unmet} {
 
 proc ::wuchop::spec::limit_text {r} {
     set a [expr {[::wuchop::util::dget $r abs 0] ? "|x| " : ""}]
-    if {[dict exists $r min] && [dict exists $r max]} { return "[dict get $r min]..[dict get $r max]" }
-    if {[dict exists $r min]} { return ">= [dict get $r min]" }
-    return "${a}<= [dict get $r max]"
+    set lo [expr {[dict exists $r min] ? [fmtv [dict get $r min]] : ""}]
+    set hi [expr {[dict exists $r max] ? [fmtv [dict get $r max]] : ""}]
+    if {$lo ne "" && $hi ne ""} { return "$lo..$hi" }
+    if {$lo ne ""} { return ">= $lo" }
+    return "${a}<= $hi"
 }
 
 # brief_text ROW -- the brief's figure of ROW as a limit ("" when the row has none).
@@ -476,7 +517,8 @@ proc ::wuchop::spec::summary {t lines} {
         set cls [expr {[::wuchop::util::dget $r class binding] eq "stretch" ? ", stretch" : ""}]
         set lim {}
         foreach {k bk pre} [list min bmin "" max bmax $a] {
-            set x [expr {[dict exists $r $k] ? "$pre[dict get $r $k]" : "-"}]
+            set x [expr {[dict exists $r $k] ? "$pre[fmtv [dict get $r $k]]" : "-"}]
+            if {[dict exists $r ref_$k]} { append x " (@[dict get $r ref_$k])" }
             if {[dict exists $r $bk]} {
                 append x [expr {[dict get $r $bk] == [dict get $r $k] ? " (= brief)" : " (brief $pre[dict get $r $bk])"}]
             }
@@ -496,11 +538,12 @@ proc ::wuchop::spec::summary {t lines} {
 # ---------------------------------------------------------------------------- the step
 
 # tables_of OPTS CFG -- the spec tables a run is held against: -spec PATH (one table), else the
-# sub-block table spec/ota1.tcl and the chip's own table (configuration key spec: spec/NAME.tcl).
+# sub-block tables (`subblocks`) and the chip's own table (configuration key spec: spec/NAME.tcl).
 proc ::wuchop::spec::tables_of {opts cfg} {
+    variable subblocks
     set root [::wuchop::util::root]
     if {[dict exists $opts -spec]} { return [list [dict get $opts -spec]] }
-    return [list [file join $root spec ota1.tcl] [file join $root spec [dict get $cfg spec].tcl]]
+    return [concat [lmap s $subblocks {file join $root spec $s.tcl}] [list [file join $root spec [dict get $cfg spec].tcl]]]
 }
 
 # config_errors T CFG CFGPATH -- where the configuration disagrees with the conditions the
@@ -532,13 +575,13 @@ proc ::wuchop::spec::config_errors {t cfg cfgpath} {
 # when a figure is not finite or below its floor, or when the list holds a row that is met.
 proc ::wuchop::cli::spec {opts} {
     set cfgpath [dict get $opts -config]
-    set cfg [::wuchop::config::load $cfgpath]
+    set cfg [::wuchop::design::sized $opts]
     set dir [file dirname [job $opts $cfg sim]]
     set root [::wuchop::util::root]
     set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join $root spec unmet.txt]}]
     set tables [dict create]
     foreach p [::wuchop::spec::tables_of $opts $cfg] {
-        set t [::wuchop::spec::load $p]
+        set t [::wuchop::spec::resolve [::wuchop::spec::load $p] $cfg]
         dict set tables [dict get $t name] $t
     }
     set unmet [::wuchop::spec::unmet $up $tables]

@@ -76,3 +76,10 @@ proc ::wuchop::util::dget {d k def} {
     if {[dict exists $d $k]} { return [dict get $d $k] }
     return $def
 }
+
+# range A B -- the whole numbers A, A+1, ..., B-1.
+proc ::wuchop::util::range {a b} {
+    set out {}
+    for {set i $a} {$i < $b} {incr i} { lappend out $i }
+    return $out
+}

@@ -638,10 +638,11 @@ proc ::wuchop::xcheck::mc_second {cfg log runs section insts roles tt} {
 
 # tolerance NAME CTX -- dict kind value why of tolerance NAME evaluated in the run context CTX
 # (value "" when CTX lacks what it needs).
-proc ::wuchop::xcheck::tolerance {name ctx} {
+proc ::wuchop::xcheck::tolerance {name ctx {tols ""}} {
     variable tol
-    if {![dict exists $tol $name]} { ::wuchop::util::die "no tolerance named $name (::wuchop::xcheck::tol)" XCHECK }
-    lassign [dict get $tol $name] kind e why
+    if {$tols eq ""} { set tols $tol }
+    if {![dict exists $tols $name]} { ::wuchop::util::die "no tolerance named $name (::wuchop::xcheck::tol, or the cell's own)" XCHECK }
+    lassign [dict get $tols $name] kind e why
     set v [apply {{ctx e} {
         dict with ctx {}
         if {[catch {expr $e} v]} { return "" }
@@ -653,8 +654,8 @@ proc ::wuchop::xcheck::tolerance {name ctx} {
 # pair FIG RUN METHOD TOLNAME MAIN SECOND CTX UNIT ?PROBLEM? -- one comparison line: dict figure
 # run method main second unit diff (main - second) tol kind limit status note. status pass
 # when |diff| <= limit and there is no PROBLEM (a failure the numbers alone do not show).
-proc ::wuchop::xcheck::pair {fig run method tolname main second ctx unit {problem ""}} {
-    set t [tolerance $tolname $ctx]
+proc ::wuchop::xcheck::pair {fig run method tolname main second ctx unit {problem ""} {tols ""}} {
+    set t [tolerance $tolname $ctx $tols]
     set l [dict create figure $fig run $run method $method main $main second $second unit $unit \
         tol [dict get $t value] kind [dict get $t kind] diff "" limit "" status FAIL note $problem]
     if {![string is double -strict $main] || ![string is double -strict $second] || [dict get $t value] eq ""} {
@@ -712,8 +713,9 @@ proc ::wuchop::xcheck::samples {what ms xs tolname ctx unit} {
 # (dict run -> main result) holds, every second measurement of its figure (SECOND: dict run ->
 # {figures ctx}); a figure without one fails. With mc: every sample's offset, and the draws
 # (every sample's supply current).
-proc ::wuchop::xcheck::compare {rows main second} {
+proc ::wuchop::xcheck::compare {rows main second {meths ""} {tols ""}} {
     variable methods
+    if {$meths ne ""} { set methods_ $meths } else { set methods_ $methods }
     set lines {}
     foreach {name r} $rows {
         set fig [dict get $r figure]
@@ -721,17 +723,17 @@ proc ::wuchop::xcheck::compare {rows main second} {
         foreach run [dict get $r runs] {
             if {![dict exists $main $run]} continue
             set mv [::wuchop::util::dget [dict get $main $run figures] $fig ""]
-            if {![dict exists $methods $fig]} {
+            if {![dict exists $methods_ $fig]} {
                 lappend lines [dict create figure $fig run $run method - main $mv second "" unit $unit \
-                    tol "" kind "" diff "" limit "" status missing note "no second method for $fig (::wuchop::xcheck::methods)"]
+                    tol "" kind "" diff "" limit "" status missing note "no second method for $fig (::wuchop::xcheck::methods, or the cell's own)"]
                 continue
             }
             set ctx [expr {[dict exists $second $run ctx] ? [dict get $second $run ctx] : {}}]
-            foreach {method tolname} [dict get $methods $fig] {
+            foreach {method tolname} [dict get $methods_ $fig] {
                 set sv ""
                 if {[dict exists $second $run figures $fig $method]} { set sv [dict get $second $run figures $fig $method] }
-                set why [problem $fig $run $main $ctx [dict get [tolerance $tolname $ctx] value]]
-                lappend lines [pair $fig $run $method $tolname $mv $sv $ctx $unit $why]
+                set why [expr {$tols eq "" ? [problem $fig $run $main $ctx [dict get [tolerance $tolname $ctx] value]] : ""}]
+                lappend lines [pair $fig $run $method $tolname $mv $sv $ctx $unit $why $tols]
             }
         }
     }
@@ -858,6 +860,25 @@ proc ::wuchop::xcheck::run {cfg jobdir runs main rows njobs} {
     return $out
 }
 
+# core_lines CFG JOBDIR -- the comparison lines of the core's table: every row's figure in every
+# run it names, held against the second measurements its main result carries (`second`), with
+# the core bench's methods and tolerances (::wuchop::corebench::methods, ::tol). A missing or
+# stale core result is an error naming what to run.
+proc ::wuchop::xcheck::core_lines {cfg jobdir} {
+    set t [::wuchop::spec::load [file join [::wuchop::util::root] spec core.tcl]]
+    set main [::wuchop::spec::results $jobdir core]
+    set want [dict keys [dict get $t conditions corners]]
+    foreach run $want {
+        if {![dict exists $main $run]} { ::wuchop::util::die "xcheck: no core result of run $run in [file join $jobdir results core]: run `wuchop sim` first" XCHECK }
+        set why [::wuchop::spec::stale [dict get $main $run] $run $cfg $jobdir [dict get $t conditions]]
+        if {$why ne ""} { ::wuchop::util::die "xcheck: core run $run: stale result: $why (rerun `wuchop sim`)" XCHECK }
+    }
+    set second [dict create]
+    dict for {run r} $main { dict set second $run [dict create figures [::wuchop::util::dget $r second {}] ctx {}] }
+    set lines [compare [dict get $t rows] $main $second $::wuchop::corebench::methods $::wuchop::corebench::tol]
+    return [lmap l $lines {dict set l figure core/[dict get $l figure]}]
+}
+
 # write PATH DICT -- a cross-check result file (a Tcl dict, one key a line).
 proc ::wuchop::xcheck::write {path res} {
     set t "# wuchop xcheck result: second measurements per run (figures, ctx), the comparison lines, tolerances\n"
@@ -880,7 +901,7 @@ proc ::wuchop::xcheck::read {path} {
 # disagreement or missing pair.
 proc ::wuchop::cli::xcheck {opts} {
     set t0 [::tcl::clock::milliseconds]
-    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set cfg [::wuchop::design::sized $opts]
     set dir [file dirname [job $opts $cfg sim]]
     set sp [expr {[dict exists $opts -spec] ? [dict get $opts -spec] : [file join [::wuchop::util::root] spec ota1.tcl]}]
     set t [::wuchop::spec::load $sp]
@@ -908,6 +929,11 @@ proc ::wuchop::cli::xcheck {opts} {
     # the whole of main: the MC's Pelgrom and mean checks read the tt run's .op and offset
     set second [::wuchop::xcheck::run $cfg $dir $runs $main $rows $n]
     set lines [::wuchop::xcheck::compare $rows $mainsel $second]
+    # the core (spec/core.tcl): its benches measured every figure a second time in the same run
+    # (lib/wuchop/corebench.tcl: another analysis each); held here to the core's own tolerances
+    if {![dict exists $opts -spec]} {
+        set lines [concat $lines [::wuchop::xcheck::core_lines $cfg $dir]]
+    }
     set secs [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]
     set bad [lmap l $lines {expr {[dict get $l status] eq "pass" ? [continue] : "[dict get $l figure]/[dict get $l run]/[dict get $l method]"}}]
     set rep "xcheck [file tail $sp] on $rdir: second measurements in [file join $dir xcheck] (runs: $runs)\n"

@@ -1,31 +1,175 @@
-# wuchop::xschem -- write xschem 3.4 schematics from a configuration and netlist them in batch.
-# Schematics are drawn with kit symbols; every pin of every device gets a net label, so the
-# drawing is plain to read and its netlist does not depend on wire geometry.
+# wuchop::xschem -- write xschem 3.4 schematics from a configuration or a device list and
+# netlist them in batch. Schematics are drawn with kit symbols; every pin of every device gets a
+# net label, so the drawing is plain to read and its netlist does not depend on wire geometry.
+# A cell is a pin list {net dir ...} and a device list {name kind nets props ...} whose kinds are
+# those of the kind table `kinds` (cell_sch, cell_netlists, check_cell); ota1 is such a cell.
 namespace eval ::wuchop::xschem {
-    # Pin offsets (x y) of the kit's MOS symbols, from sky130_fd_pr/{n,p}fet_01v8.sym.
+    # Device kinds a cell may hold: the one place that says which kit symbol draws a kind and
+    # how its pins and properties are written. Per kind:
+    #   sym    the symbol under the kit's libs.tech/xschem (pin offsets and pin order are read
+    #          from it at run time, never written here)
+    #   model  the kit model(s), without sky130_fd_pr__; with more than one, the device's props
+    #          must name one as `model` (the pnp: a fixed-size device per model)
+    #   pins   device pin (as in a device list) -> the symbol's pin name
+    #   size   numeric props: written to the symbol and checked in the netlist (W L in um)
+    #   mult   the prop the symbol multiplies the device by (default 1); xschem writes it as m=
+    #   row    the drawing's row: devices of a row class sit side by side
+    # What each symbol's format (simulation) and lvs_format (LVS) write, in sky130A:
+    #   MOS  format: L W nf ad as pd ps nrd nrs sa sb sd mult=@mult m=@mult; lvs_format: L W nf m=@mult
+    #   res  format only (LVS uses it too): W L mult=@mult m=@mult
+    #   mim  format: W L MF=@MF m=@MF; lvs_format: W L m=@MF
+    #   pnp  format: m=@m mult=@m; lvs_format: m=@m
+    variable kinds {
+        nfet     {sym sky130_fd_pr/nfet_01v8.sym     model nfet_01v8     pins {D D G G S S B B} size {W L nf} mult mult row 1}
+        pfet     {sym sky130_fd_pr/pfet_01v8.sym     model pfet_01v8     pins {D D G G S S B B} size {W L nf} mult mult row 0}
+        nfet_lvt {sym sky130_fd_pr/nfet_01v8_lvt.sym model nfet_01v8_lvt pins {D D G G S S B B} size {W L nf} mult mult row 1}
+        pfet_lvt {sym sky130_fd_pr/pfet_01v8_lvt.sym model pfet_01v8_lvt pins {D D G G S S B B} size {W L nf} mult mult row 0}
+        res      {sym sky130_fd_pr/res_xhigh_po.sym  model res_xhigh_po  pins {P P M M B B} size {W L} mult mult row 2}
+        mim      {sym sky130_fd_pr/cap_mim_m3_1.sym  model cap_mim_m3_1  pins {c0 c0 c1 c1} size {W L} mult MF row 3}
+        pnp      {sym sky130_fd_pr/pnp_05v5.sym      model {pnp_05v5_W3p40L3p40 pnp_05v5_W0p68L0p68}
+                  pins {C collector B base E emitter} size {} mult m row 4}
+    }
+    # Pin offsets (x y) of the devices/ two-terminal symbols the benches draw with two_pin.
     variable pins {
-        nfet {D {20 -30} G {-20 0} S {20 30} B {20 0}}
-        pfet {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         capa {p {0 -30} m {0 30}}
         isource {p {0 -30} m {0 30}}
         vsource {p {0 -30} m {0 30}}
     }
+    # A plain net name (pins and device nets).
+    variable netre {^[A-Za-z0-9_][A-Za-z0-9_.-]*$}
+    # Drawing grid of cell_sch: device pitch (x y), devices per row, the port column.
+    variable grid {dx 200 dy 200 cols 8 portx -300}
     variable header "v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 }
 
-# mos NAME KIND X Y NETS PROPS -- text of one kit MOS instance (KIND nfet|pfet) at X Y with
-# a net label on each pin; NETS is a dict D G S B -> net, PROPS the instance's W L nf mult.
-proc ::wuchop::xschem::mos {name kind x y nets props} {
-    variable pins
-    set model ${kind}_01v8
-    set t "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name"
-    dict for {k v} $props { append t " $k=$v" }
-    append t " model=$model spiceprefix=X}\n"
-    foreach {pin off} [dict get $pins $kind] {
-        lassign $off dx dy
-        append t [label [expr {$x + $dx}] [expr {$y + $dy}] [dict get $nets $pin]]
+# ---------------------------------------------------------------------------- device kinds
+
+# kind KIND -- the kind table's entry for KIND, or an error naming the kinds there are.
+proc ::wuchop::xschem::kind {k} {
+    variable kinds
+    if {![dict exists $kinds $k]} {
+        ::wuchop::util::die "device kind '$k': expected one of [join [dict keys $kinds] {, }]"
+    }
+    return [dict get $kinds $k]
+}
+
+# symbol KIT KIND -- what the kit's symbol of KIND says, read from its .sym once a process:
+# a dict file, pins (symbol pin -> {x y}), order (symbol pins in xschem's @pinlist order),
+# format and lvs_format (the @attributes each line uses; lvs_format is format when absent).
+proc ::wuchop::xschem::symbol {kit k} {
+    variable symcache
+    set file [::wuchop::kit::techfile $kit xschem/[dict get [kind $k] sym]]
+    if {[info exists symcache] && [dict exists $symcache $file]} { return [dict get $symcache $file] }
+    set text [::wuchop::util::read_file $file]
+    set pins [::wuchop::sim::sym_pins $file]
+    # @pinlist follows the pin boxes' order in the file unless they carry sim_pinnumber (lsort is stable).
+    set order {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 .*\{(.*)\}} $line -> a] && [regexp {(?:^|\s)name=(\S+)} $a -> n]} {
+            set num [expr {[regexp {sim_pinnumber=(\d+)} $a -> i] ? $i : [llength $order]}]
+            lappend order [list $num $n]
+        }
+    }
+    set order [lmap p [lsort -integer -index 0 $order] {lindex $p 1}]
+    set info [dict create file $file pins $pins order $order]
+    foreach f {format lvs_format} {
+        if {[regexp [format {(?:^|\s)%s="((?:[^"\\]|\\.)*)"} $f] $text -> body]} {
+            dict set info $f [lsort -unique [regexp -all -inline {@\w+} $body]]
+        }
+    }
+    if {![dict exists $info format]} { ::wuchop::util::die "$file: no format= line (not a device symbol?)" }
+    if {![dict exists $info lvs_format]} { dict set info lvs_format [dict get $info format] }
+    # every pin and attribute the kind table relies on must be there, or the kit has changed
+    set e [kind $k]
+    foreach {pin sp} [dict get $e pins] {
+        if {$sp ni $order} { ::wuchop::util::die "$file: no pin '$sp'; expected pins [dict values [dict get $e pins]] for kind $k" }
+    }
+    foreach a [list model {*}[dict get $e size] [dict get $e mult]] {
+        foreach f {format lvs_format} {
+            if {"@$a" ni [dict get $info $f]} {
+                ::wuchop::util::die "$file: $f does not use @$a; expected it to write $a for kind $k"
+            }
+        }
+    }
+    dict set symcache $file $info
+    return $info
+}
+
+# pin_order KIT KIND -- the device pins of KIND in the order xschem writes their nets, which is
+# the kit subcircuit's pin order (MOS d g s b; res r0 r1 sub; mim c0 c1; pnp c b e).
+proc ::wuchop::xschem::pin_order {kit k} {
+    set back [lreverse [dict get [kind $k] pins]]
+    return [lmap sp [dict get [symbol $kit $k] order] {dict get $back $sp}]
+}
+
+# device_attrs WHERE NAME KIND NETS PROPS -- the symbol attributes (a dict, in writing order) of
+# device NAME; errors name WHERE, the device and what was expected of its nets and props.
+proc ::wuchop::xschem::device_attrs {where name k nets props} {
+    set e [kind $k]
+    set die {apply {{where name k msg} { ::wuchop::util::die "$where: device $name ($k): $msg" }}}
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} { {*}$die $where $name $k "name: expected letters, digits, _" }
+    set want [dict keys [dict get $e pins]]
+    if {[catch {dict size $nets}] || [lsort [dict keys $nets]] ne [lsort $want]} {
+        {*}$die $where $name $k "nets '$nets': expected a dict of the pins $want"
+    }
+    dict for {p n} $nets {
+        if {![regexp $::wuchop::xschem::netre $n]} { {*}$die $where $name $k "net of pin $p '$n': expected a plain net name" }
+    }
+    set models [dict get $e model]
+    set mk [dict get $e mult]
+    set known [list {*}[dict get $e size] $mk {*}[expr {[llength $models] > 1 ? "model" : ""}]]
+    if {[catch {dict size $props}]} { {*}$die $where $name $k "props '$props': expected a dict of $known" }
+    foreach p [dict keys $props] {
+        if {$p ni $known} { {*}$die $where $name $k "prop '$p': expected only $known" }
+    }
+    set attrs [dict create]
+    foreach p [dict get $e size] {
+        if {![dict exists $props $p]} { {*}$die $where $name $k "no $p: expected props $known" }
+    }
+    dict for {p v} $props {
+        if {$p eq "model"} continue
+        set int [expr {$p in [list nf $mk]}]
+        if {![string is double -strict $v] || $v <= 0 || ($int && (![string is integer -strict $v]))} {
+            {*}$die $where $name $k "$p=$v: expected a [expr {$int ? {whole number} : {number}}] above 0"
+        }
+        dict set attrs $p $v
+    }
+    if {![dict exists $attrs $mk]} { dict set attrs $mk 1 }
+    if {[llength $models] > 1} {
+        set m [string map {sky130_fd_pr__ {}} [::wuchop::util::dget $props model ""]]
+        if {$m ni $models} { {*}$die $where $name $k "model '$m': expected one of $models" }
+    } else {
+        set m $models
+    }
+    dict set attrs model $m
+    dict set attrs spiceprefix X
+    return $attrs
+}
+
+# device NAME KIND X Y NETS PROPS ?KIT? -- text of one kit device of KIND at X Y, with a net
+# label on each pin (placed at the pin offsets of the kit symbol); NETS is a dict pin -> net
+# (pins as in the kind table), PROPS the kind's size props and multiplier.
+proc ::wuchop::xschem::device {name k x y nets props {kit sky130A}} {
+    set attrs [device_attrs "cell device list" $name $k $nets $props]
+    set sym [symbol $kit $k]
+    set t "C {[dict get [kind $k] sym]} $x $y 0 0 {name=$name"
+    dict for {a v} $attrs { append t " $a=$v" }
+    append t "}\n"
+    foreach {pin sp} [dict get [kind $k] pins] {
+        lassign [dict get $sym pins $sp] dx dy
+        append t [label [expr {$x + $dx}] [expr {$y + $dy}] [dict get $nets $pin] [expr {$dx > 0}]]
     }
     return $t
+}
+
+# mos NAME KIND X Y NETS PROPS ?KIT? -- text of one kit MOS instance (KIND nfet|pfet|nfet_lvt|
+# pfet_lvt) at X Y with a net label on each pin; NETS is a dict D G S B -> net, PROPS the
+# instance's W L nf mult.
+proc ::wuchop::xschem::mos {name kind x y nets props {kit sky130A}} {
+    if {$kind ni {nfet pfet nfet_lvt pfet_lvt}} {
+        ::wuchop::util::die "device $name: kind '$kind', expected a MOS kind (nfet pfet nfet_lvt pfet_lvt)"
+    }
+    return [device $name $kind $x $y $nets $props $kit]
 }
 
 # two_pin NAME SYM X Y P M PROPS -- a two-terminal symbol (devices/SYM) with its nets labelled.
@@ -35,9 +179,10 @@ proc ::wuchop::xschem::two_pin {name sym x y p m props} {
     return $t
 }
 
-# label X Y NET -- a net label (devices/lab_pin.sym) at X Y.
-proc ::wuchop::xschem::label {x y net} {
-    return "C {devices/lab_pin.sym} $x $y 0 0 {name=l_${net}_[incr ::wuchop::xschem::_n] lab=$net}\n"
+# label X Y NET ?FLIP? -- a net label (devices/lab_pin.sym) at X Y; its name reads to the left
+# of X Y, or to the right with FLIP 1 (for a pin on the right of a symbol).
+proc ::wuchop::xschem::label {x y net {flip 0}} {
+    return "C {devices/lab_pin.sym} $x $y 0 $flip {name=l_${net}_[incr ::wuchop::xschem::_n] lab=$net}\n"
 }
 
 # port X Y NET DIR -- a schematic port (ipin, opin, iopin) named NET.
@@ -75,24 +220,95 @@ proc ::wuchop::xschem::ota1_pins {} {
     return {vdd iopin vss iopin inp ipin inn ipin out opin ibias iopin}
 }
 
+# ota1_title CFG -- the title line of ota1's schematic.
+proc ::wuchop::xschem::ota1_title {cfg} {
+    return "ota1: first stage of the [dict get $cfg chip] Miller core (written by wuchop)"
+}
+
 # ota1_sch CFG -- the text of ota1.sch for configuration CFG.
 proc ::wuchop::xschem::ota1_sch {cfg} {
+    return [cell_sch ota1 [ota1_title $cfg] [ota1_pins] [ota1_devices $cfg] [dict get $cfg pdk]]
+}
+
+# ---------------------------------------------------------------------------- generic cells
+
+# cell_pins WHERE PINS -- the port names of PINS ({net dir ...}, dir ipin opin iopin) in order;
+# an error naming WHERE unless PINS is such a list of distinct nets.
+proc ::wuchop::xschem::cell_pins {where pins} {
+    if {[llength $pins] % 2 || ![llength $pins]} {
+        ::wuchop::util::die "$where: pins '$pins': expected a list {net dir ...} with dir ipin, opin or iopin"
+    }
+    foreach {net dir} $pins {
+        if {![regexp $::wuchop::xschem::netre $net] || $dir ni {ipin opin iopin}} {
+            ::wuchop::util::die "$where: pin '$net $dir': expected a plain net name and ipin, opin or iopin"
+        }
+    }
+    set names [dict keys $pins]
+    if {[llength $names] != [llength $pins] / 2} { ::wuchop::util::die "$where: pins '$pins': a net is listed twice" }
+    return $names
+}
+
+# cell_sch CELL TITLE PINS DEVICES ?KIT? -- the text of CELL.sch: the ports PINS ({net dir ...},
+# in subcircuit order) in a column on the left, and the DEVICES ({name kind nets props ...},
+# kinds of the kind table) on a grid, one row class per kind (pfets, nfets, res, mim, pnp)
+# wrapped at `grid cols` devices, every device pin labelled with its net.
+proc ::wuchop::xschem::cell_sch {cell title pins devices {kit sky130A}} {
     variable header
+    variable grid
+    set where "cell $cell"
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} { ::wuchop::util::die "cell name '$cell': expected a letter, then letters, digits, _" }
+    cell_pins $where $pins
+    if {[regexp {[\\{}]} $title]} { ::wuchop::util::die "$where: title '$title': expected no braces or backslashes" }
+    if {[llength $devices] % 4 || ![llength $devices]} {
+        ::wuchop::util::die "$where: device list: expected {name kind nets props ...}, got [llength $devices] words"
+    }
+    set rows [dict create]
+    foreach {name k nets props} $devices {
+        device_attrs $where $name $k $nets $props
+        if {[info exists seen($name)]} {
+            ::wuchop::util::die "$where: device $name listed twice"
+        }
+        set seen($name) 1
+        dict lappend rows [dict get [kind $k] row] [list $name $k $nets $props]
+    }
     set ::wuchop::xschem::_n 0
     set t $header
-    append t "T {ota1: first stage of the [dict get $cfg chip] Miller core (written by wuchop)} -200 -420 0 0 0.4 0.4 {}\n"
-    set y -300
-    foreach {net dir} [ota1_pins] {
-        append t [port -300 $y $net $dir]
+    set px [dict get $grid portx]
+    append t "T {$title} $px -160 0 0 0.4 0.4 {}\n"
+    set y 0
+    foreach {net dir} $pins {
+        append t [port $px $y $net $dir]
         incr y 40
     }
-    set x 0
-    foreach {name kind nets props} [ota1_devices $cfg] {
-        set yy [expr {$kind eq "pfet" ? -200 : 100}]
-        append t [mos $name $kind $x $yy $nets $props]
-        incr x 160
+    set y 0
+    foreach r [lsort -integer [dict keys $rows]] {
+        set i 0
+        foreach d [dict get $rows $r] {
+            lassign $d name k nets props
+            if {$i && $i % [dict get $grid cols] == 0} { incr y [dict get $grid dy] }
+            set x [expr {($i % [dict get $grid cols]) * [dict get $grid dx]}]
+            append t [device $name $k $x $y $nets $props $kit]
+            incr i
+        }
+        incr y [dict get $grid dy]
     }
     return $t
+}
+
+# cell_netlists CELL TITLE PINS DEVICES KIT DIR -- write DIR/CELL.sch (cell_sch) and netlist it
+# with xschem: the LVS form DIR/lvs/CELL.spice (.subckt with *.PININFO, for netgen) and the
+# simulation form DIR/sim/CELL.spice; both are checked against the device list (check_cell).
+# Returns a dict: sch lvs sim.
+proc ::wuchop::xschem::cell_netlists {cell title pins devices kit dir} {
+    set sch [::wuchop::util::write_atomic [file join $dir $cell.sch] [cell_sch $cell $title $pins $devices $kit]]
+    set lvs [netlist $kit $sch [file join $dir lvs] 1]
+    check_cell $lvs $cell $pins $devices $kit
+    if {![regexp -line {^\*\.PININFO } [::wuchop::util::read_file $lvs]]} {
+        ::wuchop::util::die "$lvs: no *.PININFO line; expected xschem's LVS form (lvs_netlist 1)" NETLIST
+    }
+    set sim [netlist $kit $sch [file join $dir sim] 0]
+    check_cell $sim $cell $pins $devices $kit
+    return [dict create sch $sch lvs $lvs sim $sim]
 }
 
 # xschemrc KIT -- the kit's xschemrc, checked to exist.
@@ -126,14 +342,15 @@ proc ::wuchop::xschem::netlist {kit sch outdir {lvs 1}} {
 }
 
 # subckt_of NETLIST CELL -- {pins devices} of .subckt CELL in NETLIST: pins in order, devices a
-# dict name -> {model nets props}. Used to check what xschem (or Magic) wrote.
+# dict name -> {model nets props} (props keyed in lower case). Used to check what xschem (either
+# form) or Magic wrote; a quoted value (key='a * b') is one token.
 proc ::wuchop::xschem::subckt_of {netlist cell} {
     set text [::wuchop::util::read_file $netlist]
     # join continuation lines
     regsub -all {\n\+} $text " " text
     set pins {}; set devs [dict create]; set in 0
     foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
+        set w [regexp -all -inline {(?:[^\s']|'[^']*')+} $line]
         if {![llength $w]} continue
         set l0 [string tolower [lindex $w 0]]
         if {$l0 eq ".subckt" && [lindex $w 1] eq $cell} { set in 1; set pins [lrange $w 2 end]; continue }
@@ -153,40 +370,54 @@ proc ::wuchop::xschem::subckt_of {netlist cell} {
     return [list $pins $devs]
 }
 
-# check_netlist CFG NETLIST -- error unless NETLIST holds .subckt ota1 with its six pins in
-# order and every device of ota1_devices with the configuration's model, nets, W, L and nf.
-proc ::wuchop::xschem::check_netlist {cfg netlist} {
-    lassign [subckt_of $netlist ota1] pins devs
-    set want [dict keys [ota1_pins]]
+# check_cell NETLIST CELL PINS DEVICES ?KIT? -- error unless NETLIST's .subckt CELL has the pins
+# of PINS ({net dir ...}) in order and exactly the devices of DEVICES ({name kind nets props
+# ...}), each with its kit model, its nets in the kit subcircuit's pin order and its size props
+# and multiplier (netlist m=, 1 when absent) within 1e-6 relative. The error lists every
+# difference, each naming the device and what was expected. Returns 1.
+proc ::wuchop::xschem::check_cell {netlist cell pins devices {kit sky130A}} {
+    lassign [subckt_of $netlist $cell] dpins devs
+    set want [cell_pins "$netlist: pin list of $cell" $pins]
     set errs {}
-    if {$pins ne $want} { lappend errs "pins are '$pins', expected '$want'" }
-    foreach {name kind nets props} [ota1_devices $cfg] {
-        if {![dict exists $devs $name]} { lappend errs "device $name missing"; continue }
+    if {$dpins ne $want} { lappend errs "pins are '$dpins', expected '$want'" }
+    set names {}
+    foreach {name k nets props} $devices {
+        lappend names $name
+        set attrs [device_attrs "$netlist: device list of $cell" $name $k $nets $props]
+        if {![dict exists $devs $name]} { lappend errs "device $name ($k) missing"; continue }
         lassign [dict get $devs $name] model dnets dprops
-        if {$model ne "sky130_fd_pr__${kind}_01v8"} { lappend errs "$name: model $model, expected sky130_fd_pr__${kind}_01v8" }
-        set wn [lmap p {D G S B} {dict get $nets $p}]
-        if {$dnets ne $wn} { lappend errs "$name: nets $dnets, expected $wn" }
-        foreach k {W L nf} {
-            set got [expr {[dict exists $dprops [string tolower $k]] ? [dict get $dprops [string tolower $k]] : "none"}]
-            if {![string is double -strict $got] || abs($got - [dict get $props $k]) > 1e-6 * abs([dict get $props $k])} {
-                lappend errs "$name: $k=$got, expected [dict get $props $k]"
+        set wm sky130_fd_pr__[dict get $attrs model]
+        if {$model ne $wm} { lappend errs "$name: model $model, expected $wm" }
+        set order [pin_order $kit $k]
+        set wn [lmap p $order {dict get $nets $p}]
+        if {$dnets ne $wn} { lappend errs "$name: nets $dnets, expected $wn (pins $order)" }
+        set mk [dict get [kind $k] mult]
+        foreach p [list {*}[dict get [kind $k] size] $mk] {
+            set key [expr {$p eq $mk ? "m" : [string tolower $p]}]
+            set got [::wuchop::util::dget $dprops $key [expr {$p eq $mk ? 1 : "none"}]]
+            set exp [dict get $attrs $p]
+            if {![string is double -strict $got] || abs($got - $exp) > 1e-6 * abs($exp)} {
+                lappend errs "$name: [expr {$key eq "m" ? "m" : $p}]=$got, expected $exp"
             }
         }
         dict unset devs $name
     }
-    if {[dict size $devs]} { lappend errs "devices not in the configuration: [dict keys $devs]" }
+    foreach name [dict keys $devs] {
+        lappend errs "device $name ([lindex [dict get $devs $name] 0]) is not in the device list of $cell"
+    }
     if {[llength $errs]} { ::wuchop::util::die "$netlist: [join $errs {; }]" NETLIST }
     return 1
 }
 
+# check_netlist CFG NETLIST -- error unless NETLIST holds .subckt ota1 with its six pins in
+# order and every device of ota1_devices with the configuration's model, nets, W, L, nf and m.
+proc ::wuchop::xschem::check_netlist {cfg netlist} {
+    return [check_cell $netlist ota1 [ota1_pins] [ota1_devices $cfg] [dict get $cfg pdk]]
+}
+
 # ota1_netlists CFG DIR -- write DIR/ota1.sch from CFG and netlist it with xschem: the LVS form
-# (DIR/lvs/ota1.spice, checked against the configuration) and the simulation form
-# (DIR/sim/ota1.spice). Returns a dict: sch lvs sim.
+# (DIR/lvs/ota1.spice) and the simulation form (DIR/sim/ota1.spice), both checked against the
+# configuration. Returns a dict: sch lvs sim.
 proc ::wuchop::xschem::ota1_netlists {cfg dir} {
-    set kit [dict get $cfg pdk]
-    set sch [::wuchop::util::write_atomic [file join $dir ota1.sch] [ota1_sch $cfg]]
-    set lvs [netlist $kit $sch [file join $dir lvs] 1]
-    check_netlist $cfg $lvs
-    set sim [netlist $kit $sch [file join $dir sim] 0]
-    return [dict create sch $sch lvs $lvs sim $sim]
+    return [cell_netlists ota1 [ota1_title $cfg] [ota1_pins] [ota1_devices $cfg] [dict get $cfg pdk] $dir]
 }

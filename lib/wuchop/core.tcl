@@ -1,0 +1,236 @@
+# wuchop::core -- the two-stage Miller core and its PTAT bias (cells core and ptat): the one
+# place that says what each is made of (device lists from the sized design), their pins, their
+# schematics (written by the generic cell writer, ::wuchop::xschem::cell_netlists) and the
+# benches `wuchop sim` and the sizer's closing loop run on them (lib/wuchop/corebench.tcl).
+#
+# core: fully differential, pfet pair with nfet loads (a quarter of each load driven by the
+#   CMFB), nfet common-source second stage with pfet sources, Cm + Rm from each second-stage
+#   input to its output (the Miller integrator wraps the second stage alone: a chopper sits
+#   between d1 and g2 in the CCIA), and one continuous CMFB loop: an nfet differential-
+#   difference pair senses outp/outn against vocm and drives the loads' CMFB part, so both
+#   stages' common modes are set by one loop that the same Cm compensates (reason in the
+#   sizer's report and README: a per-stage loop needs a node-1 reference whose error moves gm2).
+# ptat: a delta-VBE reference forced by an lvt-nfet amplifier, output current sunk out of the
+#   core's ibias pin (its pfet bias diode MB).
+namespace eval ::wuchop::core {
+    # Cell pins in subcircuit order with their xschem direction.
+    variable pins {
+        core {vdd iopin vss iopin inp ipin inn ipin d1p opin d1n opin g2p ipin g2n ipin outp opin outn opin vocm ipin ibias iopin}
+        ptat {vdd iopin vss iopin ibias iopin}
+    }
+    # The pnp of the PTAT (a fixed-size kit device; m sets the ratio).
+    variable pnp pnp_05v5_W3p40L3p40
+    # The temperatures at which the tt run measures gm1 again (gm1 over -40..85 C, the bias).
+    variable drift_temps {-40 85}
+}
+
+# um CFG KEY -- a length of the design in microns, as the netlists want it.
+proc ::wuchop::core::um {cfg key} { return [format %.4f [expr {[dict get $cfg $key] * 1e6}]] }
+
+# mos CFG ROLE ?NF? -- the props of a MOS of ROLE: W (total, um) L nf mult; NF fingers of the
+# role's finger (default the role's nf).
+proc ::wuchop::core::mos {cfg role {nf ""}} {
+    if {$nf eq ""} { set nf [dict get $cfg $role.nf] }
+    set w [format %.4f [expr {[dict get $cfg $role.w] * 1e6 * $nf}]]
+    return [dict create W $w L [um $cfg $role.l] nf $nf mult 1]
+}
+
+# devices CELL CFG -- the device list of CELL (core or ptat): {name kind nets props ...}, nets a
+# dict pin -> net (MOS: D G S B; res: P M B; mim: c0 c1; pnp: C B E).
+proc ::wuchop::core::devices {cell cfg} {
+    switch -- $cell {
+        core { return [core_devices $cfg] }
+        ptat { return [ptat_devices $cfg] }
+    }
+    ::wuchop::util::die "no cell '$cell'; expected core or ptat" CORE
+}
+
+# core_devices CFG -- the core's devices.
+proc ::wuchop::core::core_devices {cfg} {
+    set nl [dict get $cfg ota1.load.nf]
+    set ldc [dict get $cfg core.ldc]
+    if {$ldc >= $nl} { ::wuchop::util::die "design: core.ldc $ldc of the load's $nl fingers: expected fewer (a fixed part must remain)" CORE }
+    set d [list \
+        MB   pfet {D ibias G ibias S vdd  B vdd} [mos $cfg ota1.bias] \
+        MT   pfet {D tail  G ibias S vdd  B vdd} [mos $cfg ota1.tail] \
+        M1   pfet {D d1p   G inp   S tail B vdd} [mos $cfg ota1.pair] \
+        M2   pfet {D d1n   G inn   S tail B vdd} [mos $cfg ota1.pair] \
+        MD   pfet {D vdd   G vdd   S vdd  B vdd} [mos $cfg ota1.pair [expr {2 * [dict get $cfg ota1.pair.dummies]}]] \
+        M3   nfet {D d1p   G nb    S vss  B vss} [mos $cfg ota1.load [expr {$nl - $ldc}]] \
+        M4   nfet {D d1n   G nb    S vss  B vss} [mos $cfg ota1.load [expr {$nl - $ldc}]] \
+        M3C  nfet {D d1p   G cmc   S vss  B vss} [mos $cfg ota1.load $ldc] \
+        M4C  nfet {D d1n   G cmc   S vss  B vss} [mos $cfg ota1.load $ldc] \
+        MPNB pfet {D nb    G ibias S vdd  B vdd} [mos $cfg core.pnb] \
+        MNB  nfet {D nb    G nb    S vss  B vss} [mos $cfg core.nb] \
+        M5   nfet {D outp  G g2p   S vss  B vss} [mos $cfg core.n2] \
+        M6   nfet {D outn  G g2n   S vss  B vss} [mos $cfg core.n2] \
+        M7   pfet {D outp  G ibias S vdd  B vdd} [mos $cfg core.p2] \
+        M8   pfet {D outn  G ibias S vdd  B vdd} [mos $cfg core.p2] \
+        CM1  mim  {c0 g2p c1 rm1} [mim $cfg core.cm] \
+        CM2  mim  {c0 g2n c1 rm2} [mim $cfg core.cm] \
+    ]
+    lappend d {*}[strip $cfg core.rm RM1 rm1 outp vss] {*}[strip $cfg core.rm RM2 rm2 outn vss]
+    lappend d \
+        MCT1 nfet {D csp   G nb    S vss  B vss} [mos $cfg core.ct] \
+        MCT2 nfet {D csn   G nb    S vss  B vss} [mos $cfg core.ct] \
+        MS1  nfet {D cx    G outp  S csp  B vss} [mos $cfg core.cs] \
+        MS2  nfet {D cy    G vocm  S csp  B vss} [mos $cfg core.cs] \
+        MS3  nfet {D cx    G outn  S csn  B vss} [mos $cfg core.cs] \
+        MS4  nfet {D cy    G vocm  S csn  B vss} [mos $cfg core.cs] \
+        MPX  pfet {D cx    G cx    S vdd  B vdd} [mos $cfg core.cp] \
+        MPY  pfet {D cy    G cy    S vdd  B vdd} [mos $cfg core.cp] \
+        MPZ  pfet {D cmc   G cy    S vdd  B vdd} [mos $cfg core.cp] \
+        MNZ  nfet {D cmc   G cmc   S vss  B vss} [mos $cfg core.cz]
+    return $d
+}
+
+# mim CFG ROLE -- the props of a MiM of ROLE: W L (the unit's side) and MF (units).
+proc ::wuchop::core::mim {cfg role} {
+    set a [um $cfg $role.w]
+    return [dict create W $a L $a MF [dict get $cfg $role.n]]
+}
+
+# strip CFG ROLE NAME FROM TO SUB -- the res_xhigh_po segments of ROLE in series from net FROM to
+# net TO (substrate SUB): NAME, or NAME_1 .. NAME_n with nets FROM_1 .. between them.
+proc ::wuchop::core::strip {cfg role name from to sub} {
+    set n [dict get $cfg $role.n]
+    set p [dict create W [um $cfg $role.w] L [um $cfg $role.l] mult 1]
+    if {$n == 1} { return [list $name res [dict create P $from M $to B $sub] $p] }
+    set out {}
+    set a $from
+    for {set i 1} {$i <= $n} {incr i} {
+        set b [expr {$i == $n ? $to : "${from}_$i"}]
+        lappend out ${name}_$i res [dict create P $a M $b B $sub] $p
+        set a $b
+    }
+    return $out
+}
+
+# ptat_devices CFG -- the PTAT reference's devices (topology: ../build notes in the README).
+proc ::wuchop::core::ptat_devices {cfg} {
+    variable pnp
+    set mpu [dict get $cfg ptat.mpu]
+    set out [dict get $cfg ptat.out]
+    set d [list \
+        MP1  pfet     {D va  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
+        MP2  pfet     {D vb  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
+        Q1   pnp      {C vss B vss E va}  [dict create model $pnp m 1] \
+        Q2   pnp      {C vss B vss E ve2} [dict create model $pnp m [dict get $cfg ptat.n]] \
+    ]
+    lappend d {*}[strip $cfg ptat.r R1 vb ve2 vss]
+    lappend d \
+        MN3  nfet_lvt {D vg  G va  S vt  B vss} [mos $cfg ptat.amp] \
+        MN4  nfet_lvt {D vd  G vb  S vt  B vss} [mos $cfg ptat.amp] \
+        MN5  nfet     {D vt  G vn  S vss B vss} [mos $cfg ptat.mt 1] \
+        MP3  pfet     {D vd  G vd  S vdd B vdd} [mos $cfg ptat.ml] \
+        MP4  pfet     {D vg  G vd  S vdd B vdd} [mos $cfg ptat.ml] \
+        CC   mim      {c0 vg c1 vdd} [mim $cfg ptat.cc] \
+        MP5  pfet     {D vn  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
+        MN6  nfet     {D vn  G vn  S vss B vss} [mos $cfg ptat.mt $mpu] \
+        MN7  nfet     {D ibias G vn S vss B vss} [mos $cfg ptat.mt [expr {$mpu * $out}]] \
+        MS2A pfet     {D vs1 G vb  S vdd B vdd} [mos $cfg ptat.su] \
+        MS2B pfet     {D vs  G vb  S vs1 B vdd} [mos $cfg ptat.su] \
+        MS3  nfet     {D vs  G vn  S vss B vss} [mos $cfg ptat.sd] \
+        MS1  nfet     {D vg  G vs  S vss B vss} [mos $cfg ptat.sk] \
+        MG1  nfet     {D vb  G vss S vss B vss} [mos $cfg ptat.g] \
+        MG2  nfet     {D ve2 G vss S vss B vss} [mos $cfg ptat.g] \
+        MG3  nfet     {D va  G vss S vss B vss} [mos $cfg ptat.g]
+    return $d
+}
+
+# ---------------------------------------------------------------------------- netlists
+
+# netlists CFG DIR -- both cells written as xschem schematics from CFG and netlisted into DIR
+# (DIR/core.sch, DIR/lvs/core.spice, DIR/sim/core.spice; the same for ptat), each LVS netlist
+# checked against its device list. Returns dict cell -> {sch lvs sim}.
+proc ::wuchop::core::netlists {cfg dir} {
+    variable pins
+    set out [dict create]
+    foreach cell {core ptat} {
+        set title [expr {$cell eq "core" ? "core: two-stage Miller core of [dict get $cfg chip] (written by wuchop)" :
+            "ptat: PTAT bias of [dict get $cfg chip] (written by wuchop)"}]
+        dict set out $cell [::wuchop::xschem::cell_netlists $cell $title [dict get $pins $cell] \
+            [devices $cell $cfg] [dict get $cfg pdk] $dir]
+    }
+    return $out
+}
+
+# models_of CELL CFG -- the echo list of CELL's MOS devices for the bench's .op: {XNAME model ...}
+# as xschem names them (spiceprefix X).
+proc ::wuchop::core::op_devices {cell cfg} {
+    set out {}
+    foreach {name kind nets props} [devices $cell $cfg] {
+        if {$kind ni {nfet pfet nfet_lvt pfet_lvt}} continue
+        set m [dict get {nfet nfet_01v8 pfet pfet_01v8 nfet_lvt nfet_01v8_lvt pfet_lvt pfet_01v8_lvt} $kind]
+        lappend out [list X$name $m]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------- benches
+
+# conditions -- the core table's conditions (supply, load, corners).
+proc ::wuchop::core::conditions {} {
+    return [dict get [::wuchop::spec::load [file join [::wuchop::util::root] spec core.tcl]] conditions]
+}
+
+# params CFG NETS RUN MODELS -- the bench parameters of run RUN (a corner of spec/core.tcl) for
+# ::wuchop::corebench::deck: the corner's section and temperature, the sized capacitors (their
+# values at tt, sized.cin and sized.cfb), the chip's load, and the drift temperatures at tt.
+proc ::wuchop::core::params {cfg nets run models} {
+    variable drift_temps
+    set c [conditions]
+    set rc [::wuchop::spec::run_conditions $c $run]
+    if {![dict size $rc]} { ::wuchop::util::die "core: unknown run '$run'; expected a corner of spec/core.tcl ([dict keys [dict get $c corners]])" CORE }
+    return [dict create models $models section [dict get $rc section] temp [dict get $rc temp] \
+        core [dict get $nets core sim] ptat [dict get $nets ptat sim] \
+        supply [dict get $c supply] vcm [dict get $cfg vcm] vocm [dict get $cfg vocm] \
+        cin [dict get $cfg sized.cin] cfb [dict get $cfg sized.cfb] cl [dict get $c load] fchop [dict get $cfg fchop] \
+        drift_temps [expr {$run eq "tt" ? $drift_temps : {}}] bw_est [dict get $cfg target.bw] \
+        devices [dict create core [op_devices core $cfg] ptat [op_devices ptat $cfg]] gm1_dev XM1 gm2_dev XM5]
+}
+
+# run CFG JOBDIR RUNS NJOBS ?SUB? ?OVER? -- the core benches of RUNS (corners of spec/core.tcl):
+# netlists into JOBDIR/SUB/sch, one ngspice process a run in JOBDIR/SUB/sim/RUN, results written to
+# JOBDIR/SUB/results/core/RUN.tcl (SUB "" for the flow's own folders). OVER (a dict of bench
+# parameters, e.g. cl) overrides the table's conditions: planted faults only. Returns dict run ->
+# result.
+proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
+    set base [expr {$sub eq "" ? $jobdir : [file join $jobdir $sub]}]
+    set kit [dict get $cfg pdk]
+    set nets [netlists $cfg [file join $base sch]]
+    set mdir [file join $jobdir models]
+    set pool [dict create]; set ps [dict create]
+    foreach r $runs {
+        set rc [::wuchop::spec::run_conditions [conditions] $r]
+        if {![dict size $rc]} { ::wuchop::util::die "core: unknown run '$r'" CORE }
+        set mf [file join $mdir [dict get $rc section].spice]
+        if {![file exists $mf]} { ::wuchop::sim::models $kit $mdir [dict get $rc section] }
+        set p [dict merge [params $cfg $nets $r $mf] $over]
+        set dir [file join $base sim core-$r]
+        ::wuchop::sim::prepare $kit $dir [::wuchop::corebench::deck $p]
+        dict set pool $r $dir
+        dict set ps $r $p
+    }
+    set t0 [::tcl::clock::milliseconds]
+    set done [::wuchop::sim::pool $pool $njobs]
+    set out [dict create]; set errs {}
+    foreach r $runs {
+        lassign [dict get $done $r] rc secs
+        set log [file join [dict get $pool $r] ngspice.log]
+        if {$rc} { lappend errs "core run $r: ngspice exited $rc (see $log)"; continue }
+        if {[catch {::wuchop::corebench::parse $log [dict get $ps $r]} res]} { lappend errs $res; continue }
+        set p [dict get $ps $r]
+        # the bias current the PTAT delivers (the core's bias diode carries it)
+        dict set res ibias_A [expr {abs([dict get $res op devices core XMB id])}]
+        set res [dict merge $res [dict create run $r chip [dict get $cfg chip] section [dict get $p section] \
+            temp_C [dict get $p temp] supply_V [dict get $p supply] load_F [dict get $p cl] netlist [dict get $p core] log $log \
+            seconds $secs config $cfg]]
+        if {[dict size $over]} { dict set res planted $over }
+        set path [::wuchop::sim::result_path $base core $r]
+        ::wuchop::sim::write_result [file dirname $path] $r $res
+        dict set out $r $res
+    }
+    if {[llength $errs]} { ::wuchop::util::die [join $errs \n] CORE }
+    return $out
+}

@@ -1,0 +1,758 @@
+# wuchop::corebench -- the CCIA core (.subckt core: two-stage Miller, CMFB inside) with its PTAT
+# reference (.subckt ptat) in the closed-loop CCIA bench: one ngspice deck a run (one process,
+# one model load, one .control block) measures every figure twice, by two analyses or methods.
+#
+# The bench (ideal elements live here only): Vdd; vocm; an ideal differential input source Vid
+# (E sources split it +-1/2 around the input common mode vcm) into Cin on each side; Cfb from
+# each output to the opposite gate (inp -> d1p inverting -> outp inverting: Cfb from outp goes
+# to the inn gate); the gates' DC path by 1e18 H inductors to vcm (an exact .op: DC short, open
+# at every analysis frequency); CL on each output; the core's ibias pin on the ptat's ibias pin.
+# The first-stage outputs d1p/d1n reach the second-stage inputs g2p/g2n through the loop-break
+# elements Vbp/Vbn (0 V, series voltage injection) and Ibp/Ibn (0 A, shunt current injection).
+# Further bench elements: Vxp/Vxn (0 V, between each output and its Cfb: the second loop-gain
+# measurement) and two AC shorts (a 0 V ammeter and a capacitor that is 1e-30 F until the gm
+# measurements set it to 1 F) across d1p-d1n and outp-outn.
+#
+# P (a dict): models (the kit section's expanded model file), section, temp (C), core, ptat (the
+# two netlists), supply, vcm (input common mode), vocm, cin, cfb, cl (F, ideal bench caps), fchop
+# (Hz), drift_temps (C, a list, may be empty), devices (cell -> {{instance model} ...}: the MOS
+# whose .op quantities are echoed; `devices PATH CELL` reads them), gm1_dev, gm2_dev.
+#
+# Figures (units in `units`) and their second measurements (`methods`, tolerances in `tol`):
+#   gm1, gm2       .op gm of gm1_dev / gm2_dev     | ac_gm: 2|i_short|/|v_drive| with the stage's
+#                                                   outputs AC-shorted (Vid / the gap drives)
+#   loop_gain      differential T at t_lf by Middlebrook double injection in the d1/g2 gap
+#                                                 | v_out: series injection at the outputs
+#   pm, fc         phase margin / crossover of that T | v_out; pm also hand: the two-pole
+#                  formula with p2 and the Rm zero from the .op (fc from the main T)
+#   pm_cm, fc_cm   the same of the common-mode (CMFB) loop, CM injection in the gap
+#                                                 | closed_ac: T = Hn/(1 - Hn) from the closed-
+#                                                   loop vocm -> output CM .ac; step: overshoot
+#                                                   and peak time of a small vocm step
+#   bw             closed-loop -3 dB frequency (.ac, Vid in) | step: ln 9/(2 pi t_10-90)
+#   noise_fchop, noise_10   .noise of v(outp,outn), input Vid (referred to the CCIA input
+#                  through Cin, noise gain included) | out_over_ac: onoise / |H| of an .ac
+#   idd            supply current of core + ptat at the .op | tran: mean over a transient at DC
+#   sat_margin     worst |vds| - |vdsat|, sat_exempt left out | node_vds: |V(D) - V(S)| - |vdsat|
+#   out_cm         output common mode - vocm at the .op | tran: at the end of that transient
+#   gm1_drift      max |gm1(T)/gm1(run temp) - 1| over drift_temps (only with drift_temps)
+#                                                 | ac_gm: the same from the AC gm1
+# `parse` returns them with the .op (devices, nodes, margins), gm1 at every temperature and the
+# hand/step inputs; `compare` holds each pair to its tolerance.
+namespace eval ::wuchop::corebench {
+    # Figures a run reports, with their units.
+    variable units {gm1 uS gm2 uS loop_gain dB pm deg fc Hz pm_cm deg fc_cm Hz bw Hz
+        noise_fchop nV/rtHz noise_10 nV/rtHz idd uA sat_margin mV out_cm mV gm1_drift %}
+    # figure -> {method tolerance ...}: the second measurements and the `tol` entry each is held
+    # to. pm_cm has no `peaking` method: the closed-loop CM .ac of this core has no peak at ff
+    # (PM > 65.5 deg) and near 61-64 deg it reads 1.4-1.6 deg high (kept in ctx cm_peaking).
+    variable methods {
+        gm1         {ac_gm gm_ac}
+        gm2         {ac_gm gm_ac}
+        loop_gain   {v_out t0_vout}
+        pm          {v_out pm_vout hand pm_hand}
+        fc          {v_out fc_vout}
+        pm_cm       {closed_ac pmcm_closed}
+        fc_cm       {closed_ac fccm_closed step fccm_step}
+        bw          {step bw_step}
+        noise_fchop {out_over_ac noise_cl_ac}
+        noise_10    {out_over_ac noise_cl_ac}
+        idd         {tran idd_tran}
+        sat_margin  {node_vds sat_vds_nodes}
+        out_cm      {tran outcm_tran}
+        gm1_drift   {ac_gm drift_ac}
+    }
+    # The cells' pins in order (the bench connects them by these names; core vss and ptat vss
+    # go to ground).
+    variable pins {
+        core {vdd vss inp inn d1p d1n g2p g2n outp outn vocm ibias}
+        ptat {vdd vss ibias}
+    }
+    # Core devices and nets the hand PM formula reads (the names xschem writes): the fixed and
+    # CMFB-driven first-stage loads on d1p, the second-stage pfet source on outp, the CMFB
+    # sense device whose gate is outp, the p side's MiM (its kit subckt's C element holds the
+    # whole value, m included) and the node between it and Rm.
+    variable hand_roles {loads {XM3 XM3C} p2 XM7 sense XMS1 cm XCM1 rm rm1}
+    # Devices that need not be saturated, per cell (left out of sat_margin): the ptat's
+    # start-up (XMS2A/XMS3 sit in triode, XMS1 is off once the reference runs, XMS2B is its
+    # stack partner) and its three simulator guards (off nfets that keep the xhigh_po model's
+    # -10 kV solution away); the core's pair dummies XMD (every terminal on vdd: off by design).
+    variable sat_exempt {ptat {XMS1 XMS2A XMS2B XMS3 XMG1 XMG2 XMG3} core {XMD}}
+    # Device quantities echoed at every .op (caps for the hand formula).
+    variable devparams {id gm gds vds vdsat cgg cdd}
+    # Gate DC path (H): a DC short for an exact .op (1e15 ohm resistors left a 1.7 % KCL error,
+    # FINDINGS 8), 6e15 ohm at 1 mHz: far above Cin's 8e12 ohm there.
+    variable gate_l 1e18
+    # Loop-gain sweeps: points by count (40 a decade from 1 mHz to 100 MHz); T's DC plateau is
+    # read at t_lf (the open-loop pole is near 3 Hz, the gate inductors are open above 1 uHz).
+    variable loop_sweep {dec 40 1e-3 1e8}
+    variable t_lf 1e-3
+    # The frequency the AC transconductances are read at (Hz): the stage's output caps (Cm, Cgd)
+    # carry < 1e-4 of the short-circuit current there, in quadrature. The short's capacitor (F):
+    # 0.16 ohm at f_gm against megohms at the shorted nodes.
+    variable f_gm 1.0
+    variable short_c 1.0
+    # The frequency Cm*Rm is read at from the Cm/Rm branch (Hz): |s Cm Rm| ~ 0.2, well resolved.
+    variable f_rm 1e3
+    # The closed-loop gain's passband reference for bw (Hz): the loop gain is > 55 dB there.
+    variable f_ref 1.0
+    # Transients, by points (step and stop in s; tmax bounds the step):
+    #   dc: at DC from the .op (idd and out_cm second), gear (trapezoidal integration rings in
+    #       i(Vdd), ptat report); 1000 points over 100 us (10 CM-loop time constants).
+    #   cm: a vocm step of `size` V at `at` (the CM loop's ringing period is ~20 us: 20 ns steps
+    #       put the peak within 1e-5 of its height); 2250 points.
+    #   dm: a differential input step of `size` V at `at` (output 100x, 50 mV a side: inside
+    #       the CMFB's linear range); closed-loop tau ~47 us: 400 us settles to 2e-4; 2100 points.
+    variable tran {
+        dc {step 100e-9 stop 100e-6 tmax 100e-9}
+        cm {step 20e-9 stop 45e-6 tmax 20e-9 at 5e-6 size 2e-3}
+        dm {step 200e-9 stop 420e-6 tmax 200e-9 at 20e-6 size 1e-3}
+    }
+    # Sanity limits (V): the outputs must sit at vocm within out_window (a stuck CMFB latches
+    # them to a rail); no node may leave the rails by more than rail_slack (no DC path puts a
+    # node of this circuit past a rail; the spurious xhigh_po solution sits at -10 kV).
+    variable out_window 0.05
+    variable rail_slack 0.05
+    # Tolerances: name -> {kind value reason}. kind rel: |main - second| <= value * |second|;
+    # abs: |main - second| <= value (in the figure's unit). "Measured" is the largest difference
+    # over the fixture at tt 27, ss -40, ff 85 C and tt with CL 9 pF (tests/test_corebench.tcl).
+    variable tol {
+        gm_ac       {rel 0.002
+            "the .op gm is the intrinsic device's; the AC short-circuit current also sees the kit's drain/source resistances (nrd, nrs) and the 0.16 ohm short; Cm and Cgd carry < 1e-4 in quadrature at 1 Hz: measured <= 0.05 % (gm2)"}
+        t0_vout     {abs 0.05
+            "at 1 mHz Cfb (8e14 ohm) is > 1e6 times the output impedance: voltage injection at the outputs is exact there; measured 0.000 dB"}
+        pm_vout     {abs 0.3
+            "voltage injection at the outputs ignores the output's loading by Cfb (beta 1/107; FINDINGS 88.87 vs 88.93 deg): measured <= 0.06 deg"}
+        fc_vout     {rel 0.005
+            "as pm_vout (FINDINGS 3350 vs 3348 Hz): measured <= 0.07 %"}
+        pm_hand     {abs 0.5
+            "two-pole formula with the Rm zero; it neglects the pair's Cgd feed-forward and the CMFB's poles (FINDINGS 0.1-0.15 deg): measured <= 0.06 deg"}
+        pmcm_step   {abs 1.5
+            "second-order overshoot relation on a loop that also has the CMFB's pZ (~820 kHz) and the Rm zero (FINDINGS +0.4..+0.9 deg at 61-66 deg): measured -0.87..+0.15 deg; only for PM 45-76 deg (no answer without overshoot)"}
+        pmcm_closed {abs 0.3
+            "T = Hn/(1 - Hn) from the vocm -> output CM .ac (Hn normalized at f_ref): the same loop closed; the vocm and sense paths of the diff-diff pair differ only by their slightly unequal bias: measured <= 0.10 deg"}
+        fccm_closed {rel 0.01
+            "as pmcm_closed: measured <= 0.17 %"}
+        fccm_step   {rel 0.10
+            "crossover of a two-pole loop from the step's zeta and peak time; the CMFB's pZ and the Rm zero move the peak: the step reads 2.2-6.4 % high"}
+        bw_step     {rel 0.02
+            "ln 9/(2 pi t_10-90) holds for one pole; the closed loop adds p2 (~50 x bw) and beta's low-frequency doublet: measured <= 0.37 %"}
+        noise_cl_ac {rel 0.001
+            "the same small-signal network at the same .op: .noise's own gain against a separate .ac; measured <= 2e-6"}
+        idd_tran    {rel 0.001
+            "a stable .op is a fixed point of the transient (gear: no trapezoidal ringing in i(Vdd)); the .op converges to reltol 1e-3: measured 0 at 6 digits"}
+        sat_vds_nodes {abs 0.5
+            "the device's vds is intrinsic; the node difference adds the kit's drain/source series resistances (nrd, nrs) and 1 uV echo rounding: measured <= 0.11 mV"}
+        outcm_tran  {abs 0.1
+            "a stable .op is a fixed point of the transient: measured 0.000 mV; an unstable CM loop leaves it (quartered second-stage current: 2.7 mV in 100 us)"}
+        drift_ac    {abs 0.02
+            "the same ratio from the AC short-circuit gm at each temperature (gm_ac's small offset cancels in the ratio): measured 1e-5 % points"}
+    }
+}
+
+# ---------------------------------------------------------------------------- netlists
+
+# joined TEXT -- TEXT without comment lines and ; or $ comments, continuation lines joined.
+proc ::wuchop::corebench::joined {text} {
+    regsub -all -line {\s[;$].*$} $text "" text
+    regsub -all {\n[ \t]*\*[^\n]*} "\n$text" "" text
+    regsub -all {\n\+} $text " " text
+    return [string range $text 1 end]
+}
+
+# instances PATH CELL -- the instances of .subckt CELL in netlist PATH: a list of dicts
+# {name nets model} (nets in lower case, model the kit cell name). Error naming PATH when the
+# cell is missing, its pins are not `pins` in that order, or an instance is no kit device.
+proc ::wuchop::corebench::instances {path cell} {
+    variable pins
+    set in 0; set out {}; set have ""
+    foreach line [split [joined [::wuchop::util::read_file $path]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        if {[string equal -nocase [lindex $w 0] .subckt]} {
+            if {[string equal -nocase [lindex $w 1] $cell]} {
+                set in 1
+                set have [string tolower [lsearch -all -inline -not [lrange $w 2 end] *=*]]
+            }
+            continue
+        }
+        if {!$in} continue
+        if {[string match -nocase .ends* [lindex $w 0]]} break
+        if {![string match -nocase x* [lindex $w 0]]} continue
+        set k [lsearch -regexp $w {^sky130_fd_pr__}]
+        if {$k < 2} { ::wuchop::util::die "$path: .subckt $cell: instance [lindex $w 0] has no sky130_fd_pr__ cell; expected kit devices only" }
+        lappend out [dict create name [lindex $w 0] nets [string tolower [lrange $w 1 $k-1]] model [lindex $w $k]]
+    }
+    if {!$in} { ::wuchop::util::die "$path: no .subckt $cell; expected .subckt $cell [dict get $pins $cell]" }
+    if {$have ne [dict get $pins $cell]} {
+        ::wuchop::util::die "$path: .subckt $cell pins are '$have'; expected '[dict get $pins $cell]' in that order"
+    }
+    return $out
+}
+
+# devices PATH CELL -- the {instance model} list of the MOS devices of CELL in PATH (model
+# without the sky130_fd_pr__ prefix, e.g. {XM1 pfet_01v8}): the form P's devices take.
+proc ::wuchop::corebench::devices {path cell} {
+    set out {}
+    foreach i [instances $path $cell] {
+        if {[regexp {^sky130_fd_pr__([np]fet_\S+)$} [dict get $i model] -> m]} { lappend out [list [dict get $i name] $m] }
+    }
+    return $out
+}
+
+# top CELL -- the bench's instance name of CELL.
+proc ::wuchop::corebench::top {cell} { return x$cell }
+
+# node CELL NET -- the ngspice name of CELL's net NET in the bench: a pin is the bench net of
+# its name (vss is ground), an inner net is xCELL.NET.
+proc ::wuchop::corebench::node {cell net} {
+    variable pins
+    if {$net eq "vss"} { return 0 }
+    return [expr {$net in [dict get $pins $cell] ? $net : "[top $cell].$net"}]
+}
+
+# devref CELL INST MODEL PARAM -- the ngspice reference of PARAM of CELL's kit MOS INST.
+proc ::wuchop::corebench::devref {cell inst model param} {
+    return "@m.[top $cell].[string tolower $inst].msky130_fd_pr__$model\[$param\]"
+}
+
+# terminals P -- dict cell -> inst -> {d s} bench nodes of every device P lists (from the
+# netlists: xschem may name nets differently from the devices dict, never the instances).
+proc ::wuchop::corebench::terminals {p} {
+    set out [dict create]
+    foreach cell {core ptat} {
+        set insts [dict create]
+        foreach i [instances [dict get $p $cell] $cell] { dict set insts [string tolower [dict get $i name]] [dict get $i nets] }
+        foreach d [dict get $p devices $cell] {
+            lassign $d inst model
+            set k [string tolower $inst]
+            if {![dict exists $insts $k]} { ::wuchop::util::die "[dict get $p $cell]: no instance $inst in .subckt $cell; expected every device of P's devices $cell" }
+            lassign [dict get $insts $k] dn gn sn
+            dict set out $cell $inst [list [node $cell $dn] [node $cell $sn]]
+        }
+    }
+    return $out
+}
+
+# nodes P -- every net of the bench and of both cells, as ngspice names (sorted, no ground).
+proc ::wuchop::corebench::nodes {p} {
+    set out {vdd vocm inp inn d1p d1n g2p g2n outp outn ibias vip vin cmi vid xp xn}
+    foreach cell {core ptat} {
+        foreach i [instances [dict get $p $cell] $cell] {
+            foreach n [dict get $i nets] { lappend out [node $cell $n] }
+        }
+    }
+    return [lsort -unique [lsearch -all -inline -not $out 0]]
+}
+
+# ---------------------------------------------------------------------------- the deck
+
+# need P KEYS -- error unless P holds every key of KEYS.
+proc ::wuchop::corebench::need {p keys} {
+    foreach k $keys {
+        if {![dict exists $p $k]} { ::wuchop::util::die "corebench: P has no key '$k'; expected [join $keys {, }]" }
+    }
+}
+
+# circuit P -- the bench netlist (no .control).
+proc ::wuchop::corebench::circuit {p} {
+    variable gate_l
+    set f ::wuchop::sim::fmt
+    lassign [lmap k {models section temp core ptat supply vcm vocm cin cfb cl} {dict get $p $k}] \
+        models section temp core ptat supply vcm vocm cin cfb cl
+    set t "* wuchop corebench: core + ptat in the CCIA bench, section $section, $temp C, $supply V (written by wuchop)\n"
+    append t ".include $models\n.include $core\n.include $ptat\n.temp $temp\n"
+    append t "Vdd vdd 0 DC [$f $supply]\n"
+    # vocm: a DC source whose step (a PULSE set by alter before the CM transient) is flat until then
+    append t "Vocm vocm 0 DC [$f $vocm] AC 0 PULSE([$f $vocm] [$f $vocm] 1 1n 1n 1 2)\n"
+    append t "[top core] vdd 0 inp inn d1p d1n g2p g2n outp outn vocm ibias core\n"
+    append t "[top ptat] vdd 0 ibias ptat\n"
+    append t "* loop break in the d1/g2 gap: series voltage (Vb) and shunt current (Ib) injection\n"
+    append t "Vbp g2p d1p DC 0 AC 0\nVbn g2n d1n DC 0 AC 0\nIbp 0 g2p DC 0 AC 0\nIbn 0 g2n DC 0 AC 0\n"
+    append t "* input: Vid split +-1/2 around vcm into Cin; Cfb from each output (through Vx) to the opposite gate\n"
+    append t "Vcm cmi 0 DC [$f $vcm]\nVid vid 0 DC 0 AC 0 PULSE(0 0 1 1n 1n 1 2)\n"
+    append t "Eip vip cmi vid 0 0.5\nEin vin cmi vid 0 -0.5\n"
+    append t "Cinp vip inp [$f $cin]\nCinn vin inn [$f $cin]\n"
+    append t "Vxp xp outp DC 0 AC 0\nVxn xn outn DC 0 AC 0\n"
+    append t "Cfbp xp inn [$f $cfb]\nCfbn xn inp [$f $cfb]\n"
+    append t "Lbp inp cmi $gate_l\nLbn inn cmi $gate_l\n"
+    append t "CLp outp 0 [$f $cl]\nCLn outn 0 [$f $cl]\n"
+    append t "* AC shorts for the gm measurements (1e-30 F until set to 1 F)\n"
+    append t "Vs1 d1p s1 DC 0\nCs1 s1 d1n 1e-30\nVs2 outp s2 DC 0\nCs2 s2 outn 1e-30\n"
+    return $t
+}
+
+# ac_off -- control lines: every AC source of the bench at 0.
+proc ::wuchop::corebench::ac_off {} {
+    set c ""
+    foreach s {vbp vbn ibp ibn vxp vxn vid vocm} { append c "alter @$s\[acmag\] = 0\nalter @$s\[acphase\] = 0\n" }
+    return $c
+}
+
+# ac_on SOURCES -- control lines: the AC sources SOURCES ({name mag phase} ...) on, all others off.
+proc ::wuchop::corebench::ac_on {sources} {
+    set c [ac_off]
+    foreach s $sources {
+        lassign $s n m ph
+        append c "alter @$n\[acmag\] = $m\n"
+        if {$ph ne "" && $ph != 0} { append c "alter @$n\[acphase\] = $ph\n" }
+    }
+    return $c
+}
+
+# loop_meas TAG VEC -- control lines: T's plateau (dB at t_lf), crossover and phase margin (the
+# phase at crossover wrapped into (-360, 0], FINDINGS 8) of the complex vector VEC, echoed as
+# `@R TAG_t0_dB`, `@R TAG_fc_Hz`, `@R TAG_pm_deg`.
+proc ::wuchop::corebench::loop_meas {tag vec} {
+    variable t_lf
+    set c "let ${tag}_db = db($vec)\nlet ${tag}_ph = 180/pi*cph($vec)\n"
+    append c "meas ac ${tag}_t0 find ${tag}_db at=$t_lf\necho \"@R ${tag}_t0_dB \$&${tag}_t0\"\n"
+    append c "meas ac ${tag}_fc when ${tag}_db=0 fall=1\necho \"@R ${tag}_fc_Hz \$&${tag}_fc\"\n"
+    append c "meas ac ${tag}_phc find ${tag}_ph at=${tag}_fc\n"
+    append c "let ${tag}_pm = 180 + ${tag}_phc - 360*ceil(${tag}_phc/360)\necho \"@R ${tag}_pm_deg \$&${tag}_pm\"\n"
+    return $c
+}
+
+# op_echo P TAG -- control lines after an .op: supply current, every node voltage (`@V TAG node
+# v`) and every listed device's quantities (`@D TAG cell inst param value`).
+proc ::wuchop::corebench::op_echo {p tag} {
+    variable devparams
+    set c "let isup = -i(Vdd)\necho \"@R ${tag}_idd_A \$&isup\"\n"
+    foreach n [nodes $p] { append c "echo \"@V $tag $n \$&v($n)\"\n" }
+    foreach cell {core ptat} {
+        foreach d [dict get $p devices $cell] {
+            lassign $d inst model
+            foreach q $devparams { append c "echo \"@D $tag $cell $inst $q \$&[devref $cell $inst $model $q]\"\n" }
+        }
+    }
+    return $c
+}
+
+# gm_ac TAG SECOND -- control lines: gm1 by AC (d1 pair shorted, Vid driving the gates through Cin)
+# at f_gm, echoed as `@R TAG_gm1_ac_S`; with SECOND also gm2 (outputs shorted, the gap's Vb
+# driving g2).
+proc ::wuchop::corebench::gm_ac {tag second} {
+    variable f_gm
+    set c [ac_on {{vid 1}}]
+    append c "ac lin 1 $f_gm $f_gm\nlet g = 2*mag(i(vs1))/mag(v(inp)-v(inn))\necho \"@R ${tag}_gm1_ac_S \$&g\"\n"
+    if {$second} {
+        append c [ac_on {{vbp 0.5} {vbn 0.5 180}}]
+        append c "ac lin 1 $f_gm $f_gm\nlet g = 2*mag(i(vs2))/mag(v(g2p)-v(g2n))\necho \"@R ${tag}_gm2_ac_S \$&g\"\n"
+    }
+    return $c
+}
+
+# trans P -- control lines of the transients: at DC from the .op (mean supply current, output
+# CM at the end), a vocm step (output CM overshoot and peak time), a differential input step
+# (10-90 % rise of v(outp,outn)). Each step is set by `alter @src[pulse]` and taken back.
+proc ::wuchop::corebench::trans {p} {
+    variable tran
+    set f ::wuchop::sim::fmt
+    set vocm [dict get $p vocm]
+    lassign [lmap k {step stop tmax} {dict get $tran dc $k}] step stop tmax
+    set c "option method=gear\ntran $step $stop 0 $tmax\n"
+    append c "meas tran iavg avg i(Vdd) from=0 to=$stop\nlet iavg = -iavg\necho \"@R tran_idd_A \$&iavg\"\n"
+    append c "let ocm = (v(outp)+v(outn))/2\nlet ocme = ocm\[length(ocm)-1\]\necho \"@R tran_ocm_V \$&ocme\"\n"
+    append c "option method=trap\n"
+    lassign [lmap k {step stop tmax at size} {dict get $tran cm $k}] step stop tmax at size
+    append c "alter @vocm\[pulse\] = \[ [$f $vocm] [$f [expr {$vocm + $size}]] $at 1n 1n 1 2 \]\n"
+    append c "tran $step $stop 0 $tmax\nlet ocm = (v(outp)+v(outn))/2\n"
+    append c "meas tran y0 find ocm at=[$f [expr {0.9 * $at}]]\nlet yf = ocm\[length(ocm)-1\]\n"
+    append c "meas tran ypk max ocm from=$at to=$stop\nmeas tran tpk max_at ocm from=$at to=$stop\n"
+    append c "echo \"@R cmstep_y0_V \$&y0\"\necho \"@R cmstep_yf_V \$&yf\"\necho \"@R cmstep_ypk_V \$&ypk\"\n"
+    append c "let tp = tpk - $at\necho \"@R cmstep_tpk_s \$&tp\"\n"
+    append c "alter @vocm\[pulse\] = \[ [$f $vocm] [$f $vocm] 1 1n 1n 1 2 \]\n"
+    lassign [lmap k {step stop tmax at size} {dict get $tran dm $k}] step stop tmax at size
+    if {[dict exists $p bw_est]} {
+        # the step's length and time step from the expected closed-loop bandwidth: 14 time
+        # constants after the step (the final value within 1e-6), 200 points a time constant
+        set tau [expr {1.0 / (2 * acos(-1) * [dict get $p bw_est])}]
+        set at [expr {0.2 * $tau}]; set stop [expr {$at + 14 * $tau}]
+        set step [expr {$tau / 200}]; set tmax $step
+    }
+    append c "alter @vid\[pulse\] = \[ 0 [$f $size] [$f $at] 1n 1n 1 2 \]\n"
+    append c "tran $step $stop 0 $tmax\nlet od = v(outp)-v(outn)\n"
+    append c "meas tran y0 find od at=[$f [expr {0.9 * $at}]]\nlet yf = od\[length(od)-1\]\n"
+    append c "let y10 = y0 + 0.1*(yf-y0)\nlet y90 = y0 + 0.9*(yf-y0)\n"
+    append c "meas tran t10 when od=y10 cross=1\nmeas tran t90 when od=y90 cross=1\n"
+    append c "let tr = t90 - t10\necho \"@R dmstep_tr_s \$&tr\"\necho \"@R dmstep_y0_V \$&y0\"\necho \"@R dmstep_yf_V \$&yf\"\n"
+    append c "alter @vid\[pulse\] = \[ 0 0 1 1n 1n 1 2 \]\n"
+    return $c
+}
+
+# loops -- control lines of the loop gains: Middlebrook's double injection in the d1/g2 gap,
+# differential (tag dm) and common mode (tag cm): T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -vy/vx
+# (x = g2 side, y = d1 side), Ti = -iy/ix with iy = -i(Vb) the current from the d1 side and
+# ix = 1 + iy (1 A injected in total); then series voltage injection at the outputs (tag vo).
+# The Tv run's plot name is kept in p_dm / p_cm for its Ti run. From the DM Tv run also
+# Cm Rm = Im(v(Rm)/v(Cm))/omega at f_rm (`@R cmrm_s`).
+proc ::wuchop::corebench::loops {} {
+    variable loop_sweep; variable f_rm; variable hand_roles
+    set c ""
+    foreach {tag sign ph} {dm - 180 cm + 0} {
+        append c [ac_on [list {vbp 0.5} [list vbn 0.5 $ph]]]
+        append c "ac $loop_sweep\nlet tv = -(v(d1p)${sign}v(d1n))/(v(g2p)${sign}v(g2n))\nset p_$tag = \"\$curplot\"\n"
+        if {$tag eq "dm"} {
+            set rm [node core [dict get $hand_roles rm]]
+            append c "let cmrm = imag((v($rm)-v(outp))/(v(g2p)-v($rm)))/(2*pi*real(frequency))\n"
+            append c "meas ac cmrm_s find cmrm at=$f_rm\necho \"@R cmrm_s \$&cmrm_s\"\n"
+        }
+        append c [ac_on [list {ibp 0.5} [list ibn 0.5 $ph]]]
+        append c "ac $loop_sweep\nlet iy = -(i(vbp)${sign}i(vbn))\nlet ti = -iy/(1 + iy)\n"
+        append c "let t$tag = (\{\$p_$tag\}.tv*ti - 1)/(\{\$p_$tag\}.tv + ti + 2)\n[loop_meas $tag t$tag]"
+    }
+    append c [ac_on {{vxp 0.5} {vxn 0.5 180}}]
+    append c "ac $loop_sweep\nlet tvo = -(v(outp)-v(outn))/(v(xp)-v(xn))\n[loop_meas vo tvo]"
+    return $c
+}
+
+# closed -- control lines of the closed loop: the differential gain from Vid (at f_ref) and its
+# -3 dB frequency; the vocm -> output CM response (passband and peak), and the CM loop gain
+# recovered from it, T = Hn/(1 - Hn) with Hn = H/H(f_ref) (tag ccl).
+proc ::wuchop::corebench::closed {} {
+    variable loop_sweep; variable f_ref
+    set c [ac_on {{vid 1}}]
+    append c "ac $loop_sweep\nlet hdb = db(v(outp)-v(outn))\nmeas ac h0 find hdb at=$f_ref\nlet h3 = h0 - 3\n"
+    append c "meas ac bw when hdb=h3 fall=1\necho \"@R cl_gain_dB \$&h0\"\necho \"@R bw_Hz \$&bw\"\n"
+    append c [ac_on {{vocm 1}}]
+    append c "ac $loop_sweep\nlet hcm = (v(outp)+v(outn))/2\nlet hcmm = mag(hcm)\nmeas ac hc0 find hcmm at=$f_ref\n"
+    append c "meas ac hcpk max hcmm\necho \"@R clcm_h0 \$&hc0\"\necho \"@R clcm_hpk \$&hcpk\"\n"
+    append c "let hn = hcm/hc0\nlet tcl = hn/(1 - hn)\n[loop_meas ccl tcl]"
+    return $c
+}
+
+# noises P -- control lines: .noise of v(outp,outn) with input Vid at 10 Hz and at fchop (tags
+# 10, fchop), and |H| of a separate .ac at each.
+proc ::wuchop::corebench::noises {p} {
+    set f ::wuchop::sim::fmt
+    set c ""
+    foreach {k fr} [list 10 10 fchop [dict get $p fchop]] {
+        append c [ac_on {{vid 1}}]
+        append c "noise v(outp,outn) vid lin 1 [$f $fr] [$f $fr]\nlet on = onoise_spectrum\nlet in = inoise_spectrum\nlet ff = frequency\n"
+        append c "echo \"@R noise_${k}_f_Hz \$&ff\"\necho \"@R noise_${k}_in_V \$&in\"\necho \"@R noise_${k}_out_V \$&on\"\n"
+        append c "ac lin 1 [$f $fr] [$f $fr]\nlet h = mag(v(outp)-v(outn))\necho \"@R noise_${k}_h \$&h\"\n"
+    }
+    return $c
+}
+
+# drifts P -- control lines: at each drift temperature (tag tK, K its index) `option temp`
+# (equal to a .temp run in ngspice 45), the .op echoes and gm1 by AC. The AC shorts are on.
+proc ::wuchop::corebench::drifts {p} {
+    set f ::wuchop::sim::fmt
+    set c ""; set k 0
+    foreach t [dict get $p drift_temps] {
+        append c "option temp=[$f $t]\nop\necho \"@R t${k}_temp_C [$f $t]\"\n[op_echo $p t$k][gm_ac t$k 0]"
+        incr k
+    }
+    return $c
+}
+
+# control P -- the .control block: .op, transients, loop gains, closed loop, noise, the AC
+# transconductances (the shorts stay on from there), then the drift temperatures.
+proc ::wuchop::corebench::control {p} {
+    variable short_c; variable hand_roles
+    set c ".control\nset num_threads=1\nset noaskquit\nop\n[op_echo $p op]"
+    append c "echo \"@R cm_F \$&@c.[top core].[string tolower [dict get $hand_roles cm]].c1\[capacitance\]\"\n"
+    append c [trans $p][loops][closed][noises $p]
+    append c "alter Cs1 = $short_c\nalter Cs2 = $short_c\n[gm_ac ac 1]"
+    append c [drifts $p]
+    append c "echo \"@R done 1\"\n.endc\n.end\n"
+    return $c
+}
+
+# deck P -- the text of one ngspice deck for one run (see the file's head for P's keys).
+proc ::wuchop::corebench::deck {p} {
+    need $p {models section temp core ptat supply vcm vocm cin cfb cl fchop drift_temps devices gm1_dev gm2_dev}
+    foreach cell {core ptat} {
+        if {![dict exists $p devices $cell]} { ::wuchop::util::die "corebench: P's devices has no cell '$cell'; expected core and ptat" }
+    }
+    terminals $p
+    return "[circuit $p][control $p]"
+}
+
+# ---------------------------------------------------------------------------- parsing
+
+# lines LOG -- dict R (key -> value), V (tag -> node -> volts), D (tag -> cell -> inst -> param
+# -> value) of what the deck echoed; an error naming LOG when ngspice did not finish.
+proc ::wuchop::corebench::lines {log} {
+    set o [dict create R {} V {} D {}]
+    foreach line [split [::wuchop::util::read_file $log] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        switch -- [lindex $w 0] {
+            @R { if {[llength $w] == 3} { dict set o R [lindex $w 1] [lindex $w 2] } }
+            @V { if {[llength $w] == 4} { dict set o V [lindex $w 1] [lindex $w 2] [lindex $w 3] } }
+            @D { if {[llength $w] == 6} { dict set o D {*}[lrange $w 1 5] } }
+        }
+    }
+    if {![dict exists $o R done]} {
+        set tail [lrange [split [string trim [::wuchop::util::read_file $log]] \n] end-5 end]
+        ::wuchop::util::die "$log: ngspice did not finish the corebench deck (no '@R done' line); last lines:\n  [join $tail "\n  "]"
+    }
+    return $o
+}
+
+# num LOG R KEY -- the echoed value KEY as a number, or an error naming the log and the key.
+proc ::wuchop::corebench::num {log r key} {
+    if {![dict exists $r $key] || ![string is double -strict [dict get $r $key]]} {
+        set v [expr {[dict exists $r $key] ? "'[dict get $r $key]'" : "nothing"}]
+        ::wuchop::util::die "$log: $key is $v; expected a number (its measurement failed: see the log)"
+    }
+    return [dict get $r $key]
+}
+
+# dev LOG O TAG CELL INST PARAM -- a device quantity echoed after the .op TAG (O: `lines`).
+proc ::wuchop::corebench::dev {log o tag cell inst param} {
+    if {![dict exists $o D $tag $cell $inst $param] || ![string is double -strict [dict get $o D $tag $cell $inst $param]]} {
+        ::wuchop::util::die "$log: no value of $param of $cell $inst after the .op '$tag'; expected a number"
+    }
+    return [dict get $o D $tag $cell $inst $param]
+}
+
+# sane LOG O TAG P -- error unless the .op TAG has the outputs at vocm within out_window (else
+# a stuck CMFB) and every node within the rails by rail_slack (else a spurious solution).
+proc ::wuchop::corebench::sane {log o tag p} {
+    variable out_window; variable rail_slack
+    if {![dict exists $o V $tag]} { ::wuchop::util::die "$log: no node voltages of the .op '$tag'" }
+    set vocm [dict get $p vocm]; set sup [dict get $p supply]
+    foreach n {outp outn} {
+        set v [dict get $o V $tag $n]
+        if {![string is double -strict $v] || abs($v - $vocm) > $out_window} {
+            ::wuchop::util::die "$log: .op '$tag': $n = $v V, expected vocm $vocm V within [expr {1e3 * $out_window}] mV (a stuck CMFB or a rail solution)"
+        }
+    }
+    dict for {n v} [dict get $o V $tag] {
+        if {![string is double -strict $v] || $v < -$rail_slack || $v > $sup + $rail_slack} {
+            ::wuchop::util::die "$log: .op '$tag': node $n = $v V, outside the rails 0..$sup V (+-$rail_slack V): a spurious solution"
+        }
+    }
+}
+
+# margins LOG P O TAG -- dict cell -> inst -> {dev nodes}: the saturation margin (mV) of every
+# listed device not in sat_exempt, from the device's vds and from its node voltages (|V(D) -
+# V(S)|), each minus |vdsat|.
+proc ::wuchop::corebench::margins {log p o tag} {
+    variable sat_exempt
+    set term [terminals $p]
+    set out [dict create]
+    foreach cell {core ptat} {
+        set ex [::wuchop::util::dget $sat_exempt $cell {}]
+        foreach d [dict get $p devices $cell] {
+            set inst [lindex $d 0]
+            if {$inst in $ex} continue
+            set vdsat [expr {abs([dev $log $o $tag $cell $inst vdsat])}]
+            lassign [dict get $term $cell $inst] dn sn
+            set vd [expr {$dn eq "0" ? 0.0 : [dict get $o V $tag $dn]}]
+            set vs [expr {$sn eq "0" ? 0.0 : [dict get $o V $tag $sn]}]
+            dict set out $cell $inst [list [expr {1e3 * (abs([dev $log $o $tag $cell $inst vds]) - $vdsat)}] \
+                [expr {1e3 * (abs($vd - $vs) - $vdsat)}]]
+        }
+    }
+    return $out
+}
+
+# pm_of_zeta Z -- the phase margin (deg) of the two-pole loop wu/(s (1 + s/p2)) whose closed
+# loop has damping Z; wc_of_wn Z -- its crossover over the closed loop's natural frequency.
+proc ::wuchop::corebench::pm_of_zeta {z} {
+    return [expr {atan(2 * $z / sqrt(sqrt(1 + 4 * $z**4) - 2 * $z**2)) * 180 / acos(-1)}]
+}
+proc ::wuchop::corebench::wc_of_wn {z} { return [expr {sqrt(sqrt(1 + 4 * $z**4) - 2 * $z**2)}] }
+
+# hand_pm P O R FC -- dict of the hand phase margin of the differential loop at crossover FC
+# (Hz, from the main T): 90 - atan(fc/p2) + atan(2 pi fc Cm (Rm - 1/gm2)), with
+# p2 = gm2 Cm / (2 pi (C1 CL' + Cm (C1 + CL'))), CL' = CL + Cfb (Cin + Cp)/(Cin + Cfb + Cp) +
+# Cgg(sense) + Cdd(gm2_dev) + Cdd(p2), C1 = Cdd(gm1_dev) + Cdd(loads) + Cgg(gm2_dev), Cp =
+# Cgg(gm1_dev), Cm the MiM's value and Cm Rm from the Cm/Rm branch's AC ratio; all from the .op.
+proc ::wuchop::corebench::hand_pm {log p o r fc} {
+    variable hand_roles
+    set pi [expr {acos(-1)}]
+    set g {{q inst} { upvar log log o o; expr {abs([::wuchop::corebench::dev $log $o op core $inst $q])} }}
+    set gm2 [apply $g gm [dict get $p gm2_dev]]
+    set cp [apply $g cgg [dict get $p gm1_dev]]
+    set cin [dict get $p cin]; set cfb [dict get $p cfb]
+    set clp [expr {[dict get $p cl] + $cfb * ($cin + $cp) / ($cin + $cfb + $cp) + [apply $g cgg [dict get $hand_roles sense]] +
+                   [apply $g cdd [dict get $p gm2_dev]] + [apply $g cdd [dict get $hand_roles p2]]}]
+    set c1 [expr {[apply $g cdd [dict get $p gm1_dev]] + [apply $g cgg [dict get $p gm2_dev]]}]
+    foreach l [dict get $hand_roles loads] { set c1 [expr {$c1 + [apply $g cdd $l]}] }
+    set cm [num $log $r cm_F]
+    set cmrm [num $log $r cmrm_s]
+    set p2 [expr {$gm2 * $cm / (2 * $pi * ($c1 * $clp + $cm * ($c1 + $clp)))}]
+    set pm [expr {90 - atan($fc / $p2) * 180 / $pi + atan(2 * $pi * $fc * ($cmrm - $cm / $gm2)) * 180 / $pi}]
+    return [dict create pm $pm p2_Hz $p2 CLp_F $clp C1_F $c1 Cm_F $cm Rm_ohm [expr {$cmrm / $cm}] Rm_gm2 [expr {$gm2 * $cmrm / $cm}] Cp_F $cp fc_Hz $fc]
+}
+
+# step_cm LOG R -- dict of the vocm step: overshoot, zeta, pm (deg) and fc (Hz, crossover of
+# the two-pole loop with that zeta and the step's peak time); pm and fc are empty without
+# overshoot (zeta >= 1: the relation has no answer).
+proc ::wuchop::corebench::step_cm {log r} {
+    set y0 [num $log $r cmstep_y0_V]; set yf [num $log $r cmstep_yf_V]
+    set yp [num $log $r cmstep_ypk_V]; set tp [num $log $r cmstep_tpk_s]
+    set mp [expr {($yp - $yf) / ($yf - $y0)}]
+    set out [dict create overshoot $mp zeta "" pm "" fc ""]
+    if {$mp > 0} {
+        set x [expr {log($mp)}]
+        set z [expr {-$x / sqrt(acos(-1)**2 + $x * $x)}]
+        set wn [expr {acos(-1) / ($tp * sqrt(1 - $z * $z))}]
+        dict set out zeta $z
+        dict set out pm [pm_of_zeta $z]
+        dict set out fc [expr {$wn * [wc_of_wn $z] / (2 * acos(-1))}]
+    }
+    return $out
+}
+
+# peaking LOG R -- dict of the closed-loop CM .ac peaking: mr (peak over the passband) and the
+# pm of a two-pole loop with that peaking (empty when there is none: PM > 65.5 deg).
+proc ::wuchop::corebench::peaking {log r} {
+    set mr [expr {[num $log $r clcm_hpk] / [num $log $r clcm_h0]}]
+    set out [dict create mr $mr pm ""]
+    if {$mr > 1.0} {
+        set z [expr {sqrt((1 - sqrt(1 - 1 / ($mr * $mr))) / 2)}]
+        dict set out pm [pm_of_zeta $z]
+    }
+    return $out
+}
+
+# worst MARGINS -- {cell inst} of the least margin (by the device's own vds) in MARGINS (the
+# dict of `margins`).
+proc ::wuchop::corebench::worst {m} {
+    set w ""
+    dict for {cell ds} $m {
+        dict for {inst v} $ds {
+            if {$w eq "" || [lindex $v 0] < [lindex $w 2]} { set w [list $cell $inst [lindex $v 0]] }
+        }
+    }
+    return [lrange $w 0 1]
+}
+
+# drift LOG P O HERE -- dict temperature -> {gm1 gm1_ac (uS) idd (uA)}: HERE at the run's own
+# temperature, and each drift .op (checked like the main one: outputs at vocm, nodes in rails).
+proc ::wuchop::corebench::drift {log p o here} {
+    set r [dict get $o R]
+    set out [dict create [dict get $p temp] $here]
+    set k 0
+    foreach t [dict get $p drift_temps] {
+        if {abs([num $log $r t${k}_temp_C] - $t) > 1e-9} { ::wuchop::util::die "$log: drift .op t$k at [dict get $r t${k}_temp_C] C; expected $t C" }
+        sane $log $o t$k $p
+        dict set out $t [dict create gm1 [expr {1e6 * abs([dev $log $o t$k core [dict get $p gm1_dev] gm])}] \
+            gm1_ac [expr {1e6 * [num $log $r t${k}_gm1_ac_S]}] idd [expr {1e6 * [num $log $r t${k}_idd_A]}]]
+        incr k
+    }
+    return $out
+}
+
+# parse LOG P -- the run's result: dict figures (units: `units`), second (figure -> method ->
+# value), op (devices: cell -> inst -> param -> value; nodes; margins; worst_device), drift
+# (temperature -> gm1 and gm1_ac in uS, idd in uA), ctx (the inputs of the hand and the
+# transient relations). Errors name LOG: an unfinished run, a failed measurement, outputs away
+# from vocm, a node outside the rails.
+proc ::wuchop::corebench::parse {log p} {
+    variable units
+    set o [lines $log]
+    set r [dict get $o R]
+    sane $log $o op $p
+    set fig [dict create]; set sec [dict create]; set ctx [dict create]
+    set g1 [dict get $p gm1_dev]; set g2 [dict get $p gm2_dev]
+    # transconductances
+    dict set fig gm1 [expr {1e6 * abs([dev $log $o op core $g1 gm])}]
+    dict set sec gm1 ac_gm [expr {1e6 * [num $log $r ac_gm1_ac_S]}]
+    dict set fig gm2 [expr {1e6 * abs([dev $log $o op core $g2 gm])}]
+    dict set sec gm2 ac_gm [expr {1e6 * [num $log $r ac_gm2_ac_S]}]
+    # differential loop
+    dict set fig loop_gain [num $log $r dm_t0_dB]
+    dict set fig pm [num $log $r dm_pm_deg]
+    dict set fig fc [num $log $r dm_fc_Hz]
+    dict set sec loop_gain v_out [num $log $r vo_t0_dB]
+    dict set sec pm v_out [num $log $r vo_pm_deg]
+    dict set sec fc v_out [num $log $r vo_fc_Hz]
+    set h [hand_pm $log $p $o $r [dict get $fig fc]]
+    dict set sec pm hand [dict get $h pm]
+    dict set ctx hand $h
+    # common-mode loop
+    dict set fig pm_cm [num $log $r cm_pm_deg]
+    dict set fig fc_cm [num $log $r cm_fc_Hz]
+    dict set ctx cm_t0_dB [num $log $r cm_t0_dB]
+    set st [step_cm $log $r]
+    dict set ctx cm_step $st
+    dict set sec pm_cm step [dict get $st pm]
+    dict set sec fc_cm step [dict get $st fc]
+    dict set sec pm_cm closed_ac [num $log $r ccl_pm_deg]
+    dict set sec fc_cm closed_ac [num $log $r ccl_fc_Hz]
+    dict set ctx cm_closed [dict create h0 [num $log $r clcm_h0] fc_Hz [num $log $r ccl_fc_Hz] pm [num $log $r ccl_pm_deg]]
+    dict set ctx cm_peaking [peaking $log $r]
+    # closed loop
+    dict set fig bw [num $log $r bw_Hz]
+    set tr [num $log $r dmstep_tr_s]
+    dict set sec bw step [expr {log(9) / (2 * acos(-1) * $tr)}]
+    dict set ctx dm_step [dict create t10_90_s $tr gain [expr {([num $log $r dmstep_yf_V] - [num $log $r dmstep_y0_V]) / [dict get $::wuchop::corebench::tran dm size]}]]
+    dict set ctx cl_gain_dB [num $log $r cl_gain_dB]
+    # noise (V/rtHz -> nV/rtHz), at the frequencies asked for
+    foreach {k fr} [list 10 10.0 fchop [dict get $p fchop]] {
+        set ff [num $log $r noise_${k}_f_Hz]
+        if {abs($ff / $fr - 1) > 1e-6} { ::wuchop::util::die "$log: noise_$k at $ff Hz; expected $fr Hz" }
+        dict set fig noise_$k [expr {1e9 * [num $log $r noise_${k}_in_V]}]
+        dict set sec noise_$k out_over_ac [expr {1e9 * [num $log $r noise_${k}_out_V] / [num $log $r noise_${k}_h]}]
+    }
+    # supply and output common mode
+    dict set fig idd [expr {1e6 * [num $log $r op_idd_A]}]
+    dict set sec idd tran [expr {1e6 * [num $log $r tran_idd_A]}]
+    set vocm [dict get $p vocm]
+    dict set fig out_cm [expr {1e3 * (([dict get $o V op outp] + [dict get $o V op outn]) / 2.0 - $vocm)}]
+    dict set sec out_cm tran [expr {1e3 * ([num $log $r tran_ocm_V] - $vocm)}]
+    # saturation: the worst device by its own vds, and the same device from the node voltages
+    set m [margins $log $p $o op]
+    lassign [worst $m] wc wi
+    dict set fig sat_margin [lindex [dict get $m $wc $wi] 0]
+    dict set sec sat_margin node_vds [lindex [dict get $m $wc $wi] 1]
+    # drift: gm1 at the run temperature and at each drift temperature, by .op and by AC
+    set drift [drift $log $p $o [dict create gm1 [dict get $fig gm1] gm1_ac [dict get $sec gm1 ac_gm] idd [dict get $fig idd]]]
+    if {[llength [dict get $p drift_temps]]} {
+        set a 0.0; set b 0.0
+        foreach t [dict get $p drift_temps] {
+            set a [expr {max($a, 100 * abs([dict get $drift $t gm1] / [dict get $fig gm1] - 1))}]
+            set b [expr {max($b, 100 * abs([dict get $drift $t gm1_ac] / [dict get $sec gm1 ac_gm] - 1))}]
+        }
+        dict set fig gm1_drift $a
+        dict set sec gm1_drift ac_gm $b
+    }
+    set op [dict create devices [dict get $o D op] nodes [dict get $o V op] margins $m worst_device [list $wc $wi]]
+    return [dict create figures $fig second $sec op $op drift $drift ctx $ctx units $units log $log]
+}
+
+# ---------------------------------------------------------------------------- comparison
+
+# compare RES -- one line a pair: dict figure method main second unit tol kind diff limit
+# status (pass, FAIL, missing), each second measurement of `methods` held to its `tol` entry.
+proc ::wuchop::corebench::compare {res} {
+    variable methods; variable tol; variable units
+    set out {}
+    dict for {fig ms} $methods {
+        if {![dict exists $res figures $fig]} continue
+        set mv [dict get $res figures $fig]
+        foreach {method tn} $ms {
+            lassign [dict get $tol $tn] kind value
+            set sv [::wuchop::util::dget [::wuchop::util::dget [dict get $res second] $fig {}] $method ""]
+            set l [dict create figure $fig method $method main $mv second $sv unit [dict get $units $fig] \
+                tol $tn kind $kind diff "" limit "" status missing]
+            if {[string is double -strict $mv] && [string is double -strict $sv]} {
+                set d [expr {$mv - $sv}]
+                set lim [expr {$kind eq "rel" ? $value * abs($sv) : $value}]
+                dict set l diff $d
+                dict set l limit $lim
+                dict set l status [expr {abs($d) <= $lim ? "pass" : "FAIL"}]
+            }
+            lappend out $l
+        }
+    }
+    return $out
+}
+
+# table LINES -- the comparison, one printed line a pair.
+proc ::wuchop::corebench::table {lines} {
+    set fmt "%-12s %-12s %12s %12s %-8s %11s %11s  %s"
+    set t [format $fmt figure method main second unit difference limit status]\n
+    foreach l $lines {
+        set n {{v} { expr {[string is double -strict $v] ? [format %.6g $v] : ($v eq "" ? "-" : $v)} }}
+        append t [format $fmt [dict get $l figure] [dict get $l method] [apply $n [dict get $l main]] [apply $n [dict get $l second]] \
+            [dict get $l unit] [apply $n [dict get $l diff]] [apply $n [dict get $l limit]] [dict get $l status]] \n
+    }
+    return $t
+}

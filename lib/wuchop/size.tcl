@@ -1,0 +1,754 @@
+# wuchop::size -- the sizer (`wuchop size`): from the configuration's targets and the gm/ID
+# tables to every device of the two-stage Miller core, its bias and its capacitors, written as
+# the sized design (lib/wuchop/design.tcl) with a report of the hand-analysis chain.
+#
+# The chain (every step printed in the report, build/JOB/size/report.txt):
+#  1. Noise -> gm1 and the first stage. The static input noise of the core at fchop,
+#       Sv = NG^2 * 2 [Sv1 + (gm3/gm1)^2 Sv3]          (FD pair and loads, both sides)
+#     with NG = (Cin + Cfb + Cp)/Cin the noise gain, must stay under target.noise. At a fixed gm/ID
+#     and L, a device's gate-referred density scales as 1/ID (white ~ 1/gm, flicker ~ 1/(WL)), so
+#       ID1 = 2 NG^2 [s1 i1 + (gmid3/gmid1)^2 s3 i3] / target^2
+#     where s and i are one finger's density and current from the table: closed form. The pair's L
+#     is the shortest of the table's lengths whose 1/f corner lies below fchop/2 (chopping then
+#     sees white noise) and whose static 10 Hz noise meets the chip's static row if it has one
+#     (spec/ota1.tcl noise_10). The loads are long (the table's longest L) and in strong inversion
+#     (gmid3) so that gm3/gm1 is small. The current is then checked at the extreme corners with the
+#     PTAT's current there (I ~ T), and raised until the worst corner meets the target.
+#  2. Bias: the tail is a mirror of the bias diode (same finger), ibias from the PTAT reference;
+#     the tail's fingers are rounded up, the pair's fingers up to a multiple of 4 (ABBA common
+#     centroid); gm1 follows from the table at the resulting current density.
+#  3. Gain -> Cin/Cfb = 10^(gain/20) as unit counts (Cfb one unit); the unit is the smallest MiM
+#     square for which Cin >= Cp/(NG - 1 - 1/G) (the noise-gain budget); the loop gain's error
+#     20 log(1 + 1/T) is reported against its budget.
+#  4. Bandwidth -> Cm = beta gm1 / (2 pi BW), beta = Cfb/(Cin + Cfb + Cp); the ripple's
+#     tau/Tcp = fchop/(pi BW) follows.
+#  5. Phase margin -> gm2: both loops have one integrator (G/(s Cm)) and the output pole gm2/CL';
+#     PM = 90 - atan(fc/p2) - theta, so gm2 >= k G CL'/Cm with k = 1/(r sqrt(1 + r^2)),
+#     r = tan(90 - PM - theta). Differential loop: G = beta gm1, theta = 0. Common-mode loop (the
+#     CMFB drives the first-stage loads): G = G_cm = 2 (gsx gsy/(gsx + gsy)) (gmZ'/gmY) (gmLC/gmZ),
+#     theta = atan(fc/pZ), pZ = gmZ/(2 pi C_Z). The larger gm2 over both loops and the corners
+#     sets the second stage's current (a mirror of the bias diode) and its nfet's fingers.
+#  6. Rm = 1/gm2 as res_xhigh_po segments; the residual Rm - 1/gm2 and the ripple it predicts
+#     (lib/wuchop/ripple.tcl, step term) are reported, and the Rm x 4 case.
+#  7. PTAT: I = VT ln N / R1 per branch; R1 from the table's res_xhigh_po; the output mirror gives
+#     ibias. gm of a weak-inversion pair is ID/(n UT): a current ~ T keeps gm1 steady.
+#  8. The supply current of core and bias against the chip's supply_current row.
+# Then `close` simulates the sized core with its bias (lib/wuchop/corebench.tcl) at the spec's
+# corners and re-sizes from what it measured, at most `iterations` times.
+namespace eval ::wuchop::size {
+    # Design choices, each with its reason (one place; the configuration holds the targets).
+    variable choices {
+        pair   {wf 8 gmid 17
+                why "moderate inversion: 85 % of the weak-inversion noise efficiency at a third of the width (and of Cp)"}
+        load   {wf 1 gmid 6 ldc 0.25
+                why "strong inversion and the table's longest L: gm3/gm1 and the loads' flicker small; a quarter of each load on the CMFB covers the fixed part's mismatch (and no more: the CMFB loop's G_cm grows with it), so at least four fingers"}
+        bias   {wf 1 l 2 nf 4 ibias 1e-6
+                why "1 um fingers for every pfet mirror of the bias diode (a 1 um finger carries twice the current per um of a 4 um one: never mix); 1 uA from the PTAT, in quarter-uA steps"}
+        n2     {wf 1 l 8 gmid 14
+                why "second-stage nfet near weak inversion (VGS, hence node 1, low) with L long enough for its gain"}
+        cmfb   {cs_wf 4 cs_l 1 cs_nf 4 cp_wf 1 cp_l 2
+                why "sense nfets wide and short (weak inversion: the CMFB tails keep their VDS at ss -40 C); pfet diodes on the bias diode's finger; tails, nb and the Z diode at the loads' L and current density"}
+        ng     {value 1.1
+                why "noise gain (Cin + Cfb + Cp)/Cin <= 1.1 (+0.8 dB of noise): sets the smallest Cin"}
+        cap    {fb 1 step 0.5 min 4
+                why "Cfb one unit, Cin G units of the same square (ratio by construction); side on a 0.5 um step, at least 4 um (MiM rules)"}
+        cm     {side 25
+                why "Miller capacitor as 25 um MiM squares (about 1.3 pF each)"}
+        rm     {w 0.35 seg 40
+                why "xhigh_po at its narrowest (7.4 kohm/um): segments of at most 40 um"}
+        ptat   {n 8 r_w 0.69 seg 40 out 8 corr 1.01 mp {4 8} amp {10 2 4} ml {4 8} mt {4 8} cc 18
+                su {0.42 20} sd {1 1} sk {0.42 1} g {0.42 0.5}
+                why "1:8 pnps (3x3 common centroid), branch current ibias/8 (out = 8: the reference's own current is 4 branches, half a uA), R1 +1 % for the amplifier's offset (measured; the closing simulation trims it); amplifier: wide lvt nfet pair (its inputs sit at VBE), long pfet mirrors; start-up: a weak pull-up gated by vb pulls vg down until current flows; guards: keep xhigh_po's voltage coefficient off its spurious -10 kV solution"}
+        pm     {margin 2
+                why "gm2 is sized for the target + 2 deg: the hand rule is 0.3-3 % conservative against simulation"}
+        gain   {err_db 0.1
+                why "a fifth of the brief's +-0.5 dB for the finite loop gain: T >= 1/(10^(0.1/20) - 1)"}
+        gm1    {max 1.25
+                why "gm1 above 1.25x the sized value means the bias is off: the tail current (the budget) and the CMFB loop's G_cm grow with it"}
+    }
+    # The re-sizing loop against simulation: at most this many rounds (by count).
+    variable iterations 3
+    # The tables the sizer reads: nominal, and the corners its checks run at.
+    variable nominal tt
+    variable corners {tt ss ff}
+    # Boltzmann / q.
+    variable kq 8.617333262e-5
+}
+
+# ---------------------------------------------------------------------------- inputs
+
+# tables CFG DIR -- dict corner -> table for the corners of the core's spec table, from DIR
+# (build/JOB/gmid, or a fixture folder): the nominal corner's is required (an error names what to
+# run); a corner without a table is left out, and the report says its checks were not made.
+proc ::wuchop::size::tables {cfg dir} {
+    variable nominal
+    set t [core_table]
+    set out [dict create]
+    dict for {run c} [dict get $t conditions corners] {
+        set n [::wuchop::gmid::set_name [dict get $c section] [dict get $c temp]]
+        set p [file join $dir $n.tcl]
+        if {![file exists $p]} {
+            if {$run ne $nominal} continue
+            ::wuchop::util::die "gm/ID table $p missing: run `wuchop gmid` (make gmid) first, or give -tables DIR" SIZE
+        }
+        set tab [::wuchop::gmid::load $p]
+        if {abs([dict get $tab fchop] - [dict get $cfg fchop]) > 1e-6 * [dict get $cfg fchop]} {
+            ::wuchop::util::die "$p: swept for fchop [dict get $tab fchop] Hz, the configuration has [dict get $cfg fchop] Hz: stale table (run `wuchop gmid` again)" SIZE
+        }
+        if {[dict get $tab kit] ne [dict get $cfg pdk]} {
+            ::wuchop::util::die "$p: a table of kit [dict get $tab kit], the configuration's is [dict get $cfg pdk]" SIZE
+        }
+        dict set out $run $tab
+    }
+    return $out
+}
+
+# core_table -- the core's spec table (its corners are the sizer's).
+proc ::wuchop::size::core_table {} {
+    return [::wuchop::spec::load [file join [::wuchop::util::root] spec core.tcl]]
+}
+
+# chip_facts CFG -- what the sizer reads from the chip's spec tables: load (CL), the supply
+# budget (supply_current max), the least bandwidth (bandwidth min) and the static 10 Hz noise
+# limit of the first stage (ota1 noise_10 max), each "" when the table has no such row.
+proc ::wuchop::size::chip_facts {cfg} {
+    set root [::wuchop::util::root]
+    set chip [::wuchop::spec::load [file join $root spec [dict get $cfg spec].tcl]]
+    set f [dict create cl [dict get $chip conditions load] idd "" bw "" noise10 ""]
+    foreach {name r} [dict get $chip rows] {
+        if {[dict get $r figure] eq "supply_current" && [dict exists $r max]} { dict set f idd [expr {[dict get $r max] * 1e-6}] }
+        if {[dict get $r figure] eq "bandwidth" && [dict exists $r min]} { dict set f bw [expr {[dict get $r min] * 1e3}] }
+    }
+    set ota [::wuchop::spec::load [file join $root spec ota1.tcl]]
+    foreach {name r} [dict get $ota rows] {
+        if {[dict get $r figure] eq "noise_10" && [dict exists $r max]} { dict set f noise10 [expr {[dict get $r max] * 1e-9}] }
+    }
+    return $f
+}
+
+# choice GROUP KEY -- a design choice.
+proc ::wuchop::size::choice {group key} {
+    variable choices
+    return [dict get $choices $group $key]
+}
+
+# kelvin RUNTABLE -- the absolute temperature of a table.
+proc ::wuchop::size::kelvin {tab} { return [expr {[dict get $tab temp] + 273.15}] }
+
+# ---------------------------------------------------------------------------- the chain
+
+# first_stage TABS CFG FACTS -- step 1 and 2: dict of the first stage (pair L, nf, currents, gm1,
+# the noise at every corner, the loads), found as the report describes.
+proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
+    variable nominal
+    set tt [dict get $tabs $nominal]
+    set target [expr {[dict get $cfg target.noise] / sqrt($scale)}]
+    set ng [choice ng value]
+    set g1 [choice pair gmid]; set g3 [choice load gmid]
+    set wf1 [choice pair wf]; set wf3 [choice load wf]
+    set l3 [lindex [dict get $tt grid L] end]
+    set fchop [dict get $cfg fchop]
+    set ibias [choice bias ibias]; set bnf [choice bias nf]
+    set log {}
+    foreach l1 [dict get $tt grid L] {
+        if {$l1 < 1} continue
+        # node 1 sits at the second stage's VGS; the pair's VSD = vcm + VSG1 - v(d1)
+        set vd1 [n2_vgs $tt]
+        set p [::wuchop::gmid::point $tt pfet $wf1 $l1 [vds_pair $tt $cfg $wf1 $l1 $g1 $vd1] $g1]
+        set q [::wuchop::gmid::point $tt nfet $wf3 $l3 $vd1 $g3]
+        set s1 [expr {[dict get $p white] + [dict get $p flchop]}]
+        set s3 [expr {[dict get $q white] + [dict get $q flchop]}]
+        set r3 [expr {($g3 / double($g1)) ** 2 * $s3 * [dict get $q id] / ($s1 * [dict get $p id])}]
+        set id1 [expr {2 * $ng ** 2 * $s1 * [dict get $p id] * (1 + $r3) / ($target ** 2)}]
+        set corner [expr {[dict get $p fl1k] * 1e3 / [dict get $p white]}]
+        # corners: the same devices at the PTAT's current there (I ~ T), raised until all meet
+        set fs [dict create]
+        for {set k 0} {$k < 8} {incr k} {
+            set fs [stage_at $tabs $cfg $l1 $l3 $id1]
+            set worst 0
+            dict for {c f} $fs { set worst [expr {max($worst, [dict get $f noise] * $ng / $target)}] }
+            if {$worst <= 1.0} break
+            set id1 [expr {$id1 * $worst ** 2 * 1.001}]
+        }
+        # the rounding: tail fingers up, the pair's to an even count
+        set tnf [expr {int(ceil(2 * $id1 / $ibias * $bnf - 1e-9))}]
+        set id1r [expr {$tnf * $ibias / $bnf / 2.0}]
+        # the pair's fingers: a multiple of 4 (ABBA common centroid in the layout), rounded up
+        set nf1 [expr {4 * int(ceil($id1r / [dict get $p id] / 4.0 - 1e-9))}]
+        # at least 1/ldc fingers: one driven finger is then at most the CMFB's share of the load
+        set nf3 [expr {max(int(ceil(1.0 / [choice load ldc] - 1e-9)), int(round($id1r / [dict get $q id])))}]
+        set fs [stage_at $tabs $cfg $l1 $l3 $id1r $nf1 $nf3]
+        set n10 [dict get $fs $nominal noise10]
+        set ok10 [expr {[dict get $facts noise10] eq "" || $n10 <= [dict get $facts noise10]}]
+        set okc [expr {$corner <= $fchop / 2.0}]
+        lappend log [format "L1 %5.2f um: loads' share r3 = %.2f, ID1 %.3f uA -> %d tail fingers, %.3f uA a side, %d pair fingers; 1/f corner %.0f Hz (<= %.0f: %s), static 10 Hz %.0f nV/rtHz (%s)" \
+            $l1 $r3 [expr {$id1 * 1e6}] $tnf [expr {$id1r * 1e6}] $nf1 $corner [expr {$fchop / 2.0}] [expr {$okc ? "ok" : "no"}] \
+            [expr {$n10 * 1e9}] [expr {$ok10 ? "ok" : "over [format %.0f [expr {[dict get $facts noise10] * 1e9}]]"}]]
+        if {$okc && $ok10} {
+            return [dict create l1 $l1 l3 $l3 nf1 $nf1 nf3 $nf3 tnf $tnf id1 $id1r id1_req $id1 r3 $r3 corner $corner \
+                corners $fs log $log vd1 $vd1 gm1 [dict get $fs $nominal gm1] gm1_req [expr {$id1 * $g1}] cp [dict get $fs $nominal cp]]
+        }
+    }
+    ::wuchop::util::die "size: no pair length in the table meets both the 1/f corner (<= fchop/2) and the static 10 Hz noise:\n  [join $log "\n  "]" SIZE
+}
+
+# stage_at TABS CFG L1 L3 ID1 ?NF1 NF3? -- dict corner -> {gm1 gm3 noise noise10 cp id}: the first
+# stage of these sizes (fingers NF1, NF3, or as many as the nominal gm/ID gives) with ID1 at the
+# nominal corner and the PTAT's current elsewhere (ID ~ T), each device looked up at its current
+# density. noise: the core's static input density at fchop without the noise gain (V/rtHz).
+proc ::wuchop::size::stage_at {tabs cfg l1 l3 id1 {nf1 ""} {nf3 ""}} {
+    variable nominal
+    set tt [dict get $tabs $nominal]
+    set wf1 [choice pair wf]; set wf3 [choice load wf]
+    if {$nf1 eq ""} {
+        set p [::wuchop::gmid::point $tt pfet $wf1 $l1 0.5 [choice pair gmid]]
+        set nf1 [expr {$id1 / [dict get $p id]}]
+        set q [::wuchop::gmid::point $tt nfet $wf3 $l3 0.7 [choice load gmid]]
+        set nf3 [expr {$id1 / [dict get $q id]}]
+    }
+    set out [dict create]
+    dict for {c tab} $tabs {
+        set id [expr {$id1 * [kelvin $tab] / [kelvin $tt]}]
+        set vd1 [n2_vgs $tab]
+        set jd1 [expr {$id / ($nf1 * $wf1 * 1e-6)}]
+        set vs [vds_pair_jd $tab $cfg $wf1 $l1 $jd1 $vd1]
+        set p [::wuchop::gmid::point_jd $tab pfet $wf1 $l1 $vs $jd1]
+        set q [::wuchop::gmid::point_jd $tab nfet $wf3 $l3 $vd1 [expr {$id / ($nf3 * $wf3 * 1e-6)}]]
+        set gm1 [expr {$nf1 * [dict get $p gm]}]; set gm3 [expr {$nf3 * [dict get $q gm]}]
+        set sv1 [expr {([dict get $p white] + [dict get $p flchop]) / $nf1}]
+        set sv3 [expr {([dict get $q white] + [dict get $q flchop]) / $nf3}]
+        set s10 [expr {2 * (([dict get $p white] + [dict get $p fl10]) / $nf1 + ($gm3 / $gm1) ** 2 * ([dict get $q white] + [dict get $q fl10]) / $nf3)}]
+        dict set out $c [dict create gm1 $gm1 gm3 $gm3 id $id vds1 $vs vd1 $vd1 \
+            noise [expr {sqrt(2 * ($sv1 + ($gm3 / $gm1) ** 2 * $sv3))}] noise10 [expr {sqrt($s10)}] \
+            cp [expr {$nf1 * [dict get $p cgg]}] gds1 [expr {$nf1 * [dict get $p gds]}] gds3 [expr {$nf3 * [dict get $q gds]}] \
+            cdd1 [expr {$nf1 * [dict get $p cdd]}] cdd3 [expr {$nf3 * [dict get $q cdd]}]]
+    }
+    return $out
+}
+
+# n2_vgs TAB -- the second stage's VGS at its design gm/ID: where node 1 (d1) sits.
+proc ::wuchop::size::n2_vgs {tab} {
+    set n [::wuchop::gmid::point $tab nfet [choice n2 wf] [choice n2 l] 0.9 [choice n2 gmid]]
+    return [dict get $n vgs]
+}
+
+# vds_pair TAB CFG WF L GMID VD1 -- the pair's |VDS|: its source at vcm + VSG, its drain at v(d1).
+proc ::wuchop::size::vds_pair {tab cfg wf l gmid vd1} {
+    set p [::wuchop::gmid::point $tab pfet $wf $l 0.5 $gmid]
+    return [clamp_vds $tab [expr {[dict get $cfg vcm] + [dict get $p vgs] - $vd1}]]
+}
+
+proc ::wuchop::size::vds_pair_jd {tab cfg wf l jd vd1} {
+    set p [::wuchop::gmid::point_jd $tab pfet $wf $l 0.5 $jd]
+    return [clamp_vds $tab [expr {[dict get $cfg vcm] + [dict get $p vgs] - $vd1}]]
+}
+
+# clamp_vds TAB V -- V inside the table's VDS range (a device at the range's edge is read there).
+proc ::wuchop::size::clamp_vds {tab v} {
+    set g [dict get $tab grid vds]
+    return [expr {min(max($v, [lindex $g 0]), [lindex $g end])}]
+}
+
+# caps TAB CFG CP -- step 3: the unit and the counts of Cin and Cfb.
+proc ::wuchop::size::caps {tab cfg cp} {
+    set gain [expr {10 ** ([dict get $cfg target.gain] / 20.0)}]
+    set ng [choice ng value]
+    set nfb [choice cap fb]
+    set nin [expr {int(round($gain * $nfb))}]
+    set cin_min [expr {$cp / ($ng - 1 - 1.0 / $gain)}]
+    set cu_min [expr {$cin_min / $nin}]
+    set side [choice cap min]
+    while {[::wuchop::gmid::mim_value $tab $side] < $cu_min} {
+        set side [expr {$side + [choice cap step]}]
+    }
+    set cu [::wuchop::gmid::mim_value $tab $side]
+    set cin [expr {$nin * $cu}]; set cfb [expr {$nfb * $cu}]
+    return [dict create side $side cu $cu nin $nin nfb $nfb cin $cin cfb $cfb cin_min $cin_min \
+        ng [expr {($cin + $cfb + $cp) / $cin}] beta [expr {$cfb / ($cin + $cfb + $cp)}] ratio [expr {double($nin) / $nfb}]]
+}
+
+# cm TAB CFG GM1 BETA -- step 4: the Miller capacitor in units.
+proc ::wuchop::size::cm {tab cfg gm1 beta} {
+    set want [expr {$beta * $gm1 / (2 * acos(-1) * [dict get $cfg target.bw])}]
+    set side [choice cm side]
+    set cu [::wuchop::gmid::mim_value $tab $side]
+    set n [expr {max(1, int(round($want / $cu)))}]
+    return [dict create side $side cu $cu n $n cm [expr {$n * $cu}] want $want]
+}
+
+# k_of PM THETA -- the factor of the gm2 rule: gm2 >= k G CL'/Cm for phase margin PM (deg) with
+# THETA (deg) of extra lag.
+proc ::wuchop::size::k_of {pm theta} {
+    set r [expr {tan((90.0 - $pm - $theta) * acos(-1) / 180.0)}]
+    if {$r <= 0} { ::wuchop::util::die "size: phase margin $pm deg with $theta deg of extra lag cannot be met by gm2" SIZE }
+    return [expr {1.0 / ($r * sqrt(1 + $r * $r))}]
+}
+
+
+# n2_at TAB I2 SC NF2 -- the second stage at corner TAB: I2 (nominal) scaled by SC (the PTAT's
+# current there), n2's fingers NF2 ("" = as many as the nominal gm/ID gives): dict gm2 vgs cdd
+# cdd_p2 nf2 gds (of one side).
+proc ::wuchop::size::n2_at {tab i2 sc {nf2 ""}} {
+    set wf [choice n2 wf]; set l [choice n2 l]
+    if {$nf2 eq ""} {
+        set p [::wuchop::gmid::point $tab nfet $wf $l 0.9 [choice n2 gmid]]
+        set nf2 [expr {max(1, int(round($i2 / [dict get $p id])))}]
+    }
+    set i [expr {$i2 * $sc}]
+    set n [::wuchop::gmid::point_jd $tab nfet $wf $l 0.9 [expr {$i / ($nf2 * $wf * 1e-6)}]]
+    # the pfet source: np fingers of the bias diode's finger, each at ibias/bias.nf
+    set bw [choice bias wf]
+    set jp [expr {[choice bias ibias] / [choice bias nf] * $sc / ($bw * 1e-6)}]
+    set pp [::wuchop::gmid::point_jd $tab pfet $bw [choice bias l] 0.9 $jp]
+    set np [expr {$i2 / ([choice bias ibias] / [choice bias nf])}]
+    return [dict create nf2 $nf2 gm2 [expr {$nf2 * [dict get $n gm]}] vgs [dict get $n vgs] \
+        cdd [expr {$nf2 * [dict get $n cdd]}] gds [expr {$nf2 * [dict get $n gds] + $np * [dict get $pp gds]}] \
+        cdd_p2 [expr {$np * [dict get $pp cdd]}] cgg2 [expr {$nf2 * [dict get $n cgg]}]]
+}
+
+# cmfb_at TAB CFG SC UNIT LDC JL WNB F -- the CMFB loop at corner TAB: the sense devices (each at
+# half its tail, the tails at nb's current UNIT x SC), the Z diode (at the loads' density JL x SC,
+# width WNB) and the loads' CMFB part (LDC fingers): dict gcm (the loop's transconductance into
+# node 1, the exact chain), pz (Hz), cgg_cs (a sense gate's capacitance on each output),
+# vds_ct and vdsat_ct (the tail's headroom).
+proc ::wuchop::size::cmfb_at {tab cfg sc unit ldc jl wnb} {
+    set pi [expr {acos(-1)}]
+    set l3 [lindex [dict get $tab grid L] end]
+    set wf3 [choice load wf]
+    set it [expr {$unit * $sc}]
+    set cw [choice cmfb cs_wf]; set cnf [choice cmfb cs_nf]; set cl [choice cmfb cs_l]
+    set s [::wuchop::gmid::point_jd $tab nfet $cw $cl 0.6 [expr {$it / 2.0 / ($cnf * $cw * 1e-6)}]]
+    set gs [expr {$cnf * [dict get $s gm]}]
+    # X, Y pfet diodes and the Z mirror: one finger each on the bias finger, at the tail's current
+    set y [::wuchop::gmid::point_jd $tab pfet [choice cmfb cp_wf] [choice cmfb cp_l] 0.8 [expr {$it / ([choice cmfb cp_wf] * 1e-6)}]]
+    # Z diode (width WNB, the loads' L) and the loads' CMFB part, at the loads' density
+    set j [expr {$jl * $sc / ($wf3 * 1e-6)}]
+    set z [::wuchop::gmid::point_jd $tab nfet $wf3 $l3 0.7 $j]
+    set gz [expr {$wnb / $wf3 * [dict get $z gm]}]
+    set glc [expr {$ldc * [dict get $z gm]}]
+    set gcm [expr {2 * ($gs / 2.0) * 1.0 * ($glc / $gz)}]
+    set cz [expr {2 * $ldc * [dict get $z cgg] + $wnb / $wf3 * ([dict get $z cgg] + [dict get $z cdd]) + [dict get $y cdd]}]
+    set ct [::wuchop::gmid::point_jd $tab nfet $wf3 $l3 0.3 $j]
+    return [dict create gcm $gcm pz [expr {$gz / (2 * $pi * $cz)}] cgg_cs [expr {$cnf * [dict get $s cgg]}] \
+        vds_ct [expr {[dict get $cfg vocm] - [dict get $s vgs]}] vdsat_ct [dict get $ct vdsat] gs $gs]
+}
+
+# second_stage TABS CFG FS CAP CM FACTS ?PMEXTRA? -- step 5: the second stage's current (np
+# fingers on the bias diode: the least for which gm2 meets both loops at every corner), n2's
+# fingers, and per corner what each loop needs.
+proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
+    variable nominal
+    set tt [dict get $tabs $nominal]
+    set pi [expr {acos(-1)}]
+    set pm [expr {[dict get $cfg target.pm] + [choice pm margin] + $pmextra}]
+    set unit [expr {[choice bias ibias] / [choice bias nf]}]
+    set cl [dict get $facts cl]
+    set cmv [dict get $cm cm]
+    set nf3 [dict get $fs nf3]
+    set ldc [expr {max(1, int(round($nf3 * [choice load ldc])))}]
+    set jl [expr {[dict get $fs id1] / $nf3}]
+    set wnb [expr {max(0.42, round([choice load wf] * $unit / $jl / 0.005) * 0.005)}]
+    set beta [dict get $cap beta]
+    for {set np 1} {$np <= 32} {incr np} {
+        set i2 [expr {$np * $unit}]
+        set nf2 [dict get [n2_at $tt $i2 1.0] nf2]
+        # Rm is drawn for 1/gm2 at the nominal corner; elsewhere it leads or lags by
+        # atan(2 pi fc Cm (Rm - 1/gm2)) (the nulling resistor's zero)
+        set rmv [expr {1.0 / [dict get [n2_at $tt $i2 1.0 $nf2] gm2]}]
+        set rows [dict create]
+        set lo 1e9; set hi 0; set pmworst 1e9
+        dict for {c tab} $tabs {
+            set sc [expr {[kelvin $tab] / [kelvin $tt]}]
+            set n [n2_at $tab $i2 $sc $nf2]
+            set f [dict get $fs corners $c]
+            set g [cmfb_at $tab $cfg $sc $unit $ldc $jl $wnb]
+            set clp [expr {$cl + [dict get $cap cfb] * (1 - $beta) + [dict get $n cdd] + [dict get $n cdd_p2] + [dict get $g cgg_cs]}]
+            set req_dm [expr {[k_of $pm 0] * $beta * [dict get $f gm1] * $clp / $cmv}]
+            set fc [expr {[dict get $g gcm] / (2 * $pi * $cmv)}]
+            set theta [expr {atan(0.9 * $fc / [dict get $g pz]) * 180 / $pi}]
+            set req_cm [expr {[k_of $pm $theta] * [dict get $g gcm] * $clp / $cmv}]
+            set gm2 [dict get $n gm2]
+            # the phase margins these sizes give (one integrator, p2, theta, the Rm zero)
+            set p2 [expr {$gm2 / (2 * $pi * $clp)}]
+            set fcd [expr {$beta * [dict get $f gm1] / (2 * $pi * $cmv)}]
+            set zr [expr {180 / $pi * atan(2 * $pi * $cmv * ($rmv - 1.0 / $gm2) * $fc)}]
+            set zd [expr {180 / $pi * atan(2 * $pi * $cmv * ($rmv - 1.0 / $gm2) * $fcd)}]
+            set pmd [expr {90 - atan($fcd / $p2) * 180 / $pi + $zd}]
+            set pmc [expr {90 - atan($fc / $p2) * 180 / $pi - $theta + $zr}]
+            dict set rows $c [dict create gm2 $gm2 req [expr {max($req_dm, $req_cm)}] req_dm $req_dm req_cm $req_cm \
+                gcm [dict get $g gcm] pz [dict get $g pz] clp $clp theta $theta vgs [dict get $n vgs] \
+                pm_dm $pmd fc_dm $fcd pm_cm $pmc fc_cm $fc zr $zr \
+                vds_ct [dict get $g vds_ct] vdsat_ct [dict get $g vdsat_ct] gds2 [dict get $n gds] cgg2 [dict get $n cgg2]]
+            set lo [expr {min($lo, $gm2)}]; set hi [expr {max($hi, max($req_dm, $req_cm))}]
+            set pmworst [expr {min($pmworst, min($pmd, $pmc))}]
+        }
+        # accepted: the least gm2 over the corners meets the most any corner's loops need (the
+        # core table holds every corner against that one number), and the phase margins with
+        # the fixed Rm's zero meet the design margin at every corner
+        if {$lo >= $hi && $pmworst >= $pm} {
+            return [dict create np $np i2 $i2 nf2 $nf2 ldc $ldc wnb $wnb corners $rows pm_design $pm unit $unit]
+        }
+    }
+    ::wuchop::util::die "size: no second-stage current up to 32 x [::wuchop::schema::fmt $unit A] meets [format %g $pm] deg in both loops" SIZE
+}
+
+# rm TAB GM2 -- step 6: Rm = 1/gm2 as res_xhigh_po segments.
+proc ::wuchop::size::rm {tab gm2} {
+    set w [choice rm w]
+    set r [expr {1.0 / $gm2}]
+    # segments in series: each of length l has R(l) = a + b l
+    set n 1
+    while 1 {
+        set l [::wuchop::gmid::res_length $tab $w [expr {$r / $n}]]
+        if {$l <= [choice rm seg] || $n >= 64} break
+        incr n
+    }
+    set l [expr {round($l / 0.005) * 0.005}]
+    set rv [expr {$n * [::wuchop::gmid::res_value $tab $w $l]}]
+    return [dict create w $w l $l n $n r $rv want $r]
+}
+
+# ptat TAB CFG -- step 7: R1 of the PTAT for its branch current ibias/out.
+proc ::wuchop::size::ptat {tab cfg} {
+    variable kq
+    set ib [choice bias ibias]; set out [choice ptat out]; set n [choice ptat n]
+    set iu [expr {$ib / $out}]
+    set vt [expr {$kq * [kelvin $tab]}]
+    set r [expr {$vt * log($n) / $iu * [choice ptat corr]}]
+    set w [choice ptat r_w]
+    set k 1
+    while 1 {
+        set l [::wuchop::gmid::res_length $tab $w [expr {$r / $k}]]
+        if {$l <= [choice ptat seg] || $k >= 64} break
+        incr k
+    }
+    set l [expr {round($l / 0.005) * 0.005}]
+    return [dict create iu $iu r $r w $w l $l k $k rv [expr {$k * [::wuchop::gmid::res_value $tab $w $l]}] vt $vt]
+}
+
+# budget FS SS PT -- step 8: the supply current of core and bias at the nominal corner (A), by branch.
+proc ::wuchop::size::budget {fs ss pt} {
+    set ib [choice bias ibias]; set unit [dict get $ss unit]
+    set b [dict create \
+        "bias diode (ibias)" $ib \
+        "tail" [expr {2 * [dict get $fs id1]}] \
+        "second stage (2 sides)" [expr {2 * [dict get $ss i2]}] \
+        "nb (loads' bias)" $unit \
+        "CMFB tails (2)" [expr {2 * $unit}] \
+        "CMFB Z branch" $unit \
+        "PTAT branches, amplifier, output diode" [expr {4 * [dict get $pt iu]}]]
+    return $b
+}
+
+# design CFG FACTS FS CAP CM SS RM PT -- the design dict (SI) of every role (lib/wuchop/design.tcl).
+proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
+    set um 1e-6
+    set d [dict create ibias [choice bias ibias]]
+    set bw [expr {[choice bias wf] * $um}]; set bl [expr {[choice bias l] * $um}]
+    dict set d ota1.pair.w [expr {[choice pair wf] * $um}]
+    dict set d ota1.pair.l [expr {[dict get $fs l1] * $um}]
+    dict set d ota1.pair.nf [dict get $fs nf1]
+    dict set d ota1.pair.dummies 1
+    dict set d ota1.load.w [expr {[choice load wf] * $um}]
+    dict set d ota1.load.l [expr {[dict get $fs l3] * $um}]
+    dict set d ota1.load.nf [dict get $fs nf3]
+    foreach {r nf} [list ota1.tail [dict get $fs tnf] ota1.bias [choice bias nf] core.pnb 1 core.p2 [dict get $ss np]] {
+        dict set d $r.w $bw; dict set d $r.l $bl; dict set d $r.nf $nf
+    }
+    dict set d core.ldc [dict get $ss ldc]
+    set l3 [expr {[dict get $fs l3] * $um}]
+    foreach r {core.nb core.ct core.cz} { dict set d $r.w [expr {[dict get $ss wnb] * $um}]; dict set d $r.l $l3; dict set d $r.nf 1 }
+    dict set d core.n2.w [expr {[choice n2 wf] * $um}]; dict set d core.n2.l [expr {[choice n2 l] * $um}]; dict set d core.n2.nf [dict get $ss nf2]
+    dict set d core.cs.w [expr {[choice cmfb cs_wf] * $um}]; dict set d core.cs.l [expr {[choice cmfb cs_l] * $um}]; dict set d core.cs.nf [choice cmfb cs_nf]
+    dict set d core.cp.w [expr {[choice cmfb cp_wf] * $um}]; dict set d core.cp.l [expr {[choice cmfb cp_l] * $um}]; dict set d core.cp.nf 1
+    dict set d core.cm.w [expr {[dict get $cm side] * $um}]; dict set d core.cm.n [dict get $cm n]
+    dict set d core.rm.w [expr {[dict get $rmv w] * $um}]; dict set d core.rm.l [expr {[dict get $rmv l] * $um}]; dict set d core.rm.n [dict get $rmv n]
+    dict set d cap.in.w [expr {[dict get $cap side] * $um}]; dict set d cap.in.n [dict get $cap nin]
+    dict set d cap.fb.w [expr {[dict get $cap side] * $um}]; dict set d cap.fb.n [dict get $cap nfb]
+    dict set d ptat.r.w [expr {[dict get $pt w] * $um}]; dict set d ptat.r.l [expr {[dict get $pt l] * $um}]; dict set d ptat.r.n [dict get $pt k]
+    dict set d ptat.n [choice ptat n]
+    foreach {r key} {ptat.mp mp ptat.ml ml ptat.mt mt} {
+        lassign [choice ptat $key] w l
+        dict set d $r.w [expr {$w * $um}]; dict set d $r.l [expr {$l * $um}]; dict set d $r.nf 1
+    }
+    lassign [choice ptat amp] w l nf
+    dict set d ptat.amp.w [expr {$w * $um}]; dict set d ptat.amp.l [expr {$l * $um}]; dict set d ptat.amp.nf $nf
+    dict set d ptat.mpu 1
+    dict set d ptat.out [choice ptat out]
+    dict set d ptat.cc.w [expr {[choice ptat cc] * $um}]; dict set d ptat.cc.n 1
+    foreach {r key} {ptat.su su ptat.sd sd ptat.sk sk ptat.g g} {
+        lassign [choice ptat $key] w l
+        dict set d $r.w [expr {$w * $um}]; dict set d $r.l [expr {$l * $um}]; dict set d $r.nf 1
+    }
+    # the predictions the core's table holds the simulated figures against
+    set worst2 0
+    dict for {c r} [dict get $ss corners] { set worst2 [expr {max($worst2, [dict get $r req])}] }
+    dict set d sized.gm1 [dict get $fs gm1_req]
+    dict set d sized.gm1_max [expr {[choice gm1 max] * [dict get $fs gm1]}]
+    dict set d sized.gm2 $worst2
+    dict set d sized.loop_gain [expr {20 * log10(1.0 / (10 ** ([choice gain err_db] / 20.0) - 1))}]
+    dict set d sized.noise [dict get $cfg target.noise]
+    dict set d sized.idd [dict get $facts idd]
+    dict set d sized.bw [dict get $facts bw]
+    set i1 [expr {[choice bias ibias] + 2 * [dict get $fs id1]}]
+    dict set d sized.ota1_idd_min [expr {0.9 * $i1}]
+    dict set d sized.ota1_idd_max [expr {1.1 * $i1}]
+    dict set d sized.cin [dict get $cap cin]
+    dict set d sized.cfb [dict get $cap cfb]
+    return $d
+}
+
+# chain CFG TABS ?ADJ? -- the whole chain (steps 1-8) on the tables TABS: dict design (the design
+# dict), parts (every step's dict) and report (text). ADJ: corrections from the closing
+# simulation: noise (power factor on the noise target), pm (deg added to the PM target), r (factor
+# on the PTAT's R1).
+proc ::wuchop::size::chain {cfg tabs {adj {}}} {
+    variable nominal
+    set tt [dict get $tabs $nominal]
+    set facts [chip_facts $cfg]
+    if {[dict get $facts idd] eq ""} { ::wuchop::util::die "size: the chip's spec table has no supply_current row with a max: no budget" SIZE }
+    set fs [first_stage $tabs $cfg $facts [::wuchop::util::dget $adj noise 1.0]]
+    set cap [caps $tt $cfg [dict get $fs cp]]
+    set cmv [cm $tt $cfg [dict get $fs gm1] [dict get $cap beta]]
+    set ss [second_stage $tabs $cfg $fs $cap $cmv $facts [::wuchop::util::dget $adj pm 0]]
+    set gm2 [dict get $ss corners $nominal gm2]
+    set rmv [rm $tt $gm2]
+    set pt [ptat $tt $cfg]
+    dict set pt r [expr {[dict get $pt r] * [::wuchop::util::dget $adj r 1.0]}]
+    if {[::wuchop::util::dget $adj r 1.0] != 1.0} {
+        # R1 re-solved for the trimmed value
+        set k [dict get $pt k]
+        set l [expr {round([::wuchop::gmid::res_length $tt [dict get $pt w] [expr {[dict get $pt r] / $k}]] / 0.005) * 0.005}]
+        dict set pt l $l; dict set pt rv [expr {$k * [::wuchop::gmid::res_value $tt [dict get $pt w] $l]}]
+    }
+    set bud [budget $fs $ss $pt]
+    set d [design $cfg $facts $fs $cap $cmv $ss $rmv $pt]
+    set parts [dict create facts $facts fs $fs cap $cap cm $cmv ss $ss rm $rmv ptat $pt budget $bud adj $adj]
+    return [dict create design $d parts $parts report [report $cfg $tabs $parts]]
+}
+
+# report CFG TABS PARTS -- the sizing report: the chain, step by step, with its numbers.
+proc ::wuchop::size::report {cfg tabs parts} {
+    variable nominal; variable choices
+    set F ::wuchop::schema::fmt
+    dict with parts {}
+    set t "wuchop size: [dict get $cfg chip] (tables: [join [lmap {c tab} $tabs {string cat $c " " [file tail [dict get $tab path]]}] {, }])\n"
+    set absent [lmap c [dict keys [dict get [core_table] conditions corners]] {expr {[dict exists $tabs $c] ? [continue] : $c}}]
+    if {[llength $absent]} { append t "no tables of [join $absent {, }]: their corner checks are not made\n" }
+    if {[dict size $adj]} { append t "corrections from the closing simulation: $adj\n" }
+    append t "\ntargets: gain [dict get $cfg target.gain] dB, noise [$F [dict get $cfg target.noise] V/rtHz] at fchop [$F [dict get $cfg fchop] Hz],\
+        bandwidth [$F [dict get $cfg target.bw] Hz], phase margin [dict get $cfg target.pm] deg; from the chip's tables: CL [$F [dict get $facts cl] F],\
+        supply budget [$F [dict get $facts idd] A], static 10 Hz noise of the first stage <= [expr {[dict get $facts noise10] eq "" ? "-" : [$F [dict get $facts noise10] V/rtHz]}]\n"
+    append t "\n1. noise -> gm1, the pair and its loads (pair pfet [choice pair wf] um fingers at gm/ID [choice pair gmid];\
+        loads nfet [choice load wf] um fingers, L [dict get $fs l3] um, gm/ID [choice load gmid]; noise gain [choice ng value]):\n"
+    foreach l [dict get $fs log] { append t "   $l\n" }
+    append t "   chosen: pair L [dict get $fs l1] um, [dict get $fs nf1] x [choice pair wf] um; loads [dict get $fs nf3] x [choice load wf] um / [dict get $fs l3] um;\
+        node 1 at [format %.3f [dict get $fs vd1]] V (the second stage's VGS)\n"
+    append t "   gm1 needed [$F [format %.4g [dict get $fs gm1_req]] S], sized [$F [format %.4g [dict get $fs gm1]] S] ([format %.3f [expr {[dict get $fs id1] * 1e6}]] uA a side)\n"
+    append t "   input noise at fchop (x noise gain), with the PTAT's current at each corner:"
+    dict for {c f} [dict get $fs corners] {
+        append t [format " %s %.1f nV/rtHz (gm1 %.2f uS)" $c [expr {[dict get $f noise] * [dict get $cap ng] * 1e9}] [expr {[dict get $f gm1] * 1e6}]]
+    }
+    append t "; static 10 Hz (no noise gain) [format %.0f [expr {[dict get $fs corners $nominal noise10] * 1e9}]] nV/rtHz\n"
+    append t "\n2. bias: ibias [$F [choice bias ibias] A] into [choice bias nf] x [choice bias wf]/[choice bias l] um; tail [dict get $fs tnf] fingers = [$F [expr {2 * [dict get $fs id1]}] A]\n"
+    append t "\n3. gain -> Cin/Cfb: [dict get $cap nin]:[dict get $cap nfb] units of a [dict get $cap side] um MiM square ([$F [format %.4g [dict get $cap cu]] F]):\
+        Cin [$F [format %.4g [dict get $cap cin]] F] (>= [$F [format %.4g [dict get $cap cin_min]] F] for the noise gain), Cfb [$F [format %.4g [dict get $cap cfb]] F];\
+        Cp [$F [format %.4g [dict get $fs cp]] F]; noise gain [format %.4f [dict get $cap ng]], beta [format %.5f [dict get $cap beta]];\
+        gain [format %.3f [expr {20 * log10([dict get $cap ratio])}]] dB (target [dict get $cfg target.gain])\n"
+    set bw [expr {[dict get $cap beta] * [dict get $fs gm1] / (2 * acos(-1) * [dict get $cm cm])}]
+    append t "\n4. bandwidth -> Cm = beta gm1/(2 pi BW) = [$F [format %.4g [dict get $cm want]] F]: [dict get $cm n] units of [dict get $cm side] um\
+        ([$F [format %.4g [dict get $cm cm]] F]); closed-loop bandwidth [$F [format %.4g $bw] Hz];\
+        ripple tau/Tcp = fchop/(pi BW) = [format %.2f [expr {[dict get $cfg fchop] / (acos(-1) * $bw)}]]\n"
+    append t "\n5. phase margin -> gm2 (designed for [dict get $ss pm_design] deg): second stage [dict get $ss np] x [$F [dict get $ss unit] A] =\
+        [$F [dict get $ss i2] A] a side, n2 [dict get $ss nf2] x [choice n2 wf] um / [choice n2 l] um; CMFB: [dict get $ss ldc] load finger(s) driven,\
+        nb/tails/Z [format %.3f [dict get $ss wnb]] um wide\n"
+    dict for {c r} [dict get $ss corners] {
+        append t [format "   %s: gm2 %.3f uS >= %.3f (differential loop %.3f, CM loop %.3f: G_cm %.2f uS, pZ %.0f kHz, theta %.1f deg); CL' %.3f pF; hand PM: differential %.1f deg at %.0f Hz, CM %.1f deg at %.1f kHz (Rm's zero %+.1f deg); CMFB tail VDS %.0f mV (VDSAT %.0f)\n" \
+            $c [expr {[dict get $r gm2] * 1e6}] [expr {[dict get $r req] * 1e6}] [expr {[dict get $r req_dm] * 1e6}] [expr {[dict get $r req_cm] * 1e6}] \
+            [expr {[dict get $r gcm] * 1e6}] [expr {[dict get $r pz] / 1e3}] [dict get $r theta] [expr {[dict get $r clp] * 1e12}] \
+            [dict get $r pm_dm] [dict get $r fc_dm] [dict get $r pm_cm] [expr {[dict get $r fc_cm] / 1e3}] [dict get $r zr] \
+            [expr {[dict get $r vds_ct] * 1e3}] [expr {[dict get $r vdsat_ct] * 1e3}]]
+    }
+    set gm2 [dict get $ss corners $nominal gm2]
+    append t "\n6. Rm = 1/gm2 = [$F [format %.4g [dict get $rm want]] ohm]: [dict get $rm n] x res_xhigh_po [dict get $rm w] x [dict get $rm l] um =\
+        [$F [format %.4g [dict get $rm r]] ohm] (residual [format %+.2f [expr {100 * ([dict get $rm r] * $gm2 - 1)}]] % of 1/gm2)\n"
+    append t [ripple_text $cfg $fs $cap $cm $ss $rm [dict get $facts cl]]
+    append t "\n7. PTAT: branch current ibias/[choice ptat out] = [$F [dict get $ptat iu] A]; R1 = VT ln [choice ptat n] / I x [choice ptat corr] =\
+        [$F [format %.4g [dict get $ptat r]] ohm] (VT [format %.2f [expr {[dict get $ptat vt] * 1e3}]] mV): [dict get $ptat k] x res_xhigh_po [dict get $ptat w] x [dict get $ptat l] um\
+        ([$F [format %.4g [dict get $ptat rv]] ohm]); a PTAT current keeps gm1 = ID/(n UT) of a weak-inversion pair steady\n"
+    set tot 0.0
+    append t "\n8. supply current at $nominal:\n"
+    dict for {k v} $budget { append t [format "   %-40s %6.3f uA\n" $k [expr {$v * 1e6}]]; set tot [expr {$tot + $v}] }
+    lassign [hot_factor] hf hot
+    set hi [expr {$tot * $hf}]
+    append t [format "   %-40s %6.3f uA\n" "total at $nominal" [expr {$tot * 1e6}]]
+    append t [format "   %-40s %6.3f uA of %.3f uA (%s)\n" "total at $hot C (every branch ~T: x[format %.3f $hf])" [expr {$hi * 1e6}] [expr {[dict get $facts idd] * 1e6}] \
+        [expr {$hi <= [dict get $facts idd] ? "[format %.1f [expr {100 * (1 - $hi / [dict get $facts idd])}]] % margin" : "OVER the budget"}]]
+    append t "\ndesign choices (::wuchop::size::choices):\n"
+    dict for {k v} $choices { append t "   $k: [dict remove $v why] -- [dict get $v why]\n" }
+    return $t
+}
+
+# ripple_text CFG FS CAP CM SS RM -- what the ripple model predicts for this design at a 1 mV
+# offset: regime and peak-to-peak with Rm as sized and with Rm x 4 (the brief's planted fault).
+proc ::wuchop::size::ripple_text {cfg fs cap cm ss rm cl} {
+    variable nominal
+    set gm2 [dict get $ss corners $nominal gm2]
+    set p [dict create gm1 [dict get $fs gm1] gm2 $gm2 cm [dict get $cm cm] rm [dict get $rm r] \
+        cin [dict get $cap cin] cfb [dict get $cap cfb] cp [dict get $fs cp] cl $cl \
+        fchop [dict get $cfg fchop] vos 1e-3 \
+        ro1 [expr {1.0 / ([dict get $fs corners $nominal gds1] + [dict get $fs corners $nominal gds3])}] \
+        ro2 [expr {1.0 / [dict get $ss corners $nominal gds2]}]]
+    set a [::wuchop::ripple::report $p]
+    dict set p rm [expr {4 * [dict get $rm r]}]
+    set b [::wuchop::ripple::report $p]
+    return [format "   ripple at Vos = 1 mV: %s, %.2f mV pp (step %.3f mV); with Rm x 4: %.2f mV pp (%+.0f %%, step %.2f mV)\n" \
+        [dict get $a regime] [expr {[dict get $a exact] * 1e3}] [expr {abs([dict get $a step]) * 1e3}] \
+        [expr {[dict get $b exact] * 1e3}] [expr {100 * ([dict get $b exact] / [dict get $a exact] - 1)}] [expr {abs([dict get $b step]) * 1e3}]]
+}
+
+# total_idd PARTS -- the budget's total at the nominal corner (A).
+proc ::wuchop::size::total_idd {parts} {
+    return [tcl::mathop::+ {*}[dict values [dict get $parts budget]]]
+}
+
+# hot_factor -- how much more every current is at the hottest corner of the core's table: all
+# branches mirror the PTAT reference, whose current goes as T.
+proc ::wuchop::size::hot_factor {} {
+    variable nominal
+    set c [dict get [core_table] conditions corners]
+    set tn [expr {[dict get $c $nominal temp] + 273.15}]
+    set hot [tcl::mathfunc::max {*}[lmap {r rc} $c {dict get $rc temp}]]
+    return [list [expr {($hot + 273.15) / $tn}] $hot]
+}
+
+# ---------------------------------------------------------------------------- closed by simulation
+
+# misses CFG D RES -- what the simulated core (RES: dict run -> core result) misses of the sized
+# design D and the targets: a list of {what corrections text}, corrections a dict for `chain`'s ADJ
+# (noise: power factor on the noise target; pm: deg more; r: factor on R1); empty when all hold.
+proc ::wuchop::size::misses {cfg d res} {
+    set out {}
+    set target [dict get $cfg target.noise]
+    set pmt [dict get $cfg target.pm]
+    set worstn 0; set wn ""
+    set worstpm 1e9; set wp ""
+    set lowg 1e9; set wg ""
+    dict for {run r} $res {
+        set f [dict get $r figures]
+        set n [expr {[dict get $f noise_fchop] * 1e-9}]
+        if {$n / $target > $worstn} { set worstn [expr {$n / $target}]; set wn $run }
+        foreach k {pm pm_cm} {
+            if {[dict get $f $k] < $worstpm} { set worstpm [dict get $f $k]; set wp "$run $k" }
+        }
+        set g [expr {[dict get $f gm1] * 1e-6 / [dict get $d sized.gm1]}]
+        if {$g < $lowg} { set lowg $g; set wg $run }
+    }
+    if {$worstn > 1.0} {
+        lappend out [list noise [dict create noise [expr {$worstn ** 2 * 1.02}]] \
+            [format "noise %.1f nV/rtHz at %s over the target %.1f: the first stage's current raised by %.1f %%" \
+                [expr {$worstn * $target * 1e9}] $wn [expr {$target * 1e9}] [expr {100 * ($worstn ** 2 * 1.02 - 1)}]]]
+    } elseif {$lowg < 1.0} {
+        lappend out [list gm1 [dict create noise [expr {1.02 / $lowg}]] \
+            [format "gm1 at %s %.1f %% under the sized %.2f uS: the first stage's current raised" $wg [expr {100 * (1 - $lowg)}] [expr {[dict get $d sized.gm1] * 1e6}]]]
+    }
+    if {$worstpm < $pmt} {
+        lappend out [list pm [dict create pm [expr {$pmt - $worstpm + 1.0}]] \
+            [format "phase margin %.1f deg (%s) under the target %.1f: gm2 sized for %.1f deg more" $worstpm $wp $pmt [expr {$pmt - $worstpm + 1.0}]]]
+    }
+    if {[dict exists $res tt]} {
+        set ib [::wuchop::util::dget [dict get $res tt] ibias_A ""]
+        if {$ib ne "" && abs($ib / [dict get $d ibias] - 1) > 0.02} {
+            lappend out [list r [dict create r [expr {$ib / [dict get $d ibias]}]] \
+                [format "the PTAT gives %.3f uA at tt against %.3f uA: R1 scaled by %.4f" [expr {$ib * 1e6}] [expr {[dict get $d ibias] * 1e6}] [expr {$ib / [dict get $d ibias]}]]]
+        }
+    }
+    return $out
+}
+
+# measured_text RES D -- the simulated figures of the sized core, a line a run.
+proc ::wuchop::size::measured_text {res d} {
+    set t ""
+    dict for {run r} $res {
+        set f [dict get $r figures]
+        append t [format "   %s: gm1 %.2f uS (sized >= %.2f), gm2 %.3f uS (>= %.3f), PM %.1f deg at %.0f Hz, CMFB PM %.1f deg at %.1f kHz, loop gain %.1f dB, noise %.1f nV/rtHz at fchop, %.1f at 10 Hz, supply %.3f uA, worst margin %.0f mV%s\n" \
+            $run [dict get $f gm1] [expr {[dict get $d sized.gm1] * 1e6}] [dict get $f gm2] [expr {[dict get $d sized.gm2] * 1e6}] \
+            [dict get $f pm] [dict get $f fc] [dict get $f pm_cm] [expr {[dict get $f fc_cm] / 1e3}] [dict get $f loop_gain] \
+            [dict get $f noise_fchop] [dict get $f noise_10] [dict get $f idd] [dict get $f sat_margin] \
+            [expr {[dict exists $f gm1_drift] ? [format ", gm1 over -40..85 C within %.2f %%" [dict get $f gm1_drift]] : ""}]]
+    }
+    return $t
+}
+
+# close CFG CFGPATH JOBDIR TABS R -- the sizer's closing loop: simulate the sized core with its
+# bias at the spec's corners (build/JOB/size/iterK), hold it against the targets, re-size with the
+# corrections `misses` gives, at most `iterations` rounds. Returns R (chain's dict) of the last
+# round with its report extended by what each round measured, and `closing` (one line).
+proc ::wuchop::size::close {cfg cfgpath jobdir tabs r} {
+    variable iterations
+    set adj [dict create]
+    set log ""
+    for {set k 1} {$k <= $iterations} {incr k} {
+        set d [dict get $r design]
+        set cfgk [dict merge $cfg $d]
+        set runs [dict keys [dict get [::wuchop::core::conditions] corners]]
+        set res [::wuchop::core::run $cfgk $jobdir $runs [::wuchop::sim::ncpu] size/iter$k]
+        append log "round $k: simulated ([join $runs { }]):\n[measured_text $res $d]"
+        set m [misses $cfg $d $res]
+        if {![llength $m]} {
+            append log "round $k: every target met; the design stands\n"
+            dict set r closing "converged in $k round(s)"
+            dict set r measured $res
+            dict set r report "[dict get $r report]\nclosed by simulation (lib/wuchop/corebench.tcl, at most $iterations rounds):\n$log"
+            return $r
+        }
+        foreach x $m {
+            lassign $x what c text
+            append log "   miss: $text\n"
+            dict for {ck cv} $c {
+                set old [::wuchop::util::dget $adj $ck [expr {$ck eq "pm" ? 0 : 1.0}]]
+                dict set adj $ck [expr {$ck eq "pm" ? $old + $cv : $old * $cv}]
+            }
+        }
+        if {$k < $iterations} { set r [chain $cfg $tabs $adj] }
+    }
+    dict set r closing "NOT converged after $iterations rounds: [join [lmap x $m {lindex $x 2}] {; }]"
+    dict set r measured $res
+    dict set r report "[dict get $r report]\nclosed by simulation (lib/wuchop/corebench.tcl, at most $iterations rounds):\n$log"
+    return $r
+}
+
+# ---------------------------------------------------------------------------- CLI
+
+# size: wuchop size ?-config C? ?-run JOB? ?-tables DIR? ?-close 0|1? -- size the chip from its
+# targets and the gm/ID tables (build/JOB/gmid, or DIR); write build/JOB/size/design.cfg and
+# report.txt; with -close 1 (the default) simulate the sized core and re-size from what it
+# measured (`close`).
+proc ::wuchop::cli::size {opts} {
+    set cfgpath [dict get $opts -config]
+    set cfg [::wuchop::config::load $cfgpath]
+    set jobdir [file dirname [job $opts $cfg size]]
+    set tdir [expr {[dict exists $opts -tables] ? [dict get $opts -tables] : [file join $jobdir gmid]}]
+    set tabs [::wuchop::size::tables $cfg $tdir]
+    set r [::wuchop::size::chain $cfg $tabs]
+    set close [expr {[dict exists $opts -close] ? [dict get $opts -close] : 1}]
+    if {$close ni {0 1}} { ::wuchop::util::die "option -close: '$close'; expected 0 or 1" }
+    set notes [list "tables: $tdir"]
+    if {$close} {
+        set r [::wuchop::size::close $cfg $cfgpath $jobdir $tabs $r]
+        lappend notes "closed by simulation: [dict get $r closing]"
+    }
+    set rep [dict get $r report]
+    set tot [expr {[::wuchop::size::total_idd [dict get $r parts]] * [lindex [::wuchop::size::hot_factor] 0]}]
+    set p [::wuchop::design::write $jobdir $cfgpath $cfg [dict get $r design] $notes]
+    ::wuchop::util::write_atomic [file join $jobdir size report.txt] $rep
+    puts -nonewline $rep
+    puts "size: design $p; report [file join $jobdir size report.txt]"
+    set budget [dict get $r parts facts idd]
+    if {[string match NOT* [::wuchop::util::dget $r closing ""]]} {
+        ::wuchop::util::die "size: [dict get $r closing] (design and report written: $p)" SIZE
+    }
+    if {$tot > $budget} {
+        ::wuchop::util::die "size: the sized core and bias draw [::wuchop::schema::fmt [format %.4g $tot] A] at the hottest corner, over the budget [::wuchop::schema::fmt $budget A] (the chip's supply_current row)" SIZE
+    }
+}

@@ -1,0 +1,69 @@
+# core specification table: the two-stage Miller core of the CCIA with its PTAT bias, as `wuchop
+# size` sized it, simulated by `wuchop sim` (lib/wuchop/corebench.tcl) in the closed loop it will
+# serve: Cin/Cfb from the sized design as ideal bench capacitors, CL on each output, d1 tied to g2
+# (the chopper's place). Read by `wuchop spec` in an empty safe interpreter (keys:
+# lib/wuchop/spec.tcl).
+#
+# The limits that depend on the chip are read from the configuration and its sized design
+# (@KEY, one place each): the targets the sizer designed for (@target.*) and what its chain says
+# the design needs (@sized.*: gm1 for the noise target, gm2 for both loops' phase margin, the loop
+# gain for the gain-error budget, the supply budget of the chip's table). So a target changed
+# in the configuration moves the row with it: halve target.noise and a design sized for the old
+# target fails the noise row. Every row's figure is measured a second time by another analysis
+# (wuchop xcheck, ::wuchop::xcheck::methods).
+
+table {cell core title "two-stage Miller core with its PTAT bias (sub-block table, sized by wuchop size)"}
+
+# The core runs at the chip's conditions: 1.8 V, CL 4.5 pF at each output (the brief), the corners
+# of the chip's table; the bias is the PTAT itself (no ideal current), so the corners see its
+# current (~T). The gm/ID tables are swept at these corners too (plus tt at -40 and 85 C for the
+# bias, and sf, fs at 27 C).
+conditions {
+    supply  1.8
+    load    4.5e-12
+    corners {tt {section tt temp 27} ss {section ss temp -40} ff {section ff temp 85}}
+}
+
+row gm1 {figure gm1 unit uS min @sized.gm1 max @sized.gm1_max runs {tt ss ff}
+    reason "the noise chain's gm1 (ID1 from target.noise, at the pair's gm/ID): the PTAT holds a moderate-inversion gm within a few % over corners (hand: gm = ID/(n UT), ID ~ T); above 1.25x the sized value the tail current breaks the budget and the CMFB loop's G_cm grows"
+    how ".op gm of M1 (one input device); second: the first stage's short-circuit transconductance from an .ac"}
+
+row gm1_drift {figure gm1_drift unit % max 5 runs {tt}
+    reason "the issue's 5 %: with ID ~ T a weak-inversion gm is flat; the pair at gm/ID ~17 (moderate inversion) wants ID ~ T^0.85: pure PTAT gives ~ -1.5 / +2.7 % (measured on the reference alone), under 5 %"
+    how "tt: .op at 27, -40 and 85 C (option temp), the largest |gm1(T)/gm1(27 C) - 1|; second: the same from the .ac transconductance"}
+
+row gm2 {figure gm2 unit uS min @sized.gm2 runs {tt ss ff}
+    reason "both loops need gm2 >= k G CL'/Cm for the target phase margin (the sizer's worst corner): differential G = beta gm1 (k 1.5), common mode G_cm of the CMFB chain (k ~1.7)"
+    how ".op gm of M5; second: the second stage's short-circuit transconductance from an .ac"}
+
+row pm {figure pm unit deg min @target.pm runs {tt ss ff}
+    reason "differential loop at the CCIA's beta ~ 1/110: crossover beta gm1/(2 pi Cm) ~ 2 kHz against p2 = gm2/(2 pi CL') ~ 110 kHz: ~89 deg; 60 deg (the issue) holds with a wide margin"
+    how "Middlebrook double injection (voltage and current) in the d1/g2 gap, differential; PM at |T| = 1; second: 90 - atan(fc/p2) + atan(2 pi fc Cm (Rm - 1/gm2)) with p2 from the .op"}
+
+row pm_cm {figure pm_cm unit deg min @target.pm runs {tt ss ff}
+    reason "the CMFB loop has no 1/beta: crossover G_cm/(2 pi Cm) ~ 40 kHz against p2 ~ 110 kHz and pZ ~ 0.85 MHz: ~67 deg (hand, the sizer's report); this loop sets gm2, and a CL doubled at the same gm2 drops it ~12 deg"
+    how "Middlebrook double injection in the d1/g2 gap, common mode; second: the closed common-mode loop's .ac peaking (or the overshoot of a vocm step), converted to a phase margin"}
+
+row loop_gain {figure loop_gain unit dB min @sized.loop_gain runs {tt ss ff}
+    reason "gain error 20 log(1 + 1/T) <= 0.1 dB (a fifth of the brief's +-0.5 dB) needs T >= 38.7 dB; hand: A0 = A1 A2 ~ 100 dB, beta ~ 1/110 (DC, the pair's Cgd Miller-multiplied): ~59 dB"
+    how "the differential Middlebrook T at 1 mHz (its DC plateau); second: series voltage injection between each output and its Cfb"}
+
+row noise {figure noise_fchop unit nV/rtHz max @target.noise floor 10 runs {tt ss ff}
+    reason "the sizer's chain puts the static input noise at fchop (noise gain included) at or under target.noise at every corner (hand: 2 NG^2 [Sv1 + (gm3/gm1)^2 Sv3]); floor: the pair's channel noise at the whole budget in weak inversion (10.4 nV/rtHz at -40 C)"
+    how ".noise of the closed loop, v(outp,outn) referred to the differential input source through Cin, at fchop; second: the output noise over |H| of a separate .ac"}
+
+row supply_current {figure idd unit uA max @sized.idd floor 0.5 runs {tt ss ff}
+    reason "the chip's supply budget (its supply_current row) for core and bias; the sizer's branch sum is ~7.5 uA at tt; the PTAT gives +19 % current at 85 C in the mirrors it feeds"
+    how ".op supply current of core and PTAT; second: the mean over a short transient at DC"}
+
+row sat_margin {figure sat_margin unit mV min 50 runs {tt ss ff}
+    reason "every signal and bias device saturated by 50 mV (the CMFB tails are the tightest: vocm - VGS(sense) - VDSAT ~ 100 mV at ss -40 C, hand); the PTAT's start-up and guard devices are off or in triode by design and not held"
+    how "worst |VDS| - VDSAT at the .op; second: |V(D) - V(S)| from node voltages minus vdsat, the same worst device"}
+
+row out_cm {figure out_cm unit mV max 50 abs 1 runs {tt ss ff}
+    reason "the CMFB's loop gain (~85 dB) holds the output common mode at vocm; 50 mV covers the sense pairs' systematic imbalance (~10 mV measured) and leaves the swing"
+    how "(v(outp) + v(outn))/2 - vocm at the .op; second: the same at the end of a transient from the .op"}
+
+row bandwidth {figure bw unit Hz min @sized.bw class stretch runs {tt ss ff}
+    reason "beta gm1/(2 pi Cm) = target.bw (2 kHz for ecg-lead) by construction; held against the chip's bandwidth row (1 kHz, stretch)"
+    how "closed-loop .ac, -3 dB of v(outp,outn) against its low-frequency gain; second: 0.35 over the 10-90 % rise time of a small differential step"}

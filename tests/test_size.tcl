@@ -1,0 +1,189 @@
+# The sizer (issue 7): `wuchop size` from the configuration's targets and the gm/ID tables to every
+# device (the committed fixture, tests/cases/gmid, lets it run without a sweep), its design file
+# and its report; the faults the issue plants, each failing its row of spec/core.tcl in
+# simulation; and the errors of bad inputs (missing or stale tables, a stale or broken design).
+
+set ::size_cfg [file join $::ROOT configs ecg-lead.cfg]
+set ::size_fx [file join $::ROOT tests cases gmid]
+
+# size_job JOB ?CFG? -- `wuchop size -run JOB -tables <fixture> -close 0`: {rc output design}.
+proc size_job {job {cfg ""}} {
+    if {$cfg eq ""} { set cfg $::size_cfg }
+    lassign [sh bin/wuchop size -config $cfg -run $job -tables $::size_fx -close 0] rc out
+    set d {}
+    set p [::wuchop::design::path [::wuchop::util::run_dir $job]]
+    if {[file exists $p]} { set d [::wuchop::config::read_design $p] }
+    return [list $rc $out $d]
+}
+
+# derived_cfg NAME CHANGES -- a copy of the shipped configuration in build/test-size-NAME/ with
+# CHANGES (key -> text); returns its path.
+proc derived_cfg {name changes} {
+    set dir [::wuchop::util::run_dir test-size-$name]
+    return [::wuchop::config::derive $::size_cfg $dir/fault-$name.cfg $changes]
+}
+
+test size-fixture-writes-design-and-report {
+    lassign [size_job test-size-fx] rc out d
+    expect {$rc == 0} "size exit 0: $out"
+    foreach step {{1. noise -> gm1} {2. bias} {3. gain -> Cin/Cfb} {4. bandwidth -> Cm} {5. phase margin -> gm2} {6. Rm = 1/gm2} {7. PTAT} {8. supply current}} {
+        expect {[string first $step $out] >= 0} "the report has step '$step'"
+    }
+    expect {[string match "*no tables of ss, ff: their corner checks are not made*" $out]} "the fixture's missing corners are said"
+    # every key of the design schema, checked when read back
+    expect {[dict size $d] == [dict size [::wuchop::design::schema]]} "every design key: [dict size $d] of [dict size [::wuchop::design::schema]]"
+    expect {[dict get $d ota1.pair.nf] % 2 == 0 && [dict get $d ota1.pair.nf] >= 2} "even pair fingers: [dict get $d ota1.pair.nf]"
+    expect {[dict get $d cap.in.n] == 100 && [dict get $d cap.fb.n] == 1} "Cin/Cfb = 100 units: [dict get $d cap.in.n]:[dict get $d cap.fb.n]"
+    expect {abs([dict get $d sized.cin] / [dict get $d sized.cfb] - 100) < 1e-6} "Cin/Cfb ratio 100 (40 dB)"
+    expect {[dict get $d sized.gm1] > 5e-6 && [dict get $d sized.gm1] < 200e-6} "gm1 from the noise target: [dict get $d sized.gm1]"
+    expect {[regexp {residual ([-+][0-9.]+) % of 1/gm2} $out -> res] && abs($res) < 1.0} "Rm within 1 % of 1/gm2"
+    expect {[regexp {total at (-?[0-9]+) C [^\n]* ([0-9.]+) uA of ([0-9.]+) uA} $out -> hot tot bud] && $tot <= $bud} "the supply budget holds at the hottest corner"
+}
+
+# The same configuration sized twice gives the same design (no hidden state), and the fixture is
+# the slice of the full table the sizer reads: sized on the full tt table alone, the same design.
+test size-is-repeatable-and-the-fixture-is-exact {
+    lassign [size_job test-size-fx2] rc out d2
+    lassign [size_job test-size-fx] rc1 out1 d1
+    expect {$rc == 0 && $d1 eq $d2} "the same design twice"
+    set full [file join $::ROOT build test-sized gmid tt_27.tcl]
+    expect {[file exists $full]} "the flow's full tt table exists ($full; test_flow runs first)"
+    set dir [::wuchop::util::run_dir test-size-full/tables]
+    file copy -force $full $dir/tt_27.tcl
+    lassign [sh bin/wuchop size -config $::size_cfg -run test-size-full -tables $dir -close 0] rc out
+    expect {$rc == 0} "sized on the full tt table: $out"
+    set d3 [::wuchop::config::read_design [::wuchop::design::path [::wuchop::util::run_dir test-size-full]]]
+    foreach k [dict keys $d1] {
+        if {$k in {config config_sha chip}} continue
+        expect {[dict get $d1 $k] == [dict get $d3 $k]} "$k: fixture [dict get $d1 $k], full table [dict get $d3 $k]"
+    }
+}
+
+# A noise target halved gives a bigger pair (more fingers at more current: gm1 x ~4).
+test size-noise-target-halved-gives-a-bigger-pair {
+    lassign [size_job test-size-fx] rc out d
+    set noise [dict get [::wuchop::config::load $::size_cfg] target.noise]
+    set cfg [derived_cfg halfnoise [list target.noise [::wuchop::schema::fmt [expr {$noise / 2}] V/rtHz]]]
+    lassign [size_job test-size-halfnoise $cfg] rc2 out2 d2
+    expect {[dict size $d2]} "a design was written even if over budget: $out2"
+    set w1 [expr {[dict get $d ota1.pair.nf] * [dict get $d ota1.pair.w]}]
+    set w2 [expr {[dict get $d2 ota1.pair.nf] * [dict get $d2 ota1.pair.w]}]
+    expect {$w2 > 2 * $w1} "pair width $w2 vs $w1"
+    expect {[dict get $d2 ota1.tail.nf] > 2 * [dict get $d ota1.tail.nf]} "tail current: [dict get $d2 ota1.tail.nf] vs [dict get $d ota1.tail.nf] fingers"
+    expect {[dict get $d2 sized.gm1] > 3 * [dict get $d sized.gm1]} "gm1 needed: [dict get $d2 sized.gm1] vs [dict get $d sized.gm1]"
+    # four times the current does not fit the 8 uA budget: the sizer says so and fails
+    expect {$rc2 == 1 && [string match "*over the budget*" $out2]} "over the budget, exit 1 (got $rc2)"
+}
+
+# Bad inputs: missing or stale tables, a stale or broken design, each a clear error.
+test size-missing-tables-is-an-error {
+    lassign [sh bin/wuchop size -config $::size_cfg -run test-size-notab -tables /nonexistent/gmid] rc out
+    expect {$rc == 1 && [string match "*gm/ID table /nonexistent/gmid/tt_27.tcl missing: run `wuchop gmid` (make gmid) first*" $out]} "names the table and what to run: $out"
+}
+
+test size-stale-table-is-an-error {
+    set dir [::wuchop::util::run_dir test-size-stale/tables]
+    set t [::wuchop::util::read_file $::size_fx/tt_27.tcl]
+    regsub -line {^fchop .*$} $t {fchop 20000.0} t
+    ::wuchop::util::write_atomic $dir/tt_27.tcl $t
+    lassign [sh bin/wuchop size -config $::size_cfg -run test-size-stale -tables $dir -close 0] rc out
+    expect {$rc == 1 && [string match "*swept for fchop 20000.0 Hz, the configuration has 10000.0 Hz: stale table*" $out]} "stale fchop refused: $out"
+}
+
+test size-design-missing-or-stale-is-an-error {
+    lassign [sh bin/wuchop schematic -config $::size_cfg -run test-size-nodesign] rc out
+    expect {$rc == 1 && [string match "*no sized design*run `wuchop size*" $out]} "no design: $out"
+    set cfg [derived_cfg staledesign {}]
+    lassign [size_job test-size-staledesign $cfg] rc out d
+    expect {$rc == 0} "sized: $out"
+    # the configuration changes after sizing: every later step refuses the old design
+    set t [::wuchop::util::read_file $cfg]
+    expect {[regsub -line {^target.bw .*$} $t "target.bw         3kHz" t] == 1} "the bandwidth target changed in the copy"
+    ::wuchop::util::write_atomic $cfg $t
+    lassign [sh bin/wuchop schematic -config $cfg -run test-size-staledesign] rc out
+    expect {$rc == 1 && [string match "*stale sized design*expected `wuchop size`*" $out]} "stale design refused: $out"
+}
+
+foreach {name change pat} {
+    offgrid {ota1.pair.l 4.0001um} "*key ota1.pair.l: '4.0001um' is off the 5 nm grid*"
+    odd     {ota1.pair.nf 7}      "*key ota1.pair.nf: 7 is odd; expected an even number*"
+    unit    {ibias 1uV}           "*key ibias: unit 'uV' where A was expected*"
+    range   {core.cm.n 5000}      "*key core.cm.n: '5000' is out of range*"
+} {
+    test size-broken-design-is-refused-$name [string map [list @c $change @p $pat] {
+        lassign [size_job test-size-fx] rc out d
+        set src [::wuchop::design::path [::wuchop::util::run_dir test-size-fx]]
+        set dst [file join [::wuchop::util::run_dir test-size-broken] design.cfg]
+        ::wuchop::design::derive $src $dst [list @c]
+        set msg [expect_error {::wuchop::config::read_design $dst} "@p"]
+        expect {[string match "$dst: *" $msg]} "names the file: $msg"
+    }]
+}
+
+# ---------------------------------------------------------------------------- closed by simulation
+# The faults of the issue, each simulated on the shared sized design (build/test-sized) in its own
+# run folder and held against its row of spec/core.tcl (limits resolved from the configuration
+# and the design the run used).
+
+# core_fault JOB CHANGES CFGCHANGES RUNS OVER -- the shared design with design keys CHANGES and
+# configuration keys CFGCHANGES (both text) in build/JOB, its core simulated at RUNS with bench
+# parameters OVER; returns {cfg results table}.
+proc core_fault {job changes cfgchanges runs {over {}}} {
+    set cfg [seed $job]
+    set dir [::wuchop::util::run_dir $job]
+    if {[dict size $changes]} {
+        ::wuchop::design::derive [::wuchop::design::path [::wuchop::util::run_dir $::sized_job]] [::wuchop::design::path $dir] $changes
+    }
+    set cfgpath [file join $::ROOT configs ecg-lead.cfg]
+    set c [::wuchop::design::sized [list -config $cfgpath -run $job]]
+    dict for {k v} $cfgchanges { lassign [::wuchop::schema::check $k $v] st val; dict set c $k $val }
+    set res [::wuchop::core::run $c $dir $runs 3 "" $over]
+    set t [::wuchop::spec::resolve [::wuchop::spec::load [file join $::ROOT spec core.tcl]] $c]
+    return [list $c $res $t]
+}
+
+# verdicts T RES ROW -- {run status value} of ROW of table T on results RES.
+proc verdicts {t res row} {
+    set lines [::wuchop::spec::check $t $res {}]
+    return [lmap l $lines {expr {[dict get $l row] eq $row && [dict exists $res [dict get $l run]] ? [list [dict get $l run] [dict get $l status] [dict get $l value]] : [continue]}}]
+}
+
+test size-shipped-design-meets-its-core-rows {
+    lassign [core_fault test-size-shipped {} {} {tt ss ff}] c res t
+    foreach {name r} [dict get $t rows] {
+        foreach v [verdicts $t $res $name] {
+            lassign $v run st val
+            expect {$st eq "pass"} "core/$name at $run: $val ([dict get $r unit]) against [::wuchop::spec::limit_text $r]: $st"
+        }
+    }
+}
+
+test size-noise-target-halved-old-pair-fails-the-noise-row {
+    set noise [dict get [::wuchop::config::load $::size_cfg] target.noise]
+    lassign [core_fault test-size-halfnoise-sim {} [list target.noise [::wuchop::schema::fmt [expr {$noise / 2}] V/rtHz]] {tt}] c res t
+    lassign [lindex [verdicts $t $res noise] 0] run st val
+    expect {$st eq "FAIL"} "noise $val nV/rtHz against the halved target [dict get $t rows noise max]: $st"
+}
+
+test size-cl-doubled-at-old-gm2-fails-the-phase-margin-row {
+    set cl [dict get [::wuchop::core::conditions] load]
+    lassign [core_fault test-size-cl2 {} {} {ss tt} [dict create cl [expr {2 * $cl}]]] c res t
+    set bad [lmap v [verdicts $t $res pm_cm] {expr {[lindex $v 1] eq "FAIL" ? $v : [continue]}}]
+    expect {[llength $bad] >= 1} "CL doubled: the CMFB loop's phase margin fails: [verdicts $t $res pm_cm]"
+    # the run says what it ran at
+    expect {abs([dict get $res tt load_F] - 2 * $cl) < 1e-18 && [dict get $res tt planted cl] == 2 * $cl} "the run records CL [dict get $res tt load_F]"
+}
+
+test size-ptat-resistor-quarter-fails-gm1-over-temperature {
+    set d [sized_design]
+    set l [::wuchop::schema::fmt [expr {[dict get $d ptat.r.l] / 4}] m]
+    lassign [core_fault test-size-rquarter [list ptat.r.l $l] {} {tt ss ff}] c res t
+    # gm1 at 27 C (tt), -40 C (ss) and 85 C (ff): the bias gives ~4x the current at every one
+    foreach g [verdicts $t $res gm1] {
+        expect {[lindex $g 1] eq "FAIL"} "gm1 at [lindex $g 0] with R1/4: [lindex $g 2] uS against [::wuchop::spec::limit_text [dict get $t rows gm1]]: [lindex $g 1]"
+    }
+    expect {[llength [verdicts $t $res gm1]] == 3} "three temperatures held"
+    set drift [dict get $res tt drift]
+    expect {[dict exists $res tt figures gm1_drift]} "gm1 measured at every temperature: $drift"
+    puts "  R1/4: gm1 [dict get $res tt figures gm1] uS, drift [dict get $res tt figures gm1_drift] %, ibias [dict get $res tt ibias_A] A"
+}

@@ -35,13 +35,26 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
 
 ## Code style
 - Tcl packages with namespaces; short procs whose names say what they return; one place per
-  fact: the config schema (`lib/wuchop/schema.tcl`), the ota1 device list
-  (`::wuchop::xschem::ota1_devices`), the spec tables (`spec/ecg-lead.tcl`, the brief's rows;
-  `spec/ota1.tcl`, the sub-block) with the conditions each run is simulated at, the layout rule dict
-  (`mag/ota1.tcl`), the ripple model's tolerances and options (`::wuchop::ripple`), the
-  macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`, `::wuchop::macro::tol`),
-  the second measurements and their tolerances (`::wuchop::xcheck::methods`, `::wuchop::xcheck::tol`).
-- A new spec row needs a second measurement in `::wuchop::xcheck::methods`: `wuchop xcheck`
-  (and its test) fail on a row without one.
-- Makefile targets are the interface to every step (`make drc`, `make lvs`, `make pex`, `make sim`).
+  fact: the config schema (`lib/wuchop/schema.tcl`: the chip's targets), the sized design's roles
+  (`::wuchop::design::roles`: every key `wuchop size` writes), the sizer's design choices with
+  their reasons (`::wuchop::size::choices`), the gm/ID grid and its cross-check points
+  (`::wuchop::gmid::grid`, `check_points`), the device lists (`::wuchop::xschem::ota1_devices`;
+  `::wuchop::core::devices` for core and ptat), the device kinds of the cell writer
+  (`::wuchop::xschem::kinds`), the spec tables (`spec/ecg-lead.tcl`, the brief's rows;
+  `spec/core.tcl`, `spec/ota1.tcl`, the sub-blocks) with the conditions each run is simulated at,
+  the layout rule dict (`mag/ota1.tcl`), the ripple model's tolerances and options
+  (`::wuchop::ripple`), the macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`,
+  `::wuchop::macro::tol`), the second measurements and their tolerances
+  (`::wuchop::xcheck::methods`, `::wuchop::xcheck::tol`; the core's own in
+  `::wuchop::corebench::methods`, `::wuchop::corebench::tol`).
+- Sizes are never typed: a configuration holds targets, `wuchop size` writes the design
+  (`build/<run>/size/design.cfg`), every later step reads both (`::wuchop::design::sized`). A limit
+  that depends on the chip is `@KEY` in its table (read from the configuration or the design).
+  Tests share one sized design (`build/test-sized`, made by `make size RUN=test-sized`) and copy it
+  into their own run folders (`seed JOB` in `tests/harness.tcl`); faults derive a copy
+  (`::wuchop::design::derive`).
+- A new spec row needs a second measurement in `::wuchop::xcheck::methods` (the core's: in
+  `::wuchop::corebench::methods`): `wuchop xcheck` (and its test) fail on a row without one.
+- Makefile targets are the interface to every step (`make gmid`, `make size`, `make drc`, `make lvs`,
+  `make pex`, `make sim`).
 - A new step is a proc `::wuchop::cli::<step>` taking the option dict of `bin/wuchop`.

@@ -5,13 +5,15 @@ SKY130. It is written in Tcl and drives ngspice 45, xschem 3.4, Magic 8.3 and ne
 `$PDK_ROOT/sky130A`, with models from `libs.tech/combined/sky130.lib.spice`. The brief is in
 `../shared/reference/brief.txt` and the working rules are in `DEVELOPERS.md`.
 
-**Status: the spine, the ripple model and the brief's table.** One cell, `ota1`, goes through
-every sign-off gate, each shown to fail just past its limit.
-`ota1` is the first stage of the ecg-lead two-stage Miller core, and the gates run from
-configuration to post-layout. The ripple model (brief requirement 1) is code, `wuchop ripple`,
-proven against ngspice on a linear macromodel over the brief's three sweeps (below). The brief's
-table for the ecg-lead CCIA is the spec; none of its rows is measured yet, and all stand in the
-unmet list. Later issues widen this: the full CCIA, gm/ID sizing and the hand-over views.
+**Status: the spine, the ripple model, the brief's table and the sizer.** wuchop sizes the
+two-stage Miller core of the CCIA and its PTAT bias from the configuration's targets and gm/ID
+tables it sweeps itself, and closes the sizing by simulating what it sized (`make size`, below).
+Three tables hold the results: `ota1` (the first stage alone, through every sign-off gate, each
+shown to fail just past its limit), `core` (the sized two-stage core with its bias, at three
+corners and over temperature) and the brief's own table for the ecg-lead CCIA, whose rows are
+not measured yet and stand in the unmet list. The ripple model (brief requirement 1) is code,
+`wuchop ripple`, proven against ngspice on a linear macromodel over the brief's three sweeps.
+Later issues widen this: the choppers and the whole CCIA, its layout, the hand-over views.
 
 ## Set-up and the two commands
 
@@ -34,15 +36,17 @@ miss:
 |---|---|---|
 | `make setup` | `tools/setup.sh`: Debian packages when missing, then `make tools` | a missing tool or kit is named |
 | `make check` | reads `configs/ecg-lead.cfg` against the schema | any bad key, unit or value: error naming the file, the key and what was expected |
-| `make sch` | writes `ota1.sch`; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as configured |
-| `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, ss -40 C, ff 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42) | a configuration whose supply, load or MC count and seed differ from the table's conditions |
+| `make gmid` | the gm/ID tables: one ngspice process (one model load) per kit section and temperature, `make -j` up to `nproc` at once; each table checked by single devices sized from it | a table promise off by more than 5 % |
+| `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corners | a target missed after 3 rounds; the supply budget over at the hottest corner |
+| `make sch` | writes `ota1.sch` from the sized design; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as sized |
+| `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, ss -40 C, ff 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42); the core with its PTAT bias at the corners of `spec/core.tcl` | a configuration whose supply, load or MC count and seed differ from the table's conditions |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
 | `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair and on the pair's bulk net (vdd) alone |
 | `make lvs` | Magic extraction vs the xschem netlist in netgen, and a finger check on the extraction | "Circuits match uniquely", no property errors, each of the six pins matched to itself; every device with the schematic's nf fingers of W/nf by L |
 | `make pex` | extraction with parasitic C (`cthresh 0`) | ngspice `.op` check |
 | `make postsim` | the tt benches on the PEX netlist | - |
 | `make xcheck` | every figure of the spec table, in every run, measured a second time by another analysis (below) | each pair within its written tolerance; a row without a second method fails |
-| `make spec` | holds every figure against `spec/ota1.tcl` (the sub-block) and `spec/ecg-lead.tcl` (the brief's rows), prints both tables with the brief's figures and the unmet list | a failing or missing row not in `spec/unmet.txt`; a listed row that is met; any NaN or sub-floor figure |
+| `make spec` | holds every figure against `spec/ota1.tcl` and `spec/core.tcl` (the sub-blocks) and `spec/ecg-lead.tcl` (the brief's rows), prints the tables with the brief's figures and the unmet list | a failing or missing row not in `spec/unmet.txt`; a listed row that is met; any NaN or sub-floor figure |
 | `make png` | a picture of the layout (KLayout) | - |
 | `make ripple` | the ripple model against the macromodel: 22 ngspice transients (three sweeps and the paper's prototype) | closed forms within 5 % where valid, exact model within 2 %, the paper's trends |
 | `make ripple-docs` | the same, and rewrites `docs/ripple.md`, `docs/ripple-*.png` and the tables below | as `make ripple` |
@@ -56,8 +60,8 @@ Options:
 
 ## The specification
 
-`make spec` holds the figures against two tables, and `build/<chip>/results/summary.md` writes
-both summaries anew on every run:
+`make spec` holds the figures against three tables, and `build/<chip>/results/summary.md` writes
+their summaries anew on every run:
 - `spec/ecg-lead.tcl`, the brief's table for the whole CCIA: every binding row (closed-loop gain,
   supply current, input noise at 10 Hz, residual offset over the Monte Carlo, CMRR at 50 Hz,
   ripple against the `wuchop ripple` prediction) and both stretch rows (bandwidth, area). Each row
@@ -65,12 +69,19 @@ both summaries anew on every run:
   At this first milestone every limit is confirmed at the brief's figure from hand analysis (the
   `reason` of each row). A later revision would be refused unless it says why and stays within a
   factor of 2 (6 dB, 10 degrees) of the brief's figure, which is printed beside it.
-- `spec/ota1.tcl`, the sub-block table of the first stage, which is what the flow measures today.
+- `spec/core.tcl`, the sub-block table of the sized two-stage core with its PTAT bias (below).
+- `spec/ota1.tcl`, the sub-block table of the first stage alone, the cell that goes through every
+  sign-off gate today.
+
+A limit that depends on the chip is written `@KEY` and read from the configuration or its sized
+design when the table is checked (`@target.pm`, `@sized.gm1`): the target lives in one place, and
+a target changed in the configuration moves its row. The summaries print the key beside the value.
 
 Each table declares the conditions its runs are simulated at (`conditions`: supply, load, the
 corners with their kit section and temperature, the MC's section, count and seed, post-layout).
 `wuchop sim` takes its corners from there, refuses a configuration whose supply, load or MC count
-and seed differ, and a test reads back from the decks that ran what they actually loaded.
+and seed differ, and tests read back from the decks that ran what they actually loaded (section,
+temperature, supply, load, Cin, the MC's count and seed).
 
 The statuses:
 
@@ -78,14 +89,14 @@ The statuses:
 |---|---|---|
 | pass | inside every limit (at the limit passes) | - |
 | FAIL | past a limit; or below the row's physical `floor`, or NaN or infinite (a broken bench: fails even if listed unmet) | yes |
-| missing | no result, no such figure, or a stale result (made from another configuration, at other conditions than the table declares, or a post-layout result whose netlist or layout changed since) | yes |
+| missing | no result, no such figure, or a stale result (made from another configuration or design, at other conditions than the table declares, or a post-layout result whose netlist or layout changed since) | yes |
 | unmet | a FAIL or missing of a row that `spec/unmet.txt` lists | no, but no release while the list holds a row |
 | miss | a stretch row past its limit: printed | no |
 
 `spec/unmet.txt` is the one list of rows not yet met, `TABLE/ROW reason`, and CI prints it. Today it
-holds every ecg-lead row, because the transistor-level CCIA (issue 8) and its layout (issue 9) do
-not exist yet. A listed row that is measured and passes in every run is reported as "met, remove it
-from the list", and the run fails until it is removed.
+holds every ecg-lead row, because the chopped CCIA (issue 8) and its layout (issue 9) do not exist
+yet. A listed row that is measured and passes in every run is reported as "met, remove it from the
+list", and the run fails until it is removed. No core or ota1 row is listed: all are met.
 
 **The noise row.** The brief asks for the 10 Hz input noise "from .noise with the choppers held
 static". The header of `spec/ecg-lead.tcl` derives how: the output chopper multiplies the
@@ -94,7 +105,8 @@ S_chop(10) = sum over odd k of (2/(pi k))^2 [S(k fchop - 10) + S(k fchop + 10)],
 static spectrum. The weights add to 1. The pair's 1/f noise leaves the band, and what stays is the
 static density around fchop times a folding factor between 0.85 and 1. `lib/wuchop/noise.tcl`
 computes this, and `tests/test_noise.tcl` holds it on spectra with known answers (white, 1/f plus
-white against the zeta(3) closed form, a step spectrum).
+white against the zeta(3) closed form, a step spectrum). The sizer designs for the static density
+at fchop (`target.noise`, 60 nV/rtHz for ecg-lead), the conservative side of the folding.
 
 ### ecg-lead CCIA (the brief's rows): all unmet today
 
@@ -109,36 +121,184 @@ white against the zeta(3) closed form, a step spectrum).
 | bandwidth (kHz, stretch) | ngspice | tt, ss, ff, post | 1 (= brief) | - | - | - | - | - | Unmet |
 | area (mm2, stretch) | magic | layout | - | - | - | - | 0.1 (= brief) | - | Unmet |
 
-### ota1 (sub-block), ecg-lead, 1.8 V
+### core (sub-block): the sized two-stage core with its PTAT bias, ecg-lead, 1.8 V
 
-The runs are tt 27 C, ss -40 C and ff 85 C, a 40-run MC (`tt_mm`, seed 42), and post-layout at
-tt with extracted C.
+The runs are tt 27 C, ss -40 C and ff 85 C with CL 4.5 pF on each output, the bias being the PTAT
+reference itself (so ss and ff see its current at -40 and 85 C); tt measures gm1 again at -40 and
+85 C for the drift row.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_current (uA) | ngspice | tt, ss, ff, post | 4.5 | 4.941 | - | 4.943 | 5.5 | 4.946 | Pass |
-| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 53.45 | - | 55.05 | - | 56.41 | Pass |
-| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.934 | - | 2.214 | - | 2.738 | Pass |
-| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 538.6 | - | 611.4 | 830 | 658.8 | Pass |
-| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 74.53 | - | 85.97 | 120 | 94.25 | Pass |
-| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 38.1 | - | 46.49 | 67 | 53.5 | Pass |
-| offset (uV) | ngspice | tt, ss, ff, post | - | -5.858 | - | -4.231 | abs 50 | -3.224 | Pass |
-| offset_mean (uV) | ngspice | mc | - | 147.6 | - | - | abs 290 | 147.6 | Pass |
-| offset_sigma (uV) | ngspice | mc | - | 461.3 | - | - | 750 | 461.3 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 249.7 | - | 337.4 | - | 364.2 | Pass |
+| gm1 (uS) | ngspice | tt, ss, ff | 28.26 (@sized.gm1) | 31.14 | - | 31.14 | 37.73 (@sized.gm1_max) | 31.54 | Pass |
+| gm1_drift (%) | ngspice | tt | - | 2.884 | - | 2.884 | 5 | 2.884 | Pass |
+| gm2 (uS) | ngspice | tt, ss, ff | 1.652 (@sized.gm2) | 3.132 | - | 3.315 | - | 3.437 | Pass |
+| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.97 | - | 89.3 | - | 89.49 | Pass |
+| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 68.17 | - | 73.05 | - | 77.06 | Pass |
+| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 59.84 | - | 60.86 | - | 61.24 | Pass |
+| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 50.16 | - | 55.31 | 60 (@target.noise) | 58.62 | Pass |
+| supply_current (uA) | ngspice | tt, ss, ff | - | 5.051 | - | 6.514 | 8 (@sized.idd) | 7.813 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 112.6 | - | 118.1 | - | 124.9 | Pass |
+| out_cm (mV) | ngspice | tt, ss, ff | - | -0.029 | - | 11.72 | abs 50 | 22.14 | Pass |
+| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1531 | - | 1531 | - | 1547 | Pass |
 
-Layout results:
+### ota1 (sub-block), ecg-lead, 1.8 V
+
+The runs are tt 27 C, ss -40 C and ff 85 C, a 40-run MC (`tt_mm`, seed 42), and post-layout at
+tt with extracted C. The sizes are the sizer's (the pair 12 x 8 um / 4 um, the tail 14 fingers
+of the bias diode's 1 um / 2 um finger); the supply current row follows the sized tail.
+
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| supply_current (uA) | ngspice | tt, ss, ff, post | 4.05 (@sized.ota1_idd_min) | 4.465 | - | 4.47 | 4.95 (@sized.ota1_idd_max) | 4.476 | Pass |
+| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.7 | - | 54.14 | - | 55.5 | Pass |
+| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.748 | - | 1.99 | - | 2.456 | Pass |
+| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 526.6 | - | 604.2 | 830 | 652 | Pass |
+| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 74.01 | - | 86.7 | 120 | 95.68 | Pass |
+| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 38.62 | - | 47.94 | 67 | 55.72 | Pass |
+| offset (uV) | ngspice | tt, ss, ff, post | - | -4.281 | - | -2.916 | abs 50 | -1.824 | Pass |
+| offset_mean (uV) | ngspice | mc | - | 136.6 | - | - | abs 290 | 136.6 | Pass |
+| offset_sigma (uV) | ngspice | mc | - | 430.7 | - | - | 750 | 430.7 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 257.6 | - | 349.4 | - | 361.2 | Pass |
+
+Layout results (ota1 with the sized devices):
 - DRC: 0 errors on `drc(full)`.
 - LVS: "Circuits match uniquely", with no property errors; the finger check finds every device
-  with its configured fingers.
-- Size: 88.2 x 33.8 um (2986 um2).
-- Input balance after extraction: C(inp) 42.76 fF and C(inn) 42.66 fF, a mismatch of 0.10 fF
-  (0.23 %) against a 1.07 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this, and it
-  must be rechecked once Cin is sized.
+  with its sized fingers.
+- Size: 169.4 x 27.8 um (4716 um2).
+- Input balance after extraction: C(inp) 67.05 fF and C(inn) 66.94 fF, a mismatch of 0.11 fF
+  (0.16 %) against a 1.68 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
 
 Each limit has a one-line hand-analysis reason in its table.
 
 ![ota1 layout](docs/ota1-layout.png)
+
+## Sizing: `make size` (`wuchop size`)
+
+The sizer turns the configuration's targets into every device of the two-stage Miller core and
+its PTAT bias, and the capacitors the CCIA will need. Its inputs:
+- the configuration: `target.gain` (40 dB), `target.noise` (60 nV/rtHz, the static input density
+  at fchop with the noise gain, the conservative side of the chopper folding), `target.bw`
+  (1.5 kHz), `target.pm` (60 deg, both loops), and `vcm`, `vocm`, `fchop`;
+- the chip's tables: the load CL (4.5 pF) and the supply budget (the `supply_current` row, 8 uA) of
+  `spec/ecg-lead.tcl`, the static 10 Hz noise limit of the first stage (`ota1/noise_10`);
+- the gm/ID tables of the run (below), or a folder of them (`-tables DIR`).
+
+It writes `build/<run>/size/design.cfg` (every device's W, L and fingers, every resistor and
+capacitor, and the figures the core's table holds: `sized.gm1`, `sized.gm2`...) in the
+configuration's own syntax, checked against its schema when read back, and `report.txt`, the
+hand-analysis chain with its numbers. Every later step reads the configuration merged with this
+design; a configuration changed since the sizing makes the design stale, and every step refuses
+it naming both files. The chain (its comments are in `lib/wuchop/size.tcl`):
+
+1. **Noise -> gm1 and the first stage.** Sv = NG^2 2 [Sv1 + (gm3/gm1)^2 Sv3] at fchop. At a fixed
+   gm/ID and L a device's gate-referred density scales as 1/ID, so ID1 follows in closed form
+   from the table's one-finger density and current. The pair's L is the shortest length whose 1/f
+   corner is below fchop/2 and whose static 10 Hz noise meets `ota1/noise_10`; the loads are
+   long (20 um) and in strong inversion. The current is then checked at ss -40 C and ff 85 C
+   with the PTAT's current there (I ~ T) and raised until the worst corner meets the target.
+2. **Bias:** the tail mirrors the bias diode (same 1 um finger: a 1 um pfet finger carries twice
+   the current per um of a 4 um one), ibias = 1 uA from the PTAT; fingers rounded up (the pair's
+   to an even count).
+3. **Gain -> Cin/Cfb** = 100:1 units of one MiM square, the smallest with Cin >= Cp/(NG - 1 - 1/G),
+   NG = 1.1.
+4. **Bandwidth -> Cm** = beta gm1/(2 pi BW) in 25 um MiM units; tau/Tcp = fchop/(pi BW) follows.
+5. **Phase margin -> gm2.** Both loops are one integrator G/(s Cm) with the output pole gm2/CL':
+   the differential loop (G = beta gm1, beta ~ 1/110) sits at ~89 deg; the common-mode loop (the
+   CMFB drives a quarter of the first-stage loads, G_cm from the table's gm's of the CMFB chain,
+   no 1/beta) is the one that sets gm2. With Rm drawn for 1/gm2 at tt, the zero of the fixed Rm
+   adds or costs atan(2 pi fc Cm (Rm - 1/gm2)) at the other corners (-4.7 deg at ss); the second
+   stage takes the least current for which every corner keeps the target + 2 deg.
+6. **Rm = 1/gm2** as `res_xhigh_po` segments; the ripple model (`lib/wuchop/ripple.tcl`) predicts the
+   ripple at a 1 mV offset with this Rm and with Rm x 4 (the brief's planted fault).
+7. **PTAT:** I = VT ln 8 / R1 per branch (ibias/8), R1 on `res_xhigh_po`.
+8. **Supply current** against the budget at the hottest corner: every branch mirrors the PTAT,
+   so at 85 C all currents are 1.19x those at 27 C.
+
+Then the sizer **closes the design by simulation**: it simulates the sized core with its PTAT bias at
+tt, ss and ff (the core's benches, below), holds gm1, gm2, both phase margins, the noise and the
+PTAT's current against the targets, re-sizes with the corrections what it measured gives (more
+current for noise, more gm2 for phase margin, R1 for the bias current), at most 3 rounds, and
+fails naming the miss if it does not converge.
+
+**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; closed in 2 rounds: the first missed the
+noise target at ff, 60.7 against 60 nV/rtHz (the table model said 56.1: it leaves out the second
+stage, the CMFB and the bias), and the sizer raised the first stage's current 4.5 %):
+
+| device | role | sized |
+|---|---|---|
+| M1, M2 | input pair, pfet | 12 x 8 um / 4 um (a multiple of 4: ABBA), 1.75 uA each; gm1 31.1 uS (needed 28.3) |
+| M3, M4 (+C) | first-stage loads, nfet | 4 x 1 um / 20 um each, one finger of four on the CMFB |
+| MT, MB | tail, bias diode | 14 and 4 fingers of 1 um / 2 um: 3.5 uA from ibias 1 uA |
+| M5, M6 / M7, M8 | second stage nfet / pfet source | 1 x 1 um / 8 um / 1 x 1 um / 2 um, 0.25 uA a side; gm2 3.3 uS |
+| CM1, CM2 | Miller capacitor | 23 MiM units of 25 um: 29.1 pF a side |
+| RM1, RM2 | nulling resistor | 2 x `res_xhigh_po` 0.35 x 20.66 um = 304.3 kohm = 1/gm2 (-0.01 %) |
+| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 9 um MiM square: 16.74 pF, 167.4 fF (Cp 1.44 pF: noise gain 1.096) |
+| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.57 um / 20 um |
+| PTAT | delta-VBE reference | pnp 1:8, R1 4 x 0.69 x 34.44 um = 434.6 kohm, branches 125 nA, lvt pair 4 x 10 um / 2 um |
+
+Supply current at tt 6.50 uA by the sizer's sum (6.51 simulated), 7.76 uA at 85 C by the sum
+(7.81 simulated) against 8 uA. The ripple model predicts, at a 1 mV offset, a triangular ripple
+of 47.9 mV peak to peak, and 74.5 mV (+56 %) with Rm x 4: the brief's planted fault clears the
+20 % ripple row by a wide margin.
+
+**The core** (`lib/wuchop/core.tcl`, the cells' device lists; xschem schematics `core.sch`,
+`ptat.sch` written by the generic cell writer of `lib/wuchop/xschem.tcl`): fully differential,
+pins `vdd vss inp inn d1p d1n g2p g2n outp outn vocm ibias`. The first stage's outputs d1 and the
+second stage's inputs g2 are separate pins: the chopper sits between them in the CCIA (the Miller
+integrator wraps the second stage alone). One continuous CMFB loop senses the outputs with an
+nfet differential-difference pair (gates only: no load on the high-impedance outputs) against
+`vocm` and drives a quarter of the first-stage loads; both stages' common modes are then set by
+one loop that the same Cm compensates. A loop per stage would need a reference for node 1 whose
+error moves the second stage's current (and gm2, and Rm gm2) exponentially, a second CMFB
+amplifier and capacitance on node 1.
+
+**The bias** (`ptat`): two pnp_05v5 (1 and 8 units) fed by equal pfet sources, an lvt-nfet
+amplifier that forces their emitter nodes equal (its inputs sit at VBE, where a pfet pair has no
+headroom at ss -40 C), a MiM at its output, an output mirror that sinks ibias out of the core's
+bias diode, a start-up (a weak pull-up gated by vb pulls the amplifier's output down until current
+flows) and three off nfets that keep `res_xhigh_po`'s voltage coefficient away from a spurious
+-10 kV solution. gm1 of the moderate-inversion pair moves 2.9 % over -40..85 C.
+
+**The core's benches** (`lib/wuchop/corebench.tcl`, one ngspice process a corner): the core and the
+PTAT in the closed loop they will serve (Cin and Cfb of the sized design as ideal bench
+capacitors, CL on each output), with loop-breaking elements in the d1/g2 gap. Each figure is
+measured twice by different analyses: gm1, gm2 by `.op` and by the `.ac` short-circuit
+transconductance; the loop gain and both phase margins by Middlebrook's double injection in the
+gap (the exact loop gain for any impedances), again by series injection at the outputs and by a
+two-pole hand formula from the `.op` (differential), and by inverting the closed common-mode
+response (CMFB); the noise by `.noise` and by the output noise over |H| of a separate `.ac`; the
+supply current and the output common mode by `.op` and by a transient; the bandwidth by `.ac` and
+by the rise time of a step; gm1 over temperature by `.op` and `.ac` at -40, 27 and 85 C
+(`option temp`).
+
+## gm/ID tables: `make gmid`
+
+One ngspice process, one model load, per kit section and temperature: the core table's corners
+(tt 27, ss -40, ff 85 C), tt at -40 and 85 C for the bias, sf and fs at 27 C; `make gmid` runs
+them at once, as many as `nproc`. Each table (`build/<run>/gmid/<section>_<temp>.tcl`, a Tcl
+dict) holds, for nfet_01v8 and pfet_01v8, every L of 0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4
+5.6 8 11 16 20 um, finger W of 1 2 4 8 um, VDS of 0.2 0.5 0.9 1.3 V and VGS from 0 to 1.8 V in 91
+points: ID, gm, gds, Cgg, Cdd, VDSAT, VTH (so gm/ID, ID/W, gm/gds, fT and Cgg/W), and the
+gate-referred noise at 10 Hz, 1 kHz and fchop (flicker) and the white density, from ngspice's
+per-device noise summary (BSIM4's `1overf` and channel `id` terms) over gm^2, at every third VGS
+point. A swept device has 4 fingers (at the skewed corners a finger's current depends on how many
+fingers share its device: 1 um fingers at ss carry 3.44 uA alone, 3.68 uA each in 8). The same run
+measures `res_xhigh_po` strips (0.35, 0.69, 1.41 um wide) and MiM squares (4 to 30 um).
+
+The lookup (`::wuchop::gmid::point`) interpolates linearly in VDS, as a power law in L and
+linearly in VGS along gm/ID (or current density), and refuses anything outside the table with
+the table, what was asked and the range. After each sweep, three devices of each kind sized from
+the table (several fingers, L and VDS between the grid's values, strong to weak inversion) are
+simulated alone; their gm, ID and VDSAT must be what the table promised within 5 %. Worst over
+the seven tables: 4.9 % (pfet 8 x 2 um / 0.8 um at fs); typical 0.1-2 %.
+
+Time of the whole set (seven tables with their checks), measured on this kind of machine:
+39.4 s on 2 cores (`taskset -c 0,1 make gmid NPROC=2`) and 10.7 s on 8 (each table ~9.5 s alone).
+
+`tests/cases/gmid/tt_27.tcl` is a committed slice of the tt 27 C table: exactly the curves the
+sizer (nominal table only) and the cross-check read (`wuchop gmid-fixture` writes it), so the
+tests size without a sweep; sized from it and from the full tt table alone, the design is the same
+key by key (a test holds this).
 
 ## The cross-check of every figure
 
@@ -164,6 +324,17 @@ named value in `lib/wuchop/xcheck.tcl` with its one-line reason.
 At ecg-lead every pair agrees: for example the UGF hand model is 1.0 to 1.2 % above the `.ac`
 crossing at every run, the hand noise formula within 0.03 %, and the `.dc` offsets differ from
 the servo's by the servo's own residual (0.35 uV at tt).
+
+The core's figures (`spec/core.tcl`) carry their second measurements in their own results: each
+was measured by a second analysis in the same run (above, "The core's benches"), and `wuchop
+xcheck` holds each pair to the core's tolerances (`::wuchop::corebench::tol`, each with its
+reason): gm1, gm2 0.2 %; loop gain 0.05 dB; the differential PM 0.3 deg (series injection) and
+0.5 deg (hand formula); the CMFB PM 0.3 deg (closed-loop inversion); noise 0.1 %; supply current
+0.1 %; the output common mode 0.1 mV; the saturation margin 0.5 mV; the bandwidth 2 %; gm1 over
+temperature 0.02 %-points. At ecg-lead all 33 core pairs agree (83 pairs in all). Tests plant a
+doubled PM, a doubled gm1, a sign-flipped output common mode, the 10 Hz noise swapped with
+fchop's, a doubled loop gain, a doubled drift and the best device's margin for the worst: each
+fails its pair and nothing else.
 
 ## The ripple model
 
@@ -270,7 +441,7 @@ curves lie on top of each other; each title gives the three figures.
 ## The layout
 
 The layout has four device rows:
-- the bias diode and the 4:1 tail, in their own n-tap ring;
+- the bias diode and the tail (a mirror of it, the same 1 um finger), in their own n-tap ring;
 - the input pair, a row of single fingers in ABBA order (common centroid for nf a multiple of 4),
   with dummies at both ends and an n-tap guard ring to vdd. The guard check holds the ring
   closed (a flood fill from each gate) and on vdd alone (Magic's `getnode` on every tap).
@@ -294,22 +465,28 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | poly spacing one step under the rule | `-fault polyspace` (poly probe 0.205 um beside the first load gate's endcap) | DRC (poly.2); `polyspace-at` (0.21 um) passes |
 | metal1 width one step under the rule | `-fault m1width` (m1 tab 0.135 um wide on the load ring's vss strap) | DRC (met1.1); `m1width-at` (0.14 um) passes |
 | input pair at a quarter width, layout | `-fault narrow` | LVS property error |
-| pair finger w one grid step past netgen's W tolerance, above and below | `-fault wplus`, `wminus` (10.105, 9.9 um for 10 um) | LVS property error on M1, M2 |
+| pair finger w one grid step past netgen's W tolerance, above and below | `-fault wplus`, `wminus` (8.085, 7.92 um for 8 um) | LVS property error on M1, M2 |
 | pair L one grid step past netgen's L tolerance, above and below | `-fault lplus`, `lminus` (4.045, 3.96 um for 4 um) | LVS property error on M1, M2 |
-| controls: the last grid step inside the W and L tolerance | `-fault wplus-in`, `wminus-in`, `lplus-in`, `lminus-in` (10.1, 9.905, 4.04, 3.965 um) | none: LVS must pass |
+| controls: the last grid step inside the W and L tolerance | `-fault wplus-in`, `wminus-in`, `lplus-in`, `lminus-in` (8.08, 7.925, 4.04, 3.965 um) | none: LVS must pass |
 | pair nf doubled at half the finger w (same total W) | `-fault fingers` | LVS finger check (netgen matches) |
 | inp shorted to inn | `-fault short` (metal2 bridge between the two input tracks) | LVS: pins shorted |
 | inp and inn swapped | `-fault swap` (the two port labels exchanged) | LVS: pins crossed |
-| input pair at a quarter width, config | derived config, `ota1.pair.w` / 4 | spec: noise_10, offset_sigma |
+| input pair at a quarter width (the brief's fault) | derived design, `ota1.pair.w` / 4 | spec: ota1 noise_10, offset_sigma; core noise at fchop |
 | an extra stub on inp only | `-fault inpstub` (m2 stub, `-stub UM`, default 40 um) | PEX input balance; stubs sized for 1.2x the limit fail and 0.8x pass |
 | input balance at its limit | synthetic netlists: mismatch at the limit, and 1 aF past | at passes, past fails (relative and 0.5 fF floor) |
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
 | a gap of one contact pitch in the guard ring | `-fault guardgap` (0.34 um of tap cut across the ring) | guard ring check, naming the gap |
 | guard ring on the wrong net | `-fault guardnet` (the ring's strap moved to the inp track) | guard ring check: found {inp vdd}, expected vdd |
-| a configuration limit crossed | derived config, ibias 1.5 uA | spec: supply_current |
+| a design value past a limit | derived design, ibias 1.5 uA | spec: ota1 supply_current |
+| noise target halved (issue 7) | derived configuration: the sizer gives a pair over twice as wide and fails the budget; the old design simulated against the halved target | sizer (over the budget); core noise row |
+| CL doubled at the old gm2 (issue 7) | the core's benches at 9 pF | core pm_cm (the CMFB loop) |
+| PTAT resistor at a quarter (issue 7) | derived design, `ptat.r.l` / 4 | core gm1 at -40, 27 and 85 C (ibias ~4x) |
+| a gm/ID table point outside the table | L 30 um, VDS 1.5 V, W 3 um, gm/ID 60 and 0.5, a curve not in the fixture | lookup error naming the table and the range |
+| a wrong gm/ID table | the tt table's promises simulated at ss -40 C | the table cross-check (5 %); its limit held at and past on both sides |
+| missing or stale tables, a missing, stale or broken design | removed folder, fchop changed, the configuration changed after sizing, off-grid, odd fingers, wrong unit, out of range | sizer and design reader, naming the file and key |
 | a wrong size or a lost pin in the netlist | edited netlist copy | schematic netlist check |
-| malformed configurations | `tests/cases/bad-*.cfg` (14 cases) | config reader |
-| every limit of both spec tables, each side (min, max, abs) | value at the limit and one least step past (`spec::next_after`), generated from the tables | spec checker: pass at, FAIL (stretch: miss) past |
+| malformed configurations | `tests/cases/bad-*.cfg` (13 cases) | config reader |
+| every limit of the spec tables, each side (min, max, abs) | value at the limit and one least step past (`spec::next_after`), generated from the tables (the core's read from the sized design) | spec checker: pass at, FAIL (stretch: miss) past |
 | a figure below its floor, NaN or infinite | generated for every row | spec checker: FAIL even if listed unmet |
 | a stale or missing result | another configuration, a changed layout, no post run | spec checker: missing |
 | a listed row that is met | unmet list copy | spec step fails: "met, remove it from the list" |
@@ -319,8 +496,8 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 The tolerance cases are derived, not typed: the tolerance is read from the kit's netgen setup
 (`tolerance {w 0.01} {l 0.01}` for the MOS devices) and the sizes from the configuration.
 netgen compares the merged total W of parallel fingers and refuses a property when
-2 |a - b| / (a + b) exceeds the tolerance, so the edges are not symmetric: 10.1 um passes and
-9.9 um fails against 10 um. Because netgen merges fingers (7 fingers of 10 um and one of 10.8 um
+2 |a - b| / (a + b) exceeds the tolerance, so the edges are not symmetric: 8.08 um passes and
+7.92 um fails against 8 um. Because netgen merges fingers (7 fingers of 10 um and one of 10.8 um
 still match W = 80) and ignores nf, the `lvs` step also groups the extracted transistors into
 the devices of the one device list and checks each device's finger count and each finger's
 W and L against the schematic's nf, W/nf and L, within the same tolerance.
@@ -330,19 +507,25 @@ W and L against the schematic's nf, W/nf and L, within the same tolerance.
 ```
 bin/wuchop            command line (one step a call)
 lib/wuchop/           the Tcl package: util, schema (the one config schema), config, kit,
-                      xschem (schematic writer, ota1 device list), sim (benches, MC),
-                      spec (tables and checker), noise (chopped noise from a static
-                      spectrum), layout (Magic/netgen driver), cli, linalg,
+                      xschem (schematic writer: ota1's device list and the generic cell writer),
+                      sim (benches, MC), spec (tables and checker), noise (chopped noise from a
+                      static spectrum), layout (Magic/netgen driver), cli, linalg,
                       ripple (the ripple model), macro (its macromodel benches and sweeps),
-                      xcheck (every figure measured a second time)
+                      xcheck (every figure measured a second time), gmid (the gm/ID tables and
+                      their lookup), design (the sized design file and its role table), size
+                      (the sizer and its closing loop), core (the core and PTAT cells: device
+                      lists, netlists, runs), corebench (the core's benches and their parser)
 mag/ota1.tcl          the Magic layout generator (rules dict, box helpers)
-configs/*.cfg         per-chip configurations (key value, read in a safe interpreter)
+configs/*.cfg         per-chip configurations: targets (key value, read in a safe interpreter)
 spec/ecg-lead.tcl     the brief's table for the ecg-lead CCIA (binding and stretch rows)
+spec/core.tcl         the sized core's sub-block table (limits from the configuration and design)
 spec/ota1.tcl         the ota1 sub-block table; each table declares its run conditions
 spec/unmet.txt        the one unmet list (TABLE/ROW reason)
 tests/                run.tcl, harness, test_*.tcl; tests/cases/ inputs the project writes
-                      (tests/cases/ripple: the sweeps' configurations and decks)
+                      (ripple: the sweeps' configurations and decks; gmid: the tt table slice;
+                      corebench: hand netlists of the core and the PTAT for the bench's tests)
 docs/                 layout picture, ripple.md and the ripple plots
 tools/                set-up (setup.sh: Debian packages, then the tool check), layout picture
-build/                every run's output (ignored by git: GDS, .ext, PEX netlists, logs, raw)
+build/                every run's output (ignored by git: gm/ID tables, designs, GDS, .ext,
+                      PEX netlists, logs, raw)
 ```
