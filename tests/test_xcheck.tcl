@@ -69,8 +69,15 @@ proc only_failing {lines keys what} {
 
 test xcheck-normal-run-every-figure-has-its-pair {
     sized_design
-    if {![file exists [file join $::xc_dir pex ota1.spice]]} { sh make RUN=$::sized_job postsim }
-    lassign [sh bin/wuchop xcheck -run $::sized_job -netlist [file join $::xc_dir pex ota1.spice]] rc out
+    # the flow's results (test_flow ran `make` there); made again when missing or stale (this
+    # file run alone, or after a change of the design)
+    set run [list sh bin/wuchop xcheck -run $::sized_job -netlist [file join $::xc_dir pex ota1.spice]]
+    lassign [{*}$run] rc out
+    if {$rc && ([string match "*stale result*" $out] || [string match "*no *result*" $out] || ![file exists [file join $::xc_dir pex ota1.spice]])} {
+        lassign [sh make RUN=$::sized_job xcheck] mrc mout
+        expect {$mrc == 0} "make xcheck on the flow's folder (got $mrc)"
+        lassign [{*}$run] rc out
+    }
     puts [join [lrange [split $out \n] end-60 end] \n]
     expect {$rc == 0} "wuchop xcheck exit 0 (got $rc)"
     set x [::wuchop::xcheck::read [::wuchop::sim::result_path $::xc_dir ota1 xcheck]]
@@ -184,14 +191,21 @@ test xcheck-fails-offset-doubled-at-ss {
     only_failing [xc_lines $main] {offset/ss} "ss offset doubled"
 }
 
+# best_device R -- {device margin} of the device with the largest saturation margin in ota1
+# result R (the opposite of the worst one).
+proc best_device {r} {
+    set best ""
+    dict for {dev ps} [dict get $r op] {
+        if {[catch {dict get $ps sat_margin_mV} m]} continue
+        if {$best eq "" || $m > $bm} { set best $dev; set bm $m }
+    }
+    return [list $best $bm]
+}
+
 test xcheck-fails-sat-margin-best-device {
     # min taken for max: the margin (and name) of the best device instead of the worst
     set main [plant satmax tt {
-        set best ""
-        dict for {dev ps} [dict get $r op] {
-            if {[catch {dict get $ps sat_margin_mV} m]} continue
-            if {$best eq "" || $m > $bm} { set best $dev; set bm $m }
-        }
+        lassign [best_device $r] best bm
         dict set r figures sat_margin $bm
         dict set r op worst_device $best
     }]
@@ -204,14 +218,7 @@ test xcheck-fails-sat-margin-best-device {
 test xcheck-fails-sat-margin-worst-device-renamed {
     # the right number under another device's name is caught too
     # renamed to the device with the largest margin (whatever the sizes make the worst one)
-    set main [plant satname ff {
-        set best ""
-        dict for {dev ps} [dict get $r op] {
-            if {[catch {dict get $ps sat_margin_mV} m]} continue
-            if {$best eq "" || $m > $bm} { set best $dev; set bm $m }
-        }
-        dict set r op worst_device $best
-    }]
+    set main [plant satname ff { dict set r op worst_device [lindex [best_device $r] 0] }]
     only_failing [xc_lines $main] {sat_margin/ff} "ff worst device renamed"
 }
 

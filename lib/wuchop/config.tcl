@@ -95,14 +95,20 @@ proc ::wuchop::config::um {cfg key} {
 # CHANGES given new values (text as written, e.g. 2.5um) and chip renamed after DST. Used to
 # plant faults in a run folder; SRC is never touched. Returns DST.
 proc ::wuchop::config::derive {src dst changes} {
-    set chip [file rootname [file tail $dst]]
-    dict set changes chip $chip
+    dict set changes chip [file rootname [file tail $dst]]
+    return [::wuchop::util::write_atomic $dst [join [rewrite $src $dst $changes 17] \n]]
+}
+
+# rewrite SRC DST CHANGES WIDTH -- the lines of key/value file SRC with the keys of dict CHANGES
+# given new values (`key value`, the key padded to WIDTH); every key of CHANGES must be in SRC
+# (else an error naming SRC, the key and DST).
+proc ::wuchop::config::rewrite {src dst changes width} {
     set out {}
     set done {}
     foreach line [split [::wuchop::util::read_file $src] \n] {
         set k [lindex [regexp -inline {^\s*(\S+)} $line] 1]
         if {$k ne "" && [dict exists $changes $k]} {
-            set line [format "%-17s %s" $k [dict get $changes $k]]
+            set line [format "%-${width}s %s" $k [dict get $changes $k]]
             lappend done $k
         }
         lappend out $line
@@ -110,7 +116,7 @@ proc ::wuchop::config::derive {src dst changes} {
     foreach k [dict keys $changes] {
         if {$k ni $done} { ::wuchop::util::die "$src: key $k: not in the file, cannot derive $dst" }
     }
-    return [::wuchop::util::write_atomic $dst [join $out \n]]
+    return $out
 }
 
 # read_design PATH -- a sized design file (kind design, lib/wuchop/design.tcl), checked key by

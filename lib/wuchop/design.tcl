@@ -179,18 +179,7 @@ proc ::wuchop::design::sized {opts} {
 # derive SRC DST CHANGES -- a copy of design file SRC at DST with the keys of dict CHANGES given
 # new values (text as written, e.g. 2um): planted faults only. The header says so.
 proc ::wuchop::design::derive {src dst changes} {
-    set out {}; set done {}
-    foreach line [split [::wuchop::util::read_file $src] \n] {
-        set k [lindex [regexp -inline {^\s*(\S+)} $line] 1]
-        if {$k ne "" && [dict exists $changes $k]} {
-            set line [format "%-20s %s" $k [dict get $changes $k]]
-            lappend done $k
-        }
-        lappend out $line
-    }
-    foreach k [dict keys $changes] {
-        if {$k ni $done} { ::wuchop::util::die "$src: key $k: not in the design, cannot derive $dst" DESIGN }
-    }
+    set out [::wuchop::config::rewrite $src $dst $changes 20]
     set out [linsert $out 2 "# planted fault: [join [lmap {k v} $changes {string cat $k = $v}] {, }] (derived by a test)"]
     return [::wuchop::util::write_atomic $dst [join $out \n]]
 }

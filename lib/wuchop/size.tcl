@@ -392,38 +392,34 @@ proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
     ::wuchop::util::die "size: no second-stage current up to 32 x [::wuchop::schema::fmt $unit A] meets [format %g $pm] deg in both loops" SIZE
 }
 
-# rm TAB GM2 -- step 6: Rm = 1/gm2 as res_xhigh_po segments.
-proc ::wuchop::size::rm {tab gm2} {
-    set w [choice rm w]
-    set r [expr {1.0 / $gm2}]
-    # segments in series: each of length l has R(l) = a + b l
+# strip TAB W R SEG -- a res_xhigh_po resistor of R ohm at width W (um) as n equal segments in
+# series of at most SEG um each (R(l) = a + b l of one segment, from the table): dict w l n r.
+proc ::wuchop::size::strip {tab w r seg} {
     set n 1
     while 1 {
         set l [::wuchop::gmid::res_length $tab $w [expr {$r / $n}]]
-        if {$l <= [choice rm seg] || $n >= 64} break
+        if {$l <= $seg || $n >= 64} break
         incr n
     }
     set l [expr {round($l / 0.005) * 0.005}]
-    set rv [expr {$n * [::wuchop::gmid::res_value $tab $w $l]}]
-    return [dict create w $w l $l n $n r $rv want $r]
+    return [dict create w $w l $l n $n r [expr {$n * [::wuchop::gmid::res_value $tab $w $l]}]]
 }
 
-# ptat TAB CFG -- step 7: R1 of the PTAT for its branch current ibias/out.
-proc ::wuchop::size::ptat {tab cfg} {
+# rm TAB GM2 -- step 6: Rm = 1/gm2 as res_xhigh_po segments.
+proc ::wuchop::size::rm {tab gm2} {
+    set r [expr {1.0 / $gm2}]
+    return [dict merge [strip $tab [choice rm w] $r [choice rm seg]] [dict create want $r]]
+}
+
+# ptat TAB CFG ?TRIM? -- step 7: R1 of the PTAT for its branch current ibias/out, times TRIM
+# (the closing simulation's correction).
+proc ::wuchop::size::ptat {tab cfg {trim 1.0}} {
     variable kq
-    set ib [choice bias ibias]; set out [choice ptat out]; set n [choice ptat n]
-    set iu [expr {$ib / $out}]
+    set iu [expr {[choice bias ibias] / [choice ptat out]}]
     set vt [expr {$kq * [kelvin $tab]}]
-    set r [expr {$vt * log($n) / $iu * [choice ptat corr]}]
-    set w [choice ptat r_w]
-    set k 1
-    while 1 {
-        set l [::wuchop::gmid::res_length $tab $w [expr {$r / $k}]]
-        if {$l <= [choice ptat seg] || $k >= 64} break
-        incr k
-    }
-    set l [expr {round($l / 0.005) * 0.005}]
-    return [dict create iu $iu r $r w $w l $l k $k rv [expr {$k * [::wuchop::gmid::res_value $tab $w $l]}] vt $vt]
+    set r [expr {$vt * log([choice ptat n]) / $iu * [choice ptat corr] * $trim}]
+    set s [strip $tab [choice ptat r_w] $r [choice ptat seg]]
+    return [dict create iu $iu r $r w [dict get $s w] l [dict get $s l] k [dict get $s n] rv [dict get $s r] vt $vt]
 }
 
 # budget FS SS PT -- step 8: the supply current of core and bias at the nominal corner (A), by branch.
@@ -513,14 +509,7 @@ proc ::wuchop::size::chain {cfg tabs {adj {}}} {
     set ss [second_stage $tabs $cfg $fs $cap $cmv $facts [::wuchop::util::dget $adj pm 0]]
     set gm2 [dict get $ss corners $nominal gm2]
     set rmv [rm $tt $gm2]
-    set pt [ptat $tt $cfg]
-    dict set pt r [expr {[dict get $pt r] * [::wuchop::util::dget $adj r 1.0]}]
-    if {[::wuchop::util::dget $adj r 1.0] != 1.0} {
-        # R1 re-solved for the trimmed value
-        set k [dict get $pt k]
-        set l [expr {round([::wuchop::gmid::res_length $tt [dict get $pt w] [expr {[dict get $pt r] / $k}]] / 0.005) * 0.005}]
-        dict set pt l $l; dict set pt rv [expr {$k * [::wuchop::gmid::res_value $tt [dict get $pt w] $l]}]
-    }
+    set pt [ptat $tt $cfg [::wuchop::util::dget $adj r 1.0]]
     set bud [budget $fs $ss $pt]
     set d [design $cfg $facts $fs $cap $cmv $ss $rmv $pt]
     set parts [dict create facts $facts fs $fs cap $cap cm $cmv ss $ss rm $rmv ptat $pt budget $bud adj $adj]
@@ -555,6 +544,12 @@ proc ::wuchop::size::report {cfg tabs parts} {
         Cin [$F [format %.4g [dict get $cap cin]] F] (>= [$F [format %.4g [dict get $cap cin_min]] F] for the noise gain), Cfb [$F [format %.4g [dict get $cap cfb]] F];\
         Cp [$F [format %.4g [dict get $fs cp]] F]; noise gain [format %.4f [dict get $cap ng]], beta [format %.5f [dict get $cap beta]];\
         gain [format %.3f [expr {20 * log10([dict get $cap ratio])}]] dB (target [dict get $cfg target.gain])\n"
+    set f [dict get $fs corners $nominal]; set r2 [dict get $ss corners $nominal]
+    set a0 [expr {[dict get $f gm1] / ([dict get $f gds1] + [dict get $f gds3]) * [dict get $r2 gm2] / [dict get $r2 gds2]}]
+    set t0 [expr {$a0 * [dict get $cap beta]}]
+    append t "   loop gain T = A0 beta = [format %.1f [expr {20 * log10($a0)}]] dB - [format %.1f [expr {-20 * log10([dict get $cap beta])}]] dB =\
+        [format %.1f [expr {20 * log10($t0)}]] dB (A0 = gm1/(gds1 + gds3) x gm2/gds2 from the tables; beta with Cp, at mid-band): gain error\
+        20 log(1 + 1/T) = [format %.4f [expr {20 * log10(1 + 1.0 / $t0)}]] dB of its [choice gain err_db] dB budget (T >= [format %.1f [expr {20 * log10(1.0 / (10 ** ([choice gain err_db] / 20.0) - 1))}]] dB)\n"
     set bw [expr {[dict get $cap beta] * [dict get $fs gm1] / (2 * acos(-1) * [dict get $cm cm])}]
     append t "\n4. bandwidth -> Cm = beta gm1/(2 pi BW) = [$F [format %.4g [dict get $cm want]] F]: [dict get $cm n] units of [dict get $cm side] um\
         ([$F [format %.4g [dict get $cm cm]] F]); closed-loop bandwidth [$F [format %.4g $bw] Hz];\
@@ -675,9 +670,19 @@ proc ::wuchop::size::measured_text {res d} {
             $run [dict get $f gm1] [expr {[dict get $d sized.gm1] * 1e6}] [dict get $f gm2] [expr {[dict get $d sized.gm2] * 1e6}] \
             [dict get $f pm] [dict get $f fc] [dict get $f pm_cm] [expr {[dict get $f fc_cm] / 1e3}] [dict get $f loop_gain] \
             [dict get $f noise_fchop] [dict get $f noise_10] [dict get $f idd] [dict get $f sat_margin] \
-            [expr {[dict exists $f gm1_drift] ? [format ", gm1 over -40..85 C within %.2f %%" [dict get $f gm1_drift]] : ""}]]
+            [expr {[dict exists $f gm1_drift] ? [format ", gm1 over -40..85 C within %.2f %% (%s)" [dict get $f gm1_drift] [gm1_temps $r]] : ""}]]
     }
     return $t
+}
+
+# gm1_temps RES -- "gm1 T1 uS at T1 C, ..." of a core result that measured gm1 at its drift
+# temperatures (and at its own).
+proc ::wuchop::size::gm1_temps {res} {
+    set out [list [format "%.2f uS at %g C" [dict get $res figures gm1] [dict get $res temp_C]]]
+    dict for {t d} [::wuchop::util::dget $res drift {}] {
+        if {[dict exists $d gm1] && $t ne [dict get $res temp_C]} { lappend out [format "%.2f uS at %g C" [dict get $d gm1] $t] }
+    }
+    return [join $out ", "]
 }
 
 # close CFG CFGPATH JOBDIR TABS R -- the sizer's closing loop: simulate the sized core with its
