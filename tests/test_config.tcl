@@ -63,3 +63,12 @@ test setup-check-names-what-is-missing {
     lassign [sh tclsh tools/check_tools.tcl] rc out
     expect {$rc == 0 && [string match "*: ok*" $out]} "all present here: $out"
 }
+
+# The command line without a step prints the steps (the new ones too) and exits 2.
+test cli-usage-lists-the-steps {
+    lassign [sh bin/wuchop] rc out
+    expect {$rc == 2} "exit 2 without a step (got $rc)"
+    foreach step {check gmid size schematic sim layout drc lvs pex xcheck spec ripple} {
+        expect {[regexp -line "^  $step " $out]} "usage names $step"
+    }
+}
