@@ -41,7 +41,7 @@ $(B)/gmid/%.tcl: $(CONFIG) lib/wuchop/gmid.tcl
 size: gmid
 	@$(MAKE) --no-print-directory $(DESIGN)
 
-$(DESIGN): $(CONFIG) $(GMID_FILES) lib/wuchop/size.tcl lib/wuchop/core.tcl lib/wuchop/corebench.tcl spec/core.tcl
+$(DESIGN): $(CONFIG) $(GMID_FILES) $(wildcard lib/wuchop/*.tcl) $(wildcard spec/*.tcl)
 	$(W) size $(A)
 
 sch: size

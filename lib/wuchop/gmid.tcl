@@ -53,9 +53,10 @@ namespace eval ::wuchop::gmid {
     # decade at or above fchop; fchop itself is read on the power law between its two decade
     # points (exact for a pure 1/f^a flicker; flicker is one power law over a decade).
     variable noise_f {10 1000}
-    # Tables besides those of the spec's corners (the core's table: tt 27, ss -40, ff 85): tt at
-    # the ends of the temperature range, for the PTAT bias (gm1 over -40..85 C), and the skewed
-    # process corners at room temperature, for the sizer's report.
+    # Tables besides those of the spec's corners (the core's table: tt 27, ss -40, ff 85), which
+    # the sizer reads: tt at the ends of the temperature range (the bias's) and the skewed process
+    # corners at room temperature, for the designer (the sizer does not read them yet; the bias
+    # over temperature is held by simulation, the core's tt run at -40 and 85 C).
     variable extra_sets {{tt -40} {tt 85} {sf 27} {fs 27}}
     # The cell whose spec table declares the table sets (conditions corners).
     variable spec_cell core
