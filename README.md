@@ -274,8 +274,9 @@ by the rise time of a step; gm1 over temperature by `.op` and `.ac` at -40, 27 a
 ## gm/ID tables: `make gmid`
 
 One ngspice process, one model load, per kit section and temperature: the core table's corners
-(tt 27, ss -40, ff 85 C), tt at -40 and 85 C for the bias, sf and fs at 27 C; `make gmid` runs
-them at once, as many as `nproc`. Each table (`build/<run>/gmid/<section>_<temp>.tcl`, a Tcl
+(tt 27, ss -40, ff 85 C), which the sizer reads, and tt at -40 and 85 C and sf and fs at 27 C for
+the designer (the bias over temperature is held by simulation); `make gmid` runs them at once, as
+many as `nproc`. Each table (`build/<run>/gmid/<section>_<temp>.tcl`, a Tcl
 dict) holds, for nfet_01v8 and pfet_01v8, every L of 0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4
 5.6 8 11 16 20 um, finger W of 1 2 4 8 um, VDS of 0.2 0.5 0.9 1.3 V and VGS from 0 to 1.8 V in 91
 points: ID, gm, gds, Cgg, Cdd, VDSAT, VTH (so gm/ID, ID/W, gm/gds, fT and Cgg/W), and the
