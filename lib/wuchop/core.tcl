@@ -155,23 +155,11 @@ proc ::wuchop::core::netlists {cfg dir} {
     return $out
 }
 
-# models_of CELL CFG -- the echo list of CELL's MOS devices for the bench's .op: {XNAME model ...}
-# as xschem names them (spiceprefix X).
-proc ::wuchop::core::op_devices {cell cfg} {
-    set out {}
-    foreach {name kind nets props} [devices $cell $cfg] {
-        if {$kind ni {nfet pfet nfet_lvt pfet_lvt}} continue
-        set m [dict get {nfet nfet_01v8 pfet pfet_01v8 nfet_lvt nfet_01v8_lvt pfet_lvt pfet_01v8_lvt} $kind]
-        lappend out [list X$name $m]
-    }
-    return $out
-}
-
 # ---------------------------------------------------------------------------- benches
 
 # conditions -- the core table's conditions (supply, load, corners).
 proc ::wuchop::core::conditions {} {
-    return [dict get [::wuchop::spec::load [file join [::wuchop::util::root] spec core.tcl]] conditions]
+    return [dict get [::wuchop::spec::named core] conditions]
 }
 
 # params CFG NETS RUN MODELS -- the bench parameters of run RUN (a corner of spec/core.tcl) for
@@ -187,7 +175,8 @@ proc ::wuchop::core::params {cfg nets run models} {
         supply [dict get $c supply] vcm [dict get $cfg vcm] vocm [dict get $cfg vocm] \
         cin [dict get $cfg sized.cin] cfb [dict get $cfg sized.cfb] cl [dict get $c load] fchop [dict get $cfg fchop] \
         drift_temps [expr {$run eq "tt" ? $drift_temps : {}}] bw_est [dict get $cfg target.bw] \
-        devices [dict create core [op_devices core $cfg] ptat [op_devices ptat $cfg]] gm1_dev XM1 gm2_dev XM5]
+        devices [dict create core [::wuchop::corebench::devices [dict get $nets core sim] core] \
+            ptat [::wuchop::corebench::devices [dict get $nets ptat sim] ptat]] gm1_dev XM1 gm2_dev XM5]
 }
 
 # run CFG JOBDIR RUNS NJOBS ?SUB? ?OVER? -- the core benches of RUNS (corners of spec/core.tcl):

@@ -152,13 +152,6 @@ namespace eval ::wuchop::corebench {
 
 # ---------------------------------------------------------------------------- netlists
 
-# joined TEXT -- TEXT without comment lines and ; or $ comments, continuation lines joined.
-proc ::wuchop::corebench::joined {text} {
-    regsub -all -line {\s[;$].*$} $text "" text
-    regsub -all {\n[ \t]*\*[^\n]*} "\n$text" "" text
-    regsub -all {\n\+} $text " " text
-    return [string range $text 1 end]
-}
 
 # instances PATH CELL -- the instances of .subckt CELL in netlist PATH: a list of dicts
 # {name nets model} (nets in lower case, model the kit cell name). Error naming PATH when the
@@ -166,7 +159,7 @@ proc ::wuchop::corebench::joined {text} {
 proc ::wuchop::corebench::instances {path cell} {
     variable pins
     set in 0; set out {}; set have ""
-    foreach line [split [joined [::wuchop::util::read_file $path]] \n] {
+    foreach line [split [::wuchop::xcheck::joined [::wuchop::util::read_file $path]] \n] {
         set w [regexp -all -inline {\S+} $line]
         if {![llength $w]} continue
         if {[string equal -nocase [lindex $w 0] .subckt]} {

@@ -88,7 +88,7 @@ proc ::wuchop::gmid::set_name {section temp} {
 # declares (tt ss ff and the bias temperatures), then the extra sets; each once.
 proc ::wuchop::gmid::sets {} {
     variable extra_sets; variable spec_cell
-    set t [::wuchop::spec::load [file join [::wuchop::util::root] spec $spec_cell.tcl]]
+    set t [::wuchop::spec::named $spec_cell]
     set out [dict create]
     dict for {run c} [dict get $t conditions corners] {
         dict set out [set_name [dict get $c section] [dict get $c temp]] [dict create section [dict get $c section] temp [dict get $c temp]]
@@ -131,8 +131,7 @@ proc ::wuchop::gmid::deck {models section temp fchop} {
     set t "* wuchop gm/ID sweep: kit section $section, $temp C (written by wuchop gmid)\n"
     append t ".include $models\n.temp $temp\n"
     dict for {kind model} $kinds {
-        set s [expr {$kind eq "nfet" ? 1 : -1}]
-        set k [string index $kind 0]
+        lassign [polarity $kind] s k
         append t "V${k}g g$k 0 DC 0 AC 1\nV${k}d d$k 0 DC [expr {$s * [lindex [dict get $grid vds] 0]}]\n"
         append t "V${k}m d$k dm$k 0\nH$k o$k 0 V${k}m 1\n"
         foreach l [dict get $grid L] {
@@ -158,35 +157,23 @@ proc ::wuchop::gmid::deck {models section temp fchop} {
     append t [chunked save $saves]
     # the .dc sweeps first, with the operating-point vectors saved; then `delete all` drops the
     # saves (with them active every .noise runs ~3x slower) and the noise analyses follow
-    set ki 0
-    foreach vds [dict get $grid vds] {
-        dict for {kind model} $kinds {
-            set s [expr {$kind eq "nfet" ? 1 : -1}]
-            set k [string index $kind 0]
-            append t "alter V${k}d dc = [expr {$s * $vds}]\n"
-            append t "dc V${k}g [expr {$s * $a}] [expr {$s * $b}] [expr {$s * $step}]\n"
-            # `all`: the saved vectors (looking up hundreds of names costs more than the sweep)
-            append t "wrdata dc_${kind}_$ki.txt all\ndestroy all\n"
-        }
-        incr ki
+    foreach {ki vds kind s k} [biases] {
+        append t "alter V${k}d dc = [expr {$s * $vds}]\n"
+        append t "dc V${k}g [expr {$s * $a}] [expr {$s * $b}] [expr {$s * $step}]\n"
+        # `all`: the saved vectors (looking up hundreds of names costs more than the sweep)
+        append t "wrdata dc_${kind}_$ki.txt all\ndestroy all\n"
     }
     append t "delete all\n"
-    set ki 0
-    foreach vds [dict get $grid vds] {
-        dict for {kind model} $kinds {
-            set s [expr {$kind eq "nfet" ? 1 : -1}]
-            set k [string index $kind 0]
-            append t "alter V${k}d dc = [expr {$s * $vds}]\n"
-            # noise at every `every`-th VGS point: one analysis gives every device's density
-            # (the spectral plot is noise1 again after each `destroy all`)
-            for {set i [noise_first $kind]} {$i <= $n} {incr i $every} {
-                set v [expr {$s * ($a + $step * $i)}]
-                append t "alter V${k}g dc = $v\nnoise v(o$k) V${k}g dec 1 [lindex $noise_f 0] $top 1\nsetplot noise1\n"
-                append t "wrdata noise_${kind}_${ki}_$i.txt all\ndestroy all\n"
-            }
-            append t "alter V${k}g dc = 0\n"
+    foreach {ki vds kind s k} [biases] {
+        append t "alter V${k}d dc = [expr {$s * $vds}]\n"
+        # noise at every `every`-th VGS point: one analysis gives every device's density
+        # (the spectral plot is noise1 again after each `destroy all`)
+        for {set i [noise_first $kind]} {$i <= $n} {incr i $every} {
+            set v [expr {$s * ($a + $step * $i)}]
+            append t "alter V${k}g dc = $v\nnoise v(o$k) V${k}g dec 1 [lindex $noise_f 0] $top 1\nsetplot noise1\n"
+            append t "wrdata noise_${kind}_${ki}_$i.txt all\ndestroy all\n"
         }
-        incr ki
+        append t "alter V${k}g dc = 0\n"
     }
     append t [passive_control]
     append t "echo \"@R done 1\"\n.endc\n.end\n"
@@ -229,6 +216,25 @@ proc ::wuchop::gmid::passive_control {} {
         append t "let cc = mag(i(vs$n)) / (2 * pi * $f)\necho \"@P mim $a \$&cc\"\n"
     }
     return $t
+}
+
+# polarity KIND -- {sign letter}: a pfet is swept at negative gate and drain voltages; the
+# sources of each kind are named by its first letter.
+proc ::wuchop::gmid::polarity {kind} {
+    return [list [expr {$kind eq "nfet" ? 1 : -1}] [string index $kind 0]]
+}
+
+# biases -- the deck's bias points in sweep order: {index vds kind sign letter ...}, every kind at
+# every VDS of the grid (the index names the VDS in the output files).
+proc ::wuchop::gmid::biases {} {
+    variable grid; variable kinds
+    set out {}
+    set ki 0
+    foreach vds [dict get $grid vds] {
+        foreach kind [dict keys $kinds] { lappend out $ki $vds $kind {*}[polarity $kind] }
+        incr ki
+    }
+    return $out
 }
 
 # chunked CMD VECS -- CMD applied to VECS in lines of at most 16 vectors (wrdata appends).
@@ -587,23 +593,25 @@ proc ::wuchop::gmid::point_jd {t kind w l vds jd} { return [point $t $kind $w $l
 # that measures R ohm: R is linear in l at each width (head resistance + sheet x l / w), read
 # between the table's two lengths around R (beyond the table: the line of its last two).
 proc ::wuchop::gmid::res_length {t w r} {
-    set pas [dict get $t passives res]
-    set ls {}
-    dict for {k v} $pas { if {abs([lindex $k 0] - $w) < 1e-9} { lappend ls [list [lindex $k 1] $v] } }
-    if {[llength $ls] < 2} { ::wuchop::util::die "[dict get $t path]: no res_xhigh_po of width $w um in the table" GMID }
-    set ls [lsort -real -index 0 $ls]
+    set ls [res_points $t $w]
     set i 0
     while {$i < [llength $ls] - 2 && $r > [lindex $ls $i+1 1]} { incr i }
     lassign [lindex $ls $i] l1 r1; lassign [lindex $ls $i+1] l2 r2
     return [expr {$l1 + ($r - $r1) * ($l2 - $l1) / ($r2 - $r1)}]
 }
 
+# res_points T W -- the table's {l R} of the res_xhigh_po strips of width W (um), by length; an
+# error when the table has fewer than two at that width.
+proc ::wuchop::gmid::res_points {t w} {
+    set ls {}
+    dict for {k v} [dict get $t passives res] { if {abs([lindex $k 0] - $w) < 1e-9} { lappend ls [list [lindex $k 1] $v] } }
+    if {[llength $ls] < 2} { ::wuchop::util::die "[dict get $t path]: no res_xhigh_po of width $w um in the table" GMID }
+    return [lsort -real -index 0 $ls]
+}
+
 # res_value T W L -- the resistance (ohm) of a res_xhigh_po strip W x L (um) from the table.
 proc ::wuchop::gmid::res_value {t w l} {
-    set pas [dict get $t passives res]
-    set ls {}
-    dict for {k v} $pas { if {abs([lindex $k 0] - $w) < 1e-9} { lappend ls [list [lindex $k 1] $v] } }
-    set ls [lsort -real -index 0 $ls]
+    set ls [res_points $t $w]
     set i 0
     while {$i < [llength $ls] - 2 && $l > [lindex $ls $i+1 0]} { incr i }
     lassign [lindex $ls $i] l1 r1; lassign [lindex $ls $i+1] l2 r2
@@ -646,12 +654,12 @@ proc ::wuchop::gmid::check_deck {t models section temp} {
     set ctl ".control\nset num_threads=1\nset noaskquit\nop\n"
     dict for {kind pts} $check_points {
         set model [dict get $kinds $kind]
-        set s [expr {$kind eq "nfet" ? 1 : -1}]
+        lassign [polarity $kind] s letter
         set k 0
         foreach pt $pts {
             lassign $pt wf nf l vds gmid
             set p [point $t $kind $wf $l $vds $gmid]
-            set n c[string index $kind 0]$k
+            set n c$letter$k
             append d "V${n}g g$n 0 DC [format %.6f [expr {$s * [dict get $p vgs]}]]\nV${n}d d$n 0 DC [expr {$s * $vds}]\n"
             append d "X$n d$n g$n 0 0 $model W=[expr {$wf * $nf}] L=$l nf=$nf\n"
             foreach q {id gm vdsat} {

@@ -29,11 +29,7 @@ namespace eval ::wuchop::sim {
 # spec_table -- the ota1 spec table whose conditions the benches run at (read once a process).
 proc ::wuchop::sim::spec_table {} {
     variable table
-    variable table_read
-    if {![info exists table_read]} {
-        set table_read [::wuchop::spec::load [file join [::wuchop::util::root] spec $table.tcl]]
-    }
-    return $table_read
+    return [::wuchop::spec::named $table]
 }
 
 # conditions -- the `conditions` dict of the ota1 spec table (supply load corners mc post): the

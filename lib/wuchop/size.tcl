@@ -105,7 +105,7 @@ proc ::wuchop::size::tables {cfg dir} {
 
 # core_table -- the core's spec table (its corners are the sizer's).
 proc ::wuchop::size::core_table {} {
-    return [::wuchop::spec::load [file join [::wuchop::util::root] spec core.tcl]]
+    return [::wuchop::spec::named core]
 }
 
 # chip_facts CFG -- what the sizer reads from the chip's spec tables: load (CL), the supply
@@ -211,7 +211,7 @@ proc ::wuchop::size::stage_at {tabs cfg l1 l3 id1 {nf1 ""} {nf3 ""}} {
         set id [expr {$id1 * [kelvin $tab] / [kelvin $tt]}]
         set vd1 [n2_vgs $tab]
         set jd1 [expr {$id / ($nf1 * $wf1 * 1e-6)}]
-        set vs [vds_pair_jd $tab $cfg $wf1 $l1 $jd1 $vd1]
+        set vs [vds_pair $tab $cfg $wf1 $l1 $jd1 $vd1 jd]
         set p [::wuchop::gmid::point_jd $tab pfet $wf1 $l1 $vs $jd1]
         set q [::wuchop::gmid::point_jd $tab nfet $wf3 $l3 $vd1 [expr {$id / ($nf3 * $wf3 * 1e-6)}]]
         set gm1 [expr {$nf1 * [dict get $p gm]}]; set gm3 [expr {$nf3 * [dict get $q gm]}]
@@ -232,14 +232,10 @@ proc ::wuchop::size::n2_vgs {tab} {
     return [dict get $n vgs]
 }
 
-# vds_pair TAB CFG WF L GMID VD1 -- the pair's |VDS|: its source at vcm + VSG, its drain at v(d1).
-proc ::wuchop::size::vds_pair {tab cfg wf l gmid vd1} {
-    set p [::wuchop::gmid::point $tab pfet $wf $l 0.5 $gmid]
-    return [clamp_vds $tab [expr {[dict get $cfg vcm] + [dict get $p vgs] - $vd1}]]
-}
-
-proc ::wuchop::size::vds_pair_jd {tab cfg wf l jd vd1} {
-    set p [::wuchop::gmid::point_jd $tab pfet $wf $l 0.5 $jd]
+# vds_pair TAB CFG WF L X VD1 ?BY? -- the pair's |VDS|: its source at vcm + VSG, its drain at
+# v(d1); the pair at gm/ID X (BY gmid) or at current density X (BY jd).
+proc ::wuchop::size::vds_pair {tab cfg wf l x vd1 {by gmid}} {
+    set p [::wuchop::gmid::point $tab pfet $wf $l 0.5 $x $by]
     return [clamp_vds $tab [expr {[dict get $cfg vcm] + [dict get $p vgs] - $vd1}]]
 }
 

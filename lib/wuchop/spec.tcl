@@ -201,6 +201,16 @@ proc ::wuchop::spec::conditions_errors {path c} {
     return $errs
 }
 
+# named NAME -- the repository's table spec/NAME.tcl, read once a process (benches, the sizer and
+# the sweeps ask for their conditions often; a changed file needs a new process).
+proc ::wuchop::spec::named {name} {
+    variable named_read
+    if {![info exists named_read] || ![dict exists $named_read $name]} {
+        dict set named_read $name [load [file join [::wuchop::util::root] spec $name.tcl]]
+    }
+    return [dict get $named_read $name]
+}
+
 # run_conditions C RUN -- the conditions of RUN (tt ss ff from corners, mc, post), or {}.
 proc ::wuchop::spec::run_conditions {c run} {
     if {[dict exists $c corners $run]} { return [dict get $c corners $run] }

@@ -732,7 +732,7 @@ proc ::wuchop::xcheck::compare {rows main second {meths ""} {tols ""}} {
             foreach {method tolname} [dict get $methods_ $fig] {
                 set sv ""
                 if {[dict exists $second $run figures $fig $method]} { set sv [dict get $second $run figures $fig $method] }
-                set why [expr {$tols eq "" ? [problem $fig $run $main $ctx [dict get [tolerance $tolname $ctx] value]] : ""}]
+                set why [problem $fig $run $main $ctx [dict get [tolerance $tolname $ctx $tols] value]]
                 lappend lines [pair $fig $run $method $tolname $mv $sv $ctx $unit $why $tols]
             }
         }
@@ -865,7 +865,7 @@ proc ::wuchop::xcheck::run {cfg jobdir runs main rows njobs} {
 # the core bench's methods and tolerances (::wuchop::corebench::methods, ::tol). A missing or
 # stale core result is an error naming what to run.
 proc ::wuchop::xcheck::core_lines {cfg jobdir} {
-    set t [::wuchop::spec::load [file join [::wuchop::util::root] spec core.tcl]]
+    set t [::wuchop::spec::named core]
     set main [::wuchop::spec::results $jobdir core]
     set want [dict keys [dict get $t conditions corners]]
     foreach run $want {
