@@ -15,7 +15,7 @@ GMID_SETS = $(shell $(W) gmid-sets $(A))
 GMID_FILES = $(addprefix $(B)/gmid/,$(addsuffix .tcl,$(GMID_SETS)))
 DESIGN := $(B)/size/design.cfg
 
-.PHONY: all setup tools check gmid size sch sim layout drc lvs pex postsim xcheck spec png test clean ripple ripple-cases ripple-docs
+.PHONY: all setup tools check kitcheck gmid size sch sim layout drc lvs pex postsim xcheck spec png test clean ripple ripple-cases ripple-docs
 all: spec ripple
 
 # a fresh machine: the Debian packages wuchop uses (installed when missing), then `tools`
@@ -28,9 +28,15 @@ tools:
 check: tools
 	$(W) check $(A)
 
+# the kit check (kit truth): every kit resistor the design draws, as a lone strip at -40/27/85 C
+# as the flow simulates it (temperature-true), against the TC its model card declares, at the
+# core table's corner pairs and both TC readings (build/RUN/kit/check.txt); run with the tables
+kitcheck: check
+	$(W) kitcheck $(A)
+
 # the gm/ID tables: one ngspice process (one model load) per kit section and temperature, as
 # many at once as the machine has cores; each table is checked by single devices sized from it
-gmid: check
+gmid: kitcheck
 	@$(MAKE) --no-print-directory -j$(NPROC) $(GMID_FILES)
 
 $(B)/gmid/%.tcl: $(CONFIG) lib/wuchop/gmid.tcl

@@ -16,12 +16,30 @@ table {cell core title "two-stage Miller core with its PTAT bias (sub-block tabl
 
 # The core runs at the chip's conditions: 1.8 V, CL 4.5 pF at each output (the brief), the corners
 # of the chip's table; the bias is the PTAT itself (no ideal current), so the corners see its
-# current (~T). The gm/ID tables are swept at these corners too (plus tt at -40 and 85 C for the
-# bias, and sf, fs at 27 C).
+# current (~T/R1). The gm/ID tables are swept at these corners' MOS sections and temperatures too
+# (plus tt at -40 and 85 C for the bias, and sf, fs at 27 C).
+#
+# Corners are the silicon's (lib/wuchop/kit.tcl, `wuchop kitcheck`):
+# - Corner pairs. The kit's ss/ff sections hold R and C at nominal; the extreme corners here are
+#   pairs of a MOS section with the R and C corners of another (res/cap: the kit's
+#   parameters_res_<R> and parameters_cap_<C> files), each chosen for the block's worst case with
+#   its reason (why).
+# - Temperature truth. ngspice drops the res_xhigh_po body's TC and thermal noise (R1 of the PTAT,
+#   Rm); every run applies them in its simulated netlist. The TC has two readings in the kit that
+#   bound the truth (tc: card, the combined library's own .model card, -2.47e-3 at the nominal
+#   sheet; ref, the libs.ref model, -1.47e-3): every run is simulated at both and each row is held
+#   at the worse of the two.
 conditions {
     supply  1.8
     load    4.5e-12
-    corners {tt {section tt temp 27} ss {section ss temp -40} ff {section ff temp 85}}
+    corners {
+        tt {section tt res nom cap nom temp 27 tc {card ref}
+            why "typical MOS, R and C at 27 C; its drift .ops at -40 and 85 C (gm1 over temperature) with the resistors' TC of each reading"}
+        ss {section ss res high cap high temp -40 tc {card ref}
+            why "the least current, gm1 and bandwidth: slow MOS; R1 high (the PTAT's current is VT ln(n)/R1), higher still at -40 C by its negative TC; Cm high (the bandwidth beta gm1/Cm falls, the ripple's tau rises); cold (VT and the current low, the CMFB tails' VDS least)"}
+        ff {section ff res low cap low temp 85 tc {card ref}
+            why "the most current and the least phase margin: fast MOS; R1 low, lower still at 85 C by its TC (the PTAT's current, the supply budget and gm1 highest); Cm low (both loops' crossover gm/Cm highest against the fixed second pole)"}
+    }
 }
 
 row gm1 {figure gm1 unit uS min @sized.gm1 max @sized.gm1_max runs {tt ss ff}

@@ -41,15 +41,26 @@
 
 table {cell ccia title "ecg-lead CCIA (the brief's binding and stretch rows)"}
 
-# The brief's rows hold at 1.8 V; ss cold and ff hot are the extreme corners; the MC is tt with
-# per-instance mismatch at the brief's 20-60 runs (fixed seed); post is tt after extraction.
+# The brief's rows hold at 1.8 V; ss cold and ff hot are the extreme corners, each a corner pair
+# of a MOS section with the kit's R and C corners (the core's pairs, spec/core.tcl, with their
+# reasons); the MC is tt with per-instance mismatch at the brief's 20-60 runs (fixed seed); post
+# is tt after extraction. Every run is temperature-true (the res_xhigh_po body's TC and noise,
+# which ngspice drops, applied in the simulated netlist) at both TC readings of the kit (tc: card
+# and ref), and each row is held at the worse of the two.
 # The load at each output is the paper's prototype CL, 4.5 pF (the brief's macromodel too).
 conditions {
     supply  1.8
     load    4.5e-12
-    corners {tt {section tt temp 27} ss {section ss temp -40} ff {section ff temp 85}}
-    mc      {section tt_mm temp 27 runs 40 seed 42}
-    post    {section tt temp 27}
+    corners {
+        tt {section tt res nom cap nom temp 27 tc {card ref}
+            why "typical MOS, R and C at 27 C"}
+        ss {section ss res high cap high temp -40 tc {card ref}
+            why "the least bias current, gm1 and bandwidth (the core's cold pair, spec/core.tcl): slow MOS, R1 high and higher by its TC at -40 C, Cm, Cin and Cfb high"}
+        ff {section ff res low cap low temp 85 tc {card ref}
+            why "the most supply current and the least phase margin (the core's hot pair): fast MOS, R1 low and lower by its TC at 85 C, Cm low"}
+    }
+    mc      {section tt_mm res nom cap nom temp 27 runs 40 seed 42 tc {card ref}}
+    post    {section tt res nom cap nom temp 27 tc {card ref}}
 }
 
 row gain {figure gain unit dB min 39.5 max 40.5 bmin 39.5 bmax 40.5 runs {tt ss ff mc post}

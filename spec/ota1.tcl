@@ -23,16 +23,22 @@
 table {cell ota1 title "ota1, first stage of the ecg-lead Miller core (sub-block table)"}
 
 # What every run is simulated at: the brief's binding rows are at 1.8 V; ss cold and ff hot are
-# the extreme corners (slowest and fastest, lowest and highest leakage); the MC is tt with
+# the extreme corners (slowest and fastest, lowest and highest leakage), loaded as the same corner
+# pairs as the core's (spec/core.tcl: ota1 has no kit resistor or capacitor, and no TC reading to
+# hold); the MC is tt with
 # per-instance mismatch (tt_mm) at the brief's 20-60 runs, fixed seed; post-layout is tt.
 # `wuchop sim` takes its corners from here; the configuration's supply, bench.cl, mc.runs and
 # mc.seed must agree with it (checked by `wuchop spec`; a test reads the decks that ran).
 conditions {
     supply  1.8
     load    2e-12
-    corners {tt {section tt temp 27} ss {section ss temp -40} ff {section ff temp 85}}
-    mc      {section tt_mm temp 27 runs 40 seed 42}
-    post    {section tt temp 27}
+    corners {
+        tt {section tt res nom cap nom temp 27 why "typical"}
+        ss {section ss res high cap high temp -40 why "slowest and coldest (the core's cold pair: ota1 draws no kit R or C, so its R/C corner only keeps the pair one)"}
+        ff {section ff res low cap low temp 85 why "fastest and hottest, most leakage (the core's hot pair)"}
+    }
+    mc      {section tt_mm res nom cap nom temp 27 runs 40 seed 42}
+    post    {section tt res nom cap nom temp 27}
 }
 
 # Physical floors (a value below is a broken bench): the supply current cannot fall below ibias

@@ -36,7 +36,7 @@ proc cb_runs {} {
     if {[info exists ::cb_done]} { return $::cb_done }
     set t0 [::tcl::clock::milliseconds]
     set mdir [::wuchop::util::run_dir test-corebench/models]
-    foreach s {tt ss ff} { ::wuchop::sim::models $::cb_kit $mdir $s }
+    foreach s {tt ss ff} { ::wuchop::kit::model_file $::cb_kit $mdir $s }
     set qdir [::wuchop::util::run_dir test-corebench/quarter-netlist]
     set plan [dict create \
         tt      [cb_p $mdir tt 27 {drift_temps {-40 85}}] \

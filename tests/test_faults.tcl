@@ -71,7 +71,7 @@ test fault-quarter-width-pair-fails-noise-and-offset {
     expect {$rc == 1} "spec exit 1 (got $rc)"
     expect {[regexp -line {^noise_10 +tt .*FAIL$} $out]} "ota1 noise_10 fails at tt"
     expect {[regexp -line {^offset_sigma +mc .*FAIL$} $out]} "ota1 offset_sigma fails"
-    expect {[regexp -line {^noise +tt .*FAIL$} $out]} "the core's noise at fchop fails at tt"
+    expect {[regexp -line {^noise +tt .* FAIL( \(.*)?$} $out]} "the core's noise at fchop fails at tt (its unmet entry holds ss alone)"
 }
 
 test fault-config-limit-crossed-fails-spec {

@@ -16,11 +16,28 @@ test flow-ecg-lead-every-gate {
     expect {[regexp {(\d+) checks: (\d+) pass, 0 fail, (\d+) unmet} $out -> n p u]} "spec: no failing row"
     set ccia [dict get [::wuchop::spec::load [file join $::ROOT spec ecg-lead.tcl]] rows]
     set pairs [tcl::mathop::+ {*}[lmap {name r} $ccia {llength [dict get $r runs]}]]
-    expect {$u == $pairs} "every (row, run) of the ecg-lead table is unmet, none else: $u of $pairs"
+    # besides the ecg-lead table (nothing measured yet), unmet only at the (row, run) pairs the
+    # unmet list names for the other tables (spec/unmet.txt: the core's rows at their pairs)
+    set others 0
+    dict for {k e} [::wuchop::size::unmet [sized_design]] {
+        if {[string match ecg-lead/* $k]} continue
+        set row [lindex [split $k /] 1]
+        set tab [::wuchop::spec::named [lindex [split $k /] 0]]
+        incr others [expr {[llength [dict get $e runs]] ? [llength [dict get $e runs]] : [llength [dict get $tab rows $row runs]]}]
+    }
+    expect {$u == $pairs + $others} "unmet: every (row, run) of the ecg-lead table and the other tables' listed pairs, none else: $u of $pairs + $others"
     expect {[string match "*unmet list (unmet.txt):*" $out]} "the unmet list is printed"
-    # the sizer ran from the tables and closed its design by simulation
+    # the sizer ran from the tables and closed its design by simulation; what it could not meet
+    # is held by the unmet list
     set rep [::wuchop::util::read_file [file join $::ROOT build $::sized_job size report.txt]]
-    expect {[string match "*closed by simulation*every target met; the design stands*" $rep]} "the sizing closed by simulation"
+    expect {[regexp {closed by simulation.*(every target met|no correction of the sizer's mends these misses); the design stands} $rep]} "the sizing closed by simulation"
+    expect {![string match "*missed rows*" $rep] || [string match "*held in spec/unmet.txt: all*" $rep]} "every row the sizer missed is held by the unmet list"
+    # the hot pair's supply current two ways: the sizer's hand figure (the PTAT's ~T/R1 with R1's
+    # corner and TC read from the kit) and the simulated core with its temperature-true netlist
+    expect {[regexp {total at (\w+), -?[0-9]+ C, temperature-true \(~T/R1: x[0-9.]+\) +([0-9.]+) uA} $rep -> hot hand]} "the size report has the hot pair's temperature-true hand figure"
+    set r [::wuchop::sim::read_result [::wuchop::sim::result_path [file join $::ROOT build $::sized_job] core $hot]]
+    set sim [tcl::mathfunc::max {*}[lmap {rd x} [dict get $r readings] {dict get $x figures idd}]]
+    expect {abs($hand / $sim - 1) < 0.05} "hot pair $hot: hand $hand uA, simulated $sim uA (within 5 %)"
 }
 
 # Every row of the ota1 table is measured in every run it names (tt ss ff mc post); every row of
@@ -35,9 +52,16 @@ test flow-every-row-measured {
             expect {[regexp -line "^$name +$run +-?\[0-9\].* pass$" $ota]} "ota1 row $name measured and passing at $run"
         }
     }
+    set u [::wuchop::size::unmet [sized_design]]
     foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec core.tcl]] rows] {
         foreach run [dict get $r runs] {
-            expect {[regexp -line "^$name +$run +-?\[0-9\].* pass$" $core]} "core row $name measured and passing at $run"
+            if {[::wuchop::spec::listed $u core/$name $run]} {
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* unmet \\(worst of the TC readings .*$" $core]} "core row $name measured at $run, failing and listed unmet there"
+            } elseif {[::wuchop::util::dget $r class binding] eq "stretch"} {
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* (pass|miss) \\(worst of the TC readings .*$" $core]} "core stretch row $name measured at $run"
+            } else {
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* pass \\(worst of the TC readings .*$" $core]} "core row $name measured and passing at $run, at both TC readings"
+            }
         }
     }
     foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec ecg-lead.tcl]] rows] {
@@ -58,27 +82,83 @@ test flow-mc-repeats {
 }
 
 # deck_facts DIR -- what the deck in DIR actually ran, read back from run.sp and the files it
-# includes or sources: section (from the fet parameter file and MC_MM_SWITCH of the models it
-# loads), temp, supply (Vdd), load (CL), and for the MC its seed and loop count.
+# includes or sources: the model file and what its .include lines load (fet, res and cap: the
+# corners their parameter files name; section: the fet corner, _mm when MC_MM_SWITCH=1), temp,
+# supply (Vdd), load (CL), the MC's seed and loop count, and kit truth: the TC reading the deck
+# names, its body-factor parameters (.param), each later temperature's (alterparam before option
+# temp), and in the netlists it includes every res_xhigh_po instance and how many of them are
+# temperature-true (L scaled by the parameter) with their body noise element.
 proc deck_facts {dir} {
     set text [::wuchop::util::read_file $dir/run.sp]
-    set f [dict create]
+    set f [dict create reading "" ktc {} retemp {} strips 0 true_strips 0 noise 0]
     if {[regexp -line {^source (\S+)} $text -> circ]} { append text \n[::wuchop::util::read_file $circ] }
     foreach inc [regexp -all -line -inline {^\.include (\S+)} $text] {
         if {[string match .include* $inc]} continue
         set t [::wuchop::util::read_file $inc]
-        if {[regexp {parameters_fet_(\w+)\.spice} $t -> fet]} {
-            set mm [regexp -line {^\.param MC_MM_SWITCH=1} $t]
-            dict set f section [expr {$mm ? "${fet}_mm" : $fet}]
+        if {[regexp {parameters_fet_\w+\.spice} $t]} {
+            set l [::wuchop::kit::loaded $inc]
+            dict set f models $inc
+            foreach k {fet res cap} { dict set f $k [dict get $l $k] }
+            set mm [expr {"MC_MM_SWITCH=1" in [dict get $l params]}]
+            dict set f section [expr {$mm ? "[dict get $l fet]_mm" : [dict get $l fet]}]
+            continue
         }
         if {[regexp -line -nocase {^Vdd vdd 0 DC (\S+)} $t -> v]} { dict set f supply $v }
-        if {[regexp -line -nocase {^Vdd vdd 0 DC (\S+)} $text -> v]} { dict set f supply $v }
         if {[regexp -line -nocase {^CL out 0 (\S+)} $t -> c]} { dict set f load $c }
+        foreach line [split $t \n] {
+            if {![regexp -nocase {^X\S+ .* sky130_fd_pr__res_xhigh_po (.*)$} $line -> props]} continue
+            dict incr f strips
+            if {[regexp -nocase {L=\{[-0-9.e+]+\+[-0-9.e+]+\*wuchop_ktc_xhigh_po\}} $props]} { dict incr f true_strips }
+        }
+        dict incr f noise [regexp -all -line {^RN_\S+ \S+ \S+ \{[0-9.e+]+\*wuchop_ktc_xhigh_po\}$} $t]
     }
+    if {[regexp -line -nocase {^Vdd vdd 0 DC (\S+)} $text -> v]} { dict set f supply $v }
     if {[regexp -line {^\.temp (\S+)} $text -> t]} { dict set f temp $t }
     if {[regexp -line {^setseed (\d+)} $text -> s]} { dict set f seed $s }
     if {[regexp -line {^while k < (\d+)} $text -> n]} { dict set f runs $n }
+    regexp -line {^\* wuchop kit truth: \S+ body TC, reading (\S+) } $text -> rd
+    if {[info exists rd]} { dict set f reading $rd }
+    foreach {- p k} [regexp -all -line -inline {^\.param (wuchop_ktc_\S+) = (\S+)$} $text] { dict set f ktc $p $k }
+    foreach {- p k t} [regexp -all -inline {alterparam (wuchop_ktc_\S+) = (\S+)\nreset\noption temp=(\S+)\n} $text] { dict lappend f retemp [list $p $k $t] }
     return $f
+}
+
+# deck_misfits FACTS WANT COND -- where a deck's FACTS disagree with the run conditions WANT its
+# table declares (COND the table's conditions): the corner pair's fet, res and cap (res and cap
+# default to those of the MOS section's own), temperature, supply, the MC's count and seed, and
+# for a deck with kit resistors its TC reading (one the run declares) and every body factor, at
+# the deck's temperature and at each later one, against the kit's card for that reading; every
+# strip temperature-true with its noise. A list of messages (empty: the deck ran as declared).
+proc deck_misfits {f want cond} {
+    set bad {}
+    set own [::wuchop::kit::section_corners sky130A [dict get $want section]]
+    set wfet [regsub {_mm$} [dict get $want section] ""]
+    foreach {k w} [list fet $wfet res [::wuchop::util::dget $want res [dict get $own res]] cap [::wuchop::util::dget $want cap [dict get $own cap]]] {
+        if {[::wuchop::util::dget $f $k none] ne $w} { lappend bad "loads $k '[::wuchop::util::dget $f $k none]', declared '$w'" }
+    }
+    if {[::wuchop::util::dget $f section none] ne [dict get $want section]} { lappend bad "section [::wuchop::util::dget $f section none], declared [dict get $want section]" }
+    if {[::wuchop::util::dget $f temp x] != [dict get $want temp]} { lappend bad "at [::wuchop::util::dget $f temp none] C, declared [dict get $want temp]" }
+    if {[::wuchop::util::dget $f supply x] != [dict get $cond supply]} { lappend bad "at [::wuchop::util::dget $f supply none] V, declared [dict get $cond supply]" }
+    foreach k {runs seed} {
+        if {[dict exists $want $k] && [::wuchop::util::dget $f $k x] != [dict get $want $k]} { lappend bad "mc $k [::wuchop::util::dget $f $k none], declared [dict get $want $k]" }
+    }
+    if {[dict get $f strips]} {
+        set rd [dict get $f reading]
+        if {$rd ni [::wuchop::util::dget $want tc {}]} { lappend bad "TC reading '$rd', declared [::wuchop::util::dget $want tc none]" }
+        if {[dict get $f true_strips] != [dict get $f strips] || [dict get $f noise] != [dict get $f strips]} {
+            lappend bad "[dict get $f true_strips] of [dict get $f strips] res_xhigh_po strips temperature-true, [dict get $f noise] with body noise"
+        }
+        if {$rd in [dict keys $::wuchop::kit::readings] && [dict exists $f models]} {
+            set tc [::wuchop::kit::tc sky130A [dict get $f models] sky130_fd_pr__res_xhigh_po $rd]
+            set pairs [concat [list [list wuchop_ktc_xhigh_po [::wuchop::util::dget [dict get $f ktc] wuchop_ktc_xhigh_po none] [dict get $f temp]]] [dict get $f retemp]]
+            foreach x $pairs {
+                lassign $x p k t
+                set kw [::wuchop::kit::factor $tc $t]
+                if {![string is double -strict $k] || abs($k / $kw - 1) > 1e-6} { lappend bad "body factor $p = $k at $t C; the $rd reading gives [format %.9g $kw]" }
+            }
+        }
+    }
+    return $bad
 }
 
 # The decks that ran (corners, MC, post) against the conditions spec/ota1.tcl declares.
@@ -89,45 +169,92 @@ test flow-decks-ran-declared-conditions {
     foreach run $runs {
         set want [::wuchop::spec::run_conditions $c $run]
         set got [deck_facts [file join $::ROOT build $::sized_job sim $run]]
-        expect {[dict get $got section] eq [dict get $want section]} "$run ran section [dict get $got section], declared [dict get $want section]"
-        expect {[dict get $got temp] == [dict get $want temp]} "$run ran at [dict get $got temp] C, declared [dict get $want temp]"
-        expect {[dict get $got supply] == [dict get $c supply]} "$run ran at [dict get $got supply] V, declared [dict get $c supply]"
+        set bad [deck_misfits $got $want $c]
+        expect {![llength $bad]} "ota1 $run ran as declared ([dict get $got fet] MOS, res [dict get $got res], cap [dict get $got cap], [dict get $got temp] C): [join $bad {; }]"
         expect {[dict get $got load] == [dict get $c load]} "$run ran with CL [dict get $got load], declared [dict get $c load]"
-        if {$run eq "mc"} {
-            expect {[dict get $got runs] == [dict get $want runs]} "mc ran [dict get $got runs] samples, declared [dict get $want runs]"
-            expect {[dict get $got seed] == [dict get $want seed]} "mc ran seed [dict get $got seed], declared [dict get $want seed]"
-            expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the brief's 20-60 runs"
-        }
+        if {$run eq "mc"} { expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the brief's 20-60 runs" }
     }
     set temps [lmap r [dict keys [dict get $c corners]] {dict get $c corners $r temp}]
     expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "corners span -40..85 C: $temps"
 }
 
-# The core's decks (tt ss ff) against the conditions spec/core.tcl declares: kit section (read
-# from the fet parameter file the models load), temperature, supply and the load on each
-# output; the bench's Cin/Cfb are the sized design's; the tt deck measures gm1 at the bias
-# temperatures too.
+# The core's decks, one a corner pair and TC reading, against the conditions spec/core.tcl
+# declares: the fet, res and cap parameter files their model file loads, the temperature and the
+# TC reading (its body factors at the deck's temperature and at the tt deck's drift temperatures,
+# against the kit's card), the supply and the load on each output; the bench's Cin/Cfb are the
+# sized design's; the tt decks measure gm1 at the bias temperatures too. The extreme corners are
+# pairs that move R and C.
 test flow-core-decks-ran-declared-conditions {
     set c [dict get [::wuchop::spec::load [file join $::ROOT spec core.tcl]] conditions]
     set cfg [sized_design]
     set temps {}
     dict for {run want} [dict get $c corners] {
-        set dir [file join $::ROOT build $::sized_job sim core-$run]
-        set deck [::wuchop::util::read_file $dir/run.sp]
-        set got [deck_facts $dir]
-        expect {[dict get $got section] eq [dict get $want section]} "core $run ran section [dict get $got section], declared [dict get $want section]"
-        expect {[dict get $got temp] == [dict get $want temp]} "core $run at [dict get $got temp] C, declared [dict get $want temp]"
-        expect {[dict get $got supply] == [dict get $c supply]} "core $run at [dict get $got supply] V, declared [dict get $c supply]"
-        foreach side {p n} {
-            set cl none; set ci 0
-            regexp -line "^CL$side out$side 0 (\\S+)$" $deck -> cl
-            regexp -line "^Cin$side \\S+ in$side (\\S+)$" $deck -> ci
-            expect {$cl == [dict get $c load]} "core $run: CL on out$side $cl, declared [dict get $c load]"
-            expect {abs($ci / [dict get $cfg sized.cin] - 1) < 1e-5} "core $run: Cin on in$side $ci, the design's [dict get $cfg sized.cin]"
+        set ran {}
+        foreach dir [lsort [glob -directory [file join $::ROOT build $::sized_job sim] core-$run.*]] {
+            set deck [::wuchop::util::read_file $dir/run.sp]
+            set got [deck_facts $dir]
+            lappend ran [dict get $got reading]
+            set bad [deck_misfits $got $want $c]
+            expect {![llength $bad]} "core [file tail $dir] ran as declared ([dict get $got fet] MOS, res [dict get $got res], cap [dict get $got cap], [dict get $got temp] C, TC [dict get $got reading]): [join $bad {; }]"
+            expect {[dict get $got strips] >= 2} "core [file tail $dir]: its res_xhigh_po strips read back ([dict get $got strips])"
+            foreach side {p n} {
+                set cl none; set ci 0
+                regexp -line "^CL$side out$side 0 (\\S+)$" $deck -> cl
+                regexp -line "^Cin$side \\S+ in$side (\\S+)$" $deck -> ci
+                expect {$cl == [dict get $c load]} "core $run: CL on out$side $cl, declared [dict get $c load]"
+                expect {abs($ci / [dict get $cfg sized.cin] - 1) < 1e-5} "core $run: Cin on in$side $ci, the design's [dict get $cfg sized.cin]"
+            }
+            set drift [regexp -all -line {^option temp=(-?[0-9.]+)$} $deck]
+            expect {$run eq "tt" ? $drift == [llength $::wuchop::core::drift_temps] && [llength [dict get $got retemp]] == $drift : $drift == 0} "core $run: gm1 measured again at the bias temperatures only at tt, each with its body factor ($drift)"
         }
+        expect {[lsort $ran] eq [lsort [dict get $want tc]]} "core $run ran at the TC readings [lsort $ran], declared [dict get $want tc]"
         lappend temps [dict get $want temp]
-        set drift [regexp -all -line {^option temp=(-?[0-9.]+)$} $deck]
-        expect {$run eq "tt" ? $drift == [llength $::wuchop::core::drift_temps] : $drift == 0} "core $run: gm1 measured again at the bias temperatures only at tt ($drift)"
+        if {$run ne "tt"} { expect {[dict get $want res] ne "nom" && [dict get $want cap] ne "nom"} "core $run: an extreme corner moves R and C ([dict get $want res], [dict get $want cap])" }
     }
     expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "core corners span -40..85 C: $temps"
+}
+
+# The read-back catches decks that ran otherwise (planted, each in a copy of a deck the flow ran
+# in its own folder): nominal resistors at an extreme corner; the body's TC left out (a factor of 1
+# at -40 C); the other reading's factor under this reading's name; a strip not made
+# temperature-true; the drift temperatures at the nominal factor.
+test flow-core-deck-readback-catches-planted-decks {
+    set c [dict get [::wuchop::spec::load [file join $::ROOT spec core.tcl]] conditions]
+    set src [file join $::ROOT build $::sized_job sim]
+    set mdir [file join $::ROOT build $::sized_job models]
+    set nom [::wuchop::kit::model_file sky130A [::wuchop::util::run_dir test-readback/models] ss]
+    # the body factors the decks hold, from the kit (the same format as the decks write)
+    set m sky130_fd_pr__res_xhigh_po
+    set k {{run rd t} {
+        upvar c c mdir mdir m m
+        set mf [::wuchop::kit::run_models sky130A $mdir [dict get $c corners $run]]
+        return [format %.9g [::wuchop::kit::factor [::wuchop::kit::tc sky130A $mf $m $rd] $t]]
+    }}
+    set ss [dict get $c corners ss temp]; set tt [dict get $c corners tt temp]; set cold [lindex $::wuchop::core::drift_temps 0]
+    set cases [list \
+        nominal-r  ss.card [list [::wuchop::kit::run_models sky130A $mdir [dict get $c corners ss]] $nom] "*loads res 'nom', declared 'high'*" \
+        tc-out     ss.card [list "= [apply $k ss card $ss]" "= 1"] "*body factor wuchop_ktc_xhigh_po = 1 at $ss C; the card reading gives [apply $k ss card $ss]*" \
+        reading    ss.ref  [list "= [apply $k ss ref $ss]" "= [apply $k ss card $ss]"] "*body factor wuchop_ktc_xhigh_po = [apply $k ss card $ss] at $ss C; the ref reading gives [apply $k ss ref $ss]*" \
+        flat-strip ff.card {{*wuchop_ktc_xhigh_po} {*1}} "*res_xhigh_po strips temperature-true*" \
+        drift      tt.card [list "alterparam wuchop_ktc_xhigh_po = [apply $k tt card $cold]" "alterparam wuchop_ktc_xhigh_po = [apply $k tt card $tt]"] \
+                   "*body factor wuchop_ktc_xhigh_po = [apply $k tt card $tt] at $cold C*"]
+    foreach {name run edit pat} $cases {
+        set dir [::wuchop::util::run_dir test-readback/$name]
+        foreach fp [glob -nocomplain -directory $dir *] { file delete -force $fp }
+        foreach fp [glob -directory $src/core-$run *] { file copy -force $fp $dir }
+        lassign $edit from to
+        # the deck, and its netlists (the copies, included by the copied deck)
+        set deck [string map [list $src/core-$run $dir] [::wuchop::util::read_file $dir/run.sp]]
+        set n [expr {[string first $from $deck] >= 0}]
+        set deck [string map [list $from $to] $deck]
+        if {$name eq "flat-strip"} {
+            set net [::wuchop::util::read_file $dir/core.spice]
+            set n [regsub -line {(L=\{[-0-9.e+]+\+[-0-9.e+]+)\*wuchop_ktc_xhigh_po\}} $net "\\1*1\}" net]
+            ::wuchop::util::write_atomic $dir/core.spice $net
+        }
+        ::wuchop::util::write_atomic $dir/run.sp $deck
+        expect {$n >= 1} "$name: planted in the copy of core-$run"
+        set bad [deck_misfits [deck_facts $dir] [::wuchop::spec::run_conditions $c [lindex [split $run .] 0]] $c]
+        expect {[string match $pat [join $bad {; }]]} "$name: the read-back fails it: [join $bad {; }]"
+    }
 }

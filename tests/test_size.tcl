@@ -37,7 +37,20 @@ test size-fixture-writes-design-and-report {
     expect {abs([dict get $d sized.cin] / [dict get $d sized.cfb] - 100) < 1e-6} "Cin/Cfb ratio 100 (40 dB)"
     expect {[dict get $d sized.gm1] > 5e-6 && [dict get $d sized.gm1] < 200e-6} "gm1 from the noise target: [dict get $d sized.gm1]"
     expect {[regexp {residual ([-+][0-9.]+) % of 1/gm2} $out -> res] && abs($res) < 1.0} "Rm within 1 % of 1/gm2"
-    expect {[regexp {total at (-?[0-9]+) C [^\n]* ([0-9.]+) uA of ([0-9.]+) uA} $out -> hot tot bud] && $tot <= $bud} "the supply budget holds at the hottest corner"
+    # the hottest pair's current by hand, twice: with a bias that holds (~T: the design's own
+    # currents, a hard gate) and temperature-true (~T/R1 with R1's corner and TC); the second may
+    # pass the budget only while spec/unmet.txt holds core/supply_current (the bias's spread)
+    set run ""; set own ""; set bud ""; set f ""; set tot ""
+    regexp {total at (\w+), (-?[0-9]+) C, an ideal bias [^\n]* ([0-9.]+) uA of ([0-9.]+) uA} $out -> run hot own bud
+    expect {$own ne "" && $own <= $bud} "the design's own currents fit the budget at the hottest pair ($run): $own of $bud uA"
+    regexp {total at \w+, -?[0-9]+ C, temperature-true \(~T/R1: x([0-9.]+)\) +([0-9.]+) uA} $out -> f tot
+    expect {$f ne "" && $tot ne ""} "the temperature-true hand figure is reported: x$f, $tot uA"
+    expect {$f > 1.3} "R1's low corner and negative TC add to the PTAT's ~T at the hot pair: x$f"
+    if {$tot > $bud} {
+        expect {[string match "*missed rows of spec/core.tcl: supply_current@$run; held in spec/unmet.txt: all*" $out]} "over the budget temperature-true ($tot uA): missed at $run, and held by the unmet list"
+    } else {
+        expect {![string match "*missed rows*" $out]} "within the budget temperature-true ($tot uA): nothing missed"
+    }
 }
 
 # The same configuration sized twice gives the same design (no hidden state), and the fixture is
@@ -148,13 +161,21 @@ proc verdicts {t res row} {
     return [lmap l $lines {expr {[dict get $l row] eq $row && [dict exists $res [dict get $l run]] ? [list [dict get $l run] [dict get $l status] [dict get $l value]] : [continue]}}]
 }
 
+# Every row of the shipped design passes at every corner pair, or fails where the one unmet list
+# (spec/unmet.txt) holds the row; a listed row fails somewhere (else it must leave the list).
 test size-shipped-design-meets-its-core-rows {
     lassign [core_fault test-size-shipped {} {} {tt ss ff}] c res t
+    set u [::wuchop::size::unmet $c]
     foreach {name r} [dict get $t rows] {
+        set sts {}
         foreach v [verdicts $t $res $name] {
             lassign $v run st val
-            expect {$st eq "pass"} "core/$name at $run: $val ([dict get $r unit]) against [::wuchop::spec::limit_text $r]: $st"
+            set listed [::wuchop::spec::listed $u core/$name $run]
+            if {$listed} { lappend sts $st }
+            set ok [expr {$st eq "pass" || ($st eq "miss" && [::wuchop::util::dget $r class binding] eq "stretch") || ($st eq "FAIL" && $listed)}]
+            expect {$ok} "core/$name at $run: $val ([dict get $r unit]) against [::wuchop::spec::limit_text $r]: $st[expr {$listed ? " (listed unmet)" : ""}]"
         }
+        if {[dict exists $u core/$name]} { expect {"FAIL" in $sts} "core/$name is listed unmet and fails at a run it is listed at: $sts" }
     }
 }
 
@@ -167,7 +188,7 @@ test size-noise-target-halved-old-pair-fails-the-noise-row {
 
 test size-cl-doubled-at-old-gm2-fails-the-phase-margin-row {
     set cl [dict get [::wuchop::core::conditions] load]
-    lassign [core_fault test-size-cl2 {} {} {ss tt} [dict create cl [expr {2 * $cl}]]] c res t
+    lassign [core_fault test-size-cl2 {} {} {tt ff} [dict create cl [expr {2 * $cl}]]] c res t
     set bad [lmap v [verdicts $t $res pm_cm] {expr {[lindex $v 1] eq "FAIL" ? $v : [continue]}}]
     expect {[llength $bad] >= 1} "CL doubled: the CMFB loop's phase margin fails: [verdicts $t $res pm_cm]"
     # the run says what it ran at

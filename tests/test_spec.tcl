@@ -108,7 +108,7 @@ test spec-floor-and-nan-fail-hard {
     set k 0
     dict for {tn t} $::sp_tables {
         set all [dict create]
-        foreach {name r} [dict get $t rows] { dict set all $tn/$name "listed" }
+        foreach {name r} [dict get $t rows] { dict set all $tn/$name {why listed runs {}} }
         foreach {name r} [dict get $t rows] {
             foreach bad {NaN Inf -Inf nan} {
                 expect {[sp_status $t $name $bad $all] eq "FAIL"} "$tn/$name = $bad fails though listed: [sp_status $t $name $bad $all]"
@@ -150,7 +150,7 @@ test spec-missing-and-stale-results {
             expect {[dict get $l status] eq "pass"} "supply_current [dict get $l run] passes"
         }
     }
-    set lines [::wuchop::spec::check $t $res [dict create ota1/dc_gain "listed"]]
+    set lines [::wuchop::spec::check $t $res [dict create ota1/dc_gain {why listed runs {}}]]
     set st [lsort -unique [lmap l $lines {expr {[dict get $l row] eq "dc_gain" ? [dict get $l status] : [continue]}}]]
     expect {$st eq "unmet"} "a listed row without a figure is unmet: $st"
     set st [lsort -unique [lmap l $lines {expr {[dict get $l row] eq "ugf" ? [dict get $l status] : [continue]}}]]
@@ -166,10 +166,36 @@ test spec-unmet-list-refuses-bad-lines {
         "ecg-lead/no_such_row reason"     "*:1: row 'no_such_row' is not in the spec table*"
         "ecg-lead/gain"                   "*:1: 'ecg-lead/gain' has no reason*"
         "ecg-lead/gain a\necg-lead/gain b" "*:2: 'ecg-lead/gain' listed twice*"
+        "ecg-lead/gain@tt,zz reason"      "*:1: 'ecg-lead/gain@tt,zz': row gain has no run 'zz'*"
+        "ecg-lead/gain@ reason"           "*:1: 'ecg-lead/gain@': no run after @*"
+        "ecg-lead/area@tt reason"         "*:1: 'ecg-lead/area@tt': row area has no run 'tt'*"
     } {
         ::wuchop::util::write_atomic $dir/unmet.txt $text\n
         expect_error {::wuchop::spec::unmet $dir/unmet.txt $::sp_tables} $pattern
     }
+}
+
+# An entry that names runs holds the row at those runs alone: failing there it is unmet, failing
+# at another run it fails; passing at every run it names, the entry is met (remove it), whatever
+# the row does elsewhere.
+test spec-unmet-entry-with-runs {
+    set t [dict get $::sp_tables ota1]
+    set r [dict get $t rows supply_current]
+    set past [::wuchop::spec::next_after [dict get $r max] 1]
+    set u [dict create ota1/supply_current {why planted runs {ss ff}}]
+    set lines [::wuchop::spec::check $t [sp_results $t [dict create supply_current $past]] $u]
+    foreach l $lines {
+        if {[dict get $l row] ne "supply_current"} continue
+        set want [expr {[dict get $l run] in {ss ff} ? "unmet" : "FAIL"}]
+        expect {[dict get $l status] eq $want} "supply_current one step past its max at [dict get $l run], listed at ss, ff: [dict get $l status]"
+    }
+    expect {[::wuchop::spec::met_listed $t $lines $u] eq ""} "failing at its runs: not met"
+    set res [sp_results $t [dict create supply_current [dict get $r max]]]
+    dict set res tt figures [dict get $r figure] $past
+    set lines [::wuchop::spec::check $t $res $u]
+    expect {[::wuchop::spec::met_listed $t $lines $u] eq "supply_current"} "passing at ss and ff (failing at tt): the entry is met, remove it"
+    expect {"FAIL" in [lmap l $lines {expr {[dict get $l row] eq "supply_current" && [dict get $l run] eq "tt" ? [dict get $l status] : [continue]}}]} "and tt still fails"
+    expect {[::wuchop::spec::unmet_text ota1/supply_current [dict get $u ota1/supply_current]] eq "ota1/supply_current@ss,ff: planted"} "printed with its runs"
 }
 
 # Today every ecg-lead row is unmeasured: each stands in the shipped list with a reason; no
@@ -178,7 +204,7 @@ test spec-unmet-list-holds-every-unmeasured-row {
     set u [::wuchop::spec::unmet [file join $::ROOT spec unmet.txt] $::sp_tables]
     foreach {name r} [dict get $::sp_tables ecg-lead rows] {
         expect {[dict exists $u ecg-lead/$name]} "ecg-lead/$name stands in spec/unmet.txt"
-        expect {[string match "not measured*" [dict get $u ecg-lead/$name]]} "ecg-lead/$name: reason given"
+        expect {[string match "not measured*" [dict get $u ecg-lead/$name why]] && ![llength [dict get $u ecg-lead/$name runs]]} "ecg-lead/$name: reason given, every run held"
     }
     expect {![llength [lsearch -all -glob [dict keys $u] ota1/*]]} "no ota1 row listed"
 }

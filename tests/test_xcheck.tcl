@@ -133,7 +133,8 @@ test xcheck-decks-use-the-main-runs-corners {
     set cfg [sized_design]
     dict for {run m} [xc_main] {
         set deck [::wuchop::util::read_file [file join $::xc_dir xcheck $run [expr {$run eq "mc" ? "circuit.sp" : "run.sp"}]]]
-        set models [file join $::xc_dir models [dict get $m section].spice]
+        set models [::wuchop::kit::run_models sky130A [file join $::xc_dir models] [::wuchop::spec::run_conditions [::wuchop::sim::conditions] $run]]
+        expect {$models eq [dict get $m models]} "$run: the main run loaded the corner pair's models $models ([dict get $m models])"
         expect {[string first ".include $models\n" $deck] >= 0} "$run: includes $models"
         expect {[string first ".include [dict get $m netlist]\n" $deck] >= 0} "$run: includes the main run's netlist [dict get $m netlist]"
         expect {[regexp -line "^\\.temp [dict get $m temp_C]$" $deck]} "$run: .temp [dict get $m temp_C]"
@@ -155,7 +156,7 @@ test xcheck-decks-use-the-main-runs-corners {
 test xcheck-pelgrom-reads-the-kit {
     set x [::wuchop::xcheck::read [::wuchop::sim::result_path $::xc_dir ota1 xcheck]]
     set sig [dict get $x second mc ctx sigma_vt_V]
-    set sec [file join $::xc_dir models tt_mm.spice]
+    set sec [dict get [::wuchop::sim::read_result [::wuchop::sim::result_path $::xc_dir ota1 mc]] models]
     set cfg [sized_design]
     foreach {role kind} {M1 pfet M3 nfet} {
         set g [::wuchop::xcheck::lower [dict get [::wuchop::xcheck::kit_model $sec $kind] globals]]
@@ -326,9 +327,11 @@ test xcheck-cli-exit-1-on-disagreement {
 # The core's figures carry their second measurements in their own results (another analysis in
 # the same run, lib/wuchop/corebench.tcl); `wuchop xcheck` holds them to the core's tolerances.
 
-# core_plant NAME RUN SCRIPT -- build/test-xcheck-core-NAME with the flow's core results, RUN's
-# result changed by SCRIPT (variable r); returns the comparison lines of that job.
-proc core_plant {name run script} {
+# core_plant NAME RUN.READING SCRIPT -- build/test-xcheck-core-NAME with the flow's core results,
+# the result of RUN at TC reading READING changed by SCRIPT (variable r); returns the comparison
+# lines of that job (their runs are RUN.READING).
+proc core_plant {name runrd script} {
+    lassign [split $runrd .] run rd
     set job test-xcheck-core-$name
     set dir [::wuchop::util::run_dir $job]
     set cfg [seed $job]
@@ -336,17 +339,19 @@ proc core_plant {name run script} {
     file mkdir $dir/results
     file copy -force $::xc_dir/results/core $dir/results/core
     set p [::wuchop::sim::result_path $dir core $run]
-    set r [::wuchop::sim::read_result $p]
+    set res [::wuchop::sim::read_result $p]
+    set r [dict get $res readings $rd]
     eval $script
-    ::wuchop::sim::write_result [file dirname $p] $run $r
+    dict set res readings $rd $r
+    ::wuchop::sim::write_result [file dirname $p] $run $res
     return [::wuchop::xcheck::core_lines $cfg $dir]
 }
 
 test xcheck-core-every-row-has-its-pair {
-    set lines [core_plant none tt {}]
+    set lines [core_plant none tt.card {}]
     set t [::wuchop::spec::load [file join $::ROOT spec core.tcl]]
     foreach {name r} [dict get $t rows] {
-        foreach run [dict get $r runs] {
+        foreach run [concat {*}[lmap x [dict get $r runs] {lmap rd [dict get $t conditions corners $x tc] {string cat $x . $rd}}]] {
             set mine [lmap l $lines {expr {[dict get $l figure] eq "core/[dict get $r figure]" && [dict get $l run] eq $run ? $l : [continue]}}]
             expect {[llength $mine] >= 1} "core row $name: a second measurement at $run"
             foreach l $mine { expect {[dict get $l status] eq "pass"} "core/$name/$run/[dict get $l method]: [dict get $l main] vs [dict get $l second] ([dict get $l note])" }
@@ -364,13 +369,13 @@ test xcheck-core-every-row-has-its-pair {
 }
 
 foreach {name run fig script} {
-    pmcm2   ss pm_cm      { dict set r figures pm_cm [expr {2 * [dict get $r figures pm_cm]}] }
-    gm1x2   ff gm1        { dict set r figures gm1 [expr {2 * [dict get $r figures gm1]}] }
-    outsign tt out_cm     { dict set r figures out_cm [expr {-[dict get $r figures out_cm]}] }
-    noiseswap tt noise_fchop { set a [dict get $r figures noise_fchop]; dict set r figures noise_fchop [dict get $r figures noise_10]; dict set r figures noise_10 $a }
-    lg2     tt loop_gain  { dict set r figures loop_gain [expr {[dict get $r figures loop_gain] + 20 * log10(2)}] }
-    drift2  tt gm1_drift  { dict set r figures gm1_drift [expr {2 * [dict get $r figures gm1_drift]}] }
-    satbest tt sat_margin {
+    pmcm2   ss.ref pm_cm      { dict set r figures pm_cm [expr {2 * [dict get $r figures pm_cm]}] }
+    gm1x2   ff.card gm1   { dict set r figures gm1 [expr {2 * [dict get $r figures gm1]}] }
+    outsign tt.card out_cm { dict set r figures out_cm [expr {-[dict get $r figures out_cm]}] }
+    noiseswap tt.ref noise_fchop { set a [dict get $r figures noise_fchop]; dict set r figures noise_fchop [dict get $r figures noise_10]; dict set r figures noise_10 $a }
+    lg2     tt.card loop_gain { dict set r figures loop_gain [expr {[dict get $r figures loop_gain] + 20 * log10(2)}] }
+    drift2  tt.ref gm1_drift { dict set r figures gm1_drift [expr {2 * [dict get $r figures gm1_drift]}] }
+    satbest tt.card sat_margin {
         set best -1e9
         dict for {cell devs} [dict get $r op margins] { dict for {d v} $devs { if {[lindex $v 0] > $best} { set best [lindex $v 0] } } }
         dict set r figures sat_margin $best

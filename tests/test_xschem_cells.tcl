@@ -89,7 +89,7 @@ test xschem-cells-netlists-every-kind-both-forms {
 test xschem-cells-sim-form-runs-in-ngspice {
     set n [xc_netlists]
     set dir [file join [::wuchop::util::run_dir test-xschem-cells] ngspice]
-    set models [::wuchop::sim::models sky130A [::wuchop::util::run_dir test-xschem-cells/models] tt]
+    set models [::wuchop::kit::model_file sky130A [::wuchop::util::run_dir test-xschem-cells/models] tt]
     ::wuchop::sim::prepare sky130A $dir [join [list "* tcell: the simulation form in a tiny deck" \
         ".include $models" ".include [dict get $n sim]" "Xt vdd 0 in out top rt tcell" \
         "Vdd vdd 0 1.8" "Vin in 0 0.9" "Vrt rt 0 1.8" "Vtop top 0 0 AC 1" \

@@ -180,41 +180,73 @@ proc ::wuchop::core::params {cfg nets run models} {
 }
 
 # run CFG JOBDIR RUNS NJOBS ?SUB? ?OVER? -- the core benches of RUNS (corners of spec/core.tcl):
-# netlists into JOBDIR/SUB/sch, one ngspice process a run in JOBDIR/SUB/sim/RUN, results written to
-# JOBDIR/SUB/results/core/RUN.tcl (SUB "" for the flow's own folders). OVER (a dict of bench
-# parameters, e.g. cl) overrides the table's conditions: planted faults only. Returns dict run ->
-# result.
+# netlists into JOBDIR/SUB/sch; for each run its corner pair's model file (JOBDIR/models,
+# ::wuchop::kit::model_file) and, for each TC reading the run declares (tc), one ngspice process in
+# JOBDIR/SUB/sim/core-RUN.READING on temperature-true copies of the netlists there
+# (::wuchop::kit::temperature_true); results written to JOBDIR/SUB/results/core/RUN.tcl (SUB "" for
+# the flow's own folders): the first reading's result with every reading's in `readings`. OVER (a
+# dict of bench parameters, e.g. cl) overrides the table's conditions: planted faults only.
+# Returns dict run -> result.
 proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
     set base [expr {$sub eq "" ? $jobdir : [file join $jobdir $sub]}]
     set kit [dict get $cfg pdk]
     set nets [netlists $cfg [file join $base sch]]
+    set used [::wuchop::kit::used_resistors [list [dict get $nets core sim] [dict get $nets ptat sim]]]
     set mdir [file join $jobdir models]
-    set pool [dict create]; set ps [dict create]
+    set pool [dict create]; set ps [dict create]; set plan [dict create]
     foreach r $runs {
         set rc [::wuchop::spec::run_conditions [conditions] $r]
-        if {![dict size $rc]} { ::wuchop::util::die "core: unknown run '$r'" CORE }
-        set mf [file join $mdir [dict get $rc section].spice]
-        if {![file exists $mf]} { ::wuchop::sim::models $kit $mdir [dict get $rc section] }
-        set p [dict merge [params $cfg $nets $r $mf] $over]
-        set dir [file join $base sim core-$r]
-        ::wuchop::sim::prepare $kit $dir [::wuchop::corebench::deck $p]
-        dict set pool $r $dir
-        dict set ps $r $p
+        if {![dict size $rc]} { ::wuchop::util::die "core: unknown run '$r'; expected a corner of spec/core.tcl ([dict keys [dict get [conditions] corners]])" CORE }
+        set mf [::wuchop::kit::run_models $kit $mdir $rc]
+        set rds [::wuchop::util::dget $rc tc {}]
+        if {[llength $used] && ![llength $rds]} {
+            ::wuchop::util::die "core: run $r of spec/core.tcl declares no TC reading (tc); the core's kit resistors ([join $used {, }]) need one: ngspice drops their TC (lib/wuchop/kit.tcl)" CORE
+        }
+        foreach rd $rds {
+            set name $r.$rd
+            set dir [file join $base sim core-$name]
+            file mkdir $dir
+            foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+            set tn [dict create]; set ne [dict create]
+            foreach cell {core ptat} {
+                dict set tn $cell [::wuchop::kit::temperature_true $mf [dict get $nets $cell sim] [file join $dir $cell.spice]]
+                dict set ne $cell [::wuchop::kit::noise_elements [dict get $tn $cell]]
+            }
+            set p [dict merge [params $cfg $nets $r $mf] [dict create core [dict get $tn core] ptat [dict get $tn ptat] \
+                truth [dict create kit $kit reading $rd resistors $used] noise_elements $ne] $over]
+            ::wuchop::sim::spiceinit $kit $dir
+            ::wuchop::util::write_atomic [file join $dir run.sp] [::wuchop::corebench::deck $p]
+            dict set pool $name $dir
+            dict set ps $name $p
+            dict lappend plan $r $rd
+        }
     }
-    set t0 [::tcl::clock::milliseconds]
     set done [::wuchop::sim::pool $pool $njobs]
     set out [dict create]; set errs {}
-    foreach r $runs {
-        lassign [dict get $done $r] rc secs
-        set log [file join [dict get $pool $r] ngspice.log]
-        if {$rc} { lappend errs "core run $r: ngspice exited $rc (see $log)"; continue }
-        if {[catch {::wuchop::corebench::parse $log [dict get $ps $r]} res]} { lappend errs $res; continue }
-        set p [dict get $ps $r]
-        # the bias current the PTAT delivers (the core's bias diode carries it)
-        dict set res ibias_A [expr {abs([dict get $res op devices core XMB id])}]
-        set res [dict merge $res [dict create run $r chip [dict get $cfg chip] section [dict get $p section] \
-            temp_C [dict get $p temp] supply_V [dict get $p supply] load_F [dict get $p cl] netlist [dict get $p core] log $log \
-            seconds $secs config $cfg]]
+    dict for {r rds} $plan {
+        set rc [::wuchop::spec::run_conditions [conditions] $r]
+        set readings [dict create]; set first ""
+        foreach rd $rds {
+            set name $r.$rd
+            lassign [dict get $done $name] rc_ secs
+            set log [file join [dict get $pool $name] ngspice.log]
+            if {$rc_} { lappend errs "core run $name: ngspice exited $rc_ (see $log)"; continue }
+            if {[catch {::wuchop::corebench::parse $log [dict get $ps $name]} res]} { lappend errs $res; continue }
+            # the bias current the PTAT delivers (the core's bias diode carries it)
+            dict set res ibias_A [expr {abs([dict get $res op devices core XMB id])}]
+            dict set res seconds $secs
+            dict set readings $rd $res
+            if {$first eq ""} { set first $name }
+        }
+        if {[dict size $readings] != [llength $rds]} continue
+        set p [dict get $ps $first]
+        set res [dict merge [lindex [dict values $readings] 0] [dict create run $r chip [dict get $cfg chip] \
+            section [dict get $p section] res [::wuchop::util::dget $rc res ""] cap [::wuchop::util::dget $rc cap ""] tc $rds \
+            models [dict get $p models] temp_C [dict get $p temp] supply_V [dict get $p supply] load_F [dict get $p cl] \
+            netlist [dict get $nets core sim] config $cfg]]
+        dict set res readings [dict map {rd x} $readings {
+            dict filter $x key figures second op drift ctx ibias_A log seconds
+        }]
         if {[dict size $over]} { dict set res planted $over }
         set path [::wuchop::sim::result_path $base core $r]
         ::wuchop::sim::write_result [file dirname $path] $r $res

@@ -16,7 +16,11 @@
 # P (a dict): models (the kit section's expanded model file), section, temp (C), core, ptat (the
 # two netlists), supply, vcm (input common mode), vocm, cin, cfb, cl (F, ideal bench caps), fchop
 # (Hz), drift_temps (C, a list, may be empty), devices (cell -> {{instance model} ...}: the MOS
-# whose .op quantities are echoed; `devices PATH CELL` reads them), gm1_dev, gm2_dev.
+# whose .op quantities are echoed; `devices PATH CELL` reads them), gm1_dev, gm2_dev; optional:
+# truth {kit K reading R resistors {...}} (the netlists are temperature-true, ::wuchop::kit::
+# temperature_true: the deck sets the kit resistors' body factor for its temperature and
+# reading, and for each drift temperature) and noise_elements (cell -> the noise-only resistors
+# of the bodies: their share of the output noise is echoed).
 #
 # Figures (units in `units`) and their second measurements (`methods`, tolerances in `tol`):
 #   gm1, gm2       .op gm of gm1_dev / gm2_dev     | ac_gm: 2|i_short|/|v_drive| with the stage's
@@ -255,6 +259,10 @@ proc ::wuchop::corebench::circuit {p} {
         models section temp core ptat supply vcm vocm cin cfb cl
     set t "* wuchop corebench: core + ptat in the CCIA bench, section $section, $temp C, $supply V (written by wuchop)\n"
     append t ".include $models\n.include $core\n.include $ptat\n.temp $temp\n"
+    if {[dict exists $p truth]} {
+        # kit truth: the kit resistors' body TC at this temperature (lib/wuchop/kit.tcl)
+        append t [::wuchop::kit::ktc_lines [dict get $p truth kit] $models $temp [dict get $p truth reading] [dict get $p truth resistors]]
+    }
     append t "Vdd vdd 0 DC [$f $supply]\n"
     # vocm: a DC source whose step (a PULSE set by alter before the CM transient) is flat until then
     append t "Vocm vocm 0 DC [$f $vocm] AC 0 PULSE([$f $vocm] [$f $vocm] 1 1n 1n 1 2)\n"
@@ -415,14 +423,24 @@ proc ::wuchop::corebench::closed {} {
 }
 
 # noises P -- control lines: .noise of v(outp,outn) with input Vid at 10 Hz and at fchop (tags
-# 10, fchop), and |H| of a separate .ac at each.
+# 10, fchop), and |H| of a separate .ac at each. With P's noise_elements (cell -> the noise-only
+# resistors kit truth added for the kit resistors' bodies) also their share of the output noise
+# power, per cell (`@R noise_K_share_CELL`).
 proc ::wuchop::corebench::noises {p} {
     set f ::wuchop::sim::fmt
     set c ""
+    set ne [::wuchop::util::dget $p noise_elements {}]
     foreach {k fr} [list 10 10 fchop [dict get $p fchop]] {
         append c [ac_on {{vid 1}}]
-        append c "noise v(outp,outn) vid lin 1 [$f $fr] [$f $fr]\nlet on = onoise_spectrum\nlet in = inoise_spectrum\nlet ff = frequency\n"
+        # with the noise-only elements, a summary point (1): ngspice keeps every device's share
+        set sum [expr {[dict size $ne] ? 1 : ""}]
+        append c "noise v(outp,outn) vid lin 1 [$f $fr] [$f $fr] $sum\nlet on = onoise_spectrum\nlet in = inoise_spectrum\nlet ff = frequency\n"
         append c "echo \"@R noise_${k}_f_Hz \$&ff\"\necho \"@R noise_${k}_in_V \$&in\"\necho \"@R noise_${k}_out_V \$&on\"\n"
+        dict for {cell els} $ne {
+            if {![llength $els]} continue
+            set sum [join [lmap e $els {string cat "onoise_r.[top $cell].$e^2"}] " + "]
+            append c "let sh = ($sum)/onoise_spectrum^2\necho \"@R noise_${k}_share_$cell \$&sh\"\n"
+        }
         append c "ac lin 1 [$f $fr] [$f $fr]\nlet h = mag(v(outp)-v(outn))\necho \"@R noise_${k}_h \$&h\"\n"
     }
     return $c
@@ -430,11 +448,20 @@ proc ::wuchop::corebench::noises {p} {
 
 # drifts P -- control lines: at each drift temperature (tag tK, K its index) `option temp`
 # (equal to a .temp run in ngspice 45), the .op echoes and gm1 by AC. The AC shorts are on.
+# With P's truth the kit resistors' body TC is set for each temperature first (::wuchop::kit::
+# retemp: alterparam and reset, which takes back every alter: the shorts are set again).
 proc ::wuchop::corebench::drifts {p} {
+    variable short_c
     set f ::wuchop::sim::fmt
     set c ""; set k 0
     foreach t [dict get $p drift_temps] {
-        append c "option temp=[$f $t]\nop\necho \"@R t${k}_temp_C [$f $t]\"\n[op_echo $p t$k][gm_ac t$k 0]"
+        if {[dict exists $p truth]} {
+            append c [::wuchop::kit::retemp [dict get $p truth kit] [dict get $p models] $t [dict get $p truth reading] [dict get $p truth resistors]]
+            append c "alter Cs1 = $short_c\nalter Cs2 = $short_c\n"
+        } else {
+            append c "option temp=[$f $t]\n"
+        }
+        append c "op\necho \"@R t${k}_temp_C [$f $t]\"\n[op_echo $p t$k][gm_ac t$k 0]"
         incr k
     }
     return $c
@@ -707,6 +734,12 @@ proc ::wuchop::corebench::parse {log p} {
         dict set sec gm1_drift ac_gm $b
     }
     set op [dict create devices [dict get $o D op] nodes [dict get $o V op] margins $m worst_device [list $wc $wi]]
+    # kit truth: the kit resistors' bodies' share of the output noise power, per cell
+    foreach {k fr} {10 10 fchop fchop} {
+        foreach cell [dict keys [::wuchop::util::dget $p noise_elements {}]] {
+            if {[dict exists $r noise_${k}_share_$cell]} { dict set ctx body_noise_share $k $cell [num $log $r noise_${k}_share_$cell] }
+        }
+    }
     return [dict create figures $fig second $sec op $op drift $drift ctx $ctx units $units log $log]
 }
 

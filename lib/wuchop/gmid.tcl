@@ -411,7 +411,7 @@ proc ::wuchop::gmid::build {cfg jobdir name} {
     set fchop [dict get $cfg fchop]
     set dir [file join $jobdir gmid $name]
     ::wuchop::sim::prepare $kit $dir ""
-    set models [::wuchop::sim::models $kit $dir $section]
+    set models [::wuchop::kit::model_file $kit $dir $section]
     ::wuchop::util::write_atomic [file join $dir run.sp] [deck $models $section $temp $fchop]
     set t0 [::tcl::clock::milliseconds]
     set done [::wuchop::sim::pool [dict create $name $dir] 1]
@@ -682,7 +682,7 @@ proc ::wuchop::gmid::check {t jobdir {section ""} {temp ""}} {
     set name [file rootname [file tail [dict get $t path]]]
     set dir [file join $jobdir gmid check-$name]
     ::wuchop::sim::prepare [dict get $t kit] $dir ""
-    set models [::wuchop::sim::models [dict get $t kit] $dir $section]
+    set models [::wuchop::kit::model_file [dict get $t kit] $dir $section]
     ::wuchop::util::write_atomic [file join $dir run.sp] [check_deck $t $models $section $temp]
     set done [::wuchop::sim::pool [dict create check $dir] 1]
     lassign [::wuchop::sim::parse_log [file join $dir ngspice.log]] r

@@ -831,7 +831,7 @@ proc ::wuchop::layout::pex_check {cfg spice dir} {
     ::wuchop::sim::check_ota_netlist $spice
     set caps [llength [regexp -all -inline -line -nocase {^c\S*\s} [::wuchop::util::read_file $spice]]]
     file mkdir $dir
-    set models [::wuchop::sim::models $kit $dir tt]
+    set models [::wuchop::kit::model_file $kit $dir tt]
     set vdd [dict get $cfg supply]; set vcm [dict get $cfg vcm]; set ib [dict get $cfg ibias]
     set deck "* ota1 post-layout operating point (written by wuchop)\n.include $models\n.include $spice\n"
     append deck "Vdd vdd 0 $vdd\nVss vss 0 0\nVp inp 0 $vcm\nVn inn 0 $vcm\nIb ibias 0 $ib\n"

@@ -570,11 +570,13 @@ proc ::wuchop::size::report {cfg tabs parts} {
     set tot 0.0
     append t "\n8. supply current at $nominal:\n"
     dict for {k v} $budget { append t [format "   %-40s %6.3f uA\n" $k [expr {$v * 1e6}]]; set tot [expr {$tot + $v}] }
-    lassign [hot_factor] hf hot
-    set hi [expr {$tot * $hf}]
+    lassign [hot_factor $cfg] hf hot hrun ideal
     append t [format "   %-40s %6.3f uA\n" "total at $nominal" [expr {$tot * 1e6}]]
-    append t [format "   %-40s %6.3f uA of %.3f uA (%s)\n" "total at $hot C (every branch ~T: x[format %.3f $hf])" [expr {$hi * 1e6}] [expr {[dict get $facts idd] * 1e6}] \
-        [expr {$hi <= [dict get $facts idd] ? "[format %.1f [expr {100 * (1 - $hi / [dict get $facts idd])}]] % margin" : "OVER the budget"}]]
+    foreach {what f} [list "an ideal bias (~T: x[format %.3f $ideal])" $ideal "temperature-true (~T/R1: x[format %.3f $hf])" $hf] {
+        set hi [expr {$tot * $f}]
+        append t [format "   %-56s %6.3f uA of %.3f uA (%s)\n" "total at $hrun, $hot C, $what" [expr {$hi * 1e6}] [expr {[dict get $facts idd] * 1e6}] \
+            [expr {$hi <= [dict get $facts idd] ? "[format %.1f [expr {100 * (1 - $hi / [dict get $facts idd])}]] % margin" : "OVER the budget"}]]
+    }
     append t "\ndesign choices (::wuchop::size::choices):\n"
     dict for {k v} $choices { append t "   $k: [dict remove $v why] -- [dict get $v why]\n" }
     return $t
@@ -603,29 +605,66 @@ proc ::wuchop::size::total_idd {parts} {
     return [tcl::mathop::+ {*}[dict values [dict get $parts budget]]]
 }
 
-# hot_factor -- how much more every current is at the hottest corner of the core's table: all
-# branches mirror the PTAT reference, whose current goes as T.
-proc ::wuchop::size::hot_factor {} {
+# hot_factor CFG -- {factor temp run ideal}: how much more every current is at the hottest corner
+# of the core's table than at the nominal one, by hand: all branches mirror the PTAT reference,
+# whose current is VT ln(n)/R1, so the factor is (T_hot/T_nom) R1_nom/R1_hot with R1 at each
+# corner's R corner and temperature-true (the body's TC under the reading that gives the most
+# current), read from the kit (lib/wuchop/kit.tcl: the model files of the corner pairs,
+# build/kit/models); ideal is T_hot/T_nom alone, the factor of a bias whose R held still.
+proc ::wuchop::size::hot_factor {cfg} {
     variable nominal
     set c [dict get [core_table] conditions corners]
-    set tn [expr {[dict get $c $nominal temp] + 273.15}]
-    set hot [tcl::mathfunc::max {*}[lmap {r rc} $c {dict get $rc temp}]]
-    return [list [expr {($hot + 273.15) / $tn}] $hot]
+    set hot $nominal
+    dict for {r rc} $c { if {[dict get $rc temp] > [dict get $c $hot temp]} { set hot $r } }
+    set kit [dict get $cfg pdk]
+    set mdir [file join [::wuchop::util::run_dir kit] models]
+    set m [lindex [::wuchop::kit::drawn_resistors] 0]
+    set w [choice ptat r_w]
+    set f 0.0
+    foreach rd [::wuchop::util::dget [dict get $c $hot] tc card] {
+        set r [dict create]
+        foreach run [list $nominal $hot] {
+            set rc [dict get $c $run]
+            set mf [::wuchop::kit::run_models $kit $mdir $rc]
+            dict set r $run [expr {[::wuchop::kit::body_r $mf $m $w 20.0] * [::wuchop::kit::factor [::wuchop::kit::tc $kit $mf $m $rd] [dict get $rc temp]]}]
+        }
+        set ideal [expr {([dict get $c $hot temp] + 273.15) / ([dict get $c $nominal temp] + 273.15)}]
+        set f [expr {max($f, $ideal * [dict get $r $nominal] / [dict get $r $hot])}]
+    }
+    return [list $f [dict get $c $hot temp] $hot $ideal]
 }
 
 # ---------------------------------------------------------------------------- closed by simulation
 
-# misses CFG D RES -- what the simulated core (RES: dict run -> core result) misses of the sized
-# design D and the targets: a list of {what corrections text}, corrections a dict for `chain`'s ADJ
-# (noise: power factor on the noise target; pm: deg more; r: factor on R1); empty when all hold.
+# flat RES -- dict RUN.READING -> result of each TC reading of each run of core results RES (a
+# run with one reading keeps its name).
+proc ::wuchop::size::flat {res} {
+    set out [dict create]
+    dict for {run r} $res {
+        dict for {rd x} [::wuchop::spec::readings $r] { dict set out [expr {$rd eq "" ? $run : "$run.$rd"}] $x }
+    }
+    return $out
+}
+
+# base_run NAME -- the run of a RUN.READING name.
+proc ::wuchop::size::base_run {name} { return [lindex [split $name .] 0] }
+
+# misses CFG D RES -- what the simulated core (RES: dict run -> core result, every TC reading of
+# each run held) misses of the sized design D and the targets: a list of {what corrections text
+# row run}, corrections a dict for `chain`'s ADJ (noise: power factor on the noise target; pm: deg
+# more; r: factor on R1), empty when no correction of the sizer's can mend it (it would break
+# another target), row the core table's row it fails and run where; empty when all hold. A current raise is
+# applied only when the most current any run draws, raised as much, stays inside the budget.
 proc ::wuchop::size::misses {cfg d res} {
     set out {}
     set target [dict get $cfg target.noise]
     set pmt [dict get $cfg target.pm]
+    set budget [dict get [chip_facts $cfg] idd]
     set worstn 0; set wn ""
     set worstpm 1e9; set wp ""
     set lowg 1e9; set wg ""
-    dict for {run r} $res {
+    set hi 0; set wh ""
+    dict for {run r} [flat $res] {
         set f [dict get $r figures]
         set n [expr {[dict get $f noise_fchop] * 1e-9}]
         if {$n / $target > $worstn} { set worstn [expr {$n / $target}]; set wn $run }
@@ -634,39 +673,57 @@ proc ::wuchop::size::misses {cfg d res} {
         }
         set g [expr {[dict get $f gm1] * 1e-6 / [dict get $d sized.gm1]}]
         if {$g < $lowg} { set lowg $g; set wg $run }
+        set i [expr {[dict get $f idd] * 1e-6}]
+        if {$i > $hi} { set hi $i; set wh $run }
     }
+    # a raise of the first stage's current by F: {corrections text-tail}, or no corrections when
+    # the most current drawn would pass the budget
+    set raise {{f} {
+        upvar hi hi wh wh budget budget
+        if {$hi * $f <= $budget} { return [list [dict create noise $f] [format "the first stage's current raised by %.1f %%" [expr {100 * ($f - 1)}]]] }
+        return [list {} [format "a raise of %.1f %% would put %s at %.2f uA, over the %.2f uA budget: not corrected (the bias's spread)" \
+            [expr {100 * ($f - 1)}] $wh [expr {$hi * $f * 1e6}] [expr {$budget * 1e6}]]]
+    }}
     if {$worstn > 1.0} {
-        lappend out [list noise [dict create noise [expr {$worstn ** 2 * 1.02}]] \
-            [format "noise %.1f nV/rtHz at %s over the target %.1f: the first stage's current raised by %.1f %%" \
-                [expr {$worstn * $target * 1e9}] $wn [expr {$target * 1e9}] [expr {100 * ($worstn ** 2 * 1.02 - 1)}]]]
+        lassign [apply $raise [expr {$worstn ** 2 * 1.02}]] c tail
+        lappend out [list noise $c [format "noise %.1f nV/rtHz at %s over the target %.1f: %s" \
+            [expr {$worstn * $target * 1e9}] $wn [expr {$target * 1e9}] $tail] noise [base_run $wn]]
     } elseif {$lowg < 1.0} {
-        lappend out [list gm1 [dict create noise [expr {1.02 / $lowg}]] \
-            [format "gm1 at %s %.1f %% under the sized %.2f uS: the first stage's current raised" $wg [expr {100 * (1 - $lowg)}] [expr {[dict get $d sized.gm1] * 1e6}]]]
+        lassign [apply $raise [expr {1.02 / $lowg}]] c tail
+        lappend out [list gm1 $c [format "gm1 at %s %.1f %% under the sized %.2f uS: %s" $wg [expr {100 * (1 - $lowg)}] [expr {[dict get $d sized.gm1] * 1e6}] $tail] gm1 [base_run $wg]]
     }
     if {$worstpm < $pmt} {
         lappend out [list pm [dict create pm [expr {$pmt - $worstpm + 1.0}]] \
-            [format "phase margin %.1f deg (%s) under the target %.1f: gm2 sized for %.1f deg more" $worstpm $wp $pmt [expr {$pmt - $worstpm + 1.0}]]]
+            [format "phase margin %.1f deg (%s) under the target %.1f: gm2 sized for %.1f deg more" $worstpm $wp $pmt [expr {$pmt - $worstpm + 1.0}]] \
+            [lindex $wp 1] [base_run [lindex $wp 0]]]
+    }
+    if {$hi > $budget} {
+        lappend out [list idd {} [format "supply %.3f uA at %s over the %.2f uA budget: no sizing step lowers it without the noise target (the bias's spread)" \
+            [expr {$hi * 1e6}] $wh [expr {$budget * 1e6}]] supply_current [base_run $wh]]
     }
     if {[dict exists $res tt]} {
         set ib [::wuchop::util::dget [dict get $res tt] ibias_A ""]
         if {$ib ne "" && abs($ib / [dict get $d ibias] - 1) > 0.02} {
             lappend out [list r [dict create r [expr {$ib / [dict get $d ibias]}]] \
-                [format "the PTAT gives %.3f uA at tt against %.3f uA: R1 scaled by %.4f" [expr {$ib * 1e6}] [expr {[dict get $d ibias] * 1e6}] [expr {$ib / [dict get $d ibias]}]]]
+                [format "the PTAT gives %.3f uA at tt against %.3f uA: R1 scaled by %.4f" [expr {$ib * 1e6}] [expr {[dict get $d ibias] * 1e6}] [expr {$ib / [dict get $d ibias]}]] gm1 tt]
         }
     }
     return $out
 }
 
-# measured_text RES D -- the simulated figures of the sized core, a line a run.
+# measured_text RES D -- the simulated figures of the sized core, a line a run and TC reading.
 proc ::wuchop::size::measured_text {res d} {
     set t ""
-    dict for {run r} $res {
+    dict for {run r} [flat $res] {
         set f [dict get $r figures]
-        append t [format "   %s: gm1 %.2f uS (sized >= %.2f), gm2 %.3f uS (>= %.3f), PM %.1f deg at %.0f Hz, CMFB PM %.1f deg at %.1f kHz, loop gain %.1f dB, noise %.1f nV/rtHz at fchop, %.1f at 10 Hz, supply %.3f uA, worst margin %.0f mV%s\n" \
+        set sh [::wuchop::util::dget [::wuchop::util::dget $r ctx {}] body_noise_share {}]
+        set share [expr {[dict exists $sh fchop] ? [format ", res bodies' 4kTR %s of the noise power at fchop" \
+            [join [lmap {c v} [dict get $sh fchop] {format "%s %.2g %%" $c [expr {100 * $v}]}] { }]] : ""}]
+        append t [format "   %s: gm1 %.2f uS (sized >= %.2f), gm2 %.3f uS (>= %.3f), PM %.1f deg at %.0f Hz, CMFB PM %.1f deg at %.1f kHz, loop gain %.1f dB, noise %.1f nV/rtHz at fchop, %.1f at 10 Hz, supply %.3f uA, worst margin %.0f mV%s%s\n" \
             $run [dict get $f gm1] [expr {[dict get $d sized.gm1] * 1e6}] [dict get $f gm2] [expr {[dict get $d sized.gm2] * 1e6}] \
             [dict get $f pm] [dict get $f fc] [dict get $f pm_cm] [expr {[dict get $f fc_cm] / 1e3}] [dict get $f loop_gain] \
             [dict get $f noise_fchop] [dict get $f noise_10] [dict get $f idd] [dict get $f sat_margin] \
-            [expr {[dict exists $f gm1_drift] ? [format ", gm1 over -40..85 C within %.2f %% (%s)" [dict get $f gm1_drift] [gm1_temps $r]] : ""}]]
+            [expr {[dict exists $f gm1_drift] ? [format ", gm1 over -40..85 C within %.2f %% (%s)" [dict get $f gm1_drift] [gm1_temps $r]] : ""}] $share]
     }
     return $t
 }
@@ -674,17 +731,26 @@ proc ::wuchop::size::measured_text {res d} {
 # gm1_temps RES -- "gm1 T1 uS at T1 C, ..." of a core result that measured gm1 at its drift
 # temperatures (and at its own).
 proc ::wuchop::size::gm1_temps {res} {
-    set out [list [format "%.2f uS at %g C" [dict get $res figures gm1] [dict get $res temp_C]]]
+    set out {}
     dict for {t d} [::wuchop::util::dget $res drift {}] {
-        if {[dict exists $d gm1] && $t ne [dict get $res temp_C]} { lappend out [format "%.2f uS at %g C" [dict get $d gm1] $t] }
+        if {[dict exists $d gm1]} { lappend out [list $t [format "%.2f uS at %g C" [dict get $d gm1] $t]] }
     }
-    return [join $out ", "]
+    return [join [lmap x [lsort -real -index 0 $out] {lindex $x 1}] ", "]
+}
+
+# unmet CFG -- the unmet list (spec/unmet.txt, ::wuchop::spec::unmet) read against the chip's tables.
+proc ::wuchop::size::unmet {cfg} {
+    set tables [dict create]
+    foreach n [concat $::wuchop::spec::subblocks [list [dict get $cfg spec]]] { dict set tables $n [::wuchop::spec::named $n] }
+    return [::wuchop::spec::unmet [file join [::wuchop::util::root] spec unmet.txt] $tables]
 }
 
 # close CFG CFGPATH JOBDIR TABS R -- the sizer's closing loop: simulate the sized core with its
 # bias at the spec's corners (build/JOB/size/iterK), hold it against the targets, re-size with the
-# corrections `misses` gives, at most `iterations` rounds. Returns R (chain's dict) of the last
-# round with its report extended by what each round measured, and `closing` (one line).
+# corrections `misses` gives, at most `iterations` rounds; a round whose misses have no correction
+# ends it (the next would simulate the same design). Returns R (chain's dict) of the last round
+# with its report extended by what each round measured, `closing` (one line) and `missed` (the
+# core rows still missed).
 proc ::wuchop::size::close {cfg cfgpath jobdir tabs r} {
     variable iterations
     set adj [dict create]
@@ -694,27 +760,32 @@ proc ::wuchop::size::close {cfg cfgpath jobdir tabs r} {
         set cfgk [dict merge $cfg $d]
         set runs [dict keys [dict get [::wuchop::core::conditions] corners]]
         set res [::wuchop::core::run $cfgk $jobdir $runs [::wuchop::sim::ncpu] size/iter$k]
-        append log "round $k: simulated ([join $runs { }]):\n[measured_text $res $d]"
+        append log "round $k: simulated ([join [dict keys [flat $res]] { }]):\n[measured_text $res $d]"
         set m [misses $cfg $d $res]
         if {![llength $m]} {
             append log "round $k: every target met; the design stands\n"
             dict set r closing "converged in $k round(s)"
             dict set r measured $res
+            dict set r missed {}
             dict set r report "[dict get $r report]\nclosed by simulation (lib/wuchop/corebench.tcl, at most $iterations rounds):\n$log"
             return $r
         }
+        set fixable 0
         foreach x $m {
             lassign $x what c text
             append log "   miss: $text\n"
             dict for {ck cv} $c {
+                set fixable 1
                 set old [::wuchop::util::dget $adj $ck [expr {$ck eq "pm" ? 0 : 1.0}]]
                 dict set adj $ck [expr {$ck eq "pm" ? $old + $cv : $old * $cv}]
             }
         }
+        if {!$fixable} { append log "round $k: no correction of the sizer's mends these misses; the design stands\n"; break }
         if {$k < $iterations} { set r [chain $cfg $tabs $adj] }
     }
-    dict set r closing "NOT converged after $iterations rounds: [join [lmap x $m {lindex $x 2}] {; }]"
+    dict set r closing "NOT met after [expr {min($k, $iterations)}] round(s): [join [lmap x $m {lindex $x 2}] {; }]"
     dict set r measured $res
+    dict set r missed [lsort -unique [lmap x $m {list [lindex $x 3] [lindex $x 4]}]]
     dict set r report "[dict get $r report]\nclosed by simulation (lib/wuchop/corebench.tcl, at most $iterations rounds):\n$log"
     return $r
 }
@@ -740,16 +811,38 @@ proc ::wuchop::cli::size {opts} {
         lappend notes "closed by simulation: [dict get $r closing]"
     }
     set rep [dict get $r report]
-    set tot [expr {[::wuchop::size::total_idd [dict get $r parts]] * [lindex [::wuchop::size::hot_factor] 0]}]
+    set budget [dict get $r parts facts idd]
+    # the design's own currents must fit the budget with a bias that holds (every branch ~T): the
+    # unmet list may hold the bias's spread (issue 16's), never a design that is over by itself
+    lassign [::wuchop::size::hot_factor $cfg] hf hot hrun ideal
+    set own [expr {[::wuchop::size::total_idd [dict get $r parts]] * $ideal}]
+    # the most current at the hottest corner: simulated when the loop ran, else the chain's hand
+    # figure (every branch ~T)
+    if {[dict exists $r measured]} {
+        set tot [tcl::mathfunc::max {*}[lmap {k x} [::wuchop::size::flat [dict get $r measured]] {expr {1e-6 * [dict get $x figures idd]}}]]
+    } else {
+        set tot [expr {[::wuchop::size::total_idd [dict get $r parts]] * $hf}]
+    }
+    # a miss stands only where the one unmet list holds its row (spec/unmet.txt)
+    set missed [::wuchop::util::dget $r missed {}]
+    if {$tot > $budget && [list supply_current $hrun] ni $missed} { lappend missed [list supply_current $hrun] }
+    set u [::wuchop::size::unmet $cfg]
+    set open [lmap m $missed {expr {[::wuchop::spec::listed $u core/[lindex $m 0] [lindex $m 1]] ? [continue] : [join $m @]}}]
+    if {[llength $missed]} {
+        append rep "\nmissed rows of spec/core.tcl: [join [lmap m $missed {join $m @}] {, }]; held in spec/unmet.txt: [expr {[llength $open] ? "not [join $open {, }]" : "all"}]\n"
+        lappend notes "missed (core rows): [join [lmap m $missed {join $m @}] {, }]"
+    }
     set p [::wuchop::design::write $jobdir $cfgpath $cfg [dict get $r design] $notes]
     ::wuchop::util::write_atomic [file join $jobdir size report.txt] $rep
     puts -nonewline $rep
     puts "size: design $p; report [file join $jobdir size report.txt]"
-    set budget [dict get $r parts facts idd]
-    if {[string match NOT* [::wuchop::util::dget $r closing ""]]} {
-        ::wuchop::util::die "size: [dict get $r closing] (design and report written: $p)" SIZE
+    if {$own > $budget} {
+        ::wuchop::util::die "size: the sized core and bias draw [::wuchop::schema::fmt [format %.4g $own] A] at $hrun ($hot C) even with a bias that holds (~T), over the budget [::wuchop::schema::fmt $budget A] (the chip's supply_current row)" SIZE
     }
-    if {$tot > $budget} {
+    if {[llength $open]} {
+        if {[string match NOT* [::wuchop::util::dget $r closing ""]]} {
+            ::wuchop::util::die "size: [dict get $r closing] (rows not in spec/unmet.txt: [join $open {, }]; design and report written: $p)" SIZE
+        }
         ::wuchop::util::die "size: the sized core and bias draw [::wuchop::schema::fmt [format %.4g $tot] A] at the hottest corner, over the budget [::wuchop::schema::fmt $budget A] (the chip's supply_current row)" SIZE
     }
 }

@@ -3,8 +3,11 @@
 #
 # A table is read in an empty safe interpreter; it may say only
 #   table      {cell CELL title TEXT}   the cell whose results it holds (build/JOB/results/CELL/)
-#   conditions {supply V load F corners {RUN {section S temp C} ...} mc {section S temp C runs N seed N}
-#               post {section S temp C}}     what every run of the table is simulated at
+#   conditions {supply V load F corners {RUN {section S temp C ?res R cap C? ?tc READINGS? ?why TEXT?} ...}
+#               mc {section S temp C runs N seed N} post {section S temp C}}
+#                                       what every run of the table is simulated at: a corner pair
+#                                       (the MOS section S with the R and C corners res, cap), and
+#                                       the TC readings its results are held at (the worse)
 #   row NAME   {key value ...}          one row (keys in `row_keys`, meanings below)
 # Row keys:
 #   figure   the result figure held against the limit (results/CELL/RUN.tcl, dict `figures`; in an
@@ -33,6 +36,11 @@ namespace eval ::wuchop::spec {
     variable floor_units {uA nA mA nV/rtHz uV/rtHz}
     # how far a limit may move from the brief's figure (the brief: a factor of 2, 6 dB, 10 degrees)
     variable revision {factor 2.0 dB 6.0 deg 10.0}
+    # keys a run's conditions may add to section and temp (and mc's runs, seed): res and cap, the R
+    # and C corners of a corner pair (::wuchop::kit::rc_corners); tc, the TC readings of the kit
+    # resistors its results are held at (::wuchop::kit::readings: the worse of them); why, the
+    # reason the pair is the block's worst case
+    variable run_keys {res cap tc why}
     # the configuration key that sets the bench load of a cell (checked against `conditions load`)
     variable cell_load {ota1 bench.cl}
     # the sub-block tables every chip is held against besides its own (spec/NAME.tcl)
@@ -172,6 +180,7 @@ proc ::wuchop::spec::text {t} {
 
 # conditions_errors PATH C -- what is wrong with a table's `conditions` dict C.
 proc ::wuchop::spec::conditions_errors {path c} {
+    variable run_keys
     set errs {}
     if {[catch {dict size $c}] || ![dict size $c]} {
         return [list "$path: `conditions {supply V load F corners {...} mc {...} post {...}}` missing"]
@@ -190,11 +199,32 @@ proc ::wuchop::spec::conditions_errors {path c} {
     if {[dict exists $c corners]} { dict for {run rc} [dict get $c corners] { lappend runs $run $rc } }
     foreach k {mc post} { if {[dict exists $c $k]} { lappend runs $k [dict get $c $k] } }
     foreach {run rc} $runs {
-        foreach k [expr {$run eq "mc" ? {section temp runs seed} : {section temp}}] {
-            if {[catch {dict exists $rc $k} e] || !$e} {
+        set need [expr {$run eq "mc" ? {section temp runs seed} : {section temp}}]
+        if {[catch {dict size $rc}]} { lappend errs "$path: conditions: run $run: expected a dict {$need ...}"; continue }
+        foreach k [dict keys $rc] {
+            if {$k ni [concat $need $run_keys]} { lappend errs "$path: conditions: run $run: unknown key '$k'; expected [join [concat $need $run_keys] { }]" }
+        }
+        foreach k $need {
+            if {![dict exists $rc $k]} {
                 lappend errs "$path: conditions: run $run: key $k missing"
             } elseif {$k ne "section" && ![finite [dict get $rc $k]]} {
                 lappend errs "$path: conditions: run $run: $k '[dict get $rc $k]' is not a number"
+            }
+        }
+        # a corner pair: the MOS section with the R and C corners of another (both or neither)
+        if {[dict exists $rc res] != [dict exists $rc cap]} {
+            lappend errs "$path: conditions: run $run: res and cap go together (the R and C corners of a corner pair)"
+        }
+        foreach k {res cap} {
+            if {[dict exists $rc $k] && [dict get $rc $k] ni $::wuchop::kit::rc_corners} {
+                lappend errs "$path: conditions: run $run: $k '[dict get $rc $k]'; expected one of [join $::wuchop::kit::rc_corners { }]"
+            }
+        }
+        if {[dict exists $rc tc]} {
+            set known [dict keys $::wuchop::kit::readings]
+            if {![llength [dict get $rc tc]]} { lappend errs "$path: conditions: run $run: tc is empty; expected some of [join $known { }]" }
+            foreach x [dict get $rc tc] {
+                if {$x ni $known} { lappend errs "$path: conditions: run $run: tc reading '$x'; expected some of [join $known { }]" }
             }
         }
     }
@@ -277,9 +307,11 @@ proc ::wuchop::spec::next_after {x dir} {
 
 # ---------------------------------------------------------------------------- unmet list
 
-# unmet PATH TABLES -- dict "TABLE/ROW" -> reason of the unmet list (one `TABLE/ROW reason...`
-# a line, # comments); a missing file is an empty list; a row not in TABLES (dict name -> table)
-# or without a reason is an error.
+# unmet PATH TABLES -- dict "TABLE/ROW" -> {why REASON runs RUNS} of the unmet list (one
+# `TABLE/ROW reason...` or `TABLE/ROW@RUN,RUN reason...` a line, # comments): RUNS the runs the
+# entry holds ({}: every run of the row), so a row failing at a run its entry does not name still
+# fails. A missing file is an empty list; a row not in TABLES (dict name -> table), a run the row
+# does not have, or an entry without a reason is an error.
 proc ::wuchop::spec::unmet {path tables} {
     set u [dict create]
     if {![file exists $path]} { return $u }
@@ -288,22 +320,44 @@ proc ::wuchop::spec::unmet {path tables} {
         incr n
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set key [lindex [split $line] 0]
-        set why [string trim [string range $line [string length $key] end]]
+        set word [lindex [split $line] 0]
+        set why [string trim [string range $line [string length $word] end]]
+        set runs {}
+        set key $word
+        if {[regexp {^([^@]+)@(.*)$} $word -> key rl]} { set runs [split $rl ,] }
         lassign [split $key /] tn rn
         if {[llength [split $key /]] != 2} {
-            lappend errs "$path:$n: '$key': expected TABLE/ROW (e.g. ota1/noise_10)"
+            lappend errs "$path:$n: '$word': expected TABLE/ROW or TABLE/ROW@RUN,RUN (e.g. ota1/noise_10, core/gm1@ss,ff)"
         } elseif {![dict exists $tables $tn]} {
             lappend errs "$path:$n: table '$tn' is not checked here; expected one of {[dict keys $tables]}"
         } elseif {![dict exists [dict get $tables $tn rows] $rn]} {
             lappend errs "$path:$n: row '$rn' is not in the spec table [dict get $tables $tn path]"
+        } else {
+            set have [dict get $tables $tn rows $rn runs]
+            foreach r $runs {
+                if {$r ni $have} { lappend errs "$path:$n: '$word': row $rn has no run '$r'; expected some of {$have}" }
+            }
+            if {[string match *@* $word] && ![llength $runs]} { lappend errs "$path:$n: '$word': no run after @" }
         }
         if {$why eq ""} { lappend errs "$path:$n: '$key' has no reason; expected `TABLE/ROW reason`" }
         if {[dict exists $u $key]} { lappend errs "$path:$n: '$key' listed twice" }
-        dict set u $key $why
+        dict set u $key [dict create why $why runs $runs]
     }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] SPEC }
     return $u
+}
+
+# listed UNMET KEY RUN -- does the unmet list UNMET hold row KEY (TABLE/ROW) at RUN?
+proc ::wuchop::spec::listed {unmet key run} {
+    if {![dict exists $unmet $key]} { return 0 }
+    set runs [dict get $unmet $key runs]
+    return [expr {![llength $runs] || $run in $runs}]
+}
+
+# unmet_text KEY ENTRY -- an entry of the unmet list as printed: TABLE/ROW(@RUNS): reason.
+proc ::wuchop::spec::unmet_text {key e} {
+    set runs [dict get $e runs]
+    return "$key[expr {[llength $runs] ? "@[join $runs ,]" : ""}]: [dict get $e why]"
 }
 
 # ---------------------------------------------------------------------------- results
@@ -343,10 +397,11 @@ proc ::wuchop::spec::stale {res run cfg jobdir cond} {
         return "the result does not say which configuration made it"
     }
     set want [run_conditions $cond $run]
-    foreach {k rk} {section section temp temp_C} {
-        if {![dict exists $want $k]} continue
-        if {![dict exists $res $rk] || [dict get $res $rk] ne [dict get $want $k]} {
-            return "ran with $k [::wuchop::util::dget $res $rk none], the table declares [dict get $want $k]"
+    foreach {k rk} {section section temp temp_C res res cap cap tc tc} {
+        set w [::wuchop::util::dget $want $k ""]
+        if {$w eq "" && $k ni {res cap tc}} continue
+        if {[::wuchop::util::dget $res $rk ""] ne $w} {
+            return "ran with $k '[::wuchop::util::dget $res $rk none]', the table declares '[expr {$w eq "" ? "none" : $w}]'"
         }
     }
     if {$run eq "post"} {
@@ -410,8 +465,8 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
     set lines {}
     set tn [dict get $t name]
     foreach {name r} [dict get $t rows] {
-        set listed [dict exists $unmet $tn/$name]
         foreach run [dict get $r runs] {
+            set listed [listed $unmet $tn/$name $run]
             set l [dict create row $name run $run unit [dict get $r unit] value "" limit [limit_text $r] \
                 margin "" pct "" note "" samples ""]
             set fig [dict get $r figure]
@@ -421,7 +476,11 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                 dict set l status missing; dict set l note "stale result: [dict get $stale $run]"
             } else {
                 set res [dict get $results $run]
-                if {[dict exists $res figures $fig]} {
+                set rd [readings $res]
+                if {[dict exists $res readings]} {
+                    set vals [lmap {x f} $rd {expr {[dict exists $f figures $fig] ? [dict get $f figures $fig] : [continue]}}]
+                    if {[llength $vals] != [dict size $rd]} { set vals {} }
+                } elseif {[dict exists $res figures $fig]} {
                     set vals [list [dict get $res figures $fig]]
                 } elseif {[dict exists $res samples $fig]} {
                     set vals [dict get $res samples $fig]
@@ -435,7 +494,10 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                     set worst [worst $r $vals]
                     lassign $worst v st m p note
                     dict set l value $v; dict set l margin $m; dict set l pct $p; dict set l status $st
-                    if {[llength $vals] > 1} { set note [string trim "worst of [llength $vals] samples. $note"] }
+                    if {[dict exists $res readings]} {
+                        set of [lmap {x f} $rd {format "%s %.4g" $x [dict get $f figures $fig]}]
+                        set note [string trim "worst of the TC readings ([join $of {, }]). $note"]
+                    } elseif {[llength $vals] > 1} { set note [string trim "worst of [llength $vals] samples. $note"] }
                     dict set l note $note
                     if {$st eq "FAIL" && $m eq ""} { dict set l hard 1 }
                 }
@@ -447,13 +509,21 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
     return $lines
 }
 
-# met_listed TABLE LINES UNMET -- rows of TABLE the unmet list holds that pass in every run.
+# readings RES -- dict reading -> result of a run's result RES: its `readings` (one result a TC
+# reading of the kit resistors, each with figures and second), or {"" RES} for a run with one.
+proc ::wuchop::spec::readings {res} {
+    if {[dict exists $res readings]} { return [dict get $res readings] }
+    return [dict create "" $res]
+}
+
+# met_listed TABLE LINES UNMET -- rows of TABLE the unmet list holds that pass in every run it
+# holds them at.
 proc ::wuchop::spec::met_listed {t lines unmet} {
     set out {}
     set tn [dict get $t name]
     foreach {name r} [dict get $t rows] {
         if {![dict exists $unmet $tn/$name]} continue
-        set st [lsort -unique [lmap l $lines {expr {[dict get $l row] eq $name ? [dict get $l status] : [continue]}}]]
+        set st [lsort -unique [lmap l $lines {expr {[dict get $l row] eq $name && [listed $unmet $tn/$name [dict get $l run]] ? [dict get $l status] : [continue]}}]]
         if {$st eq "pass"} { lappend out $name }
     }
     return $out
@@ -625,7 +695,7 @@ proc ::wuchop::cli::spec {opts} {
     }
     ::wuchop::util::write_atomic [file join $dir results summary.md] $summary
     puts "\nunmet list ([file tail $up]): [expr {[dict size $unmet] ? "[dict size $unmet] rows" : "empty"}]"
-    dict for {k v} $unmet { puts "  $k: $v" }
+    dict for {k v} $unmet { puts "  [::wuchop::spec::unmet_text $k $v]" }
     foreach m $met { puts "  $m: met in every run: remove it from the list" }
     puts "$total checks: [expr {$total - [llength $bad] - $nu - $nmiss}] pass, [llength $bad] fail, $nu unmet, $nmiss stretch miss"
     set msg {}

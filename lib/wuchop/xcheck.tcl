@@ -749,7 +749,7 @@ proc ::wuchop::xcheck::compare {rows main second {meths ""} {tols ""}} {
 
 # table LINES -- the printed comparison.
 proc ::wuchop::xcheck::table {lines} {
-    set fmt "%-15s %-5s %-13s %12s %12s %-8s %12s %12s  %-7s %s"
+    set fmt "%-15s %-8s %-13s %12s %12s %-8s %12s %12s  %-7s %s"
     set t [format $fmt figure run method main second unit difference tolerance status note]\n
     foreach l $lines {
         set u [dict get $l unit]
@@ -809,8 +809,7 @@ proc ::wuchop::xcheck::run {cfg jobdir runs main rows njobs} {
         ::wuchop::sim::check_ota_netlist $net
         set insts [instances $net]
         set roles [roles $cfg $insts $net]
-        set mf [file join $jobdir models $sec.spice]
-        if {![file exists $mf]} { ::wuchop::sim::models $kit [file join $jobdir models] $sec }
+        set mf [::wuchop::kit::run_models $kit [file join $jobdir models] $setup]
         set dir [file join $jobdir xcheck $run]
         set title "ota1 cross-check bench, run $run, section $sec, $temp C, [dict get $cfg supply] V"
         if {$run eq "mc"} {
@@ -873,9 +872,21 @@ proc ::wuchop::xcheck::core_lines {cfg jobdir} {
         set why [::wuchop::spec::stale [dict get $main $run] $run $cfg $jobdir [dict get $t conditions]]
         if {$why ne ""} { ::wuchop::util::die "xcheck: core run $run: stale result: $why (rerun `wuchop sim`)" XCHECK }
     }
-    set second [dict create]
-    dict for {run r} $main { dict set second $run [dict create figures [::wuchop::util::dget $r second {}] ctx {}] }
-    set lines [compare [dict get $t rows] $main $second $::wuchop::corebench::methods $::wuchop::corebench::tol]
+    # each TC reading of a run is a run of its own here (RUN.READING): every reading's figures
+    # are held to their own second measurements
+    set flat [dict create]; set second [dict create]; set names [dict create]
+    dict for {run r} $main {
+        dict for {rd x} [::wuchop::spec::readings $r] {
+            set n [expr {$rd eq "" ? $run : "$run.$rd"}]
+            dict set flat $n $x
+            dict set second $n [dict create figures [::wuchop::util::dget $x second {}] ctx {}]
+            dict lappend names $run $n
+        }
+    }
+    set rows [dict map {name r} [dict get $t rows] {
+        dict set r runs [concat {*}[lmap run [dict get $r runs] {::wuchop::util::dget $names $run $run}]]
+    }]
+    set lines [compare $rows $flat $second $::wuchop::corebench::methods $::wuchop::corebench::tol]
     return [lmap l $lines {dict set l figure core/[dict get $l figure]}]
 }
 
