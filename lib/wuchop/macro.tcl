@@ -536,7 +536,9 @@ proc ::wuchop::macro::plots {all results dir docs nj} {
         lassign $sp sw name
         if {![dict exists $all $sw]} continue
         set cfg [dict get [dict get $all $sw] $name]
-        set png [file join $docs ripple-$tag]
+        # a name relative to the deck's own folder (ngspice runs there): ngspice lowercases the
+        # file name its gnuplot command is given, so a path with capitals would go astray
+        set png ripple-$tag
         foreach r [dict get $results $sw] { if {[dict get $r name] eq $name} break }
         set title [format "%s (%s): ngspice %.4g mV pp, exact %.4g, closed %.4g%s" $name [dict get $r regime] \
             [expr {1e3 * [dict get $r ngspice]}] [expr {1e3 * [dict get $r exact]}] [expr {1e3 * [dict get $r closed]}] \
@@ -545,7 +547,9 @@ proc ::wuchop::macro::plots {all results dir docs nj} {
     }
     run $decks [file join $dir plots] $nj
     dict for {n -} $decks {
-        set f [file join $docs ripple-[string range $n 5 end].png]
+        set tag [string range $n 5 end]
+        set f [file join $dir plots $n ripple-$tag.png]
         if {![file exists $f]} { ::wuchop::util::die "$f: ngspice's gnuplot wrote no picture (is gnuplot installed? see README, set-up)" }
+        file copy -force $f [file join $docs ripple-$tag.png]
     }
 }

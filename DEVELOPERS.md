@@ -13,7 +13,8 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   output or logs (all go to `build/`, which git ignores).
 - A spec limit changes once, for a written engineering reason (hand analysis), by a factor of 2
   at most; the brief's figure is printed beside it. Waive no rule.
-- A figure not yet met stays in ONE list that CI prints: `spec/unmet.txt` (`TABLE/ROW reason`).
+- A figure not yet met stays in ONE list that CI prints: `spec/unmet.txt` (`TABLE/ROW reason`, or
+  `TABLE/ROW@RUN,RUN reason` to hold a row at those runs only).
   No release while it holds a row; from the first release on, a miss fails CI. A failing or
   missing row not in the list fails CI; a listed row that is met fails CI until it is removed.
 - Ask a package registry only for packages the project imports, never for another project's
@@ -53,8 +54,16 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   Tests share one sized design (`build/test-sized`, made by `make size RUN=test-sized`) and copy it
   into their own run folders (`seed JOB` in `tests/harness.tcl`); faults derive a copy
   (`::wuchop::design::derive`).
+- Kit truth lives in `lib/wuchop/kit.tcl`: what each combined-library file sets
+  (`::wuchop::kit::kinds`), the R/C corners a table may name (`rc_corners`), the kit resistors
+  whose TC and noise ngspice drops, with where the kit declares them (`resistors`), the TC
+  readings (`readings`) and the kit check's limits. A spec table's corner is a pair (`section`,
+  `res`, `cap`, `temp`, `tc`, `why`); benches load `::wuchop::kit::run_models` and simulate
+  temperature-true netlists (`::wuchop::kit::temperature_true`, `ktc_lines`, `retemp`), never the
+  kit's files changed, never a number typed from them (read them: `::wuchop::kit::value`). A new
+  kit resistor the cell writer draws fails the kit check until it has its `resistors` entry.
 - A new spec row needs a second measurement in `::wuchop::xcheck::methods` (the core's: in
   `::wuchop::corebench::methods`): `wuchop xcheck` (and its test) fail on a row without one.
-- Makefile targets are the interface to every step (`make gmid`, `make size`, `make drc`, `make lvs`,
-  `make pex`, `make sim`).
+- Makefile targets are the interface to every step (`make kitcheck`, `make gmid`, `make size`,
+  `make drc`, `make lvs`, `make pex`, `make sim`).
 - A new step is a proc `::wuchop::cli::<step>` taking the option dict of `bin/wuchop`.

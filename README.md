@@ -11,7 +11,12 @@ tables it sweeps itself, and closes the sizing by simulating what it sized (`mak
 Three tables hold the results: `ota1` (the first stage alone, through every sign-off gate, each
 shown to fail just past its limit), `core` (the sized two-stage core with its bias, at three
 corners and over temperature) and the brief's own table for the ecg-lead CCIA, whose rows are
-not measured yet and stand in the unmet list. The ripple model (brief requirement 1) is code,
+not measured yet and stand in the unmet list. The corners are the silicon's (`make kitcheck`,
+below): the extreme corners are corner pairs that move the kit's resistors and MiM with the MOS,
+and every run applies the `res_xhigh_po` body's temperature coefficient and thermal noise, which
+ngspice drops. Held there, the PTAT bias misses four of the core's rows (gm1 at both pairs, gm1
+over temperature, the noise at the cold pair, the supply at the hot pair): they stand in the
+unmet list for the bias re-design (issue 16). The ripple model (brief requirement 1) is code,
 `wuchop ripple`, proven against ngspice on a linear macromodel over the brief's three sweeps.
 Later issues widen this: the choppers and the whole CCIA, its layout, the hand-over views.
 
@@ -36,10 +41,11 @@ miss:
 |---|---|---|
 | `make setup` | `tools/setup.sh`: Debian packages when missing, then `make tools` | a missing tool or kit is named |
 | `make check` | reads `configs/ecg-lead.cfg` against the schema | any bad key, unit or value: error naming the file, the key and what was expected |
+| `make kitcheck` | kit truth: every kit resistor the design draws, as a lone strip at -40, 27 and 85 C, as the flow simulates it (temperature-true) against the TC its model card declares, at each corner pair and both TC readings (`build/<run>/kit/check.txt`) | R off its card by more than 0.5 %, the added body noise off 4kTR by more than 1 % |
 | `make gmid` | the gm/ID tables: one ngspice process (one model load) per kit section and temperature, `make -j` up to `nproc` at once; each table checked by single devices sized from it | a table promise off by more than 5 % |
-| `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corners | a target missed after 3 rounds; the supply budget over at the hottest corner |
+| `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corner pairs, temperature-true | a target missed that `spec/unmet.txt` does not hold at that run; the design's own currents over the budget at the hottest corner even with a bias that holds |
 | `make sch` | writes `ota1.sch` from the sized design; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as sized |
-| `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, ss -40 C, ff 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42); the core with its PTAT bias at the corners of `spec/core.tcl` | a configuration whose supply, load or MC count and seed differ from the table's conditions |
+| `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, the cold pair ss + high R/C at -40 C, the hot pair ff + low R/C at 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42); the core with its PTAT bias at the corner pairs of `spec/core.tcl`, each at both TC readings | a configuration whose supply, load or MC count and seed differ from the table's conditions |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
 | `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair and on the pair's bulk net (vdd) alone |
 | `make lvs` | Magic extraction vs the xschem netlist in netgen, and a finger check on the extraction | "Circuits match uniquely", no property errors, each of the six pins matched to itself; every device with the schematic's nf fingers of W/nf by L |
@@ -78,10 +84,16 @@ design when the table is checked (`@target.pm`, `@sized.gm1`): the target lives 
 a target changed in the configuration moves its row. The summaries print the key beside the value.
 
 Each table declares the conditions its runs are simulated at (`conditions`: supply, load, the
-corners with their kit section and temperature, the MC's section, count and seed, post-layout).
-`wuchop sim` takes its corners from there, refuses a configuration whose supply, load or MC count
-and seed differ, and tests read back from the decks that ran what they actually loaded (section,
-temperature, supply, load, Cin, the MC's count and seed).
+corners with their kit sections and temperature, the MC's section, count and seed, post-layout).
+A corner is a **corner pair**: its MOS section (`section`), its R and C corners (`res`, `cap`:
+nom, low or high, the kit's `parameters_res_<R>` and `parameters_cap_<C>` files), its temperature,
+the TC readings its results are held at (`tc`, below) and why it is the block's worst case
+(`why`). `wuchop sim` takes its corners from there, refuses a configuration whose supply, load or
+MC count and seed differ, and tests read back from the decks that ran what they actually loaded
+(the fet, res and cap parameter files of the model file, the temperature, the TC reading and every
+body factor the deck set, supply, load, Cin, the MC's count and seed), and catch planted decks
+that ran otherwise (nominal resistors at an extreme corner, the TC left out or swapped, a strip
+not made temperature-true).
 
 The statuses:
 
@@ -93,10 +105,14 @@ The statuses:
 | unmet | a FAIL or missing of a row that `spec/unmet.txt` lists | no, but no release while the list holds a row |
 | miss | a stretch row past its limit: printed | no |
 
-`spec/unmet.txt` is the one list of rows not yet met, `TABLE/ROW reason`, and CI prints it. Today it
-holds every ecg-lead row, because the chopped CCIA (issue 8) and its layout (issue 9) do not exist
-yet. A listed row that is measured and passes in every run is reported as "met, remove it from the
-list", and the run fails until it is removed. No core or ota1 row is listed: all are met.
+`spec/unmet.txt` is the one list of rows not yet met, `TABLE/ROW reason` (or `TABLE/ROW@RUN,RUN
+reason`: the entry holds those runs only, and the row failing at another run fails), and CI prints
+it. Today it holds every ecg-lead row, because the chopped CCIA (issue 8) and its layout (issue 9)
+do not exist yet, and four core rows at the runs where the temperature-true corner pairs make the
+PTAT bias miss (`core/gm1@ss,ff`, `core/gm1_drift@tt`, `core/noise@ss`,
+`core/supply_current@ff`, each with its measured figures; for issue 16). A listed row that is
+measured and passes at every run its entry names is reported as "met, remove it from the list",
+and the run fails until it is removed. No ota1 row is listed: all are met.
 
 **The noise row.** The brief asks for the 10 Hz input noise "from .noise with the choppers held
 static". The header of `spec/ecg-lead.tcl` derives how: the output chopper multiplies the
@@ -123,50 +139,71 @@ at fchop (`target.noise`, 60 nV/rtHz for ecg-lead), the conservative side of the
 
 ### core (sub-block): the sized two-stage core with its PTAT bias, ecg-lead, 1.8 V
 
-The runs are tt 27 C, ss -40 C and ff 85 C with CL 4.5 pF on each output, the bias being the PTAT
-reference itself (so ss and ff see its current at -40 and 85 C); tt measures gm1 again at -40 and
-85 C for the drift row.
+The runs are the corner pairs of `spec/core.tcl`, each temperature-true at both TC readings (the
+table's value is the worse of the two): tt 27 C; ss MOS with high R and high C at -40 C (the least
+current, gm1 and bandwidth); ff MOS with low R and low C at 85 C (the most current, the least
+phase margin). CL is 4.5 pF on each output and the bias is the PTAT reference itself; tt measures
+gm1 again at -40 and 85 C for the drift row. Four rows miss at the pairs and stand in the unmet
+list (the bias re-design, issue 16).
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gm1 (uS) | ngspice | tt, ss, ff | 28.26 (@sized.gm1) | 31.14 | - | 31.14 | 37.73 (@sized.gm1_max) | 31.54 | Pass |
-| gm1_drift (%) | ngspice | tt | - | 2.884 | - | 2.884 | 5 | 2.884 | Pass |
-| gm2 (uS) | ngspice | tt, ss, ff | 1.652 (@sized.gm2) | 3.132 | - | 3.315 | - | 3.437 | Pass |
-| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.97 | - | 89.3 | - | 89.49 | Pass |
-| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 68.17 | - | 73.05 | - | 77.06 | Pass |
-| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 59.84 | - | 60.86 | - | 61.24 | Pass |
-| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 50.16 | - | 55.31 | 60 (@target.noise) | 58.62 | Pass |
-| supply_current (uA) | ngspice | tt, ss, ff | - | 5.051 | - | 6.514 | 8 (@sized.idd) | 7.813 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 112.6 | - | 118.1 | - | 124.9 | Pass |
-| out_cm (mV) | ngspice | tt, ss, ff | - | -0.029 | - | 11.72 | abs 50 | 22.14 | Pass |
-| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1531 | - | 1531 | - | 1547 | Pass |
+| gm1 (uS) | ngspice | tt, ss, ff | 27.04 (@sized.gm1) | 21.68 | - | 29.07 | 35.11 (@sized.gm1_max) | 38.84 | Unmet |
+| gm1_drift (%) | ngspice | tt | - | 17.72 | - | 17.72 | 5 | 17.72 | Unmet |
+| gm2 (uS) | ngspice | tt, ss, ff | 1.592 (@sized.gm2) | 2.545 | - | 3.321 | - | 3.972 | Pass |
+| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.75 | - | 89.31 | - | 89.51 | Pass |
+| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 62.53 | - | 73.4 | - | 78.01 | Pass |
+| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 59.56 | - | 60.77 | - | 60.77 | Pass |
+| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 53.14 | - | 57.57 | 60 (@target.noise) | 63.55 | Unmet |
+| supply_current (uA) | ngspice | tt, ss, ff | - | 3.848 | - | 6.303 | 8 (@sized.idd) | 10.07 | Unmet |
+| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 67.36 | - | 126.4 | - | 155.9 | Pass |
+| out_cm (mV) | ngspice | tt, ss, ff | - | 0.729 | - | 8.985 | abs 50 | 16.34 | Pass |
+| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 986.1 | - | 1497 | - | 2158 | Miss (stretch) |
+
+Before and after, the previous release's design (tail 14 fingers, Cm 23 units), as it was signed
+off (MOS corners with nominal R and C, the TC dropped) and simulated now at the corner pairs,
+temperature-true (the worse reading):
+
+| figure | tt before / now | ss before (-40 C) / cold pair now | ff before (85 C) / hot pair now | limit |
+|---|---|---|---|---|
+| gm1 (uS) | 31.14 / 31.23 | 31.27 / 23.34 | 31.54 / 41.60 | 28.26 .. 37.73 |
+| gm1 over -40..85 C (%) | 2.88 / 17.48 (card; ref 11.28) | - | - | 5 |
+| noise at fchop (nV/rtHz) | 55.3 / 55.6 | 50.2 / 61.4 | 58.6 / 51.4 | 60 |
+| supply current (uA) | 6.51 / 6.55 | 5.05 / 3.99 | 7.81 / 10.46 | 8 |
+| CMFB phase margin (deg) | 73.1 / 72.8 | 68.2 / 77.9 | 77.1 / 61.4 | 60 |
+
+The sizer now sees the hot pair over the budget, so it no longer raises the first stage's
+current for the noise (its first round's design stands: tail 13 fingers, Cm 22 units) and leaves
+the four rows to the bias (the table above).
 
 ### ota1 (sub-block), ecg-lead, 1.8 V
 
-The runs are tt 27 C, ss -40 C and ff 85 C, a 40-run MC (`tt_mm`, seed 42), and post-layout at
-tt with extracted C. The sizes are the sizer's (the pair 12 x 8 um / 4 um, the tail 14 fingers
-of the bias diode's 1 um / 2 um finger); the supply current row follows the sized tail.
+The runs are tt 27 C, ss -40 C and ff 85 C (the same corner pairs as the core's: ota1 has no kit
+resistor or capacitor, so its R/C corners change nothing), a 40-run MC (`tt_mm`, seed 42), and
+post-layout at tt with extracted C. The sizes are the sizer's (the pair 12 x 8 um / 4 um, the
+tail 13 fingers of the bias diode's 1 um / 2 um finger); the supply current row follows the
+sized tail.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_current (uA) | ngspice | tt, ss, ff, post | 4.05 (@sized.ota1_idd_min) | 4.465 | - | 4.47 | 4.95 (@sized.ota1_idd_max) | 4.476 | Pass |
-| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.7 | - | 54.14 | - | 55.5 | Pass |
-| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.748 | - | 1.99 | - | 2.456 | Pass |
-| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 526.6 | - | 604.2 | 830 | 652 | Pass |
-| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 74.01 | - | 86.7 | 120 | 95.68 | Pass |
-| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 38.62 | - | 47.94 | 67 | 55.72 | Pass |
-| offset (uV) | ngspice | tt, ss, ff, post | - | -4.281 | - | -2.916 | abs 50 | -1.824 | Pass |
-| offset_mean (uV) | ngspice | mc | - | 136.6 | - | - | abs 290 | 136.6 | Pass |
-| offset_sigma (uV) | ngspice | mc | - | 430.7 | - | - | 750 | 430.7 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 257.6 | - | 349.4 | - | 361.2 | Pass |
+| supply_current (uA) | ngspice | tt, ss, ff, post | 3.825 (@sized.ota1_idd_min) | 4.218 | - | 4.222 | 4.675 (@sized.ota1_idd_max) | 4.228 | Pass |
+| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.69 | - | 54.05 | - | 55.36 | Pass |
+| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.644 | - | 1.872 | - | 2.309 | Pass |
+| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 536.3 | - | 615.6 | 830 | 663.7 | Pass |
+| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 75.78 | - | 88.97 | 120 | 98.25 | Pass |
+| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 39.91 | - | 49.72 | 67 | 57.91 | Pass |
+| offset (uV) | ngspice | tt, ss, ff, post | - | -4.053 | - | -2.827 | abs 50 | -1.815 | Pass |
+| offset_mean (uV) | ngspice | mc | - | 137.4 | - | - | abs 290 | 137.4 | Pass |
+| offset_sigma (uV) | ngspice | mc | - | 434.6 | - | - | 750 | 434.6 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 260.4 | - | 352.9 | - | 370.3 | Pass |
 
 Layout results (ota1 with the sized devices):
 - DRC: 0 errors on `drc(full)`.
 - LVS: "Circuits match uniquely", with no property errors; the finger check finds every device
   with its sized fingers.
 - Size: 169.4 x 27.8 um (4716 um2).
-- Input balance after extraction: C(inp) 67.05 fF and C(inn) 66.94 fF, a mismatch of 0.11 fF
-  (0.16 %) against a 1.68 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
+- Input balance after extraction: C(inp) 67.04 fF and C(inn) 66.94 fF, a mismatch of 0.10 fF
+  (0.15 %) against a 1.68 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
 
 Each limit has a one-line hand-analysis reason in its table.
 
@@ -212,34 +249,42 @@ it naming both files. The chain (its comments are in `lib/wuchop/size.tcl`):
    ripple at a 1 mV offset with this Rm and with Rm x 4 (the brief's planted fault).
 7. **PTAT:** I = VT ln 8 / R1 per branch (ibias/8), R1 on `res_xhigh_po`.
 8. **Supply current** against the budget at the hottest corner: every branch mirrors the PTAT,
-   so at 85 C all currents are 1.19x those at 27 C.
+   whose current is VT ln 8 / R1. With a bias that holds (R1 still) all currents at 85 C are
+   (358/300) = 1.19x those at 27 C: the design's own currents, a hard gate. Temperature-true at
+   the hot pair, R1 is also at its low corner (sheet 1700 against 2000 ohm/sq) and lower by its
+   TC (x0.8705/0.9951 with the card's -2.32e-3 at that sheet), read from the kit: 1.605x by hand
+   (10.03 uA), 10.07 uA simulated.
 
 Then the sizer **closes the design by simulation**: it simulates the sized core with its PTAT bias at
-tt, ss and ff (the core's benches, below), holds gm1, gm2, both phase margins, the noise and the
-PTAT's current against the targets, re-sizes with the corrections what it measured gives (more
-current for noise, more gm2 for phase margin, R1 for the bias current), at most 3 rounds, and
-fails naming the miss if it does not converge.
+the corner pairs, temperature-true at both TC readings (the core's benches, below), holds gm1,
+gm2, both phase margins, the noise, the supply current and the PTAT's current against the
+targets, and re-sizes with the corrections what it measured gives (more current for noise, more
+gm2 for phase margin, R1 for the bias current), at most 3 rounds. A current raise is made only
+when the most current any run draws, raised as much, stays in the budget; a round whose misses
+have no correction ends the loop. A miss then stands only where `spec/unmet.txt` holds its row at
+that run (the report says which); any other fails the step, naming it.
 
-**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; closed in 2 rounds: the first missed the
-noise target at ff, 60.7 against 60 nV/rtHz (the table model said 56.1: it leaves out the second
-stage, the CMFB and the bias), and the sizer raised the first stage's current 4.5 %):
+**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; one round: the cold pair misses the noise
+target, 63.5 against 60 nV/rtHz, and the hot pair the budget, 10.07 against 8 uA; the +14 % of
+current the noise would need puts the hot pair at 11.5 uA, so the sizer makes no correction and
+both misses stand in the unmet list):
 
 | device | role | sized |
 |---|---|---|
-| M1, M2 | input pair, pfet | 12 x 8 um / 4 um (a multiple of 4: ABBA), 1.75 uA each; gm1 31.1 uS (needed 28.3) |
+| M1, M2 | input pair, pfet | 12 x 8 um / 4 um (a multiple of 4: ABBA), 1.625 uA each; gm1 29.1 uS at tt (needed 27.0) |
 | M3, M4 (+C) | first-stage loads, nfet | 4 x 1 um / 20 um each, one finger of four on the CMFB |
-| MT, MB | tail, bias diode | 14 and 4 fingers of 1 um / 2 um: 3.5 uA from ibias 1 uA |
+| MT, MB | tail, bias diode | 13 and 4 fingers of 1 um / 2 um: 3.25 uA from ibias 1 uA |
 | M5, M6 / M7, M8 | second stage nfet / pfet source | 1 x 1 um / 8 um / 1 x 1 um / 2 um, 0.25 uA a side; gm2 3.3 uS |
-| CM1, CM2 | Miller capacitor | 23 MiM units of 25 um: 29.1 pF a side |
+| CM1, CM2 | Miller capacitor | 22 MiM units of 25 um: 27.8 pF a side |
 | RM1, RM2 | nulling resistor | 2 x `res_xhigh_po` 0.35 x 20.66 um = 304.3 kohm = 1/gm2 (-0.01 %) |
-| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 9 um MiM square: 16.74 pF, 167.4 fF (Cp 1.44 pF: noise gain 1.096) |
-| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.57 um / 20 um |
+| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 9 um MiM square: 16.74 pF, 167.4 fF (Cp 1.42 pF: noise gain 1.095) |
+| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.615 um / 20 um |
 | PTAT | delta-VBE reference | pnp 1:8, R1 4 x 0.69 x 34.44 um = 434.6 kohm, branches 125 nA, lvt pair 4 x 10 um / 2 um |
 
-Supply current at tt 6.50 uA by the sizer's sum (6.51 simulated), 7.76 uA at 85 C by the sum
-(7.81 simulated) against 8 uA. The ripple model predicts, at a 1 mV offset, a triangular ripple
-of 47.9 mV peak to peak, and 74.5 mV (+56 %) with Rm x 4: the brief's planted fault clears the
-20 % ripple row by a wide margin.
+Supply current at tt 6.25 uA by the sizer's sum (6.30 simulated); at the hot pair 7.46 uA with a
+bias that holds, 10.03 uA temperature-true by hand and 10.07 uA simulated, against 8 uA. The
+ripple model predicts, at a 1 mV offset, a triangular ripple of 46.7 mV peak to peak, and 72.1 mV
+(+54 %) with Rm x 4: the brief's planted fault clears the 20 % ripple row by a wide margin.
 
 **The core** (`lib/wuchop/core.tcl`, the cells' device lists; xschem schematics `core.sch`,
 `ptat.sch` written by the generic cell writer of `lib/wuchop/xschem.tcl`): fully differential,
@@ -257,7 +302,10 @@ amplifier that forces their emitter nodes equal (its inputs sit at VBE, where a 
 headroom at ss -40 C), a MiM at its output, an output mirror that sinks ibias out of the core's
 bias diode, a start-up (a weak pull-up gated by vb pulls the amplifier's output down until current
 flows) and three off nfets that keep `res_xhigh_po`'s voltage coefficient away from a spurious
--10 kV solution. gm1 of the moderate-inversion pair moves 2.9 % over -40..85 C.
+-10 kV solution. With R1 held still (ngspice's own res_xhigh_po, its TC dropped) gm1 of the
+moderate-inversion pair moved 2.9 % over -40..85 C; temperature-true R1's TC adds to the PTAT's
+T and gm1 moves 17.7 % (24.4 / 29.1 / 34.3 uS at -40 / 27 / 85 C with the card's TC; 11.4 % with
+the libs.ref reading): the bias re-design is issue 16.
 
 **The core's benches** (`lib/wuchop/corebench.tcl`, one ngspice process a corner): the core and the
 PTAT in the closed loop they will serve (Cin and Cfb of the sized design as ideal bench
@@ -269,7 +317,72 @@ two-pole hand formula from the `.op` (differential), and by inverting the closed
 response (CMFB); the noise by `.noise` and by the output noise over |H| of a separate `.ac`; the
 supply current and the output common mode by `.op` and by a transient; the bandwidth by `.ac` and
 by the rise time of a step; gm1 over temperature by `.op` and `.ac` at -40, 27 and 85 C
-(`option temp`).
+(`option temp`, after the body factor of that temperature: `alterparam` and `reset`). Each corner
+pair runs once for each TC reading, on temperature-true copies of the netlists in its own folder
+(`build/<run>/sim/core-<pair>.<reading>/`); the `.noise` also reports the bodies' 4kTR share of
+the output noise power at fchop: Rm 1.4 % at tt (0.7-2.7 % over the pairs), R1 nil (the PTAT's
+noise is common mode at the core's differential output).
+
+## Kit truth: `make kitcheck` (`wuchop kitcheck`, `lib/wuchop/kit.tcl`)
+
+The corners are the silicon's, not the simulator's. Two things the kit's ngspice models leave out
+are put back in the benches (never in `$PDK_ROOT`), and a check holds them.
+
+**The resistor's temperature coefficient and noise.** The body of `sky130_fd_pr__res_xhigh_po`
+(R1 of the PTAT, Rm) is a voltage-dependent expression resistor in the combined library; ngspice
+runs it as a behavioural source, which drops its `.model resbody` card's TC and its thermal noise
+(only the ~90 ohm heads keep theirs). A lone 0.69 x 40 um strip in ngspice alone: 126,175 /
+126,180 / 126,167 ohm at -40 / 27 / 85 C. Every simulated netlist is made temperature-true
+(`::wuchop::kit::temperature_true`; the schematic and the LVS netlist stay as drawn):
+- the body's length becomes L0 + (L - L0) k, with L0 read from the model's own equation, so the
+  body scales by k = 1 + tc1 (T - tnom) + tc2 (T - tnom)^2, a deck parameter that each deck sets
+  for its temperature (`.param`) and again for each later temperature (`alterparam`, `reset`,
+  `option temp`: the tt run's drift `.op`s at -40 and 85 C);
+- a noise-only element adds the body's 4kTR: a resistor of the body's value, shorted by a 0 V
+  source whose current a CCCS puts across the strip with the gain Rb/(Rb + Rh) (the Norton form of
+  the body's noise through the heads). It adds nothing at DC or in any `.ac`.
+
+The TC has two readings in the kit, and they bound the truth: `card`, the combined library's own
+card, tc1 = -1.47e-3 - 5e-7 rs at the corner's sheet resistance rs (-2.47e-3 at 2000 ohm/sq,
+-2.62e-3 at the high corner, -2.32e-3 at the low), tc2 2.7e-6, tnom 25 C; and `ref`, the kit's
+libs.ref model (what `libs.tech/ngspice` loads), tc1 -1.47e-3, tc2 2.7e-6 on its body instance.
+Both are read from the kit's files, not typed. Every core run is simulated at both, and every row
+is held at the worse of the two.
+
+**Corner pairs.** The combined library's tt/ss/ff/sf/fs sections load nominal R and C; only
+ll/hh/hl/lh move them, with tt MOS. A corner pair is a MOS section with the R and C corners of
+another: its model file (`build/<run>/models/<section>+r<R>+c<C>.spice`) is the MOS section's
+lines with the res, cap and rescap `.include` lines of the section that has those corners, every
+file the kit's own. The spec tables declare the pairs with their reasons:
+
+| run | MOS | R | C | temperature | why |
+|---|---|---|---|---|---|
+| tt | tt | nom | nom | 27 C | typical; its drift `.op`s at -40 and 85 C with each reading's TC |
+| ss | ss | high (2300 ohm/sq) | high (MiM 2.23 fF/um2, +95 nm a side) | -40 C | the least current, gm1 and bandwidth: R1 high and higher still cold by its TC, Cm high |
+| ff | ff | low (1700 ohm/sq) | low (MiM 1.78 fF/um2, -95 nm a side) | 85 C | the most current, the least phase margin: R1 low and lower still hot, Cm low |
+
+**The kit check** runs with the tables (`make gmid` depends on it): for every kit resistor the
+cell writer can draw (today `res_xhigh_po`), lone strips of each width the gm/ID tables measure
+(0.35, 0.69, 1.41 um) at 10 and 40 um, at each corner pair and each reading, as the flow simulates
+them (the same netlist transform, `.param` at 27 C and `alterparam` at -40 and 85 C), against
+the kit alone and the card. It fails when a strip is off its reading's R by more than 0.5 % or its
+noise off 4kTR by more than 1 %. Measured: 108 rows (6 strips, 3 temperatures, 3 pairs, 2
+readings), worst R error 0.0007 %, worst noise error 0.08 %. The 0.69 x 40 um strip at the
+nominal pair:
+
+| T | kit alone (ohm) | flow, card (ohm) | flow, ref (ohm) | noise, card (nV/rtHz) |
+|---|---|---|---|---|
+| -40 C | 126,175 | 147,841 | 139,652 | 43.63 |
+| 27 C | 126,180 | 125,559 | 125,811 | 45.62 |
+| 85 C | 126,167 | 108,719 | 116,279 | 46.37 |
+
+With the TC left out (`wuchop kitcheck -fault notc`, the planted fault) every strip fails at -40
+and 85 C at every pair (36 rows). Its limits are held at their edges on a synthetic log (the last
+value inside passes, the next one past fails, above and below, for R and for noise), and the TC
+law is ngspice's own (a kit-free resistor with each reading's card, at -40, 27 and 85 C, within
+2e-5 of `::wuchop::kit::factor`). The MiM's model (`cap_mim_m3_1`) declares no TC (its capacitor
+element has none), so nothing is dropped there; its C corners move it by about +-11 % (the pairs
+above).
 
 ## gm/ID tables: `make gmid`
 
@@ -284,7 +397,11 @@ gate-referred noise at 10 Hz, 1 kHz and fchop (flicker) and the white density, f
 per-device noise summary (BSIM4's `1overf` and channel `id` terms) over gm^2, at every third VGS
 point. A swept device has 4 fingers (at the skewed corners a finger's current depends on how many
 fingers share its device: 1 um fingers at ss carry 3.44 uA alone, 3.68 uA each in 8). The same run
-measures `res_xhigh_po` strips (0.35, 0.69, 1.41 um wide) and MiM squares (4 to 30 um).
+measures `res_xhigh_po` strips (0.35, 0.69, 1.41 um wide) and MiM squares (4 to 30 um). The tables
+are MOS tables: each is swept at a corner's MOS section and temperature with the section's own
+(nominal) R and C, and its strips are ngspice's (the body's TC left out). The sizer reads strips
+and squares from the nominal table alone, at 27 C, where the card's TC moves R by -0.5 %: inside
+the closing loop's 2 % trim of R1; the corner pairs and the TC are held by the core's benches.
 
 The lookup (`::wuchop::gmid::point`) interpolates linearly in VDS, as a power law in L and
 linearly in VGS along gm/ID (or current density), and refuses anything outside the table with
@@ -452,7 +569,7 @@ The layout has four device rows:
 
 Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp inn out ibias.
 
-## Planted faults (tests/test_faults.tcl, test_gates_drc.tcl, test_gates_lvs.tcl, test_spec.tcl)
+## Planted faults (tests/test_faults.tcl, test_gates_drc.tcl, test_gates_lvs.tcl, test_spec.tcl, test_kit.tcl, test_flow.tcl)
 
 Each fault is applied to a copy in its own run folder, never to the sources. Each test passes
 only if the gate catches its fault. The gates are also held at their limits: one manufacturing
@@ -472,7 +589,7 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | pair nf doubled at half the finger w (same total W) | `-fault fingers` | LVS finger check (netgen matches) |
 | inp shorted to inn | `-fault short` (metal2 bridge between the two input tracks) | LVS: pins shorted |
 | inp and inn swapped | `-fault swap` (the two port labels exchanged) | LVS: pins crossed |
-| input pair at a quarter width (the brief's fault) | derived design, `ota1.pair.w` / 4 | spec: ota1 noise_10, offset_sigma; core noise at fchop |
+| input pair at a quarter width (the brief's fault) | derived design, `ota1.pair.w` / 4 | spec: ota1 noise_10, offset_sigma; core noise at fchop at tt (its unmet entry holds the cold pair alone) |
 | an extra stub on inp only | `-fault inpstub` (m2 stub, `-stub UM`, default 40 um) | PEX input balance; stubs sized for 1.2x the limit fail and 0.8x pass |
 | input balance at its limit | synthetic netlists: mismatch at the limit, and 1 aF past | at passes, past fails (relative and 0.5 fF floor) |
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
@@ -480,7 +597,13 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | guard ring on the wrong net | `-fault guardnet` (the ring's strap moved to the inp track) | guard ring check: found {inp vdd}, expected vdd |
 | a design value past a limit | derived design, ibias 1.5 uA | spec: ota1 supply_current |
 | noise target halved (issue 7) | derived configuration: the sizer gives a pair over twice as wide and fails the budget; the old design simulated against the halved target | sizer (over the budget); core noise row |
-| CL doubled at the old gm2 (issue 7) | the core's benches at 9 pF | core pm_cm (the CMFB loop) |
+| CL doubled at the old gm2 (issue 7) | the core's benches at 9 pF | core pm_cm (the CMFB loop) at the hot pair |
+| the card's TC left out of the temperature runs (issue 15) | `wuchop kitcheck -fault notc` (body factor 1 at every temperature) | kit check: every strip at -40 and 85 C at every pair |
+| the kit check's limits (0.5 % R, 1 % noise) | synthetic logs: the last value inside and the next past, above and below | at passes, past fails |
+| nominal resistors at an extreme corner (issue 15) | a copy of the cold pair's deck loading the kit's own ss section | deck read-back: "loads res 'nom', declared 'high'" |
+| the TC left out, the other reading's factor, a strip not temperature-true, the drift `.op`s at the 27 C factor | copies of the decks the flow ran, each with one edit | deck read-back, naming the factor the reading gives or the strips |
+| a corner pair the kit lacks, R without C, an unknown R corner or TC reading | model files asked for them; spec table copies | kit and spec loader errors naming what the kit has |
+| a row failing at a run its unmet entry does not name | checker on generated results | FAIL there, unmet at the named runs; met at its runs: "remove it" |
 | PTAT resistor at a quarter (issue 7) | derived design, `ptat.r.l` / 4 | core gm1 at -40, 27 and 85 C (ibias ~4x) |
 | a gm/ID table point outside the table | L 30 um, VDS 1.5 V, W 3 um, gm/ID 60 and 0.5, a curve not in the fixture | lookup error naming the table and the range |
 | a wrong gm/ID table | the tt table's promises simulated at ss -40 C | the table cross-check (5 %); its limit held at and past on both sides |
@@ -507,7 +630,9 @@ W and L against the schematic's nf, W/nf and L, within the same tolerance.
 
 ```
 bin/wuchop            command line (one step a call)
-lib/wuchop/           the Tcl package: util, schema (the one config schema), config, kit,
+lib/wuchop/           the Tcl package: util, schema (the one config schema), config, kit (the
+                      kit's folders, corner pairs, its parameters read from its files, the
+                      temperature-true netlist, the kit check),
                       xschem (schematic writer: ota1's device list and the generic cell writer),
                       sim (benches, MC), spec (tables and checker), noise (chopped noise from a
                       static spectrum), layout (Magic/netgen driver), cli, linalg,
@@ -521,7 +646,7 @@ configs/*.cfg         per-chip configurations: targets (key value, read in a saf
 spec/ecg-lead.tcl     the brief's table for the ecg-lead CCIA (binding and stretch rows)
 spec/core.tcl         the sized core's sub-block table (limits from the configuration and design)
 spec/ota1.tcl         the ota1 sub-block table; each table declares its run conditions
-spec/unmet.txt        the one unmet list (TABLE/ROW reason)
+spec/unmet.txt        the one unmet list (TABLE/ROW reason, or TABLE/ROW@RUN,RUN reason)
 tests/                run.tcl, harness, test_*.tcl; tests/cases/ inputs the project writes
                       (ripple: the sweeps' configurations and decks; gmid: the tt table slice;
                       corebench: hand netlists of the core and the PTAT for the bench's tests)
