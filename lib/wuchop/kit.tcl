@@ -546,7 +546,7 @@ proc ::wuchop::kit::temperature_true {models src dst} {
         set rh [heads_r $models $model $wv $lv]
         set new {}
         foreach a $w {
-            if {[regexp -nocase {^l=} $a]} { set a [format "L={%.6g+%.6g*%s}" $l0 [expr {$lv - $l0}] $p] }
+            if {[regexp -nocase {^l=} $a]} { set a [format "L={%.9g+%.9g*%s}" $l0 [expr {$lv - $l0}] $p] }
             lappend new $a
         }
         lappend out [join $new " "]
