@@ -240,7 +240,7 @@ test flow-core-deck-readback-catches-planted-decks {
                    "*body factor wuchop_ktc_xhigh_po = [apply $k tt card $tt] at $cold C*"]
     foreach {name run edit pat} $cases {
         set dir [::wuchop::util::run_dir test-readback/$name]
-        foreach fp [glob -nocomplain -directory $dir *] { file delete -force $fp }
+        ::wuchop::util::fresh_dir $dir
         foreach fp [glob -directory $src/core-$run *] { file copy -force $fp $dir }
         lassign $edit from to
         # the deck, and its netlists (the copies, included by the copied deck)

@@ -75,7 +75,7 @@ test kit-spec-pairs-are-checked {
 test kit-tc-law-is-ngspice-s-own {
     set mf [dict get [kit_models] tt]
     set dir [::wuchop::util::run_dir test-kit/law]
-    foreach fp [glob -nocomplain -directory $dir *] { file delete -force $fp }
+    ::wuchop::util::fresh_dir $dir
     set d "* TC law (written by wuchop's tests)\n"
     set i 0
     foreach rd {card ref} {

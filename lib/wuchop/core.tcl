@@ -205,8 +205,7 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
         foreach rd $rds {
             set name $r.$rd
             set dir [file join $base sim core-$name]
-            file mkdir $dir
-            foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+            ::wuchop::util::fresh_dir $dir
             set tn [dict create]; set ne [dict create]
             foreach cell {core ptat} {
                 dict set tn $cell [::wuchop::kit::temperature_true $mf [dict get $nets $cell sim] [file join $dir $cell.spice]]

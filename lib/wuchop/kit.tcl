@@ -684,8 +684,7 @@ proc ::wuchop::kit::check {kit jobdir modelsets readings} {
         foreach rd $readings {
             dict set ms $name/$rd [list $m $rd]
             set dir [file join $jobdir kit $name-$rd]
-            file mkdir $dir
-            foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+            ::wuchop::util::fresh_dir $dir
             ::wuchop::sim::spiceinit $kit $dir
             check_deck $kit $m $dir $rd
             dict set pool $name/$rd $dir

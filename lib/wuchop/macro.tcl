@@ -245,8 +245,7 @@ proc ::wuchop::macro::run {decks dir njobs} {
     set runs [dict create]
     dict for {name text} $decks {
         set d [file join $dir $name]
-        file mkdir $d
-        foreach f [glob -nocomplain -directory $d *] { file delete -force $f }
+        ::wuchop::util::fresh_dir $d
         ::wuchop::util::write_atomic [file join $d run.sp] $text
         dict set runs $name $d
     }

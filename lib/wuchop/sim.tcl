@@ -228,8 +228,7 @@ proc ::wuchop::sim::spiceinit {kit dir} {
 
 # prepare KIT DIR DECK -- a run folder: the kit's spinit as .spiceinit, the deck as run.sp.
 proc ::wuchop::sim::prepare {kit dir deck} {
-    file mkdir $dir
-    foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    ::wuchop::util::fresh_dir $dir
     spiceinit $kit $dir
     ::wuchop::util::write_atomic [file join $dir run.sp] $deck
     return $dir

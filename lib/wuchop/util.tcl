@@ -49,6 +49,14 @@ proc ::wuchop::util::run_dir {job} {
     return [file normalize $d]
 }
 
+# fresh_dir DIR -- DIR made if missing and emptied of what an earlier run left (a run folder
+# starts clean); returns DIR.
+proc ::wuchop::util::fresh_dir {dir} {
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    return $dir
+}
+
 # need_tool NAME -- the path of tool NAME, or a clear error that it is missing.
 proc ::wuchop::util::need_tool {name} {
     set p [auto_execok $name]

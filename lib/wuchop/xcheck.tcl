@@ -815,8 +815,7 @@ proc ::wuchop::xcheck::run {cfg jobdir runs main rows njobs} {
         if {$run eq "mc"} {
             # the same kit instances in the same order as the main MC (x1, then the replica):
             # the same seed draws the same samples (checked by each sample's supply current)
-            file mkdir $dir
-            foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+            ::wuchop::util::fresh_dir $dir
             set circ [bench $cfg $title $mf $net $rep $temp {}]
             ::wuchop::util::write_atomic [file join $dir circuit.sp] "$circ.end\n"
             ::wuchop::util::write_atomic [file join $dir run.sp] \
