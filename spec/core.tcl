@@ -19,6 +19,10 @@ table {cell core title "two-stage Miller core with its PTAT bias (sub-block tabl
 # current (~T/R1). The gm/ID tables are swept at these corners' MOS sections and temperatures too
 # (plus tt at -40 and 85 C for the bias, and sf, fs at 27 C).
 #
+# The power-up (`powerup`): the supply, vocm and the input common mode ramped from 0 V in each of
+# `ramps` (s), the run `stop` s long, settled when the supply current stays within `band` of its
+# .op value (lib/wuchop/corebench.tcl powerup_deck): the bias must start once and hold.
+#
 # Corners are the silicon's (lib/wuchop/kit.tcl, `wuchop kitcheck`):
 # - Corner pairs. The kit's ss/ff sections hold R and C at nominal; the extreme corners here are
 #   pairs of a MOS section with the R and C corners of another (res/cap: the kit's
@@ -32,6 +36,7 @@ table {cell core title "two-stage Miller core with its PTAT bias (sub-block tabl
 conditions {
     supply  1.8
     load    4.5e-12
+    powerup {ramps {1e-6 10e-6 100e-6 1e-3} stop 3e-3 band 0.01}
     corners {
         tt {section tt res nom cap nom temp 27 tc {card ref}
             why "typical MOS, R and C at 27 C; its drift .ops at -40 and 85 C (gm1 over temperature) with the resistors' TC of each reading"}
@@ -43,11 +48,11 @@ conditions {
 }
 
 row gm1 {figure gm1 unit uS min @sized.gm1 max @sized.gm1_max runs {tt ss ff}
-    reason "the noise chain's gm1 (ID1 from target.noise, at the pair's gm/ID): the PTAT holds a moderate-inversion gm within a few % over corners (hand: gm = ID/(n UT), ID ~ T); above 1.25x the sized value the tail current breaks the budget and the CMFB loop's G_cm grows"
+    reason "the noise chain's gm1 at tt (ID1 from target.noise, at the pair's gm/ID), held at every pair: the bias current follows T/R1 with R1 at the pair's R corner (x0.726 at the cold pair, x1.309 at the hot, by hand from the kit) and the sizer raises the tail until the cold pair keeps it (gm = ID/(n UT): the R corner moves gm1, the temperature not); above 1.25x the sized value the tail current breaks the budget and the CMFB loop's G_cm grows"
     how ".op gm of M1 (one input device); second: the first stage's short-circuit transconductance from an .ac"}
 
 row gm1_drift {figure gm1_drift unit % max 5 runs {tt}
-    reason "the issue's 5 %: with ID ~ T a weak-inversion gm is flat; the pair at gm/ID ~17 (moderate inversion) wants ID ~ T^0.85: pure PTAT gives ~ -1.5 / +2.7 % (measured on the reference alone), under 5 %"
+    reason "the issue's 5 %: with ID ~ T a weak-inversion gm is flat; the pair at gm/ID ~17 (moderate inversion) wants ID ~ T^0.85, which R1 in res_high_po (+0.514e-3/K: R1 ~ T^0.15) gives: hand ~ +-1 %; pure PTAT with a still R1 gave -1.5 / +2.7 %, xhigh_po's negative TC +-17 %"
     how "tt: .op at 27, -40 and 85 C (option temp), the largest |gm1(T)/gm1(27 C) - 1|; second: the same from the .ac transconductance"}
 
 row gm2 {figure gm2 unit uS min @sized.gm2 runs {tt ss ff}
@@ -71,7 +76,7 @@ row noise {figure noise_fchop unit nV/rtHz max @target.noise floor 10 runs {tt s
     how ".noise of the closed loop, v(outp,outn) referred to the differential input source through Cin, at fchop; second: the output noise over |H| of a separate .ac"}
 
 row supply_current {figure idd unit uA max @sized.idd floor 0.5 runs {tt ss ff}
-    reason "the chip's supply budget (its supply_current row) for core and bias; the sizer's branch sum is ~7.5 uA at tt; the PTAT gives +19 % current at 85 C in the mirrors it feeds"
+    reason "the chip's supply budget (its supply_current row) for core and bias; the sizer's branch sum is ~4.7 uA at tt and the bias gives x1.309 at the hot pair (T and R1's low corner, by hand from the kit): the sizer keeps that 10 % under the budget"
     how ".op supply current of core and PTAT; second: the mean over a short transient at DC"}
 
 row sat_margin {figure sat_margin unit mV min 50 runs {tt ss ff}
@@ -85,3 +90,11 @@ row out_cm {figure out_cm unit mV max 50 abs 1 runs {tt ss ff}
 row bandwidth {figure bw unit Hz min @sized.bw class stretch runs {tt ss ff}
     reason "beta gm1/(2 pi Cm) = target.bw (2 kHz for ecg-lead) by construction; held against the chip's bandwidth row (1 kHz, stretch)"
     how "closed-loop .ac, -3 dB of v(outp,outn) against its low-frequency gain; second: 0.35 over the 10-90 % rise time of a small differential step"}
+
+row bias_pm {figure bias_pm unit deg min 60 runs {tt ss ff}
+    reason "the PTAT's own loop (amplifier, pfet sources, the delta-VBE pair) must not ring or relax: 60 deg, as the core's loops; a dominant pole at the amplifier's output against the pnp and mirror nodes"
+    how "Middlebrook double injection at the PTAT's loop-break point (the amplifier's output, lib/wuchop/core.tcl ptat_break), PM at |T| = 1; second: current injection alone into the load side of the break"}
+
+row powerup {figure powerup unit us max 500 runs {tt ss ff}
+    reason "the bias starts once and holds: after any supply ramp from 1 us to 1 ms (from 0 V, uic) the supply current is still to 1 % of its operating point within 0.5 ms of the supply reaching 1.8 V (a relaxing start-up or a wrong state never settles, and counts the whole run after its ramp); the PTAT itself settles in tens of us (a dominant pole at ~20-30 kHz, a kick of ~0.1 uA), then the core slews its Miller capacitors to vocm on the second stage's current (hand: Cm 25 pF x 0.9 V / 0.125 uA ~ 0.18 ms at tt, ~1.4x at ss -40 C); the CCIA's own inputs take seconds (pseudo-resistors): the bias must not be what the chip waits for"
+    how "transients of core + PTAT from 0 V with the supply, vocm and the input common mode ramped in 1 us, 10 us, 100 us and 1 ms, 3 ms each: the slowest settling of the supply current to 1 % of the .op value after its ramp ended; no node may leave the rails; second: the same ramps simulated again at half the time step and trtol 1 (the PTAT's own output current settles in 30-60 us: kept in ctx)"}

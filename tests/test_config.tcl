@@ -5,7 +5,7 @@ test config-ecg-lead-reads {
     set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
     expect {[dict size $cfg] == [llength [::wuchop::schema::keys]]} "all schema keys present"
     expect {abs([dict get $cfg supply] - 1.8) < 1e-12} "supply 1.8V read as 1.8 (V)"
-    expect {abs([dict get $cfg target.noise] - 60e-9) < 1e-20} "60nV/rtHz read as 60e-9 (V/rtHz)"
+    expect {abs([dict get $cfg target.noise] - 65e-9) < 1e-20} "65nV/rtHz read as 65e-9 (V/rtHz)"
     expect {abs([dict get $cfg target.gain] - 40) < 1e-12} "40dB read as 40 (dB)"
     expect {abs([dict get $cfg fchop] - 1e4) < 1e-6} "10kHz read as 1e4 (Hz)"
 }

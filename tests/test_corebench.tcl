@@ -12,12 +12,26 @@ set ::cb_kit sky130A
 
 # cb_p MODELS SECTION TEMP ?OVER? -- P of a run on the fixture netlists (OVER: keys replaced).
 proc cb_p {mdir section temp {over {}}} {
-    set core [file join $::cb_cases core.spice]; set ptat [file join $::cb_cases ptat.spice]
+    set core [file join $::cb_cases core.spice]; set ptat [cb_ptat_lb]
     set p [dict create models [file join $mdir $section.spice] section $section temp $temp core $core ptat $ptat \
         supply 1.8 vcm 0.2 vocm 0.9 cin 20e-12 cfb 0.2e-12 cl 4.5e-12 fchop 1e4 drift_temps {} \
         devices [dict create core [::wuchop::corebench::devices $core core] ptat [::wuchop::corebench::devices $ptat ptat]] \
-        gm1_dev XM1 gm2_dev XM5]
+        gm1_dev XM1 gm2_dev XM5 bias_break {net vg drivers {MN3 D MP4 D}} \
+        sat_exempt {ptat {XMS1 XMS2A XMS2B XMS3 XMG1 XMG2 XMG3} core {XMD}}]
     return [dict merge $p $over]
+}
+
+# cb_ptat_lb -- the bench's copy of the fixture ptat with the bias loop's break (once a process).
+proc cb_ptat_lb {} {
+    set dir [::wuchop::util::run_dir test-corebench/netlists]
+    set p [file join $dir ptat.spice]
+    if {![info exists ::cb_lb]} {
+        ::wuchop::util::fresh_dir $dir
+        file copy -force [file join $::cb_cases ptat.spice] $p
+        ::wuchop::corebench::break_copy $p ptat vg {MN3 D MP4 D}
+        set ::cb_lb 1
+    }
+    return $p
 }
 
 # cb_quartered_core DIR -- a copy of the fixture core in DIR whose second-stage pfet sources
@@ -114,6 +128,8 @@ test corebench-every-figure-and-its-second-measurement {
         puts "== $run ([dict get [cb_runs] $run seconds] s)\n[::wuchop::corebench::table $lines]"
         dict for {f u} $::wuchop::corebench::units {
             if {$f eq "gm1_drift" && $run ne "tt"} continue
+            # the power-up is a deck of its own (core::run; tests/test_size.tcl, test_flow.tcl)
+            if {$f eq "powerup"} continue
             expect {[dict exists $res figures $f] && [string is double -strict [cb_fig $res $f]] && [cb_fig $res $f] == [cb_fig $res $f] && abs([cb_fig $res $f]) < 1e30} \
                 "$run: figure $f present and finite"
         }
@@ -123,7 +139,7 @@ test corebench-every-figure-and-its-second-measurement {
         }
         # every figure of `methods` has at least one pair in the run
         foreach f [dict keys $::wuchop::corebench::methods] {
-            if {$f eq "gm1_drift" && $run ne "tt"} continue
+            if {($f eq "gm1_drift" && $run ne "tt") || $f eq "powerup"} continue
             expect {[llength [lmap l $lines {expr {[dict get $l figure] eq $f ? 1 : [continue]}}]] >= 1} "$run: $f has a second measurement"
         }
         # the op part: every listed device's quantities, node voltages

@@ -74,8 +74,11 @@ test fault-quarter-width-pair-fails-noise-and-offset {
     expect {[regexp -line {^noise +tt .* FAIL( \(.*)?$} $out]} "the core's noise at fchop fails at tt (its unmet entry holds ss alone)"
 }
 
+# ibias at 1.5 x the sized value (the supply row's limits are the sized currents +-10 %)
+proc ibias_high {} { return [list ibias [::wuchop::schema::fmt [expr {1.5 * [dict get [sized_design] ibias]}] A]] }
+
 test fault-config-limit-crossed-fails-spec {
-    lassign [fault_spec ibias-high {ibias 1.5uA}] rc out
+    lassign [fault_spec ibias-high [ibias_high]] rc out
     expect {$rc == 1} "spec exit 1 (got $rc)"
     expect {[regexp -line {^supply_current +tt .*FAIL$} $out]} "supply_current fails at tt"
 }

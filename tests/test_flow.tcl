@@ -161,6 +161,37 @@ proc deck_misfits {f want cond} {
     return $bad
 }
 
+# pu_facts DIR -- what a power-up deck (core-RUN.READING.pu) ran: dict ramps (each copy's supply
+# ramp, s, in copy order), finals (the supply each ramps to, V), stop (s, every tran's), uic (1 when
+# every tran starts from 0 V), temp, reading and the model file's loads (as deck_facts).
+proc pu_facts {dir} {
+    set f [deck_facts $dir]
+    set text [::wuchop::util::read_file $dir/run.sp]
+    set ramps {}; set finals {}
+    foreach {- k tr v} [regexp -all -line -inline {^Vdd_(\d+) vdd_\d+ 0 PWL\(0 0 (\S+) (\S+)\)$} $text] { lappend ramps $tr; lappend finals $v }
+    set stops [lsort -unique [lmap {- s} [regexp -all -line -inline {^tran \S+ (\S+) 0 \S+ uic$} $text] {set s}]]
+    dict set f ramps $ramps
+    dict set f finals $finals
+    dict set f stop $stops
+    dict set f trans [regexp -all -line {^tran } $text]
+    dict set f uic [regexp -all -line {^tran .* uic$} $text]
+    return $f
+}
+
+# pu_misfits FACTS WANT COND -- where a power-up deck's FACTS disagree with its run's conditions
+# (deck_misfits less the supply's DC line) and the table's powerup (ramps, stop) and supply.
+proc pu_misfits {f want cond} {
+    set bad [lsearch -all -inline -not -glob [deck_misfits $f $want $cond] "at * V, declared *"]
+    set pu [dict get $cond powerup]
+    if {[llength [dict get $f ramps]] != [llength [dict get $pu ramps]] || [llength [lmap a [dict get $f ramps] b [dict get $pu ramps] {expr {abs($a - $b) <= 1e-9 * $b ? [continue] : $a}}]]} {
+        lappend bad "ramps [dict get $f ramps], declared [dict get $pu ramps]"
+    }
+    foreach v [dict get $f finals] { if {abs($v - [dict get $cond supply]) > 1e-9} { lappend bad "a supply ramped to $v V, declared [dict get $cond supply]" } }
+    if {[llength [dict get $f stop]] != 1 || abs([lindex [dict get $f stop] 0] - [dict get $pu stop]) > 1e-12} { lappend bad "runs to [dict get $f stop] s, declared [dict get $pu stop]" }
+    if {[dict get $f trans] < 1 || [dict get $f uic] != [dict get $f trans]} { lappend bad "[dict get $f uic] of [dict get $f trans] transients from 0 V (uic)" }
+    return $bad
+}
+
 # The decks that ran (corners, MC, post) against the conditions spec/ota1.tcl declares.
 test flow-decks-ran-declared-conditions {
     set c [dict get [::wuchop::spec::load [file join $::ROOT spec ota1.tcl]] conditions]
@@ -191,6 +222,13 @@ test flow-core-decks-ran-declared-conditions {
     dict for {run want} [dict get $c corners] {
         set ran {}
         foreach dir [lsort [glob -directory [file join $::ROOT build $::sized_job sim] core-$run.*]] {
+            if {[string match *.pu $dir]} {
+                # the power-up deck beside it: the same pair, temperature and reading, the declared ramps
+                set got [pu_facts $dir]
+                set bad [pu_misfits $got $want $c]
+                expect {![llength $bad]} "core [file tail $dir] ran as declared (ramps [dict get $got ramps] s to [dict get $got stop] s, [dict get $got temp] C, TC [dict get $got reading]): [join $bad {; }]"
+                continue
+            }
             set deck [::wuchop::util::read_file $dir/run.sp]
             set got [deck_facts $dir]
             lappend ran [dict get $got reading]
@@ -237,7 +275,10 @@ test flow-core-deck-readback-catches-planted-decks {
         reading    ss.ref  [list "= [apply $k ss ref $ss]" "= [apply $k ss card $ss]"] "*body factor wuchop_ktc_xhigh_po = [apply $k ss card $ss] at $ss C; the ref reading gives [apply $k ss ref $ss]*" \
         flat-strip ff.card {{*wuchop_ktc_xhigh_po} {*1}} "*res_xhigh_po strips temperature-true*" \
         drift      tt.card [list "alterparam wuchop_ktc_xhigh_po = [apply $k tt card $cold]" "alterparam wuchop_ktc_xhigh_po = [apply $k tt card $tt]"] \
-                   "*body factor wuchop_ktc_xhigh_po = [apply $k tt card $tt] at $cold C*"]
+                   "*body factor wuchop_ktc_xhigh_po = [apply $k tt card $tt] at $cold C*" \
+        pu-ramp    tt.card.pu {{PWL(0 0 1e-06 } {PWL(0 0 5e-06 }} "*ramps 5e-06 *, declared 1e-6 *" \
+        pu-stop    ff.card.pu {{0.003 0 } {0.0006 0 }} "*runs to 0.0006 s, declared 0.003*" \
+        pu-op      ss.ref.pu {{ uic} {}} "*transients from 0 V (uic)*"]
     foreach {name run edit pat} $cases {
         set dir [::wuchop::util::run_dir test-readback/$name]
         ::wuchop::util::fresh_dir $dir
@@ -254,7 +295,8 @@ test flow-core-deck-readback-catches-planted-decks {
         }
         ::wuchop::util::write_atomic $dir/run.sp $deck
         expect {$n >= 1} "$name: planted in the copy of core-$run"
-        set bad [deck_misfits [deck_facts $dir] [::wuchop::spec::run_conditions $c [lindex [split $run .] 0]] $c]
+        set want [::wuchop::spec::run_conditions $c [lindex [split $run .] 0]]
+        set bad [expr {[string match *.pu $run] ? [pu_misfits [pu_facts $dir] $want $c] : [deck_misfits [deck_facts $dir] $want $c]}]
         expect {[string match $pat [join $bad {; }]]} "$name: the read-back fails it: [join $bad {; }]"
     }
 }

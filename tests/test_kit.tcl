@@ -128,7 +128,11 @@ test kit-temperature-true-netlist {
     expect {[::wuchop::kit::noise_elements $dst] eq {rn_xr1}} "the noise elements are named: [::wuchop::kit::noise_elements $dst]"
     ::wuchop::util::write_atomic $dir/unknown.spice "XR2 a b s sky130_fd_pr__res_xhigh_po W=0.69 mult=1\n"
     expect_error {::wuchop::kit::temperature_true $mf $dir/unknown.spice $dir/u2.spice} "*XR2 (sky130_fd_pr__res_xhigh_po): no numeric l=*"
-    expect_error {::wuchop::kit::resistor sky130_fd_pr__res_high_po} "*its TC and noise in ngspice are not checked*"
+    expect_error {::wuchop::kit::resistor sky130_fd_pr__res_generic_po} "*its TC and noise in ngspice are not checked*"
+    # a native resistor (high_po: ngspice applies its card) passes through as it is
+    ::wuchop::util::write_atomic $dir/hp.spice ".subckt h a b s\nXR3 a b s sky130_fd_pr__res_high_po W=0.35 L=39.65 mult=1 m=1\n.ends\n"
+    set t [::wuchop::util::read_file [::wuchop::kit::temperature_true $mf $dir/hp.spice $dir/hp_true.spice]]
+    expect {[string first "XR3 a b s sky130_fd_pr__res_high_po W=0.35 L=39.65 mult=1 m=1\n" $t] >= 0 && ![llength [::wuchop::kit::noise_elements $dir/hp_true.spice]]} "high_po unchanged, no noise element: $t"
 }
 
 # kit_run ARGS -- `wuchop kitcheck -run test-kit ARGS`: {rc out result}.
@@ -147,19 +151,25 @@ test kit-check-passes {
     expect {$rc == 0 && [string match "*pass: every strip follows its card*" $out]} "kitcheck exit 0: [string range $out end-400 end]"
     set pairs [dict keys [dict get [::wuchop::spec::named core] conditions corners]]
     expect {[lsort [dict keys $res]] eq [lsort [concat {*}[lmap p $pairs {list $p/card $p/ref}]]]} "every pair at both readings: [dict keys $res]"
-    set n [llength [::wuchop::kit::check_strips $::kit_res]]
-    expect {$n == 3 * [llength $::wuchop::kit::check_l]} "three widths (the gm/ID tables') at each length: $n strips"
+    expect {[::wuchop::kit::drawn_resistors] eq {sky130_fd_pr__res_high_po sky130_fd_pr__res_xhigh_po}} "the drawn resistors: [::wuchop::kit::drawn_resistors]"
+    set n 0
+    foreach m [::wuchop::kit::drawn_resistors] { incr n [llength [::wuchop::kit::check_strips $m]] }
+    expect {$n == 5 * [llength $::wuchop::kit::check_l]} "the gm/ID tables' widths (xhigh_po 3, high_po 2) at each length: $n strips"
     dict for {name r} $res {
         expect {[dict size [dict get $r rows]] == $n * 3} "$name: $n strips at three temperatures"
         dict for {key row} [dict get $r rows] {
             lassign $key m w l t
             expect {abs([dict get $row err]) <= $::wuchop::kit::check_tol && abs([dict get $row noise_err]) <= $::wuchop::kit::check_noise_tol} \
-                "$name $w x $l at $t C: R err [dict get $row err], noise err [dict get $row noise_err]"
+                "$name $m $w x $l at $t C: R err [dict get $row err], noise err [dict get $row noise_err]"
         }
-        # the kit alone: flat within the heads' own TC (1e-3), while the flow moves it by the card
+        # xhigh_po: the kit alone flat within the heads' own TC (1e-3), while the flow moves it by
+        # the card; high_po: ngspice applies its card itself (+0.5e-3/K: the flow is the kit's run)
         set c [dict get $r rows [list $::kit_res 0.69 40 -40]]; set h [dict get $r rows [list $::kit_res 0.69 40 85]]
         expect {abs(double([dict get $c r_plain]) / [dict get $h r_plain] - 1) < 1e-3} "$name: ngspice alone, -40 vs 85 C: [dict get $c r_plain] vs [dict get $h r_plain]"
         expect {double([dict get $c r_flow]) / [dict get $h r_flow] > 1.15} "$name: the flow's strip, -40 vs 85 C: [dict get $c r_flow] vs [dict get $h r_flow]"
+        set c [dict get $r rows [list sky130_fd_pr__res_high_po 0.35 40 -40]]; set h [dict get $r rows [list sky130_fd_pr__res_high_po 0.35 40 85]]
+        set k [expr {double([dict get $h r_flow]) / [dict get $c r_flow]}]
+        expect {[dict get $c r_plain] == [dict get $c r_flow] && $k > 1.05 && $k < 1.08} "$name: high_po, the kit's own run, 85 vs -40 C: x$k"
     }
 }
 
@@ -173,7 +183,9 @@ test kit-check-fails-with-the-tc-left-out {
     set pairs [dict size [dict get [::wuchop::spec::named core] conditions corners]]
     foreach t {-40 85} {
         set k [llength [lsearch -all $bad "* at $t C: R *"]]
-        expect {$k == $n * $pairs} "TC left out: $k rows fail at $t C (of $n strips x $pairs pairs)"
+        expect {$k == $n * $pairs} "TC left out: $k rows fail at $t C (of $n xhigh_po strips x $pairs pairs)"
+        # high_po's TC is ngspice's own: the fault cannot touch it
+        expect {![llength [lsearch -all $bad "*res_high_po *"]]} "high_po untouched: [lsearch -all -inline $bad *res_high_po*]"
     }
 }
 
@@ -183,8 +195,8 @@ test kit-check-fails-with-the-tc-left-out {
 test kit-check-limit-edges {
     set mf [dict get [kit_models] tt]
     set dir [::wuchop::util::run_dir test-kit/edges]
-    set strips [::wuchop::kit::check_strips $::kit_res]
-    set tc [::wuchop::kit::tc $::kit_kit $mf $::kit_res card]
+    set strips {}
+    foreach m [::wuchop::kit::drawn_resistors] { foreach s [::wuchop::kit::check_strips $m] { lappend strips [list $m {*}$s] } }
     # edge WANT TOL SIDE -- {inside outside}: the last double with |x/want - 1| <= tol, and the next
     set edge {{want tol side} {
         set x [expr {$want * (1 + $side * $tol)}]
@@ -198,12 +210,20 @@ test kit-check-limit-edges {
                 set log ""
                 set i 0
                 foreach s $strips {
-                    lassign $s w l
+                    lassign $s m w l
                     incr i
-                    set rp 1e5
-                    set rb [::wuchop::kit::body_r $mf $::kit_res $w $l]
+                    set tc [::wuchop::kit::tc $::kit_kit $mf $m card]
+                    set rb [::wuchop::kit::body_r $mf $m $w $l]
                     foreach t {27 -40 85} {
-                        set rf [expr {$rp + $rb * ([::wuchop::kit::factor $tc $t] - 1)}]
+                        # dropped (xhigh_po): the kit alone flat, the card's factor added; native
+                        # (high_po): the kit's own run is heads + body x the card's factor
+                        if {[::wuchop::kit::native $m]} {
+                            set rf [expr {[::wuchop::kit::heads_r $mf $m $w $l] + $rb * [::wuchop::kit::factor $tc $t]}]
+                            set rp $rf
+                        } else {
+                            set rp 1e5
+                            set rf [expr {$rp + $rb * ([::wuchop::kit::factor $tc $t] - 1)}]
+                        }
                         set nz [expr {sqrt(4 * $::wuchop::kit::kb * ($t + 273.15) * $rf)}]
                         if {$i == 1 && $t == 85} {
                             if {$what eq "r"} {

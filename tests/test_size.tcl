@@ -181,14 +181,14 @@ test size-shipped-design-meets-its-core-rows {
 
 test size-noise-target-halved-old-pair-fails-the-noise-row {
     set noise [dict get [::wuchop::config::load $::size_cfg] target.noise]
-    lassign [core_fault test-size-halfnoise-sim {} [list target.noise [::wuchop::schema::fmt [expr {$noise / 2}] V/rtHz]] {tt}] c res t
+    lassign [core_fault test-size-halfnoise-sim {} [list target.noise [::wuchop::schema::fmt [expr {$noise / 2}] V/rtHz]] {tt} {powerup {}}] c res t
     lassign [lindex [verdicts $t $res noise] 0] run st val
     expect {$st eq "FAIL"} "noise $val nV/rtHz against the halved target [dict get $t rows noise max]: $st"
 }
 
 test size-cl-doubled-at-old-gm2-fails-the-phase-margin-row {
     set cl [dict get [::wuchop::core::conditions] load]
-    lassign [core_fault test-size-cl2 {} {} {tt ff} [dict create cl [expr {2 * $cl}]]] c res t
+    lassign [core_fault test-size-cl2 {} {} {tt ff} [dict create cl [expr {2 * $cl}] powerup {}]] c res t
     set bad [lmap v [verdicts $t $res pm_cm] {expr {[lindex $v 1] eq "FAIL" ? $v : [continue]}}]
     expect {[llength $bad] >= 1} "CL doubled: the CMFB loop's phase margin fails: [verdicts $t $res pm_cm]"
     # the run says what it ran at
@@ -198,7 +198,7 @@ test size-cl-doubled-at-old-gm2-fails-the-phase-margin-row {
 test size-ptat-resistor-quarter-fails-gm1-over-temperature {
     set d [sized_design]
     set l [::wuchop::schema::fmt [expr {[dict get $d ptat.r.l] / 4}] m]
-    lassign [core_fault test-size-rquarter [list ptat.r.l $l] {} {tt ss ff}] c res t
+    lassign [core_fault test-size-rquarter [list ptat.r.l $l] {} {tt ss ff} {powerup {}}] c res t
     # gm1 at 27 C (tt), -40 C (ss) and 85 C (ff): the bias gives ~4x the current at every one
     foreach g [verdicts $t $res gm1] {
         expect {[lindex $g 1] eq "FAIL"} "gm1 at [lindex $g 0] with R1/4: [lindex $g 2] uS against [::wuchop::spec::limit_text [dict get $t rows gm1]]: [lindex $g 1]"
@@ -208,3 +208,49 @@ test size-ptat-resistor-quarter-fails-gm1-over-temperature {
     expect {[dict exists $res tt figures gm1_drift]} "gm1 measured at every temperature: $drift"
     puts "  R1/4: gm1 [dict get $res tt figures gm1] uS, drift [dict get $res tt figures gm1_drift] %, ibias [dict get $res tt ibias_A] A"
 }
+
+# ---------------------------------------------------------------------------- the bias (issue 16)
+# Today's bias is the issue-15 design as wuchop wrote it (tests/cases/bias: its core and its PTAT,
+# R1 in res_xhigh_po, the start-up that relaxes), planted in place of the design's netlists with
+# its own Cin/Cfb; the new start-up's fault is a design change.
+
+set ::bias_cases [file join $::ROOT tests cases bias]
+
+# issue15_over ?KEY VALUE ...? -- the bench parameters that plant the issue-15 core and PTAT.
+proc issue15_over {args} {
+    return [dict merge [dict create netlists [dict create core $::bias_cases/core-issue15.spice ptat $::bias_cases/ptat-issue15.spice] \
+        cin 16.7445e-12 cfb 167.445e-15] [dict create {*}$args]]
+}
+
+# Today's bias, temperature-true at the hot pair (ff MOS, R low, 85 C): R1's negative TC and its
+# low corner put the supply over the budget (10.07 uA at the card's TC, 9.53 at the ref's).
+test size-issue15-bias-fails-the-supply-row-at-the-hot-pair {
+    lassign [core_fault test-size-bias15-hot {} {} {ff} [issue15_over powerup {}]] c res t
+    lassign [lindex [verdicts $t $res supply_current] 0] run st val
+    expect {$st eq "FAIL" && $val > [dict get $t rows supply_current max]} "issue-15 bias at ff: supply $val uA against [::wuchop::spec::limit_text [dict get $t rows supply_current]]: $st"
+    expect {[string match *ptat-issue15.spice [dict get $res ff planted netlists ptat]]} "the run records the planted PTAT: [dict get $res ff planted netlists]"
+}
+
+# Today's PTAT after a 1 us supply ramp relaxes at ~500 kHz and never settles: the power-up row
+# fails (and its own loop's phase margin, 46 deg, fails the bias_pm row).
+test size-issue15-ptat-fails-the-power-up-row {
+    lassign [core_fault test-size-bias15-pu {} {} {tt} [issue15_over powerup {ramps {1e-6} stop 6e-4 band 0.01}]] c res t
+    lassign [lindex [verdicts $t $res powerup] 0] run st val
+    expect {$st eq "FAIL"} "issue-15 PTAT, 1 us ramp: power-up $val us against [::wuchop::spec::limit_text [dict get $t rows powerup]]: $st"
+    set q [lindex [dict get $res tt ctx powerup ramps] 0]
+    set off [expr {abs([dict get $q idd_end_A] / [dict get $res tt ctx powerup idd_op_A] - 1)}]
+    expect {![dict get $q settled] && $off > 0.1} "still relaxing at the end: [dict get $q idd_end_A] A against the .op's [dict get $res tt ctx powerup idd_op_A] A"
+    lassign [lindex [verdicts $t $res bias_pm] 0] run st val
+    expect {$st eq "FAIL"} "issue-15 PTAT's own loop: PM $val deg: $st"
+}
+
+# A start-up whose hold (MXD, gated by vs) overpowers its release (MSX, a copy of the branch that
+# lifts x): after a power-up it latches on and keeps firing; the .op finds the released state.
+test size-startup-that-keeps-firing-fails-the-power-up-row {
+    lassign [core_fault test-size-bias-firing [list ptat.sh.w 4um ptat.sh.l 0.5um] {} {tt} {powerup {ramps {1e-6} stop 6e-4 band 0.01}}] c res t
+    lassign [lindex [verdicts $t $res powerup] 0] run st val
+    expect {$st eq "FAIL"} "hold 4/0.5 um: power-up $val us against [::wuchop::spec::limit_text [dict get $t rows powerup]]: $st"
+    set q [lindex [dict get $res tt ctx powerup ramps] 0]
+    expect {[dict get $q idd_end_A] > 2 * [dict get $res tt ctx powerup idd_op_A]} "the start-up still fires at the end: [dict get $q idd_end_A] A against the .op's [dict get $res tt ctx powerup idd_op_A] A"
+}
+

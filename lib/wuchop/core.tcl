@@ -11,7 +11,7 @@
 #   stages' common modes are set by one loop that the same Cm compensates (reason in the
 #   sizer's report and README: a per-stage loop needs a node-1 reference whose error moves gm2).
 # ptat: a delta-VBE reference forced by an lvt-nfet amplifier, output current sunk out of the
-#   core's ibias pin (its pfet bias diode MB).
+#   core's ibias pin (its pfet bias diode MB); R1 in res_high_po; a start-up that fires once.
 namespace eval ::wuchop::core {
     # Cell pins in subcircuit order with their xschem direction.
     variable pins {
@@ -22,6 +22,14 @@ namespace eval ::wuchop::core {
     variable pnp pnp_05v5_W3p40L3p40
     # The temperatures at which the tt run measures gm1 again (gm1 over -40..85 C, the bias).
     variable drift_temps {-40 85}
+    # The PTAT's loop-break point (the benches' Middlebrook injection, lib/wuchop/corebench.tcl):
+    # a net every path of its loop passes, and the device pins that drive it (they move to the
+    # break's other side in the bench's copy only).
+    variable ptat_break {net vg drivers {MN3 D MP4 D}}
+    # The PTAT's start-up kick and the branch it is held against: the start-up has fired once and
+    # is off when, at the operating point, the kick carries under `frac` of a branch's current (the
+    # power-up row counts a start-up still firing as never settled).
+    variable ptat_kick {kick MS1 branch MP1 frac 0.01}
 }
 
 # um CFG KEY -- a length of the design in microns, as the netlists want it.
@@ -90,23 +98,31 @@ proc ::wuchop::core::mim {cfg role} {
     return [dict create W $a L $a MF [dict get $cfg $role.n]]
 }
 
-# strip CFG ROLE NAME FROM TO SUB -- the res_xhigh_po segments of ROLE in series from net FROM to
-# net TO (substrate SUB): NAME, or NAME_1 .. NAME_n with nets FROM_1 .. between them.
-proc ::wuchop::core::strip {cfg role name from to sub} {
+# strip CFG ROLE NAME FROM TO SUB ?KIND? -- the kit resistor segments (device kind KIND: res,
+# res_xhigh_po; res_hp, res_high_po) of ROLE in series from net FROM to net TO (substrate SUB):
+# NAME, or NAME_1 .. NAME_n with nets FROM_1 .. between them.
+proc ::wuchop::core::strip {cfg role name from to sub {kind res}} {
     set n [dict get $cfg $role.n]
     set p [dict create W [um $cfg $role.w] L [um $cfg $role.l] mult 1]
-    if {$n == 1} { return [list $name res [dict create P $from M $to B $sub] $p] }
+    if {$n == 1} { return [list $name $kind [dict create P $from M $to B $sub] $p] }
     set out {}
     set a $from
     for {set i 1} {$i <= $n} {incr i} {
         set b [expr {$i == $n ? $to : "${from}_$i"}]
-        lappend out ${name}_$i res [dict create P $a M $b B $sub] $p
+        lappend out ${name}_$i $kind [dict create P $a M $b B $sub] $p
         set a $b
     }
     return $out
 }
 
-# ptat_devices CFG -- the PTAT reference's devices (topology: ../build notes in the README).
+# ptat_devices CFG -- the PTAT reference's devices. The loop: MP1/MP2 (gate vg) feed Q1 at va
+# and R1 + Q2 (x N) at vb; an lvt-nfet amplifier (MN3/MN4, mirror load MP3/MP4, tail MN5 at half a
+# branch, mirrored from vn) drives vg so that va = vb, I R1 = VT ln N; MP5 -> the diode MN6 -> MN7
+# (2 out fingers: out x the branch) sinks ibias; CC at vg (to vdd) is the loop's dominant pole.
+# The start-up fires once: at power-up CX holds x low, MSU lifts vs (MSD a diode that ratios it),
+# MS1 pulls vg down by a ratioed current, MXD holds x low; a 2x copy of the branch (MSX, gate vg)
+# lifts x as the current comes, MS3 (gate vn) pulls vs to 0: MSU, MS1, MXD all at VGS 0 at the
+# operating point, and only MXD (gated by vs) could pull x down again.
 proc ::wuchop::core::ptat_devices {cfg} {
     variable pnp
     set mpu [dict get $cfg ptat.mpu]
@@ -117,24 +133,24 @@ proc ::wuchop::core::ptat_devices {cfg} {
         Q1   pnp      {C vss B vss E va}  [dict create model $pnp m 1] \
         Q2   pnp      {C vss B vss E ve2} [dict create model $pnp m [dict get $cfg ptat.n]] \
     ]
-    lappend d {*}[strip $cfg ptat.r R1 vb ve2 vss]
+    lappend d {*}[strip $cfg ptat.r R1 vb ve2 vss res_hp]
     lappend d \
         MN3  nfet_lvt {D vg  G va  S vt  B vss} [mos $cfg ptat.amp] \
         MN4  nfet_lvt {D vd  G vb  S vt  B vss} [mos $cfg ptat.amp] \
-        MN5  nfet     {D vt  G vn  S vss B vss} [mos $cfg ptat.mt 1] \
+        MN5  nfet     {D vt  G vn  S vss B vss} [mos $cfg ptat.mt $mpu] \
         MP3  pfet     {D vd  G vd  S vdd B vdd} [mos $cfg ptat.ml] \
         MP4  pfet     {D vg  G vd  S vdd B vdd} [mos $cfg ptat.ml] \
         CC   mim      {c0 vg c1 vdd} [mim $cfg ptat.cc] \
         MP5  pfet     {D vn  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
-        MN6  nfet     {D vn  G vn  S vss B vss} [mos $cfg ptat.mt $mpu] \
-        MN7  nfet     {D ibias G vn S vss B vss} [mos $cfg ptat.mt [expr {$mpu * $out}]] \
-        MS2A pfet     {D vs1 G vb  S vdd B vdd} [mos $cfg ptat.su] \
-        MS2B pfet     {D vs  G vb  S vs1 B vdd} [mos $cfg ptat.su] \
-        MS3  nfet     {D vs  G vn  S vss B vss} [mos $cfg ptat.sd] \
+        MN6  nfet     {D vn  G vn  S vss B vss} [mos $cfg ptat.mt [expr {2 * $mpu}]] \
+        MN7  nfet     {D ibias G vn S vss B vss} [mos $cfg ptat.mt [expr {2 * $mpu * $out}]] \
+        MSU  pfet     {D vs  G x   S vdd B vdd} [mos $cfg ptat.su] \
+        MSD  nfet     {D vs  G vs  S vss B vss} [mos $cfg ptat.sd] \
         MS1  nfet     {D vg  G vs  S vss B vss} [mos $cfg ptat.sk] \
-        MG1  nfet     {D vb  G vss S vss B vss} [mos $cfg ptat.g] \
-        MG2  nfet     {D ve2 G vss S vss B vss} [mos $cfg ptat.g] \
-        MG3  nfet     {D va  G vss S vss B vss} [mos $cfg ptat.g]
+        MSX  pfet     {D x   G vg  S vdd B vdd} [mos $cfg ptat.sx] \
+        MXD  nfet     {D x   G vs  S vss B vss} [mos $cfg ptat.sh] \
+        MS3  nfet     {D vs  G vn  S vss B vss} [mos $cfg ptat.sr] \
+        CX   mim      {c0 x c1 vss} [mim $cfg ptat.cx]
     return $d
 }
 
@@ -166,7 +182,7 @@ proc ::wuchop::core::conditions {} {
 # ::wuchop::corebench::deck: the corner's section and temperature, the sized capacitors (their
 # values at tt, sized.cin and sized.cfb), the chip's load, and the drift temperatures at tt.
 proc ::wuchop::core::params {cfg nets run models} {
-    variable drift_temps
+    variable drift_temps; variable ptat_break; variable ptat_kick
     set c [conditions]
     set rc [::wuchop::spec::run_conditions $c $run]
     if {![dict size $rc]} { ::wuchop::util::die "core: unknown run '$run'; expected a corner of spec/core.tcl ([dict keys [dict get $c corners]])" CORE }
@@ -175,8 +191,10 @@ proc ::wuchop::core::params {cfg nets run models} {
         supply [dict get $c supply] vcm [dict get $cfg vcm] vocm [dict get $cfg vocm] \
         cin [dict get $cfg sized.cin] cfb [dict get $cfg sized.cfb] cl [dict get $c load] fchop [dict get $cfg fchop] \
         drift_temps [expr {$run eq "tt" ? $drift_temps : {}}] bw_est [dict get $cfg target.bw] \
+        powerup [::wuchop::util::dget $c powerup {}] \
         devices [dict create core [::wuchop::corebench::devices [dict get $nets core sim] core] \
-            ptat [::wuchop::corebench::devices [dict get $nets ptat sim] ptat]] gm1_dev XM1 gm2_dev XM5]
+            ptat [::wuchop::corebench::devices [dict get $nets ptat sim] ptat]] gm1_dev XM1 gm2_dev XM5 \
+        bias_break $ptat_break bias_kick $ptat_kick]
 }
 
 # run CFG JOBDIR RUNS NJOBS ?SUB? ?OVER? -- the core benches of RUNS (corners of spec/core.tcl):
@@ -184,13 +202,21 @@ proc ::wuchop::core::params {cfg nets run models} {
 # ::wuchop::kit::model_file) and, for each TC reading the run declares (tc), one ngspice process in
 # JOBDIR/SUB/sim/core-RUN.READING on temperature-true copies of the netlists there
 # (::wuchop::kit::temperature_true); results written to JOBDIR/SUB/results/core/RUN.tcl (SUB "" for
-# the flow's own folders): the first reading's result with every reading's in `readings`. OVER (a
-# dict of bench parameters, e.g. cl) overrides the table's conditions: planted faults only.
-# Returns dict run -> result.
+# the flow's own folders): the first reading's result with every reading's in `readings`; beside
+# each, its power-up deck (core-RUN.READING.pu, ::wuchop::corebench::powerup_deck) held to that
+# run's .op. OVER (a dict of bench parameters, e.g. cl, powerup, bias_break; or netlists: cell ->
+# a netlist to simulate instead of the design's) overrides the table's conditions: planted faults
+# only. Returns dict run -> result.
 proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
     set base [expr {$sub eq "" ? $jobdir : [file join $jobdir $sub]}]
     set kit [dict get $cfg pdk]
     set nets [netlists $cfg [file join $base sch]]
+    # planted: other cells' netlists (cell -> simulation netlist), e.g. an earlier design's
+    if {[dict exists $over netlists]} {
+        dict for {cell path} [dict get $over netlists] { dict set nets $cell sim $path }
+        set over [dict remove $over netlists]
+        set planted_nets 1
+    }
     set used [::wuchop::kit::used_resistors [list [dict get $nets core sim] [dict get $nets ptat sim]]]
     set mdir [file join $jobdir models]
     set pool [dict create]; set ps [dict create]; set plan [dict create]
@@ -213,11 +239,22 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
             }
             set p [dict merge [params $cfg $nets $r $mf] [dict create core [dict get $tn core] ptat [dict get $tn ptat] \
                 truth [dict create kit $kit reading $rd resistors $used] noise_elements $ne] $over]
+            # the bench's copy of the ptat carries the bias loop's break (Middlebrook injection)
+            ::wuchop::corebench::break_copy [dict get $tn ptat] ptat [dict get $p bias_break net] [dict get $p bias_break drivers]
             ::wuchop::sim::spiceinit $kit $dir
             ::wuchop::util::write_atomic [file join $dir run.sp] [::wuchop::corebench::deck $p]
             dict set pool $name $dir
             dict set ps $name $p
             dict lappend plan $r $rd
+            # the power-up of the same netlists: its own process (none when P's powerup is empty:
+            # the sizer's closing rounds, which cannot correct it)
+            if {[dict size [dict get $p powerup]]} {
+                set pdir [file join $base sim core-$name.pu]
+                ::wuchop::util::fresh_dir $pdir
+                ::wuchop::sim::spiceinit $kit $pdir
+                ::wuchop::util::write_atomic [file join $pdir run.sp] [::wuchop::corebench::powerup_deck $p]
+                dict set pool $name.pu $pdir
+            }
         }
     }
     set done [::wuchop::sim::pool $pool $njobs]
@@ -233,6 +270,19 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
             if {[catch {::wuchop::corebench::parse $log [dict get $ps $name]} res]} { lappend errs $res; continue }
             # the bias current the PTAT delivers (the core's bias diode carries it)
             dict set res ibias_A [expr {abs([dict get $res op devices core XMB id])}]
+            # the power-up, held to this run's .op
+            if {[dict exists $pool $name.pu]} {
+                lassign [dict get $done $name.pu] rcp secp
+                set plog [file join [dict get $pool $name.pu] ngspice.log]
+                if {$rcp} { lappend errs "core power-up $name: ngspice exited $rcp (see $plog)"; continue }
+                if {[catch {::wuchop::corebench::powerup_parse [dict get $pool $name.pu] [dict get $ps $name] \
+                        [expr {1e-6 * [dict get $res figures idd]}] [dict get $res ibias_A] \
+                        [::wuchop::corebench::kick_share [dict get $ps $name] [dict get $res op devices]]} pu]} { lappend errs $pu; continue }
+                dict set res figures powerup [dict get $pu powerup]
+                dict set res second powerup fine [dict get $pu second]
+                dict set res ctx powerup [dict get $pu ctx]
+                set secs [expr {$secs + $secp}]
+            }
             dict set res seconds $secs
             dict set readings $rd $res
             if {$first eq ""} { set first $name }
@@ -241,12 +291,13 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
         set p [dict get $ps $first]
         set res [dict merge [lindex [dict values $readings] 0] [dict create run $r chip [dict get $cfg chip] \
             section [dict get $p section] res [::wuchop::util::dget $rc res ""] cap [::wuchop::util::dget $rc cap ""] tc $rds \
-            models [dict get $p models] temp_C [dict get $p temp] supply_V [dict get $p supply] load_F [dict get $p cl] \
+            models [dict get $p models] temp_C [dict get $p temp] supply_V [dict get $p supply] load_F [dict get $p cl] powerup [dict get $p powerup] \
             netlist [dict get $nets core sim] config $cfg]]
         dict set res readings [dict map {rd x} $readings {
             dict filter $x key figures second op drift ctx ibias_A log seconds
         }]
         if {[dict size $over]} { dict set res planted $over }
+        if {[info exists planted_nets]} { dict set res planted netlists [dict map {c x} $nets {dict get $x sim}] }
         set path [::wuchop::sim::result_path $base core $r]
         ::wuchop::sim::write_result [file dirname $path] $r $res
         dict set out $r $res

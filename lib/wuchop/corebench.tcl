@@ -46,7 +46,8 @@
 namespace eval ::wuchop::corebench {
     # Figures a run reports, with their units.
     variable units {gm1 uS gm2 uS loop_gain dB pm deg fc Hz pm_cm deg fc_cm Hz bw Hz
-        noise_fchop nV/rtHz noise_10 nV/rtHz idd uA sat_margin mV out_cm mV gm1_drift %}
+        noise_fchop nV/rtHz noise_10 nV/rtHz idd uA sat_margin mV out_cm mV gm1_drift %
+        bias_pm deg bias_fc Hz powerup us}
     # figure -> {method tolerance ...}: the second measurements and the `tol` entry each is held
     # to. pm_cm has no `peaking` method: the closed-loop CM .ac of this core has no peak at ff
     # (PM > 65.5 deg) and near 61-64 deg it reads 1.4-1.6 deg high (kept in ctx cm_peaking).
@@ -65,6 +66,8 @@ namespace eval ::wuchop::corebench {
         sat_margin  {node_vds sat_vds_nodes}
         out_cm      {tran outcm_tran}
         gm1_drift   {ac_gm drift_ac}
+        bias_pm     {ti biaspm_ti}
+        powerup     {fine pu_fine}
     }
     # The cells' pins in order (the bench connects them by these names; core vss and ptat vss
     # go to ground).
@@ -78,10 +81,10 @@ namespace eval ::wuchop::corebench {
     # whole value, m included) and the node between it and Rm.
     variable hand_roles {loads {XM3 XM3C} p2 XM7 sense XMS1 cm XCM1 rm rm1}
     # Devices that need not be saturated, per cell (left out of sat_margin): the ptat's
-    # start-up (XMS2A/XMS3 sit in triode, XMS1 is off once the reference runs, XMS2B is its
-    # stack partner) and its three simulator guards (off nfets that keep the xhigh_po model's
-    # -10 kV solution away); the core's pair dummies XMD (every terminal on vdd: off by design).
-    variable sat_exempt {ptat {XMS1 XMS2A XMS2B XMS3 XMG1 XMG2 XMG3} core {XMD}}
+    # start-up (MSU, MSD, MS1 and MXD off at VGS 0 once the reference runs, MSX and MS3 in triode
+    # holding x at vdd and vs at 0); the core's pair dummies XMD (every terminal on vdd: off by
+    # design).
+    variable sat_exempt {ptat {XMSU XMSD XMS1 XMSX XMXD XMS3} core {XMD}}
     # Device quantities echoed at every .op (caps for the hand formula).
     variable devparams {id gm gds vds vdsat cgg cdd}
     # Gate DC path (H): a DC short for an exact .op (1e15 ohm resistors left a 1.7 % KCL error,
@@ -117,6 +120,9 @@ namespace eval ::wuchop::corebench {
     # node of this circuit past a rail; the spurious xhigh_po solution sits at -10 kV).
     variable out_window 0.05
     variable rail_slack 0.05
+    # In a power-up the fast ramps couple nodes past a rail until the junctions clamp them
+    # (measured: d1 at -0.48 V for a 1 us ramp); past a junction's drop is a spurious solution.
+    variable rail_slack_tran 0.6
     # Tolerances: name -> {kind value reason}. kind rel: |main - second| <= value * |second|;
     # abs: |main - second| <= value (in the figure's unit). "Measured" is the largest difference
     # over the fixture at tt 27, ss -40, ff 85 C and tt with CL 9 pF (tests/test_corebench.tcl).
@@ -133,8 +139,8 @@ namespace eval ::wuchop::corebench {
             "two-pole formula with the Rm zero; it neglects the pair's Cgd feed-forward and the CMFB's poles (FINDINGS 0.1-0.15 deg): measured <= 0.06 deg"}
         pmcm_step   {abs 1.5
             "second-order overshoot relation on a loop that also has the CMFB's pZ (~820 kHz) and the Rm zero (FINDINGS +0.4..+0.9 deg at 61-66 deg): measured -0.87..+0.15 deg; only for PM 45-76 deg (no answer without overshoot)"}
-        pmcm_closed {abs 0.3
-            "T = Hn/(1 - Hn) from the vocm -> output CM .ac (Hn normalized at f_ref): the same loop closed; the vocm and sense paths of the diff-diff pair differ only by their slightly unequal bias: measured <= 0.10 deg"}
+        pmcm_closed {abs 0.5
+            "T = Hn/(1 - Hn) from the vocm -> output CM .ac (Hn normalized at f_ref): the same loop closed; the vocm and sense paths of the diff-diff pair differ only by their slightly unequal bias: measured <= 0.10 deg near 60-80 deg, 0.34 deg at 113 deg (the cold pair, where Rm's zero leads: Hn's phase is read far from -180)"}
         fccm_closed {rel 0.01
             "as pmcm_closed: measured <= 0.17 %"}
         fccm_step   {rel 0.10
@@ -151,7 +157,31 @@ namespace eval ::wuchop::corebench {
             "a stable .op is a fixed point of the transient: measured 0.000 mV; an unstable CM loop leaves it (quartered second-stage current: 2.7 mV in 100 us)"}
         drift_ac    {abs 0.02
             "the same ratio from the AC short-circuit gm at each temperature (gm_ac's small offset cancels in the ratio): measured 1e-5 % points"}
+        biaspm_ti   {abs 3.0
+            "current injection alone into the load side of the break (the gates and the compensation capacitor) ignores the amplifier's finite output resistance, which is far above 1/(2 pi fc C) at crossover"}
+        pu_fine     {rel 0.10
+            "the same power-ups simulated again at half the time step and a seventh of the truncation-error tolerance (trtol 1): a settling that the integrator's step makes (or hides) moves; measured within 1 %"}
     }
+    # The bias's own loop: Middlebrook double injection at the PTAT's loop-break point (P's
+    # bias_break: a net every path of its loop passes, and the devices that drive it), written
+    # into the bench's copy of the ptat netlist (`break_copy`): Vlb in series between the
+    # drivers (net NET_lb) and the rest of NET, Ilb into NET; and a step of bias_step A in Ilb:
+    # the current the drivers' side then takes (through Vlb) is the closed loop Ti/(1 + Ti), whose
+    # overshoot gives a damping and a PM (kept in ctx bias_step; no overshoot: PM >= 76.3 deg).
+    variable bias_step {at 2e-6 size 1e-10 step 2e-9 stop 40e-6}
+    # Power-up (`powerup_deck`): the supply, vocm and the input common mode ramped from 0 (uic)
+    # in each of P's powerup ramps (s; the core table's conditions), one copy of core + ptat a
+    # ramp in one transient to its stop; gear at reltol 1e-4 (at the default 1e-3, and at any
+    # tmax down to 0.2 us, gear's error control stepped over the issue-15 PTAT's relaxation and
+    # damped it away: it settled in 70 us where reltol 1e-4 shows it firing at 4..83 uA to the
+    # end), time step bounded by tmax (the second run: tmax / 2, trtol 1: another error
+    # control); settled when the supply current stays within its band of the .op value to the end; the
+    # inputs' DC path a bench resistor `rin` to the ramped common mode: the CCIA's inputs sit on
+    # pseudo-resistors (GOhm, seconds), which no bench can wait for, and the input common mode
+    # moves the core's supply current (10 Mohm, tau 117 us, kept it off by > 1 % for 360 us at ss
+    # while the PTAT had settled in 60 us): rin Cin ~ 3.5 us, so the row sees the bias and the
+    # core's loops, not the bench's stand-in.
+    variable powerup {tmax 2e-6 step 1e-7 rin 3e5}
 }
 
 # ---------------------------------------------------------------------------- netlists
@@ -285,8 +315,71 @@ proc ::wuchop::corebench::circuit {p} {
 
 # ac_off -- control lines: every AC source of the bench at 0.
 proc ::wuchop::corebench::ac_off {} {
+    variable _lb
     set c ""
-    foreach s {vbp vbn ibp ibn vxp vxn vid vocm} { append c "alter @$s\[acmag\] = 0\nalter @$s\[acphase\] = 0\n" }
+    foreach s [list vbp vbn ibp ibn vxp vxn vid vocm {*}[expr {[info exists _lb] && $_lb ? {v.xptat.vlb i.xptat.ilb} : {}}]] {
+        append c "alter @$s\[acmag\] = 0\nalter @$s\[acphase\] = 0\n"
+    }
+    return $c
+}
+
+# break_copy PATH CELL NET DRIVERS -- the bench's copy PATH of CELL's netlist with the bias
+# loop's break at NET: the pins DRIVERS ({device pin ...}, devices as the cell's device list
+# names them (the netlist's instance is X<device>), pins D G S B of a MOS, c0 c1 of a MiM) moved
+# to NET_lb, and Vlb (NET to NET_lb, 0 V, AC 0) with Ilb (into
+# NET, 0 A, AC 0) added inside the subckt. A bench file only (the cell stays as drawn).
+proc ::wuchop::corebench::break_copy {path cell net drivers} {
+    set pos {D 1 G 2 S 3 B 4 c0 1 c1 2}
+    set want [dict create]
+    foreach {inst pin} $drivers {
+        if {![dict exists $pos $pin]} { ::wuchop::util::die "corebench: bias break: pin '$pin' of $inst; expected one of [dict keys $pos]" }
+        dict lappend want x[string tolower $inst] [dict get $pos $pin]
+    }
+    set out {}; set in 0; set done {}
+    foreach line [split [::wuchop::xcheck::joined [::wuchop::util::read_file $path]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $cell]} { set in 1 }
+        if {$in && [string match -nocase .ends* [lindex $w 0]]} {
+            lappend out "* wuchop bench: the bias loop's break at $net (Middlebrook: series voltage, shunt current)" \
+                "Vlb $net ${net}_lb DC 0 AC 0" "Ilb 0 $net DC 0 AC 0"
+            set in 0
+        }
+        set k [string tolower [lindex $w 0]]
+        if {$in && [dict exists $want $k]} {
+            foreach i [dict get $want $k] {
+                if {![string equal -nocase [lindex $w $i] $net]} { ::wuchop::util::die "$path: bias break: $k pin $i is on [lindex $w $i], not $net" }
+                lset w $i ${net}_lb
+            }
+            lappend done $k
+            set line [join $w " "]
+        }
+        lappend out $line
+    }
+    foreach k [dict keys $want] { if {$k ni $done} { ::wuchop::util::die "$path: bias break: no instance $k in .subckt $cell" } }
+    return [::wuchop::util::write_atomic $path "[join $out \n]\n"]
+}
+
+# bias_loop P -- control lines of the bias loop (with P's bias_break): T by double injection at
+# the break (tag bl: `loop_meas`), Ti alone (tag bli), then the current step (`@R blstep_*`).
+proc ::wuchop::corebench::bias_loop {p} {
+    variable loop_sweep; variable bias_step
+    set f ::wuchop::sim::fmt
+    set net [dict get $p bias_break net]
+    set x "xptat.$net"; set y "xptat.${net}_lb"
+    set c [ac_on {{v.xptat.vlb 1}}]
+    append c "ac $loop_sweep\nlet tv = -v($y)/v($x)\nset p_bl = \"\$curplot\"\n"
+    append c [ac_on {{i.xptat.ilb 1}}]
+    append c "ac $loop_sweep\nlet iy = -i(v.xptat.vlb)\nlet ti = -iy/(1 + iy)\n"
+    append c "let tbl = (\{\$p_bl\}.tv*ti - 1)/(\{\$p_bl\}.tv + ti + 2)\n[loop_meas bl tbl][loop_meas bli ti]"
+    lassign [lmap k {at size step stop} {dict get $bias_step $k}] at size step stop
+    append c "option method=trap\nalter @i.xptat.ilb\[pulse\] = \[ 0 [$f $size] [$f $at] 1n 1n 1 2 \]\n"
+    append c "tran [$f $step] [$f $stop] 0 [$f $step]\nlet yv = -i(v.xptat.vlb)\n"
+    append c "meas tran y0 find yv at=[$f [expr {0.9 * $at}]]\nlet yf = yv\[length(yv)-1\]\n"
+    append c "meas tran ymx max yv from=[$f $at] to=[$f $stop]\nmeas tran ymn min yv from=[$f $at] to=[$f $stop]\n"
+    append c "meas tran tmx max_at yv from=[$f $at] to=[$f $stop]\nmeas tran tmn min_at yv from=[$f $at] to=[$f $stop]\n"
+    append c "echo \"@R blstep_y0_V \$&y0\"\necho \"@R blstep_yf_V \$&yf\"\necho \"@R blstep_ymax_V \$&ymx\"\necho \"@R blstep_ymin_V \$&ymn\"\n"
+    append c "echo \"@R blstep_tmax_s \$&tmx\"\necho \"@R blstep_tmin_s \$&tmn\"\n"
+    append c "alter @i.xptat.ilb\[pulse\] = \[ 0 0 1 1n 1n 1 2 \]\n"
     return $c
 }
 
@@ -474,6 +567,7 @@ proc ::wuchop::corebench::control {p} {
     set c ".control\nset num_threads=1\nset noaskquit\nop\n[op_echo $p op]"
     append c "echo \"@R cm_F \$&@c.[top core].[string tolower [dict get $hand_roles cm]].c1\[capacitance\]\"\n"
     append c [trans $p][loops][closed][noises $p]
+    if {[dict exists $p bias_break]} { append c [bias_loop $p] }
     append c "alter Cs1 = $short_c\nalter Cs2 = $short_c\n[gm_ac ac 1]"
     append c [drifts $p]
     append c "echo \"@R done 1\"\n.endc\n.end\n"
@@ -482,12 +576,166 @@ proc ::wuchop::corebench::control {p} {
 
 # deck P -- the text of one ngspice deck for one run (see the file's head for P's keys).
 proc ::wuchop::corebench::deck {p} {
+    variable _lb
     need $p {models section temp core ptat supply vcm vocm cin cfb cl fchop drift_temps devices gm1_dev gm2_dev}
+    set _lb [dict exists $p bias_break]
     foreach cell {core ptat} {
         if {![dict exists $p devices $cell]} { ::wuchop::util::die "corebench: P's devices has no cell '$cell'; expected core and ptat" }
     }
     terminals $p
     return "[circuit $p][control $p]"
+}
+
+# ---------------------------------------------------------------------------- power-up
+
+# powerup_deck P -- the power-up deck of one run (P as for `deck`): one copy of core + ptat for
+# each ramp of `powerup` (tag k = 1..n), its supply, vocm and input common mode ramped from 0 to
+# their values in that ramp (PWL), the inputs through Cin and a bench resistor rin to the ramped
+# common mode, Cfb and CL as in the closed-loop bench, d1 on g2 (the chopper's place), the PTAT's
+# output through a 0 V ammeter Vib_k; `tran ... uic` from all nodes at 0, twice (gear, reltol
+# 1e-4 at tmax, then at tmax / 2 and trtol 1), each writing the supply and ibias currents of every copy
+# (pu1.txt, pu2.txt)
+# and, for the first, the least and most voltage every node of every copy reached (`@U`).
+proc ::wuchop::corebench::powerup_deck {p} {
+    variable powerup
+    set f ::wuchop::sim::fmt
+    need $p {models section temp core ptat supply vcm vocm cin cfb cl powerup}
+    lassign [lmap k {models section temp core ptat supply vcm vocm cin cfb cl} {dict get $p $k}] \
+        models section temp core ptat supply vcm vocm cin cfb cl
+    set pu [dict get $p powerup]
+    set t "* wuchop corebench power-up: core + ptat from 0 V (uic), supply ramps [join [dict get $pu ramps] {, }] s to [dict get $pu stop] s, section $section, $temp C (written by wuchop)\n"
+    append t ".include $models\n.include $core\n.include $ptat\n.temp $temp\n"
+    if {[dict exists $p truth]} {
+        append t [::wuchop::kit::ktc_lines [dict get $p truth kit] $models $temp [dict get $p truth reading] [dict get $p truth resistors]]
+    }
+    set rin [dict get $powerup rin]
+    set k 0; set isup {}; set ibs {}; set nodes {}
+    foreach tr [dict get $pu ramps] {
+        incr k
+        set pwl {{v} { upvar tr tr f f; return "PWL(0 0 [$f $tr] [$f $v])" }}
+        append t "* copy $k: ramps in [$f $tr] s\n"
+        append t "Vdd_$k vdd_$k 0 [apply $pwl $supply]\nVocm_$k vocm_$k 0 [apply $pwl $vocm]\nVcm_$k cmi_$k 0 [apply $pwl $vcm]\n"
+        append t "xcore_$k vdd_$k 0 inp_$k inn_$k d1p_$k d1n_$k d1p_$k d1n_$k outp_$k outn_$k vocm_$k ibc_$k core\n"
+        append t "Vib_$k ibc_$k ibp_$k DC 0\nxptat_$k vdd_$k 0 ibp_$k ptat\n"
+        append t "Cinp_$k cmi_$k inp_$k [$f $cin]\nCinn_$k cmi_$k inn_$k [$f $cin]\nRinp_$k inp_$k cmi_$k [$f $rin]\nRinn_$k inn_$k cmi_$k [$f $rin]\n"
+        append t "Cfbp_$k outp_$k inn_$k [$f $cfb]\nCfbn_$k outn_$k inp_$k [$f $cfb]\nCLp_$k outp_$k 0 [$f $cl]\nCLn_$k outn_$k 0 [$f $cl]\n"
+        lappend isup "isup_$k"; lappend ibs "ibias_$k"
+        foreach n [list vdd_$k inp_$k inn_$k d1p_$k d1n_$k outp_$k outn_$k ibc_$k ibp_$k] { lappend nodes $n }
+        foreach cell {core ptat} {
+            foreach i [instances [dict get $p $cell] $cell] {
+                foreach n [dict get $i nets] {
+                    if {$n eq "vss" || $n in [dict get $::wuchop::corebench::pins $cell]} continue
+                    lappend nodes x${cell}_$k.$n
+                }
+            }
+        }
+    }
+    set nodes [lsort -unique $nodes]
+    lassign [lmap x {step tmax} {dict get $powerup $x}] step tmax
+    set stop [dict get $pu stop]
+    # the currents as vectors of their own (wrdata reads "-i(a) -i(b)" as one difference)
+    set lets ""
+    for {set i 1} {$i <= $k} {incr i} { append lets "let isup_$i = -i(vdd_$i)\nlet ibias_$i = abs(i(vib_$i))\n" }
+    append t ".control\nset num_threads=1\nset noaskquit\nset wr_singlescale\nset wr_vecnames\noption method=gear reltol=1e-4\n"
+    append t "tran [$f $step] [$f $stop] 0 [$f $tmax] uic\n${lets}wrdata pu1.txt [join $isup { }] [join $ibs { }]\n"
+    foreach n $nodes { append t "let mx = vecmax(v($n))\nlet mn = vecmin(v($n))\necho \"@U $n \$&mn \$&mx\"\n" }
+    append t "option trtol=1\ntran [$f [expr {$step / 2}]] [$f $stop] 0 [$f [expr {$tmax / 2}]] uic\n${lets}wrdata pu2.txt [join $isup { }] [join $ibs { }]\n"
+    append t "echo \"@R done 1\"\n.endc\n.end\n"
+    return $t
+}
+
+# pu_columns PATH -- the columns of a wrdata file (vector names on its first line): dict name ->
+# list of values, with the time under "time".
+proc ::wuchop::corebench::pu_columns {path} {
+    set lines [split [string trim [::wuchop::util::read_file $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set cols [dict create]
+    foreach n $names { dict set cols $n {} }
+    foreach line [lrange $lines 1 end] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != [llength $names]} continue
+        foreach n $names v $w { dict lappend cols $n $v }
+    }
+    return $cols
+}
+
+# settle TIMES VALUES TARGET BAND -- {t ok}: the time after which VALUES stay within BAND (relative)
+# of TARGET to the end (ok 1), or the last time (ok 0) when the last value is outside.
+proc ::wuchop::corebench::settle {times values target band} {
+    set lim [expr {$band * abs($target)}]
+    set n [llength $values]
+    if {!$n} { return [list 0 0] }
+    if {abs([lindex $values end] - $target) > $lim} { return [list [lindex $times end] 0] }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $target) > $lim} { return [list [lindex $times [expr {min($i + 1, $n - 1)}]] 1] }
+    }
+    return [list [lindex $times 0] 1]
+}
+
+# kick_share P DEVICES -- the start-up kick's current over a branch's at the .op (P's bias_kick:
+# {kick INST branch INST frac F}; DEVICES the .op's cell -> inst -> param -> value), "" when P
+# names none or the netlist has no such devices (a planted earlier cell).
+proc ::wuchop::corebench::kick_share {p devices} {
+    if {![dict exists $p bias_kick]} { return "" }
+    set k X[dict get $p bias_kick kick]; set b X[dict get $p bias_kick branch]
+    if {![dict exists $devices ptat $k id] || ![dict exists $devices ptat $b id]} { return "" }
+    return [expr {abs([dict get $devices ptat $k id]) / max(abs([dict get $devices ptat $b id]), 1e-30)}]
+}
+
+# powerup_parse DIR P IDD IBIAS ?KICK? -- the power-up's figures from the run folder DIR: dict powerup
+# (us: the slowest copy's settling of the supply current to `band` of IDD (A, the .op's), after
+# its ramp ended; 0 when it settled before), second (the same from the second run: half the
+# time step, trtol 1), ctx (per ramp: settle times, the PTAT's own (its output current
+# to IBIAS), final currents, node extremes; a copy that does not settle, or whose nodes left
+# the rails by rail_slack_tran, counts the whole time after its ramp; so does every copy when
+# KICK, the start-up kick's share of a branch at the .op (`kick_share`), is over P's bias_kick
+# frac: a start-up that keeps firing).
+proc ::wuchop::corebench::powerup_parse {dir p idd ibias {kick ""}} {
+    variable powerup; variable rail_slack_tran
+    set log [file join $dir ngspice.log]
+    set o [lines $log]
+    set sup [dict get $p supply]
+    set ext [dict create]
+    foreach line [split [::wuchop::util::read_file $log] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq "@U" && [llength $w] == 4} { dict set ext [lindex $w 1] [lrange $w 2 3] }
+    }
+    set pu [dict get $p powerup]
+    set ramps [dict get $pu ramps]; set stop [dict get $pu stop]; set band [dict get $pu band]
+    set a [pu_columns [file join $dir pu1.txt]]; set b [pu_columns [file join $dir pu2.txt]]
+    set worst 0.0; set worst2 0.0; set per {}
+    set k 0
+    foreach tr $ramps {
+        incr k
+        set cs isup_$k; set ci ibias_$k
+        foreach {x nm} [list $a pu1.txt $b pu2.txt] {
+            foreach col [list time $cs $ci] {
+                if {![dict exists $x $col] || ![llength [dict get $x $col]]} { ::wuchop::util::die "$dir/$nm: no column $col; expected time, isup_K and ibias_K of every copy" }
+            }
+        }
+        lassign [settle [dict get $a time] [dict get $a $cs] $idd $band] ts ok
+        lassign [settle [dict get $b time] [dict get $b $cs] $idd $band] ts2 ok2
+        lassign [settle [dict get $a time] [dict get $a $ci] $ibias $band] tb okb
+        # the copy's nodes: none may leave the rails (a spurious solution)
+        set bad {}
+        dict for {n mm} $ext {
+            if {![regexp "^(x(core|ptat)_$k\\.|\[a-z0-9\]+_$k\$)" $n]} continue
+            lassign $mm lo hi
+            if {![string is double -strict $lo] || ![string is double -strict $hi] || $lo < -$rail_slack_tran || $hi > $sup + $rail_slack_tran} { lappend bad "$n $lo..$hi V" }
+        }
+        if {[llength $bad]} { set ok 0; set ts $stop }
+        # a start-up still firing at the operating point has not settled to the design's state
+        set firing [expr {$kick ne "" && $kick > [dict get $p bias_kick frac]}]
+        if {$firing} { set ok 0; set ts $stop; set ok2 0 }
+        # settled before the ramp ended (a slow ramp the bias follows) counts 0
+        set t1 [expr {max(0.0, 1e6 * (($ok ? $ts : $stop) - $tr))}]
+        set t2 [expr {max(0.0, 1e6 * (($ok2 ? $ts2 : $stop) - $tr))}]
+        set tb [expr {max(0.0, 1e6 * (($okb ? $tb : $stop) - $tr))}]
+        set worst [expr {max($worst, $t1)}]; set worst2 [expr {max($worst2, $t2)}]
+        lappend per [dict create ramp_s $tr settle_us $t1 settled $ok settle2_us $t2 settled2 $ok2 settle_ibias_us $tb settled_ibias $okb \
+            idd_end_A [lindex [dict get $a $cs] end] ibias_end_A [lindex [dict get $a $ci] end] off_rails $bad]
+    }
+    return [dict create powerup $worst second $worst2 ctx [dict create ramps $per idd_op_A $idd ibias_op_A $ibias stop_s $stop band $band kick_share $kick]]
 }
 
 # ---------------------------------------------------------------------------- parsing
@@ -548,14 +796,16 @@ proc ::wuchop::corebench::sane {log o tag p} {
 }
 
 # margins LOG P O TAG -- dict cell -> inst -> {dev nodes}: the saturation margin (mV) of every
-# listed device not in sat_exempt, from the device's vds and from its node voltages (|V(D) -
+# listed device not in sat_exempt (or P's own sat_exempt), from the device's vds and from its node voltages (|V(D) -
 # V(S)|), each minus |vdsat|.
 proc ::wuchop::corebench::margins {log p o tag} {
     variable sat_exempt
     set term [terminals $p]
     set out [dict create]
+    # the cells' own exemptions when P brings other cells (a planted earlier PTAT)
+    set exempt [::wuchop::util::dget $p sat_exempt $sat_exempt]
     foreach cell {core ptat} {
-        set ex [::wuchop::util::dget $sat_exempt $cell {}]
+        set ex [::wuchop::util::dget $exempt $cell {}]
         foreach d [dict get $p devices $cell] {
             set inst [lindex $d 0]
             if {$inst in $ex} continue
@@ -615,6 +865,29 @@ proc ::wuchop::corebench::step_cm {log r} {
         dict set out zeta $z
         dict set out pm [pm_of_zeta $z]
         dict set out fc [expr {$wn * [wc_of_wn $z] / (2 * acos(-1))}]
+    }
+    return $out
+}
+
+# step_bias LOG R -- dict of the bias loop's current step: overshoot, zeta, pm (deg) and bound (1
+# when there is no overshoot: the step then says only PM >= 76.3 deg, and pm is that bound).
+proc ::wuchop::corebench::step_bias {log r} {
+    variable bias_step
+    set y0 [num $log $r blstep_y0_V]; set yf [num $log $r blstep_yf_V]
+    # the peak on the side the step settles to
+    set up [expr {$yf >= $y0}]
+    set pk [num $log $r [expr {$up ? "blstep_ymax_V" : "blstep_ymin_V"}]]
+    set tp [expr {[num $log $r [expr {$up ? "blstep_tmax_s" : "blstep_tmin_s"}]] - [dict get $bias_step at]}]
+    set dyf [expr {abs($yf - $y0)}]
+    if {$dyf <= 0} { ::wuchop::util::die "$log: the bias loop's step moved nothing (y0 $y0, yf $yf)" }
+    set mp [expr {abs($pk - $y0) / $dyf - 1}]
+    set out [dict create overshoot $mp zeta "" pm [pm_of_zeta 1.0] bound 1 tpk_s $tp]
+    if {$mp > 1e-4} {
+        set x [expr {log($mp)}]
+        set z [expr {-$x / sqrt(acos(-1)**2 + $x * $x)}]
+        dict set out zeta $z
+        dict set out pm [pm_of_zeta $z]
+        dict set out bound 0
     }
     return $out
 }
@@ -733,6 +1006,15 @@ proc ::wuchop::corebench::parse {log p} {
         dict set fig gm1_drift $a
         dict set sec gm1_drift ac_gm $b
     }
+    # the bias's own loop: Middlebrook at its break; second the closed loop's step
+    if {[dict exists $p bias_break]} {
+        dict set fig bias_pm [num $log $r bl_pm_deg]
+        dict set fig bias_fc [num $log $r bl_fc_Hz]
+        dict set ctx bias_t0_dB [num $log $r bl_t0_dB]
+        dict set sec bias_pm ti [num $log $r bli_pm_deg]
+        dict set ctx bias_ti [dict create pm [num $log $r bli_pm_deg] fc_Hz [num $log $r bli_fc_Hz]]
+        dict set ctx bias_step [step_bias $log $r]
+    }
     set op [dict create devices [dict get $o D op] nodes [dict get $o V op] margins $m worst_device [list $wc $wi]]
     # kit truth: the kit resistors' bodies' share of the output noise power, per cell
     foreach {k fr} {10 10 fchop fchop} {
@@ -761,9 +1043,10 @@ proc ::wuchop::corebench::compare {res} {
             if {[string is double -strict $mv] && [string is double -strict $sv]} {
                 set d [expr {$mv - $sv}]
                 set lim [expr {$kind eq "rel" ? $value * abs($sv) : $value}]
+                set ok [expr {abs($d) <= $lim}]
                 dict set l diff $d
                 dict set l limit $lim
-                dict set l status [expr {abs($d) <= $lim ? "pass" : "FAIL"}]
+                dict set l status [expr {$ok ? "pass" : "FAIL"}]
             }
             lappend out $l
         }

@@ -33,19 +33,22 @@ namespace eval ::wuchop::design {
         core.rm      {res "nulling resistor of each side: n res_xhigh_po segments of w x l in series"}
         cap.in       {mim "input capacitor Cin of each side: n units of the array's unit"}
         cap.fb       {mim "feedback capacitor Cfb of each side: n units of the same unit"}
-        ptat.r       {res "PTAT resistor R1 (VT ln N / I on res_xhigh_po): n segments of w x l"}
+        ptat.r       {res "PTAT resistor R1 (VT ln N / I on res_high_po): n segments of w x l"}
         ptat.n       {count 2 48 "PTAT emitter ratio N (pnp_05v5_W3p40L3p40, m = N against m = 1)"}
         ptat.mp      {mos pfet "PTAT branch sources MP1, MP2 and the output-branch source MP5 (one finger each per unit current)"}
         ptat.mpu     {count 1 8 "PTAT branch sources: fingers of ptat.mp each (branch current = mpu units)"}
         ptat.amp     {mos nfet_lvt "PTAT amplifier pair MN3, MN4 (nfet_01v8_lvt)"}
         ptat.ml      {mos pfet "PTAT amplifier mirror load MP3, MP4"}
-        ptat.mt      {mos nfet "PTAT amplifier tail MN5 and the output diode MN6 (one unit each)"}
-        ptat.out     {count 1 32 "PTAT output sink MN7: fingers of ptat.mt (ibias = out x the unit current)"}
-        ptat.cc      {mim "PTAT amplifier compensation MiM at vg"}
-        ptat.su      {mos pfet "PTAT start-up: the weak pull-up MS2A, MS2B in series, gated by vb"}
-        ptat.sd      {mos nfet "PTAT start-up: MS3, which releases the kick once the output branch carries current"}
-        ptat.sk      {mos nfet "PTAT start-up: the kick MS1 that pulls vg down"}
-        ptat.g       {mos nfet "PTAT guards MG1-MG3 (off: gate and source at vss) that hold xhigh_po's voltage coefficient off its spurious solution"}
+        ptat.mt      {mos nfet "PTAT half-branch nfet finger: the amplifier's tail MN5 (one), the output diode MN6 (two), the sink MN7 (2 x out)"}
+        ptat.out     {count 1 32 "PTAT output: ibias = out x the branch current (MN7 has 2 x out fingers of ptat.mt)"}
+        ptat.cc      {mim "PTAT compensation MiM at vg (to vdd): the loop's dominant pole"}
+        ptat.su      {mos pfet "PTAT start-up: MSU lifts vs while x is low"}
+        ptat.sd      {mos nfet "PTAT start-up: MSD, the diode on vs that ratios the kick and the hold"}
+        ptat.sk      {mos nfet "PTAT start-up: the kick MS1 that pulls vg down (a ratioed current)"}
+        ptat.sx      {mos pfet "PTAT start-up: MSX, a 2x copy of the branch current that lifts x"}
+        ptat.sh      {mos nfet "PTAT start-up: MXD, which holds x low while vs is high"}
+        ptat.sr      {mos nfet "PTAT start-up: MS3 (gate vn), which pulls vs to 0 once the output branch runs"}
+        ptat.cx      {mim "PTAT start-up: CX on x (to vss), which holds x low during any supply ramp"}
     }
     # The sizer's predictions the core's spec table holds figures against (spec/core.tcl names
     # them as @sized.KEY): name -> {unit min max what}.

@@ -36,11 +36,13 @@ namespace eval ::wuchop::gmid {
     # At the skewed corners a finger's current depends on how many fingers share its device
     # (ss, 1 um fingers: 1 finger 3.44 uA, 2 of 2: 3.58 each, 8 of 8: 3.68 each): the sweep's nf
     # sits in the middle of the 2-16 fingers a sized device has.)
-    # Passives measured in the same run (same section and temperature): res_xhigh_po strips
-    # (w, l in um; R = V/I at 0.1 V) and cap_mim_m3_1 squares (side in um; C = |I|/(2 pi f V) at
-    # 1 kHz). The sizer interpolates R linearly in l at one of these widths, C in the side.
+    # Passives measured in the same run (same section and temperature): strips of each kit
+    # resistor a design draws (res_xhigh_po: Rm; res_high_po: the PTAT's R1; w, l in um; R = V/I
+    # at 0.1 V) and cap_mim_m3_1 squares (side in um; C = |I|/(2 pi f V) at 1 kHz). The sizer
+    # interpolates R linearly in l at one of these widths, C in the side.
     variable passives {
-        res  {w {0.35 0.69 1.41} l {2 5 10 20 40 80}}
+        res  {sky130_fd_pr__res_xhigh_po {w {0.35 0.69 1.41} l {2 5 10 20 40 80}}
+              sky130_fd_pr__res_high_po  {w {0.35 0.69} l {2 5 10 20 40 80}}}
         mim  {side {4 5 6 8 10 12 16 20 25 30}}
         vres 0.1
         fmim 1000
@@ -183,13 +185,11 @@ proc ::wuchop::gmid::deck {models section temp fchop} {
 # passive_lines -- the passive devices of the sweep deck, each through its own 0 V source.
 proc ::wuchop::gmid::passive_lines {} {
     variable passives
-    set t "* passives: res_xhigh_po strips (node r at vres), cap_mim_m3_1 squares (node c, AC 1)\n"
+    set t "* passives: kit resistor strips (node r at vres), cap_mim_m3_1 squares (node c, AC 1)\n"
     append t "Vr r 0 DC [dict get $passives vres]\nVc c 0 DC 0 AC 1\n"
-    foreach w [dict get $passives res w] {
-        foreach l [dict get $passives res l] {
-            set n r_[string map {. p} $w]_[string map {. p} $l]
-            append t "Vs$n r m$n 0\nX$n m$n 0 0 sky130_fd_pr__res_xhigh_po w=$w l=$l\n"
-        }
+    foreach {m w l} [res_strips] {
+        set n [res_node $m $w $l]
+        append t "Vs$n r m$n 0\nX$n m$n 0 0 $m w=$w l=$l\n"
     }
     foreach a [dict get $passives mim side] {
         set n c_[string map {. p} $a]
@@ -204,11 +204,9 @@ proc ::wuchop::gmid::passive_control {} {
     variable passives
     set v [dict get $passives vres]; set f [dict get $passives fmim]
     set t "op\n"
-    foreach w [dict get $passives res w] {
-        foreach l [dict get $passives res l] {
-            set n r_[string map {. p} $w]_[string map {. p} $l]
-            append t "let rr = $v / i(vs$n)\necho \"@P res $w $l \$&rr\"\n"
-        }
+    foreach {m w l} [res_strips] {
+        set n [res_node $m $w $l]
+        append t "let rr = $v / i(vs$n)\necho \"@P res $m $w $l \$&rr\"\n"
     }
     append t "ac lin 1 $f $f\n"
     foreach a [dict get $passives mim side] {
@@ -358,16 +356,14 @@ proc ::wuchop::gmid::collect {dir section temp fchop kit} {
         set w [regexp -all -inline {\S+} $line]
         if {[lindex $w 0] ne "@P"} continue
         switch -- [lindex $w 1] {
-            res { if {[llength $w] == 5} { dict set pas res [list [lindex $w 2] [lindex $w 3]] [lindex $w 4] } }
+            res { if {[llength $w] == 6} { dict set pas res [lrange $w 2 4] [lindex $w 5] } }
             mim { if {[llength $w] == 4} { dict set pas mim [lindex $w 2] [lindex $w 3] } }
         }
     }
     variable passives
-    foreach w [dict get $passives res w] {
-        foreach l [dict get $passives res l] {
-            if {![dict exists $pas res [list $w $l]] || ![string is double -strict [dict get $pas res [list $w $l]]]} {
-                ::wuchop::util::die "$dir/ngspice.log: no resistance of res_xhigh_po w=$w l=$l" GMID
-            }
+    foreach {m w l} [res_strips] {
+        if {![dict exists $pas res [list $m $w $l]] || ![string is double -strict [dict get $pas res [list $m $w $l]]]} {
+            ::wuchop::util::die "$dir/ngspice.log: no resistance of $m w=$w l=$l" GMID
         }
     }
     foreach a [dict get $passives mim side] {
@@ -589,29 +585,46 @@ proc ::wuchop::gmid::point {t kind w l vds gmid {by gmid}} {
 # width) instead of a gm/ID: a device whose size and current are fixed, seen at another corner.
 proc ::wuchop::gmid::point_jd {t kind w l vds jd} { return [point $t $kind $w $l $vds $jd jd] }
 
-# res_length T W R -- the length (um) of a res_xhigh_po strip of width W (um, one of the table's)
+# res_strips -- the resistor strips of the passives: a flat list model w l.
+proc ::wuchop::gmid::res_strips {} {
+    variable passives
+    set out {}
+    dict for {m g} [dict get $passives res] {
+        foreach w [dict get $g w] { foreach l [dict get $g l] { lappend out $m $w $l } }
+    }
+    return $out
+}
+
+# res_node MODEL W L -- the deck's name of a strip (its 0 V source is Vs<name>).
+proc ::wuchop::gmid::res_node {m w l} {
+    return [string map {sky130_fd_pr__res_ ""} $m]_[string map {. p} $w]_[string map {. p} $l]
+}
+
+# res_length T MODEL W R -- the length (um) of a MODEL strip of width W (um, one of the table's)
 # that measures R ohm: R is linear in l at each width (head resistance + sheet x l / w), read
 # between the table's two lengths around R (beyond the table: the line of its last two).
-proc ::wuchop::gmid::res_length {t w r} {
-    set ls [res_points $t $w]
+proc ::wuchop::gmid::res_length {t model w r} {
+    set ls [res_points $t $model $w]
     set i 0
     while {$i < [llength $ls] - 2 && $r > [lindex $ls $i+1 1]} { incr i }
     lassign [lindex $ls $i] l1 r1; lassign [lindex $ls $i+1] l2 r2
     return [expr {$l1 + ($r - $r1) * ($l2 - $l1) / ($r2 - $r1)}]
 }
 
-# res_points T W -- the table's {l R} of the res_xhigh_po strips of width W (um), by length; an
+# res_points T MODEL W -- the table's {l R} of the MODEL strips of width W (um), by length; an
 # error when the table has fewer than two at that width.
-proc ::wuchop::gmid::res_points {t w} {
+proc ::wuchop::gmid::res_points {t model w} {
     set ls {}
-    dict for {k v} [dict get $t passives res] { if {abs([lindex $k 0] - $w) < 1e-9} { lappend ls [list [lindex $k 1] $v] } }
-    if {[llength $ls] < 2} { ::wuchop::util::die "[dict get $t path]: no res_xhigh_po of width $w um in the table" GMID }
+    dict for {k v} [dict get $t passives res] {
+        if {[lindex $k 0] eq $model && abs([lindex $k 1] - $w) < 1e-9} { lappend ls [list [lindex $k 2] $v] }
+    }
+    if {[llength $ls] < 2} { ::wuchop::util::die "[dict get $t path]: no $model of width $w um in the table (a table swept before this resistor was added: run `wuchop gmid` again)" GMID }
     return [lsort -real -index 0 $ls]
 }
 
-# res_value T W L -- the resistance (ohm) of a res_xhigh_po strip W x L (um) from the table.
-proc ::wuchop::gmid::res_value {t w l} {
-    set ls [res_points $t $w]
+# res_value T MODEL W L -- the resistance (ohm) of a MODEL strip W x L (um) from the table.
+proc ::wuchop::gmid::res_value {t model w l} {
+    set ls [res_points $t $model $w]
     set i 0
     while {$i < [llength $ls] - 2 && $l > [lindex $ls $i+1 0]} { incr i }
     lassign [lindex $ls $i] l1 r1; lassign [lindex $ls $i+1] l2 r2

@@ -30,22 +30,37 @@ namespace eval ::wuchop::kit {
     # The R and C corners a spec table may name (the parameter files' suffixes:
     # parameters_res_<R>.spice, parameters_cap_<C>.spice).
     variable rc_corners {nom low high}
-    # Kit resistors whose body's TC and noise ngspice drops, with where the kit declares them:
+    # Kit resistors a design may draw, with where the kit declares their temperature behaviour:
     #   models  the combined model file that holds the subckt (under libs.tech/combined)
-    #   body    the body element of the subckt; rparam the subckt parameter that is its
-    #           resistance at zero bias (mismatch off); card the body's .model card; heads the
-    #           parameter of one head's resistance and how many heads are in series with the body
-    #   ref     the kit's libs.ref model of the same device (libs.tech/ngspice reads it), whose body
-    #           instance carries its own tc1/tc2 (path under the kit's folder)
-    #   param   the deck parameter that scales the body (the factor of `factor`)
+    #   kind    dropped: ngspice drops the body's TC and thermal noise (the benches make it
+    #           temperature-true, `temperature_true`); native: body and heads are plain model
+    #           resistors (rsh l/w) whose card's TC and 4kTR ngspice applies itself (the kit
+    #           check holds that, nothing is added)
+    #   body    the body element of the subckt; card the body's .model card; dropped: rparam the
+    #           subckt parameter that is the body's resistance at zero bias (mismatch off), heads
+    #           the parameter of one head's resistance and how many heads are in series; native:
+    #           heads the head element (an rsh l/w resistor of its own card) and how many
+    #   ref     the kit's libs.ref model of the same device (libs.tech/ngspice reads it): dropped,
+    #           its body instance carries its own tc1/tc2 (path under the kit's folder); native,
+    #           {path card params}: its body card, whose tc names are set in PARAMS (under the
+    #           kit's folder)
+    #   param   dropped: the deck parameter that scales the body (the factor of `factor`)
     #   why     what ngspice does with it
     variable resistors {
         sky130_fd_pr__res_xhigh_po {
             models continuous/models_resistors.spice
+            kind dropped
             body rbody rparam rbody card resbody heads {rhead 2}
             ref libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice
             param wuchop_ktc_xhigh_po
             why "the body is a voltage-dependent expression resistor (r = {... v(t1,t2) ...}): ngspice runs it as a behavioural source, which drops its .model card's tc1/tc2 and its thermal noise; the heads (reshead, ~90 ohm each) keep both"
+        }
+        sky130_fd_pr__res_high_po {
+            models continuous/models_resistors.spice
+            kind native
+            body rbody card rbody_model heads {rhead 1}
+            ref {libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po.model.spice rbody_model libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice}
+            why "body and head are plain model resistors (rsh l/w): ngspice applies the body card's tc1/tc2 (+0.514e-3, 1.22e-6, tnom 30 C) and their 4kTR; the combined head card has no TC"
         }
     }
     # The two readings of a dropped TC, which bound the truth; every spec run is held at the worse.
@@ -405,12 +420,36 @@ proc ::wuchop::kit::resistor {model} {
 # mismatch off, as MODELS declares it (its rparam, at the nominal of every statistical term).
 proc ::wuchop::kit::body_r {models model w l} {
     set r [resistor $model]
+    if {[dict get $r kind] eq "native"} { return [element_r $models $model [dict get $r body] $w $l] }
     return [value [dict get $r rparam] [scope $models $model [dict create w $w l $l mult 1]]]
+}
+
+# native MODEL -- whether ngspice applies kit resistor MODEL's TC and noise itself (kind native).
+proc ::wuchop::kit::native {model} { return [expr {[dict get [resistor $model] kind] eq "native"}] }
+
+# element_r MODELS MODEL ELEM W L -- the resistance (ohm, at the card's tnom) of the element ELEM
+# of kit subckt MODEL in a W x L (um) strip: an `ELEM a b CARD w = .. l = ..` resistor is its card's
+# rsh times l/w, evaluated in the subckt's scope (mismatch off).
+proc ::wuchop::kit::element_r {models model elem w l} {
+    set sc [scope $models $model [dict create w $w l $l mult 1]]
+    foreach line [dict get [subckt $models $model] lines] {
+        set x [regexp -all -inline {\S+} $line]
+        if {![string equal -nocase [lindex $x 0] $elem]} continue
+        set card [lindex $x 3]
+        set a [assignments [join [lrange $x 4 end] " "]]
+        foreach k {w l} {
+            if {![dict exists $a $k]} { ::wuchop::util::die "$models: .subckt $model: element $elem has no $k =; expected an rsh l/w resistor" KIT }
+        }
+        set rsh [dict get [assignments [card_of $models $model $card]] rsh]
+        return [expr {[value $rsh $sc] * [value [dict get $a l] $sc] / [value [dict get $a w] $sc]}]
+    }
+    ::wuchop::util::die "$models: .subckt $model has no element $elem" KIT
 }
 
 # heads_r MODELS MODEL W L -- the resistance (ohm) of all the heads of a MODEL strip W x L (um).
 proc ::wuchop::kit::heads_r {models model w l} {
     lassign [dict get [resistor $model] heads] p n
+    if {[native $model]} { return [expr {$n * [element_r $models $model $p $w $l]}] }
     return [expr {$n * [value $p [scope $models $model [dict create w $w l $l mult 1]]]}]
 }
 
@@ -423,11 +462,15 @@ proc ::wuchop::kit::length_offset {models model w} {
 
 # card_line MODELS MODEL -- the body's .model card line of MODEL in MODELS.
 proc ::wuchop::kit::card_line {models model} {
-    set r [resistor $model]
+    return [card_of $models $model [dict get [resistor $model] card]]
+}
+
+# card_of MODELS MODEL CARD -- what follows `.model CARD r` in kit subckt MODEL.
+proc ::wuchop::kit::card_of {models model card} {
     foreach line [dict get [subckt $models $model] lines] {
-        if {[regexp -nocase "^\\.model\\s+[dict get $r card]\\s+r\\s+(.*)\$" $line -> rest]} { return $rest }
+        if {[regexp -nocase "^\\.model\\s+$card\\s+r\\s+(.*)\$" $line -> rest]} { return $rest }
     }
-    ::wuchop::util::die "$models: .subckt $model has no .model [dict get $r card] card" KIT
+    ::wuchop::util::die "$models: .subckt $model has no .model $card card" KIT
 }
 
 # tc KIT MODELS MODEL READING -- dict tc1 tc2 tnom src of the body of MODEL under READING
@@ -445,6 +488,22 @@ proc ::wuchop::kit::tc {kit models model reading} {
                 src "[file tail $models]: .model [dict get $r card] of $model"]
         }
         ref {
+            if {[dict get $r kind] eq "native"} {
+                # the libs.ref card of the body; its tc names set by the libs.tech/ngspice parameters
+                lassign [dict get $r ref] rel card prel
+                set path [kitfile $kit $rel]
+                set g [globals [kitfile $kit $prel]]
+                foreach line [logical [::wuchop::util::read_file $path]] {
+                    if {![regexp -nocase "^\\.model\\s+$card\\s+r\\s+(.*)\$" $line -> rest]} continue
+                    set b [assignments $rest]
+                    foreach k {tc1 tc2} {
+                        if {![dict exists $b $k]} { ::wuchop::util::die "$path: .model $card has no $k" KIT }
+                    }
+                    return [dict create tc1 [value [dict get $b tc1] [list $g]] tc2 [value [dict get $b tc2] [list $g]] tnom $tnom \
+                        src "$rel: .model $card ([file tail $prel])"]
+                }
+                ::wuchop::util::die "$path: no .model $card" KIT
+            }
             set path [kitfile $kit [dict get $r ref]]
             foreach line [logical [::wuchop::util::read_file $path]] {
                 if {[regexp -nocase "^[dict get $r body]\\s" $line]} {
@@ -485,6 +544,7 @@ proc ::wuchop::kit::used_resistors {netlists} {
 proc ::wuchop::kit::ktc_lines {kit models temp reading resistors} {
     set t ""
     foreach m $resistors {
+        if {[native $m]} continue
         set p [dict get [resistor $m] param]
         if {$reading eq "none"} {
             append t "* wuchop kit truth: $m body TC left out (planted fault)\n.param $p = 1\n"
@@ -503,6 +563,7 @@ proc ::wuchop::kit::ktc_lines {kit models temp reading resistors} {
 proc ::wuchop::kit::retemp {kit models temp reading resistors} {
     set c ""
     foreach m $resistors {
+        if {[native $m]} continue
         set p [dict get [resistor $m] param]
         set k [expr {$reading eq "none" ? 1.0 : [factor [tc $kit $models $m $reading] $temp]}]
         append c [format "alterparam %s = %.9g\n" $p $k]
@@ -527,7 +588,7 @@ proc ::wuchop::kit::temperature_true {models src dst} {
         set k [lsearch -regexp $w {(?i)^sky130_fd_pr__res_}]
         if {![string match -nocase x* [lindex $w 0]] || $k < 0} { lappend out $line; continue }
         set model [string tolower [lindex $w $k]]
-        if {![dict exists $resistors $model]} { lappend out $line; continue }
+        if {![dict exists $resistors $model] || [native $model]} { lappend out $line; continue }
         set p [dict get [resistor $model] param]
         set inst [lindex $w 0]
         lassign [lrange $w 1 3] r0 r1 sub
@@ -581,7 +642,7 @@ proc ::wuchop::kit::drawn_resistors {} {
 proc ::wuchop::kit::check_strips {model} {
     variable check_l
     set out {}
-    foreach w [dict get $::wuchop::gmid::passives res w] { foreach l $check_l { lappend out [list $w $l] } }
+    foreach w [dict get $::wuchop::gmid::passives res $model w] { foreach l $check_l { lappend out [list $w $l] } }
     return $out
 }
 
@@ -661,7 +722,9 @@ proc ::wuchop::kit::check_rows {kit models reading log} {
                 foreach v [list $rf $rp $on] {
                     if {![string is double -strict $v]} { ::wuchop::util::die "$log: strip $i at $t C: '$v' is not a number" KIT }
                 }
-                set want [expr {$rp + $rb * ([factor $tc $t] - 1)}]
+                # dropped: the kit alone has no body TC, the card's is added to it; native: the
+                # kit's own run is held to heads + body x the card's factor
+                set want [expr {[native $m] ? [heads_r $models $m $w $l] + $rb * [factor $tc $t] : $rp + $rb * ([factor $tc $t] - 1)}]
                 set nwant [expr {sqrt(4 * $kb * ($t + 273.15) * $rf)}]
                 dict set out [list $m $w $l $t] [dict create r_flow $rf r_plain $rp r_want $want body $rb \
                     err [expr {$rf / $want - 1}] noise $on noise_want $nwant noise_err [expr {$on / $nwant - 1}]]

@@ -28,11 +28,15 @@
 #     CMFB drives the first-stage loads): G = G_cm = 2 (gsx gsy/(gsx + gsy)) (gmZ'/gmY) (gmLC/gmZ),
 #     theta = atan(fc/pZ), pZ = gmZ/(2 pi C_Z). The larger gm2 over both loops and the corners
 #     sets the second stage's current (a mirror of the bias diode) and its nfet's fingers.
-#  6. Rm = 1/gm2 as res_xhigh_po segments; the residual Rm - 1/gm2 and the ripple it predicts
+#  6. Rm = 1/gm2 as res_xhigh_po segments, at the corner pair where Rm (R corner, TC) over 1/gm2
+#     is least (elsewhere it leads); the residual Rm - 1/gm2 at tt and the ripple it predicts
 #     (lib/wuchop/ripple.tcl, step term) are reported, and the Rm x 4 case.
-#  7. PTAT: I = VT ln N / R1 per branch; R1 from the table's res_xhigh_po; the output mirror gives
-#     ibias. gm of a weak-inversion pair is ID/(n UT): a current ~ T keeps gm1 steady.
-#  8. The supply current of core and bias against the chip's supply_current row.
+#  7. PTAT: I = VT ln N / R1 per branch; R1 from the table's res_high_po (its own TC makes the
+#     current ~T^0.85, what a moderate-inversion gm wants); the output mirror gives ibias. The
+#     current at each corner pair follows T/R1 with R1 at the pair's R corner and temperature
+#     (`spread`, from the kit): steps 1 and 5 size for it.
+#  8. The supply current of core and bias against the chip's supply_current row: at the hottest
+#     pair (x the spread) with the `idd` margin.
 # Then `close` simulates the sized core with its bias (lib/wuchop/corebench.tcl) at the spec's
 # corners and re-sizes from what it measured, at most `iterations` times.
 namespace eval ::wuchop::size {
@@ -42,8 +46,8 @@ namespace eval ::wuchop::size {
                 why "moderate inversion: 85 % of the weak-inversion noise efficiency at a third of the width (and of Cp)"}
         load   {wf 1 gmid 6 ldc 0.25
                 why "strong inversion and the table's longest L: gm3/gm1 and the loads' flicker small; a quarter of each load on the CMFB covers the fixed part's mismatch (and no more: the CMFB loop's G_cm grows with it), so at least four fingers"}
-        bias   {wf 1 l 2 nf 4 ibias 1e-6
-                why "1 um fingers for every pfet mirror of the bias diode (a 1 um finger carries twice the current per um of a 4 um one: never mix); 1 uA from the PTAT, in quarter-uA steps"}
+        bias   {wf 1 l 2 nf 4 ibias 0.5e-6
+                why "1 um fingers for every pfet mirror of the bias diode (a 1 um finger carries twice the current per um of a 4 um one: never mix); 0.5 uA from the PTAT, in eighth-uA steps: every branch but the tail (the diode, nb, the CMFB, the second stage, the PTAT's own) is a multiple of it, and the supply at the hot pair (x1.36 the tt current, step 8) leaves room for the tail the noise needs only when that overhead is 1.5 uA, not 3"}
         n2     {wf 1 l 8 gmid 14
                 why "second-stage nfet near weak inversion (VGS, hence node 1, low) with L long enough for its gain"}
         cmfb   {cs_wf 4 cs_l 1 cs_nf 4 cp_wf 1 cp_l 2
@@ -56,15 +60,17 @@ namespace eval ::wuchop::size {
                 why "Miller capacitor as 25 um MiM squares (about 1.3 pF each)"}
         rm     {w 0.35 seg 40
                 why "xhigh_po at its narrowest (7.4 kohm/um): segments of at most 40 um"}
-        ptat   {n 8 r_w 0.69 seg 40 out 8 corr 1.01 mp {4 8} amp {10 2 4} ml {4 8} mt {4 8} cc 18
-                su {0.42 20} sd {1 1} sk {0.42 1} g {0.42 0.5}
-                why "1:8 pnps (3x3 common centroid), branch current ibias/8 (out = 8: the reference's own current is 4 branches, half a uA), R1 +1 % for the amplifier's offset (measured; the closing simulation trims it); amplifier: wide lvt nfet pair (its inputs sit at VBE), long pfet mirrors; start-up: a weak pull-up gated by vb pulls vg down until current flows; guards: keep xhigh_po's voltage coefficient off its spurious -10 kV solution"}
+        ptat   {n 8 r_model sky130_fd_pr__res_high_po r_w 0.35 seg 40 out 8 corr 1.0 mp {4 10} amp {10 2 4} ml {1 10} mt {1 8} cc 30
+                su {0.42 8} sd {4 2} sk {0.42 3} sx {8 10} sh {0.42 10} sr {1 8 2} cx 7
+                why "1:8 pnps (3x3 common centroid), branch current ibias/8 (out = 8): the reference's own current is three branches and the amplifier's half, 3.5 x ibias/8; R1 in res_high_po, not xhigh_po: the current is VT ln N/R1 and a pair in moderate inversion wants ID ~ T^0.85 for a flat gm, i.e. R1 ~ T^0.15 (+5e-4/K near 300 K), which res_high_po's own TC (+0.514e-3, applied by ngspice) gives, where xhigh_po's (-2.47e-3 card, -1.47e-3 ref) doubles the drift (17.7 % measured); 0.35 um wide (929 ohm/um); the closing simulation trims R1 to ibias; mirrors at L 10 (40 um2: matching), the amplifier's load at a quarter branch with the same density; amplifier: wide lvt nfet pair in weak inversion (its inputs sit at VBE, 0.48 V at ff 85 C), tail half a branch from vn; CC 30 um (1.85 pF) at vg: PM ~81 deg; start-up that fires once (CX holds x low at power-up, a ratioed kick of ~0.1 uA, released by a 2x copy of the branch, held off by the cell's own current: no static current at the operating point)"}
         pm     {margin 2
                 why "gm2 is sized for the target + 2 deg: the hand rule is 0.3-3 % conservative against simulation"}
         gain   {err_db 0.1
                 why "a fifth of the brief's +-0.5 dB for the finite loop gain: T >= 1/(10^(0.1/20) - 1)"}
         gm1    {max 1.25
                 why "gm1 above 1.25x the sized value means the bias is off: the tail current (the budget) and the CMFB loop's G_cm grow with it"}
+        idd    {margin 0.10
+                why "the supply current at the hottest corner pair (the most current: fast MOS, R1 low, 85 C) held 10 % under the chip's budget by hand (step 8): the simulation's mirrors and the PTAT's own branches add a few %"}
     }
     # The re-sizing loop against simulation: at most this many rounds (by count).
     variable iterations 3
@@ -137,12 +143,13 @@ proc ::wuchop::size::kelvin {tab} { return [expr {[dict get $tab temp] + 273.15}
 
 # ---------------------------------------------------------------------------- the chain
 
-# first_stage TABS CFG FACTS -- step 1 and 2: dict of the first stage (pair L, nf, currents, gm1,
-# the noise at every corner, the loads), found as the report describes.
+# first_stage TABS CFG FACTS ?SCALE? -- step 1 and 2: dict of the first stage (pair L, nf,
+# currents, gm1, the noise at every corner, the loads), found as the report describes; SCALE (the
+# closing simulation's correction) raises the built current by that factor.
 proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
     variable nominal
     set tt [dict get $tabs $nominal]
-    set target [expr {[dict get $cfg target.noise] / sqrt($scale)}]
+    set target [dict get $cfg target.noise]
     set ng [choice ng value]
     set g1 [choice pair gmid]; set g3 [choice load gmid]
     set wf1 [choice pair wf]; set wf3 [choice load wf]
@@ -161,17 +168,29 @@ proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
         set r3 [expr {($g3 / double($g1)) ** 2 * $s3 * [dict get $q id] / ($s1 * [dict get $p id])}]
         set id1 [expr {2 * $ng ** 2 * $s1 * [dict get $p id] * (1 + $r3) / ($target ** 2)}]
         set corner [expr {[dict get $p fl1k] * 1e3 / [dict get $p white]}]
-        # corners: the same devices at the PTAT's current there (I ~ T), raised until all meet
+        # the gm1 the noise target needs at the nominal corner (the core's gm1 row holds every
+        # corner pair to it); then the corners: the same devices at the PTAT's current there
+        # (`scale`: T/R1 with R1 at the pair's R corner and temperature), raised until every
+        # corner meets the noise target and that gm1
+        set need [expr {$id1 * $g1}]
         set fs [dict create]
         for {set k 0} {$k < 8} {incr k} {
             set fs [stage_at $tabs $cfg $l1 $l3 $id1]
             set worst 0
-            dict for {c f} $fs { set worst [expr {max($worst, [dict get $f noise] * $ng / $target)}] }
+            dict for {c f} $fs {
+                set worst [expr {max($worst, ([dict get $f noise] * $ng / $target) ** 2, $need / [dict get $f gm1])}]
+            }
             if {$worst <= 1.0} break
-            set id1 [expr {$id1 * $worst ** 2 * 1.001}]
+            set id1 [expr {$id1 * $worst * 1.001}]
         }
-        # the rounding: tail fingers up, the pair's to an even count
+        # the rounding: tail fingers up, the pair's to an even count; a raise the closing
+        # simulation asked for (SCALE, the noise power over the target it measured) applies to
+        # the current as built (rounded), and is rounded up again
         set tnf [expr {int(ceil(2 * $id1 / $ibias * $bnf - 1e-9))}]
+        if {$scale > 1.0} {
+            set id1 [expr {max($id1, $tnf * $ibias / $bnf / 2.0 * $scale)}]
+            set tnf [expr {int(ceil(2 * $id1 / $ibias * $bnf - 1e-9))}]
+        }
         set id1r [expr {$tnf * $ibias / $bnf / 2.0}]
         # the pair's fingers: a multiple of 4 (ABBA common centroid in the layout), rounded up
         set nf1 [expr {4 * int(ceil($id1r / [dict get $p id] / 4.0 - 1e-9))}]
@@ -186,7 +205,7 @@ proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
             [expr {$n10 * 1e9}] [expr {$ok10 ? "ok" : "over [format %.0f [expr {[dict get $facts noise10] * 1e9}]]"}]]
         if {$okc && $ok10} {
             return [dict create l1 $l1 l3 $l3 nf1 $nf1 nf3 $nf3 tnf $tnf id1 $id1r id1_req $id1 r3 $r3 corner $corner \
-                corners $fs log $log vd1 $vd1 gm1 [dict get $fs $nominal gm1] gm1_req [expr {$id1 * $g1}] cp [dict get $fs $nominal cp]]
+                corners $fs log $log vd1 $vd1 gm1 [dict get $fs $nominal gm1] gm1_req $need cp [dict get $fs $nominal cp]]
         }
     }
     ::wuchop::util::die "size: no pair length in the table meets both the 1/f corner (<= fchop/2) and the static 10 Hz noise:\n  [join $log "\n  "]" SIZE
@@ -208,7 +227,7 @@ proc ::wuchop::size::stage_at {tabs cfg l1 l3 id1 {nf1 ""} {nf3 ""}} {
     }
     set out [dict create]
     dict for {c tab} $tabs {
-        set id [expr {$id1 * [kelvin $tab] / [kelvin $tt]}]
+        set id [expr {$id1 * [scale $cfg $c]}]
         set vd1 [n2_vgs $tab]
         set jd1 [expr {$id / ($nf1 * $wf1 * 1e-6)}]
         set vs [vds_pair $tab $cfg $wf1 $l1 $jd1 $vd1 jd]
@@ -343,21 +362,31 @@ proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
     set nf3 [dict get $fs nf3]
     set ldc [expr {max(1, int(round($nf3 * [choice load ldc])))}]
     set jl [expr {[dict get $fs id1] / $nf3}]
-    set wnb [expr {max(0.42, round([choice load wf] * $unit / $jl / 0.005) * 0.005)}]
+    # nb, the CMFB tails and its Z branch carry cmk units: the least for which nb's diode, at the
+    # loads' L and current density, is at least the kit's 0.42 um wide
+    set cmk [expr {max(1, int(ceil(0.42 * $jl / ([choice load wf] * $unit) - 1e-9)))}]
+    set cmu [expr {$cmk * $unit}]
+    set wnb [expr {max(0.42, round([choice load wf] * $cmu / $jl / 0.005) * 0.005)}]
     set beta [dict get $cap beta]
     for {set np 1} {$np <= 32} {incr np} {
         set i2 [expr {$np * $unit}]
         set nf2 [dict get [n2_at $tt $i2 1.0] nf2]
-        # Rm is drawn for 1/gm2 at the nominal corner; elsewhere it leads or lags by
-        # atan(2 pi fc Cm (Rm - 1/gm2)) (the nulling resistor's zero)
-        set rmv [expr {1.0 / [dict get [n2_at $tt $i2 1.0 $nf2] gm2]}]
+        # Rm (res_xhigh_po) moves with its R corner and TC (`r_ratio`, the least over the
+        # readings), gm2 with the bias: Rm is drawn so that at no corner it falls below 1/gm2
+        # (the zero then leads, atan(2 pi fc Cm (Rm - 1/gm2)), never lags)
+        set rmv 0.0
+        dict for {c tab} $tabs {
+            set rq [expr {1.0 / ([dict get [n2_at $tab $i2 [scale $cfg $c] $nf2] gm2] * [rm_ratio $cfg $c])}]
+            set rmv [expr {max($rmv, $rq)}]
+        }
         set rows [dict create]
         set lo 1e9; set hi 0; set pmworst 1e9
         dict for {c tab} $tabs {
-            set sc [expr {[kelvin $tab] / [kelvin $tt]}]
+            set sc [scale $cfg $c]
+            set rmc [expr {$rmv * [rm_ratio $cfg $c]}]
             set n [n2_at $tab $i2 $sc $nf2]
             set f [dict get $fs corners $c]
-            set g [cmfb_at $tab $cfg $sc $unit $ldc $jl $wnb]
+            set g [cmfb_at $tab $cfg $sc $cmu $ldc $jl $wnb]
             set clp [expr {$cl + [dict get $cap cfb] * (1 - $beta) + [dict get $n cdd] + [dict get $n cdd_p2] + [dict get $g cgg_cs]}]
             set req_dm [expr {[k_of $pm 0] * $beta * [dict get $f gm1] * $clp / $cmv}]
             set fc [expr {[dict get $g gcm] / (2 * $pi * $cmv)}]
@@ -367,13 +396,13 @@ proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
             # the phase margins these sizes give (one integrator, p2, theta, the Rm zero)
             set p2 [expr {$gm2 / (2 * $pi * $clp)}]
             set fcd [expr {$beta * [dict get $f gm1] / (2 * $pi * $cmv)}]
-            set zr [expr {180 / $pi * atan(2 * $pi * $cmv * ($rmv - 1.0 / $gm2) * $fc)}]
-            set zd [expr {180 / $pi * atan(2 * $pi * $cmv * ($rmv - 1.0 / $gm2) * $fcd)}]
+            set zr [expr {180 / $pi * atan(2 * $pi * $cmv * ($rmc - 1.0 / $gm2) * $fc)}]
+            set zd [expr {180 / $pi * atan(2 * $pi * $cmv * ($rmc - 1.0 / $gm2) * $fcd)}]
             set pmd [expr {90 - atan($fcd / $p2) * 180 / $pi + $zd}]
             set pmc [expr {90 - atan($fc / $p2) * 180 / $pi - $theta + $zr}]
             dict set rows $c [dict create gm2 $gm2 req [expr {max($req_dm, $req_cm)}] req_dm $req_dm req_cm $req_cm \
                 gcm [dict get $g gcm] pz [dict get $g pz] clp $clp theta $theta vgs [dict get $n vgs] \
-                pm_dm $pmd fc_dm $fcd pm_cm $pmc fc_cm $fc zr $zr \
+                pm_dm $pmd fc_dm $fcd pm_cm $pmc fc_cm $fc zr $zr rm $rmc \
                 vds_ct [dict get $g vds_ct] vdsat_ct [dict get $g vdsat_ct] gds2 [dict get $n gds] cgg2 [dict get $n cgg2]]
             set lo [expr {min($lo, $gm2)}]; set hi [expr {max($hi, max($req_dm, $req_cm))}]
             set pmworst [expr {min($pmworst, min($pmd, $pmc))}]
@@ -382,29 +411,28 @@ proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
         # core table holds every corner against that one number), and the phase margins with
         # the fixed Rm's zero meet the design margin at every corner
         if {$lo >= $hi && $pmworst >= $pm} {
-            return [dict create np $np i2 $i2 nf2 $nf2 ldc $ldc wnb $wnb corners $rows pm_design $pm unit $unit]
+            return [dict create np $np i2 $i2 nf2 $nf2 ldc $ldc wnb $wnb cmk $cmk cmu $cmu corners $rows pm_design $pm unit $unit rm $rmv]
         }
     }
     ::wuchop::util::die "size: no second-stage current up to 32 x [::wuchop::schema::fmt $unit A] meets [format %g $pm] deg in both loops" SIZE
 }
 
-# strip TAB W R SEG -- a res_xhigh_po resistor of R ohm at width W (um) as n equal segments in
+# strip TAB MODEL W R SEG -- a kit resistor MODEL of R ohm at width W (um) as n equal segments in
 # series of at most SEG um each (R(l) = a + b l of one segment, from the table): dict w l n r.
-proc ::wuchop::size::strip {tab w r seg} {
+proc ::wuchop::size::strip {tab model w r seg} {
     set n 1
     while 1 {
-        set l [::wuchop::gmid::res_length $tab $w [expr {$r / $n}]]
+        set l [::wuchop::gmid::res_length $tab $model $w [expr {$r / $n}]]
         if {$l <= $seg || $n >= 64} break
         incr n
     }
     set l [expr {round($l / 0.005) * 0.005}]
-    return [dict create w $w l $l n $n r [expr {$n * [::wuchop::gmid::res_value $tab $w $l]}]]
+    return [dict create w $w l $l n $n r [expr {$n * [::wuchop::gmid::res_value $tab $model $w $l]}]]
 }
 
-# rm TAB GM2 -- step 6: Rm = 1/gm2 as res_xhigh_po segments.
-proc ::wuchop::size::rm {tab gm2} {
-    set r [expr {1.0 / $gm2}]
-    return [dict merge [strip $tab [choice rm w] $r [choice rm seg]] [dict create want $r]]
+# rm TAB R -- step 6: Rm of R ohm (1/gm2 where it is least, step 5) as res_xhigh_po segments.
+proc ::wuchop::size::rm {tab r} {
+    return [dict merge [strip $tab sky130_fd_pr__res_xhigh_po [choice rm w] $r [choice rm seg]] [dict create want $r]]
 }
 
 # ptat TAB CFG ?TRIM? -- step 7: R1 of the PTAT for its branch current ibias/out, times TRIM
@@ -414,13 +442,13 @@ proc ::wuchop::size::ptat {tab cfg {trim 1.0}} {
     set iu [expr {[choice bias ibias] / [choice ptat out]}]
     set vt [expr {$kq * [kelvin $tab]}]
     set r [expr {$vt * log([choice ptat n]) / $iu * [choice ptat corr] * $trim}]
-    set s [strip $tab [choice ptat r_w] $r [choice ptat seg]]
-    return [dict create iu $iu r $r w [dict get $s w] l [dict get $s l] k [dict get $s n] rv [dict get $s r] vt $vt]
+    set s [strip $tab [choice ptat r_model] [choice ptat r_w] $r [choice ptat seg]]
+    return [dict create iu $iu r $r w [dict get $s w] l [dict get $s l] k [dict get $s n] rv [dict get $s r] vt $vt trim $trim]
 }
 
 # budget FS SS PT -- step 8: the supply current of core and bias at the nominal corner (A), by branch.
 proc ::wuchop::size::budget {fs ss pt} {
-    set ib [choice bias ibias]; set unit [dict get $ss unit]
+    set ib [choice bias ibias]; set unit [dict get $ss cmu]
     set b [dict create \
         "bias diode (ibias)" $ib \
         "tail" [expr {2 * [dict get $fs id1]}] \
@@ -428,7 +456,7 @@ proc ::wuchop::size::budget {fs ss pt} {
         "nb (loads' bias)" $unit \
         "CMFB tails (2)" [expr {2 * $unit}] \
         "CMFB Z branch" $unit \
-        "PTAT branches, amplifier, output diode" [expr {4 * [dict get $pt iu]}]]
+        "PTAT branches, amplifier, output diode" [expr {3.5 * [dict get $pt iu]}]]
     return $b
 }
 
@@ -444,7 +472,7 @@ proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
     dict set d ota1.load.w [expr {[choice load wf] * $um}]
     dict set d ota1.load.l [expr {[dict get $fs l3] * $um}]
     dict set d ota1.load.nf [dict get $fs nf3]
-    foreach {r nf} [list ota1.tail [dict get $fs tnf] ota1.bias [choice bias nf] core.pnb 1 core.p2 [dict get $ss np]] {
+    foreach {r nf} [list ota1.tail [dict get $fs tnf] ota1.bias [choice bias nf] core.pnb [dict get $ss cmk] core.p2 [dict get $ss np]] {
         dict set d $r.w $bw; dict set d $r.l $bl; dict set d $r.nf $nf
     }
     dict set d core.ldc [dict get $ss ldc]
@@ -459,19 +487,15 @@ proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
     dict set d cap.fb.w [expr {[dict get $cap side] * $um}]; dict set d cap.fb.n [dict get $cap nfb]
     dict set d ptat.r.w [expr {[dict get $pt w] * $um}]; dict set d ptat.r.l [expr {[dict get $pt l] * $um}]; dict set d ptat.r.n [dict get $pt k]
     dict set d ptat.n [choice ptat n]
-    foreach {r key} {ptat.mp mp ptat.ml ml ptat.mt mt} {
-        lassign [choice ptat $key] w l
-        dict set d $r.w [expr {$w * $um}]; dict set d $r.l [expr {$l * $um}]; dict set d $r.nf 1
+    foreach {r key} {ptat.mp mp ptat.ml ml ptat.mt mt ptat.su su ptat.sd sd ptat.sk sk ptat.sx sx ptat.sh sh ptat.sr sr ptat.amp amp} {
+        lassign [choice ptat $key] w l nf
+        if {$nf eq ""} { set nf 1 }
+        dict set d $r.w [expr {$w * $um}]; dict set d $r.l [expr {$l * $um}]; dict set d $r.nf $nf
     }
-    lassign [choice ptat amp] w l nf
-    dict set d ptat.amp.w [expr {$w * $um}]; dict set d ptat.amp.l [expr {$l * $um}]; dict set d ptat.amp.nf $nf
     dict set d ptat.mpu 1
     dict set d ptat.out [choice ptat out]
     dict set d ptat.cc.w [expr {[choice ptat cc] * $um}]; dict set d ptat.cc.n 1
-    foreach {r key} {ptat.su su ptat.sd sd ptat.sk sk ptat.g g} {
-        lassign [choice ptat $key] w l
-        dict set d $r.w [expr {$w * $um}]; dict set d $r.l [expr {$l * $um}]; dict set d $r.nf 1
-    }
+    dict set d ptat.cx.w [expr {[choice ptat cx] * $um}]; dict set d ptat.cx.n 1
     # the predictions the core's table holds the simulated figures against
     set worst2 0
     dict for {c r} [dict get $ss corners] { set worst2 [expr {max($worst2, [dict get $r req])}] }
@@ -504,7 +528,7 @@ proc ::wuchop::size::chain {cfg tabs {adj {}}} {
     set cmv [cm $tt $cfg [dict get $fs gm1] [dict get $cap beta]]
     set ss [second_stage $tabs $cfg $fs $cap $cmv $facts [::wuchop::util::dget $adj pm 0]]
     set gm2 [dict get $ss corners $nominal gm2]
-    set rmv [rm $tt $gm2]
+    set rmv [rm $tt [dict get $ss rm]]
     set pt [ptat $tt $cfg [::wuchop::util::dget $adj r 1.0]]
     set bud [budget $fs $ss $pt]
     set d [design $cfg $facts $fs $cap $cmv $ss $rmv $pt]
@@ -552,21 +576,28 @@ proc ::wuchop::size::report {cfg tabs parts} {
         ripple tau/Tcp = fchop/(pi BW) = [format %.2f [expr {[dict get $cfg fchop] / (acos(-1) * $bw)}]]\n"
     append t "\n5. phase margin -> gm2 (designed for [dict get $ss pm_design] deg): second stage [dict get $ss np] x [$F [dict get $ss unit] A] =\
         [$F [dict get $ss i2] A] a side, n2 [dict get $ss nf2] x [choice n2 wf] um / [choice n2 l] um; CMFB: [dict get $ss ldc] load finger(s) driven,\
-        nb/tails/Z [format %.3f [dict get $ss wnb]] um wide\n"
+        nb/tails/Z [format %.3f [dict get $ss wnb]] um wide at [dict get $ss cmk] unit(s) ([$F [dict get $ss cmu] A]: nb's diode at the loads' density no narrower than 0.42 um)\n"
     dict for {c r} [dict get $ss corners] {
-        append t [format "   %s: gm2 %.3f uS >= %.3f (differential loop %.3f, CM loop %.3f: G_cm %.2f uS, pZ %.0f kHz, theta %.1f deg); CL' %.3f pF; hand PM: differential %.1f deg at %.0f Hz, CM %.1f deg at %.1f kHz (Rm's zero %+.1f deg); CMFB tail VDS %.0f mV (VDSAT %.0f)\n" \
+        append t [format "   %s: gm2 %.3f uS >= %.3f (differential loop %.3f, CM loop %.3f: G_cm %.2f uS, pZ %.0f kHz, theta %.1f deg); CL' %.3f pF; hand PM: differential %.1f deg at %.0f Hz, CM %.1f deg at %.1f kHz (Rm's zero %+.1f deg, Rm %.1f kohm there against 1/gm2 %.1f); CMFB tail VDS %.0f mV (VDSAT %.0f)\n" \
             $c [expr {[dict get $r gm2] * 1e6}] [expr {[dict get $r req] * 1e6}] [expr {[dict get $r req_dm] * 1e6}] [expr {[dict get $r req_cm] * 1e6}] \
             [expr {[dict get $r gcm] * 1e6}] [expr {[dict get $r pz] / 1e3}] [dict get $r theta] [expr {[dict get $r clp] * 1e12}] \
             [dict get $r pm_dm] [dict get $r fc_dm] [dict get $r pm_cm] [expr {[dict get $r fc_cm] / 1e3}] [dict get $r zr] \
+            [expr {[dict get $r rm] / 1e3}] [expr {1e-3 / [dict get $r gm2]}] \
             [expr {[dict get $r vds_ct] * 1e3}] [expr {[dict get $r vdsat_ct] * 1e3}]]
     }
     set gm2 [dict get $ss corners $nominal gm2]
-    append t "\n6. Rm = 1/gm2 = [$F [format %.4g [dict get $rm want]] ohm]: [dict get $rm n] x res_xhigh_po [dict get $rm w] x [dict get $rm l] um =\
+    append t "\n6. Rm = 1/gm2 where Rm (its R corner and TC) over 1/gm2 is least (step 5) = [$F [format %.4g [dict get $rm want]] ohm]: [dict get $rm n] x res_xhigh_po [dict get $rm w] x [dict get $rm l] um =\
         [$F [format %.4g [dict get $rm r]] ohm] (residual [format %+.2f [expr {100 * ([dict get $rm r] * $gm2 - 1)}]] % of 1/gm2)\n"
     append t [ripple_text $cfg $fs $cap $cm $ss $rm [dict get $facts cl]]
-    append t "\n7. PTAT: branch current ibias/[choice ptat out] = [$F [dict get $ptat iu] A]; R1 = VT ln [choice ptat n] / I x [choice ptat corr] =\
-        [$F [format %.4g [dict get $ptat r]] ohm] (VT [format %.2f [expr {[dict get $ptat vt] * 1e3}]] mV): [dict get $ptat k] x res_xhigh_po [dict get $ptat w] x [dict get $ptat l] um\
-        ([$F [format %.4g [dict get $ptat rv]] ohm]); a PTAT current keeps gm1 = ID/(n UT) of a weak-inversion pair steady\n"
+    append t "\n7. PTAT: branch current ibias/[choice ptat out] = [$F [dict get $ptat iu] A]; R1 = VT ln [choice ptat n] / I x [choice ptat corr] x [format %.4f [dict get $ptat trim]] (the closing simulation's trim) =\
+        [$F [format %.4g [dict get $ptat r]] ohm] (VT [format %.2f [expr {[dict get $ptat vt] * 1e3}]] mV): [dict get $ptat k] x [string range [choice ptat r_model] 14 end] [dict get $ptat w] x [dict get $ptat l] um\
+        ([$F [format %.4g [dict get $ptat rv]] ohm]); a PTAT current keeps gm1 = ID/(n UT) of a weak-inversion pair steady, and R1's own +5e-4/K\
+        takes the moderate inversion's T^0.85\n"
+    append t "   the bias current at each corner pair over tt, (T/T_tt) R1(tt)/R1(pair, T) from the kit (R1's R corner and TC; least/most over the TC readings):"
+    dict for {run x} [spread $cfg] {
+        append t [format " %s %.3f/%.3f (T alone %.3f)" $run [dict get $x lo] [dict get $x hi] [dict get $x ideal]]
+    }
+    append t "\n"
     set tot 0.0
     append t "\n8. supply current at $nominal:\n"
     dict for {k v} $budget { append t [format "   %-40s %6.3f uA\n" $k [expr {$v * 1e6}]]; set tot [expr {$tot + $v}] }
@@ -577,6 +608,8 @@ proc ::wuchop::size::report {cfg tabs parts} {
         append t [format "   %-56s %6.3f uA of %.3f uA (%s)\n" "total at $hrun, $hot C, $what" [expr {$hi * 1e6}] [expr {[dict get $facts idd] * 1e6}] \
             [expr {$hi <= [dict get $facts idd] ? "[format %.1f [expr {100 * (1 - $hi / [dict get $facts idd])}]] % margin" : "OVER the budget"}]]
     }
+    append t [format "   the design holds %.0f %% margin at %s (choice idd): %s\n" [expr {100 * [choice idd margin]}] $hrun \
+        [expr {$tot * $hf <= (1 - [choice idd margin]) * [dict get $facts idd] ? "met" : "NOT met"}]]
     append t "\ndesign choices (::wuchop::size::choices):\n"
     dict for {k v} $choices { append t "   $k: [dict remove $v why] -- [dict get $v why]\n" }
     return $t
@@ -605,33 +638,83 @@ proc ::wuchop::size::total_idd {parts} {
     return [tcl::mathop::+ {*}[dict values [dict get $parts budget]]]
 }
 
+# spread CFG -- dict run -> {lo hi readings temp ideal}: the bias current at each corner pair of
+# the core's table over the nominal one, by hand: every branch mirrors the PTAT reference, whose
+# current is VT ln(n)/R1, so the factor is (T/T_nom) R1_nom/R1 with R1 at each pair's R corner
+# and temperature-true (heads + body x the card's factor under each TC reading the run declares),
+# read from the kit (lib/wuchop/kit.tcl; the model files of the corner pairs, build/kit/models);
+# lo and hi the least and most over the readings; ideal T/T_nom alone (a bias whose R held still).
+proc ::wuchop::size::spread {cfg} {
+    variable nominal
+    variable _spread
+    set c [dict get [core_table] conditions corners]
+    set key [list [dict get $cfg pdk] [choice ptat r_model] [choice ptat r_w] $c]
+    if {[info exists _spread] && [dict exists $_spread $key]} { return [dict get $_spread $key] }
+    set t0 [expr {[dict get $c $nominal temp] + 273.15}]
+    set out [dict create]
+    dict for {run rc} $c {
+        set fs [dict create]
+        set ideal [expr {([dict get $rc temp] + 273.15) / $t0}]
+        dict for {rd x} [r_ratio $cfg [choice ptat r_model] [choice ptat r_w] [choice ptat seg] $run] {
+            dict set fs $rd [expr {$ideal / $x}]
+        }
+        set v [dict values $fs]
+        dict set out $run [dict create lo [tcl::mathfunc::min {*}$v] hi [tcl::mathfunc::max {*}$v] readings $fs temp [dict get $rc temp] ideal $ideal]
+    }
+    dict set _spread $key $out
+    return $out
+}
+
+# r_ratio CFG MODEL W L RUN -- dict reading -> R(RUN)/R(nominal) of a kit resistor strip MODEL
+# W x L (um): each at its corner pair's R corner and temperature, temperature-true (heads + body
+# x the card's factor under each TC reading RUN declares), read from the kit's files.
+proc ::wuchop::size::r_ratio {cfg model w l run} {
+    variable nominal
+    set c [dict get [core_table] conditions corners]
+    set kit [dict get $cfg pdk]
+    set mdir [file join [::wuchop::util::run_dir kit] models]
+    set r {{run rd} {
+        upvar c c kit kit mdir mdir model m w w l l
+        set rc [dict get $c $run]
+        set mf [::wuchop::kit::run_models $kit $mdir $rc]
+        expr {[::wuchop::kit::heads_r $mf $m $w $l] + [::wuchop::kit::body_r $mf $m $w $l] * [::wuchop::kit::factor [::wuchop::kit::tc $kit $mf $m $rd] [dict get $rc temp]]}
+    }}
+    set out [dict create]
+    foreach rd [::wuchop::util::dget [dict get $c $run] tc card] {
+        dict set out $rd [expr {[apply $r $run $rd] / [apply $r $nominal $rd]}]
+    }
+    return $out
+}
+
+# rm_ratio CFG RUN -- Rm's resistance at corner pair RUN over the nominal one, the least over
+# the TC readings (`r_ratio` at Rm's width and segment length).
+proc ::wuchop::size::rm_ratio {cfg run} {
+    variable _rmr
+    set key [list [dict get $cfg pdk] $run [dict get [core_table] conditions corners]]
+    if {![info exists _rmr] || ![dict exists $_rmr $key]} {
+        dict set _rmr $key [tcl::mathfunc::min {*}[dict values [r_ratio $cfg sky130_fd_pr__res_xhigh_po [choice rm w] [choice rm seg] $run]]]
+    }
+    return [dict get $_rmr $key]
+}
+
+# scale CFG RUN -- the bias current at corner pair RUN over the nominal one that the sizer designs
+# the run for: the reading furthest from 1 (the least current where the pair gives less, the
+# most where it gives more).
+proc ::wuchop::size::scale {cfg run} {
+    set s [dict get [spread $cfg] $run]
+    return [expr {abs([dict get $s lo] - 1) >= abs([dict get $s hi] - 1) ? [dict get $s lo] : [dict get $s hi]}]
+}
+
 # hot_factor CFG -- {factor temp run ideal}: how much more every current is at the hottest corner
-# of the core's table than at the nominal one, by hand: all branches mirror the PTAT reference,
-# whose current is VT ln(n)/R1, so the factor is (T_hot/T_nom) R1_nom/R1_hot with R1 at each
-# corner's R corner and temperature-true (the body's TC under the reading that gives the most
-# current), read from the kit (lib/wuchop/kit.tcl: the model files of the corner pairs,
-# build/kit/models); ideal is T_hot/T_nom alone, the factor of a bias whose R held still.
+# of the core's table than at the nominal one (`spread`: its most over the readings); ideal is
+# T_hot/T_nom alone.
 proc ::wuchop::size::hot_factor {cfg} {
     variable nominal
     set c [dict get [core_table] conditions corners]
     set hot $nominal
     dict for {r rc} $c { if {[dict get $rc temp] > [dict get $c $hot temp]} { set hot $r } }
-    set kit [dict get $cfg pdk]
-    set mdir [file join [::wuchop::util::run_dir kit] models]
-    set m [lindex [::wuchop::kit::drawn_resistors] 0]
-    set w [choice ptat r_w]
-    set f 0.0
-    foreach rd [::wuchop::util::dget [dict get $c $hot] tc card] {
-        set r [dict create]
-        foreach run [list $nominal $hot] {
-            set rc [dict get $c $run]
-            set mf [::wuchop::kit::run_models $kit $mdir $rc]
-            dict set r $run [expr {[::wuchop::kit::body_r $mf $m $w 20.0] * [::wuchop::kit::factor [::wuchop::kit::tc $kit $mf $m $rd] [dict get $rc temp]]}]
-        }
-        set ideal [expr {([dict get $c $hot temp] + 273.15) / ([dict get $c $nominal temp] + 273.15)}]
-        set f [expr {max($f, $ideal * [dict get $r $nominal] / [dict get $r $hot])}]
-    }
-    return [list $f [dict get $c $hot temp] $hot $ideal]
+    set s [dict get [spread $cfg] $hot]
+    return [list [dict get $s hi] [dict get $c $hot temp] $hot [dict get $s ideal]]
 }
 
 # ---------------------------------------------------------------------------- closed by simulation
@@ -660,6 +743,8 @@ proc ::wuchop::size::misses {cfg d res} {
     set target [dict get $cfg target.noise]
     set pmt [dict get $cfg target.pm]
     set budget [dict get [chip_facts $cfg] idd]
+    # a raise may use the budget less the design's margin (choice idd)
+    set room [expr {(1 - [choice idd margin]) * $budget}]
     set worstn 0; set wn ""
     set worstpm 1e9; set wp ""
     set lowg 1e9; set wg ""
@@ -679,10 +764,10 @@ proc ::wuchop::size::misses {cfg d res} {
     # a raise of the first stage's current by F: {corrections text-tail}, or no corrections when
     # the most current drawn would pass the budget
     set raise {{f} {
-        upvar hi hi wh wh budget budget
-        if {$hi * $f <= $budget} { return [list [dict create noise $f] [format "the first stage's current raised by %.1f %%" [expr {100 * ($f - 1)}]]] }
-        return [list {} [format "a raise of %.1f %% would put %s at %.2f uA, over the %.2f uA budget: not corrected (the bias's spread)" \
-            [expr {100 * ($f - 1)}] $wh [expr {$hi * $f * 1e6}] [expr {$budget * 1e6}]]]
+        upvar hi hi wh wh room room
+        if {$hi * $f <= $room} { return [list [dict create noise $f] [format "the first stage's current raised by %.1f %%" [expr {100 * ($f - 1)}]]] }
+        return [list {} [format "a raise of %.1f %% would put %s at %.2f uA, over the %.2f uA the budget less its margin allows: not corrected" \
+            [expr {100 * ($f - 1)}] $wh [expr {$hi * $f * 1e6}] [expr {$room * 1e6}]]]
     }}
     if {$worstn > 1.0} {
         lassign [apply $raise [expr {$worstn ** 2 * 1.02}]] c tail
@@ -759,7 +844,8 @@ proc ::wuchop::size::close {cfg cfgpath jobdir tabs r} {
         set d [dict get $r design]
         set cfgk [dict merge $cfg $d]
         set runs [dict keys [dict get [::wuchop::core::conditions] corners]]
-        set res [::wuchop::core::run $cfgk $jobdir $runs [::wuchop::sim::ncpu] size/iter$k]
+        # the power-up is the flow's (`wuchop sim`): no sizing step corrects it
+        set res [::wuchop::core::run $cfgk $jobdir $runs [::wuchop::sim::ncpu] size/iter$k [dict create powerup {}]]
         append log "round $k: simulated ([join [dict keys [flat $res]] { }]):\n[measured_text $res $d]"
         set m [misses $cfg $d $res]
         if {![llength $m]} {
@@ -838,6 +924,17 @@ proc ::wuchop::cli::size {opts} {
     puts "size: design $p; report [file join $jobdir size report.txt]"
     if {$own > $budget} {
         ::wuchop::util::die "size: the sized core and bias draw [::wuchop::schema::fmt [format %.4g $own] A] at $hrun ($hot C) even with a bias that holds (~T), over the budget [::wuchop::schema::fmt $budget A] (the chip's supply_current row)" SIZE
+    }
+    # simulated: the most current any run drew, inside the budget less the margin
+    set room [expr {(1 - [::wuchop::size::choice idd margin]) * $budget}]
+    if {[dict exists $r measured] && $tot > $room && $tot <= $budget} {
+        ::wuchop::util::die "size: the sized core and bias draw [::wuchop::schema::fmt [format %.4g $tot] A] simulated at the hottest corner pair, over [::wuchop::schema::fmt [format %.4g $room] A] (the budget [::wuchop::schema::fmt $budget A] less the [expr {round(100 * [::wuchop::size::choice idd margin])}] % margin of choice idd; design and report written: $p)" SIZE
+    }
+    # the design's hand figure at the hottest pair (every branch ~T/R1) inside the budget less the margin
+    set hand [expr {[::wuchop::size::total_idd [dict get $r parts]] * $hf}]
+    set lim [expr {(1 - [::wuchop::size::choice idd margin]) * $budget}]
+    if {$hand > $lim} {
+        ::wuchop::util::die "size: the sized core and bias draw [::wuchop::schema::fmt [format %.4g $hand] A] at $hrun ($hot C) by hand (x[format %.3f $hf] of tt: the bias's spread), over [::wuchop::schema::fmt [format %.4g $lim] A] (the budget [::wuchop::schema::fmt $budget A] less the [expr {round(100 * [::wuchop::size::choice idd margin])}] % margin; design and report written: $p)" SIZE
     }
     if {[llength $open]} {
         if {[string match NOT* [::wuchop::util::dget $r closing ""]]} {

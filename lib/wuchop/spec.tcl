@@ -186,8 +186,25 @@ proc ::wuchop::spec::conditions_errors {path c} {
         return [list "$path: `conditions {supply V load F corners {...} mc {...} post {...}}` missing"]
     }
     foreach k [dict keys $c] {
-        if {$k ni {supply load corners mc post}} {
-            lappend errs "$path: conditions: unknown key '$k'; expected supply load corners mc post"
+        if {$k ni {supply load corners mc post powerup}} {
+            lappend errs "$path: conditions: unknown key '$k'; expected supply load corners mc post powerup"
+        }
+    }
+    # power-up: the supply ramps (s), the run's length (s) and the settling band (relative)
+    if {[dict exists $c powerup]} {
+        set pu [dict get $c powerup]
+        if {[catch {dict size $pu}] || [lsort [dict keys $pu]] ne {band ramps stop}} {
+            lappend errs "$path: conditions: powerup: expected {ramps {S ...} stop S band X}"
+        } else {
+            set rs [dict get $pu ramps]
+            if {![llength $rs] || [llength [lmap x $rs {expr {[finite $x] && $x > 0 ? [continue] : $x}}]]} {
+                lappend errs "$path: conditions: powerup: ramps '$rs'; expected positive times (s)"
+            } elseif {![finite [dict get $pu stop]] || [dict get $pu stop] <= [tcl::mathfunc::max {*}$rs]} {
+                lappend errs "$path: conditions: powerup: stop '[dict get $pu stop]'; expected a time (s) after the longest ramp"
+            }
+            if {![finite [dict get $pu band]] || [dict get $pu band] <= 0 || [dict get $pu band] > 0.1} {
+                lappend errs "$path: conditions: powerup: band '[dict get $pu band]'; expected a fraction in (0, 0.1]"
+            }
         }
     }
     foreach k {supply load} {
@@ -403,6 +420,10 @@ proc ::wuchop::spec::stale {res run cfg jobdir cond} {
         if {[::wuchop::util::dget $res $rk ""] ne $w} {
             return "ran with $k '[::wuchop::util::dget $res $rk none]', the table declares '[expr {$w eq "" ? "none" : $w}]'"
         }
+    }
+    # the power-up the run made (the table's, unless planted)
+    if {[dict exists $cond powerup] && [dict exists $res powerup] && [dict get $res powerup] ne [dict get $cond powerup]} {
+        return "its power-up ran {[dict get $res powerup]}, the table declares {[dict get $cond powerup]}"
     }
     if {$run eq "post"} {
         foreach k {netlist netlist_sha mag mag_sha} {

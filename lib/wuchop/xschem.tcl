@@ -25,6 +25,7 @@ namespace eval ::wuchop::xschem {
         nfet_lvt {sym sky130_fd_pr/nfet_01v8_lvt.sym model nfet_01v8_lvt pins {D D G G S S B B} size {W L nf} mult mult row 1}
         pfet_lvt {sym sky130_fd_pr/pfet_01v8_lvt.sym model pfet_01v8_lvt pins {D D G G S S B B} size {W L nf} mult mult row 0}
         res      {sym sky130_fd_pr/res_xhigh_po.sym  model res_xhigh_po  pins {P P M M B B} size {W L} mult mult row 2}
+        res_hp   {sym sky130_fd_pr/res_high_po.sym   model res_high_po   pins {P P M M B B} size {W L} mult mult row 2}
         mim      {sym sky130_fd_pr/cap_mim_m3_1.sym  model cap_mim_m3_1  pins {c0 c0 c1 c1} size {W L} mult MF row 3}
         pnp      {sym sky130_fd_pr/pnp_05v5.sym      model {pnp_05v5_W3p40L3p40 pnp_05v5_W0p68L0p68}
                   pins {C collector B base E emitter} size {} mult m row 4}

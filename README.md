@@ -14,9 +14,11 @@ corners and over temperature) and the brief's own table for the ecg-lead CCIA, w
 not measured yet and stand in the unmet list. The corners are the silicon's (`make kitcheck`,
 below): the extreme corners are corner pairs that move the kit's resistors and MiM with the MOS,
 and every run applies the `res_xhigh_po` body's temperature coefficient and thermal noise, which
-ngspice drops. Held there, the PTAT bias misses four of the core's rows (gm1 at both pairs, gm1
-over temperature, the noise at the cold pair, the supply at the hot pair): they stand in the
-unmet list for the bias re-design (issue 16). The ripple model (brief requirement 1) is code,
+ngspice drops. The PTAT bias holds there (issue 16): R1 is `res_high_po`, whose own TC gives the
+current the ~T^0.85 a moderate-inversion gm wants (gm1 within 1.0 % over -40..85 C), the sizer
+designs every corner pair for the bias's real spread (T/R1 with R1's corner and TC, from the kit),
+and a start-up that fires once; every core row passes at tt and both pairs, with the bias's own
+loop stability and the power-up from 0 V at four supply ramps as rows. The ripple model (brief requirement 1) is code,
 `wuchop ripple`, proven against ngspice on a linear macromodel over the brief's three sweeps.
 Later issues widen this: the choppers and the whole CCIA, its layout, the hand-over views.
 
@@ -43,7 +45,7 @@ miss:
 | `make check` | reads `configs/ecg-lead.cfg` against the schema | any bad key, unit or value: error naming the file, the key and what was expected |
 | `make kitcheck` | kit truth: every kit resistor the design draws, as a lone strip at -40, 27 and 85 C, as the flow simulates it (temperature-true) against the TC its model card declares, at each corner pair and both TC readings (`build/<run>/kit/check.txt`) | R off its card by more than 0.5 %, the added body noise off 4kTR by more than 1 % |
 | `make gmid` | the gm/ID tables: one ngspice process (one model load) per kit section and temperature, `make -j` up to `nproc` at once; each table checked by single devices sized from it | a table promise off by more than 5 % |
-| `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corner pairs, temperature-true | a target missed that `spec/unmet.txt` does not hold at that run; the design's own currents over the budget at the hottest corner even with a bias that holds |
+| `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corner pairs, temperature-true | a target missed that `spec/unmet.txt` does not hold at that run; the supply at the hottest pair, by hand (x the bias's spread) or simulated, past the budget less its 10 % margin |
 | `make sch` | writes `ota1.sch` from the sized design; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as sized |
 | `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, the cold pair ss + high R/C at -40 C, the hot pair ff + low R/C at 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42); the core with its PTAT bias at the corner pairs of `spec/core.tcl`, each at both TC readings | a configuration whose supply, load or MC count and seed differ from the table's conditions |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
@@ -88,12 +90,14 @@ corners with their kit sections and temperature, the MC's section, count and see
 A corner is a **corner pair**: its MOS section (`section`), its R and C corners (`res`, `cap`:
 nom, low or high, the kit's `parameters_res_<R>` and `parameters_cap_<C>` files), its temperature,
 the TC readings its results are held at (`tc`, below) and why it is the block's worst case
-(`why`). `wuchop sim` takes its corners from there, refuses a configuration whose supply, load or
-MC count and seed differ, and tests read back from the decks that ran what they actually loaded
-(the fet, res and cap parameter files of the model file, the temperature, the TC reading and every
-body factor the deck set, supply, load, Cin, the MC's count and seed), and catch planted decks
-that ran otherwise (nominal resistors at an extreme corner, the TC left out or swapped, a strip
-not made temperature-true).
+(`why`); the core's table also declares its power-up (`powerup`: the supply ramps, the run's
+length and the settling band). `wuchop sim` takes its corners from there, refuses a configuration
+whose supply, load or MC count and seed differ, and tests read back from the decks that ran what
+they actually loaded (the fet, res and cap parameter files of the model file, the temperature, the
+TC reading and every body factor the deck set, supply, load, Cin, the MC's count and seed, the
+power-up's ramps, length and start from 0 V), and catch planted decks that ran otherwise (nominal
+resistors at an extreme corner, the TC left out or swapped, a strip not made temperature-true, a
+power-up ramp or length changed, a power-up from the `.op` instead of 0 V).
 
 The statuses:
 
@@ -108,11 +112,9 @@ The statuses:
 `spec/unmet.txt` is the one list of rows not yet met, `TABLE/ROW reason` (or `TABLE/ROW@RUN,RUN
 reason`: the entry holds those runs only, and the row failing at another run fails), and CI prints
 it. Today it holds every ecg-lead row, because the chopped CCIA (issue 8) and its layout (issue 9)
-do not exist yet, and four core rows at the runs where the temperature-true corner pairs make the
-PTAT bias miss (`core/gm1@ss,ff`, `core/gm1_drift@tt`, `core/noise@ss`,
-`core/supply_current@ff`, each with its measured figures; for issue 16). A listed row that is
+do not exist yet; no core or ota1 row is listed (issue 16 took the four bias rows out). A listed row that is
 measured and passes at every run its entry names is reported as "met, remove it from the list",
-and the run fails until it is removed. No ota1 row is listed: all are met.
+and the run fails until it is removed.
 
 **The noise row.** The brief asks for the 10 Hz input noise "from .noise with the choppers held
 static". The header of `spec/ecg-lead.tcl` derives how: the output chopper multiplies the
@@ -122,7 +124,8 @@ static spectrum. The weights add to 1. The pair's 1/f noise leaves the band, and
 static density around fchop times a folding factor between 0.85 and 1. `lib/wuchop/noise.tcl`
 computes this, and `tests/test_noise.tcl` holds it on spectra with known answers (white, 1/f plus
 white against the zeta(3) closed form, a step spectrum). The sizer designs for the static density
-at fchop (`target.noise`, 60 nV/rtHz for ecg-lead), the conservative side of the folding.
+at fchop (`target.noise`, 65 nV/rtHz for ecg-lead at every corner pair: 65 % of the brief's row,
+re-budgeted from 60 % in issue 16, see the configuration), the conservative side of the folding.
 
 ### ecg-lead CCIA (the brief's rows): all unmet today
 
@@ -143,67 +146,63 @@ The runs are the corner pairs of `spec/core.tcl`, each temperature-true at both 
 table's value is the worse of the two): tt 27 C; ss MOS with high R and high C at -40 C (the least
 current, gm1 and bandwidth); ff MOS with low R and low C at 85 C (the most current, the least
 phase margin). CL is 4.5 pF on each output and the bias is the PTAT reference itself; tt measures
-gm1 again at -40 and 85 C for the drift row. Four rows miss at the pairs and stand in the unmet
-list (the bias re-design, issue 16).
+gm1 again at -40 and 85 C for the drift row. Every row passes at every pair.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gm1 (uS) | ngspice | tt, ss, ff | 27.04 (@sized.gm1) | 21.68 | - | 29.07 | 35.11 (@sized.gm1_max) | 38.84 | Unmet |
-| gm1_drift (%) | ngspice | tt | - | 17.72 | - | 17.72 | 5 | 17.72 | Unmet |
-| gm2 (uS) | ngspice | tt, ss, ff | 1.592 (@sized.gm2) | 2.545 | - | 3.321 | - | 3.972 | Pass |
-| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.75 | - | 89.31 | - | 89.51 | Pass |
-| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 62.53 | - | 73.4 | - | 78.01 | Pass |
-| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 59.56 | - | 60.77 | - | 60.77 | Pass |
-| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 53.14 | - | 57.57 | 60 (@target.noise) | 63.55 | Unmet |
-| supply_current (uA) | ngspice | tt, ss, ff | - | 3.848 | - | 6.303 | 8 (@sized.idd) | 10.07 | Unmet |
-| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 67.36 | - | 126.4 | - | 155.9 | Pass |
-| out_cm (mV) | ngspice | tt, ss, ff | - | 0.729 | - | 8.985 | abs 50 | 16.34 | Pass |
-| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 986.1 | - | 1497 | - | 2158 | Miss (stretch) |
+| gm1 (uS) | ngspice | tt, ss, ff | 20.81 (@sized.gm1) | 24.22 | - | 25.08 | 30.7 (@sized.gm1_max) | 27.15 | Pass |
+| gm1_drift (%) | ngspice | tt | - | 1.006 | - | 1.006 | 5 | 1.006 | Pass |
+| gm2 (uS) | ngspice | tt, ss, ff | 1.771 (@sized.gm2) | 1.824 | - | 2.038 | - | 2.249 | Pass |
+| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.66 | - | 90.13 | - | 91.44 | Pass |
+| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 62.91 | - | 88.99 | - | 108.4 | Pass |
+| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 59.76 | - | 60.66 | - | 60.66 | Pass |
+| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 59.57 | - | 63.73 | 65 (@target.noise) | 64.4 | Pass |
+| supply_current (uA) | ngspice | tt, ss, ff | - | 3.575 | - | 4.79 | 8 (@sized.idd) | 6.149 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 131.4 | - | 142.7 | - | 145.6 | Pass |
+| out_cm (mV) | ngspice | tt, ss, ff | - | -1.855 | - | 5.956 | abs 50 | 13.42 | Pass |
+| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1209 | - | 1459 | - | 1821 | Pass |
+| bias_pm (deg) | ngspice | tt, ss, ff | 60 | 80.74 | - | 81.61 | - | 82.35 | Pass |
+| powerup (us) | ngspice | tt, ss, ff | - | 139.8 | - | 219.8 | 500 | 361.8 | Pass |
 
-Before and after, the previous release's design (tail 14 fingers, Cm 23 units), as it was signed
-off (MOS corners with nominal R and C, the TC dropped) and simulated now at the corner pairs,
-temperature-true (the worse reading):
+Before and after issue 16, temperature-true at the pairs (the worse reading):
 
-| figure | tt before / now | ss before (-40 C) / cold pair now | ff before (85 C) / hot pair now | limit |
+| figure | tt before / now | cold pair before / now | hot pair before / now | limit |
 |---|---|---|---|---|
-| gm1 (uS) | 31.14 / 31.23 | 31.27 / 23.34 | 31.54 / 41.60 | 28.26 .. 37.73 |
-| gm1 over -40..85 C (%) | 2.88 / 17.48 (card; ref 11.28) | - | - | 5 |
-| noise at fchop (nV/rtHz) | 55.3 / 55.6 | 50.2 / 61.4 | 58.6 / 51.4 | 60 |
-| supply current (uA) | 6.51 / 6.55 | 5.05 / 3.99 | 7.81 / 10.46 | 8 |
-| CMFB phase margin (deg) | 73.1 / 72.8 | 68.2 / 77.9 | 77.1 / 61.4 | 60 |
-
-The sizer now sees the hot pair over the budget, so it no longer raises the first stage's
-current for the noise (its first round's design stands: tail 13 fingers, Cm 22 units) and leaves
-the four rows to the bias (the table above).
+| gm1 (uS) | 29.07 / 25.08 | 21.68 / 24.22 (the need 27.04 / 20.81) | 38.84 / 27.15 | need .. 1.25 x sized |
+| gm1 over -40..85 C (%) | 17.7 (card; ref 11.4) / 1.01 | - | - | 5 |
+| noise at fchop (nV/rtHz) | 57.6 / 63.7 | 63.5 / 59.6 | 53.1 / 64.4 | 60 before, 65 now |
+| supply current (uA) | 6.30 / 4.79 | 3.85 / 3.58 | 10.07 / 6.15 (23 % margin) | 8 |
+| bias loop PM (deg) | 46.2 / 81.6 | - / 82.4 | 48.0 / 80.7 | 60 |
+| power-up, 1 us ramp | relaxes (never settles) / 220 us | - / 362 us | - / 140 us | 500 us |
 
 ### ota1 (sub-block), ecg-lead, 1.8 V
 
 The runs are tt 27 C, ss -40 C and ff 85 C (the same corner pairs as the core's: ota1 has no kit
 resistor or capacitor, so its R/C corners change nothing), a 40-run MC (`tt_mm`, seed 42), and
-post-layout at tt with extracted C. The sizes are the sizer's (the pair 12 x 8 um / 4 um, the
-tail 13 fingers of the bias diode's 1 um / 2 um finger); the supply current row follows the
-sized tail.
+post-layout at tt with extracted C. The sizes are the sizer's (the pair 8 x 8 um / 4 um, the
+tail 23 fingers of the bias diode's 1 um / 2 um finger, ibias 0.5 uA); the supply current row
+follows the sized tail.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_current (uA) | ngspice | tt, ss, ff, post | 3.825 (@sized.ota1_idd_min) | 4.218 | - | 4.222 | 4.675 (@sized.ota1_idd_max) | 4.228 | Pass |
-| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.69 | - | 54.05 | - | 55.36 | Pass |
-| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.644 | - | 1.872 | - | 2.309 | Pass |
-| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 536.3 | - | 615.6 | 830 | 663.7 | Pass |
-| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 75.78 | - | 88.97 | 120 | 98.25 | Pass |
-| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 39.91 | - | 49.72 | 67 | 57.91 | Pass |
-| offset (uV) | ngspice | tt, ss, ff, post | - | -4.053 | - | -2.827 | abs 50 | -1.815 | Pass |
-| offset_mean (uV) | ngspice | mc | - | 137.4 | - | - | abs 290 | 137.4 | Pass |
-| offset_sigma (uV) | ngspice | mc | - | 434.6 | - | - | 750 | 434.6 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 260.4 | - | 352.9 | - | 370.3 | Pass |
+| supply_current (uA) | ngspice | tt, ss, ff, post | 3.038 (@sized.ota1_idd_min) | 3.343 | - | 3.351 | 3.712 (@sized.ota1_idd_max) | 3.362 | Pass |
+| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.71 | - | 53.92 | - | 55.1 | Pass |
+| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.462 | - | 1.668 | - | 2.05 | Pass |
+| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 596 | - | 683.1 | 830 | 739.3 | Pass |
+| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 83 | - | 97.31 | 120 | 107.9 | Pass |
+| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 43.92 | - | 54.72 | 67 | 63.97 | Pass |
+| offset (uV) | ngspice | tt, ss, ff, post | - | -4.262 | - | -2.527 | abs 50 | -1.282 | Pass |
+| offset_mean (uV) | ngspice | mc | - | 167.2 | - | - | abs 290 | 167.2 | Pass |
+| offset_sigma (uV) | ngspice | mc | - | 516.7 | - | - | 750 | 516.7 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 276.1 | - | 368.6 | - | 398.8 | Pass |
 
 Layout results (ota1 with the sized devices):
 - DRC: 0 errors on `drc(full)`.
 - LVS: "Circuits match uniquely", with no property errors; the finger check finds every device
   with its sized fingers.
 - Size: 169.4 x 27.8 um (4716 um2).
-- Input balance after extraction: C(inp) 67.04 fF and C(inn) 66.94 fF, a mismatch of 0.10 fF
-  (0.15 %) against a 1.68 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
+- Input balance after extraction: C(inp) 54.72 fF and C(inn) 54.58 fF, a mismatch of 0.14 fF
+  (0.25 %) against a 1.37 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
 
 Each limit has a one-line hand-analysis reason in its table.
 
@@ -213,8 +212,8 @@ Each limit has a one-line hand-analysis reason in its table.
 
 The sizer turns the configuration's targets into every device of the two-stage Miller core and
 its PTAT bias, and the capacitors the CCIA will need. Its inputs:
-- the configuration: `target.gain` (40 dB), `target.noise` (60 nV/rtHz, the static input density
-  at fchop with the noise gain, the conservative side of the chopper folding), `target.bw`
+- the configuration: `target.gain` (40 dB), `target.noise` (65 nV/rtHz, the static input density
+  at fchop with the noise gain at every corner pair, the conservative side of the chopper folding), `target.bw`
   (1.5 kHz), `target.pm` (60 deg, both loops), and `vcm`, `vocm`, `fchop`;
 - the chip's tables: the load CL (4.5 pF) and the supply budget (the `supply_current` row, 8 uA) of
   `spec/ecg-lead.tcl`, the static 10 Hz noise limit of the first stage (`ota1/noise_10`);
@@ -231,60 +230,66 @@ it naming both files. The chain (its comments are in `lib/wuchop/size.tcl`):
    gm/ID and L a device's gate-referred density scales as 1/ID, so ID1 follows in closed form
    from the table's one-finger density and current. The pair's L is the shortest length whose 1/f
    corner is below fchop/2 and whose static 10 Hz noise meets `ota1/noise_10`; the loads are
-   long (20 um) and in strong inversion. The current is then checked at ss -40 C and ff 85 C
-   with the PTAT's current there (I ~ T) and raised until the worst corner meets the target.
+   long (20 um) and in strong inversion. The gm1 this needs at tt is `sized.gm1`, the core's gm1
+   row's minimum at every pair. The current is then checked at each corner pair with the bias's
+   current there (`spread`: (T/T_tt) R1(tt)/R1(pair, T), R1 at the pair's R corner and TC, read
+   from the kit: x0.726 at the cold pair, x1.309 at the hot one) and raised until every pair
+   meets both the noise target and that gm1.
 2. **Bias:** the tail mirrors the bias diode (same 1 um finger: a 1 um pfet finger carries twice
-   the current per um of a 4 um one), ibias = 1 uA from the PTAT; fingers rounded up (the pair's
-   to an even count).
+   the current per um of a 4 um one), ibias = 0.5 uA from the PTAT (every branch but the tail is
+   a multiple of its eighth: at 1 uA the overhead alone, 3 uA, left no room for the tail under the
+   hot pair's budget); fingers rounded up (the pair's to a multiple of 4).
 3. **Gain -> Cin/Cfb** = 100:1 units of one MiM square, the smallest with Cin >= Cp/(NG - 1 - 1/G),
    NG = 1.1.
 4. **Bandwidth -> Cm** = beta gm1/(2 pi BW) in 25 um MiM units; tau/Tcp = fchop/(pi BW) follows.
 5. **Phase margin -> gm2.** Both loops are one integrator G/(s Cm) with the output pole gm2/CL':
    the differential loop (G = beta gm1, beta ~ 1/110) sits at ~89 deg; the common-mode loop (the
    CMFB drives a quarter of the first-stage loads, G_cm from the table's gm's of the CMFB chain,
-   no 1/beta) is the one that sets gm2. With Rm drawn for 1/gm2 at tt, the zero of the fixed Rm
-   adds or costs atan(2 pi fc Cm (Rm - 1/gm2)) at the other corners (-4.7 deg at ss); the second
-   stage takes the least current for which every corner keeps the target + 2 deg.
-6. **Rm = 1/gm2** as `res_xhigh_po` segments; the ripple model (`lib/wuchop/ripple.tcl`) predicts the
-   ripple at a 1 mV offset with this Rm and with Rm x 4 (the brief's planted fault).
-7. **PTAT:** I = VT ln 8 / R1 per branch (ibias/8), R1 on `res_xhigh_po`.
-8. **Supply current** against the budget at the hottest corner: every branch mirrors the PTAT,
-   whose current is VT ln 8 / R1. With a bias that holds (R1 still) all currents at 85 C are
-   (358/300) = 1.19x those at 27 C: the design's own currents, a hard gate. Temperature-true at
-   the hot pair, R1 is also at its low corner (sheet 1700 against 2000 ohm/sq) and lower by its
-   TC (x0.8705/0.9951 with the card's -2.32e-3 at that sheet), read from the kit: 1.605x by hand
-   (10.03 uA), 10.07 uA simulated.
+   no 1/beta) is the one that sets gm2. Rm (`res_xhigh_po`) moves with its own R corner and TC
+   while gm2 follows the bias: Rm is drawn so that at no pair it falls below 1/gm2 (the hot pair,
+   R low and 85 C), so its zero leads everywhere, atan(2 pi fc Cm (Rm - 1/gm2)) >= 0; nb, the CMFB
+   tails and its Z branch take as many bias units as keep nb's diode, at the loads' density, at
+   least the kit's 0.42 um wide; the second stage takes the least current for which every pair
+   keeps the target + 2 deg.
+6. **Rm** as `res_xhigh_po` segments (+21 % over 1/gm2 at tt, equal at the hot pair); the ripple
+   model (`lib/wuchop/ripple.tcl`) predicts the ripple at a 1 mV offset with this Rm and with Rm x 4
+   (the brief's planted fault).
+7. **PTAT:** I = VT ln 8 / R1 per branch (ibias/8), R1 on `res_high_po` 0.35 um wide (below).
+8. **Supply current** against the budget at the hottest pair: every branch mirrors the PTAT, whose
+   current there is the spread's x1.309 of tt's (x1.193 from T alone). The design holds a 10 %
+   margin under the budget by hand (`choice idd`), a hard gate, and again on the simulated
+   figure.
 
 Then the sizer **closes the design by simulation**: it simulates the sized core with its PTAT bias at
 the corner pairs, temperature-true at both TC readings (the core's benches, below), holds gm1,
 gm2, both phase margins, the noise, the supply current and the PTAT's current against the
 targets, and re-sizes with the corrections what it measured gives (more current for noise, more
-gm2 for phase margin, R1 for the bias current), at most 3 rounds. A current raise is made only
-when the most current any run draws, raised as much, stays in the budget; a round whose misses
-have no correction ends the loop. A miss then stands only where `spec/unmet.txt` holds its row at
+gm2 for phase margin, R1 for the bias current), at most 3 rounds. A current raise applies to the
+current as built (the rounded tail) and is made only when the most current any run draws, raised
+as much, stays in the budget less its margin; a round whose misses have no correction ends the
+loop. The closing rounds run no power-up (no sizing step corrects it; `wuchop sim` runs it). A miss then stands only where `spec/unmet.txt` holds its row at
 that run (the report says which); any other fails the step, naming it.
 
-**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; one round: the cold pair misses the noise
-target, 63.5 against 60 nV/rtHz, and the hot pair the budget, 10.07 against 8 uA; the +14 % of
-current the noise would need puts the hot pair at 11.5 uA, so the sizer makes no correction and
-both misses stand in the unmet list):
+**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; closed in three rounds: R1 trimmed by
++2.2 % for the PTAT's 511 nA, then the tail raised one finger for the hot pair's noise, 65.6
+against 65 nV/rtHz):
 
 | device | role | sized |
 |---|---|---|
-| M1, M2 | input pair, pfet | 12 x 8 um / 4 um (a multiple of 4: ABBA), 1.625 uA each; gm1 29.1 uS at tt (needed 27.0) |
+| M1, M2 | input pair, pfet | 8 x 8 um / 4 um (a multiple of 4: ABBA), 1.44 uA each; gm1 25.1 uS at tt (needed 20.8) |
 | M3, M4 (+C) | first-stage loads, nfet | 4 x 1 um / 20 um each, one finger of four on the CMFB |
-| MT, MB | tail, bias diode | 13 and 4 fingers of 1 um / 2 um: 3.25 uA from ibias 1 uA |
-| M5, M6 / M7, M8 | second stage nfet / pfet source | 1 x 1 um / 8 um / 1 x 1 um / 2 um, 0.25 uA a side; gm2 3.3 uS |
-| CM1, CM2 | Miller capacitor | 22 MiM units of 25 um: 27.8 pF a side |
-| RM1, RM2 | nulling resistor | 2 x `res_xhigh_po` 0.35 x 20.66 um = 304.3 kohm = 1/gm2 (-0.01 %) |
-| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 9 um MiM square: 16.74 pF, 167.4 fF (Cp 1.42 pF: noise gain 1.095) |
-| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.615 um / 20 um |
-| PTAT | delta-VBE reference | pnp 1:8, R1 4 x 0.69 x 34.44 um = 434.6 kohm, branches 125 nA, lvt pair 4 x 10 um / 2 um |
+| MT, MB | tail, bias diode | 23 and 4 fingers of 1 um / 2 um: 2.875 uA from ibias 0.5 uA |
+| M5, M6 / M7, M8 | second stage nfet / pfet source | 1 x 1 um / 8 um / 1 x 1 um / 2 um, 0.125 uA a side; gm2 2.04 uS |
+| CM1, CM2 | Miller capacitor | 19 MiM units of 25 um: 24.0 pF a side |
+| RM1, RM2 | nulling resistor | 3 x `res_xhigh_po` 0.35 x 27.005 um = 596.9 kohm (1/gm2 at the hot pair) |
+| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 7.5 um MiM square: 11.7 pF, 117 fF (Cp 0.98 pF: noise gain 1.094) |
+| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.695 um / 20 um at 0.25 uA |
+| PTAT | delta-VBE reference | pnp 1:8, R1 22 x `res_high_po` 0.35 x 39.22 um = 879.7 kohm, branches 62.5 nA, lvt pair 4 x 10 um / 2 um, CC 30 um MiM, start-up MSU/MSD/MS1/MSX/MXD/MS3 + CX |
 
-Supply current at tt 6.25 uA by the sizer's sum (6.30 simulated); at the hot pair 7.46 uA with a
-bias that holds, 10.03 uA temperature-true by hand and 10.07 uA simulated, against 8 uA. The
-ripple model predicts, at a 1 mV offset, a triangular ripple of 46.7 mV peak to peak, and 72.1 mV
-(+54 %) with Rm x 4: the brief's planted fault clears the 20 % ripple row by a wide margin.
+Supply current at tt 4.72 uA by the sizer's sum (4.79 simulated); at the hot pair 6.18 uA by hand
+(x1.309) and 6.15 uA simulated, 23 % under the 8 uA budget. The ripple model predicts, at a 1 mV
+offset, a triangular ripple of 48.7 mV peak to peak, and 87.5 mV (+80 %) with Rm x 4: the brief's
+planted fault clears the 20 % ripple row by a wide margin.
 
 **The core** (`lib/wuchop/core.tcl`, the cells' device lists; xschem schematics `core.sch`,
 `ptat.sch` written by the generic cell writer of `lib/wuchop/xschem.tcl`): fully differential,
@@ -297,15 +302,35 @@ one loop that the same Cm compensates. A loop per stage would need a reference f
 error moves the second stage's current (and gm2, and Rm gm2) exponentially, a second CMFB
 amplifier and capacitance on node 1.
 
-**The bias** (`ptat`): two pnp_05v5 (1 and 8 units) fed by equal pfet sources, an lvt-nfet
-amplifier that forces their emitter nodes equal (its inputs sit at VBE, where a pfet pair has no
-headroom at ss -40 C), a MiM at its output, an output mirror that sinks ibias out of the core's
-bias diode, a start-up (a weak pull-up gated by vb pulls the amplifier's output down until current
-flows) and three off nfets that keep `res_xhigh_po`'s voltage coefficient away from a spurious
--10 kV solution. With R1 held still (ngspice's own res_xhigh_po, its TC dropped) gm1 of the
-moderate-inversion pair moved 2.9 % over -40..85 C; temperature-true R1's TC adds to the PTAT's
-T and gm1 moves 17.7 % (24.4 / 29.1 / 34.3 uS at -40 / 27 / 85 C with the card's TC; 11.4 % with
-the libs.ref reading): the bias re-design is issue 16.
+**The bias** (`ptat`, issue 16): two pnp_05v5 (1 and 8 units) fed by equal pfet sources (4 um /
+10 um), an lvt-nfet amplifier that forces their emitter nodes equal (its inputs sit at VBE, 0.48 V
+at ff 85 C, where a pfet pair has no headroom; its tail half a branch, mirrored from the output
+diode), CC (a 30 um MiM, 1.85 pF) at its output as the loop's dominant pole, and an output mirror
+that sinks ibias = 8 branches out of the core's bias diode.
+- **R1 in `res_high_po`.** The current is VT ln 8/R1; the pair in moderate inversion (gm/ID 17)
+  wants ID ~ T^0.85 for a flat gm, that is R1 ~ T^0.15, +5e-4/K near 300 K: `res_high_po`'s own
+  body TC (+0.514e-3, tnom 30 C, which ngspice applies itself; the libs.ref model declares the
+  same) gives it. `res_xhigh_po` (-2.47e-3 with the card's TC, -1.47e-3 with the ref's) doubled
+  the PTAT's T instead: gm1 moved 17.7 %. Measured now: 1.0 % over -40..85 C (24.28 / 24.05 /
+  23.94 uS at round two's tt), both readings (R1 has one; Rm's changes nothing here).
+- **The spread.** R1 still moves with its process corner (sheet 325 +45/-48 ohm/sq): the bias
+  current at the cold pair is x0.726 of tt's and at the hot pair x1.309 by hand (the kit's
+  values, step 1), which the sizer designs for: gm1 at the cold pair 24.2 uS above the 20.8 the
+  noise needs, the supply at the hot pair 6.15 uA, 23 % under the budget.
+- **A start-up that fires once.** At power-up CX (a 7 um MiM) holds node x low, so MSU (gate x)
+  lifts vs through the diode MSD; MS1 (gate vs) pulls the amplifier's output down with a ratioed
+  ~0.1 uA (not a rail-to-rail kick), and MXD (gate vs) keeps x low. As the branch current comes,
+  MSX (a 2x copy of a branch, gate vg) lifts x: MSU turns off and MS3 (gate vn) pulls vs to 0.
+  At the operating point MSU, MS1 and MXD sit at VGS 0 (their currents pA), and only MXD, gated
+  by the vs that MS3 holds at 0, could pull x down again. The issue-15 cell relaxed: an unlimited
+  kick (vg slammed to 0.25 V, 4 uA a branch), an amplifier whose tail grows with the overload and
+  slews the current past zero, and a start-up released only by a ratio fight (27.9 nA static)
+  that re-armed whenever the current sagged.
+- **Its loop** (a negative path through R1 and Q2, a positive one through Q1): Middlebrook double
+  injection at the amplifier's output (`::wuchop::core::ptat_break`, put into the bench's copy of
+  the netlist only) gives 81.6 / 82.4 / 80.7 deg at tt / ss / ff, crossover 19-29 kHz; current
+  injection alone reads within 0.4 deg, and a 0.1 nA current step shows no overshoot (PM >= 76 deg
+  by the second-order relation). The issue-15 cell had 46-48 deg.
 
 **The core's benches** (`lib/wuchop/corebench.tcl`, one ngspice process a corner): the core and the
 PTAT in the closed loop they will serve (Cin and Cfb of the sized design as ideal bench
@@ -320,8 +345,22 @@ by the rise time of a step; gm1 over temperature by `.op` and `.ac` at -40, 27 a
 (`option temp`, after the body factor of that temperature: `alterparam` and `reset`). Each corner
 pair runs once for each TC reading, on temperature-true copies of the netlists in its own folder
 (`build/<run>/sim/core-<pair>.<reading>/`); the `.noise` also reports the bodies' 4kTR share of
-the output noise power at fchop: Rm 1.4 % at tt (0.7-2.7 % over the pairs), R1 nil (the PTAT's
-noise is common mode at the core's differential output).
+the output noise power at fchop: Rm 2.2 % at tt (1.3-3.1 % over the pairs).
+
+**The power-up** (`::wuchop::corebench::powerup_deck`, its own process beside each core deck,
+`core-<pair>.<reading>.pu/`): core + PTAT from 0 V (`uic`), the supply, vocm and the input common
+mode ramped in 1 us, 10 us, 100 us and 1 ms (one copy of the circuit a ramp, one transient, 3 ms),
+Cin, Cfb and CL as in the closed loop, the inputs' DC path a 300 kohm bench resistor to the ramped
+common mode (the CCIA's pseudo-resistors take seconds). The figure is the slowest copy's time,
+after its ramp ended, from which the supply current stays within 1 % of the `.op` value to the
+end; a copy that never settles, whose nodes leave the rails by more than a junction's drop (0.6
+V: a spurious solution), or whose start-up kick still carries over 1 % of a branch at the `.op`,
+counts the whole run. Gear at reltol 1e-4: at the default 1e-3, and at any time step down to 0.2
+us, gear's error control stepped over the issue-15 PTAT's relaxation and damped it away (settled
+in 70 us), where reltol 1e-4 (or trtol 1) shows it firing at 4..83 uA to the end. The second
+measurement runs the same ramps at half the time step with trtol 1. Measured: 220 / 362 / 140 us
+at tt / ss / ff (the PTAT itself, its output current, settles in 37 / 62 / 32 us; then the core
+slews its Miller capacitors on the second stage's 125 nA), against 500 us.
 
 ## Kit truth: `make kitcheck` (`wuchop kitcheck`, `lib/wuchop/kit.tcl`)
 
@@ -329,7 +368,7 @@ The corners are the silicon's, not the simulator's. Two things the kit's ngspice
 are put back in the benches (never in `$PDK_ROOT`), and a check holds them.
 
 **The resistor's temperature coefficient and noise.** The body of `sky130_fd_pr__res_xhigh_po`
-(R1 of the PTAT, Rm) is a voltage-dependent expression resistor in the combined library; ngspice
+(Rm; R1 of the PTAT until issue 16) is a voltage-dependent expression resistor in the combined library; ngspice
 runs it as a behavioural source, which drops its `.model resbody` card's TC and its thermal noise
 (only the ~90 ohm heads keep theirs). A lone 0.69 x 40 um strip in ngspice alone: 126,175 /
 126,180 / 126,167 ohm at -40 / 27 / 85 C. Every simulated netlist is made temperature-true
@@ -349,6 +388,14 @@ libs.ref model (what `libs.tech/ngspice` loads), tc1 -1.47e-3, tc2 2.7e-6 on its
 Both are read from the kit's files, not typed. Every core run is simulated at both, and every row
 is held at the worse of the two.
 
+`sky130_fd_pr__res_high_po` (R1 of the PTAT since issue 16) is the other kind (`kind native` in
+`::wuchop::kit::resistors`): its body and head are plain model resistors (rsh l/w), whose card's
+TC (+0.514e-3, tc2 1.22e-6, tnom 30 C) and 4kTR ngspice applies itself; its libs.ref card names
+the same values (`tc1rpolybody`, set in `libs.tech/ngspice`). The benches leave it as drawn, and
+the kit check holds ngspice's run to the card (heads + body x the card's factor, from the kit's
+own rsh and the strip's weff and leff): a lone 0.35 x 40 um strip is 39,619 / 40,761 / 42,104 ohm
+at -40 / 27 / 85 C, as the card says to 1e-6.
+
 **Corner pairs.** The combined library's tt/ss/ff/sf/fs sections load nominal R and C; only
 ll/hh/hl/lh move them, with tt MOS. A corner pair is a MOS section with the R and C corners of
 another: its model file (`build/<run>/models/<section>+r<R>+c<C>.spice`) is the MOS section's
@@ -362,13 +409,13 @@ file the kit's own. The spec tables declare the pairs with their reasons:
 | ff | ff | low (1700 ohm/sq) | low (MiM 1.78 fF/um2, -95 nm a side) | 85 C | the most current, the least phase margin: R1 low and lower still hot, Cm low |
 
 **The kit check** runs with the tables (`make gmid` depends on it): for every kit resistor the
-cell writer can draw (today `res_xhigh_po`), lone strips of each width the gm/ID tables measure
-(0.35, 0.69, 1.41 um) at 10 and 40 um, at each corner pair and each reading, as the flow simulates
-them (the same netlist transform, `.param` at 27 C and `alterparam` at -40 and 85 C), against
-the kit alone and the card. It fails when a strip is off its reading's R by more than 0.5 % or its
-noise off 4kTR by more than 1 %. Measured: 108 rows (6 strips, 3 temperatures, 3 pairs, 2
-readings), worst R error 0.0007 %, worst noise error 0.08 %. The 0.69 x 40 um strip at the
-nominal pair:
+cell writer can draw (`res_xhigh_po`, `res_high_po`), lone strips of each width the gm/ID tables
+measure (0.35, 0.69, 1.41 um; 0.35, 0.69 um) at 10 and 40 um, at each corner pair and each
+reading, as the flow simulates them (the same netlist transform, `.param` at 27 C and
+`alterparam` at -40 and 85 C), against the kit alone and the card. It fails when a strip is off
+its reading's R by more than 0.5 % or its noise off 4kTR by more than 1 %. Measured: 180 rows (10
+strips, 3 temperatures, 3 pairs, 2 readings), worst R error 0.0007 %, worst noise error 0.08 %.
+The xhigh_po 0.69 x 40 um strip at the nominal pair:
 
 | T | kit alone (ohm) | flow, card (ohm) | flow, ref (ohm) | noise, card (nV/rtHz) |
 |---|---|---|---|---|
@@ -376,8 +423,8 @@ nominal pair:
 | 27 C | 126,180 | 125,559 | 125,811 | 45.62 |
 | 85 C | 126,167 | 108,719 | 116,279 | 46.37 |
 
-With the TC left out (`wuchop kitcheck -fault notc`, the planted fault) every strip fails at -40
-and 85 C at every pair (36 rows). Its limits are held at their edges on a synthetic log (the last
+With the TC left out (`wuchop kitcheck -fault notc`, the planted fault) every xhigh_po strip fails
+at -40 and 85 C at every pair (36 rows; high_po's TC is ngspice's own and stays). Its limits are held at their edges on a synthetic log (the last
 value inside passes, the next one past fails, above and below, for R and for noise), and the TC
 law is ngspice's own (a kit-free resistor with each reading's card, at -40, 27 and 85 C, within
 2e-5 of `::wuchop::kit::factor`). The MiM's model (`cap_mim_m3_1`) declares no TC (its capacitor
@@ -569,7 +616,7 @@ The layout has four device rows:
 
 Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp inn out ibias.
 
-## Planted faults (tests/test_faults.tcl, test_gates_drc.tcl, test_gates_lvs.tcl, test_spec.tcl, test_kit.tcl, test_flow.tcl)
+## Planted faults (tests/test_faults.tcl, test_gates_drc.tcl, test_gates_lvs.tcl, test_spec.tcl, test_kit.tcl, test_flow.tcl, test_size.tcl)
 
 Each fault is applied to a copy in its own run folder, never to the sources. Each test passes
 only if the gate catches its fault. The gates are also held at their limits: one manufacturing
@@ -595,7 +642,7 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
 | a gap of one contact pitch in the guard ring | `-fault guardgap` (0.34 um of tap cut across the ring) | guard ring check, naming the gap |
 | guard ring on the wrong net | `-fault guardnet` (the ring's strap moved to the inp track) | guard ring check: found {inp vdd}, expected vdd |
-| a design value past a limit | derived design, ibias 1.5 uA | spec: ota1 supply_current |
+| a design value past a limit | derived design, ibias 1.5 x the sized 0.5 uA | spec: ota1 supply_current |
 | noise target halved (issue 7) | derived configuration: the sizer gives a pair over twice as wide and fails the budget; the old design simulated against the halved target | sizer (over the budget); core noise row |
 | CL doubled at the old gm2 (issue 7) | the core's benches at 9 pF | core pm_cm (the CMFB loop) at the hot pair |
 | the card's TC left out of the temperature runs (issue 15) | `wuchop kitcheck -fault notc` (body factor 1 at every temperature) | kit check: every strip at -40 and 85 C at every pair |
@@ -604,7 +651,11 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | the TC left out, the other reading's factor, a strip not temperature-true, the drift `.op`s at the 27 C factor | copies of the decks the flow ran, each with one edit | deck read-back, naming the factor the reading gives or the strips |
 | a corner pair the kit lacks, R without C, an unknown R corner or TC reading | model files asked for them; spec table copies | kit and spec loader errors naming what the kit has |
 | a row failing at a run its unmet entry does not name | checker on generated results | FAIL there, unmet at the named runs; met at its runs: "remove it" |
-| PTAT resistor at a quarter (issue 7) | derived design, `ptat.r.l` / 4 | core gm1 at -40, 27 and 85 C (ibias ~4x) |
+| PTAT resistor at a quarter (issue 7; issue 16's R1, `res_high_po`) | derived design, `ptat.r.l` / 4 | core gm1 at -40, 27 and 85 C (ibias ~3.7x) |
+| today's bias at the hot pair (issue 16) | the issue-15 core and PTAT netlists as wuchop wrote them (`tests/cases/bias/`, R1 in `res_xhigh_po`) in place of the design's, temperature-true at ff + low R/C, 85 C | core supply_current (10.07 uA against 8) |
+| today's PTAT after a 1 us supply ramp (issue 16) | the same netlists, power-up at tt with the 1 us ramp to 0.6 ms | core powerup (still relaxing: never settles) and bias_pm (46 deg) |
+| a start-up that keeps firing (issue 16) | derived design: the hold MXD at 4 / 0.5 um overpowers the release MSX | core powerup (latched on: the supply 17 uA against the .op's 4.8) |
+| a power-up that ran otherwise (issue 16) | copies of the power-up decks: a ramp changed, the length changed, the transients started from the .op | deck read-back, naming the ramps, the length or uic |
 | a gm/ID table point outside the table | L 30 um, VDS 1.5 V, W 3 um, gm/ID 60 and 0.5, a curve not in the fixture | lookup error naming the table and the range |
 | a wrong gm/ID table | the tt table's promises simulated at ss -40 C | the table cross-check (5 %); its limit held at and past on both sides |
 | missing or stale tables, a missing, stale or broken design | removed folder, fchop changed, the configuration changed after sizing, off-grid, odd fingers, wrong unit, out of range | sizer and design reader, naming the file and key |
