@@ -257,3 +257,48 @@ test corebench-deck-shape {
     expect_error {::wuchop::corebench::deck [dict remove $p cfb]} "corebench: P has no key 'cfb'*"
     expect_error {::wuchop::corebench::deck [dict set p devices core {{XM99 nfet_01v8}}]} "*no instance XM99 in .subckt core*"
 }
+
+# The power-up's parse on synthetic runs (issue 16): a copy settles when the supply current stays
+# within the band of the .op's to the end (at the band passes, one step past fails); a copy whose
+# last value is out never settles; a node past a rail by more than a junction's drop (the
+# xhigh_po model's -4.6e9 V solution) and a start-up kick still firing at the .op count the whole
+# run after the ramp.
+test corebench-powerup-settling-rails-and-kick {
+    set dir [::wuchop::util::run_dir test-corebench/pu-synth]
+    set p [dict create supply 1.8 powerup {ramps {1e-6 1e-4} stop 1e-3 band 0.01} bias_kick {kick MS1 branch MP1 frac 0.01}]
+    set idd 5e-6; set ib 5e-7
+    # settle: the value at the band edge is inside, the next one past is out
+    set edge [expr {$idd * 1.01}]
+    while {abs($edge - $idd) > 0.01 * $idd} { set edge [::wuchop::spec::next_after $edge -1] }
+    while {abs([::wuchop::spec::next_after $edge 1] - $idd) <= 0.01 * $idd} { set edge [::wuchop::spec::next_after $edge 1] }
+    lassign [::wuchop::corebench::settle {0 1 2 3} [list 0 [::wuchop::spec::next_after $edge 1] $edge $idd] $idd 0.01] t ok
+    expect {$ok && $t == 2} "settled from the sample at the band's edge: t $t ok $ok"
+    lassign [::wuchop::corebench::settle {0 1 2 3} [list 0 $idd $idd [::wuchop::spec::next_after $edge 1]] $idd 0.01] t ok
+    expect {!$ok} "a last value one step past the band never settled"
+    # write DIR's files: copy 1 settles at 40 us after its 1 us ramp, copy 2 at 150 us after its 100 us ramp
+    set write {{lo2} {
+        upvar dir dir idd idd ib ib
+        set rows "time isup_1 isup_2 ibias_1 ibias_2\n"
+        foreach t {0 1e-6 2e-5 4.1e-5 1e-4 2e-4 2.5e-4 5e-4 1e-3} {
+            set a [expr {$t < 4.1e-5 ? 2 * $idd : $idd}]; set b [expr {$t < 2.5e-4 ? 0.5 * $idd : $idd}]
+            append rows "$t $a $b $ib $ib\n"
+        }
+        foreach f {pu1.txt pu2.txt} { ::wuchop::util::write_atomic $dir/$f $rows }
+        ::wuchop::util::write_atomic $dir/ngspice.log "@U vdd_1 0 1.8\n@U xptat_1.vb 0 0.7\n@U vdd_2 0 1.8\n@U xptat_2.vb $lo2 0.7\n@R done 1\n"
+    }}
+    ::wuchop::util::fresh_dir $dir
+    apply $write -0.5
+    set r [::wuchop::corebench::powerup_parse $dir $p $idd $ib 1e-6]
+    set per [dict get $r ctx ramps]
+    expect {abs([dict get [lindex $per 0] settle_us] - 40) < 1e-6 && abs([dict get [lindex $per 1] settle_us] - 150) < 1e-6} "settle after each ramp: [lmap q $per {dict get $q settle_us}] us"
+    expect {abs([dict get $r powerup] - 150) < 1e-6} "the figure is the slowest copy: [dict get $r powerup] us"
+    # a junction's drop below a rail is a clamp; past it, a spurious solution
+    apply $write -4.6e9
+    set r [::wuchop::corebench::powerup_parse $dir $p $idd $ib 1e-6]
+    set q [lindex [dict get $r ctx ramps] 1]
+    expect {![dict get $q settled] && abs([dict get $r powerup] - 900) < 1e-6 && [string match "xptat_2.vb -4.6e9*" [lindex [dict get $q off_rails] 0]]} "a node at -4.6e9 V: copy 2 counts the whole 900 us after its ramp ([dict get $r powerup] us, [dict get $q off_rails])"
+    expect {[dict get [lindex [dict get $r ctx ramps] 0] settled]} "copy 1's nodes are its own (xptat_1.vb is not copy 2's)"
+    apply $write -0.5
+    set r [::wuchop::corebench::powerup_parse $dir $p $idd $ib 0.02]
+    expect {abs([dict get $r powerup] - 999) < 1e-6} "a kick at 2 % of a branch at the .op: every copy counts its whole run ([dict get $r powerup] us)"
+}

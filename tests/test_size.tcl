@@ -37,20 +37,17 @@ test size-fixture-writes-design-and-report {
     expect {abs([dict get $d sized.cin] / [dict get $d sized.cfb] - 100) < 1e-6} "Cin/Cfb ratio 100 (40 dB)"
     expect {[dict get $d sized.gm1] > 5e-6 && [dict get $d sized.gm1] < 200e-6} "gm1 from the noise target: [dict get $d sized.gm1]"
     expect {[regexp {residual ([-+][0-9.]+) % of 1/gm2} $out -> res] && abs($res) < 1.0} "Rm within 1 % of 1/gm2"
-    # the hottest pair's current by hand, twice: with a bias that holds (~T: the design's own
-    # currents, a hard gate) and temperature-true (~T/R1 with R1's corner and TC); the second may
-    # pass the budget only while spec/unmet.txt holds core/supply_current (the bias's spread)
+    # the hottest pair's current by hand, twice: with a bias that holds (~T alone) and with the
+    # bias's spread (~T/R1, R1 at its corner and TC, from the kit); the second inside the budget
+    # less the design's 10 % margin (issue 16), and the report says so
     set run ""; set own ""; set bud ""; set f ""; set tot ""
     regexp {total at (\w+), (-?[0-9]+) C, an ideal bias [^\n]* ([0-9.]+) uA of ([0-9.]+) uA} $out -> run hot own bud
     expect {$own ne "" && $own <= $bud} "the design's own currents fit the budget at the hottest pair ($run): $own of $bud uA"
     regexp {total at \w+, -?[0-9]+ C, temperature-true \(~T/R1: x([0-9.]+)\) +([0-9.]+) uA} $out -> f tot
     expect {$f ne "" && $tot ne ""} "the temperature-true hand figure is reported: x$f, $tot uA"
-    expect {$f > 1.3} "R1's low corner and negative TC add to the PTAT's ~T at the hot pair: x$f"
-    if {$tot > $bud} {
-        expect {[string match "*missed rows of spec/core.tcl: supply_current@$run; held in spec/unmet.txt: all*" $out]} "over the budget temperature-true ($tot uA): missed at $run, and held by the unmet list"
-    } else {
-        expect {![string match "*missed rows*" $out]} "within the budget temperature-true ($tot uA): nothing missed"
-    }
+    expect {$f > 1.25 && $f < 1.4} "R1's low corner adds to the PTAT's ~T at the hot pair (x1.193 from T alone): x$f"
+    expect {$tot <= 0.9 * $bud && [string match "*the design holds 10 % margin at $run (choice idd): met*" $out]} "the hot pair by hand inside the budget less 10 %: $tot of $bud uA"
+    expect {![string match "*missed rows*" $out]} "nothing missed"
 }
 
 # The same configuration sized twice gives the same design (no hidden state), and the fixture is
@@ -176,6 +173,12 @@ test size-shipped-design-meets-its-core-rows {
             expect {$ok} "core/$name at $run: $val ([dict get $r unit]) against [::wuchop::spec::limit_text $r]: $st[expr {$listed ? " (listed unmet)" : ""}]"
         }
         if {[dict exists $u core/$name]} { expect {"FAIL" in $sts} "core/$name is listed unmet and fails at a run it is listed at: $sts" }
+    }
+    # issue 16: the supply at the hot pair with 10 % margin under the budget, simulated
+    set bud [dict get $t rows supply_current max]
+    foreach v [verdicts $t $res supply_current] {
+        lassign $v run st val
+        expect {$val <= 0.9 * $bud} "core supply at $run: $val uA, 10 % under the $bud uA budget"
     }
 }
 

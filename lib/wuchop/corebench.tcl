@@ -41,6 +41,13 @@
 #   out_cm         output common mode - vocm at the .op | tran: at the end of that transient
 #   gm1_drift      max |gm1(T)/gm1(run temp) - 1| over drift_temps (only with drift_temps)
 #                                                 | ac_gm: the same from the AC gm1
+#   bias_pm, bias_fc  the PTAT's own loop (with P's bias_break): PM / crossover of T by double
+#                  injection at its break point | ti: current injection alone (the load side's
+#                  impedance far below the amplifier's output resistance); a current step's
+#                  overshoot in ctx bias_step
+#   powerup        (`powerup_deck`, its own process) the slowest settling of the supply current
+#                  to its band after a supply ramp from 0 V | fine: the same at half the time
+#                  step and trtol 1
 # `parse` returns them with the .op (devices, nodes, margins), gm1 at every temperature and the
 # hand/step inputs; `compare` holds each pair to its tolerance.
 namespace eval ::wuchop::corebench {

@@ -19,8 +19,16 @@ namespace eval ::wuchop::sim {
     # ota1 devices whose operating point is reported (names in the xschem netlist).
     variable devices {MB pfet MT pfet M1 pfet M2 pfet M3 nfet M4 nfet}
     # Servo of the bench: transconductance (S), integrating capacitor (F), its DC shunt (ohm).
-    # Loop crossover ~ k*A/(2 pi C) ~ 1e-7 Hz: far below every analysis frequency.
-    variable servo {k 1e-9 c 1 r 1e12}
+    # Loop crossover ~ k*A/(2 pi C) ~ 1e-6 Hz: far below every analysis frequency (its loop gain
+    # at the .ac's 0.1 Hz ~ 1e-5). Its DC gain k r = 1e4 leaves the input vcm/(k r A) ~ 0.04 uV
+    # off the balance point (at k 1e-9: 0.35 uV, a third of ota1's 1.0 uV offset at ss; at 1e-7
+    # the .op found a spurious solution at ff).
+    variable servo {k 1e-8 c 1 r 1e12}
+    # The .op's convergence (main and MC decks): at ngspice's reltol 1e-3 the output converges to
+    # ~1 mV, 1.6 uV at the input through A ~ 570, as large as ota1's systematic offset at ss (1.3
+    # uV): reltol 1e-5 and vntol 1e-8 put it at 0.02 uV, so the offset's cross-check catches a
+    # factor of 2 (xcheck's newton_uV reads these).
+    variable op_tol {reltol 1e-5 vntol 1e-8}
     # Noise and AC sweeps (points by count).
     variable noise_sweep {dec 10 10 1e4}
     variable ac_sweep    {dec 20 0.1 1e9}
@@ -76,7 +84,7 @@ proc ::wuchop::sim::branch_current {cfg} {
 # current sink, input source, load CL, and a DC servo that holds out at the level of a
 # replica of the mirror diode (what the nfet second stage holds it at in the core):
 #   inn = v(x);  C(x) integrates k*(v(out) - v(tgt));  tgt = replica nfet diode at the branch
-#   current. DC: out = tgt, v(inn) - v(inp) is the input offset. Above ~1e-7 Hz inn is AC
+#   current. DC: out = tgt, v(inn) - v(inp) is the input offset. Above ~1e-6 Hz inn is AC
 #   grounded: open loop for AC and noise. Ideal elements are in the bench only.
 proc ::wuchop::sim::bench_sch {cfg sympins} {
     variable servo
@@ -172,7 +180,10 @@ proc ::wuchop::sim::check_ota_netlist {path} {
 
 # header MODELS OTA BODY TEMP -- the circuit part of a deck.
 proc ::wuchop::sim::circuit {title models ota body temp} {
-    return "* $title (written by wuchop)\n.include $models\n.include $ota\n.include $body\n.temp $temp\n"
+    variable op_tol
+    # the .op's tolerances in the netlist itself: the MC's mc_source reloads it for every sample
+    set opts ".options reltol=[dict get $op_tol reltol] vntol=[dict get $op_tol vntol]\n"
+    return "* $title (written by wuchop)\n.include $models\n.include $ota\n.include $body\n.temp $temp\n$opts"
 }
 
 # main_control DEVOPS -- control script of a corner run: op (supply current, offset, device

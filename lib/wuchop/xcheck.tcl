@@ -37,10 +37,10 @@ namespace eval ::wuchop::xcheck {
     # overlap and junction capacitances).
     variable noise_roles {M1 M3}
     variable devparams {id gm gds vds vdsat cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbg cbd cbs cbb cgso cgdo cgbo capbd capbs}
-    # Newton tolerances: the main benches run with ngspice's defaults (they set no .options),
-    # so a main .op node voltage V is converged to about reltol |V| + vntol; the second benches
-    # run 1000x tighter, so their own numerical error is negligible in every tolerance below.
-    variable newton {reltol 1e-3 vntol 1e-6}
+    # Newton tolerances: the main benches' .op runs at ::wuchop::sim::op_tol, so a main .op node
+    # voltage V is converged to about reltol |V| + vntol; the second benches run tighter still
+    # (own), so their own numerical error is negligible in every tolerance below.
+    variable newton $::wuchop::sim::op_tol
     variable own    {reltol 1e-6 vntol 1e-9}
     # Tolerances: name -> {kind value reason}. kind rel: |main - second| <= value * |second|;
     # abs: |main - second| <= value (in the figure's unit). A value may be an expression of the

@@ -191,10 +191,10 @@ follows the sized tail.
 | noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 596 | - | 683.1 | 830 | 739.3 | Pass |
 | noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 83 | - | 97.31 | 120 | 107.9 | Pass |
 | noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 43.92 | - | 54.72 | 67 | 63.97 | Pass |
-| offset (uV) | ngspice | tt, ss, ff, post | - | -4.262 | - | -2.527 | abs 50 | -1.282 | Pass |
-| offset_mean (uV) | ngspice | mc | - | 167.2 | - | - | abs 290 | 167.2 | Pass |
+| offset (uV) | ngspice | tt, ss, ff, post | - | -3.846 | - | -2.314 | abs 50 | -0.9642 | Pass |
+| offset_mean (uV) | ngspice | mc | - | 167.5 | - | - | abs 290 | 167.5 | Pass |
 | offset_sigma (uV) | ngspice | mc | - | 516.7 | - | - | 750 | 516.7 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 276.1 | - | 368.6 | - | 398.8 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 276.1 | - | 368.6 | - | 399 | Pass |
 
 Layout results (ota1 with the sized devices):
 - DRC: 0 errors on `drc(full)`.
@@ -488,7 +488,11 @@ named value in `lib/wuchop/xcheck.tcl` with its one-line reason.
 
 At ecg-lead every pair agrees: for example the UGF hand model is 1.0 to 1.2 % above the `.ac`
 crossing at every run, the hand noise formula within 0.03 %, and the `.dc` offsets differ from
-the servo's by the servo's own residual (0.35 uV at tt).
+the servo's by the servo's own residual (0.04 uV at tt). The ota1 bench's `.op` runs at reltol
+1e-5 and vntol 1e-8, written in the netlist (the MC's `mc_source` reloads it for every sample),
+and its servo at 1e-8 S (DC gain 1e4; 1e-7 S lost the `.op` at ff): at ngspice's defaults and 1e-9
+S the `.op` and the servo left 1.6 and 0.35 uV at the input, as large as ota1's 1.0 uV offset at
+ss, and a doubled offset passed its cross-check.
 
 The core's figures (`spec/core.tcl`) carry their second measurements in their own results: each
 was measured by a second analysis in the same run (above, "The core's benches"), and `wuchop
