@@ -311,8 +311,9 @@ that sinks ibias = 8 branches out of the core's bias diode.
   wants ID ~ T^0.85 for a flat gm, that is R1 ~ T^0.15, +5e-4/K near 300 K: `res_high_po`'s own
   body TC (+0.514e-3, tnom 30 C, which ngspice applies itself; the libs.ref model declares the
   same) gives it. `res_xhigh_po` (-2.47e-3 with the card's TC, -1.47e-3 with the ref's) doubled
-  the PTAT's T instead: gm1 moved 17.7 %. Measured now: 1.0 % over -40..85 C (24.28 / 24.05 /
-  23.94 uS at round two's tt), both readings (R1 has one; Rm's changes nothing here).
+  the PTAT's T instead: gm1 moved 17.7 %. Measured now: 1.0 % over -40..85 C (25.33 / 25.08 /
+  24.95 uS at -40 / 27 / 85 C, tt), the same at both readings (R1 has one; Rm's moves nothing
+  here); ibias 500.2 nA at tt, 377.3 at the cold pair, 637.2 at the hot pair.
 - **The spread.** R1 still moves with its process corner (sheet 325 +45/-48 ohm/sq): the bias
   current at the cold pair is x0.726 of tt's and at the hot pair x1.309 by hand (the kit's
   values, step 1), which the sizer designs for: gm1 at the cold pair 24.2 uS above the 20.8 the
