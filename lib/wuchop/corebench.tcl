@@ -322,11 +322,8 @@ proc ::wuchop::corebench::circuit {p} {
 
 # ac_off -- control lines: every AC source of the bench at 0.
 proc ::wuchop::corebench::ac_off {} {
-    variable _lb
     set c ""
-    foreach s [list vbp vbn ibp ibn vxp vxn vid vocm {*}[expr {[info exists _lb] && $_lb ? {v.xptat.vlb i.xptat.ilb} : {}}]] {
-        append c "alter @$s\[acmag\] = 0\nalter @$s\[acphase\] = 0\n"
-    }
+    foreach s {vbp vbn ibp ibn vxp vxn vid vocm} { append c "alter @$s\[acmag\] = 0\nalter @$s\[acphase\] = 0\n" }
     return $c
 }
 
@@ -373,10 +370,11 @@ proc ::wuchop::corebench::bias_loop {p} {
     set f ::wuchop::sim::fmt
     set net [dict get $p bias_break net]
     set x "xptat.$net"; set y "xptat.${net}_lb"
-    set c [ac_on {{v.xptat.vlb 1}}]
+    # the break's own sources, on one at a time and off again after (the bench's are off)
+    set c "[ac_off]alter @v.xptat.vlb\[acmag\] = 1\n"
     append c "ac $loop_sweep\nlet tv = -v($y)/v($x)\nset p_bl = \"\$curplot\"\n"
-    append c [ac_on {{i.xptat.ilb 1}}]
-    append c "ac $loop_sweep\nlet iy = -i(v.xptat.vlb)\nlet ti = -iy/(1 + iy)\n"
+    append c "alter @v.xptat.vlb\[acmag\] = 0\nalter @i.xptat.ilb\[acmag\] = 1\n"
+    append c "ac $loop_sweep\nlet iy = -i(v.xptat.vlb)\nlet ti = -iy/(1 + iy)\nalter @i.xptat.ilb\[acmag\] = 0\n"
     append c "let tbl = (\{\$p_bl\}.tv*ti - 1)/(\{\$p_bl\}.tv + ti + 2)\n[loop_meas bl tbl][loop_meas bli ti]"
     lassign [lmap k {at size step stop} {dict get $bias_step $k}] at size step stop
     append c "option method=trap\nalter @i.xptat.ilb\[pulse\] = \[ 0 [$f $size] [$f $at] 1n 1n 1 2 \]\n"
@@ -583,9 +581,7 @@ proc ::wuchop::corebench::control {p} {
 
 # deck P -- the text of one ngspice deck for one run (see the file's head for P's keys).
 proc ::wuchop::corebench::deck {p} {
-    variable _lb
     need $p {models section temp core ptat supply vcm vocm cin cfb cl fchop drift_temps devices gm1_dev gm2_dev}
-    set _lb [dict exists $p bias_break]
     foreach cell {core ptat} {
         if {![dict exists $p devices $cell]} { ::wuchop::util::die "corebench: P's devices has no cell '$cell'; expected core and ptat" }
     }
@@ -700,13 +696,8 @@ proc ::wuchop::corebench::kick_share {p devices} {
 proc ::wuchop::corebench::powerup_parse {dir p idd ibias {kick ""}} {
     variable powerup; variable rail_slack_tran
     set log [file join $dir ngspice.log]
-    set o [lines $log]
     set sup [dict get $p supply]
-    set ext [dict create]
-    foreach line [split [::wuchop::util::read_file $log] \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[lindex $w 0] eq "@U" && [llength $w] == 4} { dict set ext [lindex $w 1] [lrange $w 2 3] }
-    }
+    set ext [dict get [lines $log] U]
     set pu [dict get $p powerup]
     set ramps [dict get $pu ramps]; set stop [dict get $pu stop]; set band [dict get $pu band]
     set a [pu_columns [file join $dir pu1.txt]]; set b [pu_columns [file join $dir pu2.txt]]
@@ -748,15 +739,17 @@ proc ::wuchop::corebench::powerup_parse {dir p idd ibias {kick ""}} {
 # ---------------------------------------------------------------------------- parsing
 
 # lines LOG -- dict R (key -> value), V (tag -> node -> volts), D (tag -> cell -> inst -> param
-# -> value) of what the deck echoed; an error naming LOG when ngspice did not finish.
+# -> value), U (node -> {least most} volts of a power-up) of what the deck echoed; an error naming
+# LOG when ngspice did not finish.
 proc ::wuchop::corebench::lines {log} {
-    set o [dict create R {} V {} D {}]
+    set o [dict create R {} V {} D {} U {}]
     foreach line [split [::wuchop::util::read_file $log] \n] {
         set w [regexp -all -inline {\S+} $line]
         switch -- [lindex $w 0] {
             @R { if {[llength $w] == 3} { dict set o R [lindex $w 1] [lindex $w 2] } }
             @V { if {[llength $w] == 4} { dict set o V [lindex $w 1] [lindex $w 2] [lindex $w 3] } }
             @D { if {[llength $w] == 6} { dict set o D {*}[lrange $w 1 5] } }
+            @U { if {[llength $w] == 4} { dict set o U [lindex $w 1] [lrange $w 2 3] } }
         }
     }
     if {![dict exists $o R done]} {
@@ -834,6 +827,12 @@ proc ::wuchop::corebench::pm_of_zeta {z} {
 }
 proc ::wuchop::corebench::wc_of_wn {z} { return [expr {sqrt(sqrt(1 + 4 * $z**4) - 2 * $z**2)}] }
 
+# zeta_of_overshoot MP -- the damping of a second-order step response that overshoots by MP (> 0).
+proc ::wuchop::corebench::zeta_of_overshoot {mp} {
+    set x [expr {log($mp)}]
+    return [expr {-$x / sqrt(acos(-1)**2 + $x * $x)}]
+}
+
 # hand_pm P O R FC -- dict of the hand phase margin of the differential loop at crossover FC
 # (Hz, from the main T): 90 - atan(fc/p2) + atan(2 pi fc Cm (Rm - 1/gm2)), with
 # p2 = gm2 Cm / (2 pi (C1 CL' + Cm (C1 + CL'))), CL' = CL + Cfb (Cin + Cp)/(Cin + Cfb + Cp) +
@@ -866,8 +865,7 @@ proc ::wuchop::corebench::step_cm {log r} {
     set mp [expr {($yp - $yf) / ($yf - $y0)}]
     set out [dict create overshoot $mp zeta "" pm "" fc ""]
     if {$mp > 0} {
-        set x [expr {log($mp)}]
-        set z [expr {-$x / sqrt(acos(-1)**2 + $x * $x)}]
+        set z [zeta_of_overshoot $mp]
         set wn [expr {acos(-1) / ($tp * sqrt(1 - $z * $z))}]
         dict set out zeta $z
         dict set out pm [pm_of_zeta $z]
@@ -890,8 +888,7 @@ proc ::wuchop::corebench::step_bias {log r} {
     set mp [expr {abs($pk - $y0) / $dyf - 1}]
     set out [dict create overshoot $mp zeta "" pm [pm_of_zeta 1.0] bound 1 tpk_s $tp]
     if {$mp > 1e-4} {
-        set x [expr {log($mp)}]
-        set z [expr {-$x / sqrt(acos(-1)**2 + $x * $x)}]
+        set z [zeta_of_overshoot $mp]
         dict set out zeta $z
         dict set out pm [pm_of_zeta $z]
         dict set out bound 0

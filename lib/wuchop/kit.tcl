@@ -467,10 +467,17 @@ proc ::wuchop::kit::card_line {models model} {
 
 # card_of MODELS MODEL CARD -- what follows `.model CARD r` in kit subckt MODEL.
 proc ::wuchop::kit::card_of {models model card} {
-    foreach line [dict get [subckt $models $model] lines] {
+    set rest [card_in [dict get [subckt $models $model] lines] $card]
+    if {$rest eq ""} { ::wuchop::util::die "$models: .subckt $model has no .model $card card" KIT }
+    return $rest
+}
+
+# card_in LINES CARD -- what follows `.model CARD r` in the logical lines LINES ("" if none).
+proc ::wuchop::kit::card_in {lines card} {
+    foreach line $lines {
         if {[regexp -nocase "^\\.model\\s+$card\\s+r\\s+(.*)\$" $line -> rest]} { return $rest }
     }
-    ::wuchop::util::die "$models: .subckt $model has no .model $card card" KIT
+    return ""
 }
 
 # tc KIT MODELS MODEL READING -- dict tc1 tc2 tnom src of the body of MODEL under READING
@@ -493,16 +500,14 @@ proc ::wuchop::kit::tc {kit models model reading} {
                 lassign [dict get $r ref] rel card prel
                 set path [kitfile $kit $rel]
                 set g [globals [kitfile $kit $prel]]
-                foreach line [logical [::wuchop::util::read_file $path]] {
-                    if {![regexp -nocase "^\\.model\\s+$card\\s+r\\s+(.*)\$" $line -> rest]} continue
-                    set b [assignments $rest]
-                    foreach k {tc1 tc2} {
-                        if {![dict exists $b $k]} { ::wuchop::util::die "$path: .model $card has no $k" KIT }
-                    }
-                    return [dict create tc1 [value [dict get $b tc1] [list $g]] tc2 [value [dict get $b tc2] [list $g]] tnom $tnom \
-                        src "$rel: .model $card ([file tail $prel])"]
+                set rest [card_in [logical [::wuchop::util::read_file $path]] $card]
+                if {$rest eq ""} { ::wuchop::util::die "$path: no .model $card" KIT }
+                set b [assignments $rest]
+                foreach k {tc1 tc2} {
+                    if {![dict exists $b $k]} { ::wuchop::util::die "$path: .model $card has no $k" KIT }
                 }
-                ::wuchop::util::die "$path: no .model $card" KIT
+                return [dict create tc1 [value [dict get $b tc1] [list $g]] tc2 [value [dict get $b tc2] [list $g]] tnom $tnom \
+                    src "$rel: .model $card ([file tail $prel])"]
             }
             set path [kitfile $kit [dict get $r ref]]
             foreach line [logical [::wuchop::util::read_file $path]] {

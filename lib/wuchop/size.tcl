@@ -646,10 +646,7 @@ proc ::wuchop::size::total_idd {parts} {
 # lo and hi the least and most over the readings; ideal T/T_nom alone (a bias whose R held still).
 proc ::wuchop::size::spread {cfg} {
     variable nominal
-    variable _spread
     set c [dict get [core_table] conditions corners]
-    set key [list [dict get $cfg pdk] [choice ptat r_model] [choice ptat r_w] $c]
-    if {[info exists _spread] && [dict exists $_spread $key]} { return [dict get $_spread $key] }
     set t0 [expr {[dict get $c $nominal temp] + 273.15}]
     set out [dict create]
     dict for {run rc} $c {
@@ -661,17 +658,20 @@ proc ::wuchop::size::spread {cfg} {
         set v [dict values $fs]
         dict set out $run [dict create lo [tcl::mathfunc::min {*}$v] hi [tcl::mathfunc::max {*}$v] readings $fs temp [dict get $rc temp] ideal $ideal]
     }
-    dict set _spread $key $out
     return $out
 }
 
 # r_ratio CFG MODEL W L RUN -- dict reading -> R(RUN)/R(nominal) of a kit resistor strip MODEL
 # W x L (um): each at its corner pair's R corner and temperature, temperature-true (heads + body
-# x the card's factor under each TC reading RUN declares), read from the kit's files.
+# x the card's factor under each TC reading RUN declares), read from the kit's files (once a
+# process for each strip, run and table).
 proc ::wuchop::size::r_ratio {cfg model w l run} {
     variable nominal
+    variable _rr
     set c [dict get [core_table] conditions corners]
     set kit [dict get $cfg pdk]
+    set key [list $kit $model $w $l $run $c]
+    if {[info exists _rr] && [dict exists $_rr $key]} { return [dict get $_rr $key] }
     set mdir [file join [::wuchop::util::run_dir kit] models]
     set r {{run rd} {
         upvar c c kit kit mdir mdir model m w w l l
@@ -683,18 +683,14 @@ proc ::wuchop::size::r_ratio {cfg model w l run} {
     foreach rd [::wuchop::util::dget [dict get $c $run] tc card] {
         dict set out $rd [expr {[apply $r $run $rd] / [apply $r $nominal $rd]}]
     }
+    dict set _rr $key $out
     return $out
 }
 
 # rm_ratio CFG RUN -- Rm's resistance at corner pair RUN over the nominal one, the least over
 # the TC readings (`r_ratio` at Rm's width and segment length).
 proc ::wuchop::size::rm_ratio {cfg run} {
-    variable _rmr
-    set key [list [dict get $cfg pdk] $run [dict get [core_table] conditions corners]]
-    if {![info exists _rmr] || ![dict exists $_rmr $key]} {
-        dict set _rmr $key [tcl::mathfunc::min {*}[dict values [r_ratio $cfg sky130_fd_pr__res_xhigh_po [choice rm w] [choice rm seg] $run]]]
-    }
-    return [dict get $_rmr $key]
+    return [tcl::mathfunc::min {*}[dict values [r_ratio $cfg sky130_fd_pr__res_xhigh_po [choice rm w] [choice rm seg] $run]]]
 }
 
 # scale CFG RUN -- the bias current at corner pair RUN over the nominal one that the sizer designs
