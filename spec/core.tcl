@@ -45,6 +45,8 @@ conditions {
         ff {section ff res low cap low temp 85 tc {card ref}
             why "the most current and the least phase margin: fast MOS; R1 low, lower still at 85 C by its TC (the PTAT's current, the supply budget and gm1 highest); Cm low (both loops' crossover gm/Cm highest against the fixed second pole)"}
     }
+    mc      {section tt_mm res nom cap nom temp 27 runs 40 seed 42 tc {card}
+             why "per-instance mismatch (the kit's _mm section) at the brief's 20-60 runs, fixed seed: the second stage's offset over A1 (issue 17); at 27 C both TC readings give Rm and R1 the same value within 0.5 %, and neither carries a differential DC current: one reading"}
 }
 
 row gm1 {figure gm1 unit uS min @sized.gm1 max @sized.gm1_max runs {tt ss ff}
@@ -71,9 +73,9 @@ row loop_gain {figure loop_gain unit dB min @sized.loop_gain runs {tt ss ff}
     reason "gain error 20 log(1 + 1/T) <= 0.1 dB (a fifth of the brief's +-0.5 dB) needs T >= 38.7 dB; hand: A0 = A1 A2 ~ 100 dB, beta ~ 1/110 (DC, the pair's Cgd Miller-multiplied): ~59 dB"
     how "the differential Middlebrook T at 1 mHz (its DC plateau); second: series voltage injection between each output and its Cfb"}
 
-row noise {figure noise_fchop unit nV/rtHz max @target.noise floor 10 runs {tt ss ff}
-    reason "the sizer's chain puts the static input noise at fchop (noise gain included) at or under target.noise at every corner (hand: 2 NG^2 [Sv1 + (gm3/gm1)^2 Sv3]); floor: the pair's channel noise at the whole budget in weak inversion (10.4 nV/rtHz at -40 C)"
-    how ".noise of the closed loop, v(outp,outn) referred to the differential input source through Cin, at fchop; second: the output noise over |H| of a separate .ac"}
+row noise {figure noise_chop unit nV/rtHz max @target.noise floor 10 runs {tt ss ff}
+    reason "the chopped input noise at 10 Hz (issue 17): the devices before the demodulating chopper at d1/g2 (the pair, its loads and their bias) folded: their white noise passes, their 1/f at fchop x 0.85; those after it (the second stage, Rm, the bias reference) at 10 Hz, the second stage's referred through A1 (~500); the sizer's chain puts it at or under target.noise at every corner (hand: 2 NG^2 [Sv1 + (gm3/gm1)^2 Sv3] folded + 2 NG^2 [Sv5 + (gm7/gm5)^2 Sv7](10 Hz)/A1^2); floor: the pair's channel noise at the whole budget in weak inversion (10.4 nV/rtHz at -40 C)"
+    how ".noise of the closed loop, v(outp,outn) referred to the differential input through |H|, per device at 10 Hz and at k fchop -+ 10 Hz (odd k <= 15): the devices before the chopper folded (lib/wuchop/noise.tcl; the rest of the weight at 15 fchop), those after it at 10 Hz; the static figures at 10 Hz and at fchop and the whole-spectrum fold printed beside; second: the pre-chopper white and 1/f parts at fchop folded in closed form, |H| from separate .acs"}
 
 row supply_current {figure idd unit uA max @sized.idd floor 0.5 runs {tt ss ff}
     reason "the chip's supply budget (its supply_current row) for core and bias; the sizer's branch sum is ~4.7 uA at tt and the bias gives x1.309 at the hot pair (T and R1's low corner, by hand from the kit): the sizer keeps that 10 % under the budget"
@@ -98,3 +100,11 @@ row bias_pm {figure bias_pm unit deg min 60 runs {tt ss ff}
 row powerup {figure powerup unit us max 500 runs {tt ss ff}
     reason "the bias starts once and holds: after any supply ramp from 1 us to 1 ms (from 0 V, uic) the supply current is still to 1 % of its operating point within 0.5 ms of the supply reaching 1.8 V (a relaxing start-up or a wrong state never settles, and counts the whole run after its ramp); the PTAT itself settles in tens of us (a dominant pole at ~20-30 kHz, a kick of ~0.1 uA), then the core slews its Miller capacitors to vocm on the second stage's current (hand: Cm 25 pF x 0.9 V / 0.125 uA ~ 0.18 ms at tt, ~1.4x at ss -40 C); the CCIA's own inputs take seconds (pseudo-resistors): the bias must not be what the chip waits for"
     how "transients of core + PTAT from 0 V with the supply, vocm and the input common mode ramped in 1 us, 10 us, 100 us and 1 ms, 3 ms each: the slowest settling of the supply current to 1 % of the .op value after its ramp ended; no node may leave the rails; second: the same ramps simulated again at half the time step and trtol 1 (the PTAT's own output current settles in 30-60 us: kept in ctx)"}
+
+row residual_offset {figure residual_offset unit uV max 20 abs 1 runs {mc}
+    reason "the demodulating chopper sits at d1/g2: the second stage's offset Vos2 is outside it and reaches the CCIA's input as Vos2/A1 (the first stage's own offset is chopped away); every MC sample inside the brief's 20 uV residual offset (ecg-lead/offset), the whole of that row's budget: the input chopper's charge injection adds ~1 uV"
+    how "tt_mm MC (40 samples, seed 42), two bench servos: the input's holds d1p = d1n, the gap's g2 - d1 holds outp = outn; Vos2 = v(g2p, g2n), A1 = |v(d1p, d1n)/v(inp, inn)| by .ac at 1 mHz; second: Vos2 where a .dc of the gap crosses outp = outn, A1 the .dc slope of d1 over the input"}
+
+row residual_sigma {figure residual_sigma unit uV max 5 runs {mc}
+    reason "the sizer's budget sigma(Vos2)/A1 <= 5 uV: a 4-sigma sample inside the brief's 20 uV; hand (Pelgrom, the kit's VT mismatch): sigma(Vos2) = sqrt(2) sqrt(sVT(M5)^2 + (gm7/gm5)^2 sVT(M7)^2) over A1 = gm1/(gds1 + gds3) ~ 500 (the sizing report's step 5b)"
+    how "the sample sigma of the residual_offset samples; second: the same of the .dc samples, and Pelgrom with the kit's own VT mismatch terms at M5's and M7's drawn sizes, gm7/gm5 and A1 the samples' means"}

@@ -14,29 +14,45 @@
 #
 # ---------------------------------------------------------------------------------------------
 # The noise row: how ".noise with the choppers held static" gives the 10 Hz figure of a
-# chopped amplifier (lib/wuchop/noise.tcl computes it; its tests hold the sums below).
+# chopped amplifier (lib/wuchop/noise.tcl computes it; its tests hold the sums below). Issue 17.
 #
 #   With the choppers held in one phase the CCIA is a static capacitive-feedback amplifier; ngspice
-#   .noise gives its input-referred density S(f) (V^2/Hz), flicker of the input pair included, and
-#   the noise gain (Cin + Cfb + Cp)/Cin of the OTA's own noise included.
-#   Running, the input chopper modulates the signal to fchop and the output chopper demodulates it;
-#   the OTA's noise sees only the output chopper, a multiplication by a +-1 square wave
-#       m(t) = sum over odd k of (4 / (pi k)) sin(2 pi k fchop t).
-#   A stationary noise times m(t) has the time-averaged density (one-sided)
-#       S_chop(f) = sum over odd k of  (2 / (pi k))^2 [ S(k fchop - f) + S(k fchop + f) ],
-#   whose weights add to 2 (8/pi^2) (pi^2/8) = 1: a white density passes unchanged. The pair's
-#   1/f noise near DC moves to fchop (and is filtered); what lands at f = 10 Hz is the static
-#   density around the odd harmonics of fchop. So the row's figure is
-#       noise_chop = sqrt( S_chop(10 Hz) ),  S read at k fchop +- 10 Hz from the static .noise,
-#   harmonics k <= 15 summed and the rest of the weight taken at S(15 fchop) (white there).
-#   The chopper folding factor F = S_chop(10 Hz) / S(fchop + 10 Hz) is printed beside it: for a
-#   1/f corner fk below fchop, S = Sw (1 + fk/f) gives F = (1 + 0.853 fk/fchop) / (1 + fk/fchop),
-#   between 0.85 and 1 (0.853 = (8/pi^2)(7/8) zeta(3)); reading S(fchop) alone is conservative.
-#   The static S(10 Hz) is printed too: it is the unchopped figure (ota1's is ~600 nV/rtHz).
+#   .noise gives each device's contribution to its output, referred to the input through |H| (the
+#   noise gain (Cin + Cfb + Cp)/Cin of the OTA's own noise included).
+#   Running, the input chopper modulates the signal to fchop and the demodulating chopper (at
+#   d1/g2, between the stages) brings it back; the devices BEFORE the demodulator (the input
+#   chopper's switches, the first stage, its loads and their bias) see it as a multiplication of
+#   their output by a +-1 square wave
+#       m(t) = sum over odd k of (4 / (pi k)) sin(2 pi k fchop t),
+#   so their density that lands at f is (one-sided)
+#       S_pre,chop(f) = sum over odd k of  (2 / (pi k))^2 [ S_pre(k fchop - f) + S_pre(k fchop + f) ],
+#   whose weights add to 2 (8/pi^2) (pi^2/8) = 1: a white density passes unchanged, and the pair's
+#   1/f noise near DC moves to fchop (and is filtered). The devices AFTER it (the second stage, Rm,
+#   the bias reference, the feedback chopper's switches) are not modulated: their noise reaches
+#   the output at f as it does with the choppers static, S_post(f). So the row's figure is
+#       noise_chop = sqrt( S_pre,chop(10 Hz) + S_post(10 Hz) ),
+#   S_pre read at k fchop +- 10 Hz (odd k <= 15) and the rest of the weight at S_pre(15 fchop),
+#   where the pre-chopper part is white (its output and the signal share the loop).
+#   Folding the WHOLE static spectrum instead (the recipe before issue 17) is wrong here: the
+#   second stage's noise, referred to the input through the first-stage integrator, rises above
+#   the bandwidth (~ f Cm/gm1: 139 nV/rtHz at 110 kHz), so that sum grows with every harmonic
+#   kept (tests/test_noise.tcl: a rising tail gives the same split figure at k 15 and k 199 and a
+#   whole-spectrum fold that moves with the cut-off).
+#   For a pre-chopper spectrum S = Sw (1 + fk/f) the fold gives Sw (1 + 0.853 fk/fchop)
+#   (0.853 = (8/pi^2)(7/8) zeta(3)): the second method. S_post at 10 Hz is the second stage's
+#   1/f over A1 (~500), ~14 nV/rtHz for the issue-16 core (its 1 x 2 um pfet sources).
+#   The static S(10 Hz) is printed too: it is the unchopped figure (~700 nV/rtHz).
 #   Not in .noise, and so added by hand in the bench's report: the switches' sampled kT/C noise is
 #   absent in a continuous-time CCIA (no sampling capacitor is reset), and the pseudo-resistors'
 #   noise is shaped by Cin into a 1/f^2 below ~0.01 Hz (BSIM4 gives them almost none: see
 #   ../shared/notes/toolchain.md): both are below the band that matters at 10 Hz.
+#
+# The offset and CMRR rows: the second stage is outside the chopper (issue 17). Its input offset
+# Vos2 (M5/M6 and the pfet sources M7/M8, sigma ~ mV) is DC at g2, and the first stage must hold it
+# with a chopped input: the residual offset is Vos2/A1 (A1 ~ 500, the first stage's DC gain) plus
+# the d1 node's charge at each chopper edge, Vos2 4 fchop C1/gm1 (a few %). The core's table holds
+# it over the tt_mm MC (spec/core.tcl residual_offset, residual_sigma); the sizer budgets
+# sigma(Vos2)/A1 <= 5 uV (a 4-sigma sample inside the 20 uV row).
 # ---------------------------------------------------------------------------------------------
 
 table {cell ccia title "ecg-lead CCIA (the brief's binding and stretch rows)"}
@@ -74,17 +90,17 @@ row supply_current {figure supply_current unit uA max 8 bmax 8 floor 0.5 runs {t
     brief "supply current <= 8 uA (binding)"}
 
 row noise {figure noise_chop unit nV/rtHz max 100 bmax 100 floor 10 runs {tt ss ff post}
-    reason "chopped floor = ota1's static density at fchop (ota1/noise_10k: 46.5 nV/rtHz, ff 53.7) x noise gain (Cin+Cfb+Cp)/Cin ~ 1.02 x folding <= 1: ~55 nV/rtHz; 100 confirmed. Floor: 8 uA all in the pair, weak inversion, gm <= ID/(n UT): 2 x 2qID/gm^2 -> 10.4 nV/rtHz at -40 C"
-    how ".noise with the choppers held static (bench-only DC servo nulls the offset, range capped); noise_chop = sqrt(sum over odd k of (2/(pi k))^2 [S(k fchop - 10) + S(k fchop + 10)]): see this file's header"
+    reason "chopped: the first stage's static density at fchop (its white noise and 0.85 x its 1/f there) x the noise gain (Cin+Cfb+Cp)/Cin ~ 1.1, plus the second stage's 10 Hz noise over A1 (~5-14 nV/rtHz): ~55-65 nV/rtHz (the core's table holds it at 65, target.noise); 100 confirmed. Floor: 8 uA all in the pair, weak inversion, gm <= ID/(n UT): 2 x 2qID/gm^2 -> 10.4 nV/rtHz at -40 C"
+    how ".noise with the choppers held static (bench-only DC servo nulls the offset, range capped), per device: the devices before the demodulating chopper folded, sum over odd k of (2/(pi k))^2 [S(k fchop - 10) + S(k fchop + 10)], those after it at 10 Hz (see this file's header; lib/wuchop/noise.tcl)"
     brief "input-referred noise <= 100 nV/rtHz at 10 Hz, from .noise with the choppers held static (binding)"}
 
 row offset {figure offset_residual unit uV max 20 abs 1 bmax 20 runs {tt ss ff mc post}
-    reason "ota1's offset (sigma 0.5 mV) is chopped to fchop; residual from input-chopper charge-injection mismatch (1 % of 0.5 fC into Cin 10 pF: 0.5 uV an edge) and duty error (0.1 % x 0.5 mV): ~1 uV; 20 uV confirmed"
+    reason "the first stage's offset (sigma 0.5 mV) is chopped to fchop; the second stage sits after the demodulating chopper (d1/g2), so its offset Vos2 is not: the residual is Vos2/A1 (sigma 11 uV for the issue-16 core, 5 of 40 samples past 20 uV; the sizer now budgets 5 uV, spec/core.tcl residual_sigma), plus input-chopper charge-injection mismatch (1 % of 0.5 fC into Cin 10 pF: 0.5 uV an edge) and duty error (0.1 % x 0.5 mV): ~1 uV; 20 uV confirmed"
     how "transient: output averaged over an integer number of chop periods after settling, divided by the gain; mc: every sample of the fixed-seed tt_mm Monte Carlo held"
     brief "residual offset <= 20 uV over fixed-seed Monte Carlo (binding)"}
 
 row cmrr {figure cmrr unit dB min 80 bmin 80 runs {tt ss ff mc post}
-    reason "Cin mismatch turns common mode into a differential signal after the input chopper, where the output chopper moves it to fchop; what stays at 50 Hz is the input chopper's switch mismatch: > 110 dB by hand analysis; 80 dB confirmed"
+    reason "the 50 Hz leak is the residual offset Vos2/A1 (above) modulated by the input common mode through A1: 100 mV of common mode moves the pair's VSD and A1 by a few % (its gds), so a residual of at most 20 uV leaks ~0.6 uV: 20 log(100 mV/0.6 uV) ~ 104 dB (issue 17 reports 103-121 dB over four samples of an independent CCIA; this project's CCIA bench, issue 18, measures it); Cin mismatch turns common mode into a differential signal after the input chopper, where the demodulator moves it to fchop; the input chopper's switch mismatch adds less; 80 dB confirmed"
     how "transient: 50 Hz common-mode input, DFT of the output at 50 Hz over whole periods (fchop a multiple of 50 Hz), against the differential gain"
     brief "CMRR >= 80 dB in transient at 50 Hz (binding)"}
 

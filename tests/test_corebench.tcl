@@ -16,7 +16,7 @@ proc cb_p {mdir section temp {over {}}} {
     set p [dict create models [file join $mdir $section.spice] section $section temp $temp core $core ptat $ptat \
         supply 1.8 vcm 0.2 vocm 0.9 cin 20e-12 cfb 0.2e-12 cl 4.5e-12 fchop 1e4 drift_temps {} \
         devices [dict create core [::wuchop::corebench::devices $core core] ptat [::wuchop::corebench::devices $ptat ptat]] \
-        gm1_dev XM1 gm2_dev XM5 bias_break {net vg drivers {MN3 D MP4 D}} \
+        gm1_dev XM1 gm2_dev XM5 bias_break {net vg drivers {MN3 D MP4 D}} noise_post $::wuchop::core::noise_post \
         sat_exempt {ptat {XMS1 XMS2A XMS2B XMS3 XMG1 XMG2 XMG3} core {XMD}}]
     return [dict merge $p $over]
 }
@@ -128,8 +128,9 @@ test corebench-every-figure-and-its-second-measurement {
         puts "== $run ([dict get [cb_runs] $run seconds] s)\n[::wuchop::corebench::table $lines]"
         dict for {f u} $::wuchop::corebench::units {
             if {$f eq "gm1_drift" && $run ne "tt"} continue
-            # the power-up is a deck of its own (core::run; tests/test_size.tcl, test_flow.tcl)
-            if {$f eq "powerup"} continue
+            # the power-up and the MC's residual offset are decks of their own (core::run;
+            # tests/test_size.tcl, test_flow.tcl)
+            if {$f in {powerup residual_offset residual_sigma residual_mean}} continue
             expect {[dict exists $res figures $f] && [string is double -strict [cb_fig $res $f]] && [cb_fig $res $f] == [cb_fig $res $f] && abs([cb_fig $res $f]) < 1e30} \
                 "$run: figure $f present and finite"
         }
@@ -139,7 +140,7 @@ test corebench-every-figure-and-its-second-measurement {
         }
         # every figure of `methods` has at least one pair in the run
         foreach f [dict keys $::wuchop::corebench::methods] {
-            if {($f eq "gm1_drift" && $run ne "tt") || $f eq "powerup"} continue
+            if {($f eq "gm1_drift" && $run ne "tt") || $f in {powerup residual_offset residual_sigma}} continue
             expect {[llength [lmap l $lines {expr {[dict get $l figure] eq $f ? 1 : [continue]}}]] >= 1} "$run: $f has a second measurement"
         }
         # the op part: every listed device's quantities, node voltages
@@ -231,11 +232,13 @@ test corebench-compare-passes-at-its-limit-fails-past-it {
     set units $::wuchop::corebench::units
     dict for {f ms} $::wuchop::corebench::methods {
         foreach {m tn} $ms {
-            lassign [dict get $::wuchop::corebench::tol $tn] kind v
+            # a tolerance that is an expression of the run's context (the MC's n) at n = 40
+            set tv [::wuchop::xcheck::tolerance $tn {n 40} $::wuchop::corebench::tol]
+            set kind [dict get $tv kind]; set v [dict get $tv value]
             foreach {side k want} {1 0.999999 pass 1 1.01 FAIL -1 0.999999 pass -1 1.01 FAIL} {
                 set s 50.0
                 set main [expr {$kind eq "rel" ? $s * (1 + $side * $k * $v) : $s + $side * $k * $v}]
-                set res [dict create figures [dict create $f $main] second [dict create $f [dict create $m $s]]]
+                set res [dict create figures [dict create $f $main] second [dict create $f [dict create $m $s]] ctx {n 40}]
                 set l [lsearch -inline -index 3 [lmap x [::wuchop::corebench::compare $res] {list [dict get $x figure] [dict get $x method] [dict get $x status] "[dict get $x figure]/[dict get $x method]"}] $f/$m]
                 expect {[lindex $l 2] eq $want} "$f/$m ($tn, $kind $v): main at [expr {$side * $k}] x the limit is $want (got [lindex $l 2])"
             }

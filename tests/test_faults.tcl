@@ -63,7 +63,8 @@ proc fault_spec {name changes} {
 }
 
 # The brief's planted fault: an input device at a quarter of its width fails the noise and
-# offset rows (ota1's static noise and offset sigma; the core's noise at fchop).
+# offset rows (ota1's static noise and offset sigma; the core's chopped noise: the pair's 1/f corner
+# moves past fchop and folds back).
 test fault-quarter-width-pair-fails-noise-and-offset {
     set cfg [sized_design]
     set w [::wuchop::schema::fmt [expr {[dict get $cfg ota1.pair.w] / 4}] m]
@@ -71,7 +72,7 @@ test fault-quarter-width-pair-fails-noise-and-offset {
     expect {$rc == 1} "spec exit 1 (got $rc)"
     expect {[regexp -line {^noise_10 +tt .*FAIL$} $out]} "ota1 noise_10 fails at tt"
     expect {[regexp -line {^offset_sigma +mc .*FAIL$} $out]} "ota1 offset_sigma fails"
-    expect {[regexp -line {^noise +tt .* FAIL( \(.*)?$} $out]} "the core's noise at fchop fails at tt (its unmet entry holds ss alone)"
+    expect {[regexp -line {^noise +tt .* FAIL( \(.*)?$} $out]} "the core's chopped noise fails at tt"
 }
 
 # ibias at 1.5 x the sized value (the supply row's limits are the sized currents +-10 %)

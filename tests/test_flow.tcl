@@ -60,7 +60,9 @@ test flow-every-row-measured {
             } elseif {[::wuchop::util::dget $r class binding] eq "stretch"} {
                 expect {[regexp -line "^$name +$run +-?\[0-9\].* (pass|miss) \\(worst of the TC readings .*$" $core]} "core stretch row $name measured at $run"
             } else {
-                expect {[regexp -line "^$name +$run +-?\[0-9\].* pass \\(worst of the TC readings .*$" $core]} "core row $name measured and passing at $run, at both TC readings"
+                # an mc row: the worst of its TC readings, or of its samples (a per-sample figure)
+                set how [expr {$run eq "mc" ? "(worst of the TC readings|worst of \[0-9\]+ samples)" : "worst of the TC readings"}]
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* pass \\($how .*$" $core]} "core row $name measured and passing at $run, at every TC reading ($how)"
             }
         }
     }
@@ -250,6 +252,16 @@ test flow-core-decks-ran-declared-conditions {
         if {$run ne "tt"} { expect {[dict get $want res] ne "nom" && [dict get $want cap] ne "nom"} "core $run: an extreme corner moves R and C ([dict get $want res], [dict get $want cap])" }
     }
     expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "core corners span -40..85 C: $temps"
+    # the MC of the second stage's offset (issue 17): its section (per-instance mismatch), count,
+    # seed, temperature, supply and TC reading as declared
+    set want [dict get $c mc]
+    expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the core's MC at the brief's 20-60 runs: [dict get $want runs]"
+    foreach rd [dict get $want tc] {
+        set dir [file join $::ROOT build $::sized_job sim core-mc.$rd]
+        set got [deck_facts $dir]
+        set bad [deck_misfits $got $want $c]
+        expect {![llength $bad]} "core mc.$rd ran as declared ([dict get $got section], [dict get $got runs] runs at seed [dict get $got seed], [dict get $got temp] C): [join $bad {; }]"
+    }
 }
 
 # The read-back catches decks that ran otherwise (planted, each in a copy of a deck the flow ran

@@ -161,7 +161,7 @@ proc verdicts {t res row} {
 # Every row of the shipped design passes at every corner pair, or fails where the one unmet list
 # (spec/unmet.txt) holds the row; a listed row fails somewhere (else it must leave the list).
 test size-shipped-design-meets-its-core-rows {
-    lassign [core_fault test-size-shipped {} {} {tt ss ff}] c res t
+    lassign [core_fault test-size-shipped {} {} {tt ss ff mc}] c res t
     set u [::wuchop::size::unmet $c]
     foreach {name r} [dict get $t rows] {
         set sts {}
@@ -200,7 +200,8 @@ test size-cl-doubled-at-old-gm2-fails-the-phase-margin-row {
 
 test size-ptat-resistor-quarter-fails-gm1-over-temperature {
     set d [sized_design]
-    set l [::wuchop::schema::fmt [expr {[dict get $d ptat.r.l] / 4}] m]
+    # a quarter of R1's length, on the 5 nm grid
+    set l [::wuchop::schema::fmt [expr {round([dict get $d ptat.r.l] / 4 / 5e-9) * 5e-9}] m]
     lassign [core_fault test-size-rquarter [list ptat.r.l $l] {} {tt ss ff} {powerup {}}] c res t
     # gm1 at 27 C (tt), -40 C (ss) and 85 C (ff): the bias gives ~4x the current at every one
     foreach g [verdicts $t $res gm1] {
@@ -257,3 +258,25 @@ test size-startup-that-keeps-firing-fails-the-power-up-row {
     expect {[dict get $q idd_end_A] > 2 * [dict get $res tt ctx powerup idd_op_A]} "the start-up still fires at the end: [dict get $q idd_end_A] A against the .op's [dict get $res tt ctx powerup idd_op_A] A"
 }
 
+
+# ---------------------------------------------------------------------------- the second stage's offset (issue 17)
+# Today's second stage (the issue-16 design's: every pfet mirror of the bias diode on 1 um / 2 um
+# fingers, so the second stage's pfet sources too, and its nfet on 1 um / 8 um fingers), derived
+# from the sized design at the same finger counts (the same W/L, currents and gm's): its offset over A1
+# fails both residual rows over the fixed-seed MC (sigma ~11 uV against 5; samples past 20 uV),
+# where the sized design passes (size-shipped-design-meets-its-core-rows).
+test size-issue16-second-stage-fails-the-residual-offset-rows {
+    set ch {}
+    foreach r {ota1.bias ota1.tail core.pnb core.p2} { lappend ch $r.w 1um $r.l 2um }
+    lappend ch core.n2.w 1um core.n2.l 8um
+    lassign [core_fault test-size-os16 $ch {} {mc}] c res t
+    foreach row {residual_sigma residual_offset} {
+        lassign [lindex [verdicts $t $res $row] 0] run st val
+        expect {$st eq "FAIL"} "issue-16 second stage: $row $val uV against [::wuchop::spec::limit_text [dict get $t rows $row]]: $st"
+    }
+    set x [dict get $res mc readings card]
+    puts "  issue-16 second stage: residual sigma [format %.2f [dict get $x figures residual_sigma]] uV (Pelgrom [format %.2f [dict get $x second residual_sigma pelgrom]]), A1 [format %.0f [dict get $x ctx a1_mean]], sVT [dict get $x ctx sigma_vt_V]"
+    # the MC drew the declared count at the declared seed
+    expect {[llength [dict get $x samples residual_offset]] == [dict get $t conditions mc runs] && [dict get $res mc mc_seed] == [dict get $t conditions mc seed]} \
+        "[llength [dict get $x samples residual_offset]] samples at seed [dict get $res mc mc_seed]"
+}

@@ -351,7 +351,7 @@ test xcheck-core-every-row-has-its-pair {
     set lines [core_plant none tt.card {}]
     set t [::wuchop::spec::load [file join $::ROOT spec core.tcl]]
     foreach {name r} [dict get $t rows] {
-        foreach run [concat {*}[lmap x [dict get $r runs] {lmap rd [dict get $t conditions corners $x tc] {string cat $x . $rd}}]] {
+        foreach run [concat {*}[lmap x [dict get $r runs] {lmap rd [dict get [::wuchop::spec::run_conditions [dict get $t conditions] $x] tc] {string cat $x . $rd}}]] {
             set mine [lmap l $lines {expr {[dict get $l figure] eq "core/[dict get $r figure]" && [dict get $l run] eq $run ? $l : [continue]}}]
             expect {[llength $mine] >= 1} "core row $name: a second measurement at $run"
             foreach l $mine { expect {[dict get $l status] eq "pass"} "core/$name/$run/[dict get $l method]: [dict get $l main] vs [dict get $l second] ([dict get $l note])" }
@@ -372,7 +372,10 @@ foreach {name run fig script} {
     pmcm2   ss.ref pm_cm      { dict set r figures pm_cm [expr {2 * [dict get $r figures pm_cm]}] }
     gm1x2   ff.card gm1   { dict set r figures gm1 [expr {2 * [dict get $r figures gm1]}] }
     outsign tt.card out_cm { dict set r figures out_cm [expr {-[dict get $r figures out_cm]}] }
-    noiseswap tt.ref noise_fchop { set a [dict get $r figures noise_fchop]; dict set r figures noise_fchop [dict get $r figures noise_10]; dict set r figures noise_10 $a }
+    noise2  tt.ref noise_chop { dict set r figures noise_chop [expr {2 * [dict get $r figures noise_chop]}] }
+    wholefold ss.card noise_chop { dict set r figures noise_chop [dict get $r ctx noise_fold whole_fold_nV] }
+    ressign mc.card residual_offset { dict set r samples residual_offset [lmap x [dict get $r samples residual_offset] {expr {-$x}}] }
+    ressig2 mc.card residual_sigma { dict set r figures residual_sigma [expr {2 * [dict get $r figures residual_sigma]}] }
     lg2     tt.card loop_gain { dict set r figures loop_gain [expr {[dict get $r figures loop_gain] + 20 * log10(2)}] }
     drift2  tt.ref gm1_drift { dict set r figures gm1_drift [expr {2 * [dict get $r figures gm1_drift]}] }
     satbest tt.card sat_margin {
@@ -385,6 +388,6 @@ foreach {name run fig script} {
         set lines [core_plant @n @r {@s}]
         set bad [lmap l $lines {expr {[dict get $l status] eq "pass" ? [continue] : "[dict get $l figure]/[dict get $l run]"}}]
         expect {"core/@f/@r" in $bad} "planted @n: core/@f/@r fails (failing: $bad)"
-        foreach b $bad { expect {$b eq "core/@f/@r" || ("@n" eq "noiseswap" && $b eq "core/noise_10/@r")} "only the planted pair fails: $b" }
+        foreach b $bad { expect {$b eq "core/@f/@r"} "only the planted pair fails: $b" }
     }]
 }

@@ -78,7 +78,7 @@ test xschem-cells-netlists-every-kind-both-forms {
         $lvs Q1 "XQ1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8" \
         $sim MP "XMP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=* mult=2 m=2" \
         $sim R1 "XR1 e rt vss sky130_fd_pr__res_xhigh_po W=0.69 L=34.42 mult=1 m=1" \
-        $sim C1 "XC1 top vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=2 m=2" \
+        $sim C1 "XC1 top vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=2 m=2 mult=2" \
         $sim Q1 "XQ1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8"] {
         set l [xc_line $f $dev]
         expect {[string match $pat $l]} "[file tail [file dirname $f]] $dev: '$l', expected '$pat'"

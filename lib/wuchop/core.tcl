@@ -30,6 +30,13 @@ namespace eval ::wuchop::core {
     # is off when, at the operating point, the kick carries under `frac` of a branch's current (the
     # power-up row counts a start-up still firing as never settled).
     variable ptat_kick {kick MS1 branch MP1 frac 0.01}
+    # The devices after the demodulating chopper (it sits at d1/g2 in the CCIA): their noise is not
+    # modulated and reaches the output at 10 Hz as with the choppers static; the rest of the core
+    # sits before it and is folded (the chopped noise, lib/wuchop/noise.tcl, issue 17). Lower-case
+    # glob patterns of the device names in ngspice's noise vectors: the second stage (M5-M8), Rm
+    # (its heads and its body's noise element; Cm has none), and the whole bias reference (its
+    # noise enters both stages as common mode: read at 10 Hz, where its 1/f is largest).
+    variable noise_post {core {xm5 xm6 xm7 xm8 xrm*} ptat {*}}
 }
 
 # um CFG KEY -- a length of the design in microns, as the netlists want it.
@@ -182,11 +189,12 @@ proc ::wuchop::core::conditions {} {
 # ::wuchop::corebench::deck: the corner's section and temperature, the sized capacitors (their
 # values at tt, sized.cin and sized.cfb), the chip's load, and the drift temperatures at tt.
 proc ::wuchop::core::params {cfg nets run models} {
-    variable drift_temps; variable ptat_break; variable ptat_kick
+    variable drift_temps; variable ptat_break; variable ptat_kick; variable noise_post
     set c [conditions]
     set rc [::wuchop::spec::run_conditions $c $run]
     if {![dict size $rc]} { ::wuchop::util::die "core: unknown run '$run'; expected a corner of spec/core.tcl ([dict keys [dict get $c corners]])" CORE }
-    return [dict create models $models section [dict get $rc section] temp [dict get $rc temp] \
+    set mc [expr {[dict exists $rc runs] ? [dict create runs [dict get $rc runs] seed [dict get $rc seed]] : {}}]
+    return [dict create {*}$mc models $models section [dict get $rc section] temp [dict get $rc temp] \
         core [dict get $nets core sim] ptat [dict get $nets ptat sim] \
         supply [dict get $c supply] vcm [dict get $cfg vcm] vocm [dict get $cfg vocm] \
         cin [dict get $cfg sized.cin] cfb [dict get $cfg sized.cfb] cl [dict get $c load] fchop [dict get $cfg fchop] \
@@ -194,7 +202,7 @@ proc ::wuchop::core::params {cfg nets run models} {
         powerup [::wuchop::util::dget $c powerup {}] \
         devices [dict create core [::wuchop::corebench::devices [dict get $nets core sim] core] \
             ptat [::wuchop::corebench::devices [dict get $nets ptat sim] ptat]] gm1_dev XM1 gm2_dev XM5 \
-        bias_break $ptat_break bias_kick $ptat_kick]
+        bias_break $ptat_break bias_kick $ptat_kick noise_post $noise_post]
 }
 
 # run CFG JOBDIR RUNS NJOBS ?SUB? ?OVER? -- the core benches of RUNS (corners of spec/core.tcl):
@@ -239,13 +247,19 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
             }
             set p [dict merge [params $cfg $nets $r $mf] [dict create core [dict get $tn core] ptat [dict get $tn ptat] \
                 truth [dict create kit $kit reading $rd resistors $used] noise_elements $ne] $over]
-            # the bench's copy of the ptat carries the bias loop's break (Middlebrook injection)
-            ::wuchop::corebench::break_copy [dict get $tn ptat] ptat [dict get $p bias_break net] [dict get $p bias_break drivers]
             ::wuchop::sim::spiceinit $kit $dir
-            ::wuchop::util::write_atomic [file join $dir run.sp] [::wuchop::corebench::deck $p]
             dict set pool $name $dir
             dict set ps $name $p
             dict lappend plan $r $rd
+            # the MC: the second stage's offset over A1 (its own bench, sampled by mc_source)
+            if {[dict exists $p runs]} {
+                ::wuchop::util::write_atomic [file join $dir offset.cir] [::wuchop::corebench::offset_circuit $p]
+                ::wuchop::util::write_atomic [file join $dir run.sp] [::wuchop::corebench::offset_control $p [file join $dir offset.cir]]
+                continue
+            }
+            # the bench's copy of the ptat carries the bias loop's break (Middlebrook injection)
+            ::wuchop::corebench::break_copy [dict get $tn ptat] ptat [dict get $p bias_break net] [dict get $p bias_break drivers]
+            ::wuchop::util::write_atomic [file join $dir run.sp] [::wuchop::corebench::deck $p]
             # the power-up of the same netlists: its own process (none when P's powerup is empty:
             # the sizer's closing rounds, which cannot correct it)
             if {[dict size [dict get $p powerup]]} {
@@ -267,6 +281,13 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
             lassign [dict get $done $name] rc_ secs
             set log [file join [dict get $pool $name] ngspice.log]
             if {$rc_} { lappend errs "core run $name: ngspice exited $rc_ (see $log)"; continue }
+            if {[dict exists $ps $name runs]} {
+                if {[catch {::wuchop::corebench::offset_parse $log [dict get $ps $name]} res]} { lappend errs $res; continue }
+                dict set res seconds $secs
+                dict set readings $rd $res
+                if {$first eq ""} { set first $name }
+                continue
+            }
             if {[catch {::wuchop::corebench::parse $log [dict get $ps $name]} res]} { lappend errs $res; continue }
             # the bias current the PTAT delivers (the core's bias diode carries it)
             dict set res ibias_A [expr {abs([dict get $res op devices core XMB id])}]
@@ -294,8 +315,9 @@ proc ::wuchop::core::run {cfg jobdir runs njobs {sub ""} {over {}}} {
             models [dict get $p models] temp_C [dict get $p temp] supply_V [dict get $p supply] load_F [dict get $p cl] powerup [dict get $p powerup] \
             netlist [dict get $nets core sim] config $cfg]]
         dict set res readings [dict map {rd x} $readings {
-            dict filter $x key figures second op drift ctx ibias_A log seconds
+            dict filter $x key figures samples second op drift ctx ibias_A log seconds
         }]
+        if {[dict exists $p runs]} { dict set res mc_runs [dict get $p runs]; dict set res mc_seed [dict get $p seed] }
         if {[dict size $over]} { dict set res planted $over }
         if {[info exists planted_nets]} { dict set res planted netlists [dict map {c x} $nets {dict get $x sim}] }
         set path [::wuchop::sim::result_path $base core $r]

@@ -53,8 +53,8 @@
 namespace eval ::wuchop::corebench {
     # Figures a run reports, with their units.
     variable units {gm1 uS gm2 uS loop_gain dB pm deg fc Hz pm_cm deg fc_cm Hz bw Hz
-        noise_fchop nV/rtHz noise_10 nV/rtHz idd uA sat_margin mV out_cm mV gm1_drift %
-        bias_pm deg bias_fc Hz powerup us}
+        noise_fchop nV/rtHz noise_10 nV/rtHz noise_chop nV/rtHz idd uA sat_margin mV out_cm mV gm1_drift %
+        bias_pm deg bias_fc Hz powerup us residual_offset uV residual_sigma uV residual_mean uV}
     # figure -> {method tolerance ...}: the second measurements and the `tol` entry each is held
     # to. pm_cm has no `peaking` method: the closed-loop CM .ac of this core has no peak at ff
     # (PM > 65.5 deg) and near 61-64 deg it reads 1.4-1.6 deg high (kept in ctx cm_peaking).
@@ -69,6 +69,9 @@ namespace eval ::wuchop::corebench {
         bw          {step bw_step}
         noise_fchop {out_over_ac noise_cl_ac}
         noise_10    {out_over_ac noise_cl_ac}
+        noise_chop  {closed noise_closed}
+        residual_offset {dc residual_dc}
+        residual_sigma  {dc_samples residual_dc_sigma pelgrom residual_pelgrom}
         idd         {tran idd_tran}
         sat_margin  {node_vds sat_vds_nodes}
         out_cm      {tran outcm_tran}
@@ -168,6 +171,14 @@ namespace eval ::wuchop::corebench {
             "current injection alone into the load side of the break (the gates and the compensation capacitor) ignores the amplifier's finite output resistance, which is far above 1/(2 pi fc C) at crossover"}
         pu_fine     {rel 0.10
             "the same power-ups simulated again at half the time step and a seventh of the truncation-error tolerance (trtol 1): a settling that the integrator's step makes (or hides) moves; measured within 1 %"}
+        noise_closed {rel 0.01
+            "the pre-chopper devices' white and 1/f parts at fchop folded in closed form (white passes, 1/f x 0.8525) against the harmonics summed: it neglects the noise gain's fall with frequency (the pair's Cgd Miller term) and BSIM4's flicker slope (ef ~ 1): measured <= 0.24 % (ecg-lead and the issue-15 core, tt and both pairs)"}
+        residual_dc {abs 0.05
+            "the same sample's Vos2 where a .dc of the gap crosses outp = outn (a quadratic through three points) over A1 from the .dc slope, against the servos' .op and the 1 mHz .ac: the servos leave out x/(k r) = 1e-4 of their state and A1's d1 pole is 1e4 above 1 mHz; 0.05 uV, a hundredth of the residual sigma: measured <= 0.01 uV"}
+        residual_dc_sigma {rel 0.01
+            "the sigma of the .dc samples against the servos': as residual_dc, measured <= 0.001 %"}
+        residual_pelgrom {rel {3.0 / sqrt(2.0 * ($n - 1)) + 0.05}
+            "Pelgrom with the kit's own VT mismatch terms at M5's and M7's drawn sizes, gm7/gm5 and A1 the samples' means: n samples estimate sigma within 3/sqrt(2(n-1)) at 3 sigma; 5 % for what VT alone leaves out (the current factor's mismatch, M7's gds at the output): measured 0.5 % (the issue-16 design, 40 samples)"}
     }
     # The bias's own loop: Middlebrook double injection at the PTAT's loop-break point (P's
     # bias_break: a net every path of its loop passes, and the devices that drive it), written
@@ -189,13 +200,17 @@ namespace eval ::wuchop::corebench {
     # while the PTAT had settled in 60 us): rin Cin ~ 3.5 us, so the row sees the bias and the
     # core's loops, not the bench's stand-in.
     variable powerup {tmax 2e-6 step 1e-7 rin 3e5}
+    # The chopped noise (P's noise_post: cell -> the devices after the demodulating chopper, as
+    # glob patterns of their lower-case names): the frequency the brief reads it at (Hz).
+    variable fold_f 10.0
 }
 
 # ---------------------------------------------------------------------------- netlists
 
 
 # instances PATH CELL -- the instances of .subckt CELL in netlist PATH: a list of dicts
-# {name nets model} (nets in lower case, model the kit cell name). Error naming PATH when the
+# {name nets model params} (nets in lower case, model the kit cell name, params the instance's
+# name=value pairs with lower-case names). Error naming PATH when the
 # cell is missing, its pins are not `pins` in that order, or an instance is no kit device.
 proc ::wuchop::corebench::instances {path cell} {
     variable pins
@@ -215,7 +230,8 @@ proc ::wuchop::corebench::instances {path cell} {
         if {![string match -nocase x* [lindex $w 0]]} continue
         set k [lsearch -regexp $w {^sky130_fd_pr__}]
         if {$k < 2} { ::wuchop::util::die "$path: .subckt $cell: instance [lindex $w 0] has no sky130_fd_pr__ cell; expected kit devices only" }
-        lappend out [dict create name [lindex $w 0] nets [string tolower [lrange $w 1 $k-1]] model [lindex $w $k]]
+        lappend out [dict create name [lindex $w 0] nets [string tolower [lrange $w 1 $k-1]] model [lindex $w $k] \
+            params [::wuchop::xcheck::lower [::wuchop::xcheck::assignments [join [lrange $w $k+1 end] " "]]]]
     }
     if {!$in} { ::wuchop::util::die "$path: no .subckt $cell; expected .subckt $cell [dict get $pins $cell]" }
     if {$have ne [dict get $pins $cell]} {
@@ -527,8 +543,9 @@ proc ::wuchop::corebench::closed {} {
 proc ::wuchop::corebench::noises {p} {
     set f ::wuchop::sim::fmt
     set c ""
+    variable fold_f
     set ne [::wuchop::util::dget $p noise_elements {}]
-    foreach {k fr} [list 10 10 fchop [dict get $p fchop]] {
+    foreach {k fr} [list 10 $fold_f fchop [dict get $p fchop]] {
         append c [ac_on {{vid 1}}]
         # with the noise-only elements, a summary point (1): ngspice keeps every device's share
         set sum [expr {[dict size $ne] ? 1 : ""}]
@@ -541,7 +558,108 @@ proc ::wuchop::corebench::noises {p} {
         }
         append c "ac lin 1 [$f $fr] [$f $fr]\nlet h = mag(v(outp)-v(outn))\necho \"@R noise_${k}_h \$&h\"\n"
     }
+    if {[dict exists $p noise_post]} { append c [fold_points $p] }
     return $c
+}
+
+# fold_points P -- control lines of the chopped noise (issue 17, lib/wuchop/noise.tcl): a .noise
+# of v(outp,outn) at each frequency of ::wuchop::noise::frequencies (10 Hz and k fchop -+ 10 Hz),
+# with the per-device summary, every vector of its spectral plot written to fold_<i>.txt in the run
+# folder (`fold_parse` splits the device totals before and after the demodulating chopper).
+proc ::wuchop::corebench::fold_points {p} {
+    set f ::wuchop::sim::fmt
+    set c "[ac_on {{vid 1}}]set wr_singlescale\nset wr_vecnames\n"
+    set i 0
+    foreach fr [::wuchop::noise::frequencies [dict get $p fchop] $::wuchop::corebench::fold_f] {
+        append c "noise v(outp,outn) vid lin 1 [$f $fr] [$f $fr] 1\nwrdata fold_$i.txt all\n"
+        incr i
+    }
+    append c "echo \"@R fold_points $i\"\n"
+    return $c
+}
+
+# device_totals COLS -- dict name -> value of the device totals among the noise vectors COLS (a
+# dict name -> value of one .noise point): a device's total is the vector whose name has a 1/f
+# part beside it (`N.1overf` of a MOS, `N_1overf` of a resistor or a bipolar); each is
+# {cell device flicker total} with the device as its first name under the cell's instance.
+proc ::wuchop::corebench::device_totals {cols} {
+    set out [dict create]
+    dict for {n v} $cols {
+        set fl ""
+        foreach sep {. _} { if {[dict exists $cols $n${sep}1overf]} { set fl [dict get $cols $n${sep}1overf] } }
+        if {$fl eq ""} continue
+        if {![regexp {^onoise(?:_[a-z])?\.(?:[a-z]\.)?x(core|ptat)\.([^.]+)} $n -> cell dev]} {
+            ::wuchop::util::die "corebench: noise vector $n belongs to no cell of the bench (expected onoise...xcore.DEV or xptat.DEV)"
+        }
+        # a noise-only element of a kit resistor's body (rn_X) is that resistor's
+        regsub {^rn_} $dev {} dev
+        dict set out $n [list $cell $dev $fl $v]
+    }
+    return $out
+}
+
+# post_device P CELL DEV -- is device DEV (lower case, as the noise vectors name it) of CELL
+# after the demodulating chopper (P's noise_post: cell -> glob patterns)?
+proc ::wuchop::corebench::post_device {p cell dev} {
+    foreach pat [::wuchop::util::dget [dict get $p noise_post] $cell {}] {
+        if {[string match $pat $dev]} { return 1 }
+    }
+    return 0
+}
+
+# fold_parse DIR P -- the chopped noise from the fold points' files in DIR: dict figure (V/rtHz,
+# ::wuchop::noise::chopped of the pre- and post-chopper spectra, input-referred through |H| of
+# each point), the noise dict, whole (the whole static spectrum folded, the recipe before issue
+# 17), pre_white pre_flicker (the pre-chopper devices' white and 1/f at fchop + f, output, V^2/Hz),
+# post_out (the post-chopper output at f, V^2/Hz), devices ("CELL DEV" -> its share of the
+# pre-chopper noise power at fchop + f, the largest first). An error names the file when a point is missing or its
+# device totals do not add up to the output noise.
+proc ::wuchop::corebench::fold_parse {dir p} {
+    variable fold_f
+    set fchop [dict get $p fchop]; set f0 $fold_f
+    set freqs [::wuchop::noise::frequencies $fchop $f0]
+    set pre {}; set post {}; set tot {}
+    set share [dict create]
+    set i 0
+    foreach fr $freqs {
+        set path [file join $dir fold_$i.txt]
+        if {![file exists $path]} { ::wuchop::util::die "$path: missing; expected the fold point at [format %g $fr] Hz" }
+        set cols [dict map {k v} [pu_columns $path] {lindex $v 0}]
+        foreach k {frequency onoise_spectrum inoise_spectrum} {
+            if {![dict exists $cols $k]} { ::wuchop::util::die "$path: no $k; expected the spectral plot of a .noise" }
+        }
+        set ff [dict get $cols frequency]
+        if {abs($ff / $fr - 1) > 1e-6} { ::wuchop::util::die "$path: at $ff Hz; expected $fr Hz" }
+        set on [dict get $cols onoise_spectrum]
+        set h2 [expr {($on / [dict get $cols inoise_spectrum]) ** 2}]
+        set sp 0.0; set so 0.0; set wp 0.0; set fp 0.0; set sum 0.0
+        dict for {n d} [device_totals $cols] {
+            lassign $d cell dev fl v
+            set sum [expr {$sum + $v * $v}]
+            if {[post_device $p $cell $dev]} {
+                set so [expr {$so + $v * $v}]
+            } else {
+                set sp [expr {$sp + $v * $v}]
+                set fp [expr {$fp + $fl * $fl}]
+                set wp [expr {$wp + $v * $v - $fl * $fl}]
+                if {$i == 2} { dict set share "$cell [string toupper $dev]" [expr {[::wuchop::util::dget $share "$cell [string toupper $dev]" 0.0] + $v * $v}] }
+            }
+        }
+        if {abs($sum / ($on * $on) - 1) > 1e-6} {
+            ::wuchop::util::die "$path: the device totals add to [format %.6g [expr {sqrt($sum)}]] V/rtHz, the output noise is [format %.6g $on]: a device the split misses"
+        }
+        lappend pre $fr [expr {sqrt($sp / $h2)}]
+        lappend post $fr [expr {sqrt($so / $h2)}]
+        lappend tot $fr [expr {$on / sqrt($h2)}]
+        # fchop + f (index 2): the pre-chopper white and 1/f, output-referred (the closed form)
+        if {$i == 2} { set pw $wp; set pf $fp }
+        if {$i == 0} { set po $so }
+        incr i
+    }
+    set r [::wuchop::noise::chopped $pre $post $fchop $f0]
+    set devs [lsort -stride 2 -index 1 -real -decreasing [dict map {k v} $share {expr {$v / ($pw + $pf)}}]]
+    return [dict create figure [dict get $r chop] noise $r whole [::wuchop::noise::whole_fold $tot $fchop $f0] \
+        pre_white $pw pre_flicker $pf post_out $po devices $devs]
 }
 
 # drifts P -- control lines: at each drift temperature (tag tK, K its index) `option temp`
@@ -982,7 +1100,7 @@ proc ::wuchop::corebench::parse {log p} {
     dict set ctx dm_step [dict create t10_90_s $tr gain [expr {([num $log $r dmstep_yf_V] - [num $log $r dmstep_y0_V]) / [dict get $::wuchop::corebench::tran dm size]}]]
     dict set ctx cl_gain_dB [num $log $r cl_gain_dB]
     # noise (V/rtHz -> nV/rtHz), at the frequencies asked for
-    foreach {k fr} [list 10 10.0 fchop [dict get $p fchop]] {
+    foreach {k fr} [list 10 $::wuchop::corebench::fold_f fchop [dict get $p fchop]] {
         set ff [num $log $r noise_${k}_f_Hz]
         if {abs($ff / $fr - 1) > 1e-6} { ::wuchop::util::die "$log: noise_$k at $ff Hz; expected $fr Hz" }
         dict set fig noise_$k [expr {1e9 * [num $log $r noise_${k}_in_V]}]
@@ -1019,6 +1137,19 @@ proc ::wuchop::corebench::parse {log p} {
         dict set ctx bias_ti [dict create pm [num $log $r bli_pm_deg] fc_Hz [num $log $r bli_fc_Hz]]
         dict set ctx bias_step [step_bias $log $r]
     }
+    # the chopped noise: the devices before the demodulating chopper folded, those after it at
+    # fold_f (issue 17; read last: its files sit beside the log); second: the pre-chopper white and 1/f at fchop folded in closed form, with
+    # |H| of the separate .acs
+    if {[dict exists $p noise_post]} {
+        set fo [fold_parse [file dirname $log] $p]
+        dict set fig noise_chop [expr {1e9 * [dict get $fo figure]}]
+        set hf [num $log $r noise_fchop_h]; set h0 [num $log $r noise_10_h]
+        dict set sec noise_chop closed [expr {1e9 * [::wuchop::noise::closed [expr {[dict get $fo pre_white] / $hf ** 2}] \
+            [expr {[dict get $fo pre_flicker] / $hf ** 2}] [expr {[dict get $fo post_out] / $h0 ** 2}]]}]
+        dict set ctx noise_fold [dict create pre_nV [expr {1e9 * [dict get $fo noise pre]}] post_nV [expr {1e9 * [dict get $fo noise post]}] \
+            factor [dict get $fo noise factor] kmax [dict get $fo noise kmax] static_10_nV [expr {1e9 * [dict get $fo noise static_f]}] \
+            whole_fold_nV [expr {1e9 * [dict get $fo whole]}] devices [lrange [dict get $fo devices] 0 11]]
+    }
     set op [dict create devices [dict get $o D op] nodes [dict get $o V op] margins $m worst_device [list $wc $wi]]
     # kit truth: the kit resistors' bodies' share of the output noise power, per cell
     foreach {k fr} {10 10 fchop fchop} {
@@ -1040,11 +1171,13 @@ proc ::wuchop::corebench::compare {res} {
         if {![dict exists $res figures $fig]} continue
         set mv [dict get $res figures $fig]
         foreach {method tn} $ms {
-            lassign [dict get $tol $tn] kind value
+            # a tolerance may be an expression of the run's context (n: the MC's samples)
+            set tv [::wuchop::xcheck::tolerance $tn [::wuchop::util::dget $res ctx {}] $tol]
+            set kind [dict get $tv kind]; set value [dict get $tv value]
             set sv [::wuchop::util::dget [::wuchop::util::dget [dict get $res second] $fig {}] $method ""]
             set l [dict create figure $fig method $method main $mv second $sv unit [dict get $units $fig] \
                 tol $tn kind $kind diff "" limit "" status missing]
-            if {[string is double -strict $mv] && [string is double -strict $sv]} {
+            if {[string is double -strict $mv] && [string is double -strict $sv] && $value ne ""} {
                 set d [expr {$mv - $sv}]
                 set lim [expr {$kind eq "rel" ? $value * abs($sv) : $value}]
                 set ok [expr {abs($d) <= $lim}]
@@ -1068,4 +1201,181 @@ proc ::wuchop::corebench::table {lines} {
             [dict get $l unit] [apply $n [dict get $l diff]] [apply $n [dict get $l limit]] [dict get $l status]] \n
     }
     return $t
+}
+
+# ---------------------------------------------------------------------------- the second stage's offset (MC)
+
+# The residual offset of the chopped CCIA from the unchopped second stage (issue 17): the
+# demodulating chopper sits at d1/g2, so the second stage's input offset Vos2 is outside the
+# chopper, and the first stage (chopped, its own offset moved to fchop) must hold it: the input
+# sees Vos2/A1. The MC bench (one ngspice process, `offset_circuit` sourced then reloaded by
+# mc_source for each sample of P's runs at P's seed) holds both stages at their balance points
+# with two bench servos (ideal elements, the bench's only): the input servo x1 drives the input
+# difference (Vid rides on it) until d1p = d1n (the first stage balanced: its own offset is taken
+# up at the input), the gap servo x2 drives g2 - d1 (E sources, +-x2v/2 on each side) until outp =
+# outn. Then Vos2 = v(g2p) - v(g2n), and A1 = |v(d1p) - v(d1n)| / |v(inp) - v(inn)| from an .ac
+# of Vid at offset_f (the d1 node's pole, 1/(2 pi Rout1 C1), lies far above it; the servos'
+# crossings, k A/(2 pi C) ~ 1e-6 Hz, far below). Each sample's residual is Vos2/A1 (uV).
+# Second, by .dc: the gap servo off, the gap swept (Vsw) around the servo's point: Vos2 where
+# outp - outn crosses 0 (a quadratic through three points, ::wuchop::xcheck::crossing); the
+# input servo off and Vid swept around its point: A1 as the slope of v(d1p,d1n) over
+# v(inp,inn) (both servos' states held: x1 through Vid, x2 still on).
+namespace eval ::wuchop::corebench {
+    # .ac frequency of A1 (Hz) and the .dc steps (V, three points each: every .dc point of this
+    # circuit takes ~60 ms of gmin stepping in the kit's hsa mode) of the gap (Vos2) and the input (A1): the
+    # gap sweep reaches the output through A2 ~ 200 (0.2 mV a step: 40 mV at the output, inside
+    # the second stage's linear range); the input sweep through A1 ~ 500 (2 uV a step: 1 mV at d1).
+    variable offset {f 1e-3 gap_step 2e-4 gap_n 1 in_step 2e-6 in_n 1 servo_k 1e-8 servo_c 1 servo_r 1e12}
+}
+
+# offset_circuit P -- the MC bench's netlist (no .control): core + ptat, the two servos, Vid.
+proc ::wuchop::corebench::offset_circuit {p} {
+    variable offset
+    set f ::wuchop::sim::fmt
+    lassign [lmap k {models section temp core ptat supply vcm vocm cl} {dict get $p $k}] models section temp core ptat supply vcm vocm cl
+    lassign [lmap k {servo_k servo_c servo_r} {dict get $offset $k}] k c r
+    set t "* wuchop corebench offset MC: core + ptat, the second stage's offset over A1, section $section, $temp C, $supply V (written by wuchop)\n"
+    append t ".include $models\n.include $core\n.include $ptat\n.temp $temp\n"
+    if {[dict exists $p truth]} {
+        append t [::wuchop::kit::ktc_lines [dict get $p truth kit] $models $temp [dict get $p truth reading] [dict get $p truth resistors]]
+    }
+    # the .op converged tightly (in the netlist: mc_source reloads it): Vos2 ~ mV at g2, out ~ A2 x
+    append t ".options reltol=1e-6 vntol=1e-9 abstol=1e-14\n"
+    append t "Vdd vdd 0 DC [$f $supply]\nVocm vocm 0 DC [$f $vocm]\n"
+    append t "[top core] vdd 0 inp inn d1p d1n g2p g2n outp outn vocm ibias core\n[top ptat] vdd 0 ibias ptat\n"
+    append t "* input: inp/inn = vcm +- (x1 + Vid)/2; the input servo x1 integrates v(d1p) - v(d1n)\n"
+    append t "Vcm cmi 0 DC [$f $vcm]\nVid vidn x1 DC 0 AC 0\nEip inp cmi vidn 0 0.5\nEin inn cmi vidn 0 -0.5\n"
+    append t "Gs1 0 x1 d1p d1n [$f $k]\nCs1 x1 0 [$f $c]\nRs1 x1 0 [$f $r]\n"
+    append t "* gap: g2 = d1 +- (x2 + Vsw)/2; the gap servo x2 integrates v(outp) - v(outn)\n"
+    append t "Vsw x2v x2 DC 0\nEbp g2p d1p x2v 0 0.5\nEbn g2n d1n x2v 0 -0.5\n"
+    append t "Gs2 0 x2 outp outn [$f $k]\nCs2 x2 0 [$f $c]\nRs2 x2 0 [$f $r]\n"
+    append t "CLp outp 0 [$f $cl]\nCLn outn 0 [$f $cl]\n.end\n"
+    return $t
+}
+
+# offset_control P CIRCUIT -- the MC's .control: setseed, source CIRCUIT, P's runs samples; each:
+# .op (`@O k vos2 vin vd1 isup gm5 gm7 gm1`: gm of gm2_dev, the second stage's pfet source and
+# gm1_dev), the .ac of A1 (`@A k a1`), the gap sweep (`@G k g2d...` and `@H k od...`: v(g2p,g2n)
+# and v(outp,outn) at each point) and the input sweep (`@I k vin...`, `@J k d1d...`). The sweep
+# limits are taken from the .op into shell variables (vectors live in their analysis's plot).
+proc ::wuchop::corebench::offset_control {p circuit} {
+    variable offset; variable hand_roles
+    set f ::wuchop::sim::fmt
+    set m2 [devref core [dict get $p gm2_dev] nfet_01v8 gm]
+    set mp [devref core [dict get $hand_roles p2] pfet_01v8 gm]
+    set m1 [devref core [dict get $p gm1_dev] pfet_01v8 gm]
+    lassign [lmap k {f gap_step gap_n in_step in_n servo_k} {dict get $offset $k}] fa gs gn is in k
+    set c "* wuchop corebench offset MC (written by wuchop)\n.control\nset num_threads=1\nset noaskquit\n"
+    append c "setseed [dict get $p seed]\nsource $circuit\nlet k = 0\nwhile k < [dict get $p runs]\n  if k > 0\n    mc_source\n  end\n"
+    append c "  op\n  let vos2 = v(g2p) - v(g2n)\n  let vin = v(inp) - v(inn)\n  let vd1 = v(d1p) - v(d1n)\n  let isup = -i(Vdd)\n"
+    append c "  let g2 = $m2\n  let g7 = $mp\n  let g1 = $m1\n"
+    append c "  echo \"@O \$&k \$&vos2 \$&vin \$&vd1 \$&isup \$&g2 \$&g7 \$&g1\"\n"
+    foreach {var node sc st} [list lo2 x2 [expr {-$gn}] $gs hi2 x2 [expr {$gn + 0.5}] $gs lo1 x1 [expr {-$in}] $is hi1 x1 [expr {$in + 0.5}] $is] {
+        append c "  let t = v($node) + [$f [expr {$sc * $st}]]\n  set $var = \"\$&t\"\n"
+    }
+    append c "  alter @vid\[acmag\] = 1\n  ac lin 1 [$f $fa] [$f $fa]\n  let a1 = mag(v(d1p) - v(d1n)) / mag(v(inp) - v(inn))\n  echo \"@A \$&k \$&a1\"\n  alter @vid\[acmag\] = 0\n"
+    # the gap sweep: the gap servo off (x2 falls to 0 through Rs2), Vsw around the servo's x2
+    append c "  alter @gs2\[gain\] = 0\n  dc vsw \$lo2 \$hi2 [$f $gs]\n  let g2d = v(g2p) - v(g2n)\n  let od = v(outp) - v(outn)\n"
+    append c "  echo \"@G \$&k \$&g2d\"\n  echo \"@H \$&k \$&od\"\n  alter @gs2\[gain\] = [$f $k]\n  alter @vsw\[dc\] = 0\n"
+    # the input sweep: the input servo off (x1 falls to 0), Vid around the servo's x1
+    append c "  alter @gs1\[gain\] = 0\n  dc vid \$lo1 \$hi1 [$f $is]\n  let vi = v(inp) - v(inn)\n  let d1d = v(d1p) - v(d1n)\n"
+    append c "  echo \"@I \$&k \$&vi\"\n  echo \"@J \$&k \$&d1d\"\n"
+    append c "  setplot const\n  let k = k + 1\nend\necho \"@R done 1\"\n.endc\n.end\n"
+    return $c
+}
+
+# offset_parse LOG P -- the MC's result: dict figures (residual_sigma, uV: the sample sigma of
+# Vos2/A1), samples (residual_offset: every sample's Vos2/A1, uV), second (residual_offset dc:
+# every sample's by the .dc sweeps; residual_sigma dc_samples: their sigma, and pelgrom: the
+# kit's VT mismatch of the second stage's devices, sqrt(2) sqrt(sVT(gm2_dev)^2 + (gm7/gm5)^2
+# sVT(p2)^2) over A1), ctx (n, each sample's Vos2 (mV), A1 and input offset (mV), the means, the
+# VT sigmas). Errors name LOG: a sample missing a line or a sweep without a crossing.
+proc ::wuchop::corebench::offset_parse {log p} {
+    variable hand_roles
+    set o [dict create O {} A {} G {} H {} I {} J {}]
+    foreach line [split [::wuchop::util::read_file $log] \n] {
+        # ngspice quotes an echo that expands a vector of several values
+        set w [regexp -all -inline {\S+} [string trim $line "\" "]]
+        switch -- [lindex $w 0] {
+            @O { if {[llength $w] == 9} { dict set o O [expr {int([lindex $w 1])}] [lrange $w 2 end] } }
+            @A { if {[llength $w] == 3} { dict set o A [expr {int([lindex $w 1])}] [lindex $w 2] } }
+            @G - @H - @I - @J { if {[llength $w] >= 4} { dict set o [string index [lindex $w 0] 1] [expr {int([lindex $w 1])}] [lrange $w 2 end] } }
+            @R { if {[lindex $w 1] eq "done"} { dict set o done 1 } }
+        }
+    }
+    if {![dict exists $o done]} {
+        set tail [lrange [split [string trim [::wuchop::util::read_file $log]] \n] end-5 end]
+        ::wuchop::util::die "$log: ngspice did not finish the offset MC (no '@R done' line); last lines:\n  [join $tail "\n  "]"
+    }
+    set n [dict get $p runs]
+    set res {}; set res2 {}; set vos {}; set a1s {}; set vins {}; set r27 {}; set g2s {}
+    for {set s 0} {$s < $n} {incr s} {
+        foreach k {O A G H I J} {
+            if {![dict exists $o $k $s]} { ::wuchop::util::die "$log: sample $s has no @$k line; expected $n samples" }
+        }
+        foreach {a b} {G H I J} {
+            if {[llength [dict get $o $a $s]] != [llength [dict get $o $b $s]]} { ::wuchop::util::die "$log: sample $s: @$a and @$b have different lengths" }
+        }
+        lassign [lmap x [dict get $o O $s] {xnum $log $x}] vos2 vin vd1 isup g2 g7 g1
+        set a1 [xnum $log [dict get $o A $s]]
+        # .dc: Vos2 where outp - outn crosses 0; A1 the least-squares slope of d1 over the input
+        set pts [lmap x [dict get $o G $s] y [dict get $o H $s] {list [xnum $log $x] [xnum $log $y] 0 0}]
+        lassign [::wuchop::xcheck::crossing $pts "$log sample $s (gap sweep)"] v2 -
+        set a1d [slope [lmap x [dict get $o I $s] y [dict get $o J $s] {list [xnum $log $x] [xnum $log $y]}]]
+        if {$a1d >= 0} { ::wuchop::util::die "$log: sample $s: v(d1p,d1n) rises with v(inp,inn) (slope $a1d): the first stage's gain has the wrong sign" }
+        lappend res [expr {1e6 * $vos2 / $a1}]
+        lappend res2 [expr {1e6 * $v2 / abs($a1d)}]
+        lappend vos [expr {1e3 * $vos2}]; lappend a1s $a1; lappend vins [expr {1e3 * $vin}]
+        lappend r27 [expr {abs($g7 / $g2)}]; lappend g2s [expr {abs($g2)}]
+    }
+    lassign [stats $res] mean sigma
+    lassign [stats $res2] - sigma2
+    lassign [stats $a1s] a1m
+    lassign [stats $r27] rm
+    # Pelgrom: the kit's VT mismatch of one gm2_dev and one p2 device at their drawn sizes
+    set sv [dict create]
+    foreach {role inst} [list n2 [dict get $p gm2_dev] p2 [dict get $hand_roles p2]] {
+        set i [lindex [lmap x [instances [dict get $p core] core] {expr {[string equal -nocase [dict get $x name] $inst] ? $x : [continue]}}] 0]
+        set q [dict get $i params]
+        foreach k {w l} { if {![dict exists $q $k]} { ::wuchop::util::die "[dict get $p core]: $inst has no $k=; expected the drawn size" } }
+        regexp {([np]fet)_} [dict get $i model] -> kind
+        dict set sv $role [::wuchop::xcheck::vt_sigma [dict get $p models] $kind [dict get $q w] [dict get $q l] [::wuchop::util::dget $q mult 1]]
+    }
+    set s2 [expr {sqrt(2) * sqrt([dict get $sv n2] ** 2 + ($rm * [dict get $sv p2]) ** 2)}]
+    set pel [expr {1e6 * $s2 / $a1m}]
+    return [dict create figures [dict create residual_sigma $sigma residual_mean $mean] \
+        samples [dict create residual_offset $res] \
+        second [dict create residual_offset [dict create dc $res2] residual_sigma [dict create dc_samples $sigma2 pelgrom $pel]] \
+        ctx [dict create n $n vos2_mV $vos a1 $a1s vin_mV $vins a1_mean $a1m gm7_over_gm5 $rm sigma_vt_V $sv \
+            sigma_vos2_pelgrom_mV [expr {1e3 * $s2}] residual_dc_uV $res2] log $log]
+}
+
+# xnum LOG V -- V as a number, or an error naming LOG.
+proc ::wuchop::corebench::xnum {log v} {
+    if {![string is double -strict $v]} { ::wuchop::util::die "$log: '$v' is not a number (a failed measurement)" }
+    return $v
+}
+
+# slope PTS -- the least-squares slope of {x y} points.
+proc ::wuchop::corebench::slope {pts} {
+    set n [llength $pts]
+    if {$n < 2} { ::wuchop::util::die "corebench: a slope of $n points" }
+    set sx 0.0; set sy 0.0
+    foreach q $pts { set sx [expr {$sx + [lindex $q 0]}]; set sy [expr {$sy + [lindex $q 1]}] }
+    set mx [expr {$sx / $n}]; set my [expr {$sy / $n}]
+    set sxy 0.0; set sxx 0.0
+    foreach q $pts {
+        set dx [expr {[lindex $q 0] - $mx}]
+        set sxy [expr {$sxy + $dx * ([lindex $q 1] - $my)}]; set sxx [expr {$sxx + $dx * $dx}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# stats VALUES -- {mean sigma} (sigma with n - 1).
+proc ::wuchop::corebench::stats {vals} {
+    set n [llength $vals]
+    set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+    set ss 0.0
+    foreach x $vals { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list $m [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]]
 }

@@ -4,29 +4,46 @@
 #
 # A table build/JOB/gmid/<set>.tcl (set = <section>_<temp>, e.g. tt_27, ss_m40) is a Tcl dict:
 #   kit section temp fchop grid   what it was swept at
-#   curves {{KIND W L VDS} {vgs {..} id {..} gm {..} gds {..} cgg {..} cdd {..} vdsat {..} vth {..}} ...}
+#   curves {{KIND W L VDS} {vgs {..} id {..} gm {..} gds {..} cgg {..} cdd {..} cgd {..} cgdo {..} vdsat {..} vth {..}} ...}
 #   noise  {{KIND W L VDS} {vgs {..} fl10 {..} fl1k {..} flchop {..} white {..}} ...}
+# Curves at every VDS of the grid, noise at its coarse subset `noise_vds` only (a table swept
+# before issue 17 has noise at every VDS and no noise_vds: `noise_indices` reads it as all).
 # Values are of one finger of width W (um) and length L (um), in SI, as magnitudes (a pfet's
-# VGS, VDS, ID, VDSAT and VTH are given as positive numbers). Noise is the gate-referred
-# density, V^2/Hz: the drain current noise of the device alone (ngspice's per-device noise
-# summary: the BSIM4 flicker term `1overf` and the channel thermal term `id`) over gm^2 at the
-# same bias; flicker at 10 Hz, 1 kHz and fchop, white from the thermal term.
+# VGS, VDS, ID, VDSAT and VTH are given as positive numbers). cgd is BSIM4's intrinsic
+# gate-drain capacitance (-@m[cgd], signed: a few aF negative deep in saturation), cgdo the
+# overlap's (@m[cgdo]); ngspice's cgd leaves the overlap out, so a Miller Cgd is cgd + cgdo (an
+# AC measurement of gate-drain C agreed within 0.1 % in triode and saturation, both kinds).
+# Noise is the gate-referred density, V^2/Hz: the drain current noise of the device alone
+# (ngspice's per-device noise summary: the BSIM4 flicker term `1overf` and the channel thermal
+# term `id`) over gm^2 at the same bias; flicker at 10 Hz, 1 kHz and fchop, white from the
+# thermal term.
 #
-# The bench: every (W, L) of both kinds in one circuit, gate and drain of each kind on one
-# source each, the drain current of each device through its own 0 V source; VGS swept by .dc at
-# each VDS; noise by a .noise at every `noise_every`-th VGS point, the output the sum of a
-# kind's drain currents (a CCVS of 1 ohm on a common sense source) so that one analysis gives
-# every device's own density in the summary.
+# The bench: every (W, L) of both kinds in one circuit, each kind's drains on one source, the
+# nfets' gates on one source and the pfets' on its mirror (an E source: one sweep serves both
+# kinds), the drain current of each device through its own 0 V source; VGS swept by .dc at each
+# VDS; noise by a .noise at every `noise_every`-th VGS point at each VDS of `noise_vds`, the
+# output the difference of the kinds' sums of drain currents (a CCVS of 1 ohm on each kind's
+# common sense source) so that one analysis gives every device's own density in the summary.
 namespace eval ::wuchop::gmid {
     # The sweep grid. L (um): the kit's minimum to 20 um, near-log spaced and on the bin edges
-    # (0.15 0.18 0.25 0.5 1 2 4 8 20) so that no interpolation straddles a bin. W (um): the finger
+    # (0.15 0.18 0.25 0.5 1 2 4 8 20) so that no interpolation straddles a bin; 0.6 besides: gds
+    # falls steeply just above 0.5 um (short channel), which a power law from 0.5 to 0.7 missed by
+    # up to 30 % (4 % with 0.6, on a 25 nm sweep at tt 27 C). W (um): the finger
     # widths a design may use (a finger's W selects its model bin; the sizer draws whole fingers
-    # of one of these). VDS (V): the range the two-stage core's devices sit at (0.2 V tail to
-    # 1.3 V second stage). VGS (V): 0 to the supply in steps, by count.
+    # of one of these). VDS (V): the range the two-stage core's devices sit at (0.15 V, a tail at
+    # ss -40 C, to 1.3 V, the second stage), in 50 mV steps to 0.4 V and 0.1 V to 0.7 V: gds falls
+    # up to 30x across the saturation knee (VDS from VDSAT to ~3 VDSAT, 0.15..0.6 V at gm/ID 5..20
+    # and L to 20 um), which the old grid's 0.2 0.5 0.9 1.3 crossed in one step (gm/gds off by up
+    # to 10x between them); on these points `point` reads log(gds) on the cubic through the four
+    # around VDS (on a 25 mV sweep of all seven sets, L 0.5..20 um, gm/ID 5..20: within 4 %, 6.6 %
+    # where a pfet's gm/ID is flat in VGS; log(gds) linear between them: 9.6 %). noise_vds: the VDS
+    # the noise is swept at (a VDS of noise, 27 .noise runs, costs 6x its .dc sweep): the old grid
+    # and the new low end. VGS (V): 0 to the supply in steps, by count.
     variable grid {
-        L     {0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8 11 16 20}
+        L     {0.15 0.18 0.25 0.35 0.5 0.6 0.7 1 1.4 2 2.8 4 5.6 8 11 16 20}
         W     {1 2 4 8}
-        vds   {0.2 0.5 0.9 1.3}
+        vds   {0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.9 1.1 1.3}
+        noise_vds {0.15 0.2 0.5 0.9 1.3}
         vgs   {0 1.8 90}
         noise_every 3
         noise_from  {nfet 0.24 pfet 0.6}
@@ -36,6 +53,11 @@ namespace eval ::wuchop::gmid {
     # At the skewed corners a finger's current depends on how many fingers share its device
     # (ss, 1 um fingers: 1 finger 3.44 uA, 2 of 2: 3.58 each, 8 of 8: 3.68 each): the sweep's nf
     # sits in the middle of the 2-16 fingers a sized device has.)
+    # How `point` reads between the grid's VDS points: `knee` (every quantity linear between the
+    # two around VDS, gds as log(gds) on the cubic through the four around) or `coarse`, a planted
+    # fault: the table before issue 17 (only the coarse noise_vds points, gds linear across the
+    # knee), which the cross-check must catch.
+    variable interp knee
     # Passives measured in the same run (same section and temperature): strips of each kit
     # resistor a design draws (res_xhigh_po: Rm; res_high_po: the PTAT's R1; w, l in um; R = V/I
     # at 0.1 V) and cap_mim_m3_1 squares (side in um; C = |I|/(2 pi f V) at 1 kHz). The sizer
@@ -49,8 +71,8 @@ namespace eval ::wuchop::gmid {
     }
     # Device kinds and their kit models.
     variable kinds {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8}
-    # Operating-point quantities swept (ngspice BSIM4 names).
-    variable params {id gm gds cgg cdd vdsat vth}
+    # Operating-point quantities swept (ngspice BSIM4 names; cgd, cgdo: the sizer's Miller Cgd).
+    variable params {id gm gds cgg cdd cgd cgdo vdsat vth}
     # Noise frequencies besides fchop (Hz) and the noise sweep: one decade point each, up to the
     # decade at or above fchop; fchop itself is read on the power law between its two decade
     # points (exact for a pure 1/f^a flicker; flicker is one power law over a decade).
@@ -68,14 +90,22 @@ namespace eval ::wuchop::gmid {
     # Loaded tables, path -> dict (a table is read once a process).
     variable cache [dict create]
     # The table's cross-check: a device sized from the table (several fingers, L and VDS between
-    # the grid's points) and simulated alone must give the gm, ID and VDSAT the table promised
-    # within `check_tol` (the issue's 5 %). Three points per kind, {finger-W nf L VDS gm/ID}:
-    # strong, moderate and weak inversion, short to long L.
+    # the grid's points) and simulated alone must give the ID, gm and VDSAT the table promised
+    # within `check_tol` (the issue's 5 %), and its gm/gds within `check_gds_tol`. Per kind,
+    # {finger-W nf L VDS gm/ID}: strong, moderate and weak inversion, short to long L; then points
+    # in the saturation knee (VDS between VDSAT and ~3 VDSAT, between the grid's VDS points), the
+    # issue's two among them: an ss pfet 14 x 1 um / 2 um at 0.4 V and gm/ID 8 (+524 % before),
+    # a tt pfet 4 x 2 um / 1.7 um at 0.3 V (+44 % at gm/ID 20; every table is checked at both).
     variable check_points {
-        nfet {{2 4 15 0.6 6} {1 8 0.6 1.1 14} {4 2 3 0.35 20}}
-        pfet {{8 6 3 0.7 17} {2 4 12 0.45 8} {2 8 0.8 1.0 12}}
+        nfet {{2 4 15 0.6 6} {1 8 0.65 1.0 14} {4 2 3 0.35 20}
+              {2 14 14.5 0.35 8} {8 8 12.8 0.45 5} {1 4 6 0.175 12} {4 6 1.7 0.27 10}}
+        pfet {{8 6 3 0.7 17} {2 4 12 0.45 8} {2 8 0.8 1.0 12}
+              {1 14 2 0.4 8} {2 4 1.7 0.3 20} {2 14 18.4 0.42 8} {8 8 4.5 0.175 17} {4 4 9 0.55 5}}
     }
     variable check_tol 0.05
+    # gm/gds within 10 % (the issue's): a derivative read on curves that fall up to 30x across the
+    # knee, where the sizer wants a stage's gain (10 % is 0.8 dB) and not the 5 % of ID and gm.
+    variable check_gds_tol 0.10
 }
 
 # ---------------------------------------------------------------------------- sets
@@ -127,14 +157,18 @@ proc ::wuchop::gmid::inst {kind w l} {
 # ---------------------------------------------------------------------------- deck
 
 # deck MODELS SECTION TEMP FCHOP -- the sweep deck of one table (models: the section's expanded
-# model file). Output files: dc_<kind>_<k>.txt (VDS index k) and noise_<kind>_<k>.txt.
+# model file). Output files: dc_<k>.txt (VDS index k of the grid, both kinds) and
+# noise_<k>_<i>.txt (VDS index k of a noise_vds point, VGS index i).
 proc ::wuchop::gmid::deck {models section temp fchop} {
     variable grid; variable kinds; variable params; variable noise_f
+    set vds [dict get $grid vds]
     set t "* wuchop gm/ID sweep: kit section $section, $temp C (written by wuchop gmid)\n"
     append t ".include $models\n.temp $temp\n"
+    # the gates: Vng sweeps the nfets', the pfets' follow it inverted (one .dc, one .noise for both)
+    append t "Vng gn 0 DC 0 AC 1\nEpg gp 0 gn 0 -1\n"
     dict for {kind model} $kinds {
         lassign [polarity $kind] s k
-        append t "V${k}g g$k 0 DC 0 AC 1\nV${k}d d$k 0 DC [expr {$s * [lindex [dict get $grid vds] 0]}]\n"
+        append t "V${k}d d$k 0 DC [expr {$s * [lindex $vds 0]}]\n"
         append t "V${k}m d$k dm$k 0\nH$k o$k 0 V${k}m 1\n"
         foreach l [dict get $grid L] {
             foreach w [dict get $grid W] {
@@ -159,27 +193,44 @@ proc ::wuchop::gmid::deck {models section temp fchop} {
     append t [chunked save $saves]
     # the .dc sweeps first, with the operating-point vectors saved; then `delete all` drops the
     # saves (with them active every .noise runs ~3x slower) and the noise analyses follow
-    foreach {ki vds kind s k} [biases] {
-        append t "alter V${k}d dc = [expr {$s * $vds}]\n"
-        append t "dc V${k}g [expr {$s * $a}] [expr {$s * $b}] [expr {$s * $step}]\n"
+    set ki 0
+    foreach v $vds {
+        append t "alter Vnd dc = $v\nalter Vpd dc = [expr {-$v}]\n"
+        append t "dc Vng $a $b $step\n"
         # `all`: the saved vectors (looking up hundreds of names costs more than the sweep)
-        append t "wrdata dc_${kind}_$ki.txt all\ndestroy all\n"
+        append t "wrdata dc_$ki.txt all\ndestroy all\n"
+        incr ki
     }
     append t "delete all\n"
-    foreach {ki vds kind s k} [biases] {
-        append t "alter V${k}d dc = [expr {$s * $vds}]\n"
-        # noise at every `every`-th VGS point: one analysis gives every device's density
-        # (the spectral plot is noise1 again after each `destroy all`)
-        for {set i [noise_first $kind]} {$i <= $n} {incr i $every} {
-            set v [expr {$s * ($a + $step * $i)}]
-            append t "alter V${k}g dc = $v\nnoise v(o$k) V${k}g dec 1 [lindex $noise_f 0] $top 1\nsetplot noise1\n"
-            append t "wrdata noise_${kind}_${ki}_$i.txt all\ndestroy all\n"
+    set first [tcl::mathfunc::min {*}[lmap kind [dict keys $kinds] {noise_first $kind}]]
+    foreach ki [noise_indices $grid] {
+        set v [lindex $vds $ki]
+        append t "alter Vnd dc = $v\nalter Vpd dc = [expr {-$v}]\n"
+        # noise at every `every`-th VGS point: one analysis gives every device's density, both
+        # kinds (the spectral plot is noise1 again after each `destroy all`)
+        for {set i $first} {$i <= $n} {incr i $every} {
+            append t "alter Vng dc = [expr {$a + $step * $i}]\nnoise v(on,op) Vng dec 1 [lindex $noise_f 0] $top 1\nsetplot noise1\n"
+            append t "wrdata noise_${ki}_$i.txt all\ndestroy all\n"
         }
-        append t "alter V${k}g dc = 0\n"
     }
+    append t "alter Vng dc = 0\n"
     append t [passive_control]
     append t "echo \"@R done 1\"\n.endc\n.end\n"
     return $t
+}
+
+# noise_indices GRID -- the indices in GRID's vds of its noise_vds points (all of them when GRID
+# has no noise_vds: a table swept before issue 17), or an error naming a noise VDS that is not a
+# VDS of the grid.
+proc ::wuchop::gmid::noise_indices {grid} {
+    if {![dict exists $grid noise_vds]} { return [::wuchop::util::range 0 [llength [dict get $grid vds]]] }
+    set out {}
+    foreach v [dict get $grid noise_vds] {
+        set i [lsearch -real [dict get $grid vds] $v]
+        if {$i < 0} { ::wuchop::util::die "gm/ID grid: noise VDS $v V is not a VDS of the grid ([join [dict get $grid vds] { }])" GMID }
+        lappend out $i
+    }
+    return $out
 }
 
 # passive_lines -- the passive devices of the sweep deck, each through its own 0 V source.
@@ -220,19 +271,6 @@ proc ::wuchop::gmid::passive_control {} {
 # sources of each kind are named by its first letter.
 proc ::wuchop::gmid::polarity {kind} {
     return [list [expr {$kind eq "nfet" ? 1 : -1}] [string index $kind 0]]
-}
-
-# biases -- the deck's bias points in sweep order: {index vds kind sign letter ...}, every kind at
-# every VDS of the grid (the index names the VDS in the output files).
-proc ::wuchop::gmid::biases {} {
-    variable grid; variable kinds
-    set out {}
-    set ki 0
-    foreach vds [dict get $grid vds] {
-        foreach kind [dict keys $kinds] { lappend out $ki $vds $kind {*}[polarity $kind] }
-        incr ki
-    }
-    return $out
 }
 
 # chunked CMD VECS -- CMD applied to VECS in lines of at most 16 vectors (wrdata appends).
@@ -284,13 +322,14 @@ proc ::wuchop::gmid::collect {dir section temp fchop kit} {
     set n [llength $vgs]
     set every [dict get $grid noise_every]
     set nfr [dict get $grid nf]
+    set vds [dict get $grid vds]
     set curves [dict create]; set noise [dict create]
     set ki 0
-    foreach vds [dict get $grid vds] {
+    foreach v $vds {
+        set f [file join $dir dc_$ki.txt]
+        lassign [wrdata $f] names rows
+        if {[llength $rows] != $n} { ::wuchop::util::die "$f: [llength $rows] points, expected $n" GMID }
         dict for {kind model} $kinds {
-            set f [file join $dir dc_${kind}_$ki.txt]
-            lassign [wrdata $f] names rows
-            if {[llength $rows] != $n} { ::wuchop::util::die "$f: [llength $rows] points, expected $n" GMID }
             set want {}
             foreach l [dict get $grid L] { foreach w [dict get $grid W] { foreach p $params { lappend want "@m.[inst $kind $w $l].m$model\[$p\]" } } }
             set col [columns $names $want $f]
@@ -299,30 +338,44 @@ proc ::wuchop::gmid::collect {dir section temp fchop kit} {
                     set c [dict create vgs $vgs]
                     foreach p $params {
                         set j [dict get $col "@m.[inst $kind $w $l].m$model\[$p\]"]
-                        # one finger's share of currents, conductances and capacitances
+                        # one finger's share of currents, conductances and capacitances; cgd as a
+                        # capacitance (-dQg/dVd), its sign kept: cgd + cgdo is the gate-drain C
                         set div [expr {$p in {vdsat vth} ? 1.0 : double($nfr)}]
-                        dict set c $p [lmap r $rows {expr {abs([lindex $r $j]) / $div}}]
+                        set xs [lmap r $rows {lindex $r $j}]
+                        set xs [expr {$p eq "cgd" ? [lmap x $xs {expr {-$x}}] : [lmap x $xs {expr {abs($x)}}]}]
+                        dict set c $p [lmap x $xs {expr {$x / $div}}]
                     }
-                    dict set curves [list $kind $w $l $vds] $c
+                    dict set curves [list $kind $w $l $v] $c
                 }
             }
-            # noise
-            set nvgs {}; set cols [dict create]
-            unset -nocomplain nnames
-            for {set i [noise_first $kind]} {$i < $n} {incr i $every} {
-                set f [file join $dir noise_${kind}_${ki}_$i.txt]
-                lassign [wrdata $f] names rows
-                lappend nvgs [lindex $vgs $i]
-                set fr [lmap r $rows {lindex $r 0}]
-                if {![info exists nnames] || $names ne $nnames} {
-                    set want {}
+        }
+        incr ki
+    }
+    # noise: one file per VDS of noise_vds and VGS point, both kinds' devices in it
+    set first [dict create]
+    dict for {kind model} $kinds { dict set first $kind [noise_first $kind] }
+    foreach ki [noise_indices $grid] {
+        set v [lindex $vds $ki]
+        set cols [dict create]; set nvgs [dict create]
+        unset -nocomplain nnames
+        for {set i [tcl::mathfunc::min {*}[dict values $first]]} {$i < $n} {incr i $every} {
+            set f [file join $dir noise_${ki}_$i.txt]
+            lassign [wrdata $f] names rows
+            set fr [lmap r $rows {lindex $r 0}]
+            if {![info exists nnames] || $names ne $nnames} {
+                set want {}
+                dict for {kind model} $kinds {
                     foreach l [dict get $grid L] { foreach w [dict get $grid W] { foreach c {1overf id} { lappend want "onoise.m.[inst $kind $w $l].m$model.$c" } } }
-                    set col [columns $names $want $f]
-                    set nnames $names
                 }
+                set col [columns $names $want $f]
+                set nnames $names
+            }
+            dict for {kind model} $kinds {
+                if {$i < [dict get $first $kind]} continue
+                dict lappend nvgs $kind [lindex $vgs $i]
                 foreach l [dict get $grid L] {
                     foreach w [dict get $grid W] {
-                        set key [list $kind $w $l $vds]
+                        set key [list $kind $w $l $v]
                         # the device's gm (the curve holds one finger's); a finger's own gate-referred
                         # density is nf times the device's
                         set gm [expr {$nfr * [lindex [dict get $curves $key gm] $i]}]
@@ -336,20 +389,21 @@ proc ::wuchop::gmid::collect {dir section temp fchop kit} {
                             fl1k   [expr {[at_freq $fr $fl [lindex $noise_f 1]] ** 2 / $g2}] \
                             flchop [expr {[at_freq $fr $fl $fchop] ** 2 / $g2}] \
                             white  [expr {[lindex $th 0] ** 2 / $g2}]]
-                        dict for {q v} $row { dict lappend cols $key,$q $v }
+                        dict for {q x} $row { dict lappend cols $key,$q $x }
                     }
                 }
             }
+        }
+        dict for {kind model} $kinds {
             foreach l [dict get $grid L] {
                 foreach w [dict get $grid W] {
-                    set key [list $kind $w $l $vds]
-                    set c [dict create vgs $nvgs]
+                    set key [list $kind $w $l $v]
+                    set c [dict create vgs [dict get $nvgs $kind]]
                     foreach q {fl10 fl1k flchop white} { dict set c $q [dict get $cols $key,$q] }
                     dict set noise $key $c
                 }
             }
         }
-        incr ki
     }
     set pas [dict create res {} mim {}]
     foreach line [split [::wuchop::util::read_file [file join $dir ngspice.log]] \n] {
@@ -474,12 +528,11 @@ proc ::wuchop::gmid::bracket {grid x what path {log 0}} {
 
 # curve_at T KEY GMID -- the quantities of one swept curve KEY at gm/ID = GMID (S/A), on the
 # curve's monotonic branch (from its gm/ID peak up in VGS, where the device is on): a dict
-# vgs id gm gds cgg cdd vdsat vth (and the noise quantities at that VGS), or an error when
-# GMID is outside the branch.
+# vgs id gm gds cgg cdd cgd cgdo vdsat vth, or an error when GMID is outside the branch.
 proc ::wuchop::gmid::curve_at {t key gmid {by gmid}} {
     variable jd_min
     variable touched
-    if {[info exists touched]} { dict set touched $key 1 }
+    if {[info exists touched]} { dict set touched curves $key 1 }
     set c [dict get $t curves $key]
     set vgs [dict get $c vgs]; set id [dict get $c id]; set gm [dict get $c gm]
     set w [lindex $key 1]
@@ -523,11 +576,17 @@ proc ::wuchop::gmid::curve_at {t key gmid {by gmid}} {
         set a [lindex $vals $hit]; set b [lindex $vals $hit+1]
         dict set out $q [expr {$a + ($b - $a) * $f}]
     }
-    # noise at that VGS: log-linear in VGS between the noise points around it
+    return $out
+}
+
+# noise_at T KEY VGS -- the noise quantities fl10 fl1k flchop white of curve KEY (a VDS of the
+# table's noise_vds) at VGS: log-linear in VGS between the noise points around it.
+proc ::wuchop::gmid::noise_at {t key v} {
+    variable touched
+    if {[info exists touched]} { dict set touched noise $key 1 }
     set n [dict get $t noise $key]
-    set nv [dict get $n vgs]
-    set v [dict get $out vgs]
-    lassign [bracket $nv $v "VGS" [dict get $t path]] i j g
+    lassign [bracket [dict get $n vgs] $v "VGS" [dict get $t path]] i j g
+    set out [dict create]
     foreach q {fl10 fl1k flchop white} {
         set a [lindex [dict get $n $q] $i]; set b [lindex [dict get $n $q] $j]
         dict set out $q [expr {($a > 0 && $b > 0) ? exp(log($a) + (log($b) - log($a)) * $g) : $a + ($b - $a) * $g}]
@@ -536,40 +595,70 @@ proc ::wuchop::gmid::curve_at {t key gmid {by gmid}} {
 }
 
 # point T KIND W L VDS GMID -- the table's device KIND (nfet/pfet), finger width W (um, one of
-# the grid's), length L (um) and |VDS| (V) at gm/ID = GMID (S/A), interpolated: linear in VDS,
-# power law (log-log) in L between the grid's lengths, linear in VGS along gm/ID. Returns a dict
-# in SI of one finger of width W: vgs id gm gds cgg cdd vdsat vth (and per unit width jd = id/W,
+# the grid's), length L (um) and |VDS| (V) at gm/ID = GMID (S/A), interpolated: in VDS linear
+# between the grid's two points around it, gds as log(gds) on the cubic through the four around
+# (a quadratic through three at the grid's ends; see `grid` and `interp`), the noise linear between
+# the two noise_vds points around it (each read at its own curve's VGS for GMID); power law
+# (log-log) in L between the grid's lengths; linear in VGS along gm/ID. Returns a dict in SI of
+# one finger of width W: vgs id gm gds cgg cdd cgd cgdo vdsat vth (and per unit width jd = id/W,
 # cgg_w, cdd_w in per metre), gm_gds, ft, and the gate-referred noise fl10 fl1k flchop white
 # (V^2/Hz, of this one finger). Outside the table: an error naming the table, what and the range.
 proc ::wuchop::gmid::point {t kind w l vds gmid {by gmid}} {
+    variable interp
     set g [dict get $t grid]
     set path [dict get $t path]
     if {$kind ni {nfet pfet}} { ::wuchop::util::die "$path: device kind '$kind'; expected nfet or pfet" GMID }
+    if {$interp ni {knee coarse}} { ::wuchop::util::die "gm/ID lookup: interp '$interp'; expected knee or coarse" GMID }
     set wi [lsearch -real [dict get $g W] $w]
     if {$wi < 0} {
         ::wuchop::util::die "$path: finger width $w um is not a width of the table ([join [dict get $g W] {, }] um)" GMID
     }
     set w [lindex [dict get $g W] $wi]
     lassign [bracket [dict get $g L] $l "L (um)" $path 1] li lj lf
-    lassign [bracket [dict get $g vds] $vds "VDS (V)" $path] vi vj vf
-    set pts {}
-    foreach {lk lw} [list $li [expr {1 - $lf}] $lj $lf] {
-        set row {}
-        foreach {vk vw} [list $vi [expr {1 - $vf}] $vj $vf] {
-            lappend row [curve_at $t [list $kind $w [lindex [dict get $g L] $lk] [lindex [dict get $g vds] $vk]] $gmid $by] $vw
-        }
-        lappend pts $row $lw
-    }
-    # VDS: linear; L: log-log for positive quantities (a power law), linear otherwise
+    # the VDS values (as the curves' keys spell them) of the grid and of its noise points
+    set vs [dict get $g vds]
+    set ns [lmap i [noise_indices $g] {lindex $vs $i}]
+    if {$interp eq "coarse"} { set vs $ns }
+    set lin [stencil $vs $vds $path]
+    set cub [expr {$interp eq "knee" ? [stencil $vs $vds $path cubic] : $lin}]
+    set nlin [stencil $ns $vds $path]
     set out [dict create]
-    foreach q [dict keys [lindex $pts 0 0]] {
-        set byl {}
-        foreach {row lw} $pts {
-            lassign $row a wa b wb
-            lappend byl [expr {[dict get $a $q] * $wa + [dict get $b $q] * $wb}] $lw
+    set byl {}
+    foreach {lk lw} [list $li [expr {1 - $lf}] $lj $lf] {
+        set key [list $kind $w [lindex [dict get $g L] $lk]]
+        set at [dict create]
+        foreach {v vw} $lin { dict set at $v [curve_at $t [list {*}$key $v] $gmid $by] }
+        # gds on the cubic: its outer points too, when GMID is on their curves (else linear)
+        set gw $cub
+        foreach {v vw} $cub {
+            if {[dict exists $at $v]} continue
+            if {![dict exists $t curves [list {*}$key $v]]} { ::wuchop::util::die "$path: no curve [list {*}$key $v] in the table" GMID }
+            if {[catch {curve_at $t [list {*}$key $v] $gmid $by} c]} { set gw $lin; break }
+            dict set at $v $c
         }
-        lassign $byl x wx y wy
-        dict set out $q [expr {($x > 0 && $y > 0) ? exp(log($x) * $wx + log($y) * $wy) : $x * $wx + $y * $wy}]
+        set row [dict create]
+        foreach q [dict keys [dict get $at [lindex $lin 0]]] {
+            set x 0.0
+            if {$q eq "gds" && $gw ne $lin && [tcl::mathfunc::min {*}[lmap {v vw} $gw {dict get $at $v gds}]] > 0} {
+                foreach {v vw} $gw { set x [expr {$x + $vw * log([dict get $at $v gds])}] }
+                set x [expr {exp($x)}]
+            } else {
+                foreach {v vw} $lin { set x [expr {$x + $vw * [dict get $at $v $q]}] }
+            }
+            dict set row $q $x
+        }
+        # noise: at the noise points around VDS, each at its own curve's VGS for GMID
+        foreach {v vw} $nlin {
+            set c [expr {[dict exists $at $v] ? [dict get $at $v] : [curve_at $t [list {*}$key $v] $gmid $by]}]
+            dict for {q x} [noise_at $t [list {*}$key $v] [dict get $c vgs]] { dict set row $q [expr {[::wuchop::util::dget $row $q 0.0] + $vw * $x}] }
+        }
+        lappend byl $row $lw
+    }
+    # L: log-log for positive quantities (a power law), linear otherwise
+    lassign $byl a wa b wb
+    dict for {q x} $a {
+        set y [dict get $b $q]
+        dict set out $q [expr {($x > 0 && $y > 0) ? exp(log($x) * $wa + log($y) * $wb) : $x * $wa + $y * $wb}]
     }
     set wm [expr {$w * 1e-6}]
     dict set out jd [expr {[dict get $out id] / $wm}]
@@ -578,6 +667,26 @@ proc ::wuchop::gmid::point {t kind w l vds gmid {by gmid}} {
     dict set out gm_gds [expr {[dict get $out gm] / [dict get $out gds]}]
     dict set out ft [expr {[dict get $out gm] / (2 * acos(-1) * [dict get $out cgg])}]
     dict set out gmid [expr {[dict get $out gm] / [dict get $out id]}]
+    return $out
+}
+
+# stencil GRID X PATH ?cubic? -- {value weight ...}: the points of GRID (its own spelling) and
+# weights that interpolate at X: linear between the two around X, or (cubic) Lagrange's cubic
+# through the four around X (three at GRID's ends); the point alone when X is on one. An error
+# naming the table's range when X is outside.
+proc ::wuchop::gmid::stencil {grid x path {how linear}} {
+    lassign [bracket $grid $x "VDS (V)" $path] i j f
+    if {$i == $j} { return [list [lindex $grid $i] 1.0] }
+    if {$how ne "cubic"} { return [list [lindex $grid $i] [expr {1 - $f}] [lindex $grid $j] $f] }
+    set ks [lmap k [list [expr {$i - 1}] $i $j [expr {$j + 1}]] {expr {$k >= 0 && $k < [llength $grid] ? $k : [continue]}}]
+    set out {}
+    foreach k $ks {
+        set wk 1.0
+        foreach m $ks {
+            if {$m != $k} { set wk [expr {$wk * ($x - [lindex $grid $m]) / double([lindex $grid $k] - [lindex $grid $m])}] }
+        }
+        lappend out [lindex $grid $k] $wk
+    }
     return $out
 }
 
@@ -659,7 +768,7 @@ proc ::wuchop::gmid::gmid_range {t kind w l vds} {
 
 # check_deck T MODELS SECTION TEMP -- the deck that simulates each check point alone, sized from
 # table T (VGS and W from the table's promise), at SECTION and TEMP (normally the table's own:
-# another section is a planted fault). Echoes `@C kind k id gm vdsat`.
+# another section is a planted fault). Echoes `@C kind k q value` for q in id gm gds vdsat.
 proc ::wuchop::gmid::check_deck {t models section temp} {
     variable check_points; variable kinds
     set d "* wuchop gm/ID table cross-check: [dict get $t path] simulated at $section, $temp C\n"
@@ -675,7 +784,7 @@ proc ::wuchop::gmid::check_deck {t models section temp} {
             set n c$letter$k
             append d "V${n}g g$n 0 DC [format %.6f [expr {$s * [dict get $p vgs]}]]\nV${n}d d$n 0 DC [expr {$s * $vds}]\n"
             append d "X$n d$n g$n 0 0 $model W=[expr {$wf * $nf}] L=$l nf=$nf\n"
-            foreach q {id gm vdsat} {
+            foreach q {id gm gds vdsat} {
                 append ctl "let v = abs(@m.x$n.m$model\[$q\])\necho \"@C $kind $k $q \$&v\"\n"
             }
             incr k
@@ -687,9 +796,10 @@ proc ::wuchop::gmid::check_deck {t models section temp} {
 
 # check T JOBDIR ?SECTION? ?TEMP? -- simulate the check points of table T (see check_deck) in
 # JOBDIR/gmid/check-<name>/ and compare: a list of dicts {kind wf nf l vds gmid q promised got
-# err ok}, promised = nf x the table's one-finger value (vdsat: the finger's own).
+# err tol ok}, q one of id gm vdsat (promised = nf x the table's one-finger value; vdsat the
+# finger's own) and gm_gds (the ratio, the same for one finger and nf).
 proc ::wuchop::gmid::check {t jobdir {section ""} {temp ""}} {
-    variable check_points; variable check_tol
+    variable check_points
     if {$section eq ""} { set section [dict get $t section] }
     if {$temp eq ""} { set temp [dict get $t temp] }
     set name [file rootname [file tail [dict get $t path]]]
@@ -710,15 +820,20 @@ proc ::wuchop::gmid::check {t jobdir {section ""} {temp ""}} {
         foreach pt $pts {
             lassign $pt wf nf l vds gmid
             set p [point $t $kind $wf $l $vds $gmid]
-            foreach q {id gm vdsat} {
-                set want [expr {$q eq "vdsat" ? [dict get $p $q] : $nf * [dict get $p $q]}]
+            set sim [dict create]
+            foreach q {id gm gds vdsat} {
                 if {![dict exists $got [list $kind $k $q]]} {
                     ::wuchop::util::die "$dir/ngspice.log: no $q of check point $kind $k" GMID
                 }
-                set v [dict get $got [list $kind $k $q]]
+                dict set sim $q [dict get $got [list $kind $k $q]]
+            }
+            dict set sim gm_gds [expr {[dict get $sim gm] / [dict get $sim gds]}]
+            foreach q {id gm vdsat gm_gds} {
+                set want [expr {$q in {vdsat gm_gds} ? [dict get $p $q] : $nf * [dict get $p $q]}]
+                set v [dict get $sim $q]
                 set err [expr {($v - $want) / $want}]
                 lappend rows [dict create kind $kind wf $wf nf $nf l $l vds $vds gmid $gmid q $q \
-                    promised $want got $v err $err ok [within $err]]
+                    promised $want got $v err $err tol [tol_of $q] ok [within $err $q]]
             }
             incr k
         }
@@ -726,57 +841,73 @@ proc ::wuchop::gmid::check {t jobdir {section ""} {temp ""}} {
     return $rows
 }
 
-# within ERR -- does a relative error ERR keep the table's promise (|ERR| <= check_tol)?
-proc ::wuchop::gmid::within {err} {
-    variable check_tol
-    return [expr {abs($err) <= $check_tol}]
+# tol_of Q -- the cross-check's limit on quantity Q (a relative error): check_gds_tol for gm_gds,
+# check_tol for the others.
+proc ::wuchop::gmid::tol_of {q} {
+    variable check_tol; variable check_gds_tol
+    return [expr {$q eq "gm_gds" ? $check_gds_tol : $check_tol}]
+}
+
+# within ERR ?Q? -- does a relative error ERR of quantity Q (default id) keep the table's promise
+# (|ERR| <= its limit, tol_of)?
+proc ::wuchop::gmid::within {err {q id}} {
+    return [expr {abs($err) <= [tol_of $q]}]
 }
 
 # check_text ROWS -- the cross-check as printed lines.
 proc ::wuchop::gmid::check_text {rows} {
-    variable check_tol
     set t ""
     foreach r $rows {
-        append t [format "  %s %3d x %g um / %-5g VDS %-4g gm/ID %-4g %-5s table %-10.4g sim %-10.4g %+6.2f %% %s\n" \
+        append t [format "  %s %3d x %g um / %-5g VDS %-5g gm/ID %-4g %-6s table %-10.4g sim %-10.4g %+7.2f %% %s\n" \
             [dict get $r kind] [dict get $r nf] [dict get $r wf] [dict get $r l] [dict get $r vds] [dict get $r gmid] \
             [dict get $r q] [dict get $r promised] [dict get $r got] [expr {100 * [dict get $r err]}] \
-            [expr {[dict get $r ok] ? "ok" : "FAIL (limit [expr {100 * $check_tol}] %)"}]]
+            [expr {[dict get $r ok] ? "ok" : "FAIL (limit [expr {100 * [dict get $r tol]}] %)"}]]
     }
     return $t
 }
 
 # ---------------------------------------------------------------------------- fixture
 
-# slice T KEYS -- table T cut down to the curves KEYS (and their noise), the grid and passives
-# kept: a fixture that answers exactly the lookups that touch only KEYS, and errors on others.
-proc ::wuchop::gmid::slice {t keys} {
+# slice T KEYS ?NKEYS? -- table T cut down to the curves KEYS and the noise NKEYS (default: the
+# noise of KEYS that the table has), the grid and passives kept: a fixture that answers exactly
+# the lookups that touch only these, and errors on others.
+proc ::wuchop::gmid::slice {t keys {nkeys ""}} {
     set out [dict create]
     foreach k {kit section temp fchop grid passives} { dict set out $k [dict get $t $k] }
+    if {$nkeys eq ""} { set nkeys [lmap k $keys {expr {[dict exists $t noise $k] ? $k : [continue]}}] }
     set c [dict create]; set n [dict create]
-    foreach key [lsort -unique $keys] {
-        dict set c $key [dict get $t curves $key]
-        dict set n $key [dict get $t noise $key]
-    }
+    foreach key [lsort -unique $keys] { dict set c $key [dict get $t curves $key] }
+    foreach key [lsort -unique $nkeys] { dict set n $key [dict get $t noise $key] }
     dict set out curves $c
     dict set out noise $n
     return $out
 }
 
 # fixture CFG TABLE OUT -- write OUT, the slice of TABLE (a full table) that the sizer (nominal
-# table only, no closing simulation) and the table's cross-check points read: the committed
-# fixture tests/cases/gmid/ that lets tests size without a sweep. Returns the number of curves.
+# table only, no closing simulation) and the table's cross-check points read (with the lookup as
+# it is and as the planted fault `interp coarse` reads it): the committed fixture
+# tests/cases/gmid/ that lets tests size without a sweep. Returns the number of curves.
 proc ::wuchop::gmid::fixture {cfg table out} {
     variable touched
     variable check_points
+    variable interp
     set t [load $table]
-    set touched [dict create]
-    ::wuchop::size::chain $cfg [dict create $::wuchop::size::nominal $t]
-    dict for {kind pts} $check_points {
-        foreach pt $pts { lassign $pt wf nf l vds gmid; point $t $kind $wf $l $vds $gmid }
+    set touched [dict create curves {} noise {}]
+    set was $interp
+    try {
+        ::wuchop::size::chain $cfg [dict create $::wuchop::size::nominal $t]
+        foreach interp {knee coarse} {
+            dict for {kind pts} $check_points {
+                foreach pt $pts { lassign $pt wf nf l vds gmid; point $t $kind $wf $l $vds $gmid }
+            }
+        }
+    } finally {
+        set interp $was
     }
-    set keys [dict keys $touched]
+    set keys [dict keys [dict get $touched curves]]
+    set nkeys [dict keys [dict get $touched noise]]
     unset touched
-    set s [slice $t $keys]
+    set s [slice $t $keys $nkeys]
     dict set s path $out
     write $out $s
     return [llength $keys]
@@ -813,7 +944,7 @@ proc ::wuchop::cli::gmid {opts} {
         set rows [::wuchop::gmid::check $t $dir]
         set fails [lmap r $rows {expr {[dict get $r ok] ? [continue] : $r}}]
         puts -nonewline [::wuchop::gmid::check_text $rows]
-        if {[llength $fails]} { lappend bad "$n: [llength $fails] of [llength $rows] promises off by more than [expr {100 * $::wuchop::gmid::check_tol}] %" }
+        if {[llength $fails]} { lappend bad "$n: [llength $fails] of [llength $rows] promises off by more than their limits ([expr {100 * $::wuchop::gmid::check_tol}] %, gm/gds [expr {100 * $::wuchop::gmid::check_gds_tol}] %)" }
     }
     if {[llength $bad]} { ::wuchop::util::die "gm/ID table cross-check failed: [join $bad {; }]" GMID }
 }

@@ -847,3 +847,22 @@ proc ::wuchop::cli::kitcheck {opts} {
     ::wuchop::util::write_atomic $out.tcl "[list result $res]\n[list failures $bad]\n"
     if {[llength $bad]} { ::wuchop::util::die "kit check: [llength $bad] rows past their limit (see $out.txt)" KIT }
 }
+
+# mim_sigma MODELS PROPS MULT -- {sigma c0}: the relative sigma of one kit cap_mim_m3_1 instance
+# of W L (PROPS, um) with mult=MULT, as MODELS (an _mm section) declares it, and its nominal C:
+# the subckt's carea expression with its AGAUSS draw at +1 against 0, both read from the kit's
+# files (`value`). An array of n units must carry mult=n: ngspice's m= multiplies a unit without
+# dividing its draw (issue 17; tests/test_mim.tcl holds the MC to this law).
+proc ::wuchop::kit::mim_sigma {models props mult} {
+    set cell sky130_fd_pr__cap_mim_m3_1
+    set p [dict get [subckt $models $cell] params]
+    if {![dict exists $p carea]} { ::wuchop::util::die "$models: $cell has no carea parameter (the kit's MiM model changed?)" KIT }
+    set e [dict get $p carea]
+    if {[regsub -all -nocase {agauss\s*\([^()]*\)} $e 1 e1] != 1} {
+        ::wuchop::util::die "$models: $cell carea '$e': expected one AGAUSS draw (its mismatch)" KIT
+    }
+    set sc [scope $models $cell [dict create w [dict get $props W] l [dict get $props L] mult $mult]]
+    set c0 [value $e $sc]
+    set c1 [value $e1 $sc]
+    return [list [expr {abs($c1 - $c0) / $c0}] $c0]
+}

@@ -488,7 +488,8 @@ proc ::wuchop::cli::sim {opts} {
     }
     puts "sim: results in [file join $dir results ota1] ([format %.1f [dict get $out seconds]] s)"
     # the sized core with its PTAT bias at the corners of spec/core.tcl that were asked for
-    set cruns [lmap r [dict keys [dict get [::wuchop::core::conditions] corners]] {expr {$r in $what ? $r : [continue]}}]
+    set cc [::wuchop::core::conditions]
+    set cruns [lmap r [concat [dict keys [dict get $cc corners]] [expr {[dict exists $cc mc] ? "mc" : ""}]] {expr {$r in $what ? $r : [continue]}}]
     if {[llength $cruns]} {
         set t0 [::tcl::clock::milliseconds]
         set res [::wuchop::core::run $cfg $dir $cruns $n]

@@ -3,11 +3,14 @@
 # the sized design (lib/wuchop/design.tcl) with a report of the hand-analysis chain.
 #
 # The chain (every step printed in the report, build/JOB/size/report.txt):
-#  1. Noise -> gm1 and the first stage. The static input noise of the core at fchop,
-#       Sv = NG^2 * 2 [Sv1 + (gm3/gm1)^2 Sv3]          (FD pair and loads, both sides)
-#     with NG = (Cin + Cfb + Cp)/Cin the noise gain, must stay under target.noise. At a fixed gm/ID
-#     and L, a device's gate-referred density scales as 1/ID (white ~ 1/gm, flicker ~ 1/(WL)), so
-#       ID1 = 2 NG^2 [s1 i1 + (gmid3/gmid1)^2 s3 i3] / target^2
+#  1. Noise -> gm1 and the first stage. The chopped input noise of the core at 10 Hz (issue 17,
+#     lib/wuchop/noise.tcl): the devices before the demodulating chopper (d1/g2) folded, those
+#     after it read at 10 Hz,
+#       Sv = NG^2 * 2 [Sv1 + (gm3/gm1)^2 Sv3]_fold + S_post,   S_fold = white + 0.8525 flicker(fchop)
+#     (FD pair and loads, both sides; S_post the second stage's 10 Hz noise over A1, step 5), with
+#     NG = (Cin + Cfb + Cp)/Cin the noise gain, must stay under target.noise. At a fixed gm/ID and L,
+#     a device's gate-referred density scales as 1/ID (white ~ 1/gm, flicker ~ 1/(WL)), so
+#       ID1 = 2 NG^2 [s1 i1 + (gmid3/gmid1)^2 s3 i3] / (target^2 - S_post)
 #     where s and i are one finger's density and current from the table: closed form. The pair's L
 #     is the shortest of the table's lengths whose 1/f corner lies below fchop/2 (chopping then
 #     sees white noise) and whose static 10 Hz noise meets the chip's static row if it has one
@@ -18,9 +21,13 @@
 #     the tail's fingers are rounded up, the pair's fingers up to a multiple of 4 (ABBA common
 #     centroid); gm1 follows from the table at the resulting current density.
 #  3. Gain -> Cin/Cfb = 10^(gain/20) as unit counts (Cfb one unit); the unit is the smallest MiM
-#     square for which Cin >= Cp/(NG - 1 - 1/G) (the noise-gain budget); the loop gain's error
-#     20 log(1 + 1/T) is reported against its budget.
-#  4. Bandwidth -> Cm = beta gm1 / (2 pi BW), beta = Cfb/(Cin + Cfb + Cp); the ripple's
+#     square for which Cin >= Cp/(NG - 1 - 1/G) (the noise-gain budget, Cp at fchop); the loop
+#     gain's error 20 log(1 + 1/T) is reported against its budget. Cp is the pair's input
+#     capacitance with its Miller-multiplied Cgd, |Cgg + Cgd A1(f)|, A1(f) = gm1/(gds1 + gds3 +
+#     j 2 pi f Cm) the first stage's gain into its Miller integrator: ~5x Cgg at DC (A1 ~ 500,
+#     what the DC loop gain sees), a few % at fchop; taken at DC for the loop gain, at the
+#     bandwidth for beta and Cm, at fchop for the noise gain (two passes, Cm from the first).
+#  4. Bandwidth -> Cm = beta gm1 / (2 pi BW), beta = Cfb/(Cin + Cfb + Cp(BW)); the ripple's
 #     tau/Tcp = fchop/(pi BW) follows.
 #  5. Phase margin -> gm2: both loops have one integrator (G/(s Cm)) and the output pole gm2/CL';
 #     PM = 90 - atan(fc/p2) - theta, so gm2 >= k G CL'/Cm with k = 1/(r sqrt(1 + r^2)),
@@ -28,6 +35,14 @@
 #     CMFB drives the first-stage loads): G = G_cm = 2 (gsx gsy/(gsx + gsy)) (gmZ'/gmY) (gmLC/gmZ),
 #     theta = atan(fc/pZ), pZ = gmZ/(2 pi C_Z). The larger gm2 over both loops and the corners
 #     sets the second stage's current (a mirror of the bias diode) and its nfet's fingers.
+#  5b. Offset -> the second stage's size. The demodulating chopper sits at d1/g2: the second
+#     stage's offset Vos2 is outside it and reaches the input as Vos2 (1/A1 + 4 fchop C1/gm1) (A1
+#     the first stage's DC gain; the second term the d1 node's charge at each chopper edge, C1
+#     its own capacitance), Vos2 = sqrt(2) sqrt(sVT5^2 + (gm7/gm5)^2 sVT7^2) with the kit's own
+#     VT mismatch (Pelgrom terms read from its files) at the drawn sizes. The second stage's nfet
+#     takes the first of its fingers (n2 fingers, W/L held: the same VGS) whose residual sigma,
+#     times the MC's sampling margin (1 + 2/sqrt(2(n - 1))), stays inside the core table's
+#     residual_sigma; the pfet sources are the bias diode's fingers (choice bias).
 #  6. Rm = 1/gm2 as res_xhigh_po segments, at the corner pair where Rm (R corner, TC) over 1/gm2
 #     is least (elsewhere it leads); the residual Rm - 1/gm2 at tt and the ripple it predicts
 #     (lib/wuchop/ripple.tcl, step term) are reported, and the Rm x 4 case.
@@ -46,12 +61,16 @@ namespace eval ::wuchop::size {
                 why "moderate inversion: 85 % of the weak-inversion noise efficiency at a third of the width (and of Cp)"}
         load   {wf 1 gmid 6 ldc 0.25
                 why "strong inversion and the table's longest L: gm3/gm1 and the loads' flicker small; a quarter of each load on the CMFB covers the fixed part's mismatch (and no more: the CMFB loop's G_cm grows with it), so at least four fingers"}
-        bias   {wf 1 l 2 nf 4 ibias 0.5e-6
-                why "1 um fingers for every pfet mirror of the bias diode (a 1 um finger carries twice the current per um of a 4 um one: never mix); 0.5 uA from the PTAT, in eighth-uA steps: every branch but the tail (the diode, nb, the CMFB, the second stage, the PTAT's own) is a multiple of it, and the supply at the hot pair (x1.36 the tt current, step 8) leaves room for the tail the noise needs only when that overhead is 1.5 uA, not 3"}
-        n2     {wf 1 l 8 gmid 14
-                why "second-stage nfet near weak inversion (VGS, hence node 1, low) with L long enough for its gain"}
+        bias   {wf 4 l 8 nf 4 ibias 0.5e-6
+                why "one finger, 4 um / 8 um, for every pfet mirror of the bias diode (a finger's W sets its current per um by the narrow-width effect: never mix): the second stage's pfet sources are these fingers and their VT mismatch is Vos2's largest term (issue 17): 4/8 keeps 1/2's W/L (the same inversion, VSG and gm/ID ~13) at 16x its area (kit sVT 1.04 mV against 4.14); 0.5 uA from the PTAT, in eighth-uA steps: every branch but the tail (the diode, nb, the CMFB, the second stage, the PTAT's own) is a multiple of it, and the supply at the hot pair (x1.36 the tt current, step 8) leaves room for the tail the noise needs only when that overhead is 1.5 uA, not 3"}
+        n2     {fingers {{1 8} {2 16}} gmid 14
+                why "second-stage nfet near weak inversion (VGS, hence node 1, low) with L long enough for its gain; its finger (W L, um) the first of these, W/L held (the same VGS), whose offset over A1 meets the residual budget (step 5b): its VT mismatch is Vos2's other term"}
         cmfb   {cs_wf 4 cs_l 1 cs_nf 4 cp_wf 1 cp_l 2
-                why "sense nfets wide and short (weak inversion: the CMFB tails keep their VDS at ss -40 C); pfet diodes on the bias diode's finger; tails, nb and the Z diode at the loads' L and current density"}
+                why "sense nfets wide and short (weak inversion: the CMFB tails keep their VDS at ss -40 C); the X, Y, Z pfets 1 um / 2 um (diodes and a mirror of their own, not of the bias diode: small, their poles above the loop's crossover); tails, nb and the Z diode at the loads' L and current density"}
+        post   {share 0.05
+                why "the share of target.noise's power held for the devices after the chopper (read at 10 Hz) in the first pass of step 1; the second pass takes step 5's hand figure instead"}
+        offset {sigmas 2
+                why "the MC estimates sigma within 1/sqrt(2(n - 1)) (one sigma of the estimate): the hand residual sigma x (1 + 2/sqrt(2(n - 1))) is held inside the row, so the table's fixed-seed sample sigma passes unless it is 2 sigmas of the estimate high"}
         ng     {value 1.1
                 why "noise gain (Cin + Cfb + Cp)/Cin <= 1.1 (+0.8 dB of noise): sets the smallest Cin"}
         cap    {fb 1 step 0.5 min 4
@@ -79,6 +98,8 @@ namespace eval ::wuchop::size {
     variable corners {tt ss ff}
     # Boltzmann / q.
     variable kq 8.617333262e-5
+    # The second stage's nfet finger being sized (an index into choice n2 fingers: `chain`).
+    variable n2sel 0
 }
 
 # ---------------------------------------------------------------------------- inputs
@@ -116,7 +137,8 @@ proc ::wuchop::size::core_table {} {
 
 # chip_facts CFG -- what the sizer reads from the chip's spec tables: load (CL), the supply
 # budget (supply_current max), the least bandwidth (bandwidth min) and the static 10 Hz noise
-# limit of the first stage (ota1 noise_10 max), each "" when the table has no such row.
+# limit of the first stage (ota1 noise_10 max), each "" when the table has no such row; resid
+# (V) and mc_n, the core table's residual offset sigma budget and its MC's count.
 proc ::wuchop::size::chip_facts {cfg} {
     set root [::wuchop::util::root]
     set chip [::wuchop::spec::load [file join $root spec [dict get $cfg spec].tcl]]
@@ -129,6 +151,13 @@ proc ::wuchop::size::chip_facts {cfg} {
     foreach {name r} [dict get $ota rows] {
         if {[dict get $r figure] eq "noise_10" && [dict exists $r max]} { dict set f noise10 [expr {[dict get $r max] * 1e-9}] }
     }
+    # the core's residual offset budget (its sigma row over the MC) and the MC's count
+    set core [core_table]
+    dict set f resid ""; dict set f mc_n [::wuchop::util::dget [::wuchop::util::dget [dict get $core conditions] mc {}] runs ""]
+    foreach {name r} [dict get $core rows] {
+        if {[dict get $r figure] eq "residual_sigma" && [dict exists $r max]} { dict set f resid [expr {[dict get $r max] * 1e-6}] }
+    }
+    if {[dict get $f resid] eq "" || [dict get $f mc_n] eq ""} { ::wuchop::util::die "size: spec/core.tcl has no residual_sigma row with a max or no mc run: no offset budget" SIZE }
     return $f
 }
 
@@ -138,15 +167,25 @@ proc ::wuchop::size::choice {group key} {
     return [dict get $choices $group $key]
 }
 
+# n2f KEY -- the second stage's nfet finger the chain is sizing with: wf or l (um) of the
+# n2 finger `chain` has selected (n2sel, an index into choice n2 fingers).
+proc ::wuchop::size::n2f {key} {
+    variable n2sel
+    lassign [lindex [choice n2 fingers] $n2sel] wf l
+    return [dict get [dict create wf $wf l $l] $key]
+}
+
 # kelvin RUNTABLE -- the absolute temperature of a table.
 proc ::wuchop::size::kelvin {tab} { return [expr {[dict get $tab temp] + 273.15}] }
 
 # ---------------------------------------------------------------------------- the chain
 
-# first_stage TABS CFG FACTS ?SCALE? -- step 1 and 2: dict of the first stage (pair L, nf,
-# currents, gm1, the noise at every corner, the loads), found as the report describes; SCALE (the
-# closing simulation's correction) raises the built current by that factor.
-proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
+# first_stage TABS CFG FACTS POST ?SCALE? -- step 1 and 2: dict of the first stage (pair L, nf,
+# currents, gm1, the noise at every corner, the loads), found as the report describes; POST (dict
+# corner -> V^2/Hz, noise gain included) the post-chopper devices' noise at 10 Hz the first stage
+# leaves room for; SCALE (the closing simulation's correction) raises the built current by that
+# factor.
+proc ::wuchop::size::first_stage {tabs cfg facts post {scale 1.0}} {
     variable nominal
     set tt [dict get $tabs $nominal]
     set target [dict get $cfg target.noise]
@@ -163,10 +202,12 @@ proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
         set vd1 [n2_vgs $tt]
         set p [::wuchop::gmid::point $tt pfet $wf1 $l1 [vds_pair $tt $cfg $wf1 $l1 $g1 $vd1] $g1]
         set q [::wuchop::gmid::point $tt nfet $wf3 $l3 $vd1 $g3]
-        set s1 [expr {[dict get $p white] + [dict get $p flchop]}]
-        set s3 [expr {[dict get $q white] + [dict get $q flchop]}]
+        set s1 [folded $p]
+        set s3 [folded $q]
         set r3 [expr {($g3 / double($g1)) ** 2 * $s3 * [dict get $q id] / ($s1 * [dict get $p id])}]
-        set id1 [expr {2 * $ng ** 2 * $s1 * [dict get $p id] * (1 + $r3) / ($target ** 2)}]
+        set room [expr {$target ** 2 - [dict get $post $nominal]}]
+        if {$room <= 0} { ::wuchop::util::die "size: the devices after the chopper take [format %.3g [expr {sqrt([dict get $post $nominal]) * 1e9}]] nV/rtHz at 10 Hz, all of target.noise" SIZE }
+        set id1 [expr {2 * $ng ** 2 * $s1 * [dict get $p id] * (1 + $r3) / $room}]
         set corner [expr {[dict get $p fl1k] * 1e3 / [dict get $p white]}]
         # the gm1 the noise target needs at the nominal corner (the core's gm1 row holds every
         # corner pair to it); then the corners: the same devices at the PTAT's current there
@@ -178,7 +219,7 @@ proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
             set fs [stage_at $tabs $cfg $l1 $l3 $id1]
             set worst 0
             dict for {c f} $fs {
-                set worst [expr {max($worst, ([dict get $f noise] * $ng / $target) ** 2, $need / [dict get $f gm1])}]
+                set worst [expr {max($worst, (([dict get $f noise] * $ng) ** 2 + [dict get $post $c]) / $target ** 2, $need / [dict get $f gm1])}]
             }
             if {$worst <= 1.0} break
             set id1 [expr {$id1 * $worst * 1.001}]
@@ -211,10 +252,13 @@ proc ::wuchop::size::first_stage {tabs cfg facts {scale 1.0}} {
     ::wuchop::util::die "size: no pair length in the table meets both the 1/f corner (<= fchop/2) and the static 10 Hz noise:\n  [join $log "\n  "]" SIZE
 }
 
-# stage_at TABS CFG L1 L3 ID1 ?NF1 NF3? -- dict corner -> {gm1 gm3 noise noise10 cp id}: the first
-# stage of these sizes (fingers NF1, NF3, or as many as the nominal gm/ID gives) with ID1 at the
-# nominal corner and the PTAT's current elsewhere (ID ~ T), each device looked up at its current
-# density. noise: the core's static input density at fchop without the noise gain (V/rtHz).
+# stage_at TABS CFG L1 L3 ID1 ?NF1 NF3? -- dict corner -> {gm1 gm3 noise noise10 cp cgd1 a1 c1 id
+# ...}: the first stage of these sizes (fingers NF1, NF3, or as many as the nominal gm/ID gives)
+# with ID1 at the nominal corner and the PTAT's current elsewhere (ID ~ T), each device looked up
+# at its current density. noise: the first stage's chopped input density (folded: `folded`)
+# without the noise gain (V/rtHz); noise10 its static 10 Hz one; cp the pair's Cgg, cgd1 its Cgd
+# (intrinsic and overlap: `cp_at` multiplies it); a1 the DC gain gm1/(gds1 + gds3); c1 the d1 node's own capacitance
+# (the pair's and loads' drains).
 proc ::wuchop::size::stage_at {tabs cfg l1 l3 id1 {nf1 ""} {nf3 ""}} {
     variable nominal
     set tt [dict get $tabs $nominal]
@@ -234,20 +278,39 @@ proc ::wuchop::size::stage_at {tabs cfg l1 l3 id1 {nf1 ""} {nf3 ""}} {
         set p [::wuchop::gmid::point_jd $tab pfet $wf1 $l1 $vs $jd1]
         set q [::wuchop::gmid::point_jd $tab nfet $wf3 $l3 $vd1 [expr {$id / ($nf3 * $wf3 * 1e-6)}]]
         set gm1 [expr {$nf1 * [dict get $p gm]}]; set gm3 [expr {$nf3 * [dict get $q gm]}]
-        set sv1 [expr {([dict get $p white] + [dict get $p flchop]) / $nf1}]
-        set sv3 [expr {([dict get $q white] + [dict get $q flchop]) / $nf3}]
+        set sv1 [expr {[folded $p] / $nf1}]
+        set sv3 [expr {[folded $q] / $nf3}]
         set s10 [expr {2 * (([dict get $p white] + [dict get $p fl10]) / $nf1 + ($gm3 / $gm1) ** 2 * ([dict get $q white] + [dict get $q fl10]) / $nf3)}]
         dict set out $c [dict create gm1 $gm1 gm3 $gm3 id $id vds1 $vs vd1 $vd1 \
             noise [expr {sqrt(2 * ($sv1 + ($gm3 / $gm1) ** 2 * $sv3))}] noise10 [expr {sqrt($s10)}] \
             cp [expr {$nf1 * [dict get $p cgg]}] gds1 [expr {$nf1 * [dict get $p gds]}] gds3 [expr {$nf3 * [dict get $q gds]}] \
-            cdd1 [expr {$nf1 * [dict get $p cdd]}] cdd3 [expr {$nf3 * [dict get $q cdd]}]]
+            cdd1 [expr {$nf1 * [dict get $p cdd]}] cdd3 [expr {$nf3 * [dict get $q cdd]}] \
+            cgd1 [expr {$nf1 * ([dict get $p cgd] + [dict get $p cgdo])}] a1 [expr {$gm1 / ($nf1 * [dict get $p gds] + $nf3 * [dict get $q gds])}] \
+            c1 [expr {$nf1 * [dict get $p cdd] + $nf3 * [dict get $q cdd]}]]
     }
     return $out
 }
 
+# folded P -- the gate-referred density (V^2/Hz) of one finger of table point P (`point`) as the
+# chopper leaves it at 10 Hz: white plus its 1/f at fchop times the fold's flicker factor
+# (lib/wuchop/noise.tcl; 0.8525 for 1/f).
+proc ::wuchop::size::folded {p} {
+    return [expr {[dict get $p white] + [::wuchop::noise::flicker_factor] * [dict get $p flchop]}]
+}
+
+# cp_at F FC CM -- the pair's input capacitance (F) at frequency F with its Miller-multiplied
+# Cgd: |Cgg + Cgd A1(F)|, A1(F) = gm1/(gds1 + gds3 + j 2 pi F CM) (FC: a corner's dict of
+# `stage_at`; CM the Miller capacitor, F).
+proc ::wuchop::size::cp_at {f fc cm} {
+    set g [expr {[dict get $fc gm1] / [dict get $fc a1]}]
+    set b [expr {2 * acos(-1) * $f * $cm}]
+    set k [expr {[dict get $fc gm1] * [dict get $fc cgd1] / ($g * $g + $b * $b)}]
+    return [expr {hypot([dict get $fc cp] + $k * $g, $k * $b)}]
+}
+
 # n2_vgs TAB -- the second stage's VGS at its design gm/ID: where node 1 (d1) sits.
 proc ::wuchop::size::n2_vgs {tab} {
-    set n [::wuchop::gmid::point $tab nfet [choice n2 wf] [choice n2 l] 0.9 [choice n2 gmid]]
+    set n [::wuchop::gmid::point $tab nfet [n2f wf] [n2f l] 0.9 [choice n2 gmid]]
     return [dict get $n vgs]
 }
 
@@ -264,8 +327,12 @@ proc ::wuchop::size::clamp_vds {tab v} {
     return [expr {min(max($v, [lindex $g 0]), [lindex $g end])}]
 }
 
-# caps TAB CFG CP -- step 3: the unit and the counts of Cin and Cfb.
-proc ::wuchop::size::caps {tab cfg cp} {
+# caps TAB CFG CP ?CPBW? ?CPDC? -- step 3: the unit and the counts of Cin and Cfb, the noise
+# gain ng with CP (the pair's input capacitance at fchop) and beta; beta_bw and beta_dc with the
+# pair's capacitance at the bandwidth and at DC (default CP).
+proc ::wuchop::size::caps {tab cfg cp {cpbw ""} {cpdc ""}} {
+    if {$cpbw eq ""} { set cpbw $cp }
+    if {$cpdc eq ""} { set cpdc $cp }
     set gain [expr {10 ** ([dict get $cfg target.gain] / 20.0)}]
     set ng [choice ng value]
     set nfb [choice cap fb]
@@ -278,8 +345,9 @@ proc ::wuchop::size::caps {tab cfg cp} {
     }
     set cu [::wuchop::gmid::mim_value $tab $side]
     set cin [expr {$nin * $cu}]; set cfb [expr {$nfb * $cu}]
-    return [dict create side $side cu $cu nin $nin nfb $nfb cin $cin cfb $cfb cin_min $cin_min \
-        ng [expr {($cin + $cfb + $cp) / $cin}] beta [expr {$cfb / ($cin + $cfb + $cp)}] ratio [expr {double($nin) / $nfb}]]
+    return [dict create side $side cu $cu nin $nin nfb $nfb cin $cin cfb $cfb cin_min $cin_min cp $cp cp_bw $cpbw cp_dc $cpdc \
+        ng [expr {($cin + $cfb + $cp) / $cin}] beta [expr {$cfb / ($cin + $cfb + $cp)}] ratio [expr {double($nin) / $nfb}] \
+        beta_bw [expr {$cfb / ($cin + $cfb + $cpbw)}] beta_dc [expr {$cfb / ($cin + $cfb + $cpdc)}]]
 }
 
 # cm TAB CFG GM1 BETA -- step 4: the Miller capacitor in units.
@@ -302,9 +370,10 @@ proc ::wuchop::size::k_of {pm theta} {
 
 # n2_at TAB I2 SC NF2 -- the second stage at corner TAB: I2 (nominal) scaled by SC (the PTAT's
 # current there), n2's fingers NF2 ("" = as many as the nominal gm/ID gives): dict gm2 vgs cdd
-# cdd_p2 nf2 gds (of one side).
+# cdd_p2 nf2 gds gm_p2 (the pfet source's gm) sv10 (the side's 10 Hz density at g2, V^2/Hz:
+# n2's own plus the source's times (gm_p2/gm2)^2) (of one side).
 proc ::wuchop::size::n2_at {tab i2 sc {nf2 ""}} {
-    set wf [choice n2 wf]; set l [choice n2 l]
+    set wf [n2f wf]; set l [n2f l]
     if {$nf2 eq ""} {
         set p [::wuchop::gmid::point $tab nfet $wf $l 0.9 [choice n2 gmid]]
         set nf2 [expr {max(1, int(round($i2 / [dict get $p id])))}]
@@ -316,9 +385,11 @@ proc ::wuchop::size::n2_at {tab i2 sc {nf2 ""}} {
     set jp [expr {[choice bias ibias] / [choice bias nf] * $sc / ($bw * 1e-6)}]
     set pp [::wuchop::gmid::point_jd $tab pfet $bw [choice bias l] 0.9 $jp]
     set np [expr {$i2 / ([choice bias ibias] / [choice bias nf])}]
-    return [dict create nf2 $nf2 gm2 [expr {$nf2 * [dict get $n gm]}] vgs [dict get $n vgs] \
+    set gm2 [expr {$nf2 * [dict get $n gm]}]; set gmp [expr {$np * [dict get $pp gm]}]
+    set sv10 [expr {([dict get $n white] + [dict get $n fl10]) / $nf2 + ($gmp / $gm2) ** 2 * ([dict get $pp white] + [dict get $pp fl10]) / $np}]
+    return [dict create nf2 $nf2 gm2 $gm2 vgs [dict get $n vgs] \
         cdd [expr {$nf2 * [dict get $n cdd]}] gds [expr {$nf2 * [dict get $n gds] + $np * [dict get $pp gds]}] \
-        cdd_p2 [expr {$np * [dict get $pp cdd]}] cgg2 [expr {$nf2 * [dict get $n cgg]}]]
+        cdd_p2 [expr {$np * [dict get $pp cdd]}] cgg2 [expr {$nf2 * [dict get $n cgg]}] gm_p2 $gmp sv10 $sv10 np $np]
 }
 
 # cmfb_at TAB CFG SC UNIT LDC JL WNB F -- the CMFB loop at corner TAB: the sense devices (each at
@@ -367,7 +438,7 @@ proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
     set cmk [expr {max(1, int(ceil(0.42 * $jl / ([choice load wf] * $unit) - 1e-9)))}]
     set cmu [expr {$cmk * $unit}]
     set wnb [expr {max(0.42, round([choice load wf] * $cmu / $jl / 0.005) * 0.005)}]
-    set beta [dict get $cap beta]
+    set beta [dict get $cap beta_bw]
     for {set np 1} {$np <= 32} {incr np} {
         set i2 [expr {$np * $unit}]
         set nf2 [dict get [n2_at $tt $i2 1.0] nf2]
@@ -403,7 +474,8 @@ proc ::wuchop::size::second_stage {tabs cfg fs cap cm facts {pmextra 0}} {
             dict set rows $c [dict create gm2 $gm2 req [expr {max($req_dm, $req_cm)}] req_dm $req_dm req_cm $req_cm \
                 gcm [dict get $g gcm] pz [dict get $g pz] clp $clp theta $theta vgs [dict get $n vgs] \
                 pm_dm $pmd fc_dm $fcd pm_cm $pmc fc_cm $fc zr $zr rm $rmc \
-                vds_ct [dict get $g vds_ct] vdsat_ct [dict get $g vdsat_ct] gds2 [dict get $n gds] cgg2 [dict get $n cgg2]]
+                vds_ct [dict get $g vds_ct] vdsat_ct [dict get $g vdsat_ct] gds2 [dict get $n gds] cgg2 [dict get $n cgg2] \
+                gm_p2 [dict get $n gm_p2] sv10 [dict get $n sv10]]
             set lo [expr {min($lo, $gm2)}]; set hi [expr {max($hi, max($req_dm, $req_cm))}]
             set pmworst [expr {min($pmworst, min($pmd, $pmc))}]
         }
@@ -478,7 +550,7 @@ proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
     dict set d core.ldc [dict get $ss ldc]
     set l3 [expr {[dict get $fs l3] * $um}]
     foreach r {core.nb core.ct core.cz} { dict set d $r.w [expr {[dict get $ss wnb] * $um}]; dict set d $r.l $l3; dict set d $r.nf 1 }
-    dict set d core.n2.w [expr {[choice n2 wf] * $um}]; dict set d core.n2.l [expr {[choice n2 l] * $um}]; dict set d core.n2.nf [dict get $ss nf2]
+    dict set d core.n2.w [expr {[n2f wf] * $um}]; dict set d core.n2.l [expr {[n2f l] * $um}]; dict set d core.n2.nf [dict get $ss nf2]
     dict set d core.cs.w [expr {[choice cmfb cs_wf] * $um}]; dict set d core.cs.l [expr {[choice cmfb cs_l] * $um}]; dict set d core.cs.nf [choice cmfb cs_nf]
     dict set d core.cp.w [expr {[choice cmfb cp_wf] * $um}]; dict set d core.cp.l [expr {[choice cmfb cp_l] * $um}]; dict set d core.cp.nf 1
     dict set d core.cm.w [expr {[dict get $cm side] * $um}]; dict set d core.cm.n [dict get $cm n]
@@ -523,17 +595,92 @@ proc ::wuchop::size::chain {cfg tabs {adj {}}} {
     set tt [dict get $tabs $nominal]
     set facts [chip_facts $cfg]
     if {[dict get $facts idd] eq ""} { ::wuchop::util::die "size: the chip's spec table has no supply_current row with a max: no budget" SIZE }
-    set fs [first_stage $tabs $cfg $facts [::wuchop::util::dget $adj noise 1.0]]
-    set cap [caps $tt $cfg [dict get $fs cp]]
-    set cmv [cm $tt $cfg [dict get $fs gm1] [dict get $cap beta]]
-    set ss [second_stage $tabs $cfg $fs $cap $cmv $facts [::wuchop::util::dget $adj pm 0]]
+    variable n2sel
+    set fchop [dict get $cfg fchop]; set bw [dict get $cfg target.bw]
+    # step 5b picks the second stage's nfet finger: the first whose residual offset meets the
+    # budget; each is sized through the whole chain (table lookups only)
+    set tried {}
+    for {set n2sel 0} {$n2sel < [llength [choice n2 fingers]]} {incr n2sel} {
+        # steps 1-5 twice: the first pass leaves the post-chopper devices a share of the noise
+        # (choice post), the second the share the first pass's second stage takes
+        set post [dict map {c tab} $tabs {expr {[choice post share] * [dict get $cfg target.noise] ** 2}}]
+        foreach pass {1 2} {
+            set fs [first_stage $tabs $cfg $facts $post [::wuchop::util::dget $adj noise 1.0]]
+            set f0 [dict get $fs corners $nominal]
+            # Cp: Cgg alone for a first Cm, then with the Miller term at fchop, the bandwidth and DC
+            set cap [caps $tt $cfg [dict get $f0 cp]]
+            set cmv [cm $tt $cfg [dict get $fs gm1] [dict get $cap beta]]
+            set cm0 [dict get $cmv cm]
+            set cap [caps $tt $cfg [cp_at $fchop $f0 $cm0] [cp_at $bw $f0 $cm0] [cp_at 0 $f0 $cm0]]
+            set cmv [cm $tt $cfg [dict get $fs gm1] [dict get $cap beta_bw]]
+            set ss [second_stage $tabs $cfg $fs $cap $cmv $facts [::wuchop::util::dget $adj pm 0]]
+            set post [post_noise $fs $ss $cap]
+        }
+        set off [offset $cfg $fs $ss $facts]
+        lappend tried $off
+        if {[dict get $off ok]} break
+    }
+    if {![dict get $off ok]} {
+        ::wuchop::util::die "size: no second-stage finger of [choice n2 fingers] keeps the residual offset inside the budget:\n  [join [lmap o $tried {offset_text $o}] "\n  "]" SIZE
+    }
     set gm2 [dict get $ss corners $nominal gm2]
     set rmv [rm $tt [dict get $ss rm]]
     set pt [ptat $tt $cfg [::wuchop::util::dget $adj r 1.0]]
     set bud [budget $fs $ss $pt]
     set d [design $cfg $facts $fs $cap $cmv $ss $rmv $pt]
-    set parts [dict create facts $facts fs $fs cap $cap cm $cmv ss $ss rm $rmv ptat $pt budget $bud adj $adj]
+    set parts [dict create facts $facts fs $fs cap $cap cm $cmv ss $ss rm $rmv ptat $pt budget $bud adj $adj \
+        post $post offset $off offsets $tried]
     return [dict create design $d parts $parts report [report $cfg $tabs $parts]]
+}
+
+# post_noise FS SS CAP -- dict corner -> the input noise at 10 Hz (V^2/Hz, noise gain included)
+# of the devices after the chopper: the second stage's (both sides, `n2_at` sv10 at g2) over A1^2.
+# (Rm's and the bias's are orders below it.)
+proc ::wuchop::size::post_noise {fs ss cap} {
+    set out [dict create]
+    dict for {c f} [dict get $fs corners] {
+        dict set out $c [expr {[dict get $cap ng] ** 2 * 2 * [dict get $ss corners $c sv10] / [dict get $f a1] ** 2}]
+    }
+    return $out
+}
+
+# mm_models CFG -- the model file of the core table's mismatch run (its MC's section: the kit's
+# per-instance mismatch terms), for the hand offset.
+proc ::wuchop::size::mm_models {cfg} {
+    set c [dict get [core_table] conditions]
+    if {![dict exists $c mc]} { ::wuchop::util::die "size: spec/core.tcl declares no mc run: no mismatch section for the residual offset" SIZE }
+    return [::wuchop::kit::run_models [dict get $cfg pdk] [file join [::wuchop::util::run_dir kit] models] [dict get $c mc]]
+}
+
+# offset CFG FS SS FACTS -- step 5b at the nominal corner: dict finger (n2's wf l), the kit's VT
+# sigmas s5 (n2 as drawn, nf2 fingers) and s7 (one pfet source, np bias fingers), ratio
+# gm7/gm5, sigma_vos2, a1, dyn (4 fchop C1/gm1), residual (sigma of Vos2 (1/A1 + dyn), V), margin
+# (the MC's sampling factor), budget (the core table's residual_sigma), ok.
+proc ::wuchop::size::offset {cfg fs ss facts} {
+    variable nominal
+    set mf [mm_models $cfg]
+    set nf2 [dict get $ss nf2]; set np [dict get $ss np]
+    set s5 [::wuchop::xcheck::vt_sigma $mf nfet [expr {[n2f wf] * $nf2}] [n2f l] 1]
+    set s7 [::wuchop::xcheck::vt_sigma $mf pfet [expr {[choice bias wf] * $np}] [choice bias l] 1]
+    set f [dict get $fs corners $nominal]; set r [dict get $ss corners $nominal]
+    set ratio [expr {[dict get $r gm_p2] / [dict get $r gm2]}]
+    set sv [expr {sqrt(2) * hypot($s5, $ratio * $s7)}]
+    set dyn [expr {4 * [dict get $cfg fchop] * [dict get $f c1] / [dict get $f gm1]}]
+    set res [expr {$sv * (1.0 / [dict get $f a1] + $dyn)}]
+    set margin [expr {1 + [choice offset sigmas] / sqrt(2.0 * ([dict get $facts mc_n] - 1))}]
+    set budget [dict get $facts resid]
+    return [dict create finger [list [n2f wf] [n2f l]] nf2 $nf2 np $np s5 $s5 s7 $s7 ratio $ratio sigma_vos2 $sv \
+        a1 [dict get $f a1] dyn $dyn residual $res margin $margin budget $budget ok [expr {$res * $margin <= $budget}]]
+}
+
+# offset_text OFF -- one line of step 5b (OFF: `offset`).
+proc ::wuchop::size::offset_text {o} {
+    lassign [dict get $o finger] wf l
+    return [format "n2 %d x %g/%g um: sVT %.3f mV; sources %d x %g/%g um: sVT %.3f mV, gm7/gm5 %.3f: sigma(Vos2) %.3f mV; A1 %.0f (+ %.1f %% for d1's charge at the edges): sigma %.2f uV x %.3f (the MC's %s) = %.2f uV %s %.2f uV" \
+        [dict get $o nf2] $wf $l [expr {1e3 * [dict get $o s5]}] [dict get $o np] [choice bias wf] [choice bias l] [expr {1e3 * [dict get $o s7]}] \
+        [dict get $o ratio] [expr {1e3 * [dict get $o sigma_vos2]}] [dict get $o a1] [expr {100 * [dict get $o dyn] * [dict get $o a1]}] \
+        [expr {1e6 * [dict get $o residual]}] [dict get $o margin] "sampling margin" [expr {1e6 * [dict get $o residual] * [dict get $o margin]}] \
+        [expr {[dict get $o ok] ? "<=" : "OVER"}] [expr {1e6 * [dict get $o budget]}]]
 }
 
 # report CFG TABS PARTS -- the sizing report: the chain, step by step, with its numbers.
@@ -545,7 +692,7 @@ proc ::wuchop::size::report {cfg tabs parts} {
     set absent [lmap c [dict keys [dict get [core_table] conditions corners]] {expr {[dict exists $tabs $c] ? [continue] : $c}}]
     if {[llength $absent]} { append t "no tables of [join $absent {, }]: their corner checks are not made\n" }
     if {[dict size $adj]} { append t "corrections from the closing simulation: $adj\n" }
-    append t "\ntargets: gain [dict get $cfg target.gain] dB, noise [$F [dict get $cfg target.noise] V/rtHz] at fchop [$F [dict get $cfg fchop] Hz],\
+    append t "\ntargets: gain [dict get $cfg target.gain] dB, noise [$F [dict get $cfg target.noise] V/rtHz] chopped at 10 Hz (fchop [$F [dict get $cfg fchop] Hz]),\
         bandwidth [$F [dict get $cfg target.bw] Hz], phase margin [dict get $cfg target.pm] deg; from the chip's tables: CL [$F [dict get $facts cl] F],\
         supply budget [$F [dict get $facts idd] A], static 10 Hz noise of the first stage <= [expr {[dict get $facts noise10] eq "" ? "-" : [$F [dict get $facts noise10] V/rtHz]}]\n"
     append t "\n1. noise -> gm1, the pair and its loads (pair pfet [choice pair wf] um fingers at gm/ID [choice pair gmid];\
@@ -554,28 +701,32 @@ proc ::wuchop::size::report {cfg tabs parts} {
     append t "   chosen: pair L [dict get $fs l1] um, [dict get $fs nf1] x [choice pair wf] um; loads [dict get $fs nf3] x [choice load wf] um / [dict get $fs l3] um;\
         node 1 at [format %.3f [dict get $fs vd1]] V (the second stage's VGS)\n"
     append t "   gm1 needed [$F [format %.4g [dict get $fs gm1_req]] S], sized [$F [format %.4g [dict get $fs gm1]] S] ([format %.3f [expr {[dict get $fs id1] * 1e6}]] uA a side)\n"
-    append t "   input noise at fchop (x noise gain), with the PTAT's current at each corner:"
+    append t "   chopped input noise at 10 Hz (x noise gain; the first stage folded: white + [format %.4f [::wuchop::noise::flicker_factor]] x its 1/f at fchop; + the second stage's 10 Hz noise over A1, step 5), with the PTAT's current at each corner:"
     dict for {c f} [dict get $fs corners] {
-        append t [format " %s %.1f nV/rtHz (gm1 %.2f uS)" $c [expr {[dict get $f noise] * [dict get $cap ng] * 1e9}] [expr {[dict get $f gm1] * 1e6}]]
+        set pre [expr {[dict get $f noise] * [dict get $cap ng]}]
+        append t [format " %s %.1f nV/rtHz (first stage %.1f, second %.1f; gm1 %.2f uS)" $c [expr {1e9 * sqrt($pre ** 2 + [dict get $post $c])}] \
+            [expr {1e9 * $pre}] [expr {1e9 * sqrt([dict get $post $c])}] [expr {[dict get $f gm1] * 1e6}]]
     }
     append t "; static 10 Hz (no noise gain) [format %.0f [expr {[dict get $fs corners $nominal noise10] * 1e9}]] nV/rtHz\n"
     append t "\n2. bias: ibias [$F [choice bias ibias] A] into [choice bias nf] x [choice bias wf]/[choice bias l] um; tail [dict get $fs tnf] fingers = [$F [expr {2 * [dict get $fs id1]}] A]\n"
     append t "\n3. gain -> Cin/Cfb: [dict get $cap nin]:[dict get $cap nfb] units of a [dict get $cap side] um MiM square ([$F [format %.4g [dict get $cap cu]] F]):\
         Cin [$F [format %.4g [dict get $cap cin]] F] (>= [$F [format %.4g [dict get $cap cin_min]] F] for the noise gain), Cfb [$F [format %.4g [dict get $cap cfb]] F];\
-        Cp [$F [format %.4g [dict get $fs cp]] F]; noise gain [format %.4f [dict get $cap ng]], beta [format %.5f [dict get $cap beta]];\
+        Cp (the pair's Cgg [$F [format %.4g [dict get $fs cp]] F] and its Cgd [$F [format %.4g [dict get $fs corners $nominal cgd1]] F] x (1 + A1(f))): [$F [format %.4g [dict get $cap cp_dc]] F] at DC,\
+        [$F [format %.4g [dict get $cap cp_bw]] F] at the bandwidth, [$F [format %.4g [dict get $cap cp]] F] at fchop; noise gain [format %.4f [dict get $cap ng]] (fchop),\
+        beta 1/[format %.1f [expr {1.0 / [dict get $cap beta_bw]}]] (bandwidth), 1/[format %.1f [expr {1.0 / [dict get $cap beta_dc]}]] (DC);\
         gain [format %.3f [expr {20 * log10([dict get $cap ratio])}]] dB (target [dict get $cfg target.gain])\n"
     set f [dict get $fs corners $nominal]; set r2 [dict get $ss corners $nominal]
     set a0 [expr {[dict get $f gm1] / ([dict get $f gds1] + [dict get $f gds3]) * [dict get $r2 gm2] / [dict get $r2 gds2]}]
-    set t0 [expr {$a0 * [dict get $cap beta]}]
-    append t "   loop gain T = A0 beta = [format %.1f [expr {20 * log10($a0)}]] dB - [format %.1f [expr {-20 * log10([dict get $cap beta])}]] dB =\
-        [format %.1f [expr {20 * log10($t0)}]] dB (A0 = gm1/(gds1 + gds3) x gm2/gds2 from the tables; beta with Cp, at mid-band): gain error\
+    set t0 [expr {$a0 * [dict get $cap beta_dc]}]
+    append t "   loop gain T = A0 beta = [format %.1f [expr {20 * log10($a0)}]] dB - [format %.1f [expr {-20 * log10([dict get $cap beta_dc])}]] dB =\
+        [format %.1f [expr {20 * log10($t0)}]] dB (A0 = gm1/(gds1 + gds3) x gm2/gds2 from the tables; beta at DC, Cp with A1's Miller term): gain error\
         20 log(1 + 1/T) = [format %.4f [expr {20 * log10(1 + 1.0 / $t0)}]] dB of its [choice gain err_db] dB budget (T >= [format %.1f [expr {20 * log10(1.0 / (10 ** ([choice gain err_db] / 20.0) - 1))}]] dB)\n"
-    set bw [expr {[dict get $cap beta] * [dict get $fs gm1] / (2 * acos(-1) * [dict get $cm cm])}]
+    set bw [expr {[dict get $cap beta_bw] * [dict get $fs gm1] / (2 * acos(-1) * [dict get $cm cm])}]
     append t "\n4. bandwidth -> Cm = beta gm1/(2 pi BW) = [$F [format %.4g [dict get $cm want]] F]: [dict get $cm n] units of [dict get $cm side] um\
         ([$F [format %.4g [dict get $cm cm]] F]); closed-loop bandwidth [$F [format %.4g $bw] Hz];\
         ripple tau/Tcp = fchop/(pi BW) = [format %.2f [expr {[dict get $cfg fchop] / (acos(-1) * $bw)}]]\n"
     append t "\n5. phase margin -> gm2 (designed for [dict get $ss pm_design] deg): second stage [dict get $ss np] x [$F [dict get $ss unit] A] =\
-        [$F [dict get $ss i2] A] a side, n2 [dict get $ss nf2] x [choice n2 wf] um / [choice n2 l] um; CMFB: [dict get $ss ldc] load finger(s) driven,\
+        [$F [dict get $ss i2] A] a side, n2 [dict get $ss nf2] x [n2f wf] um / [n2f l] um; CMFB: [dict get $ss ldc] load finger(s) driven,\
         nb/tails/Z [format %.3f [dict get $ss wnb]] um wide at [dict get $ss cmk] unit(s) ([$F [dict get $ss cmu] A]: nb's diode at the loads' density no narrower than 0.42 um)\n"
     dict for {c r} [dict get $ss corners] {
         append t [format "   %s: gm2 %.3f uS >= %.3f (differential loop %.3f, CM loop %.3f: G_cm %.2f uS, pZ %.0f kHz, theta %.1f deg); CL' %.3f pF; hand PM: differential %.1f deg at %.0f Hz, CM %.1f deg at %.1f kHz (Rm's zero %+.1f deg, Rm %.1f kohm there against 1/gm2 %.1f); CMFB tail VDS %.0f mV (VDSAT %.0f)\n" \
@@ -585,6 +736,8 @@ proc ::wuchop::size::report {cfg tabs parts} {
             [expr {[dict get $r rm] / 1e3}] [expr {1e-3 / [dict get $r gm2]}] \
             [expr {[dict get $r vds_ct] * 1e3}] [expr {[dict get $r vdsat_ct] * 1e3}]]
     }
+    append t "\n5b. offset -> the second stage's nfet finger (the first of [choice n2 fingers] inside the budget; the core table's residual_sigma over its [dict get $facts mc_n]-run MC):\n"
+    foreach o $offsets { append t "   [offset_text $o]\n" }
     set gm2 [dict get $ss corners $nominal gm2]
     append t "\n6. Rm = 1/gm2 where Rm (its R corner and TC) over 1/gm2 is least (step 5) = [$F [format %.4g [dict get $rm want]] ohm]: [dict get $rm n] x res_xhigh_po [dict get $rm w] x [dict get $rm l] um =\
         [$F [format %.4g [dict get $rm r]] ohm] (residual [format %+.2f [expr {100 * ([dict get $rm r] * $gm2 - 1)}]] % of 1/gm2)\n"
@@ -747,7 +900,7 @@ proc ::wuchop::size::misses {cfg d res} {
     set hi 0; set wh ""
     dict for {run r} [flat $res] {
         set f [dict get $r figures]
-        set n [expr {[dict get $f noise_fchop] * 1e-9}]
+        set n [expr {[dict get $f noise_chop] * 1e-9}]
         if {$n / $target > $worstn} { set worstn [expr {$n / $target}]; set wn $run }
         foreach k {pm pm_cm} {
             if {[dict get $f $k] < $worstpm} { set worstpm [dict get $f $k]; set wp "$run $k" }
@@ -800,10 +953,10 @@ proc ::wuchop::size::measured_text {res d} {
         set sh [::wuchop::util::dget [::wuchop::util::dget $r ctx {}] body_noise_share {}]
         set share [expr {[dict exists $sh fchop] ? [format ", res bodies' 4kTR %s of the noise power at fchop" \
             [join [lmap {c v} [dict get $sh fchop] {format "%s %.2g %%" $c [expr {100 * $v}]}] { }]] : ""}]
-        append t [format "   %s: gm1 %.2f uS (sized >= %.2f), gm2 %.3f uS (>= %.3f), PM %.1f deg at %.0f Hz, CMFB PM %.1f deg at %.1f kHz, loop gain %.1f dB, noise %.1f nV/rtHz at fchop, %.1f at 10 Hz, supply %.3f uA, worst margin %.0f mV%s%s\n" \
+        append t [format "   %s: gm1 %.2f uS (sized >= %.2f), gm2 %.3f uS (>= %.3f), PM %.1f deg at %.0f Hz, CMFB PM %.1f deg at %.1f kHz, loop gain %.1f dB, noise chopped %.1f nV/rtHz at 10 Hz (folded first stage %.1f, second stage %.1f; static %.1f at fchop, %.1f at 10 Hz), supply %.3f uA, worst margin %.0f mV%s%s\n" \
             $run [dict get $f gm1] [expr {[dict get $d sized.gm1] * 1e6}] [dict get $f gm2] [expr {[dict get $d sized.gm2] * 1e6}] \
             [dict get $f pm] [dict get $f fc] [dict get $f pm_cm] [expr {[dict get $f fc_cm] / 1e3}] [dict get $f loop_gain] \
-            [dict get $f noise_fchop] [dict get $f noise_10] [dict get $f idd] [dict get $f sat_margin] \
+            [dict get $f noise_chop] [dict get $r ctx noise_fold pre_nV] [dict get $r ctx noise_fold post_nV] [dict get $f noise_fchop] [dict get $f noise_10] [dict get $f idd] [dict get $f sat_margin] \
             [expr {[dict exists $f gm1_drift] ? [format ", gm1 over -40..85 C within %.2f %% (%s)" [dict get $f gm1_drift] [gm1_temps $r]] : ""}] $share]
     }
     return $t

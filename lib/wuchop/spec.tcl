@@ -421,6 +421,12 @@ proc ::wuchop::spec::stale {res run cfg jobdir cond} {
             return "ran with $k '[::wuchop::util::dget $res $rk none]', the table declares '[expr {$w eq "" ? "none" : $w}]'"
         }
     }
+    # an MC's count and seed (a result that records them: the core's)
+    foreach {k rk} {runs mc_runs seed mc_seed} {
+        if {[dict exists $want $k] && [dict exists $res $rk] && [dict get $res $rk] != [dict get $want $k]} {
+            return "ran $k [dict get $res $rk], the table declares [dict get $want $k]"
+        }
+    }
     # the power-up the run made (the table's, unless planted)
     if {[dict exists $cond powerup] && [dict exists $res powerup] && [dict get $res powerup] ne [dict get $cond powerup]} {
         return "its power-up ran {[dict get $res powerup]}, the table declares {[dict get $cond powerup]}"
@@ -499,8 +505,13 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                 set res [dict get $results $run]
                 set rd [readings $res]
                 if {[dict exists $res readings]} {
-                    set vals [lmap {x f} $rd {expr {[dict exists $f figures $fig] ? [dict get $f figures $fig] : [continue]}}]
-                    if {[llength $vals] != [dict size $rd]} { set vals {} }
+                    # every reading's figure, or every reading's samples (an mc run)
+                    set vals {}; set have 0
+                    dict for {x f} $rd {
+                        if {[dict exists $f figures $fig]} { lappend vals [dict get $f figures $fig]; incr have
+                        } elseif {[dict exists $f samples $fig]} { lappend vals {*}[dict get $f samples $fig]; incr have; dict set l samples [llength [dict get $f samples $fig]] }
+                    }
+                    if {$have != [dict size $rd]} { set vals {} }
                 } elseif {[dict exists $res figures $fig]} {
                     set vals [list [dict get $res figures $fig]]
                 } elseif {[dict exists $res samples $fig]} {
@@ -515,7 +526,9 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                     set worst [worst $r $vals]
                     lassign $worst v st m p note
                     dict set l value $v; dict set l margin $m; dict set l pct $p; dict set l status $st
-                    if {[dict exists $res readings]} {
+                    if {[dict exists $res readings] && [dict get $l samples] ne ""} {
+                        set note [string trim "worst of [llength $vals] samples ([join [dict keys $rd] {, }]). $note"]
+                    } elseif {[dict exists $res readings]} {
                         set of [lmap {x f} $rd {format "%s %.4g" $x [dict get $f figures $fig]}]
                         set note [string trim "worst of the TC readings ([join $of {, }]). $note"]
                     } elseif {[llength $vals] > 1} { set note [string trim "worst of [llength $vals] samples. $note"] }

@@ -689,16 +689,16 @@ proc ::wuchop::xcheck::problem {fig run main ctx limit} {
     return ""
 }
 
-# samples WHAT MAINS SECONDS TOLNAME CTX UNIT -- one line for a list of per-sample pairs: the
-# sample furthest out (relative to its limit), and how many are outside.
-proc ::wuchop::xcheck::samples {what ms xs tolname ctx unit} {
+# samples WHAT MAINS SECONDS TOLNAME CTX UNIT ?RUN METHOD TOLS? -- one line for a list of
+# per-sample pairs: the sample furthest out (relative to its limit), and how many are outside.
+proc ::wuchop::xcheck::samples {what ms xs tolname ctx unit {run mc} {method dc_samples} {tols ""}} {
     if {[llength $ms] != [llength $xs] || ![llength $ms]} {
-        return [dict create figure $what run mc method dc_samples main [llength $ms] second [llength $xs] unit $unit \
+        return [dict create figure $what run $run method $method main [llength $ms] second [llength $xs] unit $unit \
             tol "" kind "" diff "" limit "" status missing note "[llength $ms] main samples, [llength $xs] second samples"]
     }
     set worst ""; set wr -1; set bad 0; set k 0
     foreach a $ms b $xs {
-        set l [pair $what mc dc_samples $tolname $a $b $ctx $unit]
+        set l [pair $what $run $method $tolname $a $b $ctx $unit "" $tols]
         if {[dict get $l status] ne "pass"} { incr bad }
         set r [expr {[dict get $l limit] eq "" ? 1e300 : abs([dict get $l diff]) / max([dict get $l limit], 1e-300)}]
         if {$r > $wr} { set wr $r; set worst $l; dict set worst sample $k }
@@ -729,6 +729,14 @@ proc ::wuchop::xcheck::compare {rows main second {meths ""} {tols ""}} {
                 continue
             }
             set ctx [expr {[dict exists $second $run ctx] ? [dict get $second $run ctx] : {}}]
+            # a per-sample figure (an mc run): every sample held to its second
+            if {$mv eq "" && [dict exists $main $run samples $fig]} {
+                foreach {method tolname} [dict get $methods_ $fig] {
+                    set xs [expr {[dict exists $second $run figures $fig $method] ? [dict get $second $run figures $fig $method] : {}}]
+                    lappend lines [samples $fig [dict get $main $run samples $fig] $xs $tolname $ctx $unit $run $method $tols]
+                }
+                continue
+            }
             foreach {method tolname} [dict get $methods_ $fig] {
                 set sv ""
                 if {[dict exists $second $run figures $fig $method]} { set sv [dict get $second $run figures $fig $method] }
@@ -865,7 +873,7 @@ proc ::wuchop::xcheck::run {cfg jobdir runs main rows njobs} {
 proc ::wuchop::xcheck::core_lines {cfg jobdir} {
     set t [::wuchop::spec::named core]
     set main [::wuchop::spec::results $jobdir core]
-    set want [dict keys [dict get $t conditions corners]]
+    set want [concat [dict keys [dict get $t conditions corners]] [expr {[dict exists $t conditions mc] ? "mc" : ""}]]
     foreach run $want {
         if {![dict exists $main $run]} { ::wuchop::util::die "xcheck: no core result of run $run in [file join $jobdir results core]: run `wuchop sim` first" XCHECK }
         set why [::wuchop::spec::stale [dict get $main $run] $run $cfg $jobdir [dict get $t conditions]]
@@ -878,7 +886,7 @@ proc ::wuchop::xcheck::core_lines {cfg jobdir} {
         dict for {rd x} [::wuchop::spec::readings $r] {
             set n [expr {$rd eq "" ? $run : "$run.$rd"}]
             dict set flat $n $x
-            dict set second $n [dict create figures [::wuchop::util::dget $x second {}] ctx {}]
+            dict set second $n [dict create figures [::wuchop::util::dget $x second {}] ctx [::wuchop::util::dget $x ctx {}]]
             dict lappend names $run $n
         }
     }

@@ -12,13 +12,23 @@ namespace eval ::wuchop::xschem {
     #          must name one as `model` (the pnp: a fixed-size device per model)
     #   pins   device pin (as in a device list) -> the symbol's pin name
     #   size   numeric props: written to the symbol and checked in the netlist (W L in um)
-    #   mult   the prop the symbol multiplies the device by (default 1); xschem writes it as m=
+    #   mult   the prop the symbol multiplies the device by (default 1); xschem writes it as m=,
+    #          and the simulation form must also carry it as mult= (`sim_format`)
     #   row    the drawing's row: devices of a row class sit side by side
     # What each symbol's format (simulation) and lvs_format (LVS) write, in sky130A:
     #   MOS  format: L W nf ad as pd ps nrd nrs sa sb sd mult=@mult m=@mult; lvs_format: L W nf m=@mult
     #   res  format only (LVS uses it too): W L mult=@mult m=@mult
     #   mim  format: W L MF=@MF m=@MF; lvs_format: W L m=@MF
     #   pnp  format: m=@m mult=@m; lvs_format: m=@m
+    # mult= in the simulation form. ngspice's m= multiplies a kit subckt; its mismatch terms
+    # divide by sqrt(mult) (MiM: sigma = sw_mm_cmim/sqrt(wc lc mult), relative), which the kit's
+    # subckt defaults to 1. The MiM symbol writes no mult=, so an array of n units would get the
+    # mismatch of one unit (sqrt(n) too much). The writer gives such an instance its own
+    # format= attribute, the kit symbol's format read at run time with " mult=@MF" appended
+    # (`sim_format`; xschem 3.4 uses an instance's format= for the simulation netlist and the
+    # symbol's lvs_format for the LVS one, so the LVS form stays as netgen wants it; the kit's
+    # netgen setup deletes mult, perim and mf of the MiM before comparing). check_cell holds
+    # mult= to the multiplier in the simulation form.
     variable kinds {
         nfet     {sym sky130_fd_pr/nfet_01v8.sym     model nfet_01v8     pins {D D G G S S B B} size {W L nf} mult mult row 1}
         pfet     {sym sky130_fd_pr/pfet_01v8.sym     model pfet_01v8     pins {D D G G S S B B} size {W L nf} mult mult row 0}
@@ -56,7 +66,8 @@ proc ::wuchop::xschem::kind {k} {
 
 # symbol KIT KIND -- what the kit's symbol of KIND says, read from its .sym once a process:
 # a dict file, pins (symbol pin -> {x y}), order (symbol pins in xschem's @pinlist order),
-# format and lvs_format (the @attributes each line uses; lvs_format is format when absent).
+# format and lvs_format (the @attributes each line uses; lvs_format is format when absent) and
+# format_text (the format line as the .sym writes it, escapes kept).
 proc ::wuchop::xschem::symbol {kit k} {
     variable symcache
     set file [::wuchop::kit::techfile $kit xschem/[dict get [kind $k] sym]]
@@ -76,6 +87,7 @@ proc ::wuchop::xschem::symbol {kit k} {
     foreach f {format lvs_format} {
         if {[regexp [format {(?:^|\s)%s="((?:[^"\\]|\\.)*)"} $f] $text -> body]} {
             dict set info $f [lsort -unique [regexp -all -inline {@\w+} $body]]
+            if {$f eq "format"} { dict set info format_text $body }
         }
     }
     if {![dict exists $info format]} { ::wuchop::util::die "$file: no format= line (not a device symbol?)" }
@@ -94,6 +106,19 @@ proc ::wuchop::xschem::symbol {kit k} {
     }
     dict set symcache $file $info
     return $info
+}
+
+# sim_format KIT KIND -- the format= attribute an instance of KIND needs so that xschem's
+# simulation form writes mult= equal to the multiplier (see `kinds`): empty when the kit
+# symbol's format already writes mult=@<mult>, else that format with " mult=@<mult>" appended.
+proc ::wuchop::xschem::sim_format {kit k} {
+    set mk [dict get [kind $k] mult]
+    set body [dict get [symbol $kit $k] format_text]
+    if {[regexp [format {(?:^|\s)mult=@%s(?:\s|$)} $mk] $body]} { return "" }
+    if {[regexp {(?:^|\s)mult=} $body]} {
+        ::wuchop::util::die "[dict get [symbol $kit $k] file]: format writes mult= from another attribute than @$mk; expected mult=@$mk or no mult= for kind $k"
+    }
+    return "$body mult=@$mk"
 }
 
 # pin_order KIT KIND -- the device pins of KIND in the order xschem writes their nets, which is
@@ -149,12 +174,15 @@ proc ::wuchop::xschem::device_attrs {where name k nets props} {
 
 # device NAME KIND X Y NETS PROPS ?KIT? -- text of one kit device of KIND at X Y, with a net
 # label on each pin (placed at the pin offsets of the kit symbol); NETS is a dict pin -> net
-# (pins as in the kind table), PROPS the kind's size props and multiplier.
+# (pins as in the kind table), PROPS the kind's size props and multiplier; with the format=
+# of `sim_format` where the kit symbol's simulation format writes no mult=.
 proc ::wuchop::xschem::device {name k x y nets props {kit sky130A}} {
     set attrs [device_attrs "cell device list" $name $k $nets $props]
     set sym [symbol $kit $k]
     set t "C {[dict get [kind $k] sym]} $x $y 0 0 {name=$name"
     dict for {a v} $attrs { append t " $a=$v" }
+    set f [sim_format $kit $k]
+    if {$f ne ""} { append t " format=\"$f\"" }
     append t "}\n"
     foreach {pin sp} [dict get [kind $k] pins] {
         lassign [dict get $sym pins $sp] dx dy
@@ -298,17 +326,18 @@ proc ::wuchop::xschem::cell_sch {cell title pins devices {kit sky130A}} {
 
 # cell_netlists CELL TITLE PINS DEVICES KIT DIR -- write DIR/CELL.sch (cell_sch) and netlist it
 # with xschem: the LVS form DIR/lvs/CELL.spice (.subckt with *.PININFO, for netgen) and the
-# simulation form DIR/sim/CELL.spice; both are checked against the device list (check_cell).
+# simulation form DIR/sim/CELL.spice (every device with mult= its multiplier); both are checked
+# against the device list (check_cell, each in its form).
 # Returns a dict: sch lvs sim.
 proc ::wuchop::xschem::cell_netlists {cell title pins devices kit dir} {
     set sch [::wuchop::util::write_atomic [file join $dir $cell.sch] [cell_sch $cell $title $pins $devices $kit]]
     set lvs [netlist $kit $sch [file join $dir lvs] 1]
-    check_cell $lvs $cell $pins $devices $kit
+    check_cell $lvs $cell $pins $devices $kit lvs
     if {![regexp -line {^\*\.PININFO } [::wuchop::util::read_file $lvs]]} {
         ::wuchop::util::die "$lvs: no *.PININFO line; expected xschem's LVS form (lvs_netlist 1)" NETLIST
     }
     set sim [netlist $kit $sch [file join $dir sim] 0]
-    check_cell $sim $cell $pins $devices $kit
+    check_cell $sim $cell $pins $devices $kit sim
     return [dict create sch $sch lvs $lvs sim $sim]
 }
 
@@ -371,12 +400,20 @@ proc ::wuchop::xschem::subckt_of {netlist cell} {
     return [list $pins $devs]
 }
 
-# check_cell NETLIST CELL PINS DEVICES ?KIT? -- error unless NETLIST's .subckt CELL has the pins
-# of PINS ({net dir ...}) in order and exactly the devices of DEVICES ({name kind nets props
-# ...}), each with its kit model, its nets in the kit subcircuit's pin order and its size props
-# and multiplier (netlist m=, 1 when absent) within 1e-6 relative. The error lists every
-# difference, each naming the device and what was expected. Returns 1.
-proc ::wuchop::xschem::check_cell {netlist cell pins devices {kit sky130A}} {
+# check_cell NETLIST CELL PINS DEVICES ?KIT? ?FORM? -- error unless NETLIST's .subckt CELL has
+# the pins of PINS ({net dir ...}) in order and exactly the devices of DEVICES ({name kind nets
+# props ...}), each with its kit model, its nets in the kit subcircuit's pin order and its size
+# props and multiplier (netlist m=, 1 when absent) within 1e-6 relative. FORM sim (the
+# simulation form) also holds every device's mult= to its multiplier, which the kit's mismatch
+# divides by (a MiM array without it has the mismatch of one unit); FORM lvs holds mult= only
+# where it is written (netgen's setup deletes it); FORM auto (the default) is lvs when the
+# netlist has xschem's *.PININFO line, else sim. The error lists every difference, each naming
+# the device and what was expected. Returns 1.
+proc ::wuchop::xschem::check_cell {netlist cell pins devices {kit sky130A} {form auto}} {
+    if {$form eq "auto"} {
+        set form [expr {[regexp -line {^\*\.PININFO } [::wuchop::util::read_file $netlist]] ? "lvs" : "sim"}]
+    }
+    if {$form ni {lvs sim}} { ::wuchop::util::die "check_cell $netlist: form '$form': expected lvs, sim or auto" }
     lassign [subckt_of $netlist $cell] dpins devs
     set want [cell_pins "$netlist: pin list of $cell" $pins]
     set errs {}
@@ -399,6 +436,13 @@ proc ::wuchop::xschem::check_cell {netlist cell pins devices {kit sky130A}} {
             set exp [dict get $attrs $p]
             if {![string is double -strict $got] || abs($got - $exp) > 1e-6 * abs($exp)} {
                 lappend errs "$name: [expr {$key eq "m" ? "m" : $p}]=$got, expected $exp"
+            }
+        }
+        set exp [dict get $attrs $mk]
+        if {$form eq "sim" || [dict exists $dprops mult]} {
+            set got [::wuchop::util::dget $dprops mult none]
+            if {![string is double -strict $got] || abs($got - $exp) > 1e-6 * abs($exp)} {
+                lappend errs "$name: mult=$got, expected $exp (the kit's mismatch divides by sqrt(mult))"
             }
         }
         dict unset devs $name

@@ -18,7 +18,11 @@ ngspice drops. The PTAT bias holds there (issue 16): R1 is `res_high_po`, whose 
 current the ~T^0.85 a moderate-inversion gm wants (gm1 within 1.0 % over -40..85 C), the sizer
 designs every corner pair for the bias's real spread (T/R1 with R1's corner and TC, from the kit),
 and a start-up that fires once; every core row passes at tt and both pairs, with the bias's own
-loop stability and the power-up from 0 V at four supply ramps as rows. The ripple model (brief requirement 1) is code,
+loop stability and the power-up from 0 V at four supply ramps as rows. The core is sized for
+chopping (issue 17): the second stage, which sits after the demodulating chopper, is budgeted
+for its offset over the first stage's gain (a residual sigma of 2.8 uV over the 40-run MC, was
+11.3), the noise is folded only where the chopper acts, and the gm/ID tables give gm/gds between
+their VDS points within 10 % and the pair's Miller-multiplied Cgd. The ripple model (brief requirement 1) is code,
 `wuchop ripple`, proven against ngspice on a linear macromodel over the brief's three sweeps.
 Later issues widen this: the choppers and the whole CCIA, its layout, the hand-over views.
 
@@ -44,7 +48,7 @@ miss:
 | `make setup` | `tools/setup.sh`: Debian packages when missing, then `make tools` | a missing tool or kit is named |
 | `make check` | reads `configs/ecg-lead.cfg` against the schema | any bad key, unit or value: error naming the file, the key and what was expected |
 | `make kitcheck` | kit truth: every kit resistor the design draws, as a lone strip at -40, 27 and 85 C, as the flow simulates it (temperature-true) against the TC its model card declares, at each corner pair and both TC readings (`build/<run>/kit/check.txt`) | R off its card by more than 0.5 %, the added body noise off 4kTR by more than 1 % |
-| `make gmid` | the gm/ID tables: one ngspice process (one model load) per kit section and temperature, `make -j` up to `nproc` at once; each table checked by single devices sized from it | a table promise off by more than 5 % |
+| `make gmid` | the gm/ID tables: one ngspice process (one model load) per kit section and temperature, `make -j` up to `nproc` at once; each table checked by single devices sized from it | ID, gm or VDSAT off its promise by more than 5 %, gm/gds by more than 10 % |
 | `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corner pairs, temperature-true | a target missed that `spec/unmet.txt` does not hold at that run; the supply at the hottest pair, by hand (x the bias's spread) or simulated, past the budget less its 10 % margin |
 | `make sch` | writes `ota1.sch` from the sized design; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as sized |
 | `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares (tt 27 C, the cold pair ss + high R/C at -40 C, the hot pair ff + low R/C at 85 C; one model load per corner) plus the 40-run `tt_mm` mismatch MC (seed 42); the core with its PTAT bias at the corner pairs of `spec/core.tcl`, each at both TC readings | a configuration whose supply, load or MC count and seed differ from the table's conditions |
@@ -117,15 +121,25 @@ measured and passes at every run its entry names is reported as "met, remove it 
 and the run fails until it is removed.
 
 **The noise row.** The brief asks for the 10 Hz input noise "from .noise with the choppers held
-static". The header of `spec/ecg-lead.tcl` derives how: the output chopper multiplies the
-amplifier's own noise by a square wave, so the density that lands at 10 Hz is
-S_chop(10) = sum over odd k of (2/(pi k))^2 [S(k fchop - 10) + S(k fchop + 10)], read from the
-static spectrum. The weights add to 1. The pair's 1/f noise leaves the band, and what stays is the
-static density around fchop times a folding factor between 0.85 and 1. `lib/wuchop/noise.tcl`
-computes this, and `tests/test_noise.tcl` holds it on spectra with known answers (white, 1/f plus
-white against the zeta(3) closed form, a step spectrum). The sizer designs for the static density
-at fchop (`target.noise`, 65 nV/rtHz for ecg-lead at every corner pair: 65 % of the brief's row,
-re-budgeted from 60 % in issue 16, see the configuration), the conservative side of the folding.
+static". The header of `spec/ecg-lead.tcl` derives how (issue 17): the demodulating chopper sits
+at d1/g2, between the stages, so it multiplies by a square wave only what the devices BEFORE it
+put out (the first stage, its loads and their bias; the input chopper's switches in the CCIA).
+Their input-referred density that lands at 10 Hz is
+S_pre,chop(10) = sum over odd k of (2/(pi k))^2 [S_pre(k fchop - 10) + S_pre(k fchop + 10)]; the
+weights add to 1, the pair's 1/f noise leaves the band. The devices AFTER it (the second stage,
+Rm, the bias reference) are not modulated and are read at 10 Hz, where the second stage's 1/f
+reaches the input over the first stage's gain A1. So noise_chop = sqrt(S_pre,chop(10) +
+S_post(10)), from ngspice's per-device .noise contributions at 10 Hz and k fchop -+ 10 Hz (odd k
+<= 15, the rest of the weight at 15 fchop, where the pre-chopper part is white). Folding the whole
+static spectrum (the recipe before issue 17) also folds the second stage's noise, whose
+input-referred density rises above the bandwidth (it is referred through the first-stage
+integrator, ~ f Cm/gm1): that sum grows with every harmonic kept (68.3 nV/rtHz at k 15 for
+today's tt core against the split's 60.3). `lib/wuchop/noise.tcl` computes the split, and
+`tests/test_noise.tcl` holds it on spectra with known answers (white, 1/f plus white against the
+zeta(3) closed form, a step spectrum, a post-chopper 1/f read at 10 Hz) and shows it independent
+of the cut-off on a spectrum with a rising tail (k 15 and k 199 within 0.5 %) where the
+whole-spectrum fold moves by more than 10 %. The sizer designs for the same split
+(`target.noise`, 65 nV/rtHz for ecg-lead at every corner pair: 65 % of the brief's row).
 
 ### ecg-lead CCIA (the brief's rows): all unmet today
 
@@ -146,23 +160,50 @@ The runs are the corner pairs of `spec/core.tcl`, each temperature-true at both 
 table's value is the worse of the two): tt 27 C; ss MOS with high R and high C at -40 C (the least
 current, gm1 and bandwidth); ff MOS with low R and low C at 85 C (the most current, the least
 phase margin). CL is 4.5 pF on each output and the bias is the PTAT reference itself; tt measures
-gm1 again at -40 and 85 C for the drift row. Every row passes at every pair.
+gm1 again at -40 and 85 C for the drift row. The residual offset rows (issue 17) hold the 40-run
+`tt_mm` Monte Carlo (seed 42, per-instance mismatch of every device, the PTAT's too). Every row
+passes at every pair and over the MC.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gm1 (uS) | ngspice | tt, ss, ff | 20.81 (@sized.gm1) | 24.22 | - | 25.08 | 30.7 (@sized.gm1_max) | 27.15 | Pass |
-| gm1_drift (%) | ngspice | tt | - | 1.006 | - | 1.006 | 5 | 1.006 | Pass |
-| gm2 (uS) | ngspice | tt, ss, ff | 1.771 (@sized.gm2) | 1.824 | - | 2.038 | - | 2.249 | Pass |
-| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.66 | - | 90.13 | - | 91.44 | Pass |
-| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 62.91 | - | 88.99 | - | 108.4 | Pass |
-| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 59.76 | - | 60.66 | - | 60.66 | Pass |
-| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 59.57 | - | 63.73 | 65 (@target.noise) | 64.4 | Pass |
-| supply_current (uA) | ngspice | tt, ss, ff | - | 3.575 | - | 4.79 | 8 (@sized.idd) | 6.149 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 131.4 | - | 142.7 | - | 145.6 | Pass |
-| out_cm (mV) | ngspice | tt, ss, ff | - | -1.855 | - | 5.956 | abs 50 | 13.42 | Pass |
-| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1209 | - | 1459 | - | 1821 | Pass |
-| bias_pm (deg) | ngspice | tt, ss, ff | 60 | 80.74 | - | 81.61 | - | 82.35 | Pass |
-| powerup (us) | ngspice | tt, ss, ff | - | 139.8 | - | 219.8 | 500 | 361.8 | Pass |
+| gm1 (uS) | ngspice | tt, ss, ff | 19.8 (@sized.gm1) | 22.53 | - | 23.48 | 28.2 (@sized.gm1_max) | 25.54 | Pass |
+| gm1_drift (%) | ngspice | tt | - | 1.063 | - | 1.063 | 5 | 1.063 | Pass |
+| gm2 (uS) | ngspice | tt, ss, ff | 1.808 (@sized.gm2) | 1.974 | - | 2.125 | - | 2.283 | Pass |
+| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.55 | - | 90.13 | - | 91.61 | Pass |
+| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 61.82 | - | 88.81 | - | 109.5 | Pass |
+| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 62.68 | - | 63.29 | - | 63.29 | Pass |
+| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 55.19 | - | 60.35 | 65 (@target.noise) | 62.27 | Pass |
+| supply_current (uA) | ngspice | tt, ss, ff | - | 3.457 | - | 4.641 | 8 (@sized.idd) | 5.963 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 50 | 140.6 | - | 149.8 | - | 150.5 | Pass |
+| out_cm (mV) | ngspice | tt, ss, ff | - | -5.357 | - | 3.048 | abs 50 | 11.51 | Pass |
+| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1261 | - | 1532 | - | 1925 | Pass |
+| bias_pm (deg) | ngspice | tt, ss, ff | 60 | 80.75 | - | 81.62 | - | 82.36 | Pass |
+| powerup (us) | ngspice | tt, ss, ff | - | 135.5 | - | 207.8 | 500 | 336.8 | Pass |
+| residual_offset (uV) | ngspice | mc | - | 6.966 | - | - | abs 20 | 6.966 | Pass |
+| residual_sigma (uV) | ngspice | mc | - | 2.805 | - | - | 5 | 2.805 | Pass |
+
+Before and after issue 17 (the worse TC reading; the residual offset over the same 40-run MC):
+
+| figure | tt before / now | cold pair before / now | hot pair before / now | limit |
+|---|---|---|---|---|
+| residual offset sigma, Vos2/A1 (uV) | 11.25 (Pelgrom 11.31) / 2.80 (Pelgrom 3.19, the sizer 3.43) | - | - | 5 |
+| worst residual sample (uV) | 25.1 (4 of 40 past 20) / 6.97 | - | - | 20 |
+| noise, chopped at 10 Hz (nV/rtHz) | 59.7 / 60.3 | 54.5 / 55.2 | 62.1 / 62.3 | 65 |
+| of which the first stage, folded / the second stage at 10 Hz | 58.1 / 13.7, now 60.1 / 5.1 | 53.1 / 12.5, now 55.0 / 4.6 | 60.0 / 16.1, now 62.0 / 6.0 | - |
+| static at fchop (the row before issue 17) | 63.7 / 63.9 | 59.6 / 59.1 | 64.4 / 65.1 | - |
+| whole static spectrum folded to k 15 (the old recipe) | 69.7 / 68.3 | 61.1 / 60.0 | 78.9 / 75.3 | - |
+| static at 10 Hz (unchopped) | 741 / 753 | 695 / 707 | 757 / 767 | - |
+| loop gain (dB): simulated / the sizer's estimate | 60.7 / 60.7 (right for the wrong reasons) now 63.3 / 62.7 | 60.6 / - now 63.0 | 59.8 / - now 62.7 | 38.7 |
+| supply current (uA) | 4.79 / 4.64 | 3.58 / 3.46 | 6.15 / 5.96 | 8 |
+
+The second stage's offset dropped 4x with its pfet sources on 4 um / 8 um fingers (every pfet
+mirror of the bias diode now has that finger: kit sVT 1.04 mV against 4.14 at 1 um / 2 um, the
+same W/L and inversion) and its nfet on 2 um / 16 um (sVT 0.64 mV against 1.44); its 1/f at 10 Hz
+over A1 fell with it (13.7 -> 5.1 nV/rtHz). The first stage's tail went from 23 to 21 fingers:
+the folded figure the sizer now designs for is 5 % under the static one at fchop it used to. For
+the issue-15 core (tests/cases/bias, the issue's "today's core") the split gives 52.4 nV/rtHz at
+tt for the first stage folded (the issue's independent figure: 52.3) and 54.2 with its second
+stage's 13.8 nV/rtHz at 10 Hz; static 10 Hz 666 (the issue: 655).
 
 Before and after issue 16, temperature-true at the pairs (the worse reading):
 
@@ -212,11 +253,13 @@ Each limit has a one-line hand-analysis reason in its table.
 
 The sizer turns the configuration's targets into every device of the two-stage Miller core and
 its PTAT bias, and the capacitors the CCIA will need. Its inputs:
-- the configuration: `target.gain` (40 dB), `target.noise` (65 nV/rtHz, the static input density
-  at fchop with the noise gain at every corner pair, the conservative side of the chopper folding), `target.bw`
+- the configuration: `target.gain` (40 dB), `target.noise` (65 nV/rtHz, the chopped input density
+  at 10 Hz with the noise gain at every corner pair: the first stage folded, the second stage at
+  10 Hz over A1, issue 17), `target.bw`
   (1.5 kHz), `target.pm` (60 deg, both loops), and `vcm`, `vocm`, `fchop`;
 - the chip's tables: the load CL (4.5 pF) and the supply budget (the `supply_current` row, 8 uA) of
-  `spec/ecg-lead.tcl`, the static 10 Hz noise limit of the first stage (`ota1/noise_10`);
+  `spec/ecg-lead.tcl`, the static 10 Hz noise limit of the first stage (`ota1/noise_10`), the
+  residual offset budget (`core/residual_sigma`, 5 uV) and the core MC's count (40);
 - the gm/ID tables of the run (below), or a folder of them (`-tables DIR`).
 
 It writes `build/<run>/size/design.cfg` (every device's W, L and fingers, every resistor and
@@ -226,7 +269,11 @@ hand-analysis chain with its numbers. Every later step reads the configuration m
 design; a configuration changed since the sizing makes the design stale, and every step refuses
 it naming both files. The chain (its comments are in `lib/wuchop/size.tcl`):
 
-1. **Noise -> gm1 and the first stage.** Sv = NG^2 2 [Sv1 + (gm3/gm1)^2 Sv3] at fchop. At a fixed
+1. **Noise -> gm1 and the first stage.** Sv = NG^2 2 [Sv1 + (gm3/gm1)^2 Sv3]_fold + S_post, the
+   chopped figure at 10 Hz: each first-stage density folded as the chopper leaves it (white +
+   0.8525 x its 1/f at fchop, `noise::flicker_factor`), S_post the second stage's 10 Hz density
+   over A1^2 (step 5: a first pass leaves it 5 % of the target's power, a second takes the first
+   pass's hand figure). At a fixed
    gm/ID and L a device's gate-referred density scales as 1/ID, so ID1 follows in closed form
    from the table's one-finger density and current. The pair's L is the shortest length whose 1/f
    corner is below fchop/2 and whose static 10 Hz noise meets `ota1/noise_10`; the loads are
@@ -235,13 +282,20 @@ it naming both files. The chain (its comments are in `lib/wuchop/size.tcl`):
    current there (`spread`: (T/T_tt) R1(tt)/R1(pair, T), R1 at the pair's R corner and TC, read
    from the kit: x0.726 at the cold pair, x1.309 at the hot one) and raised until every pair
    meets both the noise target and that gm1.
-2. **Bias:** the tail mirrors the bias diode (same 1 um finger: a 1 um pfet finger carries twice
-   the current per um of a 4 um one), ibias = 0.5 uA from the PTAT (every branch but the tail is
+2. **Bias:** the tail mirrors the bias diode (the same finger, 4 um / 8 um for every pfet mirror
+   since issue 17: a finger's W sets its current per um, so they never mix; 4/8 keeps 1/2's W/L and
+   inversion at 16x its area, for the second stage's pfet sources, step 5b), ibias = 0.5 uA from the PTAT (every branch but the tail is
    a multiple of its eighth: at 1 uA the overhead alone, 3 uA, left no room for the tail under the
    hot pair's budget); fingers rounded up (the pair's to a multiple of 4).
 3. **Gain -> Cin/Cfb** = 100:1 units of one MiM square, the smallest with Cin >= Cp/(NG - 1 - 1/G),
-   NG = 1.1.
-4. **Bandwidth -> Cm** = beta gm1/(2 pi BW) in 25 um MiM units; tau/Tcp = fchop/(pi BW) follows.
+   NG = 1.1. Cp is the pair's input capacitance with its Miller-multiplied Cgd (issue 17):
+   |Cgg + Cgd A1(f)|, A1(f) = gm1/(gds1 + gds3 + j 2 pi f Cm), Cgd the table's intrinsic plus
+   overlap part: 3.46 pF at DC (A1 ~ 470: beta 1/130.6, what the DC loop gain sees), 1.24 pF at the
+   bandwidth (beta 1/111.6), 0.98 pF at fchop (the noise gain) against the pair's Cgg 0.97 pF; two
+   passes, the first Cm from Cgg alone. The loop gain's estimate (A0 from the tables' gds, beta at
+   DC) is 62.7 dB against 63.3 simulated at tt; the issue-16 sizer read 60.7 dB against 60.7 only
+   because a gds read across the saturation knee and the missing Miller term cancelled.
+4. **Bandwidth -> Cm** = beta gm1/(2 pi BW) in 25 um MiM units, beta at the bandwidth; tau/Tcp = fchop/(pi BW) follows.
 5. **Phase margin -> gm2.** Both loops are one integrator G/(s Cm) with the output pole gm2/CL':
    the differential loop (G = beta gm1, beta ~ 1/110) sits at ~89 deg; the common-mode loop (the
    CMFB drives a quarter of the first-stage loads, G_cm from the table's gm's of the CMFB chain,
@@ -251,6 +305,17 @@ it naming both files. The chain (its comments are in `lib/wuchop/size.tcl`):
    tails and its Z branch take as many bias units as keep nb's diode, at the loads' density, at
    least the kit's 0.42 um wide; the second stage takes the least current for which every pair
    keeps the target + 2 deg.
+5b. **Offset -> the second stage's size** (issue 17). The demodulating chopper sits at d1/g2, so
+   the second stage's input offset Vos2 is outside it and reaches the input as
+   Vos2 (1/A1 + 4 fchop C1/gm1) (A1 the first stage's DC gain from the tables' gm and gds; the
+   second term the d1 node's own capacitance charged at each chopper edge, 0.1-0.2 %), with
+   sigma(Vos2) = sqrt(2) sqrt(sVT5^2 + (gm7/gm5)^2 sVT7^2) from the kit's own VT mismatch terms
+   (read from its `_mm` files, `::wuchop::xcheck::vt_sigma`) at the drawn sizes. The second
+   stage's nfet takes the first finger of `choice n2 fingers` (1/8, 2/16 um: W/L held, the same
+   VGS) whose residual sigma times the MC's sampling margin, 1 + 2/sqrt(2 (n - 1)) (1.226 at 40
+   runs), stays inside `core/residual_sigma` (5 uV, a 4-sigma sample inside the brief's 20 uV);
+   none fitting is an error naming each. ecg-lead: 1/8 gives 5.26 uV (x1.226: 6.45, over), 2/16
+   gives 3.43 uV (4.21 inside); the MC measures 2.80 uV.
 6. **Rm** as `res_xhigh_po` segments (+21 % over 1/gm2 at tt, equal at the hot pair); the ripple
    model (`lib/wuchop/ripple.tcl`) predicts the ripple at a 1 mV offset with this Rm and with Rm x 4
    (the brief's planted fault).
@@ -270,25 +335,24 @@ as much, stays in the budget less its margin; a round whose misses have no corre
 loop. The closing rounds run no power-up (no sizing step corrects it; `wuchop sim` runs it). A miss then stands only where `spec/unmet.txt` holds its row at
 that run (the report says which); any other fails the step, naming it.
 
-**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; closed in three rounds: R1 trimmed by
-+2.2 % for the PTAT's 511 nA, then the tail raised one finger for the hot pair's noise, 65.6
-against 65 nV/rtHz):
+**ecg-lead, sized** (`build/ecg-lead/size/report.txt`; closed in one round: every target met by
+the first sizing, the PTAT's 508 nA within the 2 % of R1's trim):
 
 | device | role | sized |
 |---|---|---|
-| M1, M2 | input pair, pfet | 8 x 8 um / 4 um (a multiple of 4: ABBA), 1.44 uA each; gm1 25.1 uS at tt (needed 20.8) |
+| M1, M2 | input pair, pfet | 8 x 8 um / 4 um (a multiple of 4: ABBA), 1.33 uA each; gm1 23.5 uS at tt (needed 19.8) |
 | M3, M4 (+C) | first-stage loads, nfet | 4 x 1 um / 20 um each, one finger of four on the CMFB |
-| MT, MB | tail, bias diode | 23 and 4 fingers of 1 um / 2 um: 2.875 uA from ibias 0.5 uA |
-| M5, M6 / M7, M8 | second stage nfet / pfet source | 1 x 1 um / 8 um / 1 x 1 um / 2 um, 0.125 uA a side; gm2 2.04 uS |
-| CM1, CM2 | Miller capacitor | 19 MiM units of 25 um: 24.0 pF a side |
-| RM1, RM2 | nulling resistor | 3 x `res_xhigh_po` 0.35 x 27.005 um = 596.9 kohm (1/gm2 at the hot pair) |
-| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 7.5 um MiM square: 11.7 pF, 117 fF (Cp 0.98 pF: noise gain 1.094) |
-| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.695 um / 20 um at 0.25 uA |
-| PTAT | delta-VBE reference | pnp 1:8, R1 22 x `res_high_po` 0.35 x 39.22 um = 879.7 kohm, branches 62.5 nA, lvt pair 4 x 10 um / 2 um, CC 30 um MiM, start-up MSU/MSD/MS1/MSX/MXD/MS3 + CX |
+| MT, MB | tail, bias diode | 21 and 4 fingers of 4 um / 8 um: 2.625 uA from ibias 0.5 uA |
+| M5, M6 / M7, M8 | second stage nfet / pfet source | 1 x 2 um / 16 um / 1 x 4 um / 8 um, 0.125 uA a side; gm2 2.13 uS; residual offset sigma 3.43 uV by hand (step 5b) |
+| CM1, CM2 | Miller capacitor | 17 MiM units of 25 um: 21.5 pF a side |
+| RM1, RM2 | nulling resistor | 2 x `res_xhigh_po` 0.35 x 39.915 um = 588.4 kohm (1/gm2 at the hot pair) |
+| Cin, Cfb | input, feedback (for the CCIA) | 100:1 units of a 7.5 um MiM square: 11.7 pF, 117 fF (Cp 0.98 pF at fchop, 3.46 pF at DC: noise gain 1.094) |
+| MCT, MS, MPX/Y/Z, MNZ, MNB, MPNB | CMFB and the loads' bias | sense 4 x 4 um / 1 um; tails, nb, Z 0.76 um / 20 um at 0.25 uA; MPNB 2 bias fingers |
+| PTAT | delta-VBE reference | pnp 1:8, R1 22 x `res_high_po` 0.35 x 38.345 um = 860.5 kohm, branches 62.5 nA, lvt pair 4 x 10 um / 2 um, CC 30 um MiM, start-up MSU/MSD/MS1/MSX/MXD/MS3 + CX |
 
-Supply current at tt 4.72 uA by the sizer's sum (4.79 simulated); at the hot pair 6.18 uA by hand
-(x1.309) and 6.15 uA simulated, 23 % under the 8 uA budget. The ripple model predicts, at a 1 mV
-offset, a triangular ripple of 48.7 mV peak to peak, and 87.5 mV (+80 %) with Rm x 4: the brief's
+Supply current at tt 4.59 uA by the sizer's sum (4.64 simulated); at the hot pair 6.02 uA by hand
+(x1.309) and 5.96 uA simulated, 25 % under the 8 uA budget. The ripple model predicts, at a 1 mV
+offset, a triangular ripple of 50.2 mV peak to peak, and 85.6 mV (+71 %) with Rm x 4: the brief's
 planted fault clears the 20 % ripple row by a wide margin.
 
 **The core** (`lib/wuchop/core.tcl`, the cells' device lists; xschem schematics `core.sch`,
@@ -346,7 +410,34 @@ by the rise time of a step; gm1 over temperature by `.op` and `.ac` at -40, 27 a
 (`option temp`, after the body factor of that temperature: `alterparam` and `reset`). Each corner
 pair runs once for each TC reading, on temperature-true copies of the netlists in its own folder
 (`build/<run>/sim/core-<pair>.<reading>/`); the `.noise` also reports the bodies' 4kTR share of
-the output noise power at fchop: Rm 2.2 % at tt (1.3-3.1 % over the pairs).
+the output noise power at fchop: Rm 1.9 % at tt (1.1-2.8 % over the pairs).
+
+**The chopped noise** (issue 17; `fold_points`, `fold_parse`): in the same deck a `.noise` at 10 Hz
+and at k fchop -+ 10 Hz for odd k up to 15, each with ngspice's per-device summary, writes every
+device's output contribution (`wrdata`, `fold_<i>.txt` in the run folder); the parser splits the
+device totals (each device's vector with its 1/f part beside it; their squares must add to the
+output noise within 1e-6, or a device was missed) into those before the demodulating chopper and
+those after it (`::wuchop::core::noise_post`: the second stage M5-M8, Rm with its body's noise
+element, the whole PTAT), refers each to the input through that point's |H| and folds
+(`::wuchop::noise::chopped`). The second measurement is the closed form: the pre-chopper
+devices' white and 1/f parts at fchop (ngspice's `id`/`1overf` split) as white + 0.8525 x 1/f,
+plus the post part at 10 Hz, each over |H| of the separate `.ac`s (0.13-0.25 % apart). The ctx
+keeps the static 10 Hz figure (the unchopped one, ~750 nV/rtHz), the whole-spectrum fold (the
+old recipe) and each pre-chopper device's share (at tt: the loads M3/M4 25 % each, the pair 17 %
+each, the CMFB-driven loads 8 % each).
+
+**The residual offset** (issue 17; `offset_circuit`, `offset_control`, `offset_parse`; one ngspice
+process for the core table's `mc` run, `core-mc.card/`): core + PTAT on the kit's `tt_mm` section,
+`setseed 42` then `mc_source` for each of the 40 samples. Two bench servos hold both stages at
+their balance points: the input servo drives the input difference until d1p = d1n (the first
+stage's own offset is taken up at the input), the gap servo drives g2 - d1 (E sources) until
+outp = outn. Then Vos2 = v(g2p, g2n) and A1 = |v(d1p, d1n)/v(inp, inn)| from an `.ac` at 1 mHz,
+and each sample's residual is Vos2/A1. Second: with the gap servo off, a three-point `.dc` of
+the gap finds where outp - outn crosses 0 (a quadratic), and with the input servo off a
+three-point `.dc` of the input gives A1 as the slope (0.01 uV apart); and Pelgrom on the sigma:
+the kit's VT mismatch terms at M5's and M7's drawn sizes with gm7/gm5 and A1 the samples' means
+(tolerance 3/sqrt(2(n - 1)) + 5 %: 12 % apart at ecg-lead). About 25 s for 40 samples (each
+`.dc` point of this circuit takes ~60 ms of gmin stepping in the kit's hsa mode).
 
 **The power-up** (`::wuchop::corebench::powerup_deck`, its own process beside each core deck,
 `core-<pair>.<reading>.pu/`): core + PTAT from 0 V (`uic`), the supply, vocm and the input common
@@ -432,18 +523,35 @@ law is ngspice's own (a kit-free resistor with each reading's card, at -40, 27 a
 element has none), so nothing is dropped there; its C corners move it by about +-11 % (the pairs
 above).
 
+**MiM mismatch** (issue 17). The `_mm` sections draw each `cap_mim_m3_1`'s mismatch as
+sw_mm_cmim/sqrt(wc lc mult) relative (wc = W + dw; sw_mm_cmim, dw read from the kit,
+`::wuchop::kit::mim_sigma`), and ngspice's `m=` multiplies a unit without dividing its draw: an
+array of n units must carry `mult=n`. The kit's xschem symbol writes `MF=` and `m=` only, so the
+cell writer gives every MiM instance its own `format=` (the symbol's, read at run time, with
+`mult=@MF` appended; xschem 3.4 honours an instance's format for the simulation netlist and keeps
+the symbol's `lvs_format` for LVS, where the kit's netgen setup deletes a MiM's mult anyway); the
+netlist check holds `mult=` in the simulation form. `tests/test_mim.tcl` holds every MiM role's
+sigma to that law in a 1000-sample `tt_mm` Monte Carlo (seed 17), within 4/sqrt(2(n-1)) = 8.9 %:
+Cin (100 x 7.5 um) 6.21e-5 against 6.14e-5, Cfb 6.24e-4 against 6.14e-4, CM (19 x 25 um) 4.25e-5
+against 4.29e-5, Cin/Cfb 6.28e-4 against 6.17e-4. Without `mult=` (the planted fault) Cin's sigma
+is 10.1x the law and the ratio's 1.44x.
+
 ## gm/ID tables: `make gmid`
 
 One ngspice process, one model load, per kit section and temperature: the core table's corners
 (tt 27, ss -40, ff 85 C), which the sizer reads, and tt at -40 and 85 C and sf and fs at 27 C for
 the designer (the bias over temperature is held by simulation); `make gmid` runs them at once, as
 many as `nproc`. Each table (`build/<run>/gmid/<section>_<temp>.tcl`, a Tcl
-dict) holds, for nfet_01v8 and pfet_01v8, every L of 0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4
-5.6 8 11 16 20 um, finger W of 1 2 4 8 um, VDS of 0.2 0.5 0.9 1.3 V and VGS from 0 to 1.8 V in 91
-points: ID, gm, gds, Cgg, Cdd, VDSAT, VTH (so gm/ID, ID/W, gm/gds, fT and Cgg/W), and the
-gate-referred noise at 10 Hz, 1 kHz and fchop (flicker) and the white density, from ngspice's
-per-device noise summary (BSIM4's `1overf` and channel `id` terms) over gm^2, at every third VGS
-point. A swept device has 4 fingers (at the skewed corners a finger's current depends on how many
+dict) holds, for nfet_01v8 and pfet_01v8, every L of 0.15 0.18 0.25 0.35 0.5 0.6 0.7 1 1.4 2 2.8
+4 5.6 8 11 16 20 um, finger W of 1 2 4 8 um, VDS of 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.9 1.1
+1.3 V (50 mV steps through the saturation knee, issue 17) and VGS from 0 to 1.8 V in 91 points: ID,
+gm, gds, Cgg, Cdd, the gate-drain Cgd (BSIM4's intrinsic `cgd` and the overlap `cgdo`: ngspice's
+`cgd` leaves the overlap out; their sum agreed with an AC gate-drain measurement within 0.1 %),
+VDSAT, VTH (so gm/ID, ID/W, gm/gds, fT and Cgg/W), and the gate-referred noise at 10 Hz, 1 kHz and
+fchop (flicker) and the white density, from ngspice's per-device noise summary (BSIM4's `1overf`
+and channel `id` terms) over gm^2, at every third VGS point and at the VDS of `noise_vds` (0.15
+0.2 0.5 0.9 1.3 V: a noise point costs ~20 .dc points and noise moves slowly with VDS). The pfets'
+gates follow the nfets' inverted (one sweep serves both kinds). A swept device has 4 fingers (at the skewed corners a finger's current depends on how many
 fingers share its device: 1 um fingers at ss carry 3.44 uA alone, 3.68 uA each in 8). The same run
 measures `res_xhigh_po` strips (0.35, 0.69, 1.41 um wide) and MiM squares (4 to 30 um). The tables
 are MOS tables: each is swept at a corner's MOS section and temperature with the section's own
@@ -451,20 +559,33 @@ are MOS tables: each is swept at a corner's MOS section and temperature with the
 and squares from the nominal table alone, at 27 C, where the card's TC moves R by -0.5 %: inside
 the closing loop's 2 % trim of R1; the corner pairs and the TC are held by the core's benches.
 
-The lookup (`::wuchop::gmid::point`) interpolates linearly in VDS, as a power law in L and
-linearly in VGS along gm/ID (or current density), and refuses anything outside the table with
-the table, what was asked and the range. After each sweep, three devices of each kind sized from
-the table (several fingers, L and VDS between the grid's values, strong to weak inversion) are
-simulated alone; their gm, ID and VDSAT must be what the table promised within 5 %. Worst over
-the seven tables: 4.9 % (pfet 8 x 2 um / 0.8 um at fs); typical 0.1-2 %.
+The lookup (`::wuchop::gmid::point`) interpolates linearly in VDS, except gds, read as log(gds)
+on the cubic through the four grid points around VDS (gds falls up to 30x across the saturation
+knee, VDSAT to ~3 VDSAT: on the old 0.2/0.5/0.9/1.3 V grid, linear in VDS, gm/gds was off by up to
++1061 % between the points; on a 25 mV reference sweep of all seven sets the new lookup is within
+3.9 %, log(gds) linear between 50 mV points 9.6 %), as a power law in L and linearly in VGS along
+gm/ID (or current density); noise on its own coarse VDS bracket; it refuses anything outside the
+table with the table, what was asked and the range. After each sweep, 7 nfet and 8 pfet devices
+sized from the table (several fingers, L and VDS between the grid's values, strong to weak
+inversion, half of them in the knee, the issue's two among them: an ss pfet 14 x 1 um / 2 um at
+0.4 V and gm/ID 8, +524 % before, and a tt pfet 4 x 2 um / 1.7 um at 0.3 V) are simulated alone;
+their ID, gm and VDSAT must be what the table promised within 5 % and their gm/gds within 10 %
+(`check_gds_tol`). Worst over the seven tables: ID 2.0 %, gm 1.4 %, VDSAT 0.8 %, gm/gds 6.4 % (ss,
+pfet 8 x 8 um / 4.5 um at 0.175 V); the issue's two cases +0.55 % and +0.46 %. On ~600 random
+off-grid points a table (L 0.5-20 um, gm/ID 5-20, half in the knee) gm/gds went from over 10 % at
+~340 points to none past 10.2 %. Between grid lengths the kit's pfet gds is not monotonic in the
+4-8 um bin at |VDS| >= 0.5 V (up to 39 % between L 4 and 5.6); the sizer reads grid lengths only.
 
-Time of the whole set (seven tables with their checks), measured on this kind of machine:
-39.4 s on 2 cores (`taskset -c 0,1 make gmid NPROC=2`) and 10.7 s on 8 (each table ~9.5 s alone).
+Time of the whole set (seven tables with their checks), measured on this kind of machine: 64-70 s
+on 2 cores (`taskset -c 0,1 make gmid NPROC=2`; 54 s before issue 17's finer grid, measured the
+same day), each table ~13.5 s alone; a table is ~21 MB (loads in 0.45 s).
 
 `tests/cases/gmid/tt_27.tcl` is a committed slice of the tt 27 C table: exactly the curves the
 sizer (nominal table only) and the cross-check read (`wuchop gmid-fixture` writes it), so the
 tests size without a sweep; sized from it and from the full tt table alone, the design is the same
-key by key (a test holds this).
+key by key (a test holds this). The planted fault `::wuchop::gmid::interp coarse` reads the table
+as before issue 17 (only the coarse VDS points, gds linear across the knee): the extended check
+fails, the issue's two cases among its failures.
 
 ## The cross-check of every figure
 
@@ -499,12 +620,14 @@ The core's figures (`spec/core.tcl`) carry their second measurements in their ow
 was measured by a second analysis in the same run (above, "The core's benches"), and `wuchop
 xcheck` holds each pair to the core's tolerances (`::wuchop::corebench::tol`, each with its
 reason): gm1, gm2 0.2 %; loop gain 0.05 dB; the differential PM 0.3 deg (series injection) and
-0.5 deg (hand formula); the CMFB PM 0.3 deg (closed-loop inversion); noise 0.1 %; supply current
-0.1 %; the output common mode 0.1 mV; the saturation margin 0.5 mV; the bandwidth 2 %; gm1 over
-temperature 0.02 %-points. At ecg-lead all 33 core pairs agree (83 pairs in all). Tests plant a
-doubled PM, a doubled gm1, a sign-flipped output common mode, the 10 Hz noise swapped with
-fchop's, a doubled loop gain, a doubled drift and the best device's margin for the worst: each
-fails its pair and nothing else.
+0.5 deg (hand formula); the CMFB PM 0.3 deg (closed-loop inversion); the chopped noise 1 % (closed
+form); supply current 0.1 %; the output common mode 0.1 mV; the saturation margin 0.5 mV; the
+bandwidth 2 %; gm1 over temperature 0.02 %-points; every residual offset sample 0.05 uV (.dc),
+their sigma 1 % (.dc) and 3/sqrt(2(n - 1)) + 5 % (Pelgrom). At ecg-lead all 132 pairs (ota1 and
+core) agree. Tests plant a doubled PM, a doubled
+gm1, a sign-flipped output common mode, a doubled chopped noise, the whole-spectrum fold in its
+place, a doubled loop gain, a doubled drift, the best device's margin for the worst, every
+residual sample sign-flipped and a doubled residual sigma: each fails its pair and nothing else.
 
 ## The ripple model
 
@@ -621,7 +744,7 @@ The layout has four device rows:
 
 Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp inn out ibias.
 
-## Planted faults (tests/test_faults.tcl, test_gates_drc.tcl, test_gates_lvs.tcl, test_spec.tcl, test_kit.tcl, test_flow.tcl, test_size.tcl)
+## Planted faults (tests/test_faults.tcl, test_gates_drc.tcl, test_gates_lvs.tcl, test_spec.tcl, test_kit.tcl, test_flow.tcl, test_size.tcl, test_noise.tcl, test_gmid.tcl, test_mim.tcl, test_xcheck.tcl)
 
 Each fault is applied to a copy in its own run folder, never to the sources. Each test passes
 only if the gate catches its fault. The gates are also held at their limits: one manufacturing
@@ -641,7 +764,7 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | pair nf doubled at half the finger w (same total W) | `-fault fingers` | LVS finger check (netgen matches) |
 | inp shorted to inn | `-fault short` (metal2 bridge between the two input tracks) | LVS: pins shorted |
 | inp and inn swapped | `-fault swap` (the two port labels exchanged) | LVS: pins crossed |
-| input pair at a quarter width (the brief's fault) | derived design, `ota1.pair.w` / 4 | spec: ota1 noise_10, offset_sigma; core noise at fchop at tt (its unmet entry holds the cold pair alone) |
+| input pair at a quarter width (the brief's fault) | derived design, `ota1.pair.w` / 4 | spec: ota1 noise_10, offset_sigma; core noise (chopped, 10 Hz) at tt |
 | an extra stub on inp only | `-fault inpstub` (m2 stub, `-stub UM`, default 40 um) | PEX input balance; stubs sized for 1.2x the limit fail and 0.8x pass |
 | input balance at its limit | synthetic netlists: mismatch at the limit, and 1 aF past | at passes, past fails (relative and 0.5 fF floor) |
 | guard ring removed | `-fault noguard` | guard ring check (and DRC) |
@@ -672,6 +795,11 @@ grid step (5 nm) under a rule fails with that rule's name, and exactly at the ru
 | a listed row that is met | unmet list copy | spec step fails: "met, remove it from the list" |
 | a test that returns early or asserts nothing | inner test file in a run folder | the harness (`tests/test_harness.tcl`) |
 | unknown or missing kit | `tests/cases/nokit-sky130b.cfg`, `PDK_ROOT` unset | `nokit: <name>` |
+| today's second stage (issue 17) | derived design: every pfet mirror back on 1 um / 2 um fingers and the second stage's nfet on 1 um / 8 um, the finger counts kept | core residual_sigma (~11 uV against 5) and residual_offset (samples past 20 uV) over the 40-run MC |
+| the whole static spectrum folded (the recipe before issue 17) | a pre-chopper spectrum and a second stage's rising tail; the core's noise_chop replaced by its whole fold | the cut-off test (k 15 against k 199 moves > 10 %, the split < 0.5 %); xcheck: noise_chop's closed form |
+| gds linear across the saturation knee (issue 17) | `::wuchop::gmid::interp coarse`: the table read on the old 0.2/0.5/0.9/1.3 V points | the table check's gm/gds (10 %), the issue's two cases among its failures; the limit held at and past on both sides |
+| a MiM array netlisted without mult= (issue 17) | a copy of the test cell's simulation netlist, mult= dropped from every MiM line | MiM mismatch MC: Cin's sigma 10.1x the kit's law, CM's 4.3x, Cin/Cfb 1.44x (single units unchanged); the netlist check names mult |
+| a doubled chopped noise, every residual sample sign-flipped, a doubled residual sigma (issue 17) | copies of the flow's core results | xcheck: that pair alone fails |
 
 The tolerance cases are derived, not typed: the tolerance is read from the kit's netgen setup
 (`tolerance {w 0.01} {l 0.01}` for the MOS devices) and the sizes from the configuration.
@@ -690,7 +818,8 @@ lib/wuchop/           the Tcl package: util, schema (the one config schema), con
                       kit's folders, corner pairs, its parameters read from its files, the
                       temperature-true netlist, the kit check),
                       xschem (schematic writer: ota1's device list and the generic cell writer),
-                      sim (benches, MC), spec (tables and checker), noise (chopped noise from a
+                      sim (benches, MC), spec (tables and checker), noise (chopped noise: the
+                      devices before the demodulating chopper folded, those after it at 10 Hz, from a
                       static spectrum), layout (Magic/netgen driver), cli, linalg,
                       ripple (the ripple model), macro (its macromodel benches and sweeps),
                       xcheck (every figure measured a second time), gmid (the gm/ID tables and
