@@ -290,7 +290,9 @@ test flow-core-deck-readback-catches-planted-decks {
                    "*body factor wuchop_ktc_xhigh_po = [apply $k tt card $tt] at $cold C*" \
         pu-ramp    tt.card.pu {{PWL(0 0 1e-06 } {PWL(0 0 5e-06 }} "*ramps 5e-06 *, declared 1e-6 *" \
         pu-stop    ff.card.pu {{0.003 0 } {0.0006 0 }} "*runs to 0.0006 s, declared 3e-3*" \
-        pu-op      ss.ref.pu {{ uic} {}} "*transients from 0 V (uic)*"]
+        pu-op      ss.ref.pu {{ uic} {}} "*transients from 0 V (uic)*" \
+        mc-seed    mc.card [list "setseed [dict get $c mc seed]" "setseed 7"] "*mc seed 7, declared [dict get $c mc seed]*" \
+        mc-runs    mc.card [list "while k < [dict get $c mc runs]" "while k < 10"] "*mc runs 10, declared [dict get $c mc runs]*"]
     foreach {name run edit pat} $cases {
         set dir [::wuchop::util::run_dir test-readback/$name]
         ::wuchop::util::fresh_dir $dir

@@ -185,6 +185,12 @@ proc ::wuchop::core::conditions {} {
     return [dict get [::wuchop::spec::named core] conditions]
 }
 
+# runs -- every run of the core table: its corner pairs, then mc when it declares one.
+proc ::wuchop::core::runs {} {
+    set c [conditions]
+    return [concat [dict keys [dict get $c corners]] [expr {[dict exists $c mc] ? "mc" : ""}]]
+}
+
 # params CFG NETS RUN MODELS -- the bench parameters of run RUN (a corner of spec/core.tcl) for
 # ::wuchop::corebench::deck: the corner's section and temperature, the sized capacitors (their
 # values at tt, sized.cin and sized.cfb), the chip's load, and the drift temperatures at tt.

@@ -1221,11 +1221,13 @@ proc ::wuchop::corebench::table {lines} {
 # input servo off and Vid swept around its point: A1 as the slope of v(d1p,d1n) over
 # v(inp,inn) (both servos' states held: x1 through Vid, x2 still on).
 namespace eval ::wuchop::corebench {
-    # .ac frequency of A1 (Hz) and the .dc steps (V, three points each: every .dc point of this
-    # circuit takes ~60 ms of gmin stepping in the kit's hsa mode) of the gap (Vos2) and the input (A1): the
-    # gap sweep reaches the output through A2 ~ 200 (0.2 mV a step: 40 mV at the output, inside
-    # the second stage's linear range); the input sweep through A1 ~ 500 (2 uV a step: 1 mV at d1).
-    variable offset {f 1e-3 gap_step 2e-4 gap_n 1 in_step 2e-6 in_n 1 servo_k 1e-8 servo_c 1 servo_r 1e12}
+    # .ac frequency of A1 (Hz); the .dc steps (V) and points each side (three points each: every
+    # .dc point of this circuit takes ~60 ms of gmin stepping in the kit's hsa mode) of the gap
+    # (Vos2) and the input (A1): the gap sweep reaches the output through A2 ~ 200 (0.2 mV a step:
+    # 40 mV at the output, inside the second stage's linear range); the input sweep through
+    # A1 ~ 500 (2 uV a step: 1 mV at d1). The servos are the ota1 bench's (::wuchop::sim::servo:
+    # DC gain k r = 1e4, crossing ~1e-6 Hz).
+    variable offset {f 1e-3 gap_step 2e-4 gap_n 1 in_step 2e-6 in_n 1}
 }
 
 # offset_circuit P -- the MC bench's netlist (no .control): core + ptat, the two servos, Vid.
@@ -1233,7 +1235,7 @@ proc ::wuchop::corebench::offset_circuit {p} {
     variable offset
     set f ::wuchop::sim::fmt
     lassign [lmap k {models section temp core ptat supply vcm vocm cl} {dict get $p $k}] models section temp core ptat supply vcm vocm cl
-    lassign [lmap k {servo_k servo_c servo_r} {dict get $offset $k}] k c r
+    lassign [lmap k {k c r} {dict get $::wuchop::sim::servo $k}] k c r
     set t "* wuchop corebench offset MC: core + ptat, the second stage's offset over A1, section $section, $temp C, $supply V (written by wuchop)\n"
     append t ".include $models\n.include $core\n.include $ptat\n.temp $temp\n"
     if {[dict exists $p truth]} {
@@ -1253,7 +1255,8 @@ proc ::wuchop::corebench::offset_circuit {p} {
     return $t
 }
 
-# offset_control P CIRCUIT -- the MC's .control: setseed, source CIRCUIT, P's runs samples; each:
+# offset_control P CIRCUIT -- the MC's .control (::wuchop::sim::mc_deck: setseed, source CIRCUIT,
+# P's runs samples at P's seed); each sample:
 # .op (`@O k vos2 vin vd1 isup gm5 gm7 gm1`: gm of gm2_dev, the second stage's pfet source and
 # gm1_dev), the .ac of A1 (`@A k a1`), the gap sweep (`@G k g2d...` and `@H k od...`: v(g2p,g2n)
 # and v(outp,outn) at each point) and the input sweep (`@I k vin...`, `@J k d1d...`). The sweep
@@ -1264,10 +1267,9 @@ proc ::wuchop::corebench::offset_control {p circuit} {
     set m2 [devref core [dict get $p gm2_dev] nfet_01v8 gm]
     set mp [devref core [dict get $hand_roles p2] pfet_01v8 gm]
     set m1 [devref core [dict get $p gm1_dev] pfet_01v8 gm]
-    lassign [lmap k {f gap_step gap_n in_step in_n servo_k} {dict get $offset $k}] fa gs gn is in k
-    set c "* wuchop corebench offset MC (written by wuchop)\n.control\nset num_threads=1\nset noaskquit\n"
-    append c "setseed [dict get $p seed]\nsource $circuit\nlet k = 0\nwhile k < [dict get $p runs]\n  if k > 0\n    mc_source\n  end\n"
-    append c "  op\n  let vos2 = v(g2p) - v(g2n)\n  let vin = v(inp) - v(inn)\n  let vd1 = v(d1p) - v(d1n)\n  let isup = -i(Vdd)\n"
+    lassign [lmap k {f gap_step gap_n in_step in_n} {dict get $offset $k}] fa gs gn is in
+    set k [dict get $::wuchop::sim::servo k]
+    set c "  op\n  let vos2 = v(g2p) - v(g2n)\n  let vin = v(inp) - v(inn)\n  let vd1 = v(d1p) - v(d1n)\n  let isup = -i(Vdd)\n"
     append c "  let g2 = $m2\n  let g7 = $mp\n  let g1 = $m1\n"
     append c "  echo \"@O \$&k \$&vos2 \$&vin \$&vd1 \$&isup \$&g2 \$&g7 \$&g1\"\n"
     foreach {var node sc st} [list lo2 x2 [expr {-$gn}] $gs hi2 x2 [expr {$gn + 0.5}] $gs lo1 x1 [expr {-$in}] $is hi1 x1 [expr {$in + 0.5}] $is] {
@@ -1280,8 +1282,7 @@ proc ::wuchop::corebench::offset_control {p circuit} {
     # the input sweep: the input servo off (x1 falls to 0), Vid around the servo's x1
     append c "  alter @gs1\[gain\] = 0\n  dc vid \$lo1 \$hi1 [$f $is]\n  let vi = v(inp) - v(inn)\n  let d1d = v(d1p) - v(d1n)\n"
     append c "  echo \"@I \$&k \$&vi\"\n  echo \"@J \$&k \$&d1d\"\n"
-    append c "  setplot const\n  let k = k + 1\nend\necho \"@R done 1\"\n.endc\n.end\n"
-    return $c
+    return [::wuchop::sim::mc_deck "corebench offset MC" $circuit [dict get $p runs] [dict get $p seed] k $c]
 }
 
 # offset_parse LOG P -- the MC's result: dict figures (residual_sigma, uV: the sample sigma of

@@ -217,15 +217,24 @@ proc ::wuchop::sim::main_control {devops} {
     return $c
 }
 
-# mc_control CIRCUIT RUNS SEED -- control deck of the mismatch MC: setseed, source the circuit,
-# then RUNS samples (the sourced one and RUNS-1 mc_source reloads), op each, echo the offset.
-proc ::wuchop::sim::mc_control {circuit runs seed} {
-    set c "* ota1 mismatch Monte Carlo (written by wuchop)\n.control\nset num_threads=1\nset noaskquit\n"
-    append c "setseed $seed\nsource $circuit\nlet k = 0\n"
-    append c "while k < $runs\n  if k > 0\n    mc_source\n  end\n  op\n"
-    append c "  let vos = v(inn) - v(inp)\n  let isup = -i(Vdd)\n"
-    append c "  echo \"@M \$&k \$&vos \$&isup\"\n  let k = k + 1\nend\necho \"@R done 1\"\n.endc\n.end\n"
+# mc_deck TITLE CIRCUIT RUNS SEED VAR BODY -- the .control deck of a mismatch Monte Carlo (every
+# MC of the project samples this way, so a seed repeats exactly): setseed SEED, source CIRCUIT
+# (the first sample), then RUNS samples, each after the first drawn again by mc_source; BODY
+# (control lines) runs on each, the sample's index in the vector VAR (kept in the const plot: a
+# vector lives in its analysis's plot); ends with `@R done 1`.
+proc ::wuchop::sim::mc_deck {title circuit runs seed var body} {
+    set c "* $title (written by wuchop)\n.control\nset num_threads=1\nset noaskquit\n"
+    append c "setseed $seed\nsource $circuit\nlet $var = 0\nwhile $var < $runs\n  if $var > 0\n    mc_source\n  end\n"
+    append c $body
+    append c "  setplot const\n  let $var = $var + 1\nend\necho \"@R done 1\"\n.endc\n.end\n"
     return $c
+}
+
+# mc_control CIRCUIT RUNS SEED -- control deck of the mismatch MC (`mc_deck`): op each sample,
+# echo the offset.
+proc ::wuchop::sim::mc_control {circuit runs seed} {
+    return [mc_deck "ota1 mismatch Monte Carlo" $circuit $runs $seed k \
+        "  op\n  let vos = v(inn) - v(inp)\n  let isup = -i(Vdd)\n  echo \"@M \$&k \$&vos \$&isup\"\n"]
 }
 
 # ---------------------------------------------------------------------------- runs
@@ -487,9 +496,9 @@ proc ::wuchop::cli::sim {opts} {
             [join [lmap {k v} $f {format "%s=%.4g" $k $v}] "  "]]
     }
     puts "sim: results in [file join $dir results ota1] ([format %.1f [dict get $out seconds]] s)"
-    # the sized core with its PTAT bias at the corners of spec/core.tcl that were asked for
-    set cc [::wuchop::core::conditions]
-    set cruns [lmap r [concat [dict keys [dict get $cc corners]] [expr {[dict exists $cc mc] ? "mc" : ""}]] {expr {$r in $what ? $r : [continue]}}]
+    # the sized core with its PTAT bias at the runs of spec/core.tcl that were asked for (its corner
+    # pairs and its MC)
+    set cruns [lmap r [::wuchop::core::runs] {expr {$r in $what ? $r : [continue]}}]
     if {[llength $cruns]} {
         set t0 [::tcl::clock::milliseconds]
         set res [::wuchop::core::run $cfg $dir $cruns $n]

@@ -676,10 +676,10 @@ proc ::wuchop::size::offset {cfg fs ss facts} {
 # offset_text OFF -- one line of step 5b (OFF: `offset`).
 proc ::wuchop::size::offset_text {o} {
     lassign [dict get $o finger] wf l
-    return [format "n2 %d x %g/%g um: sVT %.3f mV; sources %d x %g/%g um: sVT %.3f mV, gm7/gm5 %.3f: sigma(Vos2) %.3f mV; A1 %.0f (+ %.1f %% for d1's charge at the edges): sigma %.2f uV x %.3f (the MC's %s) = %.2f uV %s %.2f uV" \
+    return [format "n2 %d x %g/%g um: sVT %.3f mV; sources %d x %g/%g um: sVT %.3f mV, gm7/gm5 %.3f: sigma(Vos2) %.3f mV; A1 %.0f (+ %.1f %% for d1's charge at the edges): sigma %.2f uV x %.3f (the MC's sampling margin) = %.2f uV %s %.2f uV" \
         [dict get $o nf2] $wf $l [expr {1e3 * [dict get $o s5]}] [dict get $o np] [choice bias wf] [choice bias l] [expr {1e3 * [dict get $o s7]}] \
         [dict get $o ratio] [expr {1e3 * [dict get $o sigma_vos2]}] [dict get $o a1] [expr {100 * [dict get $o dyn] * [dict get $o a1]}] \
-        [expr {1e6 * [dict get $o residual]}] [dict get $o margin] "sampling margin" [expr {1e6 * [dict get $o residual] * [dict get $o margin]}] \
+        [expr {1e6 * [dict get $o residual]}] [dict get $o margin] [expr {1e6 * [dict get $o residual] * [dict get $o margin]}] \
         [expr {[dict get $o ok] ? "<=" : "OVER"}] [expr {1e6 * [dict get $o budget]}]]
 }
 

@@ -268,11 +268,8 @@ proc ::wuchop::xcheck::device {cfg role} {
 # mc_control CIRCUIT RUNS SEED -- the main MC's sampling (setseed, source, mc_source) with the
 # balance search on each sample.
 proc ::wuchop::xcheck::mc_control {circuit runs seed} {
-    set c "* ota1 cross-check of the mismatch MC (written by wuchop xcheck)\n.control\nset num_threads=1\nset noaskquit\n"
-    append c "setseed $seed\nsource $circuit\nlet s = 0\nwhile s < $runs\n  if s > 0\n    mc_source\n  end\n"
-    append c [balance {$&s}]
-    append c "  let s = s + 1\nend\necho \"@R done 1\"\n.endc\n.end\n"
-    return $c
+    # the sample's index in s (`balance` loops over its sweep in k)
+    return [::wuchop::sim::mc_deck "ota1 cross-check of the mismatch MC" $circuit $runs $seed s [balance {$&s}]]
 }
 
 # ---------------------------------------------------------------------------- parsing
@@ -873,7 +870,7 @@ proc ::wuchop::xcheck::run {cfg jobdir runs main rows njobs} {
 proc ::wuchop::xcheck::core_lines {cfg jobdir} {
     set t [::wuchop::spec::named core]
     set main [::wuchop::spec::results $jobdir core]
-    set want [concat [dict keys [dict get $t conditions corners]] [expr {[dict exists $t conditions mc] ? "mc" : ""}]]
+    set want [::wuchop::core::runs]
     foreach run $want {
         if {![dict exists $main $run]} { ::wuchop::util::die "xcheck: no core result of run $run in [file join $jobdir results core]: run `wuchop sim` first" XCHECK }
         set why [::wuchop::spec::stale [dict get $main $run] $run $cfg $jobdir [dict get $t conditions]]
