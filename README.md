@@ -221,29 +221,29 @@ Before and after issue 16, temperature-true at the pairs (the worse reading):
 The runs are tt 27 C, ss -40 C and ff 85 C (the same corner pairs as the core's: ota1 has no kit
 resistor or capacitor, so its R/C corners change nothing), a 40-run MC (`tt_mm`, seed 42), and
 post-layout at tt with extracted C. The sizes are the sizer's (the pair 8 x 8 um / 4 um, the
-tail 23 fingers of the bias diode's 1 um / 2 um finger, ibias 0.5 uA); the supply current row
+tail 21 fingers of the bias diode's 4 um / 8 um finger, ibias 0.5 uA); the supply current row
 follows the sized tail.
 
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_current (uA) | ngspice | tt, ss, ff, post | 3.038 (@sized.ota1_idd_min) | 3.343 | - | 3.351 | 3.712 (@sized.ota1_idd_max) | 3.362 | Pass |
-| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.71 | - | 53.92 | - | 55.1 | Pass |
-| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.462 | - | 1.668 | - | 2.05 | Pass |
-| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 596 | - | 683.1 | 830 | 739.3 | Pass |
-| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 83 | - | 97.31 | 120 | 107.9 | Pass |
-| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 43.92 | - | 54.72 | 67 | 63.97 | Pass |
-| offset (uV) | ngspice | tt, ss, ff, post | - | -3.846 | - | -2.314 | abs 50 | -0.9642 | Pass |
-| offset_mean (uV) | ngspice | mc | - | 167.5 | - | - | abs 290 | 167.5 | Pass |
-| offset_sigma (uV) | ngspice | mc | - | 516.7 | - | - | 750 | 516.7 | Pass |
-| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 276.1 | - | 368.6 | - | 399 | Pass |
+| supply_current (uA) | ngspice | tt, ss, ff, post | 2.812 (@sized.ota1_idd_min) | 3.116 | - | 3.116 | 3.438 (@sized.ota1_idd_max) | 3.116 | Pass |
+| dc_gain (dB) | ngspice | tt, ss, ff, post | 50 | 52.66 | - | 53.8 | - | 54.93 | Pass |
+| ugf (MHz) | ngspice | tt, ss, ff, post | 1.2 | 1.364 | - | 1.552 | - | 1.905 | Pass |
+| noise_10 (nV/rtHz) | ngspice | tt, ss, ff, post | - | 607.7 | - | 696.6 | 830 | 752.9 | Pass |
+| noise_1k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 85.24 | - | 100.1 | 120 | 111 | Pass |
+| noise_10k (nV/rtHz) | ngspice | tt, ss, ff, post | - | 45.64 | - | 57.04 | 67 | 66.75 | Pass |
+| offset (uV) | ngspice | tt, ss, ff, post | - | -1.148 | - | -0.9057 | abs 50 | -0.7137 | Pass |
+| offset_mean (uV) | ngspice | mc | - | 172.4 | - | - | abs 290 | 172.4 | Pass |
+| offset_sigma (uV) | ngspice | mc | - | 521.7 | - | - | 750 | 521.7 | Pass |
+| sat_margin (mV) | ngspice | tt, ss, ff | 100 | 283.6 | - | 376.6 | - | 409 | Pass |
 
 Layout results (ota1 with the sized devices):
 - DRC: 0 errors on `drc(full)`.
 - LVS: "Circuits match uniquely", with no property errors; the finger check finds every device
   with its sized fingers.
-- Size: 169.4 x 27.8 um (4716 um2).
-- Input balance after extraction: C(inp) 54.72 fF and C(inn) 54.58 fF, a mismatch of 0.14 fF
-  (0.25 %) against a 1.37 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
+- Size: 214.3 x 30.8 um (6610 um2; the bias row's 4 um / 8 um fingers since issue 17).
+- Input balance after extraction: C(inp) 62.90 fF and C(inn) 62.71 fF, a mismatch of 0.20 fF
+  (0.31 %) against a 1.57 fF limit (max(2.5 %, 0.5 fF)). The `pex` step checks this.
 
 Each limit has a one-line hand-analysis reason in its table.
 
