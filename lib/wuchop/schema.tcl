@@ -16,7 +16,7 @@ namespace eval ::wuchop::schema {
         vocm            {quantity V 0.3 1.5                     "output common mode the core's CMFB holds (its vocm pin)"} \
         fchop           {quantity Hz 100 1e6                    "chopping frequency (a multiple of 50 Hz keeps the CMRR bench's 50 Hz DFT free of ripple)"} \
         target.gain     {quantity dB 20 60                      "closed-loop gain the sizer designs for: Cin/Cfb"} \
-        target.noise    {quantity V/rtHz 5e-9 1e-6              "input noise density the sizer designs for at fchop (static .noise, noise gain included): sets gm1"} \
+        target.noise    {quantity V/rtHz 5e-9 1e-6              "input noise density the sizer designs for, chopped at 10 Hz (the devices before the demodulating chopper folded, those after it at 10 Hz; noise gain included): sets gm1"} \
         target.bw       {quantity Hz 100 20e3                   "closed-loop bandwidth the sizer designs for: sets Cm (and with it the ripple's tau)"} \
         target.pm       {quantity deg 45 80                     "phase margin into CL of both loops (differential and common mode): sets gm2"} \
         bench.cl        {quantity F 10e-15 100e-12              "load capacitance at out in the ota1 benches"} \
