@@ -1317,22 +1317,22 @@ proc ::wuchop::corebench::offset_parse {log p} {
         foreach {a b} {G H I J} {
             if {[llength [dict get $o $a $s]] != [llength [dict get $o $b $s]]} { ::wuchop::util::die "$log: sample $s: @$a and @$b have different lengths" }
         }
-        lassign [lmap x [dict get $o O $s] {xnum $log $x}] vos2 vin vd1 isup g2 g7 g1
-        set a1 [xnum $log [dict get $o A $s]]
+        lassign [lmap x [dict get $o O $s] {::wuchop::xcheck::num $log $x}] vos2 vin vd1 isup g2 g7 g1
+        set a1 [::wuchop::xcheck::num $log [dict get $o A $s]]
         # .dc: Vos2 where outp - outn crosses 0; A1 the least-squares slope of d1 over the input
-        set pts [lmap x [dict get $o G $s] y [dict get $o H $s] {list [xnum $log $x] [xnum $log $y] 0 0}]
+        set pts [lmap x [dict get $o G $s] y [dict get $o H $s] {list [::wuchop::xcheck::num $log $x] [::wuchop::xcheck::num $log $y] 0 0}]
         lassign [::wuchop::xcheck::crossing $pts "$log sample $s (gap sweep)"] v2 -
-        set a1d [slope [lmap x [dict get $o I $s] y [dict get $o J $s] {list [xnum $log $x] [xnum $log $y]}]]
+        set a1d [slope [lmap x [dict get $o I $s] y [dict get $o J $s] {list [::wuchop::xcheck::num $log $x] [::wuchop::xcheck::num $log $y]}]]
         if {$a1d >= 0} { ::wuchop::util::die "$log: sample $s: v(d1p,d1n) rises with v(inp,inn) (slope $a1d): the first stage's gain has the wrong sign" }
         lappend res [expr {1e6 * $vos2 / $a1}]
         lappend res2 [expr {1e6 * $v2 / abs($a1d)}]
         lappend vos [expr {1e3 * $vos2}]; lappend a1s $a1; lappend vins [expr {1e3 * $vin}]
         lappend r27 [expr {abs($g7 / $g2)}]; lappend g2s [expr {abs($g2)}]
     }
-    lassign [stats $res] mean sigma
-    lassign [stats $res2] - sigma2
-    lassign [stats $a1s] a1m
-    lassign [stats $r27] rm
+    lassign [::wuchop::util::mean_sigma $res] mean sigma
+    lassign [::wuchop::util::mean_sigma $res2] - sigma2
+    lassign [::wuchop::util::mean_sigma $a1s] a1m
+    lassign [::wuchop::util::mean_sigma $r27] rm
     # Pelgrom: the kit's VT mismatch of one gm2_dev and one p2 device at their drawn sizes
     set sv [dict create]
     foreach {role inst} [list n2 [dict get $p gm2_dev] p2 [dict get $hand_roles p2]] {
@@ -1351,12 +1351,6 @@ proc ::wuchop::corebench::offset_parse {log p} {
             sigma_vos2_pelgrom_mV [expr {1e3 * $s2}] residual_dc_uV $res2] log $log]
 }
 
-# xnum LOG V -- V as a number, or an error naming LOG.
-proc ::wuchop::corebench::xnum {log v} {
-    if {![string is double -strict $v]} { ::wuchop::util::die "$log: '$v' is not a number (a failed measurement)" }
-    return $v
-}
-
 # slope PTS -- the least-squares slope of {x y} points.
 proc ::wuchop::corebench::slope {pts} {
     set n [llength $pts]
@@ -1372,11 +1366,3 @@ proc ::wuchop::corebench::slope {pts} {
     return [expr {$sxy / $sxx}]
 }
 
-# stats VALUES -- {mean sigma} (sigma with n - 1).
-proc ::wuchop::corebench::stats {vals} {
-    set n [llength $vals]
-    set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
-    set ss 0.0
-    foreach x $vals { set ss [expr {$ss + ($x - $m) ** 2}] }
-    return [list $m [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]]
-}

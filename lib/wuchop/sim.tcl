@@ -358,11 +358,7 @@ proc ::wuchop::sim::mc_figures {m runs info} {
         ::wuchop::util::die "[dict get $info log]: $runs MC runs expected, [llength $m] reported"
     }
     set v [lmap s $m {expr {[lindex $s 1] * 1e6}}]
-    set n [llength $v]
-    set mean [expr {[tcl::mathop::+ {*}$v] / $n}]
-    set ss 0.0
-    foreach x $v { set ss [expr {$ss + ($x - $mean) ** 2}] }
-    set sigma [expr {sqrt($ss / ($n - 1))}]
+    lassign [::wuchop::util::mean_sigma $v] mean sigma
     set f [dict create offset_mean $mean offset_sigma $sigma]
     # each sample's supply current: lets a rerun of the same seed show it drew the same samples
     set i [lmap s $m {expr {[lindex $s 2] * 1e6}}]

@@ -91,3 +91,12 @@ proc ::wuchop::util::range {a b} {
     for {set i $a} {$i < $b} {incr i} { lappend out $i }
     return $out
 }
+
+# mean_sigma VALUES -- {mean sigma} of VALUES, the sample sigma (n - 1; 0 for one value).
+proc ::wuchop::util::mean_sigma {vals} {
+    set n [llength $vals]
+    set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+    set ss 0.0
+    foreach x $vals { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list $m [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]]
+}

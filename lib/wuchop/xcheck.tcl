@@ -598,10 +598,7 @@ proc ::wuchop::xcheck::mc_second {cfg log runs section insts roles tt} {
         lappend slopes [list $sl [lindex [dict get $o S $k] 0 3]]
     }
     set n [llength $vos]
-    set mean [expr {[tcl::mathop::+ {*}$vos] / $n}]
-    set ss 0.0
-    foreach x $vos { set ss [expr {$ss + ($x - $mean) ** 2}] }
-    set sigma [expr {sqrt($ss / ($n - 1))}]
+    lassign [::wuchop::util::mean_sigma $vos] mean sigma
     # Pelgrom: sqrt(2) sqrt(sigma_VT(pair)^2 + (gm3/gm1)^2 sigma_VT(load)^2)
     set sig [dict create]
     foreach role {M1 M3} {
