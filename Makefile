@@ -15,8 +15,8 @@ GMID_SETS = $(shell $(W) gmid-sets $(A))
 GMID_FILES = $(addprefix $(B)/gmid/,$(addsuffix .tcl,$(GMID_SETS)))
 DESIGN := $(B)/size/design.cfg
 
-.PHONY: all setup tools check kitcheck gmid size sch sim layout drc lvs pex postsim xcheck spec png test clean ripple ripple-cases ripple-docs
-all: spec ripple
+.PHONY: all setup tools check kitcheck gmid size sch sim layout drc lvs pex postsim xcheck spec unmet release png test clean ripple ripple-cases ripple-docs
+all: spec
 
 # a fresh machine: the Debian packages wuchop uses (installed when missing), then `tools`
 setup:
@@ -75,9 +75,20 @@ postsim: pex
 xcheck: sim postsim
 	$(W) xcheck $(A) -netlist $(B)/pex/ota1.spice
 
-# spec waits for every gate: a DRC or LVS failure stops the flow before the table.
-spec: sim drc lvs postsim xcheck
+# spec waits for every gate: a DRC or LVS failure stops the flow before the table. It holds every
+# row of the tables and every item the specification names (lib/wuchop/specification.tcl: the
+# ripple model's own gate is `make ripple`), and prints the unmet list.
+spec: sim drc lvs postsim xcheck ripple
 	$(W) spec $(A)
+
+# the unmet list (spec/unmet.txt) grouped by kind with counts, as CI prints it
+unmet:
+	@$(W) unmet -config $(CONFIG)
+
+# a release: the whole flow and its spec check, then refused while the unmet list holds anything
+# but rows out of reach; writes spec/release.txt (commit it: from then on a miss fails CI)
+release: spec
+	$(W) release -config $(CONFIG)
 
 # a picture of the layout (KLayout's Python: $PYTHON_EXE, else python3)
 PY ?= $(or $(PYTHON_EXE),python3)

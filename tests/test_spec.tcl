@@ -1,13 +1,18 @@
-# The specification tables and their checker: both tables load; every limit of every row holds
-# at its value and fails one least step past it, on each side it has (generated from the tables,
-# so a new row gets its cases for free); a figure that is NaN, infinite or below its physical
-# floor fails whatever the unmet list says; a missing or stale result is missing; the unmet list
-# tells the truth (every unmeasured row listed, a met row refused); revised limits stay within
-# the brief's factor of 2.
+# The specification tables and their checker: every table loads; the ecg-lead table holds the
+# specification's rows exactly (lib/wuchop/specification.tcl, itself held against the
+# specification's own words) and refuses any limit moved one least step either way; every limit
+# of every row holds at its value and fails one least step past it, on each side it has, and so
+# does every single item (row, run, TC reading, sample) alone (generated from the tables, so a new
+# row gets its cases for free); a figure that is NaN, infinite or below its physical floor fails
+# whatever the unmet list says; a missing or stale result is missing; the unmet list tells the
+# truth (every unbuilt row and item listed, a met one refused) and a release is refused while it
+# holds anything but rows out of reach.
 
 # every table, its limits read from the configuration and the shared sized design where a row
 # names them (@KEY: spec/core.tcl)
 set ::sp_tables [dict create]
+# the repository's newest commit: a recorded attempt names a commit
+set ::sp_head [string range [exec git -C $::ROOT rev-parse HEAD] 0 11]
 set ::sp_cfg [sized_design]
 foreach f [lsort [glob -directory [file join $::ROOT spec] *.tcl]] {
     set t [::wuchop::spec::resolve [::wuchop::spec::load $f] $::sp_cfg]
@@ -43,31 +48,166 @@ test spec-both-tables-load {
     expect {[lindex [::wuchop::spec::tables_of {} $cfg] end] eq [file join $::ROOT spec ecg-lead.tcl]} "ecg-lead is held against spec/ecg-lead.tcl"
 }
 
-# The brief's rows, each in the ecg-lead table with its brief figure, runs and how it is measured.
-test spec-ecg-lead-holds-every-brief-row {
-    set rows [dict get $::sp_tables ecg-lead rows]
-    foreach {row fig side lim runs class} {
-        gain           gain             min 39.5  {tt ss ff mc post} binding
-        gain           gain             max 40.5  {tt ss ff mc post} binding
-        supply_current supply_current   max 8     {tt ss ff post}    binding
-        noise          noise_chop       max 100   {tt ss ff post}    binding
-        offset         offset_residual  max 20    {tt ss ff mc post} binding
-        cmrr           cmrr             min 80    {tt ss ff mc post} binding
-        ripple         ripple_err       max 20    {tt ss ff mc post} binding
-        bandwidth      bandwidth        min 1     {tt ss ff post}    stretch
-        area           area             max 0.1   {layout}           stretch
-    } {
-        expect {[dict exists $rows $row]} "row $row in spec/ecg-lead.tcl"
-        set r [dict get $rows $row]
-        expect {[dict get $r figure] eq $fig} "$row: figure $fig"
-        expect {[dict get $r b$side] == $lim} "$row: the brief's $side $lim is recorded (b$side)"
-        expect {[dict get $r $side] == $lim} "$row: $side $lim confirmed at the first milestone"
-        expect {[dict get $r runs] eq $runs} "$row: runs $runs"
-        expect {[::wuchop::util::dget $r class binding] eq $class} "$row: $class"
-        expect {[string length [::wuchop::util::dget $r how ""]] > 20} "$row: says how it is measured"
-        expect {[string length [::wuchop::util::dget $r brief ""]] > 10} "$row: names the brief's row"
+# The specification's rows, read from its own text (the copy beside the repository,
+# ../shared/reference/: cited by title): each row's words stand there verbatim, and the figure,
+# side and class the registry holds are derived again here from those words alone.
+proc sp_spec_text {} {
+    set p [file normalize [file join $::ROOT .. shared reference wuchop-specification.txt]]
+    if {![file readable $p]} { error "the wuchop specification is not beside the repository ($p): the test holds the table against its words" }
+    return [::wuchop::util::read_file $p]
+}
+
+# sp_figure_of WORDS -- {side value abs} derived from a row's words: "40 dB ±0.5 dB" (min and
+# max), "at most X", "at least X", "X or more", "X or less", "within X%" (|x| <= X).
+proc sp_figure_of {w} {
+    if {[regexp {([0-9.]+) dB \u00b1([0-9.]+) dB} $w -> c d]} { return [list min [expr {$c - $d}] max [expr {$c + $d}] abs 0] }
+    if {[regexp {within ([0-9.]+)%} $w -> x]} { return [list max $x abs 1] }
+    if {[regexp {at most ([0-9.]+)} $w -> x]} { return [list max $x abs [expr {[string match "*offset*" $w] ? 1 : 0}]] }
+    if {[regexp {at least ([0-9.]+)} $w -> x]} { return [list min $x abs 0] }
+    if {[regexp {([0-9.]+) \S+ or more} $w -> x]} { return [list min $x abs 0] }
+    if {[regexp {([0-9.]+) \S+ or less} $w -> x]} { return [list max $x abs 0] }
+    error "no figure in '$w'"
+}
+
+test spec-registry-is-the-specifications-words {
+    set text [string map [list \n " "] [sp_spec_text]]
+    set n 0
+    dict for {name r} $::wuchop::specification::rows {
+        set w [dict get $r says]
+        expect {[string first $w $text] >= 0} "row $name: '$w' stands verbatim in the specification"
+        expect {[string first [dict get $r from] $text] >= 0} "row $name: its section '[dict get $r from]' is a heading of the specification"
+        set f [sp_figure_of $w]
+        foreach k {min max} {
+            expect {[dict exists $f $k] == [dict exists $r $k] && (![dict exists $f $k] || [dict get $f $k] == [dict get $r $k])} \
+                "row $name: $k from the words [::wuchop::util::dget $f $k none], the registry [::wuchop::util::dget $r $k none]"
+        }
+        expect {[dict get $f abs] == [dict get $r abs]} "row $name: abs from the words [dict get $f abs]"
+        set want [expr {[dict get $r from] eq "Stretch rows" ? "stretch" : "binding"}]
+        expect {[dict get $r class] eq $want} "row $name: $want (its section)"
+        incr n
     }
-    expect {[dict get $rows offset abs] == 1 && [dict get $rows ripple abs] == 1} "offset and ripple held as |x|"
+    # every binding and stretch row of the specification is in the registry: the sentences of
+    # the two sections, one row each (six binding, two stretch)
+    regexp {Binding rows for ecg-lead, at 1.8 V:(.*?)Stretch rows} $text -> binding
+    expect {[regexp -all {\s- } $binding] == [llength [lmap {k r} $::wuchop::specification::rows {expr {[dict get $r class] eq "binding" ? 1 : [continue]}}]]} \
+        "as many binding rows in the registry as the specification lists"
+    expect {$n == 8} "eight rows"
+    # the conditions: 1.8 V (the heading), CL 4.5 pF (acceptance a), 20 to 60 Monte Carlo runs
+    expect {[string match "*at 1.8 V*" $text] && [dict get $::wuchop::specification::conditions supply value] == 1.8} "supply 1.8 V"
+    expect {[string match "*CL = 4.5 pF*" $text] && [dict get $::wuchop::specification::conditions load value] == 4.5e-12} "load 4.5 pF"
+    expect {[regexp {across (\d+) to (\d+) Monte Carlo runs} $text -> lo hi] && $lo == [dict get $::wuchop::specification::conditions mc runs_min] && $hi == [dict get $::wuchop::specification::conditions mc runs_max]} "MC 20 to 60 runs"
+    # every item's section is the specification's
+    dict for {key it} $::wuchop::specification::items {
+        expect {[regexp {^(Requirements [1-5]|Acceptance [a-c]|Next release|the CI paragraph)} [dict get $it from]]} "$key cites a part of the specification: [dict get $it from]"
+    }
+}
+
+# The ecg-lead table holds every row of the specification at its figure, side, unit and class,
+# at tt, the two extreme corners, the Monte Carlo and after extraction; its conditions are the
+# specification's and agree with the configuration the decks run (supply, load, MC count, seed).
+test spec-ecg-lead-holds-the-specifications-rows {
+    set t [dict get $::sp_tables ecg-lead]
+    set rows [dict get $t rows]
+    dict for {name s} $::wuchop::specification::rows {
+        expect {[dict exists $rows $name]} "row $name in spec/ecg-lead.tcl"
+        set r [dict get $rows $name]
+        foreach k {min max} {
+            expect {[dict exists $r $k] == [dict exists $s $k] && (![dict exists $r $k] || [dict get $r $k] == [dict get $s $k])} "$name: $k"
+        }
+        expect {[::wuchop::util::dget $r abs 0] == [dict get $s abs] && [dict get $r unit] eq [dict get $s unit]} "$name: side and unit"
+        expect {[::wuchop::util::dget $r class binding] eq [dict get $s class]} "$name: [dict get $s class]"
+        foreach run [dict get $s runs] { expect {$run in [dict get $r runs]} "$name held at $run" }
+        expect {[string length [::wuchop::util::dget $r how ""]] > 20} "$name: says how it is measured"
+    }
+    set c [dict get $t conditions]
+    set cfg [::wuchop::config::load [file join $::ROOT configs ecg-lead.cfg]]
+    expect {[dict get $c supply] == 1.8 && [dict get $cfg supply] == 1.8} "supply 1.8 V in the table and the configuration"
+    expect {[dict get $c load] == 4.5e-12} "load 4.5 pF"
+    expect {[dict get $c mc runs] >= 20 && [dict get $c mc runs] <= 60 && [dict get $c mc runs] == [dict get $cfg mc.runs] && [dict get $c mc seed] == [dict get $cfg mc.seed]} \
+        "MC [dict get $c mc runs] runs, seed [dict get $c mc seed], as the configuration"
+    expect {[dict get $c corners tt section] eq "tt" && [dict get $c corners ss section] eq "ss" && [dict get $c corners ff section] eq "ff"} "typical and two extreme corners"
+}
+
+# No limit is eased: every ecg-lead row's limit moved one least step either way, a side added or
+# removed, abs, unit or class changed, a limit read from the configuration, a run left out, a
+# row missing, conditions other than the specification's: each copy fails to load, naming the
+# row, the limit found and the specification's figure.
+test spec-ecg-lead-limit-moved-is-refused {
+    set t [dict get $::sp_tables ecg-lead]
+    set dir [::wuchop::util::run_dir test-spec/moved]
+    set n 0
+    # plant T' with SCRIPT (t in scope), load, expect refusal matching PATTERN
+    set plant {{t script pattern} {
+        upvar dir dir n n
+        eval $script
+        set p [::wuchop::util::write_atomic $dir/ecg-lead.tcl [::wuchop::spec::text $t]]
+        expect_error [list ::wuchop::spec::load $p] $pattern
+        incr n
+    }}
+    dict for {name s} $::wuchop::specification::rows {
+        foreach k {min max} {
+            if {![dict exists $s $k]} {
+                apply $plant $t [list dict set t rows $name $k 0] "*row $name: $k 0; expected*the specification*"
+                continue
+            }
+            foreach d {-1 1} {
+                set v [::wuchop::spec::next_after [dict get $s $k] $d]
+                apply $plant $t [list dict set t rows $name $k $v] "*row $name: $k $v; expected [::wuchop::specification::figure_text $name]*(the specification: *"
+            }
+            apply $plant $t [list dict unset t rows $name $k] "*row $name: $k none; expected*"
+            apply $plant $t [list dict set t rows $name $k @target.noise] "*row $name: $k @target.noise is read from the configuration*"
+        }
+        apply $plant $t [list dict set t rows $name abs [expr {![dict get $s abs]}]] "*row $name: abs *; expected*"
+        apply $plant $t [list dict set t rows $name class [expr {[dict get $s class] eq "binding" ? "stretch" : "binding"}]] "*row $name: class *; expected*"
+        apply $plant $t [list dict set t rows $name unit furlong] "*row $name: unit 'furlong'; expected*"
+        set run [lindex [dict get $s runs] end]
+        apply $plant $t [list dict set t rows $name runs [lrange [dict get $s runs] 0 end-1]] "*row $name: runs * leave out $run*"
+        apply $plant $t [list dict unset t rows $name] "*row $name missing; expected*"
+    }
+    foreach {script pattern} {
+        {dict set t conditions supply 1.7}            "*conditions: supply 1.7; the specification's is 1.8*"
+        {dict set t conditions load 9e-12}            "*conditions: load 9e-12; the specification's is 4.5e-12*"
+        {dict set t conditions mc runs 19}            "*conditions: mc runs 19; the specification's is 20 to 60*"
+        {dict set t conditions mc runs 61}            "*conditions: mc runs 61; the specification's is 20 to 60*"
+        {dict unset t conditions mc seed}             "*conditions: mc seed none; the specification's Monte Carlo has a fixed seed*"
+        {dict unset t conditions corners ff}          "*corner ff missing*"
+        {dict set t table chip other}                 "*chip 'other'; expected `chip ecg-lead`*"
+    } { apply $plant $t $script $pattern }
+    # the same refusal for a copy under another name that declares the chip
+    set p [::wuchop::util::write_atomic $dir/mine.tcl [::wuchop::spec::text [dict set t rows gain max 41]]]
+    expect_error [list ::wuchop::spec::load $p] "*row gain: max 41; expected 39.5..40.5*"
+    puts "spec: $n moved-limit copies of spec/ecg-lead.tcl refused"
+    expect {$n >= 8 * 6} "$n copies refused"
+}
+
+# No revision mechanism: the keys a revised row needed are unknown, and the checker has no
+# allowance left to read.
+test spec-no-revision-mechanism {
+    set dir [::wuchop::util::run_dir test-spec]
+    set head "table {cell x title t}\nconditions {supply 1.8 load 1e-12 corners {tt {section tt temp 27}}}\n"
+    # the keys a revised row carried: the specification's figure beside it, the reason for moving it
+    foreach k [list bmax revised [string cat b rief]] {
+        ::wuchop::util::write_atomic $dir/x.tcl "${head}row a {figure a unit uV max 30 $k 20 runs tt reason r}\n"
+        expect_error {::wuchop::spec::load $dir/x.tcl} "*row a: unknown key '$k'*"
+    }
+    expect {![info exists ::wuchop::spec::revision] && ![llength [info commands ::wuchop::spec::revision*]]} "no revision allowance in the checker"
+    set hits [lmap f [concat [glob [file join $::ROOT lib wuchop *.tcl]] [glob [file join $::ROOT spec *]] [list [file join $::ROOT README.md] [file join $::ROOT DEVELOPERS.md]]] {
+        expr {[regexp -nocase {revis(ed|ion)[^.\n]*(limit|row|factor)|factor of 2 at most} [::wuchop::util::read_file $f]] ? [file tail $f] : [continue]}
+    }]
+    expect {![llength $hits]} "no text allows a revised limit: $hits"
+}
+
+# A configuration target can never loosen a row of the specification: the ecg-lead table's limits
+# are numbers, the same whatever the configuration holds.
+test spec-configuration-cannot-loosen-the-specification {
+    set t [::wuchop::spec::load [file join $::ROOT spec ecg-lead.tcl]]
+    set loose [dict merge $::sp_cfg {target.noise 400e-9 target.gain 20 target.bw 1 sized.idd 1e-3 sized.gm1 1e-9}]
+    set r [::wuchop::spec::resolve $t $loose]
+    dict for {name s} $::wuchop::specification::rows {
+        foreach k {min max} {
+            if {[dict exists $s $k]} { expect {[dict get $r rows $name $k] == [dict get $s $k]} "$name $k stays [dict get $s $k] under a loose configuration" }
+        }
+    }
 }
 
 # Every side of every row of every table: at the limit passes, one least step past fails (a
@@ -100,6 +240,121 @@ test spec-every-limit-just-past {
         }
     }
     expect {$n >= 20} "$n limit sides checked"
+}
+
+# sp_inside ROW -- a value inside every limit of ROW (and above its floor).
+proc sp_inside {r} {
+    if {[dict exists $r min] && [dict exists $r max]} { return [expr {([dict get $r min] + [dict get $r max]) / 2.0}] }
+    if {[dict exists $r min]} { return [expr {[dict get $r min] + abs([dict get $r min]) + 1}] }
+    return [expr {[::wuchop::util::dget $r abs 0] ? 0.5 * [dict get $r max] : [dict get $r max]}]
+}
+
+# sp_items T -- every item table T holds, in the shape the flow writes its results: {row run
+# reading sample}, one per (row, run, TC reading the run declares, MC sample: three in mc).
+proc sp_items {t} {
+    set out {}
+    foreach {name r} [dict get $t rows] {
+        foreach run [dict get $r runs] {
+            set rds [::wuchop::util::dget [::wuchop::spec::run_conditions [dict get $t conditions] $run] tc {}]
+            foreach x [expr {[llength $rds] ? $rds : {""}}] {
+                foreach i [expr {$run eq "mc" ? {1 2 3} : {0}}] { lappend out [list $name $run $x $i] }
+            }
+        }
+    }
+    return $out
+}
+
+# sp_shaped T AT ?ITEM V? -- results for table T with every item at AT (dict row -> value) and
+# ITEM ({row run reading sample}) alone at V.
+proc sp_shaped {t at {item {}} {v {}}} {
+    set res [dict create]
+    foreach it [sp_items $t] {
+        lassign $it name run x i
+        if {$it eq $item} { set val $v } else { set val [dict get $at $name] }
+        set fig [dict get $t rows $name figure]
+        set key [expr {$x eq "" ? {} : [list readings $x]}]
+        if {$i} {
+            set cur {}
+            if {[dict exists $res $run {*}$key samples $fig]} { set cur [dict get $res $run {*}$key samples $fig] }
+            dict set res $run {*}$key samples $fig [concat $cur [list $val]]
+        } else {
+            dict set res $run {*}$key figures $fig $val
+        }
+    }
+    return $res
+}
+
+# One item alone just past a limit: for every table, row, run, TC reading, MC sample and term of
+# the verdict (min, max, -max of an abs row, the floor, a NaN), the item just past and every other
+# item at the limit (or inside it) fails, naming the row, the run, the reading and the sample; the
+# same item at the limit passes. And a run-qualified unmet entry: a row listed at one run fails
+# at another run alone, and is unmet at its own.
+test spec-one-item-alone-past-its-limit {
+    set n 0
+    dict for {tn t} $::sp_tables {
+        set inside [dict map {name r} [dict get $t rows] {sp_inside $r}]
+        foreach it [sp_items $t] {
+            lassign $it name run x i
+            set r [dict get $t rows $name]
+            set past [expr {[::wuchop::util::dget $r class binding] eq "stretch" ? "miss" : "FAIL"}]
+            set terms {}
+            if {[dict exists $r min]} { lappend terms min [dict get $r min] [::wuchop::spec::next_after [dict get $r min] -1] $past }
+            if {[dict exists $r max]} {
+                lappend terms max [dict get $r max] [::wuchop::spec::next_after [dict get $r max] 1] $past
+                if {[::wuchop::util::dget $r abs 0]} { lappend terms -max [expr {-[dict get $r max]}] [::wuchop::spec::next_after [expr {-[dict get $r max]}] -1] $past }
+            }
+            if {[dict exists $r floor]} { lappend terms floor [dict get $r floor] [::wuchop::spec::next_after [dict get $r floor] -1] FAIL }
+            lappend terms finite [sp_inside $r] NaN FAIL
+            foreach {term at beyond want} $terms {
+                # the rest at the limit of this term (inside for the floor and NaN terms)
+                set rest [expr {$term in {min max -max} ? [dict replace $inside $name $at] : $inside}]
+                set lines [::wuchop::spec::check $t [sp_shaped $t $rest $it $beyond] {}]
+                set bad [lmap l $lines {expr {[dict get $l status] ni {pass} ? [list [dict get $l row] [dict get $l run] [dict get $l status]] : [continue]}}]
+                expect {$bad eq [list [list $name $run $want]]} "$tn/$name $run [string trim "$x [expr {$i ? "sample $i" : ""}]"] alone at $beyond ($term): $want there and nowhere else (got $bad)"
+                set l [lsearch -inline -regexp $lines "row $name run $run "]
+                set l [lindex [lmap l $lines {expr {[dict get $l row] eq $name && [dict get $l run] eq $run ? $l : [continue]}}] 0]
+                set who [string trim "[expr {$x ne "" ? "reading $x" : ""}] [expr {$i ? "sample $i" : ""}]"]
+                if {$who ne "" && [::wuchop::spec::finite $beyond]} {
+                    expect {[dict get $l at] eq $who} "$tn/$name $run: the failing item is named ($who, got '[dict get $l at]': [dict get $l note])"
+                }
+                set lines [::wuchop::spec::check $t [sp_shaped $t $rest $it $at] {}]
+                if {$term eq "floor"} {
+                    # at the floor: no floor failure (a min above the floor may still fail it)
+                    set st [lsort -unique [lmap l $lines {expr {[string match "*floor*" [dict get $l note]] ? "floor" : [continue]}}]]
+                    expect {$st eq ""} "$tn/$name $run $x $i at its floor $at: no floor failure"
+                } else {
+                    set st [lsort -unique [lmap l $lines {dict get $l status}]]
+                    expect {$st eq "pass"} "$tn/$name $run $x $i at $at ($term): every item passes (got $st)"
+                }
+                incr n
+            }
+        }
+        # run-qualified unmet entries: listed at the row's first run
+        foreach {name r} [dict get $t rows] {
+            set runs [dict get $r runs]
+            if {[llength $runs] < 2 || ![dict exists $r max] && ![dict exists $r min]} continue
+            set k [expr {[dict exists $r max] ? "max" : "min"}]
+            set beyond [::wuchop::spec::next_after [dict get $r $k] [expr {$k eq "max" ? 1 : -1}]]
+            set want [expr {[::wuchop::util::dget $r class binding] eq "stretch" ? "miss" : "FAIL"}]
+            set u [dict create $tn/$name [dict create kind row why planted runs [list [lindex $runs 0]] attempts {} best {}]]
+            foreach other [lrange $runs 1 end] {
+                set it [lsearch -inline -glob [sp_items $t] [list $name $other *]]
+                set st [lmap l [::wuchop::spec::check $t [sp_shaped $t $inside $it $beyond] $u] {expr {[dict get $l row] eq $name && [dict get $l run] eq $other ? [dict get $l status] : [continue]}}]
+                expect {$st eq $want} "$tn/$name listed @[lindex $runs 0], past at $other alone: $want (got $st)"
+                incr n
+            }
+            set it [lsearch -inline -glob [sp_items $t] [list $name [lindex $runs 0] *]]
+            set lines [::wuchop::spec::check $t [sp_shaped $t $inside $it $beyond] $u]
+            set st [lmap l $lines {expr {[dict get $l row] eq $name && [dict get $l run] eq [lindex $runs 0] ? [dict get $l status] : [continue]}}]
+            expect {$st eq [expr {$want eq "miss" ? "miss" : "unmet"}]} "$tn/$name listed @[lindex $runs 0], past there: unmet (got $st)"
+            set lines [::wuchop::spec::check $t [sp_shaped $t $inside] $u]
+            expect {[::wuchop::spec::met_listed $t $lines $u] eq $name} "$tn/$name listed @[lindex $runs 0] and passing there: met"
+            incr n
+        }
+    }
+    puts "spec: $n generated single-item cases"
+    set ::sp_single $n
+    expect {$n > 500} "$n single-item cases"
 }
 
 # A figure below the physical floor, or not finite, fails even when the row is listed unmet, and
@@ -169,7 +424,21 @@ test spec-unmet-list-refuses-bad-lines {
         "ecg-lead/gain@tt,zz reason"      "*:1: 'ecg-lead/gain@tt,zz': row gain has no run 'zz'*"
         "ecg-lead/gain@ reason"           "*:1: 'ecg-lead/gain@': no run after @*"
         "ecg-lead/area@tt reason"         "*:1: 'ecg-lead/area@tt': row area has no run 'tt'*"
+        "cell:nosuch reason"              "*:1: 'cell:nosuch' is not an item of the specification; expected one of cell:core cell:bias*"
+        "view:lef"                        "*:1: 'view:lef' has no reason*"
+        "ecg-lead/gain draws 4.6 uA"      "*:1: 'ecg-lead/gain': the reason types the figure '4.6 uA'*"
+        "ecg-lead/gain sigma 2.8uV"       "*:1: 'ecg-lead/gain': the reason types the figure '2.8uV'*"
+        "cell:clock waits on issue 26"    "*:1: 'cell:clock': the reason cites an issue number*"
+        "  attempt 0123456 tried"         "*:1: an indented line before any entry*"
+        "ecg-lead/gain r\n  best 40.6 dB" "*:1: 'ecg-lead/gain': a row out of reach carries three recorded attempts and its best figure; found 0 attempts*"
+        "ecg-lead/gain r\n  tried x"      "*:2: 'tried': an indented line is `attempt COMMIT text` or `best VALUE UNIT`*"
+        "ecg-lead/gain r\n  attempt zz x" "*:2: '*': expected `attempt COMMIT what was tried`*"
+        "ecg-lead/gain r\n  attempt 0000000 x" "*:2: attempt 0000000: no such commit in this repository*"
+        "ecg-lead/gain r\n  best forty dB" "*:2: 'best forty dB': expected `best VALUE UNIT`*"
+        "view:lef r\n  attempt HEAD x\n  attempt HEAD y\n  attempt HEAD z\n  best 1 dB" "*'view:lef': only a row can stand out of reach*"
+        "ecg-lead/gain r\n  attempt HEAD x\n  attempt HEAD y\n  attempt HEAD z\n  best 40.6 uV" "*'ecg-lead/gain': best 40.6 uV; expected the row's unit dB*"
     } {
+        set text [string map [list HEAD $::sp_head] $text]
         ::wuchop::util::write_atomic $dir/unmet.txt $text\n
         expect_error {::wuchop::spec::unmet $dir/unmet.txt $::sp_tables} $pattern
     }
@@ -198,49 +467,113 @@ test spec-unmet-entry-with-runs {
     expect {[::wuchop::spec::unmet_text ota1/supply_current [dict get $u ota1/supply_current]] eq "ota1/supply_current@ss,ff: planted"} "printed with its runs"
 }
 
-# Today every ecg-lead row is unmeasured: each stands in the shipped list with a reason; no
-# ota1 row is listed (all are measured and met).
-test spec-unmet-list-holds-every-unmeasured-row {
+# The shipped list holds every row of the ecg-lead table (none is measured yet) and every item of
+# the specification that is not built; no ota1 or core row; an item that is built is not listed.
+test spec-unmet-list-holds-everything-not-built {
     set u [::wuchop::spec::unmet [file join $::ROOT spec unmet.txt] $::sp_tables]
     foreach {name r} [dict get $::sp_tables ecg-lead rows] {
         expect {[dict exists $u ecg-lead/$name]} "ecg-lead/$name stands in spec/unmet.txt"
         expect {[string match "not measured*" [dict get $u ecg-lead/$name why]] && ![llength [dict get $u ecg-lead/$name runs]]} "ecg-lead/$name: reason given, every run held"
     }
-    expect {![llength [lsearch -all -glob [dict keys $u] ota1/*]]} "no ota1 row listed"
+    expect {![llength [lsearch -all -glob [dict keys $u] ota1/*]] && ![llength [lsearch -all -glob [dict keys $u] core/*]]} "no ota1 or core row listed"
+    set kinds {}
+    foreach key [dict keys $::wuchop::specification::items] {
+        set b [::wuchop::specification::built $::ROOT $key]
+        expect {$b != [dict exists $u $key]} "$key: [expr {$b ? "built, not listed" : "not built, listed"}]"
+        if {!$b} { dict incr kinds [::wuchop::specification::kind $key] }
+    }
+    # the kinds the specification names and wuchop does not have yet
+    foreach {k n} {cell 6 layout 8 view 4 fault 8 config 1 block 3} {
+        expect {[::wuchop::util::dget $kinds $k 0] == $n} "$n unbuilt $k items listed (got [::wuchop::util::dget $kinds $k 0])"
+    }
+    set listing [::wuchop::spec::unmet_listing $u]
+    expect {[regexp -line {^  cell \(6\):$} $listing] && [regexp -line {^  row \(8\):$} $listing] && [regexp -line "^  [dict size $u] entries$" $listing]} "printed grouped by kind with counts:\n$listing"
 }
 
-# Revised limits: the loader refuses a limit moved from the brief's figure without a reason, or
-# by more than a factor of 2 (6 dB, 10 degrees); it accepts a revision within them.
-test spec-revision-within-factor-two {
-    set dir [::wuchop::util::run_dir test-spec]
-    set head "table {cell x title t}\nconditions {supply 1.8 load 1e-12 corners {tt {section tt temp 27}}}\n"
-    foreach {row pattern} {
-        {row a {figure a unit uV max 30 bmax 20 runs tt reason r}}                      "*max 30 differs from the brief's 20; expected `revised`*"
-        {row a {figure a unit uV max 41 bmax 20 runs tt reason r revised why}}          "*max 41 is more than a factor of 2 from the brief's 20*"
-        {row a {figure a unit uV max 9.9 bmax 20 runs tt reason r revised why}}         "*max 9.9 is more than a factor of 2*"
-        {row a {figure a unit dB min 73.9 bmin 80 runs tt reason r revised why}}        "*min 73.9 is more than 6 dB from the brief's 80*"
-        {row a {figure a unit deg min 49 bmin 60 runs tt reason r revised why}}         "*min 49 is more than 10 degrees*"
-        {row a {figure a unit nV/rtHz max 100 runs tt reason r}}                         "*needs a physical floor*"
-        {row a {figure a unit uV max 20 runs ss reason r}}                               "*run 'ss' has no conditions*"
-        {row a {figure a unit uV max 20 runs tt reason r class soft}}                    "*class 'soft'*"
-        {row a {figure a unit uV min 1 abs 1 runs tt reason r}}                           "*abs 1 holds |figure| against max*"
-    } {
-        ::wuchop::util::write_atomic $dir/x.tcl "$head$row\n"
-        expect_error {::wuchop::spec::load $dir/x.tcl} $pattern
+# Items: built when the evidence exists (planted in a copy of the repository's layout), passing
+# when its gate passes. Neither built nor listed fails; built, listed and passing is "met";
+# built, unlisted and failing fails; listed and unbuilt is unmet. Once for each kind of gate.
+test spec-items-built-listed-met {
+    set root [::wuchop::util::run_dir test-spec/items-root]
+    set job [::wuchop::util::run_dir test-spec/items-job]
+    ::wuchop::util::fresh_dir $root; ::wuchop::util::fresh_dir $job
+    set all [dict keys $::wuchop::specification::items]
+    set none [dict create]
+    set listed [dict create]
+    foreach k $all { dict set listed $k [dict create kind [::wuchop::specification::kind $k] why planted runs {} attempts {} best {}] }
+    set v [::wuchop::spec::items_check $root $job $none {}]
+    expect {[lsort -unique [lmap {k e} $v {dict get $e verdict}]] eq "unlisted"} "an empty root: every item unbuilt and, unlisted, failing"
+    set v [::wuchop::spec::items_check $root $job $listed {}]
+    expect {[lsort -unique [lmap {k e} $v {dict get $e verdict}]] eq "ok"} "an empty root, all listed: every item unmet (ok)"
+    # a result gate: view:lef built (its writer planted) and its result pass / FAIL / absent
+    set lef [file join $root [lindex [dict get $::wuchop::specification::items view:lef built] 0]]
+    ::wuchop::util::write_atomic $lef "# planted\n"
+    set rp [file join $job results items view-lef.tcl]
+    foreach {status lst want} {pass 1 met pass 0 ok FAIL 1 ok FAIL 0 failing none 1 ok none 0 failing} {
+        if {$status eq "none"} { file delete -force $rp } else { ::wuchop::util::write_atomic $rp "status $status\n" }
+        set u [expr {$lst ? $listed : $none}]
+        set e [dict get [::wuchop::spec::items_check $root $job $u {}] view:lef]
+        expect {[dict get $e verdict] eq $want} "view:lef built, result $status, [expr {$lst ? "listed" : "unlisted"}]: [dict get $e verdict], expected $want ([dict get $e note])"
     }
-    foreach row {
-        {row a {figure a unit uV max 40 bmax 20 runs tt reason r revised why}}
-        {row a {figure a unit dB min 74 bmin 80 runs tt reason r revised why}}
-        {row a {figure a unit deg min 50 bmin 60 runs tt reason r revised why}}
-    } {
-        ::wuchop::util::write_atomic $dir/x.tcl "$head$row\n"
-        expect {[dict size [::wuchop::spec::load $dir/x.tcl]] > 0} "accepted: $row"
-    }
+    # a table gate: cell:core on the core's lines, all passing (met if listed), one failing
+    foreach p [dict get $::wuchop::specification::items cell:core built] { ::wuchop::util::write_atomic [file join $root $p] "# planted\n" }
+    set t [dict get $::sp_tables core]
+    set pass [::wuchop::spec::check $t [sp_results $t [dict map {n r} [dict get $t rows] {sp_inside $r}]] {}]
+    expect {[dict get [dict get [::wuchop::spec::items_check $root $job $listed [dict create core $pass]] cell:core] verdict] eq "met"} "cell:core built, its table passing, listed: met"
+    expect {[dict get [dict get [::wuchop::spec::items_check $root $job $none [dict create core $pass]] cell:core] verdict] eq "ok"} "cell:core built, passing, unlisted: ok"
+    set one [lreplace $pass 0 0 [dict replace [lindex $pass 0] status FAIL]]
+    set e [dict get [::wuchop::spec::items_check $root $job $none [dict create core $one]] cell:core]
+    expect {[dict get $e verdict] eq "failing" && [string match "core/[dict get [lindex $pass 0] row]/[dict get [lindex $pass 0] run] FAIL*" [dict get $e note]]} "one failing line of its table: failing, named ([dict get $e note])"
+    # a rows gate: cell:bias on its rows alone (a failing row outside them does not touch it)
+    set other [lsearch -inline -not -regexp [lmap l $pass {dict get $l row}] {^(gm1|gm1_drift|bias_pm|powerup)$}]
+    set i [lsearch -exact [lmap l $pass {dict get $l row}] $other]
+    set e [dict get [::wuchop::spec::items_check $root $job $none [dict create core [lreplace $pass $i $i [dict replace [lindex $pass $i] status FAIL]]]] cell:bias]
+    expect {[dict get $e verdict] eq "ok"} "cell:bias: a failing $other is not its gate"
+    set i [lsearch -exact [lmap l $pass {dict get $l row}] bias_pm]
+    set e [dict get [::wuchop::spec::items_check $root $job $none [dict create core [lreplace $pass $i $i [dict replace [lindex $pass $i] status FAIL]]]] cell:bias]
+    expect {[dict get $e verdict] eq "failing"} "cell:bias: a failing bias_pm fails it"
+    # a config gate: config:neural-lfp built with a good and a bad configuration
+    foreach p [dict get $::wuchop::specification::items config:neural-lfp built] { ::wuchop::util::write_atomic [file join $root $p] "# planted\n" }
+    ::wuchop::util::write_atomic [file join $root configs neural-lfp.cfg] [regsub -line {^chip\s+ecg-lead} [::wuchop::util::read_file [file join $::ROOT configs ecg-lead.cfg]] {chip neural-lfp}]
+    set e [dict get [::wuchop::spec::items_check $root $job $listed {}] config:neural-lfp]
+    expect {[dict get $e verdict] eq "met"} "config:neural-lfp built, reads, listed: met ([dict get $e note])"
+    ::wuchop::util::write_atomic [file join $root configs neural-lfp.cfg] "chip neural-lfp\nnosuchkey 1\n"
+    set e [dict get [::wuchop::spec::items_check $root $job $none {}] config:neural-lfp]
+    expect {[dict get $e verdict] eq "failing" && [string match "*nosuchkey*" [dict get $e note]]} "a configuration that does not read: failing ([dict get $e note])"
+}
+
+# A row out of reach: its best figure must be the last run's; at a release only such rows may
+# stand; once released (spec/release.txt) any other entry fails.
+test spec-out-of-reach-best-and-release {
+    set t [dict get $::sp_tables ota1]
+    set r [dict get $t rows supply_current]
+    set past [::wuchop::spec::next_after [dict get $r max] 1]
+    set h $::sp_head
+    set dir [::wuchop::util::run_dir test-spec/release]
+    set tables $::sp_tables
+    ::wuchop::util::write_atomic $dir/reach.txt "ota1/supply_current@tt analysis: planted\n  attempt $h one\n  attempt $h two\n  attempt $h three\n  best [::wuchop::spec::fmtv $past] uA\n"
+    set u [::wuchop::spec::unmet $dir/reach.txt $tables]
+    expect {[::wuchop::spec::out_of_reach [dict get $u ota1/supply_current]]} "three attempts and a best: out of reach"
+    set res [sp_results $t [dict create supply_current [dict get $r max]]]
+    dict set res tt figures supply_current $past
+    set lines [dict create ota1 [::wuchop::spec::check $t $res $u]]
+    expect {![llength [::wuchop::spec::best_errors $u $lines]]} "best = the run's figure: accepted"
+    dict set res tt figures supply_current [::wuchop::spec::next_after [expr {$past * 1.01}] 1]
+    set lines [dict create ota1 [::wuchop::spec::check $t $res $u]]
+    expect {[string match "*best * is not the last run's*" [::wuchop::spec::best_errors $u $lines]]} "a best figure not the run's: refused"
+    # the release step through the command line
+    lassign [sh bin/wuchop release -unmet $dir/reach.txt -release $dir/release.txt] rc out
+    expect {$rc == 0 && [file exists $dir/release.txt] && [string match "*commit *" [::wuchop::util::read_file $dir/release.txt]]} "only rows out of reach: release cut (got $rc: $out)"
+    file delete -force $dir/release.txt
+    lassign [sh bin/wuchop release -release $dir/release.txt] rc out
+    expect {$rc == 1 && [string match "*release refused*holds * entries that are not rows out of reach*cell:chopper*" $out] && ![file exists $dir/release.txt]} "the shipped list: release refused, nothing written (got $rc)"
+    ::wuchop::util::write_atomic $dir/two.txt "[::wuchop::util::read_file $dir/reach.txt]ota1/dc_gain not measured\n"
+    lassign [sh bin/wuchop release -unmet $dir/two.txt -release $dir/release.txt] rc out
+    expect {$rc == 1 && [string match "*holds 1 of 2 entries*ota1/dc_gain*" $out]} "one plain entry beside a row out of reach: refused (got $rc: $out)"
 }
 
 # A limit read from the configuration or the sized design (@KEY): the value in the row's unit, the
-# key kept beside it; an unknown key, or a reference where the brief's figure is recorded, is
-# refused naming the table and the row.
+# key kept beside it; an unknown key is refused naming the table and the row.
 test spec-limits-read-from-configuration-and-design {
     set core [dict get $::sp_tables core rows]
     expect {[dict get $core pm min] == [dict get $::sp_cfg target.pm] && [dict get $core pm ref_min] eq "target.pm"} "pm min is target.pm: [dict get $core pm min]"
@@ -250,8 +583,6 @@ test spec-limits-read-from-configuration-and-design {
     set head "table {cell x title t}\nconditions {supply 1.8 load 1e-12 corners {tt {section tt temp 27}}}\n"
     ::wuchop::util::write_atomic $dir/ref.tcl "${head}row a {figure a unit uS min @sized.no_such runs tt reason r}\n"
     expect_error {::wuchop::spec::resolve [::wuchop::spec::load $dir/ref.tcl] $::sp_cfg} "*ref.tcl: row a: min @sized.no_such: the configuration and its sized design have no sized.no_such*"
-    ::wuchop::util::write_atomic $dir/ref.tcl "${head}row a {figure a unit uS min @sized.gm1 bmin 30 runs tt reason r}\n"
-    expect_error {::wuchop::spec::load $dir/ref.tcl} "*row a: min @sized.gm1 is read from the configuration; a brief's row (bmin) needs a number*"
     ::wuchop::util::write_atomic $dir/ref.tcl "${head}row a {figure a unit furlong min @sized.gm1 runs tt reason r}\n"
     expect_error {::wuchop::spec::resolve [::wuchop::spec::load $dir/ref.tcl] $::sp_cfg} "*row a: unit furlong cannot take a limit from @sized.gm1*"
 }
@@ -293,7 +624,7 @@ test spec-cli-exit-at-and-past-the-limit {
     dict set res figures supply_current $v
     ::wuchop::sim::write_result [file dirname $rp] tt $res
     lassign [sh bin/wuchop spec -run test-spec-cli -spec $spec -unmet $dir/unmet.txt] rc out
-    expect {$rc == 1 && [string match "*ota1/supply_current: met in every run: remove it from the list*" $out]} \
+    expect {$rc == 1 && [string match "*ota1/supply_current: met: remove it from the list*" $out]} \
         "listed but met: refused (got $rc: $out)"
     dict set res figures supply_current NaN
     ::wuchop::sim::write_result [file dirname $rp] tt $res

@@ -501,6 +501,11 @@ proc ::wuchop::cli::ripple-sweeps {opts} {
     ::wuchop::util::write_atomic [file join $dir results.tcl] $results
     puts $rep
     puts "ripple-sweeps: [dict size $decks] points, [llength $sweeps] sweeps, ngspice [format %.1f $sec] s on $nj jobs"
+    # the gate of the specification's ripple items (model:ripple, model:sweeps): every sweep run
+    # and every check passed (lib/wuchop/specification.tcl; read by `wuchop spec`)
+    set every [expr {[lsort $sweeps] eq [lsort [dict keys $::wuchop::macro::sweeps]]}]
+    ::wuchop::util::write_atomic [file join [::wuchop::util::run_dir $job] results items ripple.tcl] \
+        "# wuchop ripple-sweeps: the ripple model against the macromodel\nstatus [expr {$every && ![llength $fails] ? "pass" : "FAIL"}]\nsweeps [list $sweeps]\nfailures [list $fails]\n"
     if {[dict exists $opts -docs]} {
         set docs [file normalize [dict get $opts -docs]]
         ::wuchop::macro::plots $all $results $dir $docs $nj

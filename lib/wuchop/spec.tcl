@@ -2,7 +2,10 @@
 # and the checker that holds every measured figure (corners, MC, post-layout, layout) against them.
 #
 # A table is read in an empty safe interpreter; it may say only
-#   table      {cell CELL title TEXT}   the cell whose results it holds (build/JOB/results/CELL/)
+#   table      {cell CELL title TEXT ?chip CHIP?}
+#                                       the cell whose results it holds (build/JOB/results/CELL/);
+#                                       chip: the chip whose own table it is (the configuration's
+#                                       `spec` key names it)
 #   conditions {supply V load F corners {RUN {section S temp C ?res R cap C? ?tc READINGS? ?why TEXT?} ...}
 #               mc {section S temp C runs N seed N} post {section S temp C}}
 #                                       what every run of the table is simulated at: a corner pair
@@ -13,29 +16,28 @@
 #   figure   the result figure held against the limit (results/CELL/RUN.tcl, dict `figures`; in an
 #            mc run a figure may instead be per sample, dict `samples`: every sample is held)
 #   unit     unit of figure and limits
-#   min/max  limits (either or both); abs 1 holds |figure| against max. A limit may name a value of
-#            the configuration or its sized design as @KEY (e.g. @target.pm, @sized.gm1): it is read
-#            from there (SI, converted to the row's unit) when the table is checked, so the target
-#            lives in one place
+#   min/max  limits (either or both); abs 1 holds |figure| against max. A limit of a sub-block
+#            table may name a value of the configuration or its sized design as @KEY (e.g.
+#            @target.pm, @sized.gm1): it is read from there (SI, converted to the row's unit) when
+#            the table is checked, so the target lives in one place
 #   floor    physical lower bound: a value below it is a broken bench, never a pass (noise and
 #            current rows must have one)
 #   runs     runs the row applies to: tt ss ff (corners), mc, post (post-layout), layout (geometry)
 #   class    binding (the default: gates) or stretch (measured and printed, gates nothing)
 #   reason   one line of hand analysis for the limit
 #   how      how the figure is (or will be) measured
-#   brief    the brief's row this serves, as text (printed beside the table)
-#   bmin/bmax  the brief's own figure, as numbers: a limit that differs from it was revised, once,
-#            by at most a factor of 2 (6 dB, 10 degrees), and then `revised` says why
-#   revised  the hand analysis behind a revised limit
+#   serves   the specification's row (lib/wuchop/specification.tcl) a sub-block row serves
+# The table of the specification's chip (spec/ecg-lead.tcl) holds the specification's rows
+# exactly: its loader refuses a row whose limit, side, unit or class differs from the
+# specification's figure (::wuchop::specification::rows), a missing row, a limit read from the
+# configuration, and conditions other than the specification's. A limit never changes.
 namespace eval ::wuchop::spec {
     variable runs_known {tt ss ff mc post layout}
-    variable row_keys {figure unit min max abs floor runs class reason how brief bmin bmax revised ref_min ref_max}
-    variable table_keys {cell title}
+    variable row_keys {figure unit min max abs floor runs class reason how serves ref_min ref_max}
+    variable table_keys {cell title chip}
     variable classes {binding stretch}
     # units whose rows need a physical floor (current and noise rows)
     variable floor_units {uA nA mA nV/rtHz uV/rtHz}
-    # how far a limit may move from the brief's figure (the brief: a factor of 2, 6 dB, 10 degrees)
-    variable revision {factor 2.0 dB 6.0 deg 10.0}
     # keys a run's conditions may add to section and temp (and mc's runs, seed): res and cap, the R
     # and C corners of a corner pair (::wuchop::kit::rc_corners); tc, the TC readings of the kit
     # resistors its results are held at (::wuchop::kit::readings: the worse of them); why, the
@@ -121,11 +123,8 @@ proc ::wuchop::spec::load {path} {
         if {![dict exists $r min] && ![dict exists $r max]} {
             lappend errs "$path: row $name: no limit; expected min, max or both"
         }
-        foreach k {min max floor bmin bmax} {
-            if {$k in {min max} && [dict exists $r $k] && [is_ref [dict get $r $k]]} {
-                if {[dict exists $r b$k]} { lappend errs "$path: row $name: $k [dict get $r $k] is read from the configuration; a brief's row (b$k) needs a number" }
-                continue
-            }
+        foreach k {min max floor} {
+            if {$k in {min max} && [dict exists $r $k] && [is_ref [dict get $r $k]]} continue
             if {[dict exists $r $k] && ![finite [dict get $r $k]]} {
                 lappend errs "$path: row $name: $k '[dict get $r $k]' is not a finite number"
             }
@@ -151,11 +150,17 @@ proc ::wuchop::spec::load {path} {
                 }
             }
         }
-        lappend errs {*}[revision_errors $path $name $r]
+        if {[dict exists $r serves] && ![dict exists $::wuchop::specification::rows [dict get $r serves]]} {
+            lappend errs "$path: row $name: serves '[dict get $r serves]'; expected a row of the specification: [join [dict keys $::wuchop::specification::rows] { }]"
+        }
     }
     if {![llength $seen] && ![llength $errs]} { lappend errs "$path: no rows" }
+    set t [dict merge $t [dict create name [file rootname [file tail $path]] path $path]]
+    if {[::wuchop::specification::is_table $t] && ![catch {::wuchop::specification::table_errors $path $t} more]} {
+        lappend errs {*}$more
+    }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] SPEC }
-    return [dict merge $t [dict create name [file rootname [file tail $path]] path $path]]
+    return $t
 }
 
 proc ::wuchop::spec::_row {args} {
@@ -265,48 +270,6 @@ proc ::wuchop::spec::run_conditions {c run} {
     return {}
 }
 
-# revision_errors PATH NAME ROW -- a limit that differs from the brief's figure (bmin, bmax) must
-# say why (revised) and stay within the allowed revision (a factor of 2, 6 dB, 10 degrees).
-proc ::wuchop::spec::revision_errors {path name r} {
-    set errs {}
-    foreach {k b} {min bmin max bmax} {
-        if {![dict exists $r $b]} continue
-        if {[dict exists $r $k] && [is_ref [dict get $r $k]]} continue
-        if {![dict exists $r $k]} { lappend errs "$path: row $name: $b given without $k"; continue }
-        set lim [dict get $r $k]; set bf [dict get $r $b]
-        if {$lim == $bf} continue
-        if {![dict exists $r revised] || [string trim [dict get $r revised]] eq ""} {
-            lappend errs "$path: row $name: $k $lim differs from the brief's $bf; expected `revised` with the hand analysis"
-        }
-        if {![revision_ok [dict get $r unit] $lim $bf]} {
-            lappend errs "$path: row $name: $k $lim is more than [revision_text [dict get $r unit]] from the brief's $bf"
-        }
-    }
-    return $errs
-}
-
-# revision_ok UNIT LIMIT BRIEF -- is LIMIT within the allowed revision of the brief's figure?
-proc ::wuchop::spec::revision_ok {unit lim bf} {
-    variable revision
-    switch -- $unit {
-        dB  { return [expr {abs($lim - $bf) <= [dict get $revision dB]}] }
-        deg { return [expr {abs($lim - $bf) <= [dict get $revision deg]}] }
-    }
-    if {$lim == 0 || $bf == 0 || ($lim < 0) != ($bf < 0)} { return 0 }
-    set f [dict get $revision factor]
-    set q [expr {$lim / double($bf)}]
-    return [expr {$q <= $f && $q >= 1.0 / $f}]
-}
-
-proc ::wuchop::spec::revision_text {unit} {
-    variable revision
-    switch -- $unit {
-        dB  { return "[format %g [dict get $revision dB]] dB" }
-        deg { return "[format %g [dict get $revision deg]] degrees" }
-    }
-    return "a factor of [format %g [dict get $revision factor]]"
-}
-
 # finite V -- is V a finite number (not NaN, not infinite, not text)?
 proc ::wuchop::spec::finite {v} {
     return [expr {[string is double -strict $v] && $v == $v && abs($v) < Inf}]
@@ -324,44 +287,124 @@ proc ::wuchop::spec::next_after {x dir} {
 
 # ---------------------------------------------------------------------------- unmet list
 
-# unmet PATH TABLES -- dict "TABLE/ROW" -> {why REASON runs RUNS} of the unmet list (one
-# `TABLE/ROW reason...` or `TABLE/ROW@RUN,RUN reason...` a line, # comments): RUNS the runs the
-# entry holds ({}: every run of the row), so a row failing at a run its entry does not name still
-# fails. A missing file is an empty list; a row not in TABLES (dict name -> table), a run the row
-# does not have, or an entry without a reason is an error.
+# unmet PATH TABLES -- the unmet list: dict KEY -> {kind K why REASON runs RUNS attempts
+# {{COMMIT TEXT} ...} best {VALUE UNIT} line N}. A line is one entry, `KEY reason...` (# starts a
+# comment):
+#   TABLE/ROW or TABLE/ROW@RUN,RUN   a row of a spec table (kind row): RUNS the runs the entry
+#                                    holds ({}: every run of the row), so a row failing at a run
+#                                    its entry does not name still fails
+#   KIND:NAME                        an item the specification names (::wuchop::specification::
+#                                    items: cell, layout, view, fault, config, model, block)
+# A row that analysis and three recorded attempts show out of reach carries them on indented
+# lines below its entry: `attempt COMMIT what was tried` (a commit of this repository, three at
+# least) and `best VALUE UNIT` (its best figure, which must be the last run's). A reason types no
+# figure (numbers come from the run) and no issue number. A missing file is an empty list; an
+# entry for a row or item that does not exist, a run the row does not have, an entry without a
+# reason, or a line of another form is an error naming the file and line.
 proc ::wuchop::spec::unmet {path tables} {
     set u [dict create]
     if {![file exists $path]} { return $u }
-    set n 0; set errs {}
-    foreach line [split [::wuchop::util::read_file $path] \n] {
+    set n 0; set errs {}; set last ""
+    foreach raw [split [::wuchop::util::read_file $path] \n] {
         incr n
-        set line [string trim $line]
+        set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set word [lindex [split $line] 0]
-        set why [string trim [string range $line [string length $word] end]]
+        set rest [string trim [string range $line [string length $word] end]]
+        if {[string is space [string index $raw 0]]} {
+            # a continuation: an attempt or the best figure of the entry above
+            if {$last eq ""} { lappend errs "$path:$n: an indented line before any entry; expected `KEY reason`"; continue }
+            switch -- $word {
+                attempt {
+                    set c [lindex [split $rest] 0]
+                    set what [string trim [string range $rest [string length $c] end]]
+                    if {![regexp {^[0-9a-f]{7,40}$} $c] || $what eq ""} {
+                        lappend errs "$path:$n: '$line': expected `attempt COMMIT what was tried` (a commit of this repository)"
+                    } elseif {![commit_exists $c]} {
+                        lappend errs "$path:$n: attempt $c: no such commit in this repository; an attempt is recorded in git"
+                    } else { dict with u $last { lappend attempts [list $c $what] } }
+                }
+                best {
+                    if {[llength $rest] != 2 || ![finite [lindex $rest 0]]} {
+                        lappend errs "$path:$n: '$line': expected `best VALUE UNIT`"
+                    } else { dict set u $last best $rest }
+                }
+                default { lappend errs "$path:$n: '$word': an indented line is `attempt COMMIT text` or `best VALUE UNIT`" }
+            }
+            continue
+        }
+        set kind [::wuchop::specification::kind $word]
         set runs {}
         set key $word
-        if {[regexp {^([^@]+)@(.*)$} $word -> key rl]} { set runs [split $rl ,] }
-        lassign [split $key /] tn rn
-        if {[llength [split $key /]] != 2} {
-            lappend errs "$path:$n: '$word': expected TABLE/ROW or TABLE/ROW@RUN,RUN (e.g. ota1/noise_10, core/gm1@ss,ff)"
-        } elseif {![dict exists $tables $tn]} {
-            lappend errs "$path:$n: table '$tn' is not checked here; expected one of {[dict keys $tables]}"
-        } elseif {![dict exists [dict get $tables $tn rows] $rn]} {
-            lappend errs "$path:$n: row '$rn' is not in the spec table [dict get $tables $tn path]"
-        } else {
-            set have [dict get $tables $tn rows $rn runs]
-            foreach r $runs {
-                if {$r ni $have} { lappend errs "$path:$n: '$word': row $rn has no run '$r'; expected some of {$have}" }
+        if {$kind ne "row"} {
+            if {![dict exists $::wuchop::specification::items $word]} {
+                set same [lsearch -all -inline -glob [dict keys $::wuchop::specification::items] $kind:*]
+                lappend errs "$path:$n: '$word' is not an item of the specification; expected one of\
+                    [expr {[llength $same] ? [join $same { }] : [join [dict keys $::wuchop::specification::items] { }]}]"
             }
-            if {[string match *@* $word] && ![llength $runs]} { lappend errs "$path:$n: '$word': no run after @" }
+        } else {
+            if {[regexp {^([^@]+)@(.*)$} $word -> key rl]} { set runs [split $rl ,] }
+            lassign [split $key /] tn rn
+            if {[llength [split $key /]] != 2} {
+                lappend errs "$path:$n: '$word': expected TABLE/ROW, TABLE/ROW@RUN,RUN (e.g. ota1/noise_10, core/gm1@ss,ff) or KIND:NAME (e.g. cell:chopper)"
+            } elseif {![dict exists $tables $tn]} {
+                lappend errs "$path:$n: table '$tn' is not checked here; expected one of {[dict keys $tables]}"
+            } elseif {![dict exists [dict get $tables $tn rows] $rn]} {
+                lappend errs "$path:$n: row '$rn' is not in the spec table [dict get $tables $tn path]"
+            } else {
+                set have [dict get $tables $tn rows $rn runs]
+                foreach r $runs {
+                    if {$r ni $have} { lappend errs "$path:$n: '$word': row $rn has no run '$r'; expected some of {$have}" }
+                }
+                if {[string match *@* $word] && ![llength $runs]} { lappend errs "$path:$n: '$word': no run after @" }
+            }
         }
-        if {$why eq ""} { lappend errs "$path:$n: '$key' has no reason; expected `TABLE/ROW reason`" }
+        if {$rest eq ""} { lappend errs "$path:$n: '$key' has no reason; expected `KEY reason`" }
+        lappend errs {*}[lmap e [reason_errors $rest] {string cat "$path:$n: '$key': " $e}]
         if {[dict exists $u $key]} { lappend errs "$path:$n: '$key' listed twice" }
-        dict set u $key [dict create why $why runs $runs]
+        dict set u $key [dict create kind $kind why $rest runs $runs attempts {} best {} line $n]
+        set last $key
+    }
+    dict for {key e} $u {
+        if {![llength [dict get $e attempts]] && ![llength [dict get $e best]]} continue
+        set n [dict get $e line]
+        if {[dict get $e kind] ne "row"} {
+            lappend errs "$path:$n: '$key': only a row can stand out of reach (attempts and a best figure); an item is built or listed"
+        } elseif {[llength [dict get $e attempts]] < 3 || ![llength [dict get $e best]]} {
+            lappend errs "$path:$n: '$key': a row out of reach carries three recorded attempts and its best figure;\
+                found [llength [dict get $e attempts]] attempts[expr {[llength [dict get $e best]] ? "" : " and no best"}]"
+        } elseif {[lindex [dict get $e best] 1] ne [dict get $tables [lindex [split $key /] 0] rows [lindex [split $key /] 1] unit]} {
+            lappend errs "$path:$n: '$key': best [dict get $e best]; expected the row's unit [dict get $tables [lindex [split $key /] 0] rows [lindex [split $key /] 1] unit]"
+        }
     }
     if {[llength $errs]} { ::wuchop::util::die [join $errs \n] SPEC }
     return $u
+}
+
+# reason_errors TEXT -- what an unmet entry's reason may not say: a typed figure (a number with a
+# unit: numbers come from the last run) or an issue number (history lives in git log).
+proc ::wuchop::spec::reason_errors {text} {
+    variable unit_si
+    set errs {}
+    set units [join [lmap u [concat [dict keys $unit_si] {s ms us ns ohm kohm Mohm Gohm um nm mm V A}] {regsub -all {[/.]} $u {\\&}}] |]
+    if {[regexp -nocase "(^|\[^A-Za-z0-9_.\])(\[-+\]?\[0-9\]\[0-9.\]*(e\[-+\]?\[0-9\]+)?\\s*($units))(\$|\[^A-Za-z0-9_/\])" $text -> - fig]} {
+        lappend errs "the reason types the figure '[string trim $fig]'; numbers come from the last run (print them there) or are dropped"
+    }
+    if {[regexp -nocase {\missues?\s*#?\s*[0-9]} $text m]} {
+        lappend errs "the reason cites an issue number; say what is missing and why (history lives in git log)"
+    }
+    return $errs
+}
+
+# commit_exists C -- is C a commit of the repository wuchop runs from?
+proc ::wuchop::spec::commit_exists {c} {
+    return [expr {![catch {exec git -C [::wuchop::util::root] cat-file -e $c^{commit} 2>@1}]}]
+}
+
+# out_of_reach E -- is unmet entry E a row that analysis and three recorded attempts show out of
+# reach (the only entry that may stand at a release)?
+proc ::wuchop::spec::out_of_reach {e} {
+    return [expr {[dict get $e kind] eq "row" && [llength [dict get $e attempts]] >= 3 && [llength [dict get $e best]] == 2}]
 }
 
 # listed UNMET KEY RUN -- does the unmet list UNMET hold row KEY (TABLE/ROW) at RUN?
@@ -371,10 +414,29 @@ proc ::wuchop::spec::listed {unmet key run} {
     return [expr {![llength $runs] || $run in $runs}]
 }
 
-# unmet_text KEY ENTRY -- an entry of the unmet list as printed: TABLE/ROW(@RUNS): reason.
+# unmet_text KEY ENTRY -- an entry of the unmet list as printed: KEY(@RUNS): reason, with its
+# attempts and best figure when it stands out of reach.
 proc ::wuchop::spec::unmet_text {key e} {
-    set runs [dict get $e runs]
-    return "$key[expr {[llength $runs] ? "@[join $runs ,]" : ""}]: [dict get $e why]"
+    set runs [::wuchop::util::dget $e runs {}]
+    set s "$key[expr {[llength $runs] ? "@[join $runs ,]" : ""}]: [dict get $e why]"
+    foreach a [::wuchop::util::dget $e attempts {}] { append s "\n      attempt [lindex $a 0]: [lindex $a 1]" }
+    if {[llength [::wuchop::util::dget $e best {}]]} { append s "\n      best [join [dict get $e best] { }]" }
+    return $s
+}
+
+# unmet_listing UNMET -- the unmet list as CI prints it: grouped by kind (rows first, then the
+# items in ::wuchop::specification::kinds order), each group with its count, and the total.
+proc ::wuchop::spec::unmet_listing {unmet} {
+    if {![dict size $unmet]} { return "  (empty)\n" }
+    set out ""
+    foreach k $::wuchop::specification::kinds {
+        set mine [dict filter $unmet script {key e} {expr {[dict get $e kind] eq $k}}]
+        if {![dict size $mine]} continue
+        append out "  $k ([dict size $mine]):\n"
+        dict for {key e} $mine { append out "    [unmet_text $key $e]\n" }
+    }
+    append out "  [dict size $unmet] entries\n"
+    return $out
 }
 
 # ---------------------------------------------------------------------------- results
@@ -495,7 +557,7 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
         foreach run [dict get $r runs] {
             set listed [listed $unmet $tn/$name $run]
             set l [dict create row $name run $run unit [dict get $r unit] value "" limit [limit_text $r] \
-                margin "" pct "" note "" samples ""]
+                margin "" pct "" note "" samples "" at ""]
             set fig [dict get $r figure]
             if {![dict exists $results $run]} {
                 dict set l status missing; dict set l note "no result of run $run"
@@ -503,35 +565,37 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                 dict set l status missing; dict set l note "stale result: [dict get $stale $run]"
             } else {
                 set res [dict get $results $run]
+                # every value held, each with its label: the TC reading and the sample it is
+                set vals {}; set labels {}; set have 0
                 set rd [readings $res]
-                if {[dict exists $res readings]} {
-                    # every reading's figure, or every reading's samples (an mc run)
-                    set vals {}; set have 0
-                    dict for {x f} $rd {
-                        if {[dict exists $f figures $fig]} { lappend vals [dict get $f figures $fig]; incr have
-                        } elseif {[dict exists $f samples $fig]} { lappend vals {*}[dict get $f samples $fig]; incr have; dict set l samples [llength [dict get $f samples $fig]] }
+                dict for {x f} $rd {
+                    set at [expr {$x eq "" ? "" : "reading $x"}]
+                    if {[dict exists $f figures $fig]} {
+                        lappend vals [dict get $f figures $fig]; lappend labels $at; incr have
+                    } elseif {[dict exists $f samples $fig]} {
+                        set i 0
+                        foreach v [dict get $f samples $fig] {
+                            lappend vals $v; lappend labels [string trim "$at sample [incr i]"]
+                        }
+                        incr have
+                        dict set l samples [llength [dict get $f samples $fig]]
                     }
-                    if {$have != [dict size $rd]} { set vals {} }
-                } elseif {[dict exists $res figures $fig]} {
-                    set vals [list [dict get $res figures $fig]]
-                } elseif {[dict exists $res samples $fig]} {
-                    set vals [dict get $res samples $fig]
-                    dict set l samples [llength $vals]
-                } else {
-                    set vals {}
                 }
+                if {$have != [dict size $rd]} { set vals {} }
                 if {![llength $vals]} {
                     dict set l status missing; dict set l note "run $run reports no $fig"
                 } else {
-                    set worst [worst $r $vals]
-                    lassign $worst v st m p note
+                    lassign [worst $r $vals] v st m p note
+                    set at [lindex $labels [lsearch -exact $vals $v]]
                     dict set l value $v; dict set l margin $m; dict set l pct $p; dict set l status $st
-                    if {[dict exists $res readings] && [dict get $l samples] ne ""} {
-                        set note [string trim "worst of [llength $vals] samples ([join [dict keys $rd] {, }]). $note"]
-                    } elseif {[dict exists $res readings]} {
-                        set of [lmap {x f} $rd {format "%s %.4g" $x [dict get $f figures $fig]}]
-                        set note [string trim "worst of the TC readings ([join $of {, }]). $note"]
-                    } elseif {[llength $vals] > 1} { set note [string trim "worst of [llength $vals] samples. $note"] }
+                    dict set l at $at
+                    set of ""
+                    if {[dict get $l samples] ne ""} {
+                        set of "of [llength $vals] samples[expr {[dict size $rd] > 1 ? " ([join [dict keys $rd] {, }])" : ""}]"
+                    } elseif {[llength $vals] > 1} {
+                        set of "of the TC readings ([join [lmap {x f} $rd {string cat $x " " [fmtv [dict get $f figures $fig]]}] {, }])"
+                    }
+                    if {$of ne ""} { set note [join [concat [list "worst $of: at $at"] [expr {$note eq "" ? {} : [list $note]}]] "; "] }
                     dict set l note $note
                     if {$st eq "FAIL" && $m eq ""} { dict set l hard 1 }
                 }
@@ -572,13 +636,11 @@ proc ::wuchop::spec::limit_text {r} {
     return "${a}<= $hi"
 }
 
-# brief_text ROW -- the brief's figure of ROW as a limit ("" when the row has none).
-proc ::wuchop::spec::brief_text {r} {
-    set b [dict create]
-    foreach {k bk} {min bmin max bmax} { if {[dict exists $r $bk]} { dict set b $k [dict get $r $bk] } }
-    if {![dict size $b]} { return "" }
-    if {[dict exists $r abs]} { dict set b abs [dict get $r abs] }
-    return [limit_text $b]
+# spec_text T NAME -- the specification's figure of row NAME of table T as a limit, for the
+# specification's own table ("" for every other row).
+proc ::wuchop::spec::spec_text {t name} {
+    if {![::wuchop::specification::is_table $t] || ![dict exists $::wuchop::specification::rows $name]} { return "" }
+    return [::wuchop::specification::figure_text $name]
 }
 
 # fmtv V -- a value as printed: 4 digits, "-" for none, the text itself when it is not finite
@@ -589,14 +651,13 @@ proc ::wuchop::spec::fmtv {v} {
     return [format %.4g $v]
 }
 
-# table T LINES -- the printed table, the brief's figure beside each limit.
+# table T LINES -- the printed table, the specification's figure beside each limit of its rows.
 proc ::wuchop::spec::table {t lines} {
     set fmt "%-15s %-6s %11s %-8s %-13s %-13s %-18s %8s  %s"
-    set out [format $fmt row run value unit limit brief margin margin% status]\n
-    set rows [dict get $t rows]
+    set out [format $fmt row run value unit limit specification margin margin% status]\n
     foreach l $lines {
         set v [dict get $l value]; set m [dict get $l margin]; set p [dict get $l pct]
-        set b [brief_text [dict get $rows [dict get $l row]]]
+        set b [spec_text $t [dict get $l row]]
         set st [dict get $l status]
         if {[dict get $l note] ne ""} { append st " ([dict get $l note])" }
         append out [format $fmt [dict get $l row] [dict get $l run] \
@@ -608,8 +669,8 @@ proc ::wuchop::spec::table {t lines} {
     return $out
 }
 
-# summary T LINES -- the CACE-style summary (markdown): a line a row with its limits (the
-# brief's figure beside a limit), the lowest, typical (tt) and highest value over every run it
+# summary T LINES -- the CACE-style summary (markdown): a line a row with its limits (marked
+# where they are the specification's figure), the lowest, typical (tt) and highest value over every run it
 # names, and one status.
 proc ::wuchop::spec::summary {t lines} {
     set s "| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |\n"
@@ -630,12 +691,11 @@ proc ::wuchop::spec::summary {t lines} {
         set a [expr {[::wuchop::util::dget $r abs 0] ? "abs " : ""}]
         set cls [expr {[::wuchop::util::dget $r class binding] eq "stretch" ? ", stretch" : ""}]
         set lim {}
-        foreach {k bk pre} [list min bmin "" max bmax $a] {
+        set ours [expr {[spec_text $t $name] ne ""}]
+        foreach {k pre} [list min "" max $a] {
             set x [expr {[dict exists $r $k] ? "$pre[fmtv [dict get $r $k]]" : "-"}]
             if {[dict exists $r ref_$k]} { append x " (@[dict get $r ref_$k])" }
-            if {[dict exists $r $bk]} {
-                append x [expr {[dict get $r $bk] == [dict get $r $k] ? " (= brief)" : " (brief $pre[dict get $r $bk])"}]
-            }
+            if {$ours && [dict exists $r $k]} { append x " (= specification)" }
             lappend lim $x
         }
         set tool [expr {[dict get $r runs] eq "layout" ? "magic" : "ngspice"}]
@@ -683,10 +743,142 @@ proc ::wuchop::spec::config_errors {t cfg cfgpath} {
     return $errs
 }
 
-# spec: wuchop spec ?-config C? ?-run JOB? ?-spec spec/T.tcl? ?-unmet spec/unmet.txt?
-# Holds build/JOB/results/CELL/*.tcl against each table; prints each table, the brief's figures
-# and the unmet list; fails (exit 1) when a row fails or is missing unless the unmet list holds it,
-# when a figure is not finite or below its floor, or when the list holds a row that is met.
+# ---------------------------------------------------------------------------- the items
+
+# item_status ROOT JOBDIR KEY LINES -- {built B pass P note TEXT} of the specification's item KEY
+# (::wuchop::specification::items): built when every path of its evidence exists under ROOT;
+# passing when its gate passes: LINES is a dict table -> the check's lines of every table checked
+# in this run, JOBDIR the run folder whose results/items/NAME.tcl a `result` gate reads.
+proc ::wuchop::spec::item_status {root jobdir key lines} {
+    set it [dict get $::wuchop::specification::items $key]
+    set missing [lmap p [dict get $it built] {expr {[file exists [file join $root $p]] ? [continue] : $p}}]
+    if {[llength $missing]} { return [dict create built 0 pass 0 note "not built: no [join $missing {, }]"] }
+    set held [dict get $it held]
+    set bad {}
+    switch -- [lindex $held 0] {
+        table - rows {
+            if {[lindex $held 0] eq "table"} {
+                set want [list [lindex $held 1] *]
+            } else {
+                set want [concat {*}[lmap tr [lindex $held 1] {split $tr /}]]
+            }
+            foreach {tn rn} $want {
+                if {![dict exists $lines $tn]} { lappend bad "table $tn not checked in this run"; continue }
+                set mine [lmap l [dict get $lines $tn] {expr {[string match $rn [dict get $l row]] ? $l : [continue]}}]
+                if {![llength $mine]} { lappend bad "$tn/$rn: no such row" }
+                foreach l $mine {
+                    if {[dict get $l status] ni {pass miss}} { lappend bad "$tn/[dict get $l row]/[dict get $l run] [dict get $l status]" }
+                }
+            }
+        }
+        result {
+            set p [file join $jobdir results items [lindex $held 1].tcl]
+            if {![file exists $p]} {
+                lappend bad "no result $p"
+            } elseif {[catch {dict get [regsub -all -line {^#.*$} [::wuchop::util::read_file $p] ""] status} st] || $st ne "pass"} {
+                lappend bad "$p: status [expr {[string length $st] < 40 ? $st : "unreadable"}]"
+            }
+        }
+        config {
+            set name [lindex [split $key :] 1]
+            if {[catch {::wuchop::config::load [file join $root configs $name.cfg]} err]} { lappend bad $err }
+        }
+        default { error "item $key: unknown gate '$held'" }
+    }
+    return [dict create built 1 pass [expr {![llength $bad]}] note [join $bad {; }]]
+}
+
+# items_check ROOT JOBDIR UNMET LINES -- the specification's items held: dict key -> {built pass
+# note listed verdict}, verdict ok (built and passing, or listed), met (listed, built and
+# passing: remove it from the list), unlisted (neither built nor listed) or failing (built, not
+# listed, its gate fails).
+proc ::wuchop::spec::items_check {root jobdir unmet lines} {
+    set out [dict create]
+    foreach key [dict keys $::wuchop::specification::items] {
+        set st [item_status $root $jobdir $key $lines]
+        set listed [dict exists $unmet $key]
+        set v [expr {$listed ? ([dict get $st built] && [dict get $st pass] ? "met" : "ok") :
+            (![dict get $st built] ? "unlisted" : ([dict get $st pass] ? "ok" : "failing"))}]
+        dict set out $key [dict merge $st [dict create listed $listed verdict $v]]
+    }
+    return $out
+}
+
+# best_errors UNMET LINES -- a row out of reach whose best figure is not the last run's worst
+# value at the runs its entry holds (numbers come from the last run).
+proc ::wuchop::spec::best_errors {unmet lines} {
+    set errs {}
+    dict for {key e} $unmet {
+        if {![out_of_reach $e]} continue
+        lassign [split $key /] tn rn
+        if {![dict exists $lines $tn]} continue
+        set mine [lmap l [dict get $lines $tn] {expr {[dict get $l row] eq $rn && [listed $unmet $key [dict get $l run]] && [dict get $l value] ne "" ? $l : [continue]}}]
+        if {![llength $mine]} { lappend errs "$key: stands out of reach with best [join [dict get $e best]], but the run has no figure of it"; continue }
+        set worst [lindex [lsort -real -index 1 [lmap l $mine {list [dict get $l value] [dict get $l margin]}]] 0 0]
+        if {[fmtv $worst] ne [fmtv [lindex [dict get $e best] 0]]} {
+            lappend errs "$key: best [join [dict get $e best]] is not the last run's [fmtv $worst] [lindex [dict get $e best] 1]"
+        }
+    }
+    return $errs
+}
+
+# released ?PATH? -- has a release been cut (spec/release.txt, written by `wuchop release`)?
+# From then on every unmet entry but a row out of reach fails the spec step.
+proc ::wuchop::spec::release_file {opts} {
+    if {[dict exists $opts -release]} { return [dict get $opts -release] }
+    return [file join [::wuchop::util::root] spec release.txt]
+}
+
+# chip_tables CFG -- every spec table the chip is held against, by name (loaded, not resolved).
+proc ::wuchop::spec::chip_tables {cfg} {
+    set tables [dict create]
+    foreach p [tables_of {} $cfg] {
+        set t [load $p]
+        dict set tables [dict get $t name] $t
+    }
+    return $tables
+}
+
+# unmet: wuchop unmet ?-config C? ?-unmet FILE? -- print the unmet list as CI shows it, grouped by
+# kind with counts; no run needed.
+proc ::wuchop::cli::unmet {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join [::wuchop::util::root] spec unmet.txt]}]
+    set u [::wuchop::spec::unmet $up [::wuchop::spec::chip_tables $cfg]]
+    puts "unmet list ($up):"
+    puts -nonewline [::wuchop::spec::unmet_listing $u]
+}
+
+# release: wuchop release ?-config C? ?-unmet FILE? ?-release FILE? -- cut a release: refused
+# while the unmet list holds anything but rows that analysis and three recorded attempts show out
+# of reach; else writes spec/release.txt (commit it: from then on a miss fails CI). `make
+# release` runs the whole flow and its spec check first.
+proc ::wuchop::cli::release {opts} {
+    set cfg [::wuchop::config::load [dict get $opts -config]]
+    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join [::wuchop::util::root] spec unmet.txt]}]
+    set u [::wuchop::spec::unmet $up [::wuchop::spec::chip_tables $cfg]]
+    set held [dict filter $u script {k e} {expr {![::wuchop::spec::out_of_reach $e]}}]
+    if {[dict size $held]} {
+        ::wuchop::util::die "release refused: $up holds [dict size $held] of [dict size $u] entries that are not rows out of reach\
+            (a row may stand at a release only with its analysis, three recorded attempts and its best figure):\n[::wuchop::spec::unmet_listing $held]" RELEASE
+    }
+    set rel [::wuchop::spec::release_file $opts]
+    set head [string trim [exec git -C [::wuchop::util::root] rev-parse HEAD]]
+    set t "# wuchop release: cut by `wuchop release` at commit $head; from here on every unmet entry but a row out of reach fails `wuchop spec`.\ncommit $head\n"
+    dict for {k e} $u { append t "out-of-reach [list $k]\n" }
+    ::wuchop::util::write_atomic $rel $t
+    puts "release: cut at $head ([dict size $u] rows out of reach); $rel written: commit it"
+}
+
+# spec: wuchop spec ?-config C? ?-run JOB? ?-spec spec/T.tcl? ?-unmet spec/unmet.txt? ?-release F?
+# Holds build/JOB/results/CELL/*.tcl against each table and every item the specification names
+# against its gate; prints each table (the specification's figures beside its rows), the items
+# and the unmet list grouped by kind; fails (exit 1) when a row fails or is missing unless the
+# unmet list holds it, when a figure is not finite or below its floor, when an item is neither
+# built nor listed (or built, unlisted and failing), when the list holds a row or item that is met,
+# when a row out of reach gives a best figure other than the run's, and, once a release is cut
+# (spec/release.txt), when the list holds anything but rows out of reach.
+# -spec checks that one table alone (no items).
 proc ::wuchop::cli::spec {opts} {
     set cfgpath [dict get $opts -config]
     set cfg [::wuchop::design::sized $opts]
@@ -698,8 +890,15 @@ proc ::wuchop::cli::spec {opts} {
         set t [::wuchop::spec::resolve [::wuchop::spec::load $p] $cfg]
         dict set tables [dict get $t name] $t
     }
+    if {![dict exists $opts -spec]} {
+        set own [dict get $tables [dict get $cfg spec]]
+        if {[::wuchop::util::dget [dict get $own table] chip ""] ne [dict get $cfg chip]} {
+            ::wuchop::util::die "[dict get $own path]: table: chip '[::wuchop::util::dget [dict get $own table] chip ""]'; $cfgpath is chip [dict get $cfg chip], whose own table it is (key spec)" SPEC
+        }
+    }
     set unmet [::wuchop::spec::unmet $up $tables]
     set bad {}; set met {}; set summary ""; set total 0; set nu 0; set nmiss 0
+    set all [dict create]
     dict for {tn t} $tables {
         set cell [dict get $t table cell]
         set errs [::wuchop::spec::config_errors $t $cfg $cfgpath]
@@ -711,6 +910,7 @@ proc ::wuchop::cli::spec {opts} {
             if {$why ne ""} { dict set stale $run $why }
         }
         set lines [::wuchop::spec::check $t $results $unmet $stale]
+        dict set all $tn $lines
         set c [dict get $t conditions]
         puts "\nspec $tn ([dict get $t table title]) on [file join $dir results $cell]:\
             [::wuchop::schema::fmt [dict get $c supply] V], load [::wuchop::schema::fmt [dict get $c load] F];\
@@ -728,12 +928,37 @@ proc ::wuchop::cli::spec {opts} {
         foreach name [::wuchop::spec::met_listed $t $lines $unmet] { lappend met $tn/$name }
     }
     ::wuchop::util::write_atomic [file join $dir results summary.md] $summary
-    puts "\nunmet list ([file tail $up]): [expr {[dict size $unmet] ? "[dict size $unmet] rows" : "empty"}]"
-    dict for {k v} $unmet { puts "  [::wuchop::spec::unmet_text $k $v]" }
-    foreach m $met { puts "  $m: met in every run: remove it from the list" }
-    puts "$total checks: [expr {$total - [llength $bad] - $nu - $nmiss}] pass, [llength $bad] fail, $nu unmet, $nmiss stretch miss"
+    set nitems 0; set ibad {}
+    if {[dict exists $opts -spec]} {
+        puts "\nitems of the specification: not held (-spec checks one table)"
+    } else {
+        puts "\nitems of the $::wuchop::specification::title (lib/wuchop/specification.tcl):"
+        dict for {key st} [::wuchop::spec::items_check $root $dir $unmet $all] {
+            incr nitems
+            set what [expr {[dict get $st built] ? ([dict get $st pass] ? "built, passes" : "built, fails") : "not built"}]
+            puts [format "  %-24s %-14s %-7s %s" $key $what [expr {[dict get $st listed] ? "listed" : "-"}] \
+                [expr {[dict get $st note] ne "" && [dict get $st verdict] ne "ok" ? [dict get $st note] : ""}]]
+            switch -- [dict get $st verdict] {
+                met      { lappend met $key }
+                unlisted { lappend ibad "$key (not built and not in the unmet list)" }
+                failing  { lappend ibad "$key ([dict get $st note])" }
+            }
+        }
+    }
+    lappend ibad {*}[::wuchop::spec::best_errors $unmet $all]
+    puts "\nunmet list ([file tail $up]):"
+    puts -nonewline [::wuchop::spec::unmet_listing $unmet]
+    foreach m $met { puts "  $m: met: remove it from the list" }
+    set rel [::wuchop::spec::release_file $opts]
+    if {[file exists $rel]} {
+        set held [dict keys [dict filter $unmet script {k e} {expr {![::wuchop::spec::out_of_reach $e]}}]]
+        if {[llength $held]} { lappend ibad "released ([file tail $rel]): a miss fails from the first release on: [join $held {, }]" }
+    }
+    puts "$total checks: [expr {$total - [llength $bad] - $nu - $nmiss}] pass, [llength $bad] fail, $nu unmet, $nmiss stretch miss;\
+        $nitems items, [llength $ibad] failing"
     set msg {}
     if {[llength $bad]} { lappend msg "failing rows: [join $bad {, }]" }
+    if {[llength $ibad]} { lappend msg "failing: [join $ibad {, }]" }
     if {[llength $met]} { lappend msg "met, remove from the unmet list ([file tail $up]): [join $met {, }]" }
     if {[llength $msg]} { ::wuchop::util::die [join $msg "; "] SPEC }
 }
