@@ -15,7 +15,7 @@ GMID_SETS = $(shell $(W) gmid-sets $(A))
 GMID_FILES = $(addprefix $(B)/gmid/,$(addsuffix .tcl,$(GMID_SETS)))
 DESIGN := $(B)/size/design.cfg
 
-.PHONY: all setup tools check kitcheck gmid size sch sim layout drc lvs pex postsim xcheck spec unmet release png test clean ripple ripple-cases ripple-docs
+.PHONY: all setup tools check kitcheck gmid size sch sim layout drc lvs pex postsim xcheck spec readme unmet release png test clean ripple ripple-cases ripple-docs
 all: spec
 
 # a fresh machine: the Debian packages wuchop uses (installed when missing), then `tools`
@@ -80,6 +80,11 @@ xcheck: sim postsim
 # ripple model's own gate is `make ripple`), and prints the unmet list.
 spec: sim drc lvs postsim xcheck ripple
 	$(W) spec $(A)
+
+# the README's figures from this run (the spec tables' summaries, the sized design, the unmet
+# list), written between its markers: nothing in the README is typed from a run by hand
+readme: spec
+	$(W) readme $(A)
 
 # the unmet list (spec/unmet.txt) grouped by kind with counts, as CI prints it
 unmet:

@@ -48,13 +48,19 @@ test spec-both-tables-load {
     expect {[lindex [::wuchop::spec::tables_of {} $cfg] end] eq [file join $::ROOT spec ecg-lead.tcl]} "ecg-lead is held against spec/ecg-lead.tcl"
 }
 
-# The specification's rows, read from its own text (the copy beside the repository,
-# ../shared/reference/: cited by title): each row's words stand there verbatim, and the figure,
+# The specification's rows, read from its own text (the copy beside the repository, found by its
+# title in ../shared/reference/INDEX.md): each row's words stand there verbatim, and the figure,
 # side and class the registry holds are derived again here from those words alone.
 proc sp_spec_text {} {
-    set p [file normalize [file join $::ROOT .. shared reference wuchop-specification.txt]]
-    if {![file readable $p]} { error "the wuchop specification is not beside the repository ($p): the test holds the table against its words" }
-    return [::wuchop::util::read_file $p]
+    set dir [file normalize [file join $::ROOT .. shared reference]]
+    if {![file readable $dir/INDEX.md]} { error "the reference documents are not beside the repository ($dir): the test holds the table against the specification's words" }
+    # the index's row whose title is the specification's names its file
+    foreach line [split [::wuchop::util::read_file $dir/INDEX.md] \n] {
+        if {[regexp {^\|\s*([^|]+?)\s*\|\s*([A-Za-z0-9_.-]+)\s*\|} $line -> title f] && [string match "$::wuchop::specification::title*" $title]} {
+            return [::wuchop::util::read_file $dir/$f]
+        }
+    }
+    error "$dir/INDEX.md: no document titled '$::wuchop::specification::title'"
 }
 
 # sp_figure_of WORDS -- {side value abs} derived from a row's words: "40 dB ±0.5 dB" (min and

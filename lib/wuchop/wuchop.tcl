@@ -4,7 +4,7 @@ package require Tcl 8.6
 namespace eval ::wuchop {
     variable version 0.1
 }
-foreach part {util linalg schema config kit xschem cli sim specification spec noise layout ripple macro xcheck gmid design size core corebench} {
+foreach part {util linalg schema config kit xschem cli sim specification spec readme noise layout ripple macro xcheck gmid design size core corebench} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide wuchop $::wuchop::version

@@ -1,0 +1,69 @@
+# The project's own words: every tracked text file (code, tables, tests, cases, configurations,
+# README, guide) speaks of the specification, never of another name for it; cites the reference
+# documents by title and section, never by file name or number; names no issue (history lives in
+# git log); and names no process or kit that is not on this machine (a wrong kit is `nokit`).
+# This file holds the patterns, so it is the one file not scanned.
+
+# wd_files -- the tracked text files, relative to the top folder (pictures left out).
+proc wd_files {} {
+    set out {}
+    foreach f [split [string trim [exec git -C $::ROOT ls-files]] \n] {
+        if {[file extension $f] in {.png .gds .jpg}} continue
+        if {$f eq "tests/test_words.tcl"} continue
+        lappend out $f
+    }
+    return $out
+}
+
+# wd_hits PATTERN -- {file:line text} of every line of the tracked files matching the regexp.
+proc wd_hits {re} {
+    set hits {}
+    foreach f [wd_files] {
+        set n 0
+        foreach line [split [::wuchop::util::read_file [file join $::ROOT $f]] \n] {
+            incr n
+            if {[regexp -nocase -- $re $line]} { lappend hits "$f:$n: [string range [string trim $line] 0 100]" }
+        }
+    }
+    return $hits
+}
+
+# the reference documents' file names, read from the index beside them (the titles are cited)
+proc wd_reference_files {} {
+    set idx [file normalize [file join $::ROOT .. shared reference INDEX.md]]
+    if {![file readable $idx]} { error "the reference index is not beside the repository ($idx)" }
+    set names {}
+    foreach line [split [::wuchop::util::read_file $idx] \n] {
+        if {[regexp {^\|[^|]+\|\s*([A-Za-z0-9_.-]+\.txt)\s*\|} $line -> f]} { lappend names $f }
+    }
+    return $names
+}
+
+test words-the-specification-not-another-name {
+    set hits [wd_hits {\mbrief(s|ed|ing)?\M}]
+    expect {![llength $hits]} "no file speaks of a [string cat b rief]: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
+}
+
+test words-documents-cited-by-title {
+    set names [wd_reference_files]
+    expect {[llength $names] >= 3} "the index names the reference files ($names)"
+    # the documents' file names, and the older numbered names and notes files
+    set re "([join [lmap n $names {string map {. \\.} $n}] |]|\\m\[0-9\]{3}_\[0-9a-f\]{6,}|FINDINGS|explore-core)"
+    set hits [wd_hits $re]
+    expect {![llength $hits]} "no document cited by file name: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
+}
+
+test words-no-issue-numbers {
+    set hits [wd_hits {\missues?[ -]?#?[0-9]}]
+    expect {![llength $hits]} "no issue numbers: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
+}
+
+test words-no-other-kit {
+    set hits [wd_hits {sky130[bB]|gf180|gpdk|freepdk|tsmc|ihp-?sg13|\mnangate}]
+    expect {![llength $hits]} "no kit that is not on this machine: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
+    set cases [glob -nocomplain -directory [file join $::ROOT tests cases] nokit*.cfg]
+    expect {[llength $cases] >= 1} "a wrong-kit case named nokit exists ($cases)"
+    foreach c $cases {
+        expect {[regexp -line {^pdk\s+nokit\s*$} [::wuchop::util::read_file $c]]} "[file tail $c] names the made-up kit nokit"
+    }
+}

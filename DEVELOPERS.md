@@ -1,7 +1,9 @@
 # wuchop: developers' guide
 
-The binding text is `../shared/reference/brief.txt`; the theory is the paper
-`../shared/reference/000_4eb9905b349eefdc.txt` (eqs. 5-13); tool facts and traps are in
+The binding text is the wuchop specification (mixed-signal platform group); the theory is Lin,
+Wang, Bermak, "Analysis of Output Ripple Shape and Amplitude in Chopper Instrumentation
+Amplifier" (Section II, eqs. (5)-(13)). Both are in `../shared/reference/` (`INDEX.md` lists them by
+title: cite them by title and section, never by file name); tool facts and traps are in
 `../shared/notes/toolchain.md`.
 
 ## Rules of the field
@@ -11,12 +13,19 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   Makefiles. wuchop itself is Tcl.
 - Commit sources, small views, datasheets and short reports; never GDS, waveforms, extraction
   output or logs (all go to `build/`, which git ignores).
-- A spec limit changes once, for a written engineering reason (hand analysis), by a factor of 2
-  at most; the brief's figure is printed beside it. Waive no rule.
-- A figure not yet met stays in ONE list that CI prints: `spec/unmet.txt` (`TABLE/ROW reason`, or
-  `TABLE/ROW@RUN,RUN reason` to hold a row at those runs only).
-  No release while it holds a row; from the first release on, a miss fails CI. A failing or
-  missing row not in the list fails CI; a listed row that is met fails CI until it is removed.
+- A limit never changes. The specification's figures live in one place,
+  `lib/wuchop/specification.tcl` (its rows with the specification's words, its conditions, every
+  item it names, each with the part of the specification it comes from), and the loader refuses
+  `spec/ecg-lead.tcl` when a row departs from it. Waive no rule.
+- Anything the specification names that is not built or not met stays in ONE list that CI
+  prints: `spec/unmet.txt` (rows `TABLE/ROW reason` or `TABLE/ROW@RUN,RUN reason`; items
+  `KIND:NAME reason`). A failing or missing row, or an item neither built nor listed, fails CI; a
+  listed one that is built and passes fails CI until it is removed. Reasons type no figure and
+  cite no issue. No release while it holds anything but a row that analysis and three recorded
+  attempts show out of reach (`make release`); from the first release on, a miss fails CI.
+- Project files speak of the specification (never another name for it), name no issue (history
+  lives in git log) and no kit or process that is not on this machine (a wrong kit is `nokit`).
+  The README describes the product as it is; its figures are written from the run (`make readme`).
 - Ask a package registry only for packages the project imports, never for another project's
   source or test data; what was refused is not asked for again by another name, route or site.
 - Never tune for the build host (gcc 12.2 miscompiles under its native-arch flag). Never write into `$PDK_ROOT`: Magic needs `extract do local` and
@@ -29,9 +38,12 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
 - One run folder per job under `build/`; `set num_threads=1` in every ngspice run; fixed seeds;
   limits by count, never by seconds. Test inputs the project writes go in `tests/cases/`,
   files from elsewhere in `tests/fixtures/`.
-- An unknown or missing kit is `nokit: <name>`, never a silent pass.
+- An unknown or missing kit is `nokit: <name>`, never a silent pass; a test of a wrong kit uses
+  the made-up name `nokit`.
 - Every gate (spec, DRC, LVS, guard, PEX) is shown to fail on a planted fault, in a copy in a run
-  folder, and to fail just past its limit while passing at it, on each side it has.
+  folder, and to fail just past its limit while passing at it, on each side it has; a check over
+  several runs, readings or samples fails with one item alone just past its limit (generated
+  from the tables: `tests/test_spec.tcl`).
 - A test runs at least one `expect` and never returns early: the harness fails it otherwise.
 
 ## Code style
@@ -41,7 +53,8 @@ The binding text is `../shared/reference/brief.txt`; the theory is the paper
   their reasons (`::wuchop::size::choices`), the gm/ID grid and its cross-check points
   (`::wuchop::gmid::grid`, `check_points`), the device lists (`::wuchop::xschem::ota1_devices`;
   `::wuchop::core::devices` for core and ptat), the device kinds of the cell writer
-  (`::wuchop::xschem::kinds`), the spec tables (`spec/ecg-lead.tcl`, the brief's rows;
+  (`::wuchop::xschem::kinds`), what the specification names (`lib/wuchop/specification.tcl`),
+  the spec tables (`spec/ecg-lead.tcl`, the specification's rows;
   `spec/core.tcl`, `spec/ota1.tcl`, the sub-blocks) with the conditions each run is simulated at,
   the layout rule dict (`mag/ota1.tcl`), the ripple model's tolerances and options
   (`::wuchop::ripple`), the macromodel sweeps and agreement limits (`::wuchop::macro::sweeps`,
