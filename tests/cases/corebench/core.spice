@@ -1,6 +1,6 @@
-* core: fully differential two-stage Miller core of the CCIA (design A of
-* build/explore-core/FINDINGS.md, kit passives), written by hand as a test fixture for
-* lib/wuchop/corebench.tcl until wuchop's sizer writes it through xschem.
+* core: fully differential two-stage Miller core of the CCIA (kit devices and passives), sized
+* and written by hand as a test fixture for lib/wuchop/corebench.tcl, apart from wuchop's sizer:
+* tests/test_corebench.tcl derives its figures by hand from the values below.
 * Instance names are those xschem will write. Signal path: inp -> XM1 (drain d1p, inverting)
 * -> [d1p | g2p: the chopper's place] -> XM5 (gate g2p, drain outp, inverting).
 * d1p/d1n (first-stage outputs) and g2p/g2n (second-stage inputs) are separate pins; a bench

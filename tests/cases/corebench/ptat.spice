@@ -3,7 +3,7 @@
 *   Core: Q1 (x1) and Q2 (x8) fed by equal pfet currents; an nfet_01v8_lvt error amp forces
 *   V(va) = V(vb) so that I*R1 = VT*ln(8).  Own supply current 1.75 uA (+1.00 uA output) at tt 27 C.
 *   Pins: vdd vss ibias. R1: xhigh_po w=0.69 l=34.42 (3.1545 kOhm/um in ngspice, R1 = 108.6 kOhm).
-*   Test fixture for lib/wuchop/corebench.tcl: build/explore-ptat/final/ptat_ref.sp renamed ptat.
+*   Test fixture for lib/wuchop/corebench.tcl, drawn by hand apart from wuchop's sizer.
 .subckt ptat vdd vss ibias
 * core mirror: pfet_01v8 unit W=4 L=8 (0.25 uA/unit at 27 C)
 XMP1 va vg vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 m=2 mult=2
