@@ -32,7 +32,7 @@ namespace eval ::wuchop::core {
     variable ptat_kick {kick MS1 branch MP1 frac 0.01}
     # The devices after the demodulating chopper (it sits at d1/g2 in the CCIA): their noise is not
     # modulated and reaches the output at 10 Hz as with the choppers static; the rest of the core
-    # sits before it and is folded (the chopped noise, lib/wuchop/noise.tcl, issue 17). Lower-case
+    # sits before it and is folded (the chopped noise, lib/wuchop/noise.tcl). Lower-case
     # glob patterns of the device names in ngspice's noise vectors: the second stage (M5-M8), Rm
     # (its heads and its body's noise element; Cm has none), and the whole bias reference (its
     # noise enters both stages as common mode: read at 10 Hz, where its 1/f is largest).

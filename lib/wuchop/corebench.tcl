@@ -97,8 +97,9 @@ namespace eval ::wuchop::corebench {
     variable sat_exempt {ptat {XMSU XMSD XMS1 XMSX XMXD XMS3} core {XMD}}
     # Device quantities echoed at every .op (caps for the hand formula).
     variable devparams {id gm gds vds vdsat cgg cdd}
-    # Gate DC path (H): a DC short for an exact .op (1e15 ohm resistors left a 1.7 % KCL error,
-    # FINDINGS 8), 6e15 ohm at 1 mHz: far above Cin's 8e12 ohm there.
+    # Gate DC path (H): a DC short for an exact .op (1e15 ohm resistors in its place left a 1.7 %
+    # KCL error at the .op, measured on this bench), 6e15 ohm at 1 mHz: far above Cin's 8e12 ohm
+    # there.
     variable gate_l 1e18
     # Loop-gain sweeps: points by count (40 a decade from 1 mHz to 100 MHz); T's DC plateau is
     # read at t_lf (the open-loop pole is near 3 Hz, the gate inductors are open above 1 uHz).
@@ -142,13 +143,13 @@ namespace eval ::wuchop::corebench {
         t0_vout     {abs 0.05
             "at 1 mHz Cfb (8e14 ohm) is > 1e6 times the output impedance: voltage injection at the outputs is exact there; measured 0.000 dB"}
         pm_vout     {abs 0.3
-            "voltage injection at the outputs ignores the output's loading by Cfb (beta 1/107; FINDINGS 88.87 vs 88.93 deg): measured <= 0.06 deg"}
+            "voltage injection at the outputs ignores the output's loading by Cfb (beta 1/107): measured <= 0.06 deg"}
         fc_vout     {rel 0.005
-            "as pm_vout (FINDINGS 3350 vs 3348 Hz): measured <= 0.07 %"}
+            "as pm_vout: measured <= 0.07 %"}
         pm_hand     {abs 0.5
-            "two-pole formula with the Rm zero; it neglects the pair's Cgd feed-forward and the CMFB's poles (FINDINGS 0.1-0.15 deg): measured <= 0.06 deg"}
+            "two-pole formula with the Rm zero; it neglects the pair's Cgd feed-forward and the CMFB's poles: measured <= 0.06 deg"}
         pmcm_step   {abs 1.5
-            "second-order overshoot relation on a loop that also has the CMFB's pZ (~820 kHz) and the Rm zero (FINDINGS +0.4..+0.9 deg at 61-66 deg): measured -0.87..+0.15 deg; only for PM 45-76 deg (no answer without overshoot)"}
+            "second-order overshoot relation on a loop that also has the CMFB's pZ (~820 kHz) and the Rm zero: measured -0.87..+0.15 deg; only for PM 45-76 deg (no answer without overshoot)"}
         pmcm_closed {abs 0.5
             "T = Hn/(1 - Hn) from the vocm -> output CM .ac (Hn normalized at f_ref): the same loop closed; the vocm and sense paths of the diff-diff pair differ only by their slightly unequal bias: measured <= 0.10 deg near 60-80 deg, 0.34 deg at 113 deg (the cold pair, where Rm's zero leads: Hn's phase is read far from -180)"}
         fccm_closed {rel 0.01
@@ -172,13 +173,13 @@ namespace eval ::wuchop::corebench {
         pu_fine     {rel 0.10
             "the same power-ups simulated again at half the time step and a seventh of the truncation-error tolerance (trtol 1): a settling that the integrator's step makes (or hides) moves; measured within 1 %"}
         noise_closed {rel 0.01
-            "the pre-chopper devices' white and 1/f parts at fchop folded in closed form (white passes, 1/f x 0.8525) against the harmonics summed: it neglects the noise gain's fall with frequency (the pair's Cgd Miller term) and BSIM4's flicker slope (ef ~ 1): measured <= 0.24 % (ecg-lead and the issue-15 core, tt and both pairs)"}
+            "the pre-chopper devices' white and 1/f parts at fchop folded in closed form (white passes, 1/f x 0.8525) against the harmonics summed: it neglects the noise gain's fall with frequency (the pair's Cgd Miller term) and BSIM4's flicker slope (ef ~ 1): measured <= 0.24 % (ecg-lead and the core of tests/cases/bias/core-r1-xhigh.spice, tt and both pairs)"}
         residual_dc {abs 0.05
             "the same sample's Vos2 where a .dc of the gap crosses outp = outn (a quadratic through three points) over A1 from the .dc slope, against the servos' .op and the 1 mHz .ac: the servos leave out x/(k r) = 1e-4 of their state and A1's d1 pole is 1e4 above 1 mHz; 0.05 uV, a hundredth of the residual sigma: measured <= 0.01 uV"}
         residual_dc_sigma {rel 0.01
             "the sigma of the .dc samples against the servos': as residual_dc, measured <= 0.001 %"}
         residual_pelgrom {rel {3.0 / sqrt(2.0 * ($n - 1)) + 0.05}
-            "Pelgrom with the kit's own VT mismatch terms at M5's and M7's drawn sizes, gm7/gm5 and A1 the samples' means: n samples estimate sigma within 3/sqrt(2(n-1)) at 3 sigma; 5 % for what VT alone leaves out (the current factor's mismatch, M7's gds at the output): measured 0.5 % (the issue-16 design, 40 samples)"}
+            "Pelgrom with the kit's own VT mismatch terms at M5's and M7's drawn sizes, gm7/gm5 and A1 the samples' means: n samples estimate sigma within 3/sqrt(2(n-1)) at 3 sigma; 5 % for what VT alone leaves out (the current factor's mismatch, M7's gds at the output): measured 0.5 % (a design with every pfet mirror on 1 um / 2 um fingers, 40 samples)"}
     }
     # The bias's own loop: Middlebrook double injection at the PTAT's loop-break point (P's
     # bias_break: a net every path of its loop passes, and the devices that drive it), written
@@ -190,18 +191,19 @@ namespace eval ::wuchop::corebench {
     # Power-up (`powerup_deck`): the supply, vocm and the input common mode ramped from 0 (uic)
     # in each of P's powerup ramps (s; the core table's conditions), one copy of core + ptat a
     # ramp in one transient to its stop; gear at reltol 1e-4 (at the default 1e-3, and at any
-    # tmax down to 0.2 us, gear's error control stepped over the issue-15 PTAT's relaxation and
-    # damped it away: it settled in 70 us where reltol 1e-4 shows it firing at 4..83 uA to the
-    # end), time step bounded by tmax (the second run: tmax / 2, trtol 1: another error
-    # control); settled when the supply current stays within its band of the .op value to the end; the
-    # inputs' DC path a bench resistor `rin` to the ramped common mode: the CCIA's inputs sit on
-    # pseudo-resistors (GOhm, seconds), which no bench can wait for, and the input common mode
+    # tmax down to 0.2 us, gear's error control stepped over the relaxation of the PTAT with R1
+    # in res_xhigh_po (tests/cases/bias/ptat-r1-xhigh.spice) and damped it away: it settled in
+    # 70 us where reltol 1e-4 shows it firing at 4..83 uA to the end), time step bounded by tmax
+    # (the second run: tmax / 2, trtol 1: another error control); settled when the supply
+    # current stays within its band of the .op value to the end; the inputs' DC path a bench
+    # resistor `rin` to the ramped common mode: the CCIA's inputs sit on pseudo-resistors (GOhm,
+    # seconds), which no bench can wait for, and the input common mode
     # moves the core's supply current (10 Mohm, tau 117 us, kept it off by > 1 % for 360 us at ss
     # while the PTAT had settled in 60 us): rin Cin ~ 3.5 us, so the row sees the bias and the
     # core's loops, not the bench's stand-in.
     variable powerup {tmax 2e-6 step 1e-7 rin 3e5}
     # The chopped noise (P's noise_post: cell -> the devices after the demodulating chopper, as
-    # glob patterns of their lower-case names): the frequency the brief reads it at (Hz).
+    # glob patterns of their lower-case names): the frequency the specification reads it at (Hz).
     variable fold_f 10.0
 }
 
@@ -416,7 +418,8 @@ proc ::wuchop::corebench::ac_on {sources} {
 }
 
 # loop_meas TAG VEC -- control lines: T's plateau (dB at t_lf), crossover and phase margin (the
-# phase at crossover wrapped into (-360, 0], FINDINGS 8) of the complex vector VEC, echoed as
+# phase at crossover wrapped into (-360, 0]: cph's continuous phase may carry whole turns from
+# the sweep's start) of the complex vector VEC, echoed as
 # `@R TAG_t0_dB`, `@R TAG_fc_Hz`, `@R TAG_pm_deg`.
 proc ::wuchop::corebench::loop_meas {tag vec} {
     variable t_lf
@@ -562,7 +565,7 @@ proc ::wuchop::corebench::noises {p} {
     return $c
 }
 
-# fold_points P -- control lines of the chopped noise (issue 17, lib/wuchop/noise.tcl): a .noise
+# fold_points P -- control lines of the chopped noise (lib/wuchop/noise.tcl): a .noise
 # of v(outp,outn) at each frequency of ::wuchop::noise::frequencies (10 Hz and k fchop -+ 10 Hz),
 # with the per-device summary, every vector of its spectral plot written to fold_<i>.txt in the run
 # folder (`fold_parse` splits the device totals before and after the demodulating chopper).
@@ -609,11 +612,12 @@ proc ::wuchop::corebench::post_device {p cell dev} {
 
 # fold_parse DIR P -- the chopped noise from the fold points' files in DIR: dict figure (V/rtHz,
 # ::wuchop::noise::chopped of the pre- and post-chopper spectra, input-referred through |H| of
-# each point), the noise dict, whole (the whole static spectrum folded, the recipe before issue
-# 17), pre_white pre_flicker (the pre-chopper devices' white and 1/f at fchop + f, output, V^2/Hz),
-# post_out (the post-chopper output at f, V^2/Hz), devices ("CELL DEV" -> its share of the
-# pre-chopper noise power at fchop + f, the largest first). An error names the file when a point is missing or its
-# device totals do not add up to the output noise.
+# each point), the noise dict, whole (the whole static spectrum folded: the contrast that
+# ::wuchop::noise::whole_fold keeps), pre_white pre_flicker (the pre-chopper devices' white and
+# 1/f at fchop + f, output, V^2/Hz), post_out (the post-chopper output at f, V^2/Hz), devices
+# ("CELL DEV" -> its share of the pre-chopper noise power at fchop + f, the largest first). An
+# error names the file when a point is missing or its device totals do not add up to the output
+# noise.
 proc ::wuchop::corebench::fold_parse {dir p} {
     variable fold_f
     set fchop [dict get $p fchop]; set f0 $fold_f
@@ -1138,8 +1142,8 @@ proc ::wuchop::corebench::parse {log p} {
         dict set ctx bias_step [step_bias $log $r]
     }
     # the chopped noise: the devices before the demodulating chopper folded, those after it at
-    # fold_f (issue 17; read last: its files sit beside the log); second: the pre-chopper white and 1/f at fchop folded in closed form, with
-    # |H| of the separate .acs
+    # fold_f (read last: its files sit beside the log); second: the pre-chopper white and 1/f at
+    # fchop folded in closed form, with |H| of the separate .acs
     if {[dict exists $p noise_post]} {
         set fo [fold_parse [file dirname $log] $p]
         dict set fig noise_chop [expr {1e9 * [dict get $fo figure]}]
@@ -1205,7 +1209,7 @@ proc ::wuchop::corebench::table {lines} {
 
 # ---------------------------------------------------------------------------- the second stage's offset (MC)
 
-# The residual offset of the chopped CCIA from the unchopped second stage (issue 17): the
+# The residual offset of the chopped CCIA from the unchopped second stage: the
 # demodulating chopper sits at d1/g2, so the second stage's input offset Vos2 is outside the
 # chopper, and the first stage (chopped, its own offset moved to fchop) must hold it: the input
 # sees Vos2/A1. The MC bench (one ngspice process, `offset_circuit` sourced then reloaded by

@@ -6,8 +6,9 @@
 #   kit section temp fchop grid   what it was swept at
 #   curves {{KIND W L VDS} {vgs {..} id {..} gm {..} gds {..} cgg {..} cdd {..} cgd {..} cgdo {..} vdsat {..} vth {..}} ...}
 #   noise  {{KIND W L VDS} {vgs {..} fl10 {..} fl1k {..} flchop {..} white {..}} ...}
-# Curves at every VDS of the grid, noise at its coarse subset `noise_vds` only (a table swept
-# before issue 17 has noise at every VDS and no noise_vds: `noise_indices` reads it as all).
+# Curves at every VDS of the grid, noise at its coarse subset `noise_vds` only (a table without
+# noise_vds, swept on the coarse grid alone, has noise at every VDS: `noise_indices` reads it as
+# all).
 # Values are of one finger of width W (um) and length L (um), in SI, as magnitudes (a pfet's
 # VGS, VDS, ID, VDSAT and VTH are given as positive numbers). cgd is BSIM4's intrinsic
 # gate-drain capacitance (-@m[cgd], signed: a few aF negative deep in saturation), cgdo the
@@ -55,8 +56,8 @@ namespace eval ::wuchop::gmid {
     # sits in the middle of the 2-16 fingers a sized device has.)
     # How `point` reads between the grid's VDS points: `knee` (every quantity linear between the
     # two around VDS, gds as log(gds) on the cubic through the four around) or `coarse`, a planted
-    # fault: the table before issue 17 (only the coarse noise_vds points, gds linear across the
-    # knee), which the cross-check must catch.
+    # fault: a table of the coarse noise_vds points alone (gds linear across the knee), which the
+    # cross-check must catch.
     variable interp knee
     # Passives measured in the same run (same section and temperature): strips of each kit
     # resistor a design draws (res_xhigh_po: Rm; res_high_po: the PTAT's R1; w, l in um; R = V/I
@@ -91,11 +92,14 @@ namespace eval ::wuchop::gmid {
     variable cache [dict create]
     # The table's cross-check: a device sized from the table (several fingers, L and VDS between
     # the grid's points) and simulated alone must give the ID, gm and VDSAT the table promised
-    # within `check_tol` (the issue's 5 %), and its gm/gds within `check_gds_tol`. Per kind,
-    # {finger-W nf L VDS gm/ID}: strong, moderate and weak inversion, short to long L; then points
-    # in the saturation knee (VDS between VDSAT and ~3 VDSAT, between the grid's VDS points), the
-    # issue's two among them: an ss pfet 14 x 1 um / 2 um at 0.4 V and gm/ID 8 (+524 % before),
-    # a tt pfet 4 x 2 um / 1.7 um at 0.3 V (+44 % at gm/ID 20; every table is checked at both).
+    # within `check_tol` (5 %: a gm error moves the sized noise density by half of it, and an ID
+    # error stays inside the sizer's 10 % supply margin, ::wuchop::size::choices idd), and
+    # its gm/gds within `check_gds_tol`. Per kind, {finger-W nf L VDS gm/ID}: strong, moderate and
+    # weak inversion, short to long L; then points in the saturation knee (VDS between VDSAT and
+    # ~3 VDSAT, between the grid's VDS points), two of them where gds read linearly between the
+    # coarse VDS points misses most: an ss pfet 14 x 1 um / 2 um at 0.4 V and gm/ID 8 (+524 %
+    # that way), a tt pfet 4 x 2 um / 1.7 um at 0.3 V (+44 % at gm/ID 20; every table is checked
+    # at both).
     variable check_points {
         nfet {{2 4 15 0.6 6} {1 8 0.65 1.0 14} {4 2 3 0.35 20}
               {2 14 14.5 0.35 8} {8 8 12.8 0.45 5} {1 4 6 0.175 12} {4 6 1.7 0.27 10}}
@@ -103,8 +107,8 @@ namespace eval ::wuchop::gmid {
               {1 14 2 0.4 8} {2 4 1.7 0.3 20} {2 14 18.4 0.42 8} {8 8 4.5 0.175 17} {4 4 9 0.55 5}}
     }
     variable check_tol 0.05
-    # gm/gds within 10 % (the issue's): a derivative read on curves that fall up to 30x across the
-    # knee, where the sizer wants a stage's gain (10 % is 0.8 dB) and not the 5 % of ID and gm.
+    # gm/gds within 10 %: a derivative read on curves that fall up to 30x across the knee, where
+    # the sizer wants a stage's gain (10 % is 0.8 dB) and not the 5 % of ID and gm.
     variable check_gds_tol 0.10
 }
 
@@ -220,8 +224,8 @@ proc ::wuchop::gmid::deck {models section temp fchop} {
 }
 
 # noise_indices GRID -- the indices in GRID's vds of its noise_vds points (all of them when GRID
-# has no noise_vds: a table swept before issue 17), or an error naming a noise VDS that is not a
-# VDS of the grid.
+# has no noise_vds: a table swept on the coarse grid alone), or an error naming a noise VDS
+# that is not a VDS of the grid.
 proc ::wuchop::gmid::noise_indices {grid} {
     if {![dict exists $grid noise_vds]} { return [::wuchop::util::range 0 [llength [dict get $grid vds]]] }
     set out {}

@@ -69,8 +69,10 @@ namespace eval ::wuchop::kit {
         ref  "the kit's libs.ref model of the same device (what libs.tech/ngspice loads): tc1 -1.47e-3 and tc2 2.7e-6 on its body instance, referred to the same tnom"
     }
     # The kit check: temperatures (C), the largest relative error of the flow's runs against
-    # the card (the issue's 0.5 %), and of the added noise against 4kTR (1 %: the strip is biased
-    # at `check_v`, where the body's voltage coefficient moves R by < 1e-4).
+    # the card (0.5 %: a thirtieth of what the card's TC moves the body from 27 to 85 C, -2.47e-3
+    # x 58 K = 14 %, so a TC dropped or halved fails by far), and of the added noise against 4kTR
+    # (1 %: the strip is biased at `check_v`, where the body's voltage coefficient moves R by
+    # < 1e-4).
     variable check_temps {-40 27 85}
     variable check_tol 0.005
     variable check_noise_tol 0.01
@@ -852,7 +854,7 @@ proc ::wuchop::cli::kitcheck {opts} {
 # of W L (PROPS, um) with mult=MULT, as MODELS (an _mm section) declares it, and its nominal C:
 # the subckt's carea expression with its AGAUSS draw at +1 against 0, both read from the kit's
 # files (`value`). An array of n units must carry mult=n: ngspice's m= multiplies a unit without
-# dividing its draw (issue 17; tests/test_mim.tcl holds the MC to this law).
+# dividing its draw (tests/test_mim.tcl holds the MC to this law).
 proc ::wuchop::kit::mim_sigma {models props mult} {
     set cell sky130_fd_pr__cap_mim_m3_1
     set p [dict get [subckt $models $cell] params]

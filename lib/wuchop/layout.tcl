@@ -48,7 +48,7 @@ namespace eval ::wuchop::layout {
     # then reaches the two OTA inputs through the dividers Cin/(Cin + Cfb + Cp), and a parasitic
     # mismatch dCp turns it into a differential signal of about vcm * dCp / Cin, i.e.
     # CMRR ~ Cin / dCp. With Cin/Cfb = 100 and Cfb no smaller than about 100 fF (MiM units of
-    # reasonable size), Cin is of order 10 pF, and the brief's CMRR of 80 dB (1e4) allows a
+    # reasonable size), Cin is of order 10 pF, and the specification's CMRR of 80 dB (1e4) allows a
     # dCp of about 1 fF. At the present C(inp) ~ 43 fF, 2.5 % is 1.07 fF; the relative form
     # follows C as the pair is resized. The 0.5 fF floor is the scale below which small cells'
     # extraction (one track stub, cthresh 0 rounding) is not a layout fault.

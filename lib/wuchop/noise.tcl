@@ -1,6 +1,7 @@
-# wuchop::noise -- the 10 Hz noise of a chopped amplifier from its static .noise (the brief:
-# "input-referred noise at 10 Hz, from .noise with the choppers held static"), folded only where
-# the chopper acts (issue 17). The hand analysis is written in spec/ecg-lead.tcl's header; in short:
+# wuchop::noise -- the 10 Hz noise of a chopped amplifier from its static .noise (the
+# specification's row: "input-referred noise at most 100 nV/rtHz at 10 Hz, from .noise with the
+# choppers held static"), folded only where the chopper acts. The hand analysis is written in
+# spec/ecg-lead.tcl's header; in short:
 #
 # The demodulating chopper of the CCIA sits at d1/g2: it multiplies what the devices BEFORE it
 # put out (the first stage, its loads and their bias, the input chopper's switches) by a +-1 square
@@ -10,9 +11,10 @@
 # unchanged). The devices AFTER it (the second stage, Rm, the bias reference) are not modulated:
 # their noise reaches the output at f as it does with the choppers static, S_post(f). So
 #     S_chop(f) = S_pre,chop(f) + S_post(f).
-# Folding the whole static spectrum instead (the recipe before issue 17) folds the second stage's
-# noise too, whose input-referred density rises above the bandwidth (it is referred through the
-# first-stage integrator, ~ f Cm / gm1): that sum grows without bound with the harmonics kept.
+# Folding the whole static spectrum instead (`whole_fold`, kept as the contrast) folds the
+# second stage's noise too, whose input-referred density rises above the bandwidth (it is
+# referred through the first-stage integrator, ~ f Cm / gm1): that sum grows without bound with
+# the harmonics kept.
 # The pre-chopper part is flat at high frequency (its output and the signal share the loop), so
 # its sum converges: harmonics up to kmax are summed and the rest of the weight is taken at
 # S_pre(kmax fchop).
@@ -116,9 +118,9 @@ proc ::wuchop::noise::chopped {pre post fchop f {kmax ""}} {
         factor [expr {$sp / $pf}] kmax $kmax]
 }
 
-# whole_fold SPECTRUM FCHOP F ?KMAX? -- the recipe before issue 17, kept as the contrast the
-# reports print: the WHOLE static spectrum folded as if every device sat before the chopper
-# (V/rtHz). It depends on KMAX wherever the spectrum rises (the second stage's tail).
+# whole_fold SPECTRUM FCHOP F ?KMAX? -- the contrast the reports print: the WHOLE static
+# spectrum folded as if every device sat before the chopper (V/rtHz). It depends on KMAX
+# wherever the spectrum rises (the second stage's tail).
 proc ::wuchop::noise::whole_fold {spec fchop f {kmax ""}} {
     return [expr {sqrt([fold $spec $fchop $f $kmax])}]
 }

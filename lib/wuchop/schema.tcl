@@ -10,7 +10,7 @@ namespace eval ::wuchop::schema {
     variable keys [dict create \
         chip            {word {^[a-z][a-z0-9-]*$}               "chip name; also the configuration's file name"} \
         pdk             {word {^[A-Za-z0-9_]+$}                 "process kit under PDK_ROOT; only sky130A is supported"} \
-        spec            {word {^[a-z][a-z0-9-]*$}               "the chip's spec table spec/NAME.tcl (the brief's rows it is held against)"} \
+        spec            {word {^[a-z][a-z0-9-]*$}               "the chip's spec table spec/NAME.tcl (the specification's rows it is held against)"} \
         supply          {quantity V 1.62 1.98                   "supply voltage (sky130 1.8 V devices, +-10 %)"} \
         vcm             {quantity V 0.0 0.8                     "input common mode of the core's gates; a pfet pair wants it low"} \
         vocm            {quantity V 0.3 1.5                     "output common mode the core's CMFB holds (its vocm pin)"} \
