@@ -1,6 +1,6 @@
-# The sizer (issue 7): `wuchop size` from the configuration's targets and the gm/ID tables to every
+# The sizer: `wuchop size` from the configuration's targets and the gm/ID tables to every
 # device (the committed fixture, tests/cases/gmid, lets it run without a sweep), its design file
-# and its report; the faults the issue plants, each failing its row of spec/core.tcl in
+# and its report; the planted faults, each failing its row of spec/core.tcl in
 # simulation; and the errors of bad inputs (missing or stale tables, a stale or broken design).
 
 set ::size_cfg [file join $::ROOT configs ecg-lead.cfg]
@@ -39,7 +39,7 @@ test size-fixture-writes-design-and-report {
     expect {[regexp {residual ([-+][0-9.]+) % of 1/gm2} $out -> res] && abs($res) < 1.0} "Rm within 1 % of 1/gm2"
     # the hottest pair's current by hand, twice: with a bias that holds (~T alone) and with the
     # bias's spread (~T/R1, R1 at its corner and TC, from the kit); the second inside the budget
-    # less the design's 10 % margin (issue 16), and the report says so
+    # less the design's idd margin (::wuchop::size::choices), and the report says so
     set run ""; set own ""; set bud ""; set f ""; set tot ""
     regexp {total at (\w+), (-?[0-9]+) C, an ideal bias [^\n]* ([0-9.]+) uA of ([0-9.]+) uA} $out -> run hot own bud
     expect {$own ne "" && $own <= $bud} "the design's own currents fit the budget at the hottest pair ($run): $own of $bud uA"
@@ -131,7 +131,7 @@ foreach {name change pat} {
 }
 
 # ---------------------------------------------------------------------------- closed by simulation
-# The faults of the issue, each simulated on the shared sized design (build/test-sized) in its own
+# The planted faults, each simulated on the shared sized design (build/test-sized) in its own
 # run folder and held against its row of spec/core.tcl (limits resolved from the configuration
 # and the design the run used).
 
@@ -174,7 +174,7 @@ test size-shipped-design-meets-its-core-rows {
         }
         if {[dict exists $u core/$name]} { expect {"FAIL" in $sts} "core/$name is listed unmet and fails at a run it is listed at: $sts" }
     }
-    # issue 16: the supply at the hot pair with 10 % margin under the budget, simulated
+    # the supply at the hot pair with 10 % margin under the budget (the sizer's idd choice), simulated
     set bud [dict get $t rows supply_current max]
     foreach v [verdicts $t $res supply_current] {
         lassign $v run st val
@@ -213,39 +213,40 @@ test size-ptat-resistor-quarter-fails-gm1-over-temperature {
     puts "  R1/4: gm1 [dict get $res tt figures gm1] uS, drift [dict get $res tt figures gm1_drift] %, ibias [dict get $res tt ibias_A] A"
 }
 
-# ---------------------------------------------------------------------------- the bias (issue 16)
-# Today's bias is the issue-15 design as wuchop wrote it (tests/cases/bias: its core and its PTAT,
-# R1 in res_xhigh_po, the start-up that relaxes), planted in place of the design's netlists with
-# its own Cin/Cfb; the new start-up's fault is a design change.
+# ---------------------------------------------------------------------------- the bias
+# The bias with R1 in res_xhigh_po is an earlier design as wuchop wrote it (tests/cases/bias: its
+# core and its PTAT, R1 in res_xhigh_po, the start-up that relaxes), planted in place of the
+# design's netlists with its own Cin/Cfb; the start-up that keeps firing is a design change.
 
 set ::bias_cases [file join $::ROOT tests cases bias]
 
-# issue15_over ?KEY VALUE ...? -- the bench parameters that plant the issue-15 core and PTAT.
-proc issue15_over {args} {
-    return [dict merge [dict create netlists [dict create core $::bias_cases/core-issue15.spice ptat $::bias_cases/ptat-issue15.spice] \
+# xhigh_over ?KEY VALUE ...? -- the bench parameters that plant the core and PTAT with R1 in
+# res_xhigh_po.
+proc xhigh_over {args} {
+    return [dict merge [dict create netlists [dict create core $::bias_cases/core-r1-xhigh.spice ptat $::bias_cases/ptat-r1-xhigh.spice] \
         cin 16.7445e-12 cfb 167.445e-15] [dict create {*}$args]]
 }
 
-# Today's bias, temperature-true at the hot pair (ff MOS, R low, 85 C): R1's negative TC and its
+# The xhigh_po bias, temperature-true at the hot pair (ff MOS, R low, 85 C): R1's negative TC and its
 # low corner put the supply over the budget (10.07 uA at the card's TC, 9.53 at the ref's).
-test size-issue15-bias-fails-the-supply-row-at-the-hot-pair {
-    lassign [core_fault test-size-bias15-hot {} {} {ff} [issue15_over powerup {}]] c res t
+test size-xhigh-r1-bias-fails-the-supply-row-at-the-hot-pair {
+    lassign [core_fault test-size-bias-xhigh-hot {} {} {ff} [xhigh_over powerup {}]] c res t
     lassign [lindex [verdicts $t $res supply_current] 0] run st val
-    expect {$st eq "FAIL" && $val > [dict get $t rows supply_current max]} "issue-15 bias at ff: supply $val uA against [::wuchop::spec::limit_text [dict get $t rows supply_current]]: $st"
-    expect {[string match *ptat-issue15.spice [dict get $res ff planted netlists ptat]]} "the run records the planted PTAT: [dict get $res ff planted netlists]"
+    expect {$st eq "FAIL" && $val > [dict get $t rows supply_current max]} "xhigh_po bias at ff: supply $val uA against [::wuchop::spec::limit_text [dict get $t rows supply_current]]: $st"
+    expect {[string match *ptat-r1-xhigh.spice [dict get $res ff planted netlists ptat]]} "the run records the planted PTAT: [dict get $res ff planted netlists]"
 }
 
-# Today's PTAT after a 1 us supply ramp relaxes at ~500 kHz and never settles: the power-up row
+# The xhigh_po PTAT after a 1 us supply ramp relaxes at ~500 kHz and never settles: the power-up row
 # fails (and its own loop's phase margin, 46 deg, fails the bias_pm row).
-test size-issue15-ptat-fails-the-power-up-row {
-    lassign [core_fault test-size-bias15-pu {} {} {tt} [issue15_over powerup {ramps {1e-6} stop 6e-4 band 0.01}]] c res t
+test size-relaxing-ptat-fails-the-power-up-row {
+    lassign [core_fault test-size-bias-xhigh-pu {} {} {tt} [xhigh_over powerup {ramps {1e-6} stop 6e-4 band 0.01}]] c res t
     lassign [lindex [verdicts $t $res powerup] 0] run st val
-    expect {$st eq "FAIL"} "issue-15 PTAT, 1 us ramp: power-up $val us against [::wuchop::spec::limit_text [dict get $t rows powerup]]: $st"
+    expect {$st eq "FAIL"} "xhigh_po PTAT, 1 us ramp: power-up $val us against [::wuchop::spec::limit_text [dict get $t rows powerup]]: $st"
     set q [lindex [dict get $res tt ctx powerup ramps] 0]
     set off [expr {abs([dict get $q idd_end_A] / [dict get $res tt ctx powerup idd_op_A] - 1)}]
     expect {![dict get $q settled] && $off > 0.1} "still relaxing at the end: [dict get $q idd_end_A] A against the .op's [dict get $res tt ctx powerup idd_op_A] A"
     lassign [lindex [verdicts $t $res bias_pm] 0] run st val
-    expect {$st eq "FAIL"} "issue-15 PTAT's own loop: PM $val deg: $st"
+    expect {$st eq "FAIL"} "xhigh_po PTAT's own loop: PM $val deg: $st"
 }
 
 # A start-up whose hold (MXD, gated by vs) overpowers its release (MSX, a copy of the branch that
@@ -259,23 +260,23 @@ test size-startup-that-keeps-firing-fails-the-power-up-row {
 }
 
 
-# ---------------------------------------------------------------------------- the second stage's offset (issue 17)
-# Today's second stage (the issue-16 design's: every pfet mirror of the bias diode on 1 um / 2 um
+# ---------------------------------------------------------------------------- the second stage's offset
+# A second stage on narrow fingers (every pfet mirror of the bias diode on 1 um / 2 um
 # fingers, so the second stage's pfet sources too, and its nfet on 1 um / 8 um fingers), derived
 # from the sized design at the same finger counts (the same W/L, currents and gm's): its offset over A1
 # fails both residual rows over the fixed-seed MC (sigma ~11 uV against 5; samples past 20 uV),
 # where the sized design passes (size-shipped-design-meets-its-core-rows).
-test size-issue16-second-stage-fails-the-residual-offset-rows {
+test size-narrow-finger-second-stage-fails-the-residual-offset-rows {
     set ch {}
     foreach r {ota1.bias ota1.tail core.pnb core.p2} { lappend ch $r.w 1um $r.l 2um }
     lappend ch core.n2.w 1um core.n2.l 8um
-    lassign [core_fault test-size-os16 $ch {} {mc}] c res t
+    lassign [core_fault test-size-os-narrow $ch {} {mc}] c res t
     foreach row {residual_sigma residual_offset} {
         lassign [lindex [verdicts $t $res $row] 0] run st val
-        expect {$st eq "FAIL"} "issue-16 second stage: $row $val uV against [::wuchop::spec::limit_text [dict get $t rows $row]]: $st"
+        expect {$st eq "FAIL"} "narrow-finger second stage: $row $val uV against [::wuchop::spec::limit_text [dict get $t rows $row]]: $st"
     }
     set x [dict get $res mc readings card]
-    puts "  issue-16 second stage: residual sigma [format %.2f [dict get $x figures residual_sigma]] uV (Pelgrom [format %.2f [dict get $x second residual_sigma pelgrom]]), A1 [format %.0f [dict get $x ctx a1_mean]], sVT [dict get $x ctx sigma_vt_V]"
+    puts "  narrow-finger second stage: residual sigma [format %.2f [dict get $x figures residual_sigma]] uV (Pelgrom [format %.2f [dict get $x second residual_sigma pelgrom]]), A1 [format %.0f [dict get $x ctx a1_mean]], sVT [dict get $x ctx sigma_vt_V]"
     # the MC drew the declared count at the declared seed
     expect {[llength [dict get $x samples residual_offset]] == [dict get $t conditions mc runs] && [dict get $res mc mc_seed] == [dict get $t conditions mc seed]} \
         "[llength [dict get $x samples residual_offset]] samples at seed [dict get $res mc mc_seed]"

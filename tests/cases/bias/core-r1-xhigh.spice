@@ -1,5 +1,6 @@
-* The issue-15 design's core as wuchop wrote it (commit a7f3e75, make size on configs/ecg-lead.cfg):
-* the planted 'today's bias' of issue 16 (tests/test_bias.tcl). Cin 16.7445 pF, Cfb 167.445 fF.
+* An earlier design's core as wuchop wrote it (commit a7f3e75, make size on configs/ecg-lead.cfg),
+* the partner of ptat-r1-xhigh.spice (R1 in res_xhigh_po): the bias tests/test_size.tcl plants in
+* place of the design's. Cin 16.7445 pF, Cfb 167.445 fF.
 .subckt core vdd vss inp inn d1p d1n g2p g2n outp outn vocm ibias
 *.iopin vdd
 *.iopin vss

@@ -1,5 +1,6 @@
-* The issue-15 design's PTAT as wuchop wrote it (commit a7f3e75): R1 4 x res_xhigh_po 0.69 x 34.44 um,
-* 1 uA out; it relaxes at ~500 kHz after a fast power-up: the planted 'today's PTAT' of issue 16.
+* An earlier design's PTAT as wuchop wrote it (commit a7f3e75): R1 4 x res_xhigh_po 0.69 x 34.44 um,
+* 1 uA out; it relaxes at ~500 kHz after a fast power-up: the PTAT tests/test_size.tcl plants in
+* place of the design's.
 .subckt ptat vdd vss ibias
 *.iopin vdd
 *.iopin vss
