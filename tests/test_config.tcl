@@ -10,7 +10,7 @@ test config-ecg-lead-reads {
     expect {abs([dict get $cfg fchop] - 1e4) < 1e-6} "10kHz read as 1e4 (Hz)"
 }
 
-foreach case [lsort [glob -directory [file join $::ROOT tests cases] bad-*.cfg nokit-*.cfg]] {
+foreach case [lsort [glob -directory [file join $::ROOT tests cases] bad-*.cfg nokit*.cfg]] {
     test config-refuses-[file rootname [file tail $case]] {
         set first [lindex [split [::wuchop::util::read_file $case] \n] 0]
         expect {[regexp {^# expect: (.*)$} $first -> pattern]} "case has an '# expect:' line"
@@ -26,8 +26,8 @@ test config-cli-error-exit {
 }
 
 test nokit-unknown-kit {
-    lassign [sh bin/wuchop check -config tests/cases/nokit-sky130b.cfg] rc out
-    expect {$rc == 3 && [string match "*nokit: sky130B*" $out]} "nokit: sky130B, exit 3 (got $rc: $out)"
+    lassign [sh bin/wuchop check -config tests/cases/nokit.cfg] rc out
+    expect {$rc == 3 && [string match "*nokit: nokit (unknown kit*" $out]} "nokit: nokit, exit 3 (got $rc: $out)"
 }
 
 test nokit-kit-not-installed {
