@@ -84,9 +84,11 @@ PY ?= $(or $(PYTHON_EXE),python3)
 png: layout
 	$(PY) tools/layout_png.py $(B)/layout/ota1.gds $(B)/layout/ota1.png
 
-# the ripple model against the linear macromodel: the brief's three sweeps and the paper's
-# prototype (tests/cases/ripple, written by ripple-cases); ripple-docs also rewrites
-# docs/ripple.md, the plots docs/ripple-*.png and the README's sweep tables.
+# the ripple model against the linear macromodel: the specification's three sweeps and the
+# prototype of Lin, Wang, Bermak, "Analysis of Output Ripple Shape and Amplitude in Chopper
+# Instrumentation Amplifier", Section III (tests/cases/ripple, written by ripple-cases);
+# ripple-docs also rewrites docs/ripple.md, the plots docs/ripple-*.png and the README's sweep
+# tables.
 ripple-cases:
 	$(W) ripple-cases
 

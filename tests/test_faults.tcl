@@ -62,7 +62,7 @@ proc fault_spec {name changes} {
     return [sh bin/wuchop spec -run $job]
 }
 
-# The brief's planted fault: an input device at a quarter of its width fails the noise and
+# The specification's planted fault: an input device at a quarter of its width fails the noise and
 # offset rows (ota1's static noise and offset sigma; the core's chopped noise: the pair's 1/f corner
 # moves past fchop and folds back).
 test fault-quarter-width-pair-fails-noise-and-offset {

@@ -205,7 +205,7 @@ test flow-decks-ran-declared-conditions {
         set bad [deck_misfits $got $want $c]
         expect {![llength $bad]} "ota1 $run ran as declared ([dict get $got fet] MOS, res [dict get $got res], cap [dict get $got cap], [dict get $got temp] C): [join $bad {; }]"
         expect {[dict get $got load] == [dict get $c load]} "$run ran with CL [dict get $got load], declared [dict get $c load]"
-        if {$run eq "mc"} { expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the brief's 20-60 runs" }
+        if {$run eq "mc"} { expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the specification's 20-60 runs" }
     }
     set temps [lmap r [dict keys [dict get $c corners]] {dict get $c corners $r temp}]
     expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "corners span -40..85 C: $temps"
@@ -252,10 +252,10 @@ test flow-core-decks-ran-declared-conditions {
         if {$run ne "tt"} { expect {[dict get $want res] ne "nom" && [dict get $want cap] ne "nom"} "core $run: an extreme corner moves R and C ([dict get $want res], [dict get $want cap])" }
     }
     expect {[tcl::mathfunc::min {*}$temps] <= -40 && [tcl::mathfunc::max {*}$temps] >= 85} "core corners span -40..85 C: $temps"
-    # the MC of the second stage's offset (issue 17): its section (per-instance mismatch), count,
+    # the MC of the second stage's offset: its section (per-instance mismatch), count,
     # seed, temperature, supply and TC reading as declared
     set want [dict get $c mc]
-    expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the core's MC at the brief's 20-60 runs: [dict get $want runs]"
+    expect {[dict get $want runs] >= 20 && [dict get $want runs] <= 60} "the core's MC at the specification's 20-60 runs: [dict get $want runs]"
     foreach rd [dict get $want tc] {
         set dir [file join $::ROOT build $::sized_job sim core-mc.$rd]
         set got [deck_facts $dir]

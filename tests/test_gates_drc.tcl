@@ -1,4 +1,4 @@
-# Gates at their limits (issue 6). Each case is planted in a copy in its own run folder
+# Gates at their limits. Each case is planted in a copy in its own run folder
 # build/test-gate-*, never in a source:
 #   DRC   one manufacturing grid step under a rule fails with that rule's name, and exactly at
 #         the rule passes with 0 errors: met1.2 (metal1 spacing), poly.2 (poly spacing), met1.1

@@ -1,4 +1,4 @@
-# The LVS gate at its limits (issue 6): each case is planted in a layout copy in its own run
+# The LVS gate at its limits: each case is planted in a layout copy in its own run
 # folder build/test-lvs-<fault> (faults dict in lib/wuchop/layout.tcl), run through Magic and
 # netgen by `wuchop lvs`, and held to the exit code and to the reason the gate gives.
 

@@ -1,9 +1,9 @@
-# gm/ID tables (issue 7): the lookup on the committed fixture (a slice of the tt 27 C table,
+# gm/ID tables: the lookup on the committed fixture (a slice of the tt 27 C table,
 # tests/cases/gmid/tt_27.tcl, written by `wuchop gmid-fixture` from a full sweep), its clear
 # errors outside the table, and the cross-check of the table's promise by single devices sized
-# from it and simulated alone (within 5 %; gm/gds within 10 %, issue 17, also in the saturation
-# knee), which must fail when the promise is wrong: a table of another corner, or gds read
-# linearly across the knee between the coarse VDS points (the table before issue 17).
+# from it and simulated alone (within 5 %; gm/gds within 10 %, also in the saturation knee),
+# which must fail when the promise is wrong: a table of another corner, or gds read linearly
+# across the knee between the coarse VDS points (a table of those points alone).
 
 set ::fixture [file join $::ROOT tests cases gmid tt_27.tcl]
 
@@ -27,7 +27,7 @@ test gmid-fixture-is-a-table-of-the-declared-corner {
     expect {[lindex $nv 0] == [lindex $v 0] && [lindex $nv end] == [lindex $v end] && [llength $nv] < [llength $v]} "noise VDS a coarse subset spanning the grid: $nv"
 }
 
-# A lookup returns what the issue asks of a table: gm/ID, ID/W, gm/gds, fT, Cgg/W, VDSAT and the
+# A lookup returns what the sizer asks of a table: gm/ID, ID/W, gm/gds, fT, Cgg/W, VDSAT and the
 # noise at 10 Hz, 1 kHz and fchop, consistent with each other.
 test gmid-lookup-quantities {
     set t [::wuchop::gmid::load $::fixture]
@@ -87,7 +87,8 @@ test gmid-curve-not-in-the-fixture-is-an-error {
 }
 
 # The cross-check: the fixture's check points, simulated alone at tt 27 C: ID, gm and VDSAT
-# within 5 %, gm/gds within 10 % (also the issue's two knee cases, checked at every table).
+# within 5 %, gm/gds within 10 % (also the two knee cases where linear gds misses most, checked at
+# every table).
 test gmid-table-promise-holds-in-simulation {
     set t [::wuchop::gmid::load $::fixture]
     set rows [::wuchop::gmid::check $t [::wuchop::util::run_dir test-gmid]]
@@ -107,11 +108,11 @@ test gmid-table-promise-holds-in-simulation {
             && [lsearch -real [dict get $t grid vds] [dict get $r vds]] < 0 ? $r : [continue]}}]
         expect {[llength $knee] >= 3} "$kind: three knee points or more off the VDS grid: [llength $knee]"
     }
-    # the issue's cases: ss pfet 14 x 1 um / 2 um at 0.4 V (gm/ID 8), tt pfet 4 x 2 um / 1.7 um at 0.3 V
+    # the two knee cases: ss pfet 14 x 1 um / 2 um at 0.4 V (gm/ID 8), tt pfet 4 x 2 um / 1.7 um at 0.3 V
     foreach {nf wf l vds} {14 1 2 0.4  4 2 1.7 0.3} {
         set hit [lmap r $rows {expr {[dict get $r kind] eq "pfet" && [dict get $r nf] == $nf && [dict get $r wf] == $wf
             && [dict get $r l] == $l && [dict get $r vds] == $vds && [dict get $r q] eq "gm_gds" ? $r : [continue]}}]
-        expect {[llength $hit] == 1} "the issue's pfet $nf x $wf um / $l um at $vds V is a check point"
+        expect {[llength $hit] == 1} "the knee case pfet $nf x $wf um / $l um at $vds V is a check point"
     }
 }
 
@@ -123,10 +124,9 @@ test gmid-cross-check-catches-a-wrong-table {
     expect {[llength $bad] >= 3} "tt promises at ss -40 C: [llength $bad] of [llength $rows] off by more than 5 %"
 }
 
-# The planted fault of issue 17: gds read linearly between the coarse VDS points (the table
-# before it: 0.2 0.5 0.9 1.3 V, and the new low end), across the saturation knee. The extended
-# cross-check fails on gm/gds, at the issue's two cases among others; ID, gm and VDSAT are not
-# what is wrong.
+# The planted fault: gds read linearly between the coarse VDS points (the noise_vds points alone:
+# 0.2 0.5 0.9 1.3 V and the low end), across the saturation knee. The cross-check fails on
+# gm/gds, at the two knee cases among others; ID, gm and VDSAT are not what is wrong.
 test gmid-cross-check-catches-linear-gds-across-the-knee {
     set t [::wuchop::gmid::load $::fixture]
     set was $::wuchop::gmid::interp
@@ -141,7 +141,7 @@ test gmid-cross-check-catches-linear-gds-across-the-knee {
     expect {[llength $bad] >= 4} "linear gds across the knee: [llength $bad] gm/gds promises off by more than 10 %"
     foreach {nf wf l vds} {14 1 2 0.4  4 2 1.7 0.3} {
         set hit [lmap r $bad {expr {[dict get $r nf] == $nf && [dict get $r wf] == $wf && [dict get $r l] == $l && [dict get $r vds] == $vds ? $r : [continue]}}]
-        expect {[llength $hit] == 1} "the issue's pfet $nf x $wf um / $l um at $vds V fails with linear gds"
+        expect {[llength $hit] == 1} "the knee case pfet $nf x $wf um / $l um at $vds V fails with linear gds"
     }
     expect {$::wuchop::gmid::interp eq $was} "the lookup is restored: $::wuchop::gmid::interp"
 }

@@ -1,4 +1,4 @@
-# Kit truth (issue 15, lib/wuchop/kit.tcl): the corner pairs composed from the kit's own files,
+# Kit truth (lib/wuchop/kit.tcl): the corner pairs composed from the kit's own files,
 # the TC readings read from the kit, the temperature-true netlist, and the kit check (`wuchop
 # kitcheck`): every kit resistor the design draws, as a lone strip, as the flow runs it, against
 # its card; it fails with the TC left out, and its limits hold at their edges.

@@ -1,4 +1,4 @@
-# MiM arrays and mismatch (issue 17): the kit's cap_mim_m3_1 draws its mismatch as
+# MiM arrays and mismatch: the kit's cap_mim_m3_1 draws its mismatch as
 # sw_mm_cmim/sqrt(wc lc mult) (relative, wc = w + dw), and ngspice's m= only multiplies the
 # unit: an array of n units netlisted without mult=n has the mismatch of ONE unit, sqrt(n) too
 # much. The cell writer (lib/wuchop/xschem.tcl, sim_format) gives the simulation form mult=;
@@ -49,7 +49,7 @@ proc mim_cell {cfg dir} {
         lappend devs C_$name mim [dict create c0 t_$name c1 x] $props
     }
     lappend pins x iopin
-    set n [::wuchop::xschem::cell_netlists mimarr "mimarr: every MiM role of the design (test of issue 17)" \
+    set n [::wuchop::xschem::cell_netlists mimarr "mimarr: every MiM role of the design (test of the MiM mismatch law)" \
         $pins $devs sky130A $dir]
     return [list $n $pins $devs]
 }
@@ -125,7 +125,7 @@ proc mim_mc {cfg tags} {
 set ::mim_cfg [seed test-mim]
 
 # mim_setup -- once: the cell netlisted, the fault copy (every mult= dropped from the MiM lines
-# of the simulation netlist: what the writer wrote before issue 17), the kit law of each role,
+# of the simulation netlist: an array with one unit's mismatch), the kit law of each role,
 # and both MCs. Returns a dict.
 proc mim_setup {} {
     if {[info exists ::mim_s]} { return $::mim_s }

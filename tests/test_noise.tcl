@@ -1,6 +1,6 @@
 # The chopped noise at 10 Hz from a static spectrum (lib/wuchop/noise.tcl; the hand analysis is
 # in spec/ecg-lead.tcl's header): the devices before the demodulating chopper folded, those after
-# it read at 10 Hz (issue 17), on spectra whose answer is known another way.
+# it read at 10 Hz, on spectra whose answer is known another way.
 
 # spectrum FN ?TOP? -- {f v ...} on 40 points a decade from 1 Hz to TOP (default 10 MHz) of the
 # density FN (V/rtHz).
@@ -65,11 +65,11 @@ test noise-post-chopper-part-is-read-at-10-hz {
     expect {abs([dict get $r pre] / 40e-9 - 1) < 1e-9} "pre folded: [dict get $r pre]"
 }
 
-# The cut-off (issue 17): the second stage's noise, referred to the input through the first-stage
-# integrator, rises above the bandwidth (here 50 nV/rtHz at 10 Hz rising as f/15 kHz: 139 nV at
-# 110 kHz, as the issue measured). Folded only where the chopper acts, the figure is the same at
-# k 15 and k 199; the whole-spectrum fold (the recipe before issue 17) grows with the harmonics
-# kept, and so fails the same test.
+# The cut-off: the second stage's noise, referred to the input through the first-stage
+# integrator, rises above the bandwidth (here a synthetic 50 nV/rtHz at 10 Hz rising as f/15 kHz:
+# 139 nV at 110 kHz). Folded only where the chopper acts, the figure is the same at k 15 and
+# k 199; the whole-spectrum fold (`whole_fold`) grows with the harmonics kept, and so fails the
+# same test.
 test noise-figure-is-independent-of-the-cut-off {
     set fc 10e3
     # pre: the first stage, white 48 nV with a 1/f corner at 2 kHz, flat at high frequency

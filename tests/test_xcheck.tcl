@@ -323,7 +323,7 @@ test xcheck-cli-exit-1-on-disagreement {
     expect {[string match "*cross-check disagrees: supply_current/tt/tran_avg*" $out]} "the failing pair is named"
 }
 
-# ---------------------------------------------------------------------------- the core (issue 7)
+# ---------------------------------------------------------------------------- the core
 # The core's figures carry their second measurements in their own results (another analysis in
 # the same run, lib/wuchop/corebench.tcl); `wuchop xcheck` holds them to the core's tolerances.
 

@@ -34,12 +34,12 @@ namespace eval ::wuchop::gmid {
     # of one of these). VDS (V): the range the two-stage core's devices sit at (0.15 V, a tail at
     # ss -40 C, to 1.3 V, the second stage), in 50 mV steps to 0.4 V and 0.1 V to 0.7 V: gds falls
     # up to 30x across the saturation knee (VDS from VDSAT to ~3 VDSAT, 0.15..0.6 V at gm/ID 5..20
-    # and L to 20 um), which the old grid's 0.2 0.5 0.9 1.3 crossed in one step (gm/gds off by up
+    # and L to 20 um), which a grid of 0.2 0.5 0.9 1.3 alone crosses in one step (gm/gds off by up
     # to 10x between them); on these points `point` reads log(gds) on the cubic through the four
     # around VDS (on a 25 mV sweep of all seven sets, L 0.5..20 um, gm/ID 5..20: within 4 %, 6.6 %
     # where a pfet's gm/ID is flat in VGS; log(gds) linear between them: 9.6 %). noise_vds: the VDS
-    # the noise is swept at (a VDS of noise, 27 .noise runs, costs 6x its .dc sweep): the old grid
-    # and the new low end. VGS (V): 0 to the supply in steps, by count.
+    # the noise is swept at (a VDS of noise, 27 .noise runs, costs 6x its .dc sweep): those coarse
+    # points and the low end. VGS (V): 0 to the supply in steps, by count.
     variable grid {
         L     {0.15 0.18 0.25 0.35 0.5 0.6 0.7 1 1.4 2 2.8 4 5.6 8 11 16 20}
         W     {1 2 4 8}
