@@ -27,6 +27,12 @@ test flow-ecg-lead-every-gate {
     }
     expect {$u == $pairs + $others} "unmet: every (row, run) of the ecg-lead table and the other tables' listed pairs, none else: $u of $pairs + $others"
     expect {[string match "*unmet list (unmet.txt):*" $out]} "the unmet list is printed"
+    # every item the specification names is built and passing, or listed: none failing
+    set n [dict size $::wuchop::specification::items]
+    expect {[regexp "; $n items, 0 failing" $out]} "the specification's $n items held: none failing"
+    foreach key [dict keys $::wuchop::specification::items] {
+        expect {[regexp -line "^  $key +(built, passes +-|not built +listed|built, fails +listed) " $out]} "item $key printed: built and passing, or listed"
+    }
     # the sizer ran from the tables and closed its design by simulation; what it could not meet
     # is held by the unmet list
     set rep [::wuchop::util::read_file [file join $::ROOT build $::sized_job size report.txt]]

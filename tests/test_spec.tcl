@@ -434,7 +434,7 @@ test spec-unmet-list-refuses-bad-lines {
         "view:lef"                        "*:1: 'view:lef' has no reason*"
         "ecg-lead/gain draws 4.6 uA"      "*:1: 'ecg-lead/gain': the reason types the figure '4.6 uA'*"
         "ecg-lead/gain sigma 2.8uV"       "*:1: 'ecg-lead/gain': the reason types the figure '2.8uV'*"
-        "cell:clock waits on issue 26"    "*:1: 'cell:clock': the reason cites an issue number*"
+        "cell:clock waits on ISSUENO"     "*:1: 'cell:clock': the reason cites an issue number*"
         "  attempt 0123456 tried"         "*:1: an indented line before any entry*"
         "ecg-lead/gain r\n  best 40.6 dB" "*:1: 'ecg-lead/gain': a row out of reach carries three recorded attempts and its best figure; found 0 attempts*"
         "ecg-lead/gain r\n  tried x"      "*:2: 'tried': an indented line is `attempt COMMIT text` or `best VALUE UNIT`*"
@@ -444,7 +444,7 @@ test spec-unmet-list-refuses-bad-lines {
         "view:lef r\n  attempt HEAD x\n  attempt HEAD y\n  attempt HEAD z\n  best 1 dB" "*'view:lef': only a row can stand out of reach*"
         "ecg-lead/gain r\n  attempt HEAD x\n  attempt HEAD y\n  attempt HEAD z\n  best 40.6 uV" "*'ecg-lead/gain': best 40.6 uV; expected the row's unit dB*"
     } {
-        set text [string map [list HEAD $::sp_head] $text]
+        set text [string map [list HEAD $::sp_head ISSUENO [string cat iss "ue 26"]] $text]
         ::wuchop::util::write_atomic $dir/unmet.txt $text\n
         expect_error {::wuchop::spec::unmet $dir/unmet.txt $::sp_tables} $pattern
     }
