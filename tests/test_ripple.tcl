@@ -1,18 +1,55 @@
 # The ripple model (lib/wuchop/ripple.tcl) against closed-form limits and against ngspice on the
-# linear macromodel (lib/wuchop/macro.tcl): the sweeps of the brief, their trends, the
-# committed cases and report, and the faults that must fail.
+# linear macromodel (lib/wuchop/macro.tcl): the specification's sweeps (acceptance a), their
+# trends, the committed cases and report, the command line on a sized design, and the faults
+# that must fail.
 
 set ::rp_base {gm1 20e-6 cm 10e-12 cin 10e-12 cfb 100e-15 fchop 20e3 vos 8e-3}
 
 # --------------------------------------------------------------------------- command line
 
+# The unit each figure is printed in (SI; "-" for a ratio, a word or a flag), written here
+# independently of lib/wuchop/ripple.tcl; an input's is its option's unit.
+set ::rp_units {tau s tcp s ratio - regime - tri V rc V sq V step V closed V exact V valid -
+    stepflag - tau2 s lag - gain - esterr - k -}
+
+# rp_parse OUT -- dict key -> {value unit} of `wuchop ripple`'s output; every line must be
+# `key value unit` (fails the test otherwise).
+proc rp_parse {out} {
+    set got [dict create]
+    foreach line [split [string trim $out] \n] {
+        expect {[llength $line] == 3} "a line of three fields, key value unit: '$line'"
+        dict set got [lindex $line 0] [lrange $line 1 2]
+    }
+    return $got
+}
+
+# rp_units_hold GOT -- every printed key carries its unit: a figure's from ::rp_units, an
+# input's from its option.
+proc rp_units_hold {got} {
+    dict for {k vu} $got {
+        lassign $vu v u
+        if {[dict exists $::rp_units $k]} {
+            set want [dict get $::rp_units $k]
+        } else {
+            expect {[dict exists $::wuchop::ripple::options $k]} "printed key $k is a figure or an input"
+            set want [lindex [dict get $::wuchop::ripple::options $k] 0]
+        }
+        expect {$u eq $want} "$k printed in '$u', expected '$want'"
+    }
+    foreach k [dict keys $::rp_units] { expect {[dict exists $got $k]} "figure $k printed" }
+}
+
 test ripple-cli-prints-every-key {
     lassign [sh bin/wuchop ripple -gm1 84.1667uS -cm 50p -cin 10pF -cfb 100f -fchop 20kHz -vos 8mV \
         -gm2 40u -cl 4.5p -ro1 10Meg -ro2 10Mohm] rc out
     expect {$rc == 0} "exit 0: $out"
-    set got [dict create]
-    foreach line [split [string trim $out] \n] { dict set got [lindex $line 0] [lindex $line 1] }
+    set pu [rp_parse $out]
+    rp_units_hold $pu
+    set got [dict map {k vu} $pu { lindex $vu 0 }]
     foreach k [::wuchop::ripple::keys] { expect {[dict exists $got $k]} "key $k printed" }
+    foreach {k v} {gm1 84.1667e-6 cm 50e-12 cin 10e-12 cfb 100e-15 fchop 20e3 vos 8e-3 gm2 40e-6 cl 4.5e-12 ro1 10e6 ro2 10e6} {
+        expect {[dict exists $got $k] && abs([dict get $got $k] / $v - 1) < 1e-6} "input $k printed in SI: [::wuchop::util::dget $got $k -]"
+    }
     expect {[dict get $got regime] eq "triangular"} "regime triangular at tau/Tcp 2.4"
     expect {abs([dict get $got tau] - 6e-5) < 1e-9} "tau = Cm/gm1 (1 + Cin/Cfb) = 60 us: [dict get $got tau]"
     expect {abs([dict get $got tcp] - 2.5e-5) < 1e-12} "Tcp = 1/(2 fchop)"
@@ -37,7 +74,8 @@ foreach {name args pattern} {
     notnum   {-gm1 ten -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m}   "*option -gm1: 'ten' is not a number*"
     unknown  {-gm1 10u -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m -cx 1p} "*unknown option '-cx'; expected one of*"
     rmalone  {-gm1 10u -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8m -rm 1Meg} "*-rm given without -gm2*"
-    chipcfg  {-config configs/ecg-lead.cfg}                             "*ecg-lead.cfg: a chip configuration holds no ripple design values*"
+    chipopts {-config configs/ecg-lead.cfg -run test-sized -gm1 1u}    "*ecg-lead.cfg is a chip configuration*expected -run JOB and -vos V alone*-gm1 given*"
+    macrovos {-config tests/cases/ripple/cm/cm-50p.cfg -vos 1m}         "*cm-50p.cfg is a macromodel configuration*expected no other option (-vos given)*"
     fault    {-config tests/cases/ripple/cm/cm-50p.cfg -fault nosuch}   "*option -fault: 'nosuch' is not a model fault*"
 } {
     test ripple-cli-refuses-$name {
@@ -46,6 +84,67 @@ foreach {name args pattern} {
         expect {$rc == $want} "exit $want (got $rc: $out)"
         expect {[string match $pattern $out]} "message '$out' matches '$pattern'"
     }
+}
+
+# A sized design (`wuchop ripple -run JOB`): the figures the sizer's report predicts for it,
+# from the design file. The report's line (size/report.txt, step 6) gives offset, regime, pp
+# and step; the design file's values, fed to the model here, give every figure.
+test ripple-cli-sized-design-is-the-report {
+    set d [sized_design]
+    set dir [::wuchop::util::run_dir $::sized_job]
+    set rep [::wuchop::util::read_file [file join $dir size report.txt]]
+    expect {[regexp {ripple at Vos = ([0-9.]+) mV: (\S+), ([0-9.]+) mV pp \(step ([0-9.]+) mV\)} $rep -> rvos rreg rpp rstep]} \
+        "the report predicts the ripple"
+    lassign [sh bin/wuchop ripple -run $::sized_job] rc out
+    expect {$rc == 0} "exit 0: $out"
+    set pu [rp_parse $out]
+    rp_units_hold $pu
+    set got [dict map {k vu} $pu { lindex $vu 0 }]
+    expect {abs([dict get $got vos] - $rvos * 1e-3) < 1e-12} "default offset [dict get $got vos] V is the report's $rvos mV"
+    expect {[dict get $got regime] eq $rreg} "regime [dict get $got regime], the report's $rreg"
+    expect {[format %.2f [expr {[dict get $got exact] * 1e3}]] eq $rpp} "pp [dict get $got exact] V, the report's $rpp mV"
+    expect {[format %.3f [expr {abs([dict get $got step]) * 1e3}]] eq $rstep} "step [dict get $got step] V, the report's $rstep mV"
+    # the design file's values (the sizer's ripple.* at tt, Cin and Cfb, the chip's fchop)
+    set p [dict create gm1 [dict get $d ripple.gm1] gm2 [dict get $d ripple.gm2] cm [dict get $d ripple.cm] \
+        rm [dict get $d ripple.rm] cin [dict get $d sized.cin] cfb [dict get $d sized.cfb] cp [dict get $d ripple.cp] \
+        cl [dict get $d ripple.cl] ro1 [dict get $d ripple.ro1] ro2 [dict get $d ripple.ro2] fchop [dict get $d fchop] \
+        vos [expr {$rvos * 1e-3}]]
+    dict for {k v} $p {
+        expect {[dict exists $got $k] && abs([dict get $got $k] - $v) <= 1e-5 * abs($v)} "input $k [::wuchop::util::dget $got $k -] is the design's $v"
+    }
+    set r [::wuchop::ripple::report $p]
+    foreach k {tau tcp ratio tri rc sq step closed exact tau2 k} {
+        expect {abs([dict get $got $k] - [dict get $r $k]) <= 1e-5 * abs([dict get $r $k])} "$k [dict get $got $k], from the design file [dict get $r $k]"
+    }
+    expect {[dict get $got valid] == [dict get $r valid]} "validity as the design file gives it"
+}
+
+# -vos: the model is linear in |Vos|: twice the offset, twice every ripple figure, either sign.
+test ripple-cli-sized-design-at-an-offset {
+    sized_design
+    lassign [sh bin/wuchop ripple -config configs/ecg-lead.cfg -run $::sized_job] rc a
+    lassign [sh bin/wuchop ripple -config configs/ecg-lead.cfg -run $::sized_job -vos -2mV] rc2 b
+    expect {$rc == 0 && $rc2 == 0} "exit 0: $b"
+    set a [dict map {k vu} [rp_parse $a] { lindex $vu 0 }]
+    set b [dict map {k vu} [rp_parse $b] { lindex $vu 0 }]
+    expect {[dict get $b vos] == -0.002} "offset -2 mV printed: [dict get $b vos]"
+    foreach k {tri rc sq step closed exact} {
+        expect {abs([dict get $b $k] / [dict get $a $k] - 2) < 1e-5} "$k doubles with the offset: [dict get $a $k] -> [dict get $b $k]"
+    }
+    lassign [sh bin/wuchop ripple -run $::sized_job -vos 0] rc out
+    expect {$rc == 1 && [string match "*option -vos: zero offset gives no ripple*" $out]} "a zero offset refused: $out"
+}
+
+# A chip configuration whose run has no sized design is refused, naming the file and make size.
+test ripple-cli-refuses-chip-config-without-design {
+    set job test-ripple-nodesign
+    file delete -force [file join $::ROOT build $job]
+    lassign [sh bin/wuchop ripple -config configs/ecg-lead.cfg -run $job] rc out
+    set want [file join $::ROOT build $job size design.cfg]
+    expect {$rc == 1} "exit 1 (got $rc: $out)"
+    expect {[string match "*a chip configuration holds no ripple design values*" $out]} "says why: $out"
+    expect {[string first $want $out] >= 0} "names the design file expected, $want: $out"
+    expect {[string match "*make size CONFIG=configs/ecg-lead.cfg RUN=$job*" $out]} "says to run make size: $out"
 }
 
 # --------------------------------------------------------------------------- model, no ngspice
@@ -228,7 +327,7 @@ foreach {fault sweeps} {gm1x2 {cm ratio} stepsign gm2 dsign {gm2 proto} cpsign r
     }
 }
 
-# The brief's Rm x4 fault on the macromodel: the bench runs Rm x4, the model keeps the design's
+# The specification's Rm x4 fault (acceptance c) on the macromodel: the bench runs Rm x4, the model keeps the design's
 # Rm: the ripple agreement fails. The model fed the faulty Rm agrees again (the fault, not
 # noise, is what was caught).
 test ripple-fault-rm-x4-fails-agreement {

@@ -51,7 +51,8 @@ namespace eval ::wuchop::design {
         ptat.cx      {mim "PTAT start-up: CX on x (to vss), which holds x low during any supply ramp"}
     }
     # The sizer's predictions the core's spec table holds figures against (spec/core.tcl names
-    # them as @sized.KEY): name -> {unit min max what}.
+    # them as @sized.KEY), and the values it fed the ripple model at tt (ripple.KEY, read back by
+    # `wuchop ripple -run JOB`: ::wuchop::ripple::design_keys): name -> {unit min max what}.
     variable figures {
         sized.gm1        {S 1e-9 1e-2 "gm1 the noise target needs (one input device)"}
         sized.gm1_max    {S 1e-9 1e-2 "highest gm1 the bias may give (budget, CMFB loop): 1.25 x the sized value"}
@@ -64,6 +65,14 @@ namespace eval ::wuchop::design {
         sized.ota1_idd_max {A 1e-8 1e-3 "the same, plus 10 %"}
         sized.cin        {F 1e-15 1e-9 "Cin of each side at tt (cap.in units of the unit square): the benches' ideal Cin"}
         sized.cfb        {F 1e-16 1e-9 "Cfb of each side at tt: the benches' ideal Cfb"}
+        ripple.gm1       {S 1e-9 1e-2 "ripple model: gm1 of one input device at tt (the table at the sized current)"}
+        ripple.gm2       {S 1e-10 1e-2 "ripple model: gm2 of one second-stage device at tt"}
+        ripple.cm        {F 1e-15 1e-9 "ripple model: Cm of each side (core.cm's MiM units at tt)"}
+        ripple.rm        {ohm 1 1e10 "ripple model: Rm of each side (core.rm's strip at tt)"}
+        ripple.cp        {F 0 1e-9 "ripple model: Cp, the input pair's Cgg at tt"}
+        ripple.cl        {F 0 1e-6 "ripple model: CL at each output (the chip's table's load)"}
+        ripple.ro1       {ohm 1e3 1e15 "ripple model: Ro1 = 1/(gds1 + gds3) at tt"}
+        ripple.ro2       {ohm 1e3 1e15 "ripple model: Ro2 = 1/gds2 at tt"}
     }
 }
 

@@ -1,7 +1,8 @@
 # wuchop::ripple -- the output ripple of a capacitively-coupled chopper amplifier (CCIA):
-# the regime and the peak-to-peak ripple from the closed forms of Lin, Wang, Bermak (TCAS-II
-# 2022, ../shared/reference/000_4eb9905b349eefdc.txt, eqs 5-13), and the exact periodic
-# steady state of the full linear model.
+# the regime and the peak-to-peak ripple from the closed forms of T. N. Lin, B. Wang, A. Bermak,
+# "Analysis of Output Ripple Shape and Amplitude in Chopper Instrumentation Amplifier" (IEEE
+# TCAS-II, 2022), Section II, eqs. (5)-(13), and the exact periodic steady state of the full
+# linear model.
 #
 # The linear model (one half of the fully differential amplifier; voltages are differential,
 # gm1 and gm2 the transconductance of one device, every capacitor the one of one side):
@@ -82,6 +83,24 @@ namespace eval ::wuchop::ripple {
         ro2   {ohm 0 "second-stage output resistance (absent: infinite)"}
         cp    {F   0 "parasitic capacitance of the input node (absent: 0)"}
     }
+    # What `wuchop ripple` prints after its inputs (each input in its option's unit), in order:
+    # key -> unit, SI; "-" for a number without a unit, a word or a flag.
+    variable figures {
+        tau s  tcp s  ratio -  regime -  tri V  rc V  sq V  step V  closed V  exact V
+        valid -  stepflag -  tau2 s  lag -  gain -  esterr -  k -
+    }
+    # A sized design (`wuchop ripple -run JOB`): model parameter -> the key of the configuration
+    # merged with its design (build/JOB/size/design.cfg) that holds it; the sizer writes the
+    # ripple.* keys (::wuchop::size::design), Cin and Cfb are the design's own at tt.
+    variable design_keys {
+        gm1 ripple.gm1  gm2 ripple.gm2  cm ripple.cm  rm ripple.rm  cin sized.cin  cfb sized.cfb
+        cp ripple.cp  cl ripple.cl  ro1 ripple.ro1  ro2 ripple.ro2  fchop fchop
+    }
+    # The offset a sized design is evaluated at unless -vos is given: 1 mV, the one the sizer's
+    # report predicts its ripple at (size/report.txt, step 6), so that `wuchop ripple -run JOB`
+    # prints the report's figures. The model is linear in |Vos|: the ripple at another offset
+    # is this one scaled.
+    variable design_vos 1e-3
     # Faults a test may plant in the model (never used by the flow):
     #   gm1x2    the model is fed twice gm1
     #   stepsign the step is subtracted from the settling ripple instead of added
@@ -121,6 +140,13 @@ proc ::wuchop::ripple::value {opt text unit} {
     return $v
 }
 
+# vos TEXT -- the offset (V) of option -vos: any sign, not zero.
+proc ::wuchop::ripple::vos {text} {
+    set v [value vos $text V]
+    if {$v == 0} { ::wuchop::util::die "option -vos: zero offset gives no ripple; expected a nonzero voltage, e.g. 8mV" }
+    return $v
+}
+
 # params OPTS -- the checked parameter dict of the model from OPTS (option -> text, without
 # the dash). Missing required options, zero or negative values and unknown options are errors
 # naming the option and what was expected. Optional ones absent are left out.
@@ -134,7 +160,7 @@ proc ::wuchop::ripple::params {opts} {
         lassign [dict get $options $k] unit
         set v [value $k $text $unit]
         if {$k eq "vos"} {
-            if {$v == 0} { ::wuchop::util::die "option -vos: zero offset gives no ripple; expected a nonzero voltage, e.g. 8mV" }
+            set v [vos $text]
         } elseif {$k in {cp cl}} {
             if {$v < 0} { ::wuchop::util::die "option -$k: '$text' is negative; expected 0 or more $unit" }
         } elseif {$v <= 0} {
@@ -420,15 +446,43 @@ proc ::wuchop::ripple::report {p {fault ""}} {
     return $c
 }
 
-# keys -- the keys `wuchop ripple` prints, in order.
+# keys -- the figures `wuchop ripple` prints after its inputs, in order.
 proc ::wuchop::ripple::keys {} {
-    return {tau tcp ratio regime tri rc sq step closed exact valid stepflag tau2 lag gain esterr k}
+    variable figures
+    return [dict keys $figures]
+}
+
+# unit KEY -- the unit `wuchop ripple` prints KEY in: an input's option unit or a figure's
+# ("-": none).
+proc ::wuchop::ripple::unit {key} {
+    variable figures
+    variable options
+    if {[dict exists $figures $key]} { return [dict get $figures $key] }
+    return [lindex [dict get $options $key] 0]
+}
+
+# design_params D VOS -- the model's parameters of the sized design D (a configuration merged
+# with its design, ::wuchop::design::sized) at offset VOS; PATH (the design file) names what is
+# missing.
+proc ::wuchop::ripple::design_params {d vos path} {
+    variable design_keys
+    set p [dict create]
+    dict for {k key} $design_keys {
+        if {![dict exists $d $key]} {
+            ::wuchop::util::die "$path: no $key; expected a design written by this wuchop's `wuchop size` (make size)"
+        }
+        dict set p $k [dict get $d $key]
+    }
+    dict set p vos $vos
+    return $p
 }
 
 # ---------------------------------------------------------------------------- command line
 
-# cli OPTS -- `wuchop ripple`: the model from options (-gm1 S -cm F ...) or from a
-# configuration (-config FILE: a macromodel configuration, kind macro). Prints `key value`.
+# cli OPTS -- `wuchop ripple`: the model from options (-gm1 S -cm F ...), from a macromodel
+# configuration (-config FILE, kind macro), or from a chip configuration's sized design
+# (-config CHIP.cfg -run JOB ?-vos V?: build/JOB/size/design.cfg, JOB by default the chip's
+# name). Prints the inputs, then the figures: `key value unit` a line, SI.
 proc ::wuchop::cli::ripple {opts} {
     set fault ""
     if {[dict exists $opts -fault]} {
@@ -439,24 +493,59 @@ proc ::wuchop::cli::ripple {opts} {
         dict unset opts -fault
     }
     if {[dict exists $opts -config]} {
-        if {[dict size $opts] > 1} {
-            ::wuchop::util::die "give either -config FILE or the model options, not both"
-        }
         set path [dict get $opts -config]
         if {"chip" in [dict keys [::wuchop::config::read_pairs $path]]} {
-            ::wuchop::util::die "$path: a chip configuration holds no ripple design values yet (gm1, Cm, Cin,\
-                Cfb, fchop come from the sizer); expected a macromodel configuration (kind macro,\
-                e.g. tests/cases/ripple/cm/cm-50p.cfg) or the model options -gm1 -cm -cin -cfb -fchop -vos"
+            set p [::wuchop::ripple::sized_params $opts]
+        } else {
+            if {[dict size $opts] > 1} {
+                ::wuchop::util::die "$path is a macromodel configuration: it holds every model value; expected\
+                    no other option ([join [lsearch -all -inline -not [dict keys $opts] -config] {, }] given)"
+            }
+            set p [::wuchop::macro::params [::wuchop::config::load $path macro]]
         }
-        set p [::wuchop::macro::params [::wuchop::config::load $path macro]]
     } else {
         set o [dict create]
         dict for {k v} $opts { dict set o [string range $k 1 end] $v }
         set p [::wuchop::ripple::params $o]
     }
     set r [::wuchop::ripple::report $p $fault]
-    foreach k [::wuchop::ripple::keys] {
-        set v [dict get $r $k]
-        puts [format "%-8s %s" $k [expr {[string is double -strict $v] && $k ni {valid stepflag} ? [format %.6g $v] : $v}]]
+    foreach k [dict keys $::wuchop::ripple::options] {
+        if {[dict exists $p $k]} { puts [::wuchop::ripple::line $k [dict get $p $k]] }
     }
+    foreach k [::wuchop::ripple::keys] { puts [::wuchop::ripple::line $k [dict get $r $k]] }
+}
+
+# line KEY V -- one printed line: key, value (6 significant digits; flags and words as they
+# are), unit.
+proc ::wuchop::ripple::line {k v} {
+    if {[string is double -strict $v] && $k ni {valid stepflag}} { set v [format %.6g $v] }
+    return [format "%-8s %-12s %s" $k $v [unit $k]]
+}
+
+# sized_params OPTS -- the model's parameters of the sized design of OPTS' chip configuration
+# (-config, -run) at -vos (default design_vos); an error naming the design file and what to run
+# when the run has none, and naming the options that do not go with a design.
+proc ::wuchop::ripple::sized_params {opts} {
+    variable design_vos
+    set path [dict get $opts -config]
+    set extra [lsearch -all -inline -not -regexp [dict keys $opts] {^-(config|run|vos)$}]
+    if {[llength $extra]} {
+        ::wuchop::util::die "$path is a chip configuration: the model's values come from its sized design;\
+            expected -run JOB and -vos V alone with it ([join $extra {, }] given)"
+    }
+    dict set opts -run [::wuchop::util::dget $opts -run ""]
+    set cfg [::wuchop::config::load $path]
+    set jobdir [file dirname [::wuchop::cli::job $opts $cfg size]]
+    set dp [::wuchop::design::path $jobdir]
+    if {![file exists $dp]} {
+        ::wuchop::util::die "$path: a chip configuration holds no ripple design values (gm1, gm2, Cm, Rm, Cp, CL\
+            come from the sizer) and this run has no sized design $dp; expected `make size CONFIG=$path\
+            RUN=[file tail $jobdir]` (wuchop size -config $path -run [file tail $jobdir]) first, or a macromodel\
+            configuration (kind macro, e.g. tests/cases/ripple/cm/cm-50p.cfg), or the model options"
+    }
+    set vos $design_vos
+    if {[dict exists $opts -vos]} {
+        set vos [vos [dict get $opts -vos]]
+    }
+    return [design_params [::wuchop::design::sized $opts] $vos $dp]
 }

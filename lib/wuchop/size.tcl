@@ -3,8 +3,8 @@
 # the sized design (lib/wuchop/design.tcl) with a report of the hand-analysis chain.
 #
 # The chain (every step printed in the report, build/JOB/size/report.txt):
-#  1. Noise -> gm1 and the first stage. The chopped input noise of the core at 10 Hz (issue 17,
-#     lib/wuchop/noise.tcl): the devices before the demodulating chopper (d1/g2) folded, those
+#  1. Noise -> gm1 and the first stage. The chopped input noise of the core at 10 Hz
+#     (lib/wuchop/noise.tcl): the devices before the demodulating chopper (d1/g2) folded, those
 #     after it read at 10 Hz,
 #       Sv = NG^2 * 2 [Sv1 + (gm3/gm1)^2 Sv3]_fold + S_post,   S_fold = white + 0.8525 flicker(fchop)
 #     (FD pair and loads, both sides; S_post the second stage's 10 Hz noise over A1, step 5), with
@@ -62,7 +62,7 @@ namespace eval ::wuchop::size {
         load   {wf 1 gmid 6 ldc 0.25
                 why "strong inversion and the table's longest L: gm3/gm1 and the loads' flicker small; a quarter of each load on the CMFB covers the fixed part's mismatch (and no more: the CMFB loop's G_cm grows with it), so at least four fingers"}
         bias   {wf 4 l 8 nf 4 ibias 0.5e-6
-                why "one finger, 4 um / 8 um, for every pfet mirror of the bias diode (a finger's W sets its current per um by the narrow-width effect: never mix): the second stage's pfet sources are these fingers and their VT mismatch is Vos2's largest term (issue 17): 4/8 keeps 1/2's W/L (the same inversion, VSG and gm/ID ~13) at 16x its area (kit sVT 1.04 mV against 4.14); 0.5 uA from the PTAT, in eighth-uA steps: every branch but the tail (the diode, nb, the CMFB, the second stage, the PTAT's own) is a multiple of it, and the supply at the hot pair (x1.36 the tt current, step 8) leaves room for the tail the noise needs only when that overhead is 1.5 uA, not 3"}
+                why "one finger, 4 um / 8 um, for every pfet mirror of the bias diode (a finger's W sets its current per um by the narrow-width effect: never mix): the second stage's pfet sources are these fingers and their VT mismatch is Vos2's largest term: 4/8 keeps 1/2's W/L (the same inversion, VSG and gm/ID ~13) at 16x its area (kit sVT 1.04 mV against 4.14); 0.5 uA from the PTAT, in eighth-uA steps: every branch but the tail (the diode, nb, the CMFB, the second stage, the PTAT's own) is a multiple of it, and the supply at the hot pair (x1.36 the tt current, step 8) leaves room for the tail the noise needs only when that overhead is 1.5 uA, not 3"}
         n2     {fingers {{1 8} {2 16}} gmid 14
                 why "second-stage nfet near weak inversion (VGS, hence node 1, low) with L long enough for its gain; its finger (W L, um) the first of these, W/L held (the same VGS), whose offset over A1 meets the residual budget (step 5b): its VT mismatch is Vos2's other term"}
         cmfb   {cs_wf 4 cs_l 1 cs_nf 4 cp_wf 1 cp_l 2
@@ -85,7 +85,7 @@ namespace eval ::wuchop::size {
         pm     {margin 2
                 why "gm2 is sized for the target + 2 deg: the hand rule is 0.3-3 % conservative against simulation"}
         gain   {err_db 0.1
-                why "a fifth of the brief's +-0.5 dB for the finite loop gain: T >= 1/(10^(0.1/20) - 1)"}
+                why "a fifth of the specification's +-0.5 dB for the finite loop gain: T >= 1/(10^(0.1/20) - 1)"}
         gm1    {max 1.25
                 why "gm1 above 1.25x the sized value means the bias is off: the tail current (the budget) and the CMFB loop's G_cm grow with it"}
         idd    {margin 0.10
@@ -583,6 +583,11 @@ proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
     dict set d sized.ota1_idd_max [expr {1.1 * $i1}]
     dict set d sized.cin [dict get $cap cin]
     dict set d sized.cfb [dict get $cap cfb]
+    # what the ripple model is fed (step 6's prediction), for `wuchop ripple -run JOB`
+    set rp [ripple_params $cfg $fs $cap $cm $ss $rmv [dict get $facts cl]]
+    dict for {k key} $::wuchop::ripple::design_keys {
+        if {[string match ripple.* $key]} { dict set d $key [dict get $rp $k] }
+    }
     return $d
 }
 
@@ -768,21 +773,30 @@ proc ::wuchop::size::report {cfg tabs parts} {
     return $t
 }
 
-# ripple_text CFG FS CAP CM SS RM -- what the ripple model predicts for this design at a 1 mV
-# offset: regime and peak-to-peak with Rm as sized and with Rm x 4 (the brief's planted fault).
-proc ::wuchop::size::ripple_text {cfg fs cap cm ss rm cl} {
+# ripple_params CFG FS CAP CM SS RM CL -- the ripple model's parameters of this design at tt,
+# without the offset (lib/wuchop/ripple.tcl): the report's prediction and the design's ripple.*
+# keys are both made from it.
+proc ::wuchop::size::ripple_params {cfg fs cap cm ss rm cl} {
     variable nominal
-    set gm2 [dict get $ss corners $nominal gm2]
-    set p [dict create gm1 [dict get $fs gm1] gm2 $gm2 cm [dict get $cm cm] rm [dict get $rm r] \
-        cin [dict get $cap cin] cfb [dict get $cap cfb] cp [dict get $fs cp] cl $cl \
-        fchop [dict get $cfg fchop] vos 1e-3 \
+    return [dict create gm1 [dict get $fs gm1] gm2 [dict get $ss corners $nominal gm2] cm [dict get $cm cm] \
+        rm [dict get $rm r] cin [dict get $cap cin] cfb [dict get $cap cfb] cp [dict get $fs cp] cl $cl \
+        fchop [dict get $cfg fchop] \
         ro1 [expr {1.0 / ([dict get $fs corners $nominal gds1] + [dict get $fs corners $nominal gds3])}] \
         ro2 [expr {1.0 / [dict get $ss corners $nominal gds2]}]]
+}
+
+# ripple_text CFG FS CAP CM SS RM CL -- what the ripple model predicts for this design at the
+# offset ::wuchop::ripple::design_vos: regime and peak-to-peak with Rm as sized and with Rm x 4
+# (the specification's planted fault).
+proc ::wuchop::size::ripple_text {cfg fs cap cm ss rm cl} {
+    set vos $::wuchop::ripple::design_vos
+    set p [ripple_params $cfg $fs $cap $cm $ss $rm $cl]
+    dict set p vos $vos
     set a [::wuchop::ripple::report $p]
     dict set p rm [expr {4 * [dict get $rm r]}]
     set b [::wuchop::ripple::report $p]
-    return [format "   ripple at Vos = 1 mV: %s, %.2f mV pp (step %.3f mV); with Rm x 4: %.2f mV pp (%+.0f %%, step %.2f mV)\n" \
-        [dict get $a regime] [expr {[dict get $a exact] * 1e3}] [expr {abs([dict get $a step]) * 1e3}] \
+    return [format "   ripple at Vos = %g mV: %s, %.2f mV pp (step %.3f mV); with Rm x 4: %.2f mV pp (%+.0f %%, step %.2f mV)\n" \
+        [expr {$vos * 1e3}] [dict get $a regime] [expr {[dict get $a exact] * 1e3}] [expr {abs([dict get $a step]) * 1e3}] \
         [expr {[dict get $b exact] * 1e3}] [expr {100 * ([dict get $b exact] / [dict get $a exact] - 1)}] [expr {abs([dict get $b step]) * 1e3}]]
 }
 
@@ -1048,7 +1062,7 @@ proc ::wuchop::cli::size {opts} {
     set rep [dict get $r report]
     set budget [dict get $r parts facts idd]
     # the design's own currents must fit the budget with a bias that holds (every branch ~T): the
-    # unmet list may hold the bias's spread (issue 16's), never a design that is over by itself
+    # unmet list may hold the bias's spread over the corner pairs, never a design that is over by itself
     lassign [::wuchop::size::hot_factor $cfg] hf hot hrun ideal
     set own [expr {[::wuchop::size::total_idd [dict get $r parts]] * $ideal}]
     # the most current at the hottest corner: simulated when the loop ran, else the chain's hand
