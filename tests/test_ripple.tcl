@@ -204,6 +204,17 @@ test ripple-validity-names-the-second-stage {
     expect {[dict get [::wuchop::ripple::closed $p] valid] == 1} "valid with a 100x faster second stage"
 }
 
+# The waveform's shape (::wuchop::ripple::shape): with an ideal second stage the waveform is one
+# pole, so the fit gives tau'/Tcp itself and the closed forms' regime.
+test ripple-shape-of-a-one-pole-waveform {
+    foreach ratio {0.1 0.5 1 3 10} {
+        set p [dict merge $::rp_base [list cm [expr {$ratio * 2.5e-5 * 20e-6 / 101.0}]]]
+        lassign [::wuchop::ripple::shape $p] reg got rms
+        expect {abs($got / $ratio - 1) < 1e-3 && $rms < 1e-4} "tau/Tcp $ratio: the fit gives $got ($rms rms)"
+        expect {$reg eq [dict get [::wuchop::ripple::closed $p] regime]} "tau/Tcp $ratio: shape $reg is the closed forms' regime"
+    }
+}
+
 # --------------------------------------------------------------------------- agreement limits
 
 # Every comparison limit: at the limit passes, one least step past fails, on both sides.
@@ -274,6 +285,49 @@ test ripple-report-is-current {
     foreach tag {triangular rc-settling square step proto} {
         expect {[file exists [file join $::ROOT build test-ripple docs ripple-$tag.png]]} "plot $tag drawn"
         expect {[file exists [file join $::ROOT docs ripple-$tag.png]]} "plot $tag committed in docs/"
+    }
+}
+
+# The plots' titles say what the waveform shows: inside validity the regime; the prototype
+# (tau'/Tcp ~ 65 reads triangular, the second stage's lag makes it settle like an RC) is called
+# by its shape with the closed forms declared not valid; a waveform no one-pole fits is said so.
+test ripple-plot-titles-say-the-waveform {
+    set rows [dict create]
+    foreach sw {ratio proto} {
+        set cfgs [::wuchop::macro::case_cfgs [::wuchop::macro::case_dir] $sw]
+        foreach r [dict get $::rp_results $sw] { dict set rows [dict get $r name] [list [dict get $cfgs [dict get $r name]] $r] }
+    }
+    lassign [dict get $rows ratio-10] cfg r
+    set t [join [::wuchop::macro::title $cfg $r] \n]
+    expect {[string match "ratio-10: triangular ripple*" $t] && ![string match "*not valid*" $t]} "ratio-10: $t"
+    lassign [dict get $rows proto-408n] cfg r
+    expect {[dict get $r regime] eq "triangular" && ![dict get $r valid]} "proto-408n: the closed forms read triangular, not valid"
+    set t [join [::wuchop::macro::title $cfg $r] \n]
+    expect {[string match "proto-408n: rc-settling waveform*" $t]} "proto-408n is called by its shape: $t"
+    expect {[string match "*closed forms not valid*" $t]} "proto-408n's title says the closed forms do not hold: $t"
+    expect {![string match "proto-408n: triangular*" $t]} "proto-408n not called triangular: $t"
+    lassign [dict get $rows proto-650n] cfg r
+    set t [join [::wuchop::macro::title $cfg $r] \n]
+    expect {[string match "proto-650n: no one-pole shape*" $t]} "proto-650n (the step's overshoot): $t"
+}
+
+# The plots draw the exact model as a line and the simulation as markers, fewer than its
+# samples, with the simulated extremes among them.
+test ripple-plots-model-line-simulation-markers {
+    foreach tag {triangular rc-settling square step proto} {
+        set d [file join $::ROOT build test-ripple ripple plots plot-$tag]
+        set gp [::wuchop::util::read_file [file join $d ripple-$tag.gp]]
+        expect {[regexp "\"ripple-$tag.data\" using 2:4 with lines" $gp]} "$tag: the model (column 4) as a line"
+        expect {[regexp "\"ripple-$tag.markers\" using 1:2 with points" $gp]} "$tag: the simulation as points"
+        set data [lmap l [split [string trim [::wuchop::util::read_file [file join $d ripple-$tag.data]]] \n] {
+            expr {[string is double -strict [lindex $l 2]] ? [lindex $l 2] : [continue]}
+        }]
+        set marks [lmap l [split [string trim [::wuchop::util::read_file [file join $d ripple-$tag.markers]]] \n] { lindex $l 1 }]
+        set m $::wuchop::macro::markers
+        expect {[llength $marks] > $m && [llength $marks] <= $m + 5 && [llength $data] > 10 * [llength $marks]} \
+            "$tag: [llength $marks] markers of [llength $data] samples"
+        expect {[tcl::mathfunc::max {*}$marks] == [tcl::mathfunc::max {*}$data] && [tcl::mathfunc::min {*}$marks] == [tcl::mathfunc::min {*}$data]} \
+            "$tag: the simulated extremes are marked"
     }
 }
 

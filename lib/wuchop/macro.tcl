@@ -1,24 +1,27 @@
-# wuchop::macro -- the linear macromodel benches that prove the ripple model (brief,
-# acceptance a): a fully differential CCIA of ideal VCCS, R and C with ideal-switch choppers
-# (a bench, not a block), written from a macromodel configuration (kind macro, schema in
-# lib/wuchop/schema.tcl), run by ngspice in transient until the ripple repeats, and the three
-# sweeps of the brief (plus the paper's prototype, outside the closed forms' validity).
+# wuchop::macro -- the linear macromodel benches that prove the ripple model (the
+# specification's acceptance a): a fully differential CCIA of ideal VCCS, R and C with
+# ideal-switch choppers (a bench, not a block), written from a macromodel configuration (kind
+# macro, schema in lib/wuchop/schema.tcl), run by ngspice in transient until the ripple
+# repeats, and the specification's three sweeps (plus the paper's prototype, outside the closed
+# forms' validity).
 #
 # Files:  tests/cases/ripple/<sweep>/<point>.cfg   the configuration of each point
 #         tests/cases/ripple/<sweep>/<point>.spice the deck wuchop writes from it (rerun by hand:
 #                                                  ngspice -b <point>.spice)
 #         build/<job>/ripple/<sweep>/<point>/       the run folder (deck, log)
-#         docs/ripple.md, docs/ripple-*.png         the sweep tables and the plots
+#         docs/ripple.md, docs/ripple-*.png         the sweep tables and the plots (ngspice
+#                                                  writes the data, gnuplot draws them)
 namespace eval ::wuchop::macro {
     # Ideal elements of the bench: switch on/off resistance (ohm), clock edge as a share of the
     # half period, the DC path of the floating input nodes (ohm; time constant ~1e4 s, far
     # beyond any run) and of the current-driven chopper nodes.
     variable bench {ron 1 roff 1e14 edge 1e-4 rbias 1e15}
-    # Agreement limits (issue 5): a closed form within 5 % inside its regime and validity; the
-    # exact periodic steady state within 2 % everywhere; the last two periods within 0.1 %.
+    # Agreement limits: a closed form within 5 % inside its regime and validity (the
+    # specification's acceptance a); the exact periodic steady state within 2 % everywhere; the
+    # last two periods within 0.1 %.
     variable tol {closed 0.05 exact 0.02 settle 0.001}
-    # Shared values of the macromodel points (SI). CL = 4.5 pF (brief), Vos 8 mV (brief),
-    # Cin/Cfb = 100 (ecg-lead), Ro1 = Ro2 = 10 Mohm (loop gain > 60 dB everywhere).
+    # Shared values of the macromodel points (SI). CL = 4.5 pF and Vos 8 mV (the specification's
+    # acceptance a), Cin/Cfb = 100 (ecg-lead), Ro1 = Ro2 = 10 Mohm (loop gain > 60 dB everywhere).
     variable base {cin 10e-12 cfb 100e-15 cp 0 cl 4.5e-12 vos 8e-3 ro1 10e6 ro2 10e6}
     # The sweeps: name -> {title base-overrides varied-key values point-names}.
     #  cm:    Cm 50 -> 12.5 pF at gm1 84.17 uS, fchop 20 kHz: tau/Tcp = 2.4, 1.2, 0.6 crosses the
@@ -52,6 +55,9 @@ namespace eval ::wuchop::macro {
     # Points per chop period in every transient; periods: enough for the slowest mode to fall
     # below 1e-5 (ln 1e5 = 11.5 time constants tau'), at least 8.
     variable points 2000
+    # Markers of the simulated ripple in a plot (over two periods): few enough that the model's
+    # line shows between them.
+    variable markers 80
 }
 
 # params CFG -- the ripple model's parameter dict of a macromodel configuration.
@@ -109,10 +115,11 @@ proc ::wuchop::macro::cfg_text {name p {title ""}} {
     return $t
 }
 
-# deck CFG ?EXTRA? -- the ngspice deck of macromodel configuration CFG (a dict as read). EXTRA
-# is added before .control (the plot deck adds the model waveform there) and PLOT, when set,
-# is the gnuplot file the control script writes.
-proc ::wuchop::macro::deck {cfg {extra ""} {plot ""} {title ""}} {
+# deck CFG ?EXTRA? ?DATA? -- the ngspice deck of macromodel configuration CFG (a dict as read).
+# EXTRA is added before .control (the plot deck adds the model waveform there) and DATA, when
+# set, is the data file the control script writes for the plot (`plot`); its columns: time (s),
+# time into the last two periods (us), simulated and model output (mV).
+proc ::wuchop::macro::deck {cfg {extra ""} {data ""}} {
     variable bench
     set p [params $cfg]
     dict with p {}
@@ -187,13 +194,12 @@ echo @R pp_last \$&pp1
 echo @R pp_prev \$&pp0
 echo @R periods $np
 "
-    if {$plot ne ""} {
-        append d "set gnuplot_terminal=png/quit
-let t_us = (time - [n6 $t1]) * 1e6
-setscale t_us
+    if {$data ne ""} {
+        append d "let t_us = (time - [n6 $t1]) * 1e6
 let simulated_mV = od * 1e3
 let model_mV = v(vmodel) * 1e3
-gnuplot $plot simulated_mV model_mV xlabel 'time in the last two chop periods (us)' ylabel 'differential output (mV)' title '[expr {$title eq "" ? $name : $title}]'
+set wr_singlescale
+wrdata $data t_us simulated_mV model_mV
 "
     }
     append d "echo @R done 1\nquit\n.endc\n.end\n"
@@ -523,32 +529,123 @@ proc ::wuchop::cli::ripple-sweeps {opts} {
     puts "ripple-sweeps: every check passed"
 }
 
-# plots CFGS RESULTS DIR DOCS NJ -- one picture per regime (the first valid point of each,
-# from the cm and ratio sweeps) and one of the largest step: ngspice's `gnuplot` draws the
-# simulated ripple beside the exact model's waveform. Writes DOCS/ripple-<regime>.png.
+# plots CFGS RESULTS DIR DOCS NJ -- one picture per regime (a valid point well inside each,
+# from the cm and ratio sweeps), one of the largest step and one of the paper's prototype:
+# ngspice writes the simulated ripple and the exact model's waveform over the last two periods
+# (`deck` with a data file), gnuplot draws the model as a line and the simulation as markers
+# (`plot`). Writes DOCS/ripple-<tag>.png.
 proc ::wuchop::macro::plots {all results dir docs nj} {
     file mkdir $docs
-    set want {triangular {ratio ratio-10} rc-settling {cm cm-25p} square {ratio ratio-01} step {gm2 gm2-408n}
+    set want {triangular {ratio ratio-10} rc-settling {cm cm-12p5} square {ratio ratio-01} step {gm2 gm2-408n}
         proto {proto proto-408n}}
     set decks [dict create]
+    set rows [dict create]
     dict for {tag sp} $want {
         lassign $sp sw name
         if {![dict exists $all $sw]} continue
         set cfg [dict get [dict get $all $sw] $name]
-        # a name relative to the deck's own folder (ngspice runs there): ngspice lowercases the
-        # file name its gnuplot command is given, so a path with capitals would go astray
-        set png ripple-$tag
         foreach r [dict get $results $sw] { if {[dict get $r name] eq $name} break }
-        set title [format "%s (%s): ngspice %.4g mV pp, exact %.4g, closed %.4g%s" $name [dict get $r regime] \
-            [expr {1e3 * [dict get $r ngspice]}] [expr {1e3 * [dict get $r exact]}] [expr {1e3 * [dict get $r closed]}] \
-            [expr {[dict get $r valid] ? "" : " (not valid)"}]]
-        dict set decks plot-$tag [deck $cfg [model_pwl $cfg] $png $title]
+        dict set rows $tag [list $cfg $r]
+        # a lower-case name relative to the deck's own folder (ngspice runs there and lowercases
+        # the file names its output commands are given)
+        dict set decks plot-$tag [deck $cfg [model_pwl $cfg] ripple-$tag.data]
     }
     run $decks [file join $dir plots] $nj
-    dict for {n -} $decks {
-        set tag [string range $n 5 end]
-        set f [file join $dir plots $n ripple-$tag.png]
-        if {![file exists $f]} { ::wuchop::util::die "$f: ngspice's gnuplot wrote no picture (is gnuplot installed? see README, set-up)" }
-        file copy -force $f [file join $docs ripple-$tag.png]
+    dict for {tag cr} $rows {
+        lassign $cr cfg r
+        set d [file join $dir plots plot-$tag]
+        set png [plot $d ripple-$tag [title $cfg $r] [expr {1e6 / [dict get $cfg fchop]}]]
+        file copy -force $png [file join $docs ripple-$tag.png]
     }
+}
+
+# title CFG ROW -- the plot's title lines: the regime the waveform shows and the three figures.
+# Inside validity the closed forms' regime is the waveform's (the regime's form is within
+# esttol of the exact model); outside it the closed forms' regime (read from tau'/Tcp) says
+# nothing about the waveform, so the title gives the shape the exact model's waveform shows
+# (::wuchop::ripple::shape) and why the closed forms do not hold.
+proc ::wuchop::macro::title {cfg r} {
+    set p [params $cfg]
+    set taup [expr {[dict get $r ratio] * (1 + [dict get $r k])}]
+    set tcp [expr {0.5 / [dict get $p fchop]}]
+    set mv {v {format %.4g [expr {1e3 * $v}]}}
+    if {[dict get $r valid]} {
+        set l1 [format "%s: %s ripple (tau'/Tcp = %.3g)" [dict get $r name] [dict get $r regime] $taup]
+        if {[dict get $r stepflag]} {
+            append l1 [format " with the Rm step (eq. 13: %s mV)" [apply $mv [dict get $r step]]]
+        }
+        set lines [list $l1]
+    } else {
+        lassign [::wuchop::ripple::shape $p] reg ratio rms
+        if {$reg eq "none"} {
+            set l1 "[dict get $r name]: no one-pole shape (its best fit is [format %.1f [expr {100 * $rms}]] % rms off)"
+        } else {
+            set l1 [format "%s: %s waveform (a one-pole fit: tau/Tcp = %.2f, %.1f %% rms)" [dict get $r name] $reg $ratio [expr {100 * $rms}]]
+        }
+        set lines [list $l1 [format "closed forms not valid: the second stage lags CL'/gm2 = %.3g us against Tcp = %.3g us\
+            (tau'/Tcp = %.3g would read %s)" [expr {1e6 * [dict get $r tau2]}] [expr {1e6 * $tcp}] $taup [dict get $r regime]]]
+    }
+    lappend lines "ngspice [apply $mv [dict get $r ngspice]] mV pp, exact model [apply $mv [dict get $r exact]] mV pp,\
+        closed form [apply $mv [dict get $r closed]] mV pp[expr {[dict get $r valid] ? "" : " (not valid)"}]"
+    return $lines
+}
+
+# plot DIR NAME TITLE PERIOD -- DIR/NAME.png drawn by gnuplot from DIR/NAME.data (`deck`): the
+# exact model as a line (every point), the simulation as markers (the sample nearest each of
+# `markers` even times, so that the line under them shows, and the samples at the simulated
+# extremes of each period, where the peak-to-peak is read); TITLE a list of lines; PERIOD the
+# chop period in us. Returns the picture's path.
+proc ::wuchop::macro::plot {dir name title per} {
+    variable markers
+    set data [file join $dir $name.data]
+    if {![file exists $data]} { ::wuchop::util::die "$data: ngspice wrote no plot data (see [file join $dir ngspice.log])" }
+    set ts {}; set sim {}
+    foreach line [split [string trim [::wuchop::util::read_file $data]] \n] {
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 1]]} continue
+        lappend ts [lindex $line 1]; lappend sim [lindex $line 2]
+    }
+    if {[llength $ts] < 2 * $markers} { ::wuchop::util::die "$data: [llength $ts] samples; expected at least [expr {2 * $markers}]" }
+    set keep {}; set i 0
+    for {set k 0} {$k <= $markers} {incr k} {
+        set t [expr {2.0 * $per * $k / $markers}]
+        while {$i < [llength $ts] - 1 && abs([lindex $ts $i+1] - $t) <= abs([lindex $ts $i] - $t)} { incr i }
+        lappend keep $i
+    }
+    foreach half {0 1} {
+        set lo ""; set hi ""
+        for {set i 0} {$i < [llength $ts]} {incr i} {
+            if {[lindex $ts $i] < $half * $per || [lindex $ts $i] > ($half + 1) * $per} continue
+            if {$lo eq "" || [lindex $sim $i] < [lindex $sim $lo]} { set lo $i }
+            if {$hi eq "" || [lindex $sim $i] > [lindex $sim $hi]} { set hi $i }
+        }
+        lappend keep $lo $hi
+    }
+    set pts ""
+    foreach i [lsort -integer -unique $keep] { append pts "[lindex $ts $i] [lindex $sim $i]\n" }
+    ::wuchop::util::write_atomic [file join $dir $name.markers] $pts
+    set gp "set terminal pngcairo size 960,600 font 'DejaVu Sans,11' noenhanced
+set output [gpstr $name.png]
+set title \"[join [lmap l $title {string range [gpstr $l] 1 end-1}] {\n}]\"
+set xlabel 'time over the last two chop periods (us)'
+set ylabel 'differential output (mV)'
+set xrange \[0:[n6 [expr {2 * $per}]]\]
+set grid
+set key outside bottom center horizontal spacing 1.3
+set bmargin 6
+plot [gpstr $name.data] using 2:4 with lines lw 2 lc rgb '#1f5fbf' title 'exact model (periodic steady state)', \\
+     [gpstr $name.markers] using 1:2 with points pt 6 ps 1.2 lw 1.5 lc rgb '#d02020' title 'ngspice transient: samples and peaks'
+"
+    ::wuchop::util::write_atomic [file join $dir $name.gp] $gp
+    file delete -force [file join $dir $name.png]
+    set rc [::wuchop::util::exec_tool $dir $name.gnuplot.log gnuplot $name.gp]
+    set png [file join $dir $name.png]
+    if {$rc || ![file exists $png]} {
+        ::wuchop::util::die "$png: gnuplot drew no picture (exit $rc; see [file join $dir $name.gnuplot.log]; is gnuplot installed? make setup)"
+    }
+    return $png
+}
+
+# gpstr TEXT -- TEXT as a gnuplot double-quoted string (backslash and quote escaped).
+proc ::wuchop::macro::gpstr {text} {
+    return "\"[string map {\\ \\\\ \" \\\"} $text]\""
 }

@@ -68,6 +68,7 @@ namespace eval ::wuchop::ripple {
     variable esttol  0.04     ;# validity: estimated closed-form error (form + lag + gain) at most 4 %
     variable steptol 0.05     ;# step flag: |step| above 5 % of the closed ripple
     variable samples 2000     ;# samples of one half period in the exact model's extremum search
+    variable shapetol 0.03    ;# waveform shape: a one-pole fit within 3 % rms of the half swing
     # Options of `wuchop ripple`: name -> {unit required meaning}
     variable options {
         gm1   {S   1 "first-stage transconductance (one input device)"}
@@ -435,6 +436,57 @@ proc ::wuchop::ripple::waveform {p n} {
     set out $w
     foreach {t y} [lrange $w 2 end] { lappend out [expr {$tcp + $t}] [expr {-$y}] }
     return $out
+}
+
+# shape P -- {regime ratio rms}: the regime the exact model's waveform shows, read from its
+# shape (the closed forms' regime is read from tau'/Tcp, which the second stage's lag and the
+# step can hide: the paper's prototype at 20 kHz has tau'/Tcp ~ 65 and settles like an RC).
+# The half period from just after a chop event, scaled so that it runs from -1 to +1, is fitted
+# (least squares on `samples`/10 points, over log(Tcp/tau)) by the one-pole settling
+#   f(t) = -1 + 2 (1 - exp(-t/tau)) / (1 - exp(-Tcp/tau))
+# (a ramp as tau/Tcp -> Inf, a square as -> 0); ratio = tau/Tcp of the fit and rms its rms
+# misfit. regime is that ratio's (`regime`) when rms <= shapetol, else "none" (no one-pole
+# shape: a step or the lag's overshoot dominates). For the ideal second stage the waveform is
+# one-pole: ratio = tau'/Tcp, rms 0.
+proc ::wuchop::ripple::shape {p} {
+    variable samples
+    variable shapetol
+    set s [pss $p]
+    set n [expr {$samples / 10}]
+    set w [half $s $n]
+    set y0 [lindex $w 1]; set yT [lindex $w end]
+    set ts {}; set ys {}
+    foreach {t y} $w {
+        lappend ts [expr {$t / [dict get $s tcp]}]
+        lappend ys [expr {($y - ($y0 + $yT) / 2.0) / (($yT - $y0) / 2.0)}]
+    }
+    # misfit at x = Tcp/tau (log-spaced search, then golden section on log x)
+    set fit {{lx} {
+        upvar ts ts ys ys
+        set x [expr {exp($lx)}]
+        set e 0.0
+        foreach t $ts y $ys {
+            set f [expr {$x < 1e-6 ? 2 * $t - 1 : -1 + 2 * (1 - exp(-$x * $t)) / (1 - exp(-$x))}]
+            set e [expr {$e + ($y - $f) ** 2}]
+        }
+        return [expr {sqrt($e / [llength $ts])}]
+    }}
+    set best Inf; set bl 0
+    for {set lx -7.0} {$lx <= 7.0} {set lx [expr {$lx + 0.25}]} {
+        set e [apply $fit $lx]
+        if {$e < $best} { set best $e; set bl $lx }
+    }
+    set a [expr {$bl - 0.25}]; set b [expr {$bl + 0.25}]
+    set g [expr {(sqrt(5.0) - 1) / 2}]
+    for {set it 0} {$it < 40} {incr it} {
+        set c [expr {$b - $g * ($b - $a)}]
+        set d [expr {$a + $g * ($b - $a)}]
+        if {[apply $fit $c] < [apply $fit $d]} { set b $d } else { set a $c }
+    }
+    set lx [expr {($a + $b) / 2}]
+    set rms [apply $fit $lx]
+    set ratio [expr {exp(-$lx)}]
+    return [list [expr {$rms <= $shapetol ? [regime $ratio] : "none"}] $ratio $rms]
 }
 
 # ---------------------------------------------------------------------------- report
