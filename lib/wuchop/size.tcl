@@ -583,6 +583,11 @@ proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
     dict set d sized.ota1_idd_max [expr {1.1 * $i1}]
     dict set d sized.cin [dict get $cap cin]
     dict set d sized.cfb [dict get $cap cfb]
+    # what the ripple model is fed (step 6's prediction), for `wuchop ripple -run JOB`
+    set rp [ripple_params $cfg $fs $cap $cm $ss $rmv [dict get $facts cl]]
+    dict for {k key} $::wuchop::ripple::design_keys {
+        if {[string match ripple.* $key]} { dict set d $key [dict get $rp $k] }
+    }
     return $d
 }
 
@@ -768,22 +773,30 @@ proc ::wuchop::size::report {cfg tabs parts} {
     return $t
 }
 
-# ripple_text CFG FS CAP CM SS RM -- what the ripple model predicts for this design at a 1 mV
-# offset: regime and peak-to-peak with Rm as sized and with Rm x 4 (the specification's planted
-# fault).
-proc ::wuchop::size::ripple_text {cfg fs cap cm ss rm cl} {
+# ripple_params CFG FS CAP CM SS RM CL -- the ripple model's parameters of this design at tt,
+# without the offset (lib/wuchop/ripple.tcl): the report's prediction and the design's ripple.*
+# keys are both made from it.
+proc ::wuchop::size::ripple_params {cfg fs cap cm ss rm cl} {
     variable nominal
-    set gm2 [dict get $ss corners $nominal gm2]
-    set p [dict create gm1 [dict get $fs gm1] gm2 $gm2 cm [dict get $cm cm] rm [dict get $rm r] \
-        cin [dict get $cap cin] cfb [dict get $cap cfb] cp [dict get $fs cp] cl $cl \
-        fchop [dict get $cfg fchop] vos 1e-3 \
+    return [dict create gm1 [dict get $fs gm1] gm2 [dict get $ss corners $nominal gm2] cm [dict get $cm cm] \
+        rm [dict get $rm r] cin [dict get $cap cin] cfb [dict get $cap cfb] cp [dict get $fs cp] cl $cl \
+        fchop [dict get $cfg fchop] \
         ro1 [expr {1.0 / ([dict get $fs corners $nominal gds1] + [dict get $fs corners $nominal gds3])}] \
         ro2 [expr {1.0 / [dict get $ss corners $nominal gds2]}]]
+}
+
+# ripple_text CFG FS CAP CM SS RM CL -- what the ripple model predicts for this design at the
+# offset ::wuchop::ripple::design_vos: regime and peak-to-peak with Rm as sized and with Rm x 4
+# (the specification's planted fault).
+proc ::wuchop::size::ripple_text {cfg fs cap cm ss rm cl} {
+    set vos $::wuchop::ripple::design_vos
+    set p [ripple_params $cfg $fs $cap $cm $ss $rm $cl]
+    dict set p vos $vos
     set a [::wuchop::ripple::report $p]
     dict set p rm [expr {4 * [dict get $rm r]}]
     set b [::wuchop::ripple::report $p]
-    return [format "   ripple at Vos = 1 mV: %s, %.2f mV pp (step %.3f mV); with Rm x 4: %.2f mV pp (%+.0f %%, step %.2f mV)\n" \
-        [dict get $a regime] [expr {[dict get $a exact] * 1e3}] [expr {abs([dict get $a step]) * 1e3}] \
+    return [format "   ripple at Vos = %g mV: %s, %.2f mV pp (step %.3f mV); with Rm x 4: %.2f mV pp (%+.0f %%, step %.2f mV)\n" \
+        [expr {$vos * 1e3}] [dict get $a regime] [expr {[dict get $a exact] * 1e3}] [expr {abs([dict get $a step]) * 1e3}] \
         [expr {[dict get $b exact] * 1e3}] [expr {100 * ([dict get $b exact] / [dict get $a exact] - 1)}] [expr {abs([dict get $b step]) * 1e3}]]
 }
 
@@ -1049,8 +1062,7 @@ proc ::wuchop::cli::size {opts} {
     set rep [dict get $r report]
     set budget [dict get $r parts facts idd]
     # the design's own currents must fit the budget with a bias that holds (every branch ~T): the
-    # unmet list may hold the bias's spread (R1's corner and TC), never a design that is over by
-    # itself
+    # unmet list may hold the bias's spread over the corner pairs, never a design that is over by itself
     lassign [::wuchop::size::hot_factor $cfg] hf hot hrun ideal
     set own [expr {[::wuchop::size::total_idd [dict get $r parts]] * $ideal}]
     # the most current at the hottest corner: simulated when the loop ran, else the chain's hand
