@@ -5,7 +5,7 @@
 #   tcllib     sha256 (result fingerprints in `wuchop spec`)
 #   gawk       the kit's model sections are expanded with awk
 #   make       the flow's interface
-#   gnuplot-nox  ngspice's `gnuplot` command draws the ripple plots
+#   gnuplot-nox  draws the ripple plots from the data ngspice writes
 # The EDA tools (ngspice, xschem, magic, netgen; klayout for `make png`) and the kit
 # ($PDK_ROOT/sky130A) come with the machine kind; they are checked, not installed.
 set -euo pipefail

@@ -24,7 +24,7 @@ sign-off, the hand-over views, the CCIA's planted faults, neural-lfp, the next b
 
 The `chip` machine kind already has every EDA tool and the kit. wuchop needs `tclsh` 8.6 with
 tcllib, ngspice, xschem, magic, netgen, awk, `$PDK_ROOT/sky130A`, and for the ripple plots Debian's
-`gnuplot-nox` (ngspice's `gnuplot` command calls it); `make png` also needs KLayout's Python.
+`gnuplot-nox` (wuchop runs it on the data ngspice writes); `make png` also needs KLayout's Python.
 `tools/setup.sh` installs the Debian packages (tcl, tcllib, gawk, make, gnuplot-nox) with apt-get
 when they are missing, then checks the EDA tools and the kit and names whatever is missing (a
 missing kit is `nokit: sky130A`). On a fresh machine:
@@ -298,7 +298,8 @@ its PTAT bias, and the capacitors the CCIA will need. Its inputs:
 - the gm/ID tables of the run (below), or a folder of them (`-tables DIR`).
 
 It writes `build/<run>/size/design.cfg` (every device's W, L and fingers, every resistor and
-capacitor, and the figures the core's table holds: `sized.gm1`, `sized.gm2`...) in the
+capacitor, the figures the core's table holds: `sized.gm1`, `sized.gm2`..., and the values the
+ripple model is fed: `ripple.gm1` ... `ripple.ro2`) in the
 configuration's own syntax, checked against its schema when read back, and `report.txt`, the
 hand-analysis chain with its numbers. Every later step reads the configuration merged with this
 design; a configuration changed since the sizing makes the design stale, and every step refuses
@@ -610,7 +611,14 @@ tclsh bin/wuchop ripple -gm1 84.17u -cm 50p -cin 10p -cfb 100f -fchop 20k -vos 8
                         -gm2 40u -cl 4.5p -ro1 10Meg -ro2 10Meg        # or: -config MACRO.cfg
 ```
 
-It prints one `key value` line each, in SI units:
+Or on a sized design: `tclsh bin/wuchop ripple -config configs/ecg-lead.cfg -run JOB ?-vos 1m?` (or
+`-run JOB` alone) reads `build/JOB/size/design.cfg`: the `ripple.*` values the sizer fed the model
+at tt, Cin and Cfb, and fchop. The default offset is the sizing report's 1 mV; without a sized
+design the step says to run `make size`. `wuchop help` (`-h`, `--help`) prints every step's
+options.
+
+It prints the inputs, then the figures, one `key value unit` line each (SI; `-` for a ratio,
+word or flag):
 - `tau` is (Cm/gm1)(1 + (Cin + Cp)/Cfb) (eq. (5)), `tcp` is 1/(2 fchop) (eq. (6)), and `ratio` is tau/tcp.
 - `regime` is triangular, rc-settling or square.
 - `tri`, `rc`, `sq` and `step` are eqs. (8), (10), (11) and (13) as the paper writes them.
@@ -694,8 +702,10 @@ Regimes on tau'/Tcp: triangular >= 1.66, square <= 0.237 (a form within 3.0 % of
 Worst error inside validity: triangular 3.82 %; rc-settling 1.00 %; square 2.08 %; exact 0.01 %
 <!-- ripple:end -->
 
-The plots compare the simulated ripple with the exact model over the last two periods; each
-title gives the three figures.
+The plots compare the simulated ripple with the exact model over the last two periods: the model
+is a line, the simulation markers (with its extremes). Each title gives the regime the waveform
+shows and the three figures; outside validity (the prototype) it gives the waveform's fitted
+shape and why the closed forms fail.
 
 ![triangular](docs/ripple-triangular.png) ![rc-settling](docs/ripple-rc-settling.png)
 ![square](docs/ripple-square.png) ![step](docs/ripple-step.png)
@@ -718,6 +728,9 @@ Routing uses li, m1, m2 and m3. The pins are m2 ports, in the order vdd vss inp 
 one dict in `mag/ota1.tcl`, a comment per value.
 
 ![ota1 layout](docs/ota1-layout.png)
+
+The picture (`make png`) names every net beside the cell, each device on its fingers (found by
+extracting the GDS and matching the sized device list), and each device's fingers x W/L.
 
 ## Planted faults
 
