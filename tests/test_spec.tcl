@@ -638,6 +638,33 @@ test spec-cli-exit-at-and-past-the-limit {
     expect {$rc == 1 && [string match "*not a finite number*" $out]} "NaN fails though listed (got $rc: $out)"
 }
 
+# Once a release is cut, an unmet entry fails the spec step unless it is a row out of reach whose
+# best figure is the run's.
+test spec-cli-after-a-release {
+    set dir [::wuchop::util::run_dir test-spec-cli]
+    set rp [::wuchop::sim::result_path $dir ota1 tt]
+    set res [::wuchop::sim::read_result $rp]
+    set spec $dir/spec/ota1.tcl
+    set max [dict get [::wuchop::spec::load $spec] rows supply_current max]
+    set past [::wuchop::spec::next_after $max 1]
+    dict set res figures supply_current $past
+    ::wuchop::sim::write_result [file dirname $rp] tt $res
+    ::wuchop::util::write_atomic $dir/plain.txt "ota1/supply_current planted\n"
+    ::wuchop::util::write_atomic $dir/release.txt "commit $::sp_head\n"
+    set a [list -run test-spec-cli -spec $spec -release $dir/release.txt]
+    lassign [sh bin/wuchop spec {*}$a -unmet $dir/plain.txt] rc out
+    expect {$rc == 1 && [string match "*released (release.txt): a miss fails from the first release on: ota1/supply_current*" $out]} "released: a plain entry fails (got $rc: $out)"
+    lassign [sh bin/wuchop spec -run test-spec-cli -spec $spec -unmet $dir/plain.txt -release $dir/none.txt] rc out
+    expect {$rc == 0} "no release cut: the same entry is unmet (got $rc)"
+    set h $::sp_head
+    ::wuchop::util::write_atomic $dir/reach.txt "ota1/supply_current analysis: planted\n  attempt $h a\n  attempt $h b\n  attempt $h c\n  best [::wuchop::spec::fmtv $past] uA\n"
+    lassign [sh bin/wuchop spec {*}$a -unmet $dir/reach.txt] rc out
+    expect {$rc == 0 && [regexp -line {^supply_current +tt .* unmet$} $out]} "released: a row out of reach with the run's best stands (got $rc: $out)"
+    ::wuchop::util::write_atomic $dir/reach.txt "ota1/supply_current analysis: planted\n  attempt $h a\n  attempt $h b\n  attempt $h c\n  best [::wuchop::spec::fmtv [expr {$past * 1.1}]] uA\n"
+    lassign [sh bin/wuchop spec {*}$a -unmet $dir/reach.txt] rc out
+    expect {$rc == 1 && [string match "*best * is not the last run's*" $out]} "a best figure not the run's fails (got $rc: $out)"
+}
+
 # A result made from another configuration is stale: missing, not a pass.
 test spec-cli-stale-config-is-missing {
     set dir [::wuchop::util::run_dir test-spec-cli]

@@ -322,7 +322,7 @@ proc ::wuchop::spec::unmet {path tables} {
                         lappend errs "$path:$n: '$line': expected `attempt COMMIT what was tried` (a commit of this repository)"
                     } elseif {![commit_exists $c]} {
                         lappend errs "$path:$n: attempt $c: no such commit in this repository; an attempt is recorded in git"
-                    } else { dict with u $last { lappend attempts [list $c $what] } }
+                    } else { dict set u $last attempts [linsert [dict get $u $last attempts] end [list $c $what]] }
                 }
                 best {
                     if {[llength $rest] != 2 || ![finite [lindex $rest 0]]} {
@@ -822,8 +822,9 @@ proc ::wuchop::spec::best_errors {unmet lines} {
     return $errs
 }
 
-# released ?PATH? -- has a release been cut (spec/release.txt, written by `wuchop release`)?
-# From then on every unmet entry but a row out of reach fails the spec step.
+# release_file OPTS -- the file that says a release was cut (-release, else spec/release.txt,
+# written by `wuchop release`): while it exists every unmet entry but a row out of reach fails
+# the spec step.
 proc ::wuchop::spec::release_file {opts} {
     if {[dict exists $opts -release]} { return [dict get $opts -release] }
     return [file join [::wuchop::util::root] spec release.txt]
