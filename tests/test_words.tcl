@@ -2,14 +2,13 @@
 # README, guide) speaks of the specification, never of another name for it; cites the reference
 # documents by title and section, never by file name or number; names no issue (history lives in
 # git log); and names no process or kit that is not on this machine (a wrong kit is `nokit`).
-# This file holds the patterns, so it is the one file not scanned.
+# This file puts its patterns together from pieces, so that it is scanned too and names none.
 
 # wd_files -- the tracked text files, relative to the top folder (pictures left out).
 proc wd_files {} {
     set out {}
     foreach f [split [string trim [exec git -C $::ROOT ls-files]] \n] {
         if {[file extension $f] in {.png .gds .jpg}} continue
-        if {$f eq "tests/test_words.tcl"} continue
         lappend out $f
     }
     return $out
@@ -40,7 +39,7 @@ proc wd_reference_files {} {
 }
 
 test words-the-specification-not-another-name {
-    set hits [wd_hits {\mbrief(s|ed|ing)?\M}]
+    set hits [wd_hits "\\m[string cat b rief](s|ed|ing)?\\M"]
     expect {![llength $hits]} "no file speaks of a [string cat b rief]: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
 }
 
@@ -48,7 +47,8 @@ test words-documents-cited-by-title {
     set names [wd_reference_files]
     expect {[llength $names] >= 3} "the index names the reference files ($names)"
     # the documents' file names, and the older numbered names and notes files
-    set re "([join [lmap n $names {string map {. \\.} $n}] |]|\\m\[0-9\]{3}_\[0-9a-f\]{6,}|FINDINGS|explore-core)"
+    # (the notes' names are put together here, so that this file itself names none of them)
+    set re "([join [lmap n $names {string map {. \\.} $n}] |]|\\m\[0-9\]{3}_\[0-9a-f\]{6,}|[string cat FIND INGS]|[string cat explore - core])"
     set hits [wd_hits $re]
     expect {![llength $hits]} "no document cited by file name: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
 }
@@ -59,7 +59,9 @@ test words-no-issue-numbers {
 }
 
 test words-no-other-kit {
-    set hits [wd_hits {sky130[bB]|gf180|gpdk|freepdk|tsmc|ihp-?sg13|\mnangate}]
+    # kits and processes that are not installed, their names put together so that this file names none
+    set others [list "sky130\[bB\]" [string cat gf 180] [string cat gp dk] [string cat free pdk] [string cat ts mc] [string cat ihp "-?" sg13] "\\m[string cat nan gate]"]
+    set hits [wd_hits [join $others |]]
     expect {![llength $hits]} "no kit that is not on this machine: [llength $hits] lines\n[join [lrange $hits 0 20] \n]"
     set cases [glob -nocomplain -directory [file join $::ROOT tests cases] nokit*.cfg]
     expect {[llength $cases] >= 1} "a wrong-kit case named nokit exists ($cases)"
