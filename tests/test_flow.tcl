@@ -20,7 +20,7 @@ test flow-ecg-lead-every-gate {
     # unmet list names for the other tables (spec/unmet.txt: the core's rows at their pairs)
     set others 0
     dict for {k e} [::wuchop::size::unmet [sized_design]] {
-        if {[string match ecg-lead/* $k]} continue
+        if {[string match ecg-lead/* $k] || [dict get $e kind] ne "row"} continue
         set row [lindex [split $k /] 1]
         set tab [::wuchop::spec::named [lindex [split $k /] 0]]
         incr others [expr {[llength [dict get $e runs]] ? [llength [dict get $e runs]] : [llength [dict get $tab rows $row runs]]}]
@@ -62,13 +62,13 @@ test flow-every-row-measured {
     foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec core.tcl]] rows] {
         foreach run [dict get $r runs] {
             if {[::wuchop::spec::listed $u core/$name $run]} {
-                expect {[regexp -line "^$name +$run +-?\[0-9\].* unmet \\(worst of the TC readings .*$" $core]} "core row $name measured at $run, failing and listed unmet there"
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* unmet \\(worst of the TC readings\[: \].*$" $core]} "core row $name measured at $run, failing and listed unmet there"
             } elseif {[::wuchop::util::dget $r class binding] eq "stretch"} {
-                expect {[regexp -line "^$name +$run +-?\[0-9\].* (pass|miss) \\(worst of the TC readings .*$" $core]} "core stretch row $name measured at $run"
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* (pass|miss) \\(worst of the TC readings\[: \].*$" $core]} "core stretch row $name measured at $run"
             } else {
                 # an mc row: the worst of its TC readings, or of its samples (a per-sample figure)
                 set how [expr {$run eq "mc" ? "(worst of the TC readings|worst of \[0-9\]+ samples)" : "worst of the TC readings"}]
-                expect {[regexp -line "^$name +$run +-?\[0-9\].* pass \\($how .*$" $core]} "core row $name measured and passing at $run, at every TC reading ($how)"
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* pass \\($how\[: \].*$" $core]} "core row $name measured and passing at $run, at every TC reading ($how)"
             }
         }
     }

@@ -592,7 +592,7 @@ proc ::wuchop::spec::check {t results unmet {stale {}}} {
                     set of ""
                     if {[dict get $l samples] ne ""} {
                         set of "of [llength $vals] samples[expr {[dict size $rd] > 1 ? " ([join [dict keys $rd] {, }])" : ""}]"
-                    } elseif {[llength $vals] > 1} {
+                    } elseif {[dict exists $res readings]} {
                         set of "of the TC readings ([join [lmap {x f} $rd {string cat $x " " [fmtv [dict get $f figures $fig]]}] {, }])"
                     }
                     if {$of ne ""} { set note [join [concat [list "worst $of: at $at"] [expr {$note eq "" ? {} : [list $note]}]] "; "] }
