@@ -75,3 +75,18 @@ proc seed {job} {
     ::wuchop::design::seed $::sized_job $job
     return [::wuchop::design::sized [list -config [file join $::ROOT configs ecg-lead.cfg] -run $job]]
 }
+
+# reference_dir -- the folder of the reference documents (the specification and the papers, with
+# INDEX.md listing them by title): shared/reference/ beside the repository, looked for in the
+# repository's parent folders; an error where there is none (the tests that read the
+# specification's words need it).
+proc reference_dir {} {
+    set d [file dirname $::ROOT]
+    while 1 {
+        if {[file readable [file join $d shared reference INDEX.md]]} { return [file join $d shared reference] }
+        set up [file dirname $d]
+        if {$up eq $d} break
+        set d $up
+    }
+    error "no shared/reference/INDEX.md beside the repository or above it ($::ROOT): the reference documents are needed to hold the project against the specification's words"
+}

@@ -52,8 +52,7 @@ test spec-both-tables-load {
 # title in ../shared/reference/INDEX.md): each row's words stand there verbatim, and the figure,
 # side and class the registry holds are derived again here from those words alone.
 proc sp_spec_text {} {
-    set dir [file normalize [file join $::ROOT .. shared reference]]
-    if {![file readable $dir/INDEX.md]} { error "the reference documents are not beside the repository ($dir): the test holds the table against the specification's words" }
+    set dir [reference_dir]
     # the index's row whose title is the specification's names its file
     foreach line [split [::wuchop::util::read_file $dir/INDEX.md] \n] {
         if {[regexp {^\|\s*([^|]+?)\s*\|\s*([A-Za-z0-9_.-]+)\s*\|} $line -> title f] && [string match "$::wuchop::specification::title*" $title]} {

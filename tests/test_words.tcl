@@ -29,8 +29,7 @@ proc wd_hits {re} {
 
 # the reference documents' file names, read from the index beside them (the titles are cited)
 proc wd_reference_files {} {
-    set idx [file normalize [file join $::ROOT .. shared reference INDEX.md]]
-    if {![file readable $idx]} { error "the reference index is not beside the repository ($idx)" }
+    set idx [file join [reference_dir] INDEX.md]
     set names {}
     foreach line [split [::wuchop::util::read_file $idx] \n] {
         if {[regexp {^\|[^|]+\|\s*([A-Za-z0-9_.-]+\.txt)\s*\|} $line -> f]} { lappend names $f }
