@@ -520,12 +520,7 @@ proc ::wuchop::cli::ripple-sweeps {opts} {
     }
     if {[dict exists $opts -readme]} {
         set rm [dict get $opts -readme]
-        set text [::wuchop::util::read_file $rm]
-        set b "<!-- ripple:begin -->"; set e "<!-- ripple:end -->"
-        set i [string first $b $text]; set j [string first $e $text]
-        if {$i < 0 || $j < $i} { ::wuchop::util::die "$rm: no '$b' ... '$e' block to write the sweep tables into" }
-        set text "[string range $text 0 [expr {$i + [string length $b] - 1}]]\n$rep[string range $text $j end]"
-        ::wuchop::util::write_atomic $rm $text
+        ::wuchop::util::write_atomic $rm [::wuchop::readme::put [::wuchop::util::read_file $rm] ripple $rep $rm]
         puts "ripple-sweeps: tables written into $rm"
     }
     if {[llength $fails]} {

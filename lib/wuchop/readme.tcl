@@ -61,7 +61,7 @@ proc ::wuchop::readme::blocks {opts} {
     set out [dict create]
     dict for {name body} [sections [::wuchop::util::read_file $sp] $sp] { dict set out spec:$name $body }
     dict set out design [design_table $cfg]
-    set u [::wuchop::spec::unmet [file join [::wuchop::util::root] spec unmet.txt] [::wuchop::spec::chip_tables $cfg]]
+    set u [::wuchop::spec::unmet [::wuchop::spec::unmet_path] [::wuchop::spec::chip_tables $cfg]]
     dict set out unmet "```\n[::wuchop::spec::unmet_listing $u]```"
     return $out
 }

@@ -990,7 +990,7 @@ proc ::wuchop::size::gm1_temps {res} {
 proc ::wuchop::size::unmet {cfg} {
     set tables [dict create]
     foreach n [concat $::wuchop::spec::subblocks [list [dict get $cfg spec]]] { dict set tables $n [::wuchop::spec::named $n] }
-    return [::wuchop::spec::unmet [file join [::wuchop::util::root] spec unmet.txt] $tables]
+    return [::wuchop::spec::unmet [::wuchop::spec::unmet_path] $tables]
 }
 
 # close CFG CFGPATH JOBDIR TABS R -- the sizer's closing loop: simulate the sized core with its

@@ -407,6 +407,11 @@ proc ::wuchop::spec::out_of_reach {e} {
     return [expr {[dict get $e kind] eq "row" && [llength [dict get $e attempts]] >= 3 && [llength [dict get $e best]] == 2}]
 }
 
+# unmet_path ?OPTS? -- the unmet list a step reads: -unmet, else spec/unmet.txt.
+proc ::wuchop::spec::unmet_path {{opts {}}} {
+    return [::wuchop::util::dget $opts -unmet [file join [::wuchop::util::root] spec unmet.txt]]
+}
+
 # listed UNMET KEY RUN -- does the unmet list UNMET hold row KEY (TABLE/ROW) at RUN?
 proc ::wuchop::spec::listed {unmet key run} {
     if {![dict exists $unmet $key]} { return 0 }
@@ -751,7 +756,7 @@ proc ::wuchop::spec::config_errors {t cfg cfgpath} {
 # in this run, JOBDIR the run folder whose results/items/NAME.tcl a `result` gate reads.
 proc ::wuchop::spec::item_status {root jobdir key lines} {
     set it [dict get $::wuchop::specification::items $key]
-    set missing [lmap p [dict get $it built] {expr {[file exists [file join $root $p]] ? [continue] : $p}}]
+    set missing [::wuchop::specification::missing $root $key]
     if {[llength $missing]} { return [dict create built 0 pass 0 note "not built: no [join $missing {, }]"] }
     set held [dict get $it held]
     set bad {}
@@ -844,7 +849,7 @@ proc ::wuchop::spec::chip_tables {cfg} {
 # kind with counts; no run needed.
 proc ::wuchop::cli::unmet {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
-    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join [::wuchop::util::root] spec unmet.txt]}]
+    set up [::wuchop::spec::unmet_path $opts]
     set u [::wuchop::spec::unmet $up [::wuchop::spec::chip_tables $cfg]]
     puts "unmet list ($up):"
     puts -nonewline [::wuchop::spec::unmet_listing $u]
@@ -856,7 +861,7 @@ proc ::wuchop::cli::unmet {opts} {
 # release` runs the whole flow and its spec check first.
 proc ::wuchop::cli::release {opts} {
     set cfg [::wuchop::config::load [dict get $opts -config]]
-    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join [::wuchop::util::root] spec unmet.txt]}]
+    set up [::wuchop::spec::unmet_path $opts]
     set u [::wuchop::spec::unmet $up [::wuchop::spec::chip_tables $cfg]]
     set held [dict filter $u script {k e} {expr {![::wuchop::spec::out_of_reach $e]}}]
     if {[dict size $held]} {
@@ -885,7 +890,7 @@ proc ::wuchop::cli::spec {opts} {
     set cfg [::wuchop::design::sized $opts]
     set dir [file dirname [job $opts $cfg sim]]
     set root [::wuchop::util::root]
-    set up [expr {[dict exists $opts -unmet] ? [dict get $opts -unmet] : [file join $root spec unmet.txt]}]
+    set up [::wuchop::spec::unmet_path $opts]
     set tables [dict create]
     foreach p [::wuchop::spec::tables_of $opts $cfg] {
         set t [::wuchop::spec::resolve [::wuchop::spec::load $p] $cfg]

@@ -237,11 +237,11 @@ proc ::wuchop::specification::kind {key} {
     return row
 }
 
-# built ROOT KEY -- is item KEY built: does every path of its evidence exist under ROOT?
-proc ::wuchop::specification::built {root key} {
+# missing ROOT KEY -- the paths of item KEY's evidence that do not exist under ROOT.
+proc ::wuchop::specification::missing {root key} {
     variable items
-    foreach p [dict get $items $key built] {
-        if {![file exists [file join $root $p]]} { return 0 }
-    }
-    return 1
+    return [lmap p [dict get $items $key built] {expr {[file exists [file join $root $p]] ? [continue] : $p}}]
 }
+
+# built ROOT KEY -- is item KEY built: does every path of its evidence exist under ROOT?
+proc ::wuchop::specification::built {root key} { return [expr {![llength [missing $root $key]]}] }
