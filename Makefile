@@ -47,7 +47,7 @@ $(B)/gmid/%.tcl: $(CONFIG) lib/wuchop/gmid.tcl
 size: gmid
 	@$(MAKE) --no-print-directory $(DESIGN)
 
-$(DESIGN): $(CONFIG) $(GMID_FILES) $(wildcard lib/wuchop/*.tcl) $(wildcard spec/*.tcl)
+$(DESIGN): $(CONFIG) $(GMID_FILES) $(wildcard lib/wuchop/*.tcl) $(wildcard spec/*.tcl) $(wildcard cells/*/cell.tcl)
 	$(W) size $(A)
 
 sch: size

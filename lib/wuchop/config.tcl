@@ -47,6 +47,13 @@ proc ::wuchop::config::load {path {kind chip}} {
             lappend errs "$path: key $k: unknown key[expr {$near ne "" ? " (did you mean [join $near {, }]?)" : ""}]"
             continue
         }
+        if {[lindex [::wuchop::schema::rule $k $kind] 0] eq "cells"} {
+            if {![llength $words]} { lappend errs "$path: key $k: no value; expected [::wuchop::schema::expectation $k $kind]"; continue }
+            lassign [::wuchop::schema::check $k $words $kind] st val
+            if {$st eq "error"} { lappend errs "$path: key $k: $val; expected [::wuchop::schema::expectation $k $kind]"; continue }
+            dict set cfg $k $val
+            continue
+        }
         if {[llength $words] != 1} {
             lappend errs "$path: key $k: expected exactly one value, got [llength $words];\
                 expected [::wuchop::schema::expectation $k $kind]"

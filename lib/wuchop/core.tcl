@@ -1,23 +1,10 @@
-# wuchop::core -- the two-stage Miller core and its PTAT bias (cells core and ptat): the one
-# place that says what each is made of (device lists from the sized design), their pins, their
-# schematics (written by the generic cell writer, ::wuchop::xschem::cell_netlists) and the
-# benches `wuchop sim` and the sizer's closing loop run on them (lib/wuchop/corebench.tcl).
-#
-# core: fully differential, pfet pair with nfet loads (a quarter of each load driven by the
-#   CMFB), nfet common-source second stage with pfet sources, Cm + Rm from each second-stage
-#   input to its output (the Miller integrator wraps the second stage alone: a chopper sits
-#   between d1 and g2 in the CCIA), and one continuous CMFB loop: an nfet differential-
-#   difference pair senses outp/outn against vocm and drives the loads' CMFB part, so both
-#   stages' common modes are set by one loop that the same Cm compensates (reason in the
-#   sizer's report and README: a per-stage loop needs a node-1 reference whose error moves gm2).
-# ptat: a delta-VBE reference forced by an lvt-nfet amplifier, output current sunk out of the
-#   core's ibias pin (its pfet bias diode MB); R1 in res_high_po; a start-up that fires once.
+# wuchop::core -- the benches' side of the two-stage Miller core and its PTAT bias (cells core and
+# ptat: what each is made of lives in cells/core/cell.tcl and cells/ptat/cell.tcl): the device-list
+# helpers both cells use (mos, mim, strip), their schematics (written by the generic cell writer,
+# ::wuchop::xschem::cell_netlists) and the benches `wuchop sim` and the sizer's closing loop run
+# on them (lib/wuchop/corebench.tcl), with the facts those benches need (the PTAT's loop break and
+# start-up kick, the devices after the demodulating chopper).
 namespace eval ::wuchop::core {
-    # Cell pins in subcircuit order with their xschem direction.
-    variable pins {
-        core {vdd iopin vss iopin inp ipin inn ipin d1p opin d1n opin g2p ipin g2n ipin outp opin outn opin vocm ipin ibias iopin}
-        ptat {vdd iopin vss iopin ibias iopin}
-    }
     # The pnp of the PTAT (a fixed-size kit device; m sets the ratio).
     variable pnp pnp_05v5_W3p40L3p40
     # The temperatures at which the tt run measures gm1 again (gm1 over -40..85 C, the bias).
@@ -53,51 +40,10 @@ proc ::wuchop::core::mos {cfg role {nf ""}} {
 # devices CELL CFG -- the device list of CELL (core or ptat): {name kind nets props ...}, nets a
 # dict pin -> net (MOS: D G S B; res: P M B; mim: c0 c1; pnp: C B E).
 proc ::wuchop::core::devices {cell cfg} {
-    switch -- $cell {
-        core { return [core_devices $cfg] }
-        ptat { return [ptat_devices $cfg] }
-    }
-    ::wuchop::util::die "no cell '$cell'; expected core or ptat" CORE
+    if {$cell ni {core ptat}} { ::wuchop::util::die "no cell '$cell'; expected core or ptat" CORE }
+    return [::wuchop::cells::devices $cell $cfg]
 }
 
-# core_devices CFG -- the core's devices.
-proc ::wuchop::core::core_devices {cfg} {
-    set nl [dict get $cfg ota1.load.nf]
-    set ldc [dict get $cfg core.ldc]
-    if {$ldc >= $nl} { ::wuchop::util::die "design: core.ldc $ldc of the load's $nl fingers: expected fewer (a fixed part must remain)" CORE }
-    set d [list \
-        MB   pfet {D ibias G ibias S vdd  B vdd} [mos $cfg ota1.bias] \
-        MT   pfet {D tail  G ibias S vdd  B vdd} [mos $cfg ota1.tail] \
-        M1   pfet {D d1p   G inp   S tail B vdd} [mos $cfg ota1.pair] \
-        M2   pfet {D d1n   G inn   S tail B vdd} [mos $cfg ota1.pair] \
-        MD   pfet {D vdd   G vdd   S vdd  B vdd} [mos $cfg ota1.pair [expr {2 * [dict get $cfg ota1.pair.dummies]}]] \
-        M3   nfet {D d1p   G nb    S vss  B vss} [mos $cfg ota1.load [expr {$nl - $ldc}]] \
-        M4   nfet {D d1n   G nb    S vss  B vss} [mos $cfg ota1.load [expr {$nl - $ldc}]] \
-        M3C  nfet {D d1p   G cmc   S vss  B vss} [mos $cfg ota1.load $ldc] \
-        M4C  nfet {D d1n   G cmc   S vss  B vss} [mos $cfg ota1.load $ldc] \
-        MPNB pfet {D nb    G ibias S vdd  B vdd} [mos $cfg core.pnb] \
-        MNB  nfet {D nb    G nb    S vss  B vss} [mos $cfg core.nb] \
-        M5   nfet {D outp  G g2p   S vss  B vss} [mos $cfg core.n2] \
-        M6   nfet {D outn  G g2n   S vss  B vss} [mos $cfg core.n2] \
-        M7   pfet {D outp  G ibias S vdd  B vdd} [mos $cfg core.p2] \
-        M8   pfet {D outn  G ibias S vdd  B vdd} [mos $cfg core.p2] \
-        CM1  mim  {c0 g2p c1 rm1} [mim $cfg core.cm] \
-        CM2  mim  {c0 g2n c1 rm2} [mim $cfg core.cm] \
-    ]
-    lappend d {*}[strip $cfg core.rm RM1 rm1 outp vss] {*}[strip $cfg core.rm RM2 rm2 outn vss]
-    lappend d \
-        MCT1 nfet {D csp   G nb    S vss  B vss} [mos $cfg core.ct] \
-        MCT2 nfet {D csn   G nb    S vss  B vss} [mos $cfg core.ct] \
-        MS1  nfet {D cx    G outp  S csp  B vss} [mos $cfg core.cs] \
-        MS2  nfet {D cy    G vocm  S csp  B vss} [mos $cfg core.cs] \
-        MS3  nfet {D cx    G outn  S csn  B vss} [mos $cfg core.cs] \
-        MS4  nfet {D cy    G vocm  S csn  B vss} [mos $cfg core.cs] \
-        MPX  pfet {D cx    G cx    S vdd  B vdd} [mos $cfg core.cp] \
-        MPY  pfet {D cy    G cy    S vdd  B vdd} [mos $cfg core.cp] \
-        MPZ  pfet {D cmc   G cy    S vdd  B vdd} [mos $cfg core.cp] \
-        MNZ  nfet {D cmc   G cmc   S vss  B vss} [mos $cfg core.cz]
-    return $d
-}
 
 # mim CFG ROLE -- the props of a MiM of ROLE: W L (the unit's side) and MF (units).
 proc ::wuchop::core::mim {cfg role} {
@@ -122,57 +68,16 @@ proc ::wuchop::core::strip {cfg role name from to sub {kind res}} {
     return $out
 }
 
-# ptat_devices CFG -- the PTAT reference's devices. The loop: MP1/MP2 (gate vg) feed Q1 at va
-# and R1 + Q2 (x N) at vb; an lvt-nfet amplifier (MN3/MN4, mirror load MP3/MP4, tail MN5 at half a
-# branch, mirrored from vn) drives vg so that va = vb, I R1 = VT ln N; MP5 -> the diode MN6 -> MN7
-# (2 out fingers: out x the branch) sinks ibias; CC at vg (to vdd) is the loop's dominant pole.
-# The start-up fires once: at power-up CX holds x low, MSU lifts vs (MSD a diode that ratios it),
-# MS1 pulls vg down by a ratioed current, MXD holds x low; a 2x copy of the branch (MSX, gate vg)
-# lifts x as the current comes, MS3 (gate vn) pulls vs to 0: MSU, MS1, MXD all at VGS 0 at the
-# operating point, and only MXD (gated by vs) could pull x down again.
-proc ::wuchop::core::ptat_devices {cfg} {
-    variable pnp
-    set mpu [dict get $cfg ptat.mpu]
-    set out [dict get $cfg ptat.out]
-    set d [list \
-        MP1  pfet     {D va  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
-        MP2  pfet     {D vb  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
-        Q1   pnp      {C vss B vss E va}  [dict create model $pnp m 1] \
-        Q2   pnp      {C vss B vss E ve2} [dict create model $pnp m [dict get $cfg ptat.n]] \
-    ]
-    lappend d {*}[strip $cfg ptat.r R1 vb ve2 vss res_hp]
-    lappend d \
-        MN3  nfet_lvt {D vg  G va  S vt  B vss} [mos $cfg ptat.amp] \
-        MN4  nfet_lvt {D vd  G vb  S vt  B vss} [mos $cfg ptat.amp] \
-        MN5  nfet     {D vt  G vn  S vss B vss} [mos $cfg ptat.mt $mpu] \
-        MP3  pfet     {D vd  G vd  S vdd B vdd} [mos $cfg ptat.ml] \
-        MP4  pfet     {D vg  G vd  S vdd B vdd} [mos $cfg ptat.ml] \
-        CC   mim      {c0 vg c1 vdd} [mim $cfg ptat.cc] \
-        MP5  pfet     {D vn  G vg  S vdd B vdd} [mos $cfg ptat.mp $mpu] \
-        MN6  nfet     {D vn  G vn  S vss B vss} [mos $cfg ptat.mt [expr {2 * $mpu}]] \
-        MN7  nfet     {D ibias G vn S vss B vss} [mos $cfg ptat.mt [expr {2 * $mpu * $out}]] \
-        MSU  pfet     {D vs  G x   S vdd B vdd} [mos $cfg ptat.su] \
-        MSD  nfet     {D vs  G vs  S vss B vss} [mos $cfg ptat.sd] \
-        MS1  nfet     {D vg  G vs  S vss B vss} [mos $cfg ptat.sk] \
-        MSX  pfet     {D x   G vg  S vdd B vdd} [mos $cfg ptat.sx] \
-        MXD  nfet     {D x   G vs  S vss B vss} [mos $cfg ptat.sh] \
-        MS3  nfet     {D vs  G vn  S vss B vss} [mos $cfg ptat.sr] \
-        CX   mim      {c0 x c1 vss} [mim $cfg ptat.cx]
-    return $d
-}
-
 # ---------------------------------------------------------------------------- netlists
 
 # netlists CFG DIR -- both cells written as xschem schematics from CFG and netlisted into DIR
 # (DIR/core.sch, DIR/lvs/core.spice, DIR/sim/core.spice; the same for ptat), each LVS netlist
 # checked against its device list. Returns dict cell -> {sch lvs sim}.
 proc ::wuchop::core::netlists {cfg dir} {
-    variable pins
     set out [dict create]
     foreach cell {core ptat} {
-        set title [expr {$cell eq "core" ? "core: two-stage Miller core of [dict get $cfg chip] (written by wuchop)" :
-            "ptat: PTAT bias of [dict get $cfg chip] (written by wuchop)"}]
-        dict set out $cell [::wuchop::xschem::cell_netlists $cell $title [dict get $pins $cell] \
+        set title [::wuchop::cell::${cell}::title $cfg]
+        dict set out $cell [::wuchop::xschem::cell_netlists $cell $title [::wuchop::cells::pins $cell] \
             [devices $cell $cfg] [dict get $cfg pdk] $dir]
     }
     return $out

@@ -87,7 +87,7 @@ proc ::wuchop::design::schema {} {
         chip       {word {^[a-z][a-z0-9-]*$} "chip name of the configuration it was sized from"} \
         config     {word {^\S+$} "the configuration file it was sized from"} \
         config_sha {word {^[0-9a-f]{64}$} "sha256 of that configuration's text: a changed configuration makes the design stale"}]
-    dict for {name r} $roles {
+    dict for {name r} [concat $roles [::wuchop::cells::roles]] {
         set what [lindex $r end]
         switch -- [lindex $r 0] {
             mos {

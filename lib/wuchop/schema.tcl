@@ -5,12 +5,14 @@
 # Kinds:  quantity UNIT MIN MAX  -- a number with unit UNIT, MIN <= value <= MAX (SI)
 #         integer  MIN MAX       -- a whole number
 #         word     REGEXP        -- a name matching REGEXP
+#         cells                  -- one or more names of cells (folders cells/NAME with a cell.tcl)
 # A length that a layout draws must also sit on the 5 nm manufacturing grid (grid key).
 namespace eval ::wuchop::schema {
     variable keys [dict create \
         chip            {word {^[a-z][a-z0-9-]*$}               "chip name; also the configuration's file name"} \
         pdk             {word {^[A-Za-z0-9_]+$}                 "process kit under PDK_ROOT; only sky130A is supported"} \
         spec            {word {^[a-z][a-z0-9-]*$}               "the chip's spec table spec/NAME.tcl (the specification's rows it is held against)"} \
+        cells           {cells                                 "the chip's cells, one folder each under cells/ (cells/NAME/cell.tcl), the top among them"} \
         supply          {quantity V 1.62 1.98                   "supply voltage (sky130 1.8 V devices, +-10 %)"} \
         vcm             {quantity V 0.0 0.8                     "input common mode of the core's gates; a pfet pair wants it low"} \
         vocm            {quantity V 0.3 1.5                     "output common mode the core's CMFB holds (its vocm pin)"} \
@@ -86,6 +88,7 @@ proc ::wuchop::schema::expectation {key {kind chip}} {
         }
         integer { lassign $r - lo hi; return "a whole number from $lo to $hi" }
         word    { return "a name matching [lindex $r 1]" }
+        cells   { return "one or more cells, each a folder cells/NAME with a cell.tcl ([join [::wuchop::cells::known] {, }])" }
     }
 }
 
@@ -143,6 +146,12 @@ proc ::wuchop::schema::check {key text {kind chip}} {
         }
         word {
             if {![regexp [lindex $r 1] $text]} { return [list error "'$text' is not a valid name"] }
+            return [list ok $text]
+        }
+        cells {
+            set bad [lmap c $text {expr {$c in [::wuchop::cells::known] ? [continue] : $c}}]
+            if {[llength $bad]} { return [list error "no cell [join $bad {, }]"] }
+            if {[llength [lsort -unique $text]] != [llength $text]} { return [list error "a cell named twice in '$text'"] }
             return [list ok $text]
         }
     }

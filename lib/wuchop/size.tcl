@@ -588,7 +588,8 @@ proc ::wuchop::size::design {cfg facts fs cap cm ss rmv pt} {
     dict for {k key} $::wuchop::ripple::design_keys {
         if {[string match ripple.* $key]} { dict set d $key [dict get $rp $k] }
     }
-    return $d
+    # the other cells' sizes (each cell's own rule, cells/NAME/cell.tcl)
+    return [dict merge $d [::wuchop::cells::size $cfg $d]]
 }
 
 # chain CFG TABS ?ADJ? -- the whole chain (steps 1-8) on the tables TABS: dict design (the design

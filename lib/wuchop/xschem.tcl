@@ -355,8 +355,9 @@ proc ::wuchop::xschem::netlist {kit sch outdir {lvs 1}} {
     set out [file join $outdir $cell.spice]
     file delete -force $out
     set tcl [expr {$lvs ? "set lvs_netlist 1" : "set lvs_netlist 0; set top_subckt 1"}]
-    ::wuchop::util::exec_tool $outdir $log xschem -n -s -q -x --rcfile [xschemrc $kit] \
-        --tcl $tcl -o $outdir -N $cell.spice [file normalize $sch]
+    # run beside the schematic: a top's instances name their cells' symbols by file name
+    ::wuchop::util::exec_tool [file dirname [file normalize $sch]] $log xschem -n -s -q -x --rcfile [xschemrc $kit] \
+        --tcl $tcl -o [file normalize $outdir] -N $cell.spice [file normalize $sch]
     if {![file exists $out]} {
         ::wuchop::util::die "xschem wrote no netlist for $sch (see $log)"
     }
@@ -465,4 +466,77 @@ proc ::wuchop::xschem::check_netlist {cfg netlist} {
 # configuration. Returns a dict: sch lvs sim.
 proc ::wuchop::xschem::ota1_netlists {cfg dir} {
     return [cell_netlists ota1 [ota1_title $cfg] [ota1_pins] [ota1_devices $cfg] [dict get $cfg pdk] $dir]
+}
+
+# ---------------------------------------------------------------------------- a top of cells
+
+# top_sch CELL TITLE PINS INSTANCES SYMS -- the text of CELL.sch, a top made of instances of other
+# cells: the ports PINS in a column on the left, then each instance ({name cell {pin net ...}},
+# ::wuchop::cells::instances) as its cell's symbol (SYMS: cell -> the .sym beside the schematic,
+# referred to by its file name) on a grid, every symbol pin labelled with its net.
+proc ::wuchop::xschem::top_sch {cell title pins insts syms} {
+    variable header
+    variable grid
+    cell_pins "cell $cell" $pins
+    if {[regexp {[\\{}]} $title]} { ::wuchop::util::die "cell $cell: title '$title': expected no braces or backslashes" }
+    set ::wuchop::xschem::_n 0
+    set t $header
+    set px [dict get $grid portx]
+    append t "T {$title} $px -160 0 0 0.4 0.4 {}\n"
+    set y 0
+    foreach {net dir} $pins {
+        append t [port [expr {$px - 400}] $y $net $dir]
+        append t [label [expr {$px - 400}] $y $net]
+        incr y 40
+    }
+    set i 0
+    foreach {name sub nets} $insts {
+        set sym [dict get $syms $sub]
+        set x [expr {($i % 3) * 700}]; set y [expr {($i / 3) * 500}]
+        append t "C {[file tail $sym]} $x $y 0 0 {name=$name}\n"
+        dict for {pin xy} [::wuchop::sim::sym_pins $sym] {
+            lassign $xy dx dy
+            append t [label [expr {$x + $dx}] [expr {$y + $dy}] [dict get $nets $pin] [expr {$dx > 0}]]
+        }
+        incr i
+    }
+    return $t
+}
+
+# check_top NETLIST CELL PINS INSTANCES -- error unless NETLIST's .subckt CELL has the pins PINS in
+# order and exactly the instances INSTANCES, each of its cell with the nets of its pins in that
+# cell's subcircuit order, and no device of its own.
+proc ::wuchop::xschem::check_top {netlist cell pins insts} {
+    set text [::wuchop::util::read_file $netlist]
+    regsub -all {\n\+} $text " " text
+    set dpins {}; set got [dict create]; set in 0; set errs {}
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set l0 [string tolower [lindex $w 0]]
+        if {$l0 eq ".subckt" && [lindex $w 1] eq $cell} { set in 1; set dpins [lrange $w 2 end]; continue }
+        if {!$in} continue
+        if {$l0 eq ".ends"} break
+        if {[string match {[*.]*} $l0]} continue
+        if {[string match x* $l0]} {
+            dict set got $l0 [list [lindex $w end] [lrange $w 1 end-1]]
+        } else {
+            lappend errs "element [lindex $w 0] is not an instance of a cell (a top holds cells only)"
+        }
+    }
+    if {!$in} { ::wuchop::util::die "$netlist: no .subckt $cell" NETLIST }
+    set want [cell_pins "$netlist: pin list of $cell" $pins]
+    if {$dpins ne $want} { lappend errs "pins are '$dpins', expected '$want'" }
+    foreach {name sub nets} $insts {
+        set key [string tolower $name]
+        if {![dict exists $got $key]} { lappend errs "instance $name ($sub) missing"; continue }
+        lassign [dict get $got $key] model dnets
+        if {$model ne $sub} { lappend errs "$name: cell $model, expected $sub" }
+        set wn [lmap p [::wuchop::cells::pin_names $sub] {dict get $nets $p}]
+        if {$dnets ne $wn} { lappend errs "$name: nets $dnets, expected $wn (pins [::wuchop::cells::pin_names $sub])" }
+        dict unset got $key
+    }
+    foreach k [dict keys $got] { lappend errs "instance $k is not in the instance list of $cell" }
+    if {[llength $errs]} { ::wuchop::util::die "$netlist: [join $errs {; }]" NETLIST }
+    return 1
 }

@@ -1,0 +1,234 @@
+# ccia benches: the whole CCIA at a run of the chip's table (P: ::wuchop::cellbench::run).
+#
+# main (one ngspice process): an .op with the choppers static (in the phase the clock's divider
+#   rests in: its `nodeset`), a bench-only servo at the Miller nodes g2 holding outp = outn (the
+#   input nodes conserve their differential charge for the whole run: an output difference at the
+#   .op would freeze beta x Vout onto them), checked against the design before anything is
+#   reported (`op`: bias current, supply current, input nodes, output common mode, clock phases);
+#   an .ac at `f_ac` with the choppers static (the gain's second method); then a transient from
+#   that .op in which the servo fades out within 1 us, the clock runs from the clock pin and a
+#   differential input of +dv then -dv is applied after the first `settle`: the gain is the
+#   change of the output averaged over whole chop periods, both polarities; the supply current
+#   is I(vdd) averaged over whole chop periods before the first step, the clock generator
+#   included.
+# pu (start-up, its own process): the CCIA from 0 V (`uic`) with the clock running from t = 0 and
+#   the on-chip power-on reset, at each of the ramps of `startup` (one copy a ramp); the reset
+#   cell's table holds the start-up (cells/reset).
+namespace eval ::wuchop::cell::ccia {
+    # the transient bench: input step dv (V), first step at `settle` (s), each level held `hold`
+    # (s), averaged over the last `avg` chop periods of each level; gear, tmax (s); the clock
+    # pin's edges (s); the .ac's frequency for the static gain (Hz)
+    variable bench {dv 1e-3 settle 1e-3 hold 1e-3 avg 5 tmax 2e-6 edge 20e-9 f_ac 10}
+    # the operating-point check: the bias current the core's bias diode carries within `ibias`
+    # (relative) of the core bench's own .op at the same run and reading (results/core); the
+    # supply current above it by the new cells' static share, `idd_extra` {min max} (A); the input
+    # nodes within `x` (V) of vcm; the output common mode within `ocm` (V) of vocm and the output
+    # difference within `vod` (V); every clock phase within `rail` (V) of a rail, one phase on
+    variable opcheck {ibias 0.02 idd_extra {-20e-9 0.5e-6} x 0.02 ocm 0.05 vod 5e-3 rail 0.1}
+    # tolerances of the second methods: the chopped gain against the static .ac (dB); the supply
+    # current against the .op plus the clock generator's C V f (relative)
+    variable tol {gain_db 0.1 supply 0.02}
+}
+
+# at P NAME -- a node or device of the top as the bench sees it: xccia.NAME.
+proc ::wuchop::cell::ccia::at {name} { return xccia.$name }
+
+# circuit P -- the bench netlist shared by the decks: models, the top's netlist, kit truth, the
+# chip's pins driven by the bench (supply, vcm, vocm, clk, rst, the input), CL on each output.
+proc ::wuchop::cell::ccia::circuit {p {uic 0}} {
+    variable bench
+    set f ::wuchop::sim::fmt
+    set cfg [dict get $p cfg]
+    set t "* wuchop ccia bench: [dict get $cfg chip] at [dict get $p run] ([dict get $p section], [dict get $p temp] C, TC reading [dict get $p reading]) (written by wuchop)\n"
+    append t ".include [dict get $p models]\n.include [dict get $p netlist]\n.temp [dict get $p temp]\n"
+    append t [::wuchop::kit::ktc_lines [dict get $p truth kit] [dict get $p models] [dict get $p temp] [dict get $p truth reading] [dict get $p truth resistors]]
+    return $t
+}
+
+# clk_source NAME NODE P ?RAMP? -- the clock pin's source: 2 fchop, 50 % duty, edges `edge`.
+proc ::wuchop::cell::ccia::clk_source {name node p {amp ""}} {
+    variable bench
+    set f ::wuchop::sim::fmt
+    set per [expr {0.5 / [dict get $p cfg fchop]}]
+    set e [dict get $bench edge]
+    if {$amp eq ""} { set amp [$f [dict get $p supply]] }
+    return "$name $node 0 PULSE(0 $amp [$f [expr {$per / 4}]] [$f $e] [$f $e] [$f [expr {$per / 2 - $e}]] [$f $per])\n"
+}
+
+# nodesets P PREFIX -- .nodeset lines: the core's and the bias's nodes at the core bench's own .op
+# of this run and reading (results/core: the bias has a zero-current state a homotopy may land
+# on), and the cells that name one (`nodeset CFG`: net ->
+# V), at their instances under PREFIX (xccia.).
+proc ::wuchop::cell::ccia::nodesets {p prefix} {
+    set cfg [dict get $p cfg]
+    set out ""
+    set cp [::wuchop::sim::result_path [dict get $p jobdir] core [dict get $p run]]
+    if {![file exists $cp]} { ::wuchop::util::die "ccia bench at [dict get $p run]: no core result $cp (its .op seeds the bench's): run `wuchop sim` (make sim) first" CCIA }
+    set core [dict get [::wuchop::spec::readings [::wuchop::sim::read_result $cp]] [dict get $p reading]]
+    dict for {n v} [dict get $core op nodes] {
+        foreach {from to} {xptat. xbias. xcore. xcore.} {
+            if {[string match $from* $n] && ![string match *_lb $n]} { append out ".nodeset v($prefix$to[string range $n [string length $from] end])=[::wuchop::sim::fmt $v]\n" }
+        }
+    }
+    foreach {name sub nets} [::wuchop::cells::instances [dict get $p top] $cfg] {
+        if {![::wuchop::cells::has $sub nodeset]} continue
+        dict for {n v} [::wuchop::cell::${sub}::nodeset $cfg] { append out ".nodeset v($prefix$name.$n)=[::wuchop::sim::fmt $v]\n" }
+    }
+    return $out
+}
+
+# op_echo P -- control lines echoing the .op the check and the cells' rows read.
+proc ::wuchop::cell::ccia::op_echo {p} {
+    set c "let isup = -i(vdd)\necho \"@R op_idd \$&isup\"\n"
+    foreach n {outp outn} { append c "echo \"@R op_$n \$&v($n)\"\n" }
+    foreach n {xp xn ph1 ph1b ph2 ph2b d1p d1n g2p g2n ibias} { append c "echo \"@R op_$n \$&v([at $n])\"\n" }
+    append c "echo \"@R op_ibias_A \$&@m.[at xcore.xmb].msky130_fd_pr__pfet_01v8\[id\]\"\n"
+    # every device's op the cells' benches read (gds, id of the choppers, pseudo-resistors, reset)
+    foreach {inst cell} {xchi chopper xchd chopper xchf chopper xprp pseudores xprn pseudores xrst reset} {
+        foreach {dn kind nets props} [::wuchop::cells::devices $cell [dict get $p cfg]] {
+            if {$kind ni {nfet pfet}} continue
+            set m [expr {$kind eq "nfet" ? "nfet_01v8" : "pfet_01v8"}]
+            foreach q {gds id} {
+                append c "echo \"@R dev_${inst}_[string tolower $dn]_$q \$&@m.[at $inst].x[string tolower $dn].msky130_fd_pr__$m\[$q\]\"\n"
+            }
+        }
+    }
+    return $c
+}
+
+# decks P -- main and pu (see the header).
+proc ::wuchop::cell::ccia::decks {p} {
+    variable bench
+    set f ::wuchop::sim::fmt
+    set cfg [dict get $p cfg]
+    set vdd [dict get $p supply]; set vcm [dict get $cfg vcm]; set vocm [dict get $cfg vocm]
+    set cl [dict get $p load]
+    set per [expr {1.0 / [dict get $cfg fchop]}]
+    lassign [lmap k {dv settle hold avg tmax f_ac} {dict get $bench $k}] dv t1 hold navg tmax fac
+    set t2 [expr {$t1 + $hold}]; set tend [expr {$t2 + $hold}]
+    # main
+    set t [circuit $p]
+    append t "Vdd vdd 0 DC [$f $vdd]\nVcm vcm 0 DC [$f $vcm]\nVocm vocm 0 DC [$f $vocm]\nVrst rst 0 DC 0\n"
+    append t [clk_source Vclk clk $p]
+    append t "* input: vid split +-1/2 around the input common mode (vcm)\n"
+    append t "Vicm icm 0 DC [$f $vcm]\nVid vid 0 DC 0 AC 1 PWL(0 0 [$f $t1] 0 [$f [expr {$t1 + 1e-6}]] [$f $dv] [$f $t2] [$f $dv] [$f [expr {$t2 + 1e-6}]] [$f [expr {-$dv}]])\n"
+    append t "Eip inp icm vid 0 0.5\nEin inn icm vid 0 -0.5\n"
+    append t "xccia vdd 0 inp inn outp outn clk rst vcm vocm [dict get $p top]\n"
+    append t "CLp outp 0 [$f $cl]\nCLn outn 0 [$f $cl]\n"
+    append t "* bench-only servo: integrates outp - outn and drives the Miller nodes g2 against it at the .op;\n* it fades out within 1 us of the transient (en) and is an open circuit above 1 mHz in the .ac\n"
+    append t "Ven en 0 PWL(0 1 1u 0)\nGsv 0 sv outp outn 1\nCsv sv 0 1\n"
+    append t "Bsp 0 [at g2p] I=1e-6*v(sv)*v(en)\nBsn [at g2n] 0 I=1e-6*v(sv)*v(en)\n"
+    append t [nodesets $p xccia.]
+    append t ".control\nset num_threads=1\nset noaskquit\noption method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7\nop\n"
+    append t [op_echo $p]
+    append t "ac lin 1 [$f $fac] [$f $fac]\nlet g = v(outp) - v(outn)\nlet gr = real(g)\nlet gi = imag(g)\necho \"@R ac_gain_re \$&gr\"\necho \"@R ac_gain_im \$&gi\"\n"
+    append t "tran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax]\n"
+    append t "let vod = v(outp) - v(outn)\nlet voc = (v(outp) + v(outn)) / 2\nlet isup = -i(vdd)\n"
+    set k 0
+    foreach te [list $t1 $t2 $tend] {
+        set a [expr {$te - $navg * $per}]
+        append t "meas tran vod$k avg vod from=[$f $a] to=[$f $te]\nmeas tran voc$k avg voc from=[$f $a] to=[$f $te]\n"
+        append t "echo \"@R tr_vod$k \$&vod$k\"\necho \"@R tr_voc$k \$&voc$k\"\n"
+        incr k
+    }
+    set a [expr {$t1 - $navg * $per}]
+    append t "meas tran idd avg isup from=[$f $a] to=[$f $t1]\necho \"@R tr_idd \$&idd\"\n"
+    append t "echo \"@R done 1\"\n.endc\n.end\n"
+    return [dict create main $t]
+}
+
+# ---------------------------------------------------------------------------- reading
+
+# op P DIRS -- the main deck's .op, checked against the design (`opcheck`): a dict of the op's
+# echoes; an error naming every departure, so that no figure of a wrong operating point is ever
+# reported (a homotopy fall-back once found the bias at 13x its current, silently).
+proc ::wuchop::cell::ccia::op {p dirs} {
+    variable opcheck
+    set log [::wuchop::cellbench::log $dirs ccia.main]
+    set e [::wuchop::cellbench::echoes $log]
+    set where "ccia .op at [dict get $p run].[dict get $p reading] ($log)"
+    set n {apply {{e k w} { ::wuchop::cellbench::num $e $k $w }}}
+    set cfg [dict get $p cfg]
+    set errs {}
+    # the design's: the core bench's .op at the same run and reading
+    set cp [::wuchop::sim::result_path [dict get $p jobdir] core [dict get $p run]]
+    if {![file exists $cp]} { ::wuchop::util::die "$where: no core result $cp to hold the .op against: run `wuchop sim` (make sim) first" CCIA }
+    set core [dict get [::wuchop::spec::readings [::wuchop::sim::read_result $cp]] [dict get $p reading]]
+    set ib0 [dict get $core ibias_A]
+    set idd0 [expr {1e-6 * [dict get $core figures idd]}]
+    set ib [expr {abs([{*}$n $e op_ibias_A $where])}]
+    if {abs($ib / $ib0 - 1) > [dict get $opcheck ibias]} {
+        lappend errs "bias current [format %.4g $ib] A, the core's own .op [format %.4g $ib0] A (off by [format %.1f [expr {100 * ($ib / $ib0 - 1)}]] %, more than [expr {100 * [dict get $opcheck ibias]}] %)"
+    }
+    set idd [{*}$n $e op_idd $where]
+    lassign [dict get $opcheck idd_extra] lo hi
+    if {$idd - $idd0 < $lo || $idd - $idd0 > $hi} {
+        lappend errs "supply current [format %.4g $idd] A, the core's [format %.4g $idd0] A plus [format %.3g $lo]..[format %.3g $hi] A expected (the other cells' static share)"
+    }
+    set vcm [dict get $cfg vcm]
+    foreach x {xp xn} {
+        set v [{*}$n $e op_$x $where]
+        if {abs($v - $vcm) > [dict get $opcheck x]} { lappend errs "input node $x at [format %.4g $v] V, vcm [format %.4g $vcm] V +- [dict get $opcheck x]" }
+    }
+    set op [{*}$n $e op_outp $where]; set on [{*}$n $e op_outn $where]
+    if {abs(($op + $on) / 2 - [dict get $cfg vocm]) > [dict get $opcheck ocm]} { lappend errs "output common mode [format %.4g [expr {($op + $on) / 2}]] V, vocm [dict get $cfg vocm] V +- [dict get $opcheck ocm]" }
+    if {abs($op - $on) > [dict get $opcheck vod]} { lappend errs "output difference [format %.4g [expr {$op - $on}]] V at the .op (the servo holds it at 0)" }
+    set vdd [dict get $p supply]; set rail [dict get $opcheck rail]
+    set on_ {}
+    foreach {ph phb} {ph1 ph1b ph2 ph2b} {
+        set a [{*}$n $e op_$ph $where]; set b [{*}$n $e op_$phb $where]
+        foreach {nm v} [list $ph $a $phb $b] {
+            if {$v > $rail && $v < $vdd - $rail} { lappend errs "clock phase $nm at [format %.4g $v] V, not at a rail" }
+        }
+        if {($a > $vdd / 2) == ($b > $vdd / 2)} { lappend errs "clock phase $ph and $phb at the same level" }
+        if {$a > $vdd / 2} { lappend on_ $ph }
+    }
+    if {[llength $on_] != 1} { lappend errs "clock phases on: {$on_}; expected exactly one (the choppers static in one phase)" }
+    if {[llength $errs]} { ::wuchop::util::die "$where: operating point refused: [join $errs {; }]" CCIA }
+    dict set e phase [lindex $on_ 0]
+    return $e
+}
+
+# parse P DIRS -- the top's figures (the chip's table): gain (dB) and supply_current (uA), each
+# with its second method.
+proc ::wuchop::cell::ccia::parse {p dirs} {
+    variable bench
+    variable tol
+    set e [op $p $dirs]
+    set log [::wuchop::cellbench::log $dirs ccia.main]
+    set where "ccia at [dict get $p run].[dict get $p reading] ($log)"
+    set n {apply {{e k w} { ::wuchop::cellbench::num $e $k $w }}}
+    set dv [dict get $bench dv]
+    set v0 [{*}$n $e tr_vod0 $where]; set v1 [{*}$n $e tr_vod1 $where]; set v2 [{*}$n $e tr_vod2 $where]
+    # both polarities, each against the level before the steps
+    set gp [expr {($v1 - $v0) / $dv}]; set gn [expr {($v0 - $v2) / $dv}]
+    if {$gp * $gn <= 0} { ::wuchop::util::die "$where: the gain's polarities disagree in sign (+dv: [format %.4g $gp], -dv: [format %.4g $gn])" CCIA }
+    set g [expr {($gp + $gn) / 2}]
+    set gain [expr {20 * log10(abs($g))}]
+    set re [{*}$n $e ac_gain_re $where]; set im [{*}$n $e ac_gain_im $where]
+    set gac [expr {20 * log10(hypot($re, $im))}]
+    # the sign: the static .ac's real part and the transient's gain agree
+    set sign_ok [expr {($re > 0) == ($g > 0)}]
+    set idd [{*}$n $e tr_idd $where]
+    set idd_op [{*}$n $e op_idd $where]
+    set cvf [clock_cvf $p $dirs]
+    return [dict create \
+        figures [dict create gain $gain supply_current [expr {1e6 * $idd}]] \
+        second [dict create \
+            gain [dict create value $gac method ".ac at [dict get $bench f_ac] Hz with the choppers static (phase [dict get $e phase])" \
+                tol_db [dict get $tol gain_db] sign_agrees $sign_ok plus_db [expr {20 * log10(abs($gp))}] minus_db [expr {20 * log10(abs($gn))}]] \
+            supply_current [dict create value [expr {1e6 * ($idd_op + $cvf)}] method ".op with the choppers static plus the clock generator's C V f" \
+                op_uA [expr {1e6 * $idd_op}] cvf_uA [expr {1e6 * $cvf}] tol [dict get $tol supply]]] \
+        ctx [dict create gain_plus [expr {20 * log10(abs($gp))}] gain_minus [expr {20 * log10(abs($gn))}] inverting [expr {$g < 0}] \
+            vod_settled [expr {1e3 * $v0}] voc_settled [{*}$n $e tr_voc0 $where] phase_at_op [dict get $e phase]] \
+        op [dict filter $e key op_*]]
+}
+
+# clock_cvf P DIRS -- the clock generator's dynamic supply current, C V f, as its own bench
+# measured it at this run (cells/clock: the clock with the three choppers' gates as its load); 0
+# when the chip has no clock bench.
+proc ::wuchop::cell::ccia::clock_cvf {p dirs} {
+    if {![dict exists $dirs clock.main]} { return 0.0 }
+    set e [::wuchop::cellbench::echoes [::wuchop::cellbench::log $dirs clock.main]]
+    return [::wuchop::cellbench::num $e idd_dyn "clock bench at [dict get $p run].[dict get $p reading]"]
+}
