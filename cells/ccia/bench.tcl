@@ -11,9 +11,9 @@
 #   change of the output averaged over whole chop periods, both polarities; the supply current
 #   is I(vdd) averaged over whole chop periods before the first step, the clock generator
 #   included.
-# pu (start-up, its own process): the CCIA from 0 V (`uic`) with the clock running from t = 0 and
-#   the on-chip power-on reset, at each of the ramps of `startup` (one copy a ramp); the reset
-#   cell's table holds the start-up (cells/reset).
+# pu1, pu2 ... (start-up, a process a ramp): the CCIA from 0 V (`uic`) with the clock running
+#   from t = 0 and the on-chip power-on reset, at each of the ramps of `startup`; the reset cell's
+#   table holds the start-up (cells/reset).
 namespace eval ::wuchop::cell::ccia {
     # the transient bench: input step dv (V), first step at `settle` (s), each level held `hold`
     # (s), averaged over the last `avg` chop periods of each level; gear, tmax (s); the clock
@@ -56,8 +56,8 @@ proc ::wuchop::cell::ccia::clk_source {name node p {amp ""}} {
 }
 
 # nodesets P PREFIX -- .nodeset lines: the core's and the bias's nodes at the core bench's own .op
-# of this run and reading (results/core: the bias has a zero-current state a homotopy may land
-# on), and the cells that name one (`nodeset CFG`: net ->
+# of this run and reading (results/core: the bias has a zero-current state a plain Newton
+# iteration lands on, which the .op skips: `noopiter`, straight to gmin stepping from these), and the cells that name one (`nodeset CFG`: net ->
 # V), at their instances under PREFIX (xccia.).
 proc ::wuchop::cell::ccia::nodesets {p prefix} {
     set cfg [dict get $p cfg]
@@ -119,10 +119,12 @@ proc ::wuchop::cell::ccia::decks {p} {
     append t "Ven en 0 PWL(0 1 1u 0)\nGsv 0 sv outp outn 1\nCsv sv 0 1\n"
     append t "Bsp 0 [at g2p] I=1e-6*v(sv)*v(en)\nBsn [at g2n] 0 I=1e-6*v(sv)*v(en)\n"
     append t [nodesets $p xccia.]
-    append t ".control\nset num_threads=1\nset noaskquit\noption method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7\nop\n"
+    append t ".control\nset num_threads=1\nset noaskquit\noption method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 noopiter\nop\n"
     append t [op_echo $p]
     append t "ac lin 1 [$f $fac] [$f $fac]\nlet g = v(outp) - v(outn)\nlet gr = real(g)\nlet gi = imag(g)\necho \"@R ac_gain_re \$&gr\"\necho \"@R ac_gain_im \$&gi\"\n"
-    append t "tran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax]\n"
+    # the transient at ngspice's default abstol and vntol: the .op's tighter ones let gear step
+    # across a clock edge into a solution past the rails
+    append t "option abstol=1e-12 vntol=1e-6\ntran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax]\n"
     append t "let vod = v(outp) - v(outn)\nlet voc = (v(outp) + v(outn)) / 2\nlet isup = -i(vdd)\n"
     set k 0
     foreach te [list $t1 $t2 $tend] {
@@ -134,7 +136,45 @@ proc ::wuchop::cell::ccia::decks {p} {
     set a [expr {$t1 - $navg * $per}]
     append t "meas tran idd avg isup from=[$f $a] to=[$f $t1]\necho \"@R tr_idd \$&idd\"\n"
     append t "echo \"@R done 1\"\n.endc\n.end\n"
-    return [dict create main $t]
+    set out [dict create main $t]
+    set k 0
+    foreach tr [dict get [startup] ramps] { dict set out pu[incr k] [pu_deck $p $tr] }
+    return $out
+}
+
+# startup -- the power-up's conditions, from the reset cell's table (cells/reset/spec.tcl
+# `powerup`: the supply ramps, the run's length, the settling bands).
+proc ::wuchop::cell::ccia::startup {} {
+    return [dict get [::wuchop::spec::named reset] conditions powerup]
+}
+
+# pu_deck P RAMP -- the start-up at one ramp of `startup` (its own process: two copies in one
+# deck let gear's shared step control throw the fast ramp's copy past the rails), from 0 V
+# (`uic`): the supply, vcm, vocm and the input's common mode ramp together in RAMP (s), the clock
+# pin runs from t = 0 at the supply's level, rst low (the power-on reset is the cell's own).
+# Writes pu.txt: time, the outputs, the input nodes, the reset's drive and the supply current.
+proc ::wuchop::cell::ccia::pu_deck {p tr} {
+    variable bench
+    set f ::wuchop::sim::fmt
+    set cfg [dict get $p cfg]
+    set su [startup]
+    set t [circuit $p]
+    set per [expr {0.5 / [dict get $cfg fchop]}]
+    set e [dict get $bench edge]
+    append t "Vck ck 0 PULSE(0 1 [$f [expr {$per / 4}]] [$f $e] [$f $e] [$f [expr {$per / 2 - $e}]] [$f $per])\n"
+    set pwl {{v} { upvar tr tr f f; return "PWL(0 0 [$f $tr] [$f $v])" }}
+    append t "* the supply and the pins ramp in [$f $tr] s\n"
+    append t "Vdd vdd 0 [apply $pwl [dict get $p supply]]\nVcm vcm 0 [apply $pwl [dict get $cfg vcm]]\n"
+    append t "Vocm vocm 0 [apply $pwl [dict get $cfg vocm]]\nVin in 0 [apply $pwl [dict get $cfg vcm]]\n"
+    append t "Bclk clk 0 V=v(vdd)*v(ck)\n"
+    append t "xccia vdd 0 in in outp outn clk 0 vcm vocm [dict get $p top]\n"
+    append t "CLp outp 0 [$f [dict get $p load]]\nCLn outn 0 [$f [dict get $p load]]\n"
+    set stop [dict get $su stop]
+    set tmax [dict get $bench tmax]
+    append t ".control\nset num_threads=1\nset noaskquit\nset wr_singlescale\nset wr_vecnames\noption method=gear reltol=1e-4\n"
+    append t "tran [$f [expr {$tmax / 4}]] [$f $stop] 0 [$f $tmax] uic\nlet isup = -i(vdd)\n"
+    append t "wrdata pu.txt v(outp) v(outn) v([at xp]) v([at xn]) v([at xrst.rsti]) isup\necho \"@R done 1\"\n.endc\n.end\n"
+    return $t
 }
 
 # ---------------------------------------------------------------------------- reading

@@ -13,7 +13,7 @@ namespace eval ::wuchop::cell::pseudores {
         pr.n   {count 1 8 "back-to-back pairs of pseudo-resistor devices in series, each side"}
     }
     variable choices {
-        dev {w 1 l 10 n 1 why "a long device (1 um / 10 um): its subthreshold current at VSG 0 and its well junction set the small-signal R; one back-to-back pair each side"}
+        dev {w 0.42 l 1 n 1 why "0.42 um / 1 um: from L 0.5 um up the small-signal R at 0 V hardly moves with L (the drain junction's leakage sets it, and it grows with W), and at L 0.15 it falls to 0.14 Gohm a pair at ff 85 C; measured 0.26 Tohm at ff 85 C (the worst corner: leakage), tens of Tohm at tt; one back-to-back pair each side: with 12.8 pF at x the high-pass corner is 0.04 Hz at ff 85 C"}
     }
 }
 

@@ -198,8 +198,10 @@ proc ::wuchop::spec::conditions_errors {path c} {
     # power-up: the supply ramps (s), the run's length (s) and the settling band (relative)
     if {[dict exists $c powerup]} {
         set pu [dict get $c powerup]
-        if {[catch {dict size $pu}] || [lsort [dict keys $pu]] ne {band ramps stop}} {
-            lappend errs "$path: conditions: powerup: expected {ramps {S ...} stop S band X}"
+        set pk [lsort [dict keys $pu]]
+        if {[catch {dict size $pu}] || [lsort [lmap k $pk {expr {$k in {band_v band_x} ? [continue] : $k}}]] ne {band ramps stop}
+                || [llength [lmap k {band_v band_x} {expr {[dict exists $pu $k] && (![finite [dict get $pu $k]] || [dict get $pu $k] <= 0) ? $k : [continue]}}]]} {
+            lappend errs "$path: conditions: powerup: expected {ramps {S ...} stop S band X ?band_v V? ?band_x V?}"
         } else {
             set rs [dict get $pu ramps]
             if {![llength $rs] || [llength [lmap x $rs {expr {[finite $x] && $x > 0 ? [continue] : $x}}]]} {
@@ -253,12 +255,19 @@ proc ::wuchop::spec::conditions_errors {path c} {
     return $errs
 }
 
-# named NAME -- the repository's table spec/NAME.tcl, read once a process (benches, the sizer and
+# path_of NAME -- the repository's table NAME: a cell's own (cells/NAME/spec.tcl), else spec/NAME.tcl.
+proc ::wuchop::spec::path_of {name} {
+    set c [file join $::wuchop::cells::dir $name spec.tcl]
+    if {[file exists $c]} { return $c }
+    return [file join [::wuchop::util::root] spec $name.tcl]
+}
+
+# named NAME -- the repository's table NAME (path_of), read once a process (benches, the sizer and
 # the sweeps ask for their conditions often; a changed file needs a new process).
 proc ::wuchop::spec::named {name} {
     variable named_read
     if {![info exists named_read] || ![dict exists $named_read $name]} {
-        dict set named_read $name [load [file join [::wuchop::util::root] spec $name.tcl]]
+        dict set named_read $name [load [path_of $name]]
     }
     return [dict get $named_read $name]
 }
@@ -717,12 +726,17 @@ proc ::wuchop::spec::summary {t lines} {
 # ---------------------------------------------------------------------------- the step
 
 # tables_of OPTS CFG -- the spec tables a run is held against: -spec PATH (one table), else the
-# sub-block tables (`subblocks`) and the chip's own table (configuration key spec: spec/NAME.tcl).
+# sub-block tables (`subblocks`), the tables of the chip's cells (cells/NAME/spec.tcl, configuration
+# key cells) and the chip's own table (configuration key spec: spec/NAME.tcl).
 proc ::wuchop::spec::tables_of {opts cfg} {
     variable subblocks
     set root [::wuchop::util::root]
     if {[dict exists $opts -spec]} { return [list [dict get $opts -spec]] }
-    return [concat [lmap s $subblocks {file join $root spec $s.tcl}] [list [file join $root spec [dict get $cfg spec].tcl]]]
+    set cells [lmap c [::wuchop::util::dget $cfg cells {}] {
+        set p [file join $::wuchop::cells::dir $c spec.tcl]
+        expr {[file exists $p] ? $p : [continue]}
+    }]
+    return [concat [lmap s $subblocks {file join $root spec $s.tcl}] $cells [list [file join $root spec [dict get $cfg spec].tcl]]]
 }
 
 # config_errors T CFG CFGPATH -- where the configuration disagrees with the conditions the
