@@ -253,12 +253,20 @@ proc ::wuchop::spec::conditions_errors {path c} {
     return $errs
 }
 
-# named NAME -- the repository's table spec/NAME.tcl, read once a process (benches, the sizer and
+# named NAME -- the repository's table spec/NAME.tcl (else a leaf cell's cells/NAME/spec.tcl), read once a process (benches, the sizer and
 # the sweeps ask for their conditions often; a changed file needs a new process).
 proc ::wuchop::spec::named {name} {
     variable named_read
     if {![info exists named_read] || ![dict exists $named_read $name]} {
-        dict set named_read $name [load [file join [::wuchop::util::root] spec $name.tcl]]
+        set p [file join [::wuchop::util::root] spec $name.tcl]
+        set c [file join [::wuchop::util::root] cells $name spec.tcl]
+        if {![file exists $p] && [file exists $c]} {
+            # a leaf cell's own table (cells/NAME/spec.tcl), named after its cell
+            set t [load $c]
+            dict set named_read $name [dict set t name $name]
+        } else {
+            dict set named_read $name [load $p]
+        }
     }
     return [dict get $named_read $name]
 }
