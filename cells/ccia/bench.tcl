@@ -82,6 +82,11 @@ proc ::wuchop::cell::ccia::op_echo {p} {
     set c "let isup = -i(vdd)\necho \"@R op_idd \$&isup\"\n"
     foreach n {outp outn} { append c "echo \"@R op_$n \$&v($n)\"\n" }
     foreach n {xp xn ph1 ph1b ph2 ph2b d1p d1n g2p g2n ibias} { append c "echo \"@R op_$n \$&v([at $n])\"\n" }
+    # the choppers' and arrays' other nets (cells/chopper, cells/arrays read them)
+    foreach n {inp inn} { append c "echo \"@R op_$n \$&v($n)\"\n" }
+    foreach n {ap an fp fn} { append c "echo \"@R op_$n \$&v([at $n])\"\n" }
+    # the input pair's Cgg (Cp of the noise gain, cells/arrays)
+    append c "echo \"@R op_cgg1 \$&@m.[at xcore.xm1].msky130_fd_pr__pfet_01v8\[cgg\]\"\n"
     append c "echo \"@R op_ibias_A \$&@m.[at xcore.xmb].msky130_fd_pr__pfet_01v8\[id\]\"\n"
     # every device's op the cells' benches read (gds, id of the choppers, pseudo-resistors, reset)
     foreach {inst cell} {xchi chopper xchd chopper xchf chopper xprp pseudores xprn pseudores xrst reset} {
@@ -90,6 +95,14 @@ proc ::wuchop::cell::ccia::op_echo {p} {
             set m [expr {$kind eq "nfet" ? "nfet_01v8" : "pfet_01v8"}]
             foreach q {gds id} {
                 append c "echo \"@R dev_${inst}_[string tolower $dn]_$q \$&@m.[at $inst].x[string tolower $dn].msky130_fd_pr__$m\[$q\]\"\n"
+            }
+        }
+    }
+    # the pseudo-resistors' drain junctions (with ngspice's gmin in them) and VDS (cells/pseudores)
+    foreach inst {xprp xprn} {
+        foreach {dn kind nets props} [::wuchop::cells::devices pseudores [dict get $p cfg]] {
+            foreach q {gbd vds} {
+                append c "echo \"@R dev_${inst}_[string tolower $dn]_$q \$&@m.[at $inst].x[string tolower $dn].msky130_fd_pr__pfet_01v8\[$q\]\"\n"
             }
         }
     }
