@@ -22,5 +22,5 @@ row ratio_err {figure ratio_err unit % max 1 abs 1 runs {tt ss ff}
     how ".ac at 1 kHz of each array alone, C = Im(Y)/(2 pi f), 100 (Cin/Cfb / 10^(target.gain/20) - 1), the worse side; second: a transient charge divider, a step on Cfb's plate with Cin's held, Cin/Cfb = (dV - dVx)/dVx (within 0.05 % points)"}
 
 row noise_gain {figure noise_gain unit x max 1.1 runs {tt ss ff}
-    reason "the sizer's choice ng: (Cin + Cfb + Cp)/Cin <= 1.1 multiplies the core's input noise by at most 1.1 (+0.8 dB); Cp is the input pair's Cgg (~1 pF against Cin ~11.7 pF: ~1.1 by construction at tt)"
+    reason "the sizer's choice ng: (Cin + Cfb + Cp)/Cin <= 1.1 multiplies the core's input noise by at most 1.1 (+0.8 dB); Cp is the input pair's Cgg (~0.95 pF against Cin 11.7 pF at tt: 1.09); the sizer picks Cin at nominal MiM, so the low C corner (ff: MiM ~13 % low) brings it to ~1.10"
     how "Cin and Cfb from the .ac of the arrays, Cp the input pair's Cgg in the CCIA's .op, the worse side; second: the kit's cap_mim_m3_1 carea at the drawn W, L and mult, times m, with the same Cp (within 0.1 %)"}
