@@ -155,7 +155,7 @@ proc ::wuchop::spec::load {path} {
         }
     }
     if {![llength $seen] && ![llength $errs]} { lappend errs "$path: no rows" }
-    set t [dict merge $t [dict create name [file rootname [file tail $path]] path $path]]
+    set t [dict merge $t [dict create name [table_name $path] path $path]]
     if {[::wuchop::specification::is_table $t] && ![catch {::wuchop::specification::table_errors $path $t} more]} {
         lappend errs {*}$more
     }
@@ -253,6 +253,15 @@ proc ::wuchop::spec::conditions_errors {path c} {
         }
     }
     return $errs
+}
+
+# table_name PATH -- the name of the table in PATH: its cell's folder for a cell's own table
+# (cells/NAME/spec.tcl), else its file's root name (spec/NAME.tcl).
+proc ::wuchop::spec::table_name {path} {
+    if {[file tail $path] eq "spec.tcl" && [file tail [file dirname [file dirname $path]]] eq "cells"} {
+        return [file tail [file dirname $path]]
+    }
+    return [file rootname [file tail $path]]
 }
 
 # path_of NAME -- the repository's table NAME: a cell's own (cells/NAME/spec.tcl), else spec/NAME.tcl.
