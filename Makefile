@@ -15,7 +15,7 @@ GMID_SETS = $(shell $(W) gmid-sets $(A))
 GMID_FILES = $(addprefix $(B)/gmid/,$(addsuffix .tcl,$(GMID_SETS)))
 DESIGN := $(B)/size/design.cfg
 
-.PHONY: all setup tools check kitcheck gmid size sch sim layout drc lvs pex postsim xcheck spec readme unmet release png test clean ripple ripple-cases ripple-docs
+.PHONY: all setup tools check kitcheck gmid size sch sim ccia layout drc lvs pex postsim xcheck spec readme unmet release png test clean ripple ripple-cases ripple-docs
 all: spec
 
 # a fresh machine: the Debian packages wuchop uses (installed when missing), then `tools`
@@ -56,6 +56,12 @@ sch: size
 sim: sch
 	$(W) sim $(A) -runs "tt ss ff mc"
 
+# the whole CCIA: every cell of the configuration written and netlisted (xschem, hierarchical:
+# build/RUN/sch/ccia), then every cell's benches and the top's at the chip's corner pairs, each
+# holding its .op against the core bench's (so after sim)
+ccia: sim
+	$(W) ccia $(A)
+
 layout: size
 	$(W) layout $(A)
 
@@ -72,13 +78,13 @@ postsim: pex
 	$(W) sim $(A) -runs post -netlist $(B)/pex/ota1.spice
 
 # every figure measured a second time by another method (lib/wuchop/xcheck.tcl), in every run
-xcheck: sim postsim
+xcheck: sim ccia postsim
 	$(W) xcheck $(A) -netlist $(B)/pex/ota1.spice
 
 # spec waits for every gate: a DRC or LVS failure stops the flow before the table. It holds every
 # row of the tables and every item the specification names (lib/wuchop/specification.tcl: the
 # ripple model's own gate is `make ripple`), and prints the unmet list.
-spec: sim drc lvs postsim xcheck ripple
+spec: sim ccia drc lvs postsim xcheck ripple
 	$(W) spec $(A)
 
 # the README's figures from this run (the spec tables' summaries, the sized design, the unmet

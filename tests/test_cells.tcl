@@ -14,6 +14,9 @@ proc cl_core {cfg jobdir} {
     }
 }
 
+# the decks these three cells read (the CCIA's main deck for its .op, their own) and the cells
+set ::cl_over [dict create decks {ccia.main chopper.* arrays.* pseudores.*} only {chopper arrays pseudores}]
+
 # cl_run -- {cfg jobdir result}: the design's cells at tt (once a process).
 proc cl_run {} {
     if {[info exists ::cl_done]} { return $::cl_done }
@@ -21,7 +24,7 @@ proc cl_run {} {
     set jobdir [::wuchop::util::run_dir $::cl_job]
     cl_core $cfg $jobdir
     set t0 [::tcl::clock::milliseconds]
-    set res [::wuchop::cellbench::run $cfg $jobdir {tt} 2]
+    set res [::wuchop::cellbench::run $cfg $jobdir {tt} 2 $::cl_over]
     puts "cells: tt in [format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]] s"
     set ::cl_done [list $cfg $jobdir $res]
     return $::cl_done
@@ -65,7 +68,7 @@ test cells_figures_against_second {
                 set v [dict get $f figures $name]
                 set s [dict get $f second $name]
                 expect {[::wuchop::spec::finite $v] && [::wuchop::spec::finite [dict get $s value]]} "$cell $name ($rd) finite: $v, second [dict get $s value]"
-                expect {[dict get $s agrees]} "$cell $name ($rd): $v against its second [dict get $s value] ([dict get $s method])"
+                expect {[::wuchop::cellbench::agrees $v $s]} "$cell $name ($rd): $v against its second [dict get $s value] ([dict get $s method])"
             }
         }
         # the second's tolerance recomputed here (the bench's `agrees` is not taken on trust)
@@ -106,7 +109,7 @@ test cells_pseudores_wells_at_vdd_refused {
     set net [::wuchop::util::write_atomic [file join $dir ccia_wells_vdd.spice] $t]
     file mkdir [file join $dir results]
     file copy -force [file join $jobdir results core] [file join $dir results]
-    set err [expect_error {::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create netlist $net]} "*operating point refused*"]
+    set err [expect_error {::wuchop::cellbench::run $cfg $dir {tt} 2 [dict merge $::cl_over [dict create netlist $net]]} "*operating point refused*"]
     expect {[regexp {input node xp at ([0-9.eE+-]+) V} $err -> vx] && $vx > 0.2 + 0.02} "the refusal names xp pulled off vcm toward vdd: $err"
     foreach c {pseudores chopper arrays} {
         expect {[string match "*$c at tt.*operating point refused*" $err]} "$c's parse refused the planted .op"
@@ -124,7 +127,7 @@ test cells_arrays_ratio_fails_fb2 {
     # the core's .op does not see the arrays (its bench has ideal Cin, Cfb): its tt result holds
     file mkdir [file join $dir results]
     file copy -force [file join $jobdir results core] [file join $dir results]
-    set r2 [::wuchop::cellbench::run $cfg2 $dir {tt} 2]
+    set r2 [::wuchop::cellbench::run $cfg2 $dir {tt} 2 [dict create decks {ccia.main arrays.*} only {arrays}]]
     set x [dict get $r2 arrays tt]
     expect {abs([dict get $x figures ratio_err] + 50) < 0.5} "ratio_err [dict get $x figures ratio_err] %: Cin/Cfb 50 against the gain's 100"
     set st [lmap l [cl_check arrays $x] {expr {[dict get $l row] eq "ratio_err" ? [dict get $l status] : [continue]}}]

@@ -103,9 +103,9 @@ proc ::wuchop::cell::arrays::parse {p dirs} {
     return [dict create \
         figures [dict create ratio_err $ratio_err noise_gain $ng] \
         second [dict create \
-            ratio_err [dict create value $ratio_err2 tol [dict get $tol ratio_err] agrees [expr {abs($ratio_err2 - $ratio_err) <= [dict get $tol ratio_err]}] \
+            ratio_err [dict create value $ratio_err2 abs [dict get $tol ratio_err] \
                 method "transient charge divider on side $rs: a [dict get $::wuchop::cell::arrays::bench step] V step on Cfb's plate with Cin's held, Cin/Cfb = (dV - dVx)/dVx"] \
-            noise_gain [dict create value $ng2 tol [dict get $tol noise_gain] agrees [expr {abs($ng2 / $ng - 1) <= [dict get $tol noise_gain]}] \
+            noise_gain [dict create value $ng2 rel [dict get $tol noise_gain] \
                 method "the kit's cap_mim_m3_1 carea at the drawn W, L, mult, times m (side $ns), with the .op's Cp"]] \
         ctx $ctx]
 }

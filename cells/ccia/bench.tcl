@@ -11,14 +11,15 @@
 #   change of the output averaged over whole chop periods, both polarities; the supply current
 #   is I(vdd) averaged over whole chop periods before the first step, the clock generator
 #   included.
-# pu1, pu2 ... (start-up, a process a ramp): the CCIA from 0 V (`uic`) with the clock running
-#   from t = 0 and the on-chip power-on reset, at each of the ramps of `startup`; the reset cell's
-#   table holds the start-up (cells/reset).
+# pu_deck (the start-up, a process a ramp, run by the reset cell's bench: cells/reset/bench.tcl):
+#   the CCIA from 0 V (`uic`) with the clock running from t = 0 and the on-chip power-on reset.
 namespace eval ::wuchop::cell::ccia {
     # the transient bench: input step dv (V), first step at `settle` (s), each level held `hold`
     # (s), averaged over the last `avg` chop periods of each level; gear, tmax (s); the clock
-    # pin's edges (s); the .ac's frequency for the static gain (Hz)
-    variable bench {dv 1e-3 settle 1e-3 hold 1e-3 avg 5 tmax 2e-6 edge 20e-9 f_ac 10}
+    # pin's edges (s), its PWL corners' steps through an edge and after it for `edge_hold` (s:
+    # clk_source); the .ac's frequency for the static gain (Hz); the settling power-up before
+    # the .op: its ramp and length (s: past the reset's release at every corner, the reset's table)
+    variable bench {dv 1e-3 settle 1e-3 hold 1e-3 avg 5 tmax 2e-6 edge 20e-9 edge_step 1e-9 hold_step 20e-9 edge_hold 200e-9 f_ac 10 ramp 10e-6 settle_for 1.5e-3}
     # the operating-point check: the bias current the core's bias diode carries within `ibias`
     # (relative) of the core bench's own .op at the same run and reading (results/core); the
     # supply current above it by the new cells' static share, `idd_extra` {min max} (A); the input
@@ -45,36 +46,35 @@ proc ::wuchop::cell::ccia::circuit {p {uic 0}} {
     return $t
 }
 
-# clk_source NAME NODE P ?RAMP? -- the clock pin's source: 2 fchop, 50 % duty, edges `edge`.
-proc ::wuchop::cell::ccia::clk_source {name node p {amp ""}} {
+# clk_source NAME NODE P STOP ?AMP? -- the clock pin's source: 2 fchop, 50 % duty, edges `edge`
+# long, from t = T/4 to STOP (s), a PWL with a corner every `edge_step` through each edge and every
+# `hold_step` for `edge_hold` after it: each corner is a breakpoint, so the simulator steps finely
+# while the divider and the phase generator switch (gear with its tmax steps across an edge lets
+# a flip-flop land in its other state: a toggle missed or doubled), and takes its long steps
+# between edges. AMP: the high level (default the supply; 1 for a source a B element scales).
+proc ::wuchop::cell::ccia::clk_source {name node p stop {amp ""}} {
     variable bench
-    set f ::wuchop::sim::fmt
     set per [expr {0.5 / [dict get $p cfg fchop]}]
     set e [dict get $bench edge]
-    if {$amp eq ""} { set amp [$f [dict get $p supply]] }
-    return "$name $node 0 PULSE(0 $amp [$f [expr {$per / 4}]] [$f $e] [$f $e] [$f [expr {$per / 2 - $e}]] [$f $per])\n"
-}
-
-# nodesets P PREFIX -- .nodeset lines: the core's and the bias's nodes at the core bench's own .op
-# of this run and reading (results/core: the bias has a zero-current state a plain Newton
-# iteration lands on, which the .op skips: `noopiter`, straight to gmin stepping from these), and the cells that name one (`nodeset CFG`: net ->
-# V), at their instances under PREFIX (xccia.).
-proc ::wuchop::cell::ccia::nodesets {p prefix} {
-    set cfg [dict get $p cfg]
-    set out ""
-    set cp [::wuchop::sim::result_path [dict get $p jobdir] core [dict get $p run]]
-    if {![file exists $cp]} { ::wuchop::util::die "ccia bench at [dict get $p run]: no core result $cp (its .op seeds the bench's): run `wuchop sim` (make sim) first" CCIA }
-    set core [dict get [::wuchop::spec::readings [::wuchop::sim::read_result $cp]] [dict get $p reading]]
-    dict for {n v} [dict get $core op nodes] {
-        foreach {from to} {xptat. xbias. xcore. xcore.} {
-            if {[string match $from* $n] && ![string match *_lb $n]} { append out ".nodeset v($prefix$to[string range $n [string length $from] end])=[::wuchop::sim::fmt $v]\n" }
-        }
+    if {$amp eq ""} { set amp [dict get $p supply] }
+    lassign [lmap k {edge_step hold_step edge_hold} {dict get $bench $k}] es hs hold
+    set ne [expr {max(1, int(round($e / $es)))}]
+    set nh [expr {int(round($hold / $hs))}]
+    set pts [list 0 0]
+    set lv 0.0
+    for {set t0 [expr {$per / 4}]} {$t0 < $stop} {set t0 [expr {$t0 + $per / 2}]} {
+        set hv [expr {$lv > 0 ? 0.0 : $amp}]
+        for {set k 0} {$k <= $ne} {incr k} { lappend pts [expr {$t0 + $e * $k / $ne}] [expr {$lv + ($hv - $lv) * $k / $ne}] }
+        for {set k 1} {$k <= $nh} {incr k} { lappend pts [expr {$t0 + $e + $hs * $k}] $hv }
+        set lv $hv
     }
-    foreach {name sub nets} [::wuchop::cells::instances [dict get $p top] $cfg] {
-        if {![::wuchop::cells::has $sub nodeset]} continue
-        dict for {n v} [::wuchop::cell::${sub}::nodeset $cfg] { append out ".nodeset v($prefix$name.$n)=[::wuchop::sim::fmt $v]\n" }
+    set t "$name $node 0 PWL("
+    set col 0
+    foreach {a b} $pts {
+        append t [format "%.10g %.6g " $a $b]
+        if {[incr col] % 8 == 0} { append t "\n+ " }
     }
-    return $out
+    return "[string trimright $t] )\n"
 }
 
 # op_echo P -- control lines echoing the .op the check and the cells' rows read.
@@ -109,35 +109,71 @@ proc ::wuchop::cell::ccia::op_echo {p} {
     return $c
 }
 
-# decks P -- main and pu (see the header).
-proc ::wuchop::cell::ccia::decks {p} {
+# bench_circuit P KIND -- the bench's circuit: KIND bench (the supply and the pins at their
+# values, the clock pin running, the input's steps; the servo fading with `en`; the settled state
+# as nodesets, ns.inc) or settle (the supply and the pins ramped from 0 V in `ramp`, the clock pin
+# held, the input at its common mode, the servo on throughout, the divider pulled to phase 1).
+proc ::wuchop::cell::ccia::bench_circuit {p kind} {
     variable bench
     set f ::wuchop::sim::fmt
     set cfg [dict get $p cfg]
     set vdd [dict get $p supply]; set vcm [dict get $cfg vcm]; set vocm [dict get $cfg vocm]
-    set cl [dict get $p load]
-    set per [expr {1.0 / [dict get $cfg fchop]}]
-    lassign [lmap k {dv settle hold avg tmax f_ac} {dict get $bench $k}] dv t1 hold navg tmax fac
-    set t2 [expr {$t1 + $hold}]; set tend [expr {$t2 + $hold}]
-    # main
+    lassign [lmap k {dv settle hold ramp} {dict get $bench $k}] dv t1 hold ramp
+    set t2 [expr {$t1 + $hold}]
     set t [circuit $p]
-    append t "Vdd vdd 0 DC [$f $vdd]\nVcm vcm 0 DC [$f $vcm]\nVocm vocm 0 DC [$f $vocm]\nVrst rst 0 DC 0\n"
-    append t [clk_source Vclk clk $p]
-    append t "* input: vid split +-1/2 around the input common mode (vcm)\n"
-    append t "Vicm icm 0 DC [$f $vcm]\nVid vid 0 DC 0 AC 1 PWL(0 0 [$f $t1] 0 [$f [expr {$t1 + 1e-6}]] [$f $dv] [$f $t2] [$f $dv] [$f [expr {$t2 + 1e-6}]] [$f [expr {-$dv}]])\n"
+    if {$kind eq "settle"} {
+        set pwl {{v} { upvar ramp ramp f f; return "PWL(0 0 [$f $ramp] [$f $v])" }}
+        append t "Vdd vdd 0 [apply $pwl $vdd]\nVcm vcm 0 [apply $pwl $vcm]\nVocm vocm 0 [apply $pwl $vocm]\nVrst rst 0 DC 0\nVclk clk 0 DC 0\n"
+        append t "Vicm icm 0 [apply $pwl $vcm]\nVid vid 0 DC 0\nVen en 0 DC 1\n"
+        # the divider settles in phase 1 (its q high): a bench-only pull (0.1 uS toward the supply)
+        # on q, in the settling run only; the bench's .op and transient start from there
+        append t "Bq 0 [at xclk.q] I=1e-7*(v(vdd)-v([at xclk.q]))\n"
+    } else {
+        append t "Vdd vdd 0 DC [$f $vdd]\nVcm vcm 0 DC [$f $vcm]\nVocm vocm 0 DC [$f $vocm]\nVrst rst 0 DC 0\n"
+        append t [clk_source Vclk clk $p [expr {$t2 + $hold}]]
+        append t "* input: vid split +-1/2 around the input common mode (vcm)\n"
+        append t "Vicm icm 0 DC [$f $vcm]\nVid vid 0 DC 0 AC 1 PWL(0 0 [$f $t1] 0 [$f [expr {$t1 + 1e-6}]] [$f $dv] [$f $t2] [$f $dv] [$f [expr {$t2 + 1e-6}]] [$f [expr {-$dv}]])\n"
+        append t "Ven en 0 PWL(0 1 1u 0)\n"
+    }
     append t "Eip inp icm vid 0 0.5\nEin inn icm vid 0 -0.5\n"
     append t "xccia vdd 0 inp inn outp outn clk rst vcm vocm [dict get $p top]\n"
-    append t "CLp outp 0 [$f $cl]\nCLn outn 0 [$f $cl]\n"
-    append t "* bench-only servo: integrates outp - outn and drives the Miller nodes g2 against it at the .op;\n* it fades out within 1 us of the transient (en) and is an open circuit above 1 mHz in the .ac\n"
-    append t "Ven en 0 PWL(0 1 1u 0)\nGsv 0 sv outp outn 1\nCsv sv 0 1\n"
+    append t "CLp outp 0 [$f [dict get $p load]]\nCLn outn 0 [$f [dict get $p load]]\n"
+    append t "* bench-only servo: integrates outp - outn and drives the Miller nodes g2 against it (the .op:\n* zero output difference); it fades out within 1 us of the transient (en) and is open above 1 mHz\n"
+    append t "Gsv 0 sv outp outn 1\nCsv sv 0 1\n"
     append t "Bsp 0 [at g2p] I=1e-6*v(sv)*v(en)\nBsn [at g2n] 0 I=1e-6*v(sv)*v(en)\n"
-    append t [nodesets $p xccia.]
-    append t ".control\nset num_threads=1\nset noaskquit\noption method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 noopiter\nop\n"
+    if {$kind eq "bench"} {
+        if {[::wuchop::util::dget $p settle 1]} { append t ".include ns.inc\n" }
+        # planted faults only: nodesets of another state (relative to the top's instance)
+        dict for {n v} [::wuchop::util::dget $p nodesets {}] { append t ".nodeset v([at $n])=[$f $v]\n" }
+    }
+    return "$t.end\n"
+}
+
+# decks P -- main (see the header). main is three files: settle.cir and
+# bench.cir, and run.sp, which settles (a power-up from 0 V with the clock held, the reset and the
+# servo at work: the circuit's own start-up, not a homotopy, picks the bias's state and the
+# divider's), writes the settled node voltages as nodesets (ns.inc, `wrnodev`), then loads the
+# bench and computes its .op from there.
+proc ::wuchop::cell::ccia::decks {p} {
+    variable bench
+    set f ::wuchop::sim::fmt
+    set cfg [dict get $p cfg]
+    set per [expr {1.0 / [dict get $cfg fchop]}]
+    lassign [lmap k {dv settle hold avg tmax f_ac settle_for} {dict get $bench $k}] dv t1 hold navg tmax fac tset
+    set t2 [expr {$t1 + $hold}]; set tend [expr {$t2 + $hold}]
+    set t "* wuchop ccia bench (main): settle, then the bench from its .op (written by wuchop)\n"
+    append t "* (the deck's own circuit is empty: its control loads settle.cir, then bench.cir)\nRdum0 dum0 0 1\nVdum0 dum0 0 0\n"
+    append t ".control\nset num_threads=1\nset noaskquit\n"
+    if {[::wuchop::util::dget $p settle 1]} {
+        append t "source settle.cir\noption method=gear reltol=1e-4 trtol=1\ntran [$f [expr {$tmax / 4}]] [$f $tset] 0 [$f [expr {4 * $tmax}]] uic\n"
+        append t "wrnodev ns.txt\nshell sh -c \"sed 's/^\\.ic /.nodeset /' ns.txt > ns.inc\"\necho \"@R settled 1\"\n"
+    }
+    append t "source bench.cir\noption method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7\nop\n"
     append t [op_echo $p]
     append t "ac lin 1 [$f $fac] [$f $fac]\nlet g = v(outp) - v(outn)\nlet gr = real(g)\nlet gi = imag(g)\necho \"@R ac_gain_re \$&gr\"\necho \"@R ac_gain_im \$&gi\"\n"
-    # the transient at ngspice's default abstol and vntol: the .op's tighter ones let gear step
-    # across a clock edge into a solution past the rails
-    append t "option abstol=1e-12 vntol=1e-6\ntran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax]\n"
+    # the transient at ngspice's default abstol and vntol (the .op's tighter ones let gear step
+    # across a clock edge into a solution past the rails)
+    append t "option abstol=1e-12 vntol=1e-6 trtol=1\ntran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax]\n"
     append t "let vod = v(outp) - v(outn)\nlet voc = (v(outp) + v(outn)) / 2\nlet isup = -i(vdd)\n"
     set k 0
     foreach te [list $t1 $t2 $tend] {
@@ -148,11 +184,11 @@ proc ::wuchop::cell::ccia::decks {p} {
     }
     set a [expr {$t1 - $navg * $per}]
     append t "meas tran idd avg isup from=[$f $a] to=[$f $t1]\necho \"@R tr_idd \$&idd\"\n"
+    # the chop period the divider made (a missed or doubled toggle is a broken run, not a figure)
+    append t "meas tran tph_a when v([at ph1])=[$f [expr {[dict get $p supply] / 2}]] rise=2\nmeas tran tph_b when v([at ph1])=[$f [expr {[dict get $p supply] / 2}]] rise=22\n"
+    append t "let tper = (tph_b - tph_a) / 20\necho \"@R tr_period \$&tper\"\n"
     append t "echo \"@R done 1\"\n.endc\n.end\n"
-    set out [dict create main $t]
-    set k 0
-    foreach tr [dict get [startup] ramps] { dict set out pu[incr k] [pu_deck $p $tr] }
-    return $out
+    return [dict create main [list files [list run.sp $t settle.cir [bench_circuit $p settle] bench.cir [bench_circuit $p bench]]]]
 }
 
 # startup -- the power-up's conditions, from the reset cell's table (cells/reset/spec.tcl
@@ -174,7 +210,7 @@ proc ::wuchop::cell::ccia::pu_deck {p tr} {
     set t [circuit $p]
     set per [expr {0.5 / [dict get $cfg fchop]}]
     set e [dict get $bench edge]
-    append t "Vck ck 0 PULSE(0 1 [$f [expr {$per / 4}]] [$f $e] [$f $e] [$f [expr {$per / 2 - $e}]] [$f $per])\n"
+    append t [clk_source Vck ck $p [dict get $su stop] 1]
     set pwl {{v} { upvar tr tr f f; return "PWL(0 0 [$f $tr] [$f $v])" }}
     append t "* the supply and the pins ramp in [$f $tr] s\n"
     append t "Vdd vdd 0 [apply $pwl [dict get $p supply]]\nVcm vcm 0 [apply $pwl [dict get $cfg vcm]]\n"
@@ -184,7 +220,7 @@ proc ::wuchop::cell::ccia::pu_deck {p tr} {
     append t "CLp outp 0 [$f [dict get $p load]]\nCLn outn 0 [$f [dict get $p load]]\n"
     set stop [dict get $su stop]
     set tmax [dict get $bench tmax]
-    append t ".control\nset num_threads=1\nset noaskquit\nset wr_singlescale\nset wr_vecnames\noption method=gear reltol=1e-4\n"
+    append t ".control\nset num_threads=1\nset noaskquit\nset wr_singlescale\nset wr_vecnames\noption method=gear reltol=1e-4 trtol=1\n"
     append t "tran [$f [expr {$tmax / 4}]] [$f $stop] 0 [$f $tmax] uic\nlet isup = -i(vdd)\n"
     append t "wrdata pu.txt v(outp) v(outn) v([at xp]) v([at xn]) v([at xrst.rsti]) isup\necho \"@R done 1\"\n.endc\n.end\n"
     return $t
@@ -262,6 +298,10 @@ proc ::wuchop::cell::ccia::parse {p dirs} {
     set gac [expr {20 * log10(hypot($re, $im))}]
     # the sign: the static .ac's real part and the transient's gain agree
     set sign_ok [expr {($re > 0) == ($g > 0)}]
+    set tper [{*}$n $e tr_period $where]
+    if {abs($tper * [dict get $p cfg fchop] - 1) > 1e-3} {
+        ::wuchop::util::die "$where: the chop period in the transient is [format %.5g $tper] s, not 1/fchop: the clock's divider missed or doubled a toggle" CCIA
+    }
     set idd [{*}$n $e tr_idd $where]
     set idd_op [{*}$n $e op_idd $where]
     set cvf [clock_cvf $p $dirs]
@@ -269,9 +309,9 @@ proc ::wuchop::cell::ccia::parse {p dirs} {
         figures [dict create gain $gain supply_current [expr {1e6 * $idd}]] \
         second [dict create \
             gain [dict create value $gac method ".ac at [dict get $bench f_ac] Hz with the choppers static (phase [dict get $e phase])" \
-                tol_db [dict get $tol gain_db] sign_agrees $sign_ok plus_db [expr {20 * log10(abs($gp))}] minus_db [expr {20 * log10(abs($gn))}]] \
+                abs [dict get $tol gain_db] sign_agrees $sign_ok plus_db [expr {20 * log10(abs($gp))}] minus_db [expr {20 * log10(abs($gn))}]] \
             supply_current [dict create value [expr {1e6 * ($idd_op + $cvf)}] method ".op with the choppers static plus the clock generator's C V f" \
-                op_uA [expr {1e6 * $idd_op}] cvf_uA [expr {1e6 * $cvf}] tol [dict get $tol supply]]] \
+                op_uA [expr {1e6 * $idd_op}] cvf_uA [expr {1e6 * $cvf}] rel [dict get $tol supply]]] \
         ctx [dict create gain_plus [expr {20 * log10(abs($gp))}] gain_minus [expr {20 * log10(abs($gn))}] inverting [expr {$g < 0}] \
             vod_settled [expr {1e3 * $v0}] voc_settled [{*}$n $e tr_voc0 $where] phase_at_op [dict get $e phase]] \
         op [dict filter $e key op_*]]
@@ -283,5 +323,5 @@ proc ::wuchop::cell::ccia::parse {p dirs} {
 proc ::wuchop::cell::ccia::clock_cvf {p dirs} {
     if {![dict exists $dirs clock.main]} { return 0.0 }
     set e [::wuchop::cellbench::echoes [::wuchop::cellbench::log $dirs clock.main]]
-    return [::wuchop::cellbench::num $e idd_dyn "clock bench at [dict get $p run].[dict get $p reading]"]
+    return [::wuchop::cellbench::num $e idd_avg "clock bench at [dict get $p run].[dict get $p reading]"]
 }

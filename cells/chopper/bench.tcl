@@ -128,8 +128,7 @@ proc ::wuchop::cell::chopper::parse {p dirs} {
         lassign $worst r v tg na nb
         set r2 [expr {1.0 / [interp $vs $gs $v]}]
         dict set figs $row [expr {$r / 1e3}]
-        dict set second $row [dict create value [expr {$r2 / 1e3}] tol [dict get $tol ron] \
-            agrees [expr {abs($r2 / $r - 1) <= [dict get $tol ron]}] \
+        dict set second $row [dict create value [expr {$r2 / 1e3}] rel [dict get $tol ron] \
             method "one chopper alone (phase 1 on, TG in1-out1), .dc of its voltage with +-[expr {1e3 * [dict get $::wuchop::cell::chopper::sweep dv]}] mV across, R = dV/dI at [format %.4f $v] V (the .op's $tg between $na and $nb, phase $phase)"]
     }
     return [dict create figures $figs second $second ctx $ctx]

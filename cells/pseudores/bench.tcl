@@ -68,9 +68,9 @@ proc ::wuchop::cell::pseudores::parse {p dirs} {
     return [dict create \
         figures [dict create r [expr {$r / 1e9}] dc_err $err] \
         second [dict create \
-            r [dict create value [expr {$rac / 1e9}] tol [dict get $tol r] agrees [expr {abs($rac / $r - 1) <= [dict get $tol r]}] \
+            r [dict create value [expr {$rac / 1e9}] rel [dict get $tol r] \
                 method "one cell alone at vcm: .ac 1/Re(Y) at [dict get $::wuchop::cell::pseudores::bench f] Hz (two-point .dc beside it in ctx)" dc_Gohm [expr {$rdc / 1e9}]] \
-            dc_err [dict create value $err2 tol_mV [dict get $tol dc_err] agrees [expr {abs($err2 - $err) <= [dict get $tol dc_err]}] \
+            dc_err [dict create value $err2 abs [dict get $tol dc_err] \
                 method "the displacement through the cells' devices: sum of VDS(MB) - VDS(MA) at the .op"]] \
         ctx $ctx]
 }

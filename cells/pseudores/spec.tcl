@@ -5,15 +5,16 @@
 
 table {cell pseudores title "pseudo-resistors of the input nodes: small-signal R and DC error"}
 
+# The TC reading: card only (no kit resistor in the cell; its R and the input nodes' DC, which no resistor's TC moves: one reading).
 conditions {
     supply  1.8
     load    4.5e-12
     corners {
-        tt {section tt res nom cap nom temp 27 tc {card ref}
+        tt {section tt res nom cap nom temp 27 tc {card}
             why "typical MOS, R and C at 27 C"}
-        ss {section ss res high cap high temp -40 tc {card ref}
+        ss {section ss res high cap high temp -40 tc {card}
             why "the least bias current, gm1 and bandwidth (the core's cold pair, spec/core.tcl): slow MOS, R1 high and -40 C (the PTAT's VT ln(n)/R1 least), Cm, Cin and Cfb high"}
-        ff {section ff res low cap low temp 85 tc {card ref}
+        ff {section ff res low cap low temp 85 tc {card}
             why "the most supply current and the least phase margin (the core's hot pair): fast MOS, R1 low and 85 C (the PTAT's VT ln(n)/R1 most), Cm low"}
     }
 }

@@ -1,6 +1,6 @@
-# reset benches: the start-up of the whole CCIA (the top's `pu` deck, cells/ccia/bench.tcl) read
-# for the reset's rows, and the cell's own .op.
-#   startup      chop periods from the end of the supply ramp (decks ccia.pu1, pu2 ...) until the outputs (common mode and
+# reset benches: the start-up of the whole CCIA (decks pu1, pu2 ...: cells/ccia/bench.tcl pu_deck,
+# a deck a ramp) read for the reset's rows, and the cell's own .op.
+#   startup      chop periods from the end of the supply ramp (decks pu1, pu2 ...) until the outputs (common mode and
 #                difference, each averaged over a chop period) and the supply current stay at
 #                their final values, and those final values are the operating point the main
 #                bench's .op-started run reaches (else the run's whole length: never settled);
@@ -19,8 +19,9 @@ namespace eval ::wuchop::cell::reset {
     variable tol {startup 3 hold_margin 100 idd 0.05}
 }
 
-# decks P -- the cell alone at the CCIA's operating point: ibias at the core bench's .op voltage
-# of this run and reading, xp, xn at vcm, the outputs at vocm, rst low, the released state.
+# decks P -- op: the cell alone at the CCIA's operating point (ibias at the core bench's .op
+# voltage of this run and reading, xp, xn at vcm, the outputs at vocm, rst low, the released
+# state); pu1, pu2 ...: the CCIA's start-up at each ramp.
 proc ::wuchop::cell::reset::decks {p} {
     set f ::wuchop::sim::fmt
     set cfg [dict get $p cfg]
@@ -33,7 +34,11 @@ proc ::wuchop::cell::reset::decks {p} {
     append t "xrst vdd 0 0 vcm vcm vo vo vcm ib reset\n"
     dict for {n v} [nodeset $cfg] { append t ".nodeset v(xrst.$n)=[$f $v]\n" }
     append t ".control\nset num_threads=1\nset noaskquit\nop\nlet i = -i(vdd)\necho \"@R idd \$&i\"\necho \"@R done 1\"\n.endc\n.end\n"
-    return [dict create op $t]
+    set out [dict create op $t]
+    # the whole CCIA's start-up, a deck a ramp of the table's powerup (cells/ccia/bench.tcl pu_deck)
+    set k 0
+    foreach tr [dict get [::wuchop::cell::ccia::startup] ramps] { dict set out pu[incr k] [::wuchop::cell::ccia::pu_deck $p $tr] }
+    return $out
 }
 
 # parse P DIRS -- the reset's figures (see the header).
@@ -54,10 +59,10 @@ proc ::wuchop::cell::reset::parse {p dirs} {
     return [dict create \
         figures [dict create startup [dict get $pu startup] releases [dict get $pu releases] hold_margin [dict get $pu hold_margin] idd [expr {1e9 * $idd}]] \
         second [dict create \
-            startup [dict create value [dict get $pu startup_inst] method "every sample of the output common mode, the input nodes and the reset's drive" tol [dict get $tol startup]] \
-            releases [dict create value [dict get $pu rises] method "rising edges of the reset's drive (one, at power-up)"] \
-            hold_margin [dict create value [dict get $pu hold_inst] method "every sample of the output common mode" tol [dict get $tol hold_margin]] \
-            idd [dict create value [expr {1e9 * $alone}] method "the cell alone at the CCIA's .op (ibias at the core bench's .op voltage): I(vdd)" tol [dict get $tol idd]]] \
+            startup [dict create value [dict get $pu startup_inst] method "every sample of the output common mode, the input nodes and the reset's drive" abs [dict get $tol startup]] \
+            releases [dict create value [dict get $pu rises] method "rising edges of the reset's drive (one, at power-up)" abs 0] \
+            hold_margin [dict create value [dict get $pu hold_inst] method "every sample of the output common mode" abs [dict get $tol hold_margin]] \
+            idd [dict create value [expr {1e9 * $alone}] method "the cell alone at the CCIA's .op (ibias at the core bench's .op voltage): I(vdd)" rel [dict get $tol idd]]] \
         ctx [dict create ramps [dict get $pu ramps]] powerup $su]
 }
 
@@ -79,8 +84,8 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
     set k 0
     foreach tr [dict get $su ramps] {
         incr k
-        if {![dict exists $dirs ccia.pu$k]} { ::wuchop::util::die "reset at [dict get $p run].[dict get $p reading]: no start-up deck ccia.pu$k" CCIA }
-        set path [file join [dict get $dirs ccia.pu$k] pu.txt]
+        if {![dict exists $dirs reset.pu$k]} { ::wuchop::util::die "reset at [dict get $p run].[dict get $p reading]: no start-up deck reset.pu$k" CCIA }
+        set path [file join [dict get $dirs reset.pu$k] pu.txt]
         if {![file exists $path]} { ::wuchop::util::die "reset at [dict get $p run].[dict get $p reading]: no $path (the start-up deck did not finish)" CCIA }
         set cols [::wuchop::cellbench::columns $path]
         set time [dict get $cols time]
@@ -89,7 +94,8 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
             dict get $cols $c
         }] op_ on_ xp xn rs is
         # chop-period averages (trapezoids) from t = 0
-        set np [expr {int(floor($stop / $per + 1e-9))}]
+        # whole periods only (the run's last point may fall short of `stop`)
+        set np [expr {int(floor([lindex $time end] / $per + 1e-9))}]
         set sums [dict create]
         for {set i 1} {$i < [llength $time]} {incr i} {
             set t0 [lindex $time [expr {$i - 1}]]; set t1 [lindex $time $i]

@@ -11,14 +11,15 @@ table {cell reset title "power-on and overload reset of the input nodes (the CCI
 # difference (chop-period averages) stay within `band_v` (V) and the supply current within `band`
 # (relative) of their final values, the final values being the .op-started bench's, and the input
 # nodes within `band_x` (V) of vcm.
+# The TC reading: card only (Rm, the only kit resistor whose TC the readings differ on, sets a zero near 0.3 MHz in the core; the start-up's milliseconds are the timer's and the loop's 0.1 ms: one reading).
 conditions {
     supply  1.8
     load    4.5e-12
     powerup {ramps {10e-6 1e-3} stop 4.5e-3 band 0.02 band_v 0.01 band_x 0.02}
     corners {
-        tt {section tt res nom cap nom temp 27 tc {card ref} why "typical MOS, R and C at 27 C"}
-        ss {section ss res high cap high temp -40 tc {card ref} why "the least bias current: the timer's slowest, the core's slowest power-up"}
-        ff {section ff res low cap low temp 85 tc {card ref} why "the most bias current: the timer's fastest, the least hold margin"}
+        tt {section tt res nom cap nom temp 27 tc {card} why "typical MOS, R and C at 27 C"}
+        ss {section ss res high cap high temp -40 tc {card} why "the least bias current: the timer's slowest, the core's slowest power-up"}
+        ff {section ff res low cap low temp 85 tc {card} why "the most bias current: the timer's fastest, the least hold margin"}
     }
 }
 

@@ -19,6 +19,14 @@ proc ::wuchop::cellbench::table_of {cell cfg} {
     return ""
 }
 
+# readings_of CELL CFG RUN -- the TC readings CELL is simulated and held at in RUN: its table's
+# (a cell without kit resistors whose rows no TC moves declares one), else the chip's.
+proc ::wuchop::cellbench::readings_of {cell cfg run} {
+    set tn [table_of $cell $cfg]
+    if {$tn eq ""} { set tn [dict get $cfg spec] }
+    return [::wuchop::util::dget [::wuchop::spec::run_conditions [dict get [::wuchop::spec::named $tn] conditions] $run] tc {}]
+}
+
 # benched CFG -- the chip's cells whose bench gives figures (a parse proc), the top last.
 proc ::wuchop::cellbench::benched {cfg} {
     set out [lmap c [::wuchop::cells::leaves $cfg] {expr {[::wuchop::cells::has $c parse] ? $c : [continue]}}]
@@ -28,15 +36,20 @@ proc ::wuchop::cellbench::benched {cfg} {
 
 # run CFG JOBDIR RUNS NJOBS ?OVER? -- the decks of every benched cell at RUNS (runs of the chip's
 # table), results written to JOBDIR/results/CELL/RUN.tcl for each cell with a table (the first
-# reading's figures with every reading's in `readings`, as the core's). OVER (planted faults only):
-# netlist (a simulation netlist of the top to use instead of the design's), and any bench
-# parameter. Returns dict cell -> run -> result.
+# reading's figures with every reading's in `readings`, as the core's). OVER (planted faults and
+# tests only): netlist (a simulation netlist of the top to use instead of the design's), decks (glob
+# patterns of the CELL.DECK decks to run, default all), only (the cells to read, default all), and
+# any bench parameter (e.g. op_opts). Returns dict cell -> run -> result.
 proc ::wuchop::cellbench::run {cfg jobdir runs njobs {over {}}} {
     set kit [dict get $cfg pdk]
     set top [::wuchop::cells::top $cfg]
     set nets [::wuchop::cells::netlists $cfg [file join $jobdir sch ccia]]
     set topsim [dict get $nets $top sim]
     if {[dict exists $over netlist]} { set topsim [dict get $over netlist]; set over [dict remove $over netlist]; set planted 1 }
+    # a test's or a fault's subset: the decks it runs (glob patterns of CELL.DECK) and the cells it reads
+    set want_decks [::wuchop::util::dget $over decks *]
+    set want_cells [::wuchop::util::dget $over only {}]
+    set over [dict remove $over decks only]
     set t [::wuchop::spec::named [dict get $cfg spec]]
     set cond [dict get $t conditions]
     set used [::wuchop::kit::used_resistors [list $topsim]]
@@ -57,12 +70,18 @@ proc ::wuchop::cellbench::run {cfg jobdir runs njobs {over {}}} {
             dict set ps $r.$rd $p
             dict lappend plan $r $rd
             foreach c $cells {
-                if {![::wuchop::cells::has $c decks]} continue
+                if {![::wuchop::cells::has $c decks] || $rd ni [readings_of $c $cfg $r]} continue
                 dict for {dn text} [::wuchop::cell::${c}::decks $p] {
+                    if {![llength [lmap g $want_decks {expr {[string match $g $c.$dn] ? 1 : [continue]}}]]} continue
                     set dir [file join $base $c.$dn]
                     file mkdir $dir
                     ::wuchop::sim::spiceinit $kit $dir
-                    ::wuchop::util::write_atomic [file join $dir run.sp] $text
+                    # a deck is its run.sp, or `files {NAME TEXT ...}` (run.sp among them)
+                    if {[lindex $text 0] eq "files" && [llength $text] == 2} {
+                        foreach {fn ft} [lindex $text 1] { ::wuchop::util::write_atomic [file join $dir $fn] $ft }
+                    } else {
+                        ::wuchop::util::write_atomic [file join $dir run.sp] $text
+                    }
                     dict set pool $r.$rd/$c.$dn $dir
                 }
             }
@@ -78,8 +97,9 @@ proc ::wuchop::cellbench::run {cfg jobdir runs njobs {over {}}} {
     set out [dict create]
     foreach c $cells {
         set tn [table_of $c $cfg]
-        if {$tn eq ""} continue
+        if {$tn eq "" || ([llength $want_cells] && $c ni $want_cells)} continue
         dict for {r rds} $plan {
+            set rds [lmap rd $rds {expr {$rd in [readings_of $c $cfg $r] ? $rd : [continue]}}]
             set readings [dict create]
             foreach rd $rds {
                 set p [dict get $ps $r.$rd]
@@ -163,4 +183,49 @@ proc ::wuchop::cli::ccia {opts} {
         }
     }
     puts "ccia: results in [file join $jobdir results] ([format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s)"
+}
+
+# ---------------------------------------------------------------------------- second methods
+
+# agrees V SECOND -- does figure V agree with its second measurement SECOND (a dict: value,
+# method and its tolerance, `rel` (relative to V) or `abs` (in the row's unit))?
+proc ::wuchop::cellbench::agrees {v s} {
+    if {![dict exists $s value] || ![::wuchop::spec::finite [dict get $s value]] || ![::wuchop::spec::finite $v]} { return 0 }
+    set w [dict get $s value]
+    if {[dict exists $s rel]} { return [expr {$v == 0 ? $w == 0 : abs($w / $v - 1) <= [dict get $s rel]}] }
+    if {[dict exists $s abs]} { return [expr {abs($w - $v) <= [dict get $s abs]}] }
+    return 0
+}
+
+# lines CFG JOBDIR -- the comparison lines (::wuchop::xcheck's form) of every table the cells'
+# benches fill (each benched cell's and the chip's own): every row's figure at every run and TC
+# reading with results, held against the second measurement the same run made (`second`); a row
+# measured without a second, or a second without a tolerance, disagrees. Rows with no result yet
+# (the unmet list's) are not lines.
+proc ::wuchop::cellbench::lines {cfg jobdir} {
+    set out {}
+    foreach c [benched $cfg] {
+        set tn [table_of $c $cfg]
+        if {$tn eq ""} continue
+        set t [::wuchop::spec::named $tn]
+        set main [::wuchop::spec::results $jobdir [dict get $t table cell]]
+        dict for {name r} [dict get $t rows] {
+            foreach run [dict get $r runs] {
+                if {![dict exists $main $run]} continue
+                dict for {rd x} [::wuchop::spec::readings [dict get $main $run]] {
+                    if {![dict exists $x figures [dict get $r figure]]} continue
+                    set v [dict get $x figures [dict get $r figure]]
+                    set s [::wuchop::util::dget [::wuchop::util::dget $x second {}] [dict get $r figure] {}]
+                    set ok [expr {[dict size $s] && [agrees $v $s]}]
+                    set kind [expr {[dict exists $s rel] ? "rel" : "abs"}]
+                    set sv [::wuchop::util::dget $s value ""]
+                    lappend out [dict create figure $tn/$name run [expr {$rd eq "" ? $run : "$run.$rd"}] \
+                        method second main $v second $sv kind $kind tol [::wuchop::util::dget $s $kind ""] \
+                        diff [expr {[::wuchop::spec::finite $sv] ? $sv - $v : ""}] unit [dict get $r unit] \
+                        status [expr {$ok ? "pass" : "FAIL"}] note [::wuchop::util::dget $s method "no second method"]]
+                }
+            }
+        }
+    }
+    return $out
 }

@@ -72,7 +72,7 @@ namespace eval ::wuchop::size {
         offset {sigmas 2
                 why "the MC estimates sigma within 1/sqrt(2(n - 1)) (one sigma of the estimate): the hand residual sigma x (1 + 2/sqrt(2(n - 1))) is held inside the row, so the table's fixed-seed sample sigma passes unless it is 2 sigmas of the estimate high"}
         ng     {value 1.1
-                why "noise gain (Cin + Cfb + Cp)/Cin <= 1.1 (+0.8 dB of noise): sets the smallest Cin"}
+                why "noise gain (Cin + Cfb + Cp)/Cin <= 1.1 (+0.8 dB of noise) at every corner pair (Cin at the kit's low C corner): sets the smallest Cin"}
         cap    {fb 1 step 0.5 min 4
                 why "Cfb one unit, Cin G units of the same square (ratio by construction); side on a 0.5 um step, at least 4 um (MiM rules)"}
         cm     {side 25
@@ -339,8 +339,9 @@ proc ::wuchop::size::caps {tab cfg cp {cpbw ""} {cpdc ""}} {
     set nin [expr {int(round($gain * $nfb))}]
     set cin_min [expr {$cp / ($ng - 1 - 1.0 / $gain)}]
     set cu_min [expr {$cin_min / $nin}]
+    # the unit at the least C of the corner pairs (the kit's low C corner): the noise gain holds there
     set side [choice cap min]
-    while {[::wuchop::gmid::mim_value $tab $side] < $cu_min} {
+    while {[::wuchop::gmid::mim_value $tab $side] * [c_low $cfg $side] < $cu_min} {
         set side [expr {$side + [choice cap step]}]
     }
     set cu [::wuchop::gmid::mim_value $tab $side]
@@ -852,6 +853,30 @@ proc ::wuchop::size::r_ratio {cfg model w l run} {
         dict set out $rd [expr {[apply $r $run $rd] / [apply $r $nominal $rd]}]
     }
     dict set _rr $key $out
+    return $out
+}
+
+# c_low CFG SIDE -- the least MiM capacitance of a SIDE x SIDE um unit over the core table's corner
+# pairs, against the nominal one (the C corner a pair names, read from the kit's files: the
+# cap_mim_m3_1 subcircuit's carea at each pair's model file).
+proc ::wuchop::size::c_low {cfg side} {
+    variable nominal
+    variable _cl
+    set c [dict get [core_table] conditions corners]
+    set kit [dict get $cfg pdk]
+    set key [list $kit $side $c]
+    if {[info exists _cl] && [dict exists $_cl $key]} { return [dict get $_cl $key] }
+    set mdir [file join [::wuchop::util::run_dir kit] models]
+    set cell sky130_fd_pr__cap_mim_m3_1
+    set val {{run} {
+        upvar c c kit kit mdir mdir cell cell side side
+        set mf [::wuchop::kit::run_models $kit $mdir [dict get $c $run]]
+        set e [dict get [::wuchop::kit::subckt $mf $cell] params carea]
+        ::wuchop::kit::value $e [::wuchop::kit::scope $mf $cell [dict create w $side l $side mult 1]]
+    }}
+    set c0 [apply $val $nominal]
+    set out [tcl::mathfunc::min {*}[lmap run [dict keys $c] {expr {[apply $val $run] / $c0}}]]
+    dict set _cl $key $out
     return $out
 }
 

@@ -68,9 +68,9 @@ namespace eval ::wuchop::specification {
         model:sweeps {says "three macromodel sweeps reproduce the paper's trends; each closed form within 5% of ngspice transient inside its regime"
             from "Acceptance a" built {lib/wuchop/macro.tcl tests/cases/ripple} held {result ripple}} \
         cell:core {says "the two-stage Miller core, sized from a noise target, a gain target and phase margin against CL; Rm from a res_xhigh_po strip"
-            from "Requirements 2" built {lib/wuchop/core.tcl spec/core.tcl} held {table core}} \
+            from "Requirements 2" built {cells/core spec/core.tcl} held {table core}} \
         cell:bias {says "a PTAT bias from pnp_05v5 keeps gm1 steady over temperature"
-            from "Requirements 2" built {lib/wuchop/core.tcl spec/core.tcl} held {rows {core/gm1 core/gm1_drift core/bias_pm core/powerup}}} \
+            from "Requirements 2" built {cells/ptat spec/core.tcl} held {rows {core/gm1 core/gm1_drift core/bias_pm core/powerup}}} \
         cell:chopper {says "the choppers of the CCIA: input, feedback and the demodulator at d1/g2, as transmission gates"
             from "Requirements 3 (the schematic of the whole CCIA)" built {cells/chopper} held {table chopper}} \
         cell:clock {says "a non-overlapping two-phase clock generator from transistors, fchop from the clock pin"

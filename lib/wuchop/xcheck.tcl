@@ -945,6 +945,9 @@ proc ::wuchop::cli::xcheck {opts} {
     # (lib/wuchop/corebench.tcl: another analysis each); held here to the core's own tolerances
     if {![dict exists $opts -spec]} {
         set lines [concat $lines [::wuchop::xcheck::core_lines $cfg $dir]]
+        # the CCIA's cells and its top (`wuchop ccia`): their benches measured every figure a
+        # second time in the same run, each with its own tolerance (cells/NAME/bench.tcl)
+        set lines [concat $lines [::wuchop::cellbench::lines $cfg $dir]]
     }
     set secs [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]
     set bad [lmap l $lines {expr {[dict get $l status] eq "pass" ? [continue] : "[dict get $l figure]/[dict get $l run]/[dict get $l method]"}}]
