@@ -135,3 +135,24 @@ test ccia-reset-removed-fails-startup {
     expect {$st eq "FAIL"} "reset/startup with the reset removed: $st ([dict get $x figures startup] periods)"
     expect {[llength [lmap rp [dict get $x ctx ramps] {expr {[dict get $rp matches_op] ? [continue] : 1}}]] >= 1} "a ramp ends off the .op-started operating point"
 }
+
+# the clock's phases overlapping: the non-overlap delay removed from the phase generator (each NOR's
+# delayed input tied to vss, so ph1 follows q and ph2 qb through equal buffers) in a copy of the top
+# netlist: the clock's non-overlap row fails
+test ccia-clock-overlap-fails-nonoverlap {
+    lassign [cc_run] cfg jobdir res
+    set t [::wuchop::util::read_file [file join $jobdir sch ccia sim ccia.spice]]
+    expect {[regexp {(?n)^\.subckt clock .*\n(?:.*\n)*?\.ends\n} $t sub]} "the top netlist holds the clock subcircuit"
+    set n [regsub -all -line {^(XMG[12][PN]B \S+) d[12] } $sub {\1 vss } sub]
+    expect {$n == 4} "the two NORs' delayed inputs tied to vss ($n devices)"
+    regsub {(?n)^\.subckt clock .*\n(?:.*\n)*?\.ends\n} $t [string map {\\ \\\\ & \\&} $sub] t
+    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $::cc_job-overlap]]
+    set net [::wuchop::util::write_atomic [file join $dir ccia_overlap.spice] $t]
+    set r [::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create netlist $net decks {clock.*} only {clock}]]
+    set x [dict get $r clock tt]
+    set st [lmap l [cc_lines clock $x] {expr {[dict get $l row] eq "nonoverlap" ? [dict get $l status] : [continue]}}]
+    expect {$st eq "FAIL"} "clock/nonoverlap with the delay removed: $st ([dict get $x figures nonoverlap] ns)"
+    # the design's own clock passes the same row
+    set own [lmap l [cc_lines clock [dict get $res clock tt]] {expr {[dict get $l row] eq "nonoverlap" ? [dict get $l status] : [continue]}}]
+    expect {$own eq "pass"} "clock/nonoverlap on the design: $own"
+}

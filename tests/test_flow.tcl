@@ -14,18 +14,22 @@ test flow-ecg-lead-every-gate {
     expect {[string match "*LVS ok*pins vdd vss inp inn out ibias matched*" $out]} "LVS ok with six pins"
     expect {[regexp {pex input balance: .*: ok} $out]} "input capacitance balanced (C(inp) vs C(inn))"
     expect {[regexp {(\d+) checks: (\d+) pass, 0 fail, (\d+) unmet} $out -> n p u]} "spec: no failing row"
-    set ccia [dict get [::wuchop::spec::load [file join $::ROOT spec ecg-lead.tcl]] rows]
-    set pairs [tcl::mathop::+ {*}[lmap {name r} $ccia {llength [dict get $r runs]}]]
-    # besides the ecg-lead table (nothing measured yet), unmet only at the (row, run) pairs the
-    # unmet list names for the other tables (spec/unmet.txt: the core's rows at their pairs)
-    set others 0
+    # unmet only at the (row, run) pairs the unmet list names (spec/unmet.txt: a row at every run
+    # it is held at, or at the runs its entry names), none else
+    set pairs 0
     dict for {k e} [::wuchop::size::unmet [sized_design]] {
-        if {[string match ecg-lead/* $k] || [dict get $e kind] ne "row"} continue
+        if {[dict get $e kind] ne "row"} continue
         set row [lindex [split $k /] 1]
         set tab [::wuchop::spec::named [lindex [split $k /] 0]]
-        incr others [expr {[llength [dict get $e runs]] ? [llength [dict get $e runs]] : [llength [dict get $tab rows $row runs]]}]
+        incr pairs [expr {[llength [dict get $e runs]] ? [llength [dict get $e runs]] : [llength [dict get $tab rows $row runs]]}]
     }
-    expect {$u == $pairs + $others} "unmet: every (row, run) of the ecg-lead table and the other tables' listed pairs, none else: $u of $pairs + $others"
+    expect {$u == $pairs} "unmet: every (row, run) pair the unmet list names, none else: $u of $pairs"
+    # the CCIA's gain and supply current measured at its corner pairs
+    foreach row {gain supply_current} {
+        foreach run {tt ss ff} {
+            expect {[regexp -line "^\\| $row .*\\| $run .*\\| pass" $out] || [regexp -line "^ *$row +$run +\\S+ .* pass" $out]} "ecg-lead/$row at $run passes"
+        }
+    }
     expect {[string match "*unmet list (unmet.txt):*" $out]} "the unmet list is printed"
     # every item the specification names is built and passing, or listed: none failing
     set n [dict size $::wuchop::specification::items]

@@ -93,7 +93,8 @@ proc ::wuchop::cell::ccia::op_echo {p} {
         foreach {dn kind nets props} [::wuchop::cells::devices $cell [dict get $p cfg]] {
             if {$kind ni {nfet pfet}} continue
             set m [expr {$kind eq "nfet" ? "nfet_01v8" : "pfet_01v8"}]
-            foreach q {gds id} {
+            # gds, id; and the junctions' currents (ibd, ibs, igidl: a cell's leakage to its wells)
+            foreach q [expr {$inst eq "xrst" ? {gds id ibd ibs igidl} : {gds id}}] {
                 append c "echo \"@R dev_${inst}_[string tolower $dn]_$q \$&@m.[at $inst].x[string tolower $dn].msky130_fd_pr__$m\[$q\]\"\n"
             }
         }

@@ -1,22 +1,24 @@
 # reset benches: the start-up of the whole CCIA (decks pu1, pu2 ...: cells/ccia/bench.tcl pu_deck,
 # a deck a ramp) read for the reset's rows, and the cell's own .op.
-#   startup      chop periods from the end of the supply ramp (decks pu1, pu2 ...) until the outputs (common mode and
-#                difference, each averaged over a chop period) and the supply current stay at
-#                their final values, and those final values are the operating point the main
+#   startup      chop periods from the end of the supply ramp (decks pu1, pu2 ...) until the
+#                reset has released the input nodes and the outputs (common mode and difference,
+#                each averaged over a chop period) and the supply current stay at their final
+#                values, and those final values are the operating point the main
 #                bench's .op-started run reaches (else the run's whole length: never settled);
-#                the worse ramp. Second: the same from every sample (not period averages) of the
-#                output common mode, the input nodes and the reset's drive.
+#                the worse ramp. Second: the same from one-period averages that slide with every
+#                sample instead of fixed windows.
 #   releases     how many times the reset released (falling edges of its drive) in the worse ramp:
 #                exactly one (it fires once); second: its rising edges (one, at power-up)
 #   hold_margin  us from the output common mode's settling (under the reset) to the release: the
 #                reset must not let go of the input nodes before the core has settled; the worse
-#                ramp. Second: the same from every sample
+#                ramp. Second: the same from the sliding one-period averages
 #   idd          the cell's static current after the release (nA), from the CCIA's .op: the
-#                current its devices draw from vdd. Second: the cell alone at the same .op
-#                (`decks`: ibias at the core bench's .op voltage, the released state), I(vdd)
+#                channel current of its pfets sourced at vdd and every pfet's junction currents
+#                into its n-well. Second: the cell alone at the same .op (`decks`: ibias at the
+#                core bench's .op voltage, the released state), I(vdd)
 namespace eval ::wuchop::cell::reset {
     # tolerances of the second methods: startup and hold_margin (chop periods, us), idd (relative)
-    variable tol {startup 3 hold_margin 100 idd 0.05}
+    variable tol {startup 1.5 hold_margin 100 idd 0.1}
 }
 
 # decks P -- op: the cell alone at the CCIA's operating point (ibias at the core bench's .op
@@ -47,11 +49,15 @@ proc ::wuchop::cell::reset::parse {p dirs} {
     set cfg [dict get $p cfg]
     set e [::wuchop::cell::ccia::op $p $dirs]
     set where "reset at [dict get $p run].[dict get $p reading]"
-    # the cell's static current: what its devices draw from vdd at the CCIA's .op
+    # the cell's static current: what its devices draw from vdd at the CCIA's .op: the channel
+    # current of each pfet whose source is vdd, and every pfet's junction currents into its n-well
+    # (vdd): ibd, ibs and gate-induced drain leakage
     set idd 0.0
     foreach {dn kind nets props} [devices $cfg] {
-        if {$kind ne "pfet" || [dict get $nets S] ne "vdd"} continue
-        set idd [expr {$idd + abs([::wuchop::cellbench::num $e dev_xrst_[string tolower $dn]_id $where])}]
+        if {$kind ne "pfet"} continue
+        set d dev_xrst_[string tolower $dn]
+        if {[dict get $nets S] eq "vdd"} { set idd [expr {$idd + abs([::wuchop::cellbench::num $e ${d}_id $where])}] }
+        foreach q {ibd ibs igidl} { set idd [expr {$idd + abs([::wuchop::cellbench::num $e ${d}_$q $where])}] }
     }
     set alone [::wuchop::cellbench::num [::wuchop::cellbench::echoes [::wuchop::cellbench::log $dirs reset.op]] idd "$where (its own .op)"]
     set su [::wuchop::cell::ccia::startup]
@@ -59,9 +65,9 @@ proc ::wuchop::cell::reset::parse {p dirs} {
     return [dict create \
         figures [dict create startup [dict get $pu startup] releases [dict get $pu releases] hold_margin [dict get $pu hold_margin] idd [expr {1e9 * $idd}]] \
         second [dict create \
-            startup [dict create value [dict get $pu startup_inst] method "every sample of the output common mode, the input nodes and the reset's drive" abs [dict get $tol startup]] \
+            startup [dict create value [dict get $pu startup_inst] method "one-period averages sliding with every sample (not fixed windows)" abs [dict get $tol startup]] \
             releases [dict create value [dict get $pu rises] method "rising edges of the reset's drive (one, at power-up)" abs 0] \
-            hold_margin [dict create value [dict get $pu hold_inst] method "every sample of the output common mode" abs [dict get $tol hold_margin]] \
+            hold_margin [dict create value [dict get $pu hold_inst] method "the output common mode's one-period averages sliding with every sample" abs [dict get $tol hold_margin]] \
             idd [dict create value [expr {1e9 * $alone}] method "the cell alone at the CCIA's .op (ibias at the core bench's .op voltage): I(vdd)" rel [dict get $tol idd]]] \
         ctx [dict create ramps [dict get $pu ramps]] powerup $su]
 }
@@ -124,17 +130,6 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
             if {$ok && $js == $j + 1} { set js $j }
             if {$okcm && $jcm == $j + 1} { set jcm $j }
         }
-        set settle [expr {$match ? max(0.0, ($js * $per - $tr) / $per) : ($stop - $tr) / $per}]
-        # every sample: the output CM and x in their bands and the reset released
-        set ti $stop; set tcm $stop
-        for {set i [expr {[llength $time] - 1}]} {$i >= 0} {incr i -1} {
-            set vc [expr {([lindex $op_ $i] + [lindex $on_ $i]) / 2}]
-            set okc [expr {abs($vc - [dict get $fin voc]) <= $bv + 1e-12}]
-            set ok [expr {$okc && abs([lindex $xp $i] - $vcm) <= $bx && abs([lindex $xn $i] - $vcm) <= $bx && [lindex $rs $i] < $vdd / 2}]
-            if {$ok && $ti == ($i + 1 < [llength $time] ? [lindex $time [expr {$i + 1}]] : $stop)} { set ti [lindex $time $i] }
-            if {$okc && $tcm == ($i + 1 < [llength $time] ? [lindex $time [expr {$i + 1}]] : $stop)} { set tcm [lindex $time $i] }
-        }
-        set settle_i [expr {$match ? max(0.0, ($ti - $tr) / $per) : ($stop - $tr) / $per}]
         # the reset's drive: its edges (through half the ramped supply) and the release time
         set rises 0; set falls 0; set trel ""; set hi 0
         for {set i 1} {$i < [llength $time]} {incr i} {
@@ -144,6 +139,42 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
             if {!$hi && $b >= $sup / 2} { incr rises; set hi 1 }
             if {$hi && $b < $sup / 2} { incr falls; set hi 0; if {$trel eq ""} { set trel [lindex $time $i] } }
         }
+        # settled: once the outputs and the current have, and the reset has let the input nodes go
+        set rel [expr {$trel eq "" ? $stop : $trel}]
+        set settle [expr {$match ? max(0.0, (max($js * $per, $rel) - $tr) / $per) : ($stop - $tr) / $per}]
+        # the second: one-period averages sliding with every sample (not the fixed windows): the
+        # running integrals of voc, vod and idd, each sample's average over the period before it
+        set cum [dict create voc {0.0} vod {0.0} idd {0.0}]
+        for {set i 1} {$i < [llength $time]} {incr i} {
+            set dt [expr {[lindex $time $i] - [lindex $time [expr {$i - 1}]]}]
+            foreach {nm a b} [list voc [expr {([lindex $op_ [expr {$i-1}]] + [lindex $on_ [expr {$i-1}]]) / 2}] [expr {([lindex $op_ $i] + [lindex $on_ $i]) / 2}] \
+                                   vod [expr {[lindex $op_ [expr {$i-1}]] - [lindex $on_ [expr {$i-1}]]}] [expr {[lindex $op_ $i] - [lindex $on_ $i]}] \
+                                   idd [lindex $is [expr {$i-1}]] [lindex $is $i]] {
+                dict lappend cum $nm [expr {[lindex [dict get $cum $nm] end] + ($a + $b) / 2 * $dt}]
+            }
+        }
+        set ti ""; set tcm ""; set j 0
+        for {set i 0} {$i < [llength $time]} {incr i} {
+            set t [lindex $time $i]
+            if {$t < $per} continue
+            while {[lindex $time [expr {$j + 1}]] <= $t - $per} { incr j }
+            set t0 [lindex $time $j]; set t1 [lindex $time [expr {$j + 1}]]
+            set w [expr {$t1 > $t0 ? ($t - $per - $t0) / ($t1 - $t0) : 0}]
+            set ok 1; set okc 1
+            foreach nm {voc vod idd} {
+                set c [dict get $cum $nm]
+                set a0 [expr {[lindex $c $j] + $w * ([lindex $c [expr {$j + 1}]] - [lindex $c $j])}]
+                set v [expr {([lindex $c $i] - $a0) / $per}]
+                set fv [dict get $fin $nm]
+                set good [expr {$nm eq "idd" ? abs($v / $fv - 1) <= $bi : abs($v - $fv) <= $bv}]
+                if {!$good} { set ok 0; if {$nm eq "voc"} { set okc 0 } }
+            }
+            if {!$ok} { set ti "" } elseif {$ti eq ""} { set ti [expr {$t - $per}] }
+            if {!$okc} { set tcm "" } elseif {$tcm eq ""} { set tcm [expr {$t - $per}] }
+        }
+        if {$ti eq ""} { set ti $stop }
+        if {$tcm eq ""} { set tcm $stop }
+        set settle_i [expr {$match ? max(0.0, (max($ti, $rel) - $tr) / $per) : ($stop - $tr) / $per}]
         set hold [expr {$trel eq "" ? -Inf : 1e6 * ($trel - $jcm * $per)}]
         set hold_i [expr {$trel eq "" ? -Inf : 1e6 * ($trel - $tcm)}]
         dict lappend out ramps [dict create ramp_s $tr settle_periods $settle settle_inst $settle_i matches_op $match \

@@ -33,12 +33,13 @@ proc ::wuchop::readme::sections {summary path} {
     return $out
 }
 
-# design_table CFG -- the sized design's roles as a markdown table (::wuchop::design::roles):
+# design_table CFG -- the sized design's roles as a markdown table (::wuchop::design::roles, then
+# the cells' own, ::wuchop::cells::roles):
 # fingers x W / L for a device, units of a MiM square, segments of a resistor strip.
 proc ::wuchop::readme::design_table {cfg} {
     set um {x {format %g [expr {$x * 1e6}]}}
     set s "| role | what | sized |\n|---|---|---|\n"
-    dict for {name r} $::wuchop::design::roles {
+    dict for {name r} [concat $::wuchop::design::roles [::wuchop::cells::roles]] {
         set what [lindex $r end]
         switch -- [lindex $r 0] {
             mos   { set v "[dict get $cfg $name.nf] x [apply $um [dict get $cfg $name.w]] um / [apply $um [dict get $cfg $name.l]] um ([lindex $r 1])" }

@@ -52,7 +52,7 @@ title: cite them by title and section, never by file name); tool facts and traps
   (`::wuchop::design::roles`: every key `wuchop size` writes), the sizer's design choices with
   their reasons (`::wuchop::size::choices`), the gm/ID grid and its cross-check points
   (`::wuchop::gmid::grid`, `check_points`), the device lists (`::wuchop::xschem::ota1_devices`;
-  `::wuchop::core::devices` for core and ptat), the device kinds of the cell writer
+  the CCIA's cells each in its folder, `cells/NAME/cell.tcl`, called through `::wuchop::cells`), the device kinds of the cell writer
   (`::wuchop::xschem::kinds`), what the specification names (`lib/wuchop/specification.tcl`),
   the spec tables (`spec/ecg-lead.tcl`, the specification's rows;
   `spec/core.tcl`, `spec/ota1.tcl`, the sub-blocks) with the conditions each run is simulated at,
@@ -61,6 +61,12 @@ title: cite them by title and section, never by file name); tool facts and traps
   `::wuchop::macro::tol`), the second measurements and their tolerances
   (`::wuchop::xcheck::methods`, `::wuchop::xcheck::tol`; the core's own in
   `::wuchop::corebench::methods`, `::wuchop::corebench::tol`).
+- The CCIA is made of cells, one folder each (`cells/NAME/`: `cell.tcl` its pins and devices, or a
+  top's instances, its design roles and sizing rule or its design choices with their reasons;
+  `spec.tcl` its table; `bench.tcl` its decks and how each figure is read, with its second method
+  and tolerance, `rel` or `abs`). The configuration's `cells` key names the chip's cells; the
+  engine (`lib/wuchop/cells.tcl`, `cellbench.tcl`) calls each cell's procs by name and knows no
+  cell. Every CCIA bench holds its `.op` against the design first (`::wuchop::cell::ccia::op`).
 - Sizes are never typed: a configuration holds targets, `wuchop size` writes the design
   (`build/<run>/size/design.cfg`), every later step reads both (`::wuchop::design::sized`). A limit
   that depends on the chip is `@KEY` in its table (read from the configuration or the design).

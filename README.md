@@ -14,11 +14,16 @@ two-stage Miller core of the CCIA and its PTAT bias, sized from the configuratio
 closed by simulating what it sized at the silicon's corners (corner pairs of MOS, R and C;
 temperature-true resistors), with a table of its own (`spec/core.tcl`). The first stage alone
 (`ota1`) through every sign-off gate: schematic, benches, layout, full DRC, guard ring, LVS,
-extraction and post-layout benches (`spec/ota1.tcl`). The specification's own table for the
-ecg-lead CCIA (`spec/ecg-lead.tcl`), held exactly. **What is not built yet** stands in one list,
+extraction and post-layout benches (`spec/ota1.tcl`). The whole CCIA drawn from transistors, one
+folder a cell under `cells/` (the core, its bias, the choppers, the clock generator, the MiM arrays,
+the pseudo-resistors, the reset, and the top, an xschem schematic written by wuchop), with its
+operating point checked, its gain, supply current and start-up measured at tt and both corner
+pairs, and each cell's own rows. The specification's own table for the ecg-lead CCIA
+(`spec/ecg-lead.tcl`), held exactly. **What is not built yet** stands in one list,
 `spec/unmet.txt`, with every row, cell, layout, view, fault, configuration and block of the
-specification that does not exist or pass yet (below: the CCIA's cells and top, its layout and
-sign-off, the hand-over views, the CCIA's planted faults, neural-lfp, the next blocks).
+specification that does not exist or pass yet (below: the CCIA's noise, offset, CMRR, ripple and
+bandwidth benches and its Monte Carlo, its layout and sign-off, the hand-over views, most of the
+CCIA's planted faults, neural-lfp, the next blocks).
 
 ## Set-up and the two commands
 
@@ -49,6 +54,7 @@ each fails the run on a miss:
 | `make size` | the sizer: targets and tables to every device (`build/<run>/size/design.cfg`, `report.txt`), closed by simulating the sized core with its bias at the corner pairs, temperature-true | a target missed that `spec/unmet.txt` does not hold at that run; the supply at the hottest pair, by hand (x the bias's spread) or simulated, past the budget less its 10 % margin |
 | `make sch` | writes `ota1.sch` from the sized design; xschem netlists it in batch (`lvs_netlist 1`) | subckt, six pins and device sizes as sized |
 | `make sim` | xschem bench `tb_ota1.sch`; ngspice at the corners `spec/ota1.tcl` declares plus its `tt_mm` mismatch MC; the core with its PTAT bias at the corner pairs of `spec/core.tcl`, each at both TC readings, with its power-up and its MC | a configuration whose supply, load or MC count and seed differ from the table's conditions |
+| `make ccia` | the chip's cells (`cells/`) written and netlisted by xschem (the top hierarchical), then every cell's benches and the CCIA's at the corner pairs of `spec/ecg-lead.tcl` (below: "The CCIA") | the `.op` held against the core's before any figure; the chop period of every transient |
 | `make layout` | `mag/ota1.tcl` draws ota1 in Magic | - |
 | `make drc` | the kit's full deck, `drc(full)`, plus a guard-ring check | 0 errors; ring closed around the pair and on the pair's bulk net (vdd) alone |
 | `make lvs` | Magic extraction vs the xschem netlist in netgen, and a finger check on the extraction | "Circuits match uniquely", no property errors, each of the six pins matched to itself; every device with the schematic's nf fingers of W/nf by L |
@@ -56,7 +62,7 @@ each fails the run on a miss:
 | `make postsim` | the tt benches on the PEX netlist | - |
 | `make xcheck` | every figure of the sub-block tables, in every run, measured a second time by another analysis (below) | each pair within its written tolerance; a row without a second method fails |
 | `make ripple` | the ripple model against the macromodel: 22 ngspice transients (three sweeps and the paper's prototype) | closed forms within 5 % where valid, exact model within 2 %, the paper's trends |
-| `make spec` | holds every figure against `spec/ota1.tcl`, `spec/core.tcl` and `spec/ecg-lead.tcl`, and every item the specification names against its gate; prints the tables with the specification's figures, the items and the unmet list | a failing or missing row, or an item neither built nor listed, not in `spec/unmet.txt`; a listed row or item that is met; any NaN or sub-floor figure |
+| `make spec` | holds every figure against `spec/ota1.tcl`, `spec/core.tcl`, the cells' tables (`cells/*/spec.tcl`) and `spec/ecg-lead.tcl`, and every item the specification names against its gate; prints the tables with the specification's figures, the items and the unmet list | a failing or missing row, or an item neither built nor listed, not in `spec/unmet.txt`; a listed row or item that is met; any NaN or sub-floor figure |
 
 Other targets, which `make` does not run:
 
@@ -150,21 +156,16 @@ and once a release is cut (`spec/release.txt`) every other entry fails `wuchop s
 <!-- unmet:begin -->
 ```
   row (8):
-    ecg-lead/gain: not measured: the transistor-level CCIA and its closed-loop benches do not exist yet
-    ecg-lead/supply_current: not measured: no chopped CCIA yet; the core with its bias holds its share (spec/core.tcl supply_current)
+    ecg-lead/gain@mc,post: not measured at these runs: the CCIA's mismatch Monte Carlo and its extracted layout do not exist yet
+    ecg-lead/supply_current@mc,post: not measured at these runs: the CCIA's mismatch Monte Carlo and its extracted layout do not exist yet
     ecg-lead/noise: not measured: needs the CCIA's static .noise bench with the chopper folding (lib/wuchop/noise.tcl)
     ecg-lead/offset: not measured: needs the chopped CCIA transient and its tt_mm Monte Carlo; the core's part, its second stage's offset over A1, is held by spec/core.tcl residual_offset
     ecg-lead/cmrr: not measured: needs the CCIA's common-mode transient bench
     ecg-lead/ripple: not measured: needs the CCIA's transient and its measured gm1, gm2, offset fed to `wuchop ripple`
     ecg-lead/bandwidth: not measured (stretch): needs the CCIA's closed-loop .ac bench
     ecg-lead/area: not measured (stretch): the CCIA is not laid out yet
-  cell (6):
-    cell:chopper: not built: transmission-gate choppers (input, feedback, the demodulator at d1/g2) have no device list, benches or rows yet
-    cell:clock: not built: no non-overlapping two-phase clock generator from transistors yet
-    cell:arrays: not built: Cin and Cfb are sized as MiM unit counts, but not drawn as arrays of their own cell
-    cell:pseudores: not built: no pseudo-resistor input bias yet
-    cell:reset: not built: no power-on and overload reset of the core's input nodes yet
-    cell:ccia: not built: no top-level CCIA schematic, netlist or benches yet
+  cell (1):
+    cell:ccia: built, not passing: the top is held by the whole ecg-lead table, whose noise, offset, CMRR, ripple and bandwidth benches, Monte Carlo and layout come later
   layout (8):
     layout:ecg-lead: not built: the CCIA is not laid out whole in Magic Tcl
     layout:input-pair: not built: the common-centroid pair with dummies exists in ota1's layout only, not in the CCIA's
@@ -182,7 +183,7 @@ and once a release is cut (`spec/release.txt`) every other entry fails `wuchop s
   fault (8):
     fault:rm-x4: not built: no CCIA ripple bench to fail; the ripple model predicts the change (the sizing report's step 6)
     fault:input-quarter: not built: planted on ota1 and the core (tests/test_faults.tcl, test_size.tcl), not yet on the CCIA's noise and offset rows
-    fault:cfb-open: not built: no CCIA schematic or layout with a feedback-capacitor net to open
+    fault:cfb-open: not built: the opened feedback net must fail LVS too, and the CCIA has no layout yet (its gain bench exists)
     fault:guard-ring: not built: the ring removal fails ota1's guard check; no CCIA layout yet
     fault:mis-sized: not built: a key device mis-sized is planted on ota1 and the core only
     fault:short: not built: a net shorted is planted in ota1's layout only
@@ -194,7 +195,7 @@ and once a release is cut (`spec/release.txt`) every other entry fails `wuchop s
     block:ripple-reduction: not built: next release
     block:ping-pong: not built: next release
     block:stimulator: not built: after the next release
-  38 entries
+  33 entries
 ```
 <!-- unmet:end -->
 
@@ -226,8 +227,8 @@ Written from the run by `make readme` (`wuchop readme`); a test holds them again
 <!-- spec:ecg-lead:begin -->
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | ngspice | tt, ss, ff, mc, post | 39.5 (= specification) | - | - | - | 40.5 (= specification) | - | Unmet |
-| supply_current (uA) | ngspice | tt, ss, ff, mc, post | - | - | - | - | 8 (= specification) | - | Unmet |
+| gain (dB) | ngspice | tt, ss, ff, mc, post | 39.5 (= specification) | 39.93 | - | 39.97 | 40.5 (= specification) | 39.98 | Unmet |
+| supply_current (uA) | ngspice | tt, ss, ff, mc, post | - | 3.461 | - | 4.646 | 8 (= specification) | 5.969 | Unmet |
 | noise (nV/rtHz) | ngspice | tt, ss, ff, mc, post | - | - | - | - | 100 (= specification) | - | Unmet |
 | offset (uV) | ngspice | tt, ss, ff, mc, post | - | - | - | - | abs 20 (= specification) | - | Unmet |
 | cmrr (dB) | ngspice | tt, ss, ff, mc, post | 80 (= specification) | - | - | - | - | - | Unmet |
@@ -247,19 +248,19 @@ device, the PTAT's too).
 <!-- spec:core:begin -->
 | Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gm1 (uS) | ngspice | tt, ss, ff | 19.8 (@sized.gm1) | 22.53 | - | 23.48 | 28.2 (@sized.gm1_max) | 25.54 | Pass |
+| gm1 (uS) | ngspice | tt, ss, ff | 19.79 (@sized.gm1) | 22.53 | - | 23.48 | 28.2 (@sized.gm1_max) | 25.54 | Pass |
 | gm1_drift (%) | ngspice | tt | - | 1.063 | - | 1.063 | 5 | 1.063 | Pass |
-| gm2 (uS) | ngspice | tt, ss, ff | 1.808 (@sized.gm2) | 1.974 | - | 2.125 | - | 2.283 | Pass |
-| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.55 | - | 90.13 | - | 91.61 | Pass |
-| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 61.82 | - | 88.81 | - | 109.5 | Pass |
-| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 62.68 | - | 63.29 | - | 63.29 | Pass |
-| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 55.19 | - | 60.35 | 65 (@target.noise) | 62.27 | Pass |
+| gm2 (uS) | ngspice | tt, ss, ff | 1.814 (@sized.gm2) | 1.974 | - | 2.125 | - | 2.283 | Pass |
+| pm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 88.53 | - | 90.12 | - | 91.63 | Pass |
+| pm_cm (deg) | ngspice | tt, ss, ff | 60 (@target.pm) | 61.76 | - | 88.74 | - | 109.4 | Pass |
+| loop_gain (dB) | ngspice | tt, ss, ff | 38.73 (@sized.loop_gain) | 62.9 | - | 63.53 | - | 63.53 | Pass |
+| noise (nV/rtHz) | ngspice | tt, ss, ff | - | 54.66 | - | 59.79 | 65 (@target.noise) | 61.71 | Pass |
 | supply_current (uA) | ngspice | tt, ss, ff | - | 3.457 | - | 4.641 | 8 (@sized.idd) | 5.963 | Pass |
 | sat_margin (mV) | ngspice | tt, ss, ff | 50 | 140.6 | - | 149.8 | - | 150.5 | Pass |
 | out_cm (mV) | ngspice | tt, ss, ff | - | -5.357 | - | 3.048 | abs 50 | 11.51 | Pass |
-| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1261 | - | 1532 | - | 1925 | Pass |
+| bandwidth (Hz, stretch) | ngspice | tt, ss, ff | 1000 (@sized.bw) | 1274 | - | 1547 | - | 1943 | Pass |
 | bias_pm (deg) | ngspice | tt, ss, ff | 60 | 80.75 | - | 81.62 | - | 82.36 | Pass |
-| powerup (us) | ngspice | tt, ss, ff | - | 135.5 | - | 207.8 | 500 | 336.8 | Pass |
+| powerup (us) | ngspice | tt, ss, ff | - | 135.7 | - | 208.2 | 500 | 335.9 | Pass |
 | residual_offset (uV) | ngspice | mc | - | 6.966 | - | - | abs 20 | 6.966 | Pass |
 | residual_sigma (uV) | ngspice | mc | - | 2.805 | - | - | 5 | 2.805 | Pass |
 <!-- spec:core:end -->
@@ -378,8 +379,8 @@ numbers are in `report.txt`):
 | core.cz | CMFB Z diode MNZ that drives the loads' CMFB parts | 1 x 0.76 um / 20 um (nfet) |
 | core.cm | Miller capacitor of each side: n MiM units of side w | 17 x 25 um square |
 | core.rm | nulling resistor of each side: n res_xhigh_po segments of w x l in series | 2 x 0.35 um x 39.915 um |
-| cap.in | input capacitor Cin of each side: n units of the array's unit | 100 x 7.5 um square |
-| cap.fb | feedback capacitor Cfb of each side: n units of the same unit | 1 x 7.5 um square |
+| cap.in | input capacitor Cin of each side: n units of the array's unit | 100 x 8 um square |
+| cap.fb | feedback capacitor Cfb of each side: n units of the same unit | 1 x 8 um square |
 | ptat.r | PTAT resistor R1 (VT ln N / I on res_high_po): n segments of w x l | 22 x 0.35 um x 38.345 um |
 | ptat.n | PTAT emitter ratio N (pnp_05v5_W3p40L3p40, m = N against m = 1) | 8 |
 | ptat.mp | PTAT branch sources MP1, MP2 and the output-branch source MP5 (one finger each per unit current) | 1 x 4 um / 10 um (pfet) |
@@ -396,10 +397,14 @@ numbers are in `report.txt`):
 | ptat.sh | PTAT start-up: MXD, which holds x low while vs is high | 1 x 0.42 um / 10 um (nfet) |
 | ptat.sr | PTAT start-up: MS3 (gate vn), which pulls vs to 0 once the output branch runs | 2 x 1 um / 8 um (nfet) |
 | ptat.cx | PTAT start-up: CX on x (to vss), which holds x low during any supply ramp | 1 x 7 um square |
+| chop.n | chopper TG nfet (each of the four TGs of every chopper) | 1 x 1 um / 0.15 um (nfet) |
+| chop.p | chopper TG pfet (each of the four TGs of every chopper) | 1 x 2 um / 0.15 um (pfet) |
+| pr | pseudo-resistor device (pfet_01v8, gate = source = its own n-well) | 1 x 0.42 um / 1 um (pfet) |
+| pr.n | back-to-back pairs of pseudo-resistor devices in series, each side | 1 |
 <!-- design:end -->
 
-**The core** (`lib/wuchop/core.tcl`, the cells' device lists; xschem schematics `core.sch`,
-`ptat.sch` written by the generic cell writer of `lib/wuchop/xschem.tcl`): fully differential,
+**The core** (`cells/core/cell.tcl` and `cells/ptat/cell.tcl`, the cells' device lists; xschem
+schematics `core.sch`, `ptat.sch` written by the generic cell writer of `lib/wuchop/xschem.tcl`): fully differential,
 pins `vdd vss inp inn d1p d1n g2p g2n outp outn vocm ibias`. The first stage's outputs d1 and the
 second stage's inputs g2 are separate pins: the chopper sits between them in the CCIA (the Miller
 integrator wraps the second stage alone). One continuous CMFB loop senses the outputs with an
@@ -471,6 +476,153 @@ nodes leave the rails by more than a junction's drop (a spurious solution), or w
 still carries over 1 % of a branch at the `.op`, counts the whole run. Gear at reltol 1e-4: at the
 default 1e-3 gear's error control can step over a relaxing start-up and damp it away. The second
 measurement runs the same ramps at half the time step with trtol 1.
+
+## The CCIA: `make ccia` (`wuchop ccia`, `cells/`)
+
+The whole amplifier, drawn from the kit's transistors and capacitors: fully differential, after
+Fig. 1 of Lin, Wang, Bermak, "Analysis of Output Ripple Shape and Amplitude in Chopper
+Instrumentation Amplifier". One folder a cell under `cells/`, each with its device list
+(`cell.tcl`: pins, devices, its sizes or design choices with their reasons), its table
+(`spec.tcl`) and its benches (`bench.tcl`); the engine (`lib/wuchop/cells.tcl`, `cellbench.tcl`)
+knows no cell and calls each cell's procs by name. The configuration's `cells` key names the
+chip's cells, the top among them, so a designer adding a cell touches its folder and that key.
+
+| cell | what it is | its rows (table) |
+|---|---|---|
+| `core` | the two-stage Miller core (sized by `make size`) | `spec/core.tcl` |
+| `ptat` | its PTAT bias | `spec/core.tcl` (gm1 over temperature, its loop, its power-up) |
+| `chopper` | four transmission gates (nfet 1/0.15 um, pfet 2/0.15 um): straight on phase 1, crossed on phase 2; three of them, all in phase: the input chopper, the demodulator between the first stage's output d1 and the Miller node g2 (the triangular ripple forms only there), the feedback chopper between the outputs and Cfb | on-resistance of each chopper at its own operating voltages |
+| `clock` | the two-phase non-overlapping clock from the clock pin at 2 fchop: a positive-edge flip-flop of static NAND gates divides by 2 (an exact 50 % duty), two cross-coupled NORs make the phases, each released a delay (~100 ns: two L 20 um pfets charging an L 4 um gate) after the other's has fallen | non-overlap, duty, match of the phases, frequency, current |
+| `arrays` | Cin and Cfb of each side as `cap_mim_m3_1` unit arrays of one square (Cin/Cfb a ratio of unit counts), each array one instance whose mismatch scales with its whole area | Cin/Cfb against the gain, the noise gain |
+| `pseudores` | the input nodes' common mode: a back-to-back pair of pfets (0.42/1 um), each with its gate, source and n-well on one net (a well at vdd leaks into a node of hundreds of Gohm and pulls it by volts) | small-signal R, the input nodes' DC error |
+| `reset` | the power-on and overload reset of the input nodes (below) | start-up, one release, hold margin, current |
+| `ccia` | the top: instances of the cells only, written by wuchop as an xschem schematic and netlisted by xschem (hierarchical; its LVS netlist has kit devices only) | the specification's table, `spec/ecg-lead.tcl` |
+
+**Pins.** vdd, vss; inp, inn; outp, outn; clk (2 fchop: 20 kHz for ecg-lead); rst (overload reset,
+active high; the power-on reset is on chip); two references, each a pin with what it needs: vcm
+(the input nodes' 0.2 V: it feeds the pseudo-resistors, pA, and the input nodes' charge while the
+reset holds: source impedance under 10 kohm, accuracy 50 mV) and vocm (the outputs' 0.9 V: gates
+only, impedance under 1 Mohm at fchop, accuracy 50 mV).
+
+**The reset and how it is released.** The input nodes conserve their differential charge (the
+pseudo-resistors take seconds): a power-up without a reset leaves them displaced for good, both
+outputs at a rail. While the reset holds, nfets tie xp and xn to vcm (in an isolated p-well tied
+to vcm, so their drain junctions sit at 0 V and leak nothing into the input nodes) and a
+transmission gate shorts outp to outn. It holds from power-up until a timer has run: a copy of the
+core's bias current (ten stacked 1/20 um pfets on its bias line, ~3 nA, which exists only once the
+bias has started) charges a 1.8 pF MiM; a long inverter trips and a pfet snaps the capacitor to vdd
+(one clean edge, then no static current). So the reset releases once, ~0.3-0.7 ms after the bias
+starts, when the core has settled under it; the rst pin (a NOR with the timer) asserts it at any
+time and empties the capacitor, so the release follows one full timer delay later. At the release
+the input nodes freeze Cfb x (the output difference then) onto themselves, an offset before the
+demodulator; with the outputs shorted that difference is the short's residue. Releasing at a chop
+edge was tried on an independent deck and does not help (the residue is the switches' charge
+injection), so the release is not synchronised. Not handled: a supply drop-out that leaves the
+timer's capacitor charged does not re-arm it (the system pulses rst after a brown-out).
+
+**The benches** (one ngspice process a deck, one thread each, every deck at the chip's corner pairs
+and the TC readings each table declares; `build/<run>/sim/ccia-<pair>.<reading>/<cell>.<deck>/`):
+- **The operating point, checked before anything is reported.** The main deck first settles the
+  CCIA by a power-up from 0 V with the clock pin held (the circuit's own start-up, not a homotopy,
+  picks the bias's state and the divider's), writes the settled node voltages as nodesets
+  (`wrnodev`), loads the bench and computes its `.op` from there. A bench-only servo at the Miller
+  nodes g2 (an integrator of outp - outn) holds the output difference at 0 in the `.op` and fades
+  out within 1 us of the transient (the input nodes freeze beta x Vout otherwise). The `.op` is
+  refused unless the bias current is the core bench's own `.op` at that run and reading (within 2
+  %), the supply current is the core's plus the other cells' static share (-20 nA .. +0.5 uA), the
+  input nodes sit at vcm (20 mV), the output common mode at vocm (50 mV), the output difference
+  under 5 mV and every clock phase at a rail with one phase on. A plain Newton `.op` lands on the
+  bias's zero-current state: refused (a test plants it).
+- **Gain:** a +1 mV then -1 mV differential input after the first millisecond, the output difference
+  averaged over the last 5 chop periods of each level, both polarities (they must agree in sign);
+  the chop period of the transient is checked to be 1/fchop (a divider that missed or doubled a
+  toggle refuses the run). Second: `.ac` at 10 Hz with the choppers static.
+- **Supply current:** I(vdd) averaged over 5 whole chop periods before the steps, the clock
+  generator included. Second: the `.op` with the choppers static plus the clock generator's own
+  average current (its C V f, from the clock's bench).
+- **Start-up** (the reset's table): the CCIA from 0 V (`uic`), the clock running from t = 0, at a
+  10 us and a 1 ms ramp, a deck each: chop periods from the ramp's end until the reset has
+  released and the outputs and the supply current (chop-period averages) stay at their final
+  values, which must be the `.op`-started bench's. Second: one-period averages sliding with every
+  sample.
+- **The cells' rows:** each chopper's on-resistance as 1/(gds_n + gds_p) of the TGs that are on at the
+  CCIA's `.op`, with each device's diffusion resistance in series (second: one chopper alone, `.dc`
+  at +-1 mV about the same voltage); the clock's non-overlap as the time both phases' switches are
+  off (a phase on while ph > 0.4 V or phb < vdd - 0.4 V; second: the 50 % crossings) with the
+  three choppers' gates as its load; the arrays' ratio by `.ac` admittance (second: a transient
+  charge divider) and the noise gain with the pair's Cgg (second: the kit's MiM model by hand);
+  the pseudo-resistors' R from the `.op` (second: one cell alone, `.ac` at 0.1 Hz); the reset's
+  current from the CCIA's `.op` (second: the cell alone at the same bias).
+- **Numerics the benches hold to** (each found on these decks): gear at reltol 1e-4 with trtol 1; the
+  clock pin a PWL with a corner every 1 ns through each edge and every 20 ns for 200 ns after it
+  (each corner a breakpoint: a step across an edge at tmax 2 us lets a flip-flop land in its other
+  state); the transient at ngspice's default abstol and vntol (the `.op`'s tighter ones let gear
+  step past the rails at a clock edge).
+
+`wuchop xcheck` holds every figure of these tables against its second method, each with its own
+tolerance (`rel` or `abs` in the bench), and fails on a figure without one.
+
+**Planted faults of the CCIA** (`tests/test_ccia.tcl`, `tests/test_cells.tcl`), each in its own run
+folder: the clock's phases overlapping (the non-overlap delay removed in a copy of the top
+netlist) fails the clock's non-overlap row; the reset removed (its switches' gates tied off) fails
+the start-up row; the pseudo-resistors' wells at vdd are refused by the `.op` check (the input
+nodes pulled off vcm); a spurious `.op` (the bias's zero state) is refused before any figure; a
+feedback array of two units fails the arrays' ratio row.
+
+### The cells' tables at ecg-lead
+
+Written from the run by `make readme`, as the tables above.
+
+**chopper**
+
+<!-- spec:chopper:begin -->
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| ron_in (kohm) | ngspice | tt, ss, ff | - | 1.039 | - | 1.118 | 10 | 1.133 | Pass |
+| ron_dm (kohm) | ngspice | tt, ss, ff | - | 1.779 | - | 2.09 | 100 | 2.72 | Pass |
+| ron_fb (kohm) | ngspice | tt, ss, ff | - | 3.954 | - | 10.28 | 100 | 72.17 | Pass |
+<!-- spec:chopper:end -->
+
+**clock**
+
+<!-- spec:clock:begin -->
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| nonoverlap (ns) | ngspice | tt, ss, ff | 50 | 112.4 | - | 120 | 250 | 126.9 | Pass |
+| duty (%) | ngspice | tt, ss, ff | 49.5 | 49.87 | - | 49.88 | 50 | 49.89 | Pass |
+| match (%) | ngspice | tt, ss, ff | - | 0.0001563 | - | 0.0001988 | 0.05 | 0.0002426 | Pass |
+| freq_err (%) | ngspice | tt, ss, ff | - | -1.11e-14 | - | -1.11e-14 | abs 0.01 | 1.367e-10 | Pass |
+| idd (nA) | ngspice | tt, ss, ff | - | 4.383 | - | 4.867 | 10 | 6.316 | Pass |
+<!-- spec:clock:end -->
+
+**arrays**
+
+<!-- spec:arrays:begin -->
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| ratio_err (%) | ngspice | tt, ss, ff | - | 0 | - | 0 | abs 1 | 2.22e-14 | Pass |
+| noise_gain (x) | ngspice | tt, ss, ff | - | 1.077 | - | 1.081 | 1.1 | 1.089 | Pass |
+<!-- spec:arrays:end -->
+
+**pseudores**
+
+<!-- spec:pseudores:begin -->
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| r (Gohm) | ngspice | tt, ss, ff | 100 | 262 | - | 1968 | - | 2000 | Pass |
+| dc_err (mV) | ngspice | tt, ss, ff | - | 0 | - | 0.001 | abs 10 | 0.001 | Pass |
+<!-- spec:pseudores:end -->
+
+**reset**
+
+<!-- spec:reset:begin -->
+| Parameter | Tool | Result | Min Limit | Min Value | Typ Target | Typ Value | Max Limit | Max Value | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| startup (periods) | ngspice | tt, ss, ff | - | 3.9 | - | 4.9 | 20 | 7.098 | Pass |
+| releases (count) | ngspice | tt, ss, ff | 1 | 1 | - | 1 | 1 | 1 | Pass |
+| hold_margin (us) | ngspice | tt, ss, ff | 0 | 38.42 | - | 163.8 | - | 314.8 | Pass |
+| idd (nA) | ngspice | tt, ss, ff | - | 0.01188 | - | 0.01197 | 20 | 0.02801 | Pass |
+<!-- spec:reset:end -->
 
 ## Kit truth: `make kitcheck` (`wuchop kitcheck`, `lib/wuchop/kit.tcl`)
 
@@ -741,7 +893,10 @@ test passes only if the gate catches its fault. The gates are also held at their
 manufacturing grid step (5 nm) under a rule fails with that rule's name, and exactly at the rule
 passes (the `-at` faults, controls with 0 errors); one step past a tolerance fails and the last
 step inside passes (the `-in` faults). Rule values come from the rules dict in `mag/ota1.tcl`. The
-specification's own faults on the CCIA are not built yet: they stand in the unmet list.
+CCIA's own faults so far (the clock's phases overlapping, the reset removed, the pseudo-resistors'
+wells at vdd, a spurious operating point, a two-unit Cfb) are in "The CCIA" above; the
+specification's faults that need the CCIA's layout, ripple, noise and offset benches stand in the
+unmet list.
 
 | fault | how it is planted | caught by |
 |---|---|---|
@@ -821,7 +976,13 @@ lib/wuchop/           the Tcl package: util, schema (the one config schema), con
                       benches and sweeps), xcheck (every figure measured a second time), gmid
                       (the gm/ID tables and their lookup), design (the sized design file and its
                       role table), size (the sizer and its closing loop), core (the core and PTAT
-                      cells: device lists, netlists, runs), corebench (the core's benches)
+                      cells' netlists and runs), corebench (the core's benches), cells (the
+                      cells a chip is made of: each cell's procs called by name, the top's
+                      hierarchical schematic), cellbench (the cells' and the top's benches run
+                      in one pool, their results, their second methods)
+cells/NAME/           one folder a cell of the CCIA (core, ptat, chopper, clock, arrays, pseudores,
+                      reset, ccia): cell.tcl (pins, devices or instances, sizes), spec.tcl (its
+                      table), bench.tcl (its benches and their second methods)
 mag/ota1.tcl          the Magic layout generator (rules dict, box helpers)
 configs/*.cfg         per-chip configurations: targets (key value, read in a safe interpreter)
 spec/ecg-lead.tcl     the specification's table for the ecg-lead CCIA (binding and stretch rows)
