@@ -57,6 +57,40 @@ proc sh {args} {
 # its sized design) by `make size RUN=test-sized`; test_flow runs the whole flow there.
 set ::sized_job test-sized
 
+# flow_run -- {rc output} of the whole flow on the shared folder (`make RUN=test-sized`, once a
+# process): the tests that read the flow's results (the CCIA's cells at every corner pair, the
+# spec tables, the README's figures) share one run.
+proc flow_run {} {
+    if {![info exists ::th::flow]} { set ::th::flow [sh make RUN=$::sized_job] }
+    return $::th::flow
+}
+
+# flow_results CELLS -- {cfg jobdir results}: the flow's own results of CELLS at tt (build/test-sized,
+# `flow_run`), dict cell -> tt -> result, as ::wuchop::cellbench::run returns them.
+proc flow_results {cells} {
+    lassign [flow_run] rc out
+    if {$rc} { error "make RUN=$::sized_job failed:\n[string range $out end-2000 end]" }
+    set jobdir [::wuchop::util::run_dir $::sized_job]
+    set res [dict create]
+    foreach c $cells { dict set res $c tt [::wuchop::sim::read_result [::wuchop::sim::result_path $jobdir $c tt]] }
+    return [list [sized_design] $jobdir $res]
+}
+
+# tt_lines TABLE RESULT -- the lines of table TABLE at run tt, checked against RESULT (a tt result).
+proc tt_lines {table res} {
+    set lines [::wuchop::spec::check [::wuchop::spec::named $table] [dict create tt $res] {}]
+    return [lmap l $lines {expr {[dict get $l run] eq "tt" ? $l : [continue]}}]
+}
+
+# fault_job NAME -- a planted fault's own run folder build/NAME, emptied, with the flow's core
+# results copied into it (every CCIA bench holds its .op against them).
+proc fault_job {name} {
+    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $name]]
+    file mkdir [file join $dir results]
+    file copy -force [file join [::wuchop::util::run_dir $::sized_job] results core] [file join $dir results]
+    return $dir
+}
+
 # sized_design -- make sure build/test-sized holds an up-to-date sized design (make decides:
 # tables and design are file targets); returns the configuration merged with it.
 proc sized_design {} {

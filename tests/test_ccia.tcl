@@ -1,38 +1,20 @@
 # The whole CCIA (cells/ccia): its schematic written from the configuration's cells and netlisted
-# by xschem (hierarchical, kit devices only), its benches at tt through the runner
-# (::wuchop::cellbench::run) on the shared sized design (`seed`): the gain and the supply current
-# against their second methods, the start-up read for the reset's rows against theirs; and the
-# planted faults: a spurious operating point refused before any figure is reported, the reset
-# removed failing the start-up row.
+# by xschem (hierarchical, kit devices only); its figures at tt from the flow's own run
+# (build/test-sized, `make`): the gain and the supply current against their second methods, the
+# start-up read for the reset's rows against theirs; and the planted faults, each in its own run
+# folder through the runner (::wuchop::cellbench::run): a spurious operating point refused before
+# any figure is reported, the reset removed failing the start-up row, the clock's phases
+# overlapping failing the non-overlap row.
 set ::cc_job test-ccia
 
-# cc_core CFG JOBDIR -- the core's tt result the CCIA's .op is held against (and seeded from).
-proc cc_core {cfg jobdir} {
-    if {![file exists [::wuchop::sim::result_path $jobdir core tt]]} {
-        ::wuchop::core::run $cfg $jobdir {tt} 2 "" [dict create powerup {}]
-    }
-}
-
-# cc_run -- {cfg jobdir result}: the top and the reset at tt (once a process).
+# cc_run -- {cfg jobdir result}: the flow's own results of ccia reset clock at tt (once a process).
 proc cc_run {} {
-    if {[info exists ::cc_done]} { return $::cc_done }
-    set cfg [seed $::cc_job]
-    set jobdir [::wuchop::util::run_dir $::cc_job]
-    cc_core $cfg $jobdir
-    set t0 [::tcl::clock::milliseconds]
-    set res [::wuchop::cellbench::run $cfg $jobdir {tt} 2 [dict create decks {ccia.* reset.* clock.*} only {ccia reset clock}]]
-    puts "ccia: tt in [format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]] s"
-    set ::cc_done [list $cfg $jobdir $res]
+    if {![info exists ::cc_done]} { set ::cc_done [flow_results {ccia reset clock}] }
     return $::cc_done
 }
 
-# cc_lines TABLE RESULT -- the tt lines of TABLE checked against RESULT.
-proc cc_lines {table res} {
-    return [lmap l [::wuchop::spec::check [::wuchop::spec::named $table] [dict create tt $res] {}] {expr {[dict get $l run] eq "tt" ? $l : [continue]}}]
-}
-
 test ccia-netlist-kit-devices-only {
-    set cfg [seed $::cc_job]
+    set cfg [sized_design]
     set dir [::wuchop::util::fresh_dir [file join [::wuchop::util::run_dir $::cc_job] sch-check]]
     set n [::wuchop::cells::netlists $cfg $dir]
     set top [::wuchop::cells::top $cfg]
@@ -77,7 +59,7 @@ test ccia-gain-supply-against-second {
         expect {abs($i / $is - 1) <= [dict get $s supply_current rel]} "supply ($rd) $i uA against .op plus C V f $is uA"
         expect {[dict get $s supply_current cvf_uA] > 0 && [dict get $s supply_current cvf_uA] < 0.1 * $i} "the clock generator's C V f is a small positive share: [dict get $s supply_current cvf_uA] uA"
     }
-    foreach l [cc_lines ecg-lead $x] {
+    foreach l [tt_lines ecg-lead $x] {
         if {[dict get $l row] ni {gain supply_current}} continue
         expect {[dict get $l status] eq "pass"} "ecg-lead/[dict get $l row] at tt: [dict get $l status] ([dict get $l value] [dict get $l unit], limit [dict get $l limit])"
     }
@@ -86,7 +68,8 @@ test ccia-gain-supply-against-second {
 test ccia-startup-against-second {
     lassign [cc_run] cfg jobdir res
     set x [dict get $res reset tt]
-    foreach rd {card ref} {
+    expect {[dict size [dict get $x readings]] >= 1} "the reset's start-up at the readings its table declares ([dict keys [dict get $x readings]])"
+    foreach rd [dict keys [dict get $x readings]] {
         set f [dict get $x readings $rd figures]; set s [dict get $x readings $rd second]
         expect {abs([dict get $f startup] - [dict get $s startup value]) <= [dict get $s startup abs]} "startup ($rd) [dict get $f startup] periods against every sample's [dict get $s startup value]"
         expect {[dict get $f releases] == 1 && [dict get $s releases value] == 1} "the reset released once and rose once ($rd)"
@@ -96,19 +79,18 @@ test ccia-startup-against-second {
     foreach ramp [dict get $x ctx ramps] {
         expect {[dict get $ramp matches_op]} "ramp [dict get $ramp ramp_s] s reaches the .op-started bench's operating point"
     }
-    foreach l [cc_lines reset $x] {
+    foreach l [tt_lines reset $x] {
         expect {[dict get $l status] eq "pass"} "reset/[dict get $l row] at tt: [dict get $l status] ([dict get $l value] [dict get $l unit], limit [dict get $l limit])"
     }
 }
 
-# a spurious operating point: the .op without `noopiter` lands on the bias's zero-current state
-# (a plain Newton iteration from the nodesets): refused, naming the bias current, before any figure
+# a spurious operating point: the .op without the settling power-up, started at the bias's
+# zero-current state (nodesets on its amplifier's output and its output diode, as a homotopy that
+# landed there): refused, naming the bias current, before any figure (the deck stops after its .op)
 test ccia-spurious-op-refused {
     lassign [cc_run] cfg jobdir res
-    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $::cc_job-spurious]]
-    file mkdir [file join $dir results]
-    file copy -force [file join $jobdir results core] [file join $dir results]
-    set err [expect_error {::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create op_opts "" decks {ccia.main} only {ccia}]} "*operating point refused*"]
+    set dir [fault_job $::cc_job-spurious]
+    set err [expect_error {::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create settle 0 op_only 1 nodesets [list xbias.vg [dict get $cfg supply] xbias.vn 0] decks {ccia.main} only {ccia}]} "*operating point refused*"]
     expect {[string match "*bias current*the core's own .op*" $err]} "the refusal names the bias current against the core's: $err"
     expect {![file exists [::wuchop::sim::result_path $dir ccia tt]]} "no result written"
 }
@@ -125,13 +107,11 @@ test ccia-reset-removed-fails-startup {
     }
     expect {$n == 4} "the four switches' gates tied off ($n)"
     regsub {(?n)^\.subckt reset .*\n(?:.*\n)*?\.ends\n} $t [string map {\\ \\\\ & \\&} $sub] t
-    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $::cc_job-noreset]]
+    set dir [fault_job $::cc_job-noreset]
     set net [::wuchop::util::write_atomic [file join $dir ccia_noreset.spice] $t]
-    file mkdir [file join $dir results]
-    file copy -force [file join $jobdir results core] [file join $dir results]
-    set r [::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create netlist $net decks {ccia.* reset.*} only {reset}]]
+    set r [::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create netlist $net decks {ccia.main reset.*} only {reset} op_only 1]]
     set x [dict get $r reset tt]
-    set st [lmap l [cc_lines reset $x] {expr {[dict get $l row] eq "startup" ? [dict get $l status] : [continue]}}]
+    set st [lmap l [tt_lines reset $x] {expr {[dict get $l row] eq "startup" ? [dict get $l status] : [continue]}}]
     expect {$st eq "FAIL"} "reset/startup with the reset removed: $st ([dict get $x figures startup] periods)"
     expect {[llength [lmap rp [dict get $x ctx ramps] {expr {[dict get $rp matches_op] ? [continue] : 1}}]] >= 1} "a ramp ends off the .op-started operating point"
 }
@@ -146,13 +126,13 @@ test ccia-clock-overlap-fails-nonoverlap {
     set n [regsub -all -line {^(XMG[12][PN]B \S+) d[12] } $sub {\1 vss } sub]
     expect {$n == 4} "the two NORs' delayed inputs tied to vss ($n devices)"
     regsub {(?n)^\.subckt clock .*\n(?:.*\n)*?\.ends\n} $t [string map {\\ \\\\ & \\&} $sub] t
-    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $::cc_job-overlap]]
+    set dir [fault_job $::cc_job-overlap]
     set net [::wuchop::util::write_atomic [file join $dir ccia_overlap.spice] $t]
     set r [::wuchop::cellbench::run $cfg $dir {tt} 2 [dict create netlist $net decks {clock.*} only {clock}]]
     set x [dict get $r clock tt]
-    set st [lmap l [cc_lines clock $x] {expr {[dict get $l row] eq "nonoverlap" ? [dict get $l status] : [continue]}}]
+    set st [lmap l [tt_lines clock $x] {expr {[dict get $l row] eq "nonoverlap" ? [dict get $l status] : [continue]}}]
     expect {$st eq "FAIL"} "clock/nonoverlap with the delay removed: $st ([dict get $x figures nonoverlap] ns)"
     # the design's own clock passes the same row
-    set own [lmap l [cc_lines clock [dict get $res clock tt]] {expr {[dict get $l row] eq "nonoverlap" ? [dict get $l status] : [continue]}}]
+    set own [lmap l [tt_lines clock [dict get $res clock tt]] {expr {[dict get $l row] eq "nonoverlap" ? [dict get $l status] : [continue]}}]
     expect {$own eq "pass"} "clock/nonoverlap on the design: $own"
 }

@@ -1,39 +1,18 @@
-# The benches of the chopper, arrays and pseudores cells (cells/NAME/bench.tcl) through the CCIA's
-# runner (::wuchop::cellbench::run) at tt on the shared sized design (`seed`), two ngspice
-# processes at a time: every figure present, finite and within its second method's tolerance;
+# The benches of the chopper, arrays and pseudores cells (cells/NAME/bench.tcl): their figures at tt
+# from the flow's own run (build/test-sized): every figure present, finite and within its second
+# method's tolerance;
 # each table loads and the design passes it; two planted faults: the pseudo-resistors' wells at
 # vdd (a copy of the top netlist), which the CCIA's .op check refuses before dc_err is read, and a
 # derived design with cap.fb.n = 2, whose arrays ratio_err row fails.
 set ::cl_job test-cells
 
-# cl_core CFG JOBDIR -- the core's tt result the CCIA's .op is held against (its own run, no
-# power-up: the .op is what the CCIA bench reads).
-proc cl_core {cfg jobdir} {
-    if {![file exists [::wuchop::sim::result_path $jobdir core tt]]} {
-        ::wuchop::core::run $cfg $jobdir {tt} 2 "" [dict create powerup {}]
-    }
-}
-
-# the decks these three cells read (the CCIA's main deck for its .op, their own) and the cells
+# the decks these three cells read (the CCIA's main deck for its .op, their own)
 set ::cl_over [dict create decks {ccia.main chopper.* arrays.* pseudores.*} only {chopper arrays pseudores}]
 
-# cl_run -- {cfg jobdir result}: the design's cells at tt (once a process).
+# cl_run -- {cfg jobdir result}: the flow's own results of chopper arrays pseudores at tt (once a process).
 proc cl_run {} {
-    if {[info exists ::cl_done]} { return $::cl_done }
-    set cfg [seed $::cl_job]
-    set jobdir [::wuchop::util::run_dir $::cl_job]
-    cl_core $cfg $jobdir
-    set t0 [::tcl::clock::milliseconds]
-    set res [::wuchop::cellbench::run $cfg $jobdir {tt} 2 $::cl_over]
-    puts "cells: tt in [format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]] s"
-    set ::cl_done [list $cfg $jobdir $res]
+    if {![info exists ::cl_done]} { set ::cl_done [flow_results {chopper arrays pseudores}] }
     return $::cl_done
-}
-
-# cl_check CELL RESULT -- the tt lines of CELL's table checked against RESULT (its tt result).
-proc cl_check {cell res} {
-    set lines [::wuchop::spec::check [::wuchop::spec::named $cell] [dict create tt $res] {}]
-    return [lmap l $lines {expr {[dict get $l run] eq "tt" ? $l : [continue]}}]
 }
 
 test cells_tables_load {
@@ -47,6 +26,12 @@ test cells_tables_load {
         expect {[dict keys [dict get $mine corners]] eq [dict keys [dict get $chip corners]]} "$cell: the chip's corners"
         dict for {run rc} [dict get $chip corners] {
             foreach k [dict keys $rc] {
+                if {$k eq "tc"} {
+                    # its TC readings: some of the chip's (a cell no resistor's TC moves declares one)
+                    set tc [dict get $mine corners $run tc]
+                    expect {[llength $tc] >= 1 && [llength [lmap x $tc {expr {$x in [dict get $rc tc] ? [continue] : $x}}]] == 0} "$cell: corner $run's TC readings {$tc} among the chip's {[dict get $rc tc]}"
+                    continue
+                }
                 expect {[join [dict get $mine corners $run $k]] eq [join [dict get $rc $k]]} "$cell: corner $run $k as the chip's"
             }
         }
@@ -62,7 +47,7 @@ test cells_figures_against_second {
     foreach {cell figs} {chopper {ron_in ron_dm ron_fb} arrays {ratio_err noise_gain} pseudores {r dc_err}} {
         expect {[dict exists $res $cell tt]} "a result of $cell at tt"
         set x [dict get $res $cell tt]
-        foreach rd {card ref} {
+        foreach rd [dict keys [dict get $x readings]] {
             set f [dict get $x readings $rd]
             foreach name $figs {
                 set v [dict get $f figures $name]
@@ -86,7 +71,7 @@ test cells_figures_against_second {
                 expect {abs([dict get $s dc_err value] - [dict get $f dc_err]) <= 0.01} "pseudores dc_err [dict get $f dc_err] vs [dict get $s dc_err value] mV"
             }
         }
-        foreach l [cl_check $cell $x] {
+        foreach l [tt_lines $cell $x] {
             expect {[dict get $l status] eq "pass"} "$cell/[dict get $l row] at tt: [dict get $l status] ([dict get $l value] [dict get $l unit], limit [dict get $l limit])"
         }
     }
@@ -105,31 +90,41 @@ test cells_pseudores_wells_at_vdd_refused {
     set n3 [regsub -all -line {^(xpr[pn] \S+ vcm) pseudores$} $t {\1 vdd pseudores_wv} t]
     expect {$n1 == 1 && $n2 == 2 && $n3 == 2} "the planted copy: subcircuit ($n1), its devices' bulk ($n2), the top's two instances ($n3)"
     append t "\n$wv"
-    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $::cl_job-wells]]
+    set dir [fault_job $::cl_job-wells]
     set net [::wuchop::util::write_atomic [file join $dir ccia_wells_vdd.spice] $t]
-    file mkdir [file join $dir results]
-    file copy -force [file join $jobdir results core] [file join $dir results]
-    set err [expect_error {::wuchop::cellbench::run $cfg $dir {tt} 2 [dict merge $::cl_over [dict create netlist $net]]} "*operating point refused*"]
-    expect {[regexp {input node xp at ([0-9.eE+-]+) V} $err -> vx] && $vx > 0.2 + 0.02} "the refusal names xp pulled off vcm toward vdd: $err"
+    set err [expect_error {::wuchop::cellbench::run $cfg $dir {tt} 2 [dict merge $::cl_over [dict create netlist $net op_only 1]]} "*operating point refused*"]
     foreach c {pseudores chopper arrays} {
         expect {[string match "*$c at tt.*operating point refused*" $err]} "$c's parse refused the planted .op"
+    }
+    # the planted cell is a fault indeed: alone on a floating node at vcm, its DC pulls the node
+    # off vcm by far more than the dc_err row's 10 mV (the design's cell leaves it at vcm)
+    set models [::wuchop::kit::run_models sky130A [file join $dir models] [dict get [::wuchop::spec::named pseudores] conditions corners tt]]
+    foreach {which inst} [list planted "xa a vcm vdd pseudores_wv" design "xa a vcm pseudores"] {
+        set d [::wuchop::util::fresh_dir [file join $dir alone-$which]]
+        ::wuchop::sim::spiceinit sky130A $d
+        ::wuchop::util::write_atomic $d/run.sp "* the pseudo-resistor alone: $which\n.include $models\n.include $net\n.temp 27\nVdd vdd 0 1.8\nVcm vcm 0 0.2\n$inst\nCa a 0 13p\n.control\nset num_threads=1\nop\necho \"@R va \$&v(a)\"\n.endc\n.end\n"
+        set done [::wuchop::sim::pool [dict create a $d] 1]
+        set va [dict get [::wuchop::cellbench::echoes $d/ngspice.log] va]
+        if {$which eq "planted"} {
+            expect {$va - 0.2 > 0.1} "the planted cell pulls its node to $va V, off vcm 0.2 V by over 0.1 V"
+        } else {
+            expect {abs($va - 0.2) < 0.01} "the design's cell leaves its node at $va V (vcm 0.2 V)"
+        }
     }
 }
 
 test cells_arrays_ratio_fails_fb2 {
     lassign [cl_run] cfg jobdir res
     set job $::cl_job-fb2
-    set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir $job]]
+    set dir [fault_job $::cl_job-fb2]
     file mkdir [file dirname [::wuchop::design::path $dir]]
     ::wuchop::design::derive [::wuchop::design::path $jobdir] [::wuchop::design::path $dir] {cap.fb.n 2}
     set cfg2 [::wuchop::design::sized [list -config [file join $::ROOT configs ecg-lead.cfg] -run $job]]
     expect {[dict get $cfg2 cap.fb.n] == 2} "the derived design has cap.fb.n 2"
     # the core's .op does not see the arrays (its bench has ideal Cin, Cfb): its tt result holds
-    file mkdir [file join $dir results]
-    file copy -force [file join $jobdir results core] [file join $dir results]
-    set r2 [::wuchop::cellbench::run $cfg2 $dir {tt} 2 [dict create decks {ccia.main arrays.*} only {arrays}]]
+    set r2 [::wuchop::cellbench::run $cfg2 $dir {tt} 2 [dict create decks {ccia.main arrays.*} only {arrays} op_only 1]]
     set x [dict get $r2 arrays tt]
     expect {abs([dict get $x figures ratio_err] + 50) < 0.5} "ratio_err [dict get $x figures ratio_err] %: Cin/Cfb 50 against the gain's 100"
-    set st [lmap l [cl_check arrays $x] {expr {[dict get $l row] eq "ratio_err" ? [dict get $l status] : [continue]}}]
+    set st [lmap l [tt_lines arrays $x] {expr {[dict get $l row] eq "ratio_err" ? [dict get $l status] : [continue]}}]
     expect {$st eq "FAIL"} "arrays/ratio_err at tt on cap.fb.n 2: $st"
 }

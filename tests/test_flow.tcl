@@ -4,7 +4,7 @@
 # every row be measured. Run folder: the tests' shared build/test-sized.
 
 test flow-ecg-lead-every-gate {
-    lassign [sh make RUN=$::sized_job] rc out
+    lassign [flow_run] rc out
     set ::flow_out $out
     puts $out
     expect {$rc == 0} "make exit 0 (got $rc)"
@@ -98,14 +98,16 @@ test flow-mc-repeats {
 # corners their parameter files name; section: the fet corner, _mm when MC_MM_SWITCH=1), temp,
 # supply (Vdd), load (CL), the MC's seed and loop count, and kit truth: the TC reading the deck
 # names, its body-factor parameters (.param), each later temperature's (alterparam before option
-# temp), and in the netlists it includes every res_xhigh_po instance and how many of them are
+# temp), and in the netlists it includes every res_xhigh_po instance (FILE: the deck's file in DIR,
+# run.sp unless a deck's circuit lives apart) and how many of them are
 # temperature-true (L scaled by the parameter) with their body noise element.
-proc deck_facts {dir} {
-    set text [::wuchop::util::read_file $dir/run.sp]
+proc deck_facts {dir {file run.sp}} {
+    set text [::wuchop::util::read_file $dir/$file]
     set f [dict create reading "" ktc {} retemp {} strips 0 true_strips 0 noise 0]
     if {[regexp -line {^source (\S+)} $text -> circ]} { append text \n[::wuchop::util::read_file $circ] }
     foreach inc [regexp -all -line -inline {^\.include (\S+)} $text] {
         if {[string match .include* $inc]} continue
+        if {[file pathtype $inc] ne "absolute"} { set inc [file join $dir $inc] }
         set t [::wuchop::util::read_file $inc]
         if {[regexp {parameters_fet_\w+\.spice} $t]} {
             set l [::wuchop::kit::loaded $inc]
@@ -321,6 +323,70 @@ test flow-core-deck-readback-catches-planted-decks {
         expect {$n >= 1} "$name: planted in the copy of core-$run"
         set want [::wuchop::spec::run_conditions $c [lindex [split $run .] 0]]
         set bad [expr {[string match *.pu $run] ? [pu_misfits [pu_facts $dir] $want $c] : [deck_misfits [deck_facts $dir] $want $c]}]
+        expect {[string match $pat [join $bad {; }]]} "$name: the read-back fails it: [join $bad {; }]"
+    }
+}
+
+# The CCIA's decks (`wuchop ccia`, build/JOB/sim/ccia-RUN.READING/CELL.DECK) against the conditions
+# of the tables that hold them: the main bench (its circuit, bench.cir) at the chip's corner
+# pairs, each at both TC readings; the reset's start-up decks at its own; the corner pair's model
+# files, the temperature, the supply, the load on each output and the TC reading with its body
+# factors; the start-up's ramps and length as the reset's table declares. And a planted deck that
+# ran otherwise (another temperature, another load) is caught.
+proc ccia_facts {dir file} {
+    set f [deck_facts $dir $file]
+    set t [::wuchop::util::read_file $dir/$file]
+    set loads {}
+    foreach {- c} [regexp -all -line -inline {^CL[pn] out[pn] 0 (\S+)$} $t] { lappend loads $c }
+    dict set f loads $loads
+    if {[regexp -line {^Vdd vdd 0 PWL\(0 0 (\S+) (\S+)\)$} $t -> tr v]} { dict set f ramp $tr; dict set f supply $v }
+    if {[regexp -line {^tran \S+ (\S+) 0 \S+ uic$} $t -> stop]} { dict set f stop $stop }
+    return $f
+}
+
+proc ccia_misfits {f want cond} {
+    set bad [deck_misfits $f $want $cond]
+    if {[llength [dict get $f loads]] != 2 || [llength [lmap c [dict get $f loads] {expr {abs($c - [dict get $cond load]) <= 1e-9 * [dict get $cond load] ? [continue] : $c}}]]} {
+        lappend bad "loads [dict get $f loads] F on the outputs, declared [dict get $cond load]"
+    }
+    return $bad
+}
+
+test flow-ccia-decks-ran-declared-conditions {
+    set chip [dict get [::wuchop::spec::named ecg-lead] conditions]
+    set rst [dict get [::wuchop::spec::named reset] conditions]
+    set sim [file join $::ROOT build $::sized_job sim]
+    dict for {run want} [dict get $chip corners] {
+        set ran {}
+        foreach dir [lsort [glob -directory $sim ccia-$run.*]] {
+            set rd [lindex [split [file tail $dir] .] end]
+            set got [ccia_facts $dir/ccia.main bench.cir]
+            lappend ran [dict get $got reading]
+            set bad [ccia_misfits $got $want $chip]
+            expect {![llength $bad]} "ccia [file tail $dir] main ran as declared ([dict get $got fet] MOS, res [dict get $got res], cap [dict get $got cap], [dict get $got temp] C, TC [dict get $got reading], loads [dict get $got loads]): [join $bad {; }]"
+            if {$rd in [dict get $rst corners $run tc]} {
+                set k 0
+                foreach tr [dict get $rst powerup ramps] {
+                    incr k
+                    set pu [ccia_facts $dir/reset.pu$k run.sp]
+                    set bad [ccia_misfits $pu [dict get $rst corners $run] $rst]
+                    if {abs([::wuchop::util::dget $pu ramp 0] - $tr) > 1e-9 * $tr} { lappend bad "ramp [::wuchop::util::dget $pu ramp none] s, declared $tr" }
+                    if {abs([::wuchop::util::dget $pu stop 0] - [dict get $rst powerup stop]) > 1e-12} { lappend bad "runs to [::wuchop::util::dget $pu stop none] s, declared [dict get $rst powerup stop]" }
+                    expect {![llength $bad]} "ccia [file tail $dir] start-up $k ran as declared (ramp [::wuchop::util::dget $pu ramp none] s, [dict get $pu temp] C): [join $bad {; }]"
+                }
+            }
+        }
+        expect {[lsort $ran] eq [lsort [dict get $want tc]]} "ccia $run ran at the TC readings [lsort $ran], declared [dict get $want tc]"
+    }
+    # planted: the main deck of the cold pair at 27 C, and with 2 pF on one output
+    foreach {name from to pat} {temp {.temp -40} {.temp 27} "*at 27 C, declared -40*" load {CLp outp 0 4.5e-12} {CLp outp 0 2e-12} "*loads 2e-12 4.5e-12 F on the outputs*"} {
+        set dir [::wuchop::util::fresh_dir [::wuchop::util::run_dir test-readback/ccia-$name]]
+        foreach fp [glob -directory $sim/ccia-ss.card/ccia.main *] { file copy -force $fp $dir }
+        set t [::wuchop::util::read_file $dir/bench.cir]
+        set n [expr {[string first $from $t] >= 0}]
+        ::wuchop::util::write_atomic $dir/bench.cir [string map [list $from $to] $t]
+        expect {$n} "$name: planted in a copy of the cold pair's main deck"
+        set bad [ccia_misfits [ccia_facts $dir bench.cir] [dict get $chip corners ss] $chip]
         expect {[string match $pat [join $bad {; }]]} "$name: the read-back fails it: [join $bad {; }]"
     }
 }

@@ -8,7 +8,7 @@
 proc rd_summary {} {
     set p [file join $::ROOT build $::sized_job results summary.md]
     if {![file exists $p]} {
-        lassign [sh make RUN=$::sized_job] rc out
+        lassign [flow_run] rc out
         if {$rc} { error "make RUN=$::sized_job failed:\n[string range $out end-2000 end]" }
     }
     return $p

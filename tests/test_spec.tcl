@@ -14,7 +14,8 @@ set ::sp_tables [dict create]
 # the repository's newest commit: a recorded attempt names a commit
 set ::sp_head [string range [exec git -C $::ROOT rev-parse HEAD] 0 11]
 set ::sp_cfg [sized_design]
-foreach f [lsort [glob -directory [file join $::ROOT spec] *.tcl]] {
+# (spec/*.tcl, and every cell's own, cells/*/spec.tcl)
+foreach f [lsort [concat [glob -directory [file join $::ROOT spec] *.tcl] [glob -nocomplain [file join $::ROOT cells * spec.tcl]]]] {
     set t [::wuchop::spec::resolve [::wuchop::spec::load $f] $::sp_cfg]
     dict set ::sp_tables [dict get $t name] $t
 }
@@ -196,7 +197,7 @@ test spec-no-revision-mechanism {
         expect_error {::wuchop::spec::load $dir/x.tcl} "*row a: unknown key '$k'*"
     }
     expect {![info exists ::wuchop::spec::revision] && ![llength [info commands ::wuchop::spec::revision*]]} "no revision allowance in the checker"
-    set hits [lmap f [concat [glob [file join $::ROOT lib wuchop *.tcl]] [glob [file join $::ROOT spec *]] [list [file join $::ROOT README.md] [file join $::ROOT DEVELOPERS.md]]] {
+    set hits [lmap f [concat [glob [file join $::ROOT lib wuchop *.tcl]] [glob [file join $::ROOT spec *]] [glob [file join $::ROOT cells * *.tcl]] [list [file join $::ROOT README.md] [file join $::ROOT DEVELOPERS.md]]] {
         expr {[regexp -nocase {revis(ed|ion)[^.\n]*(limit|row|factor)|factor of 2 at most} [::wuchop::util::read_file $f]] ? [file tail $f] : [continue]}
     }]
     expect {![llength $hits]} "no text allows a revised limit: $hits"

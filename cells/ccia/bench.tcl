@@ -1,16 +1,18 @@
 # ccia benches: the whole CCIA at a run of the chip's table (P: ::wuchop::cellbench::run).
 #
-# main (one ngspice process): an .op with the choppers static (in the phase the clock's divider
-#   rests in: its `nodeset`), a bench-only servo at the Miller nodes g2 holding outp = outn (the
-#   input nodes conserve their differential charge for the whole run: an output difference at the
-#   .op would freeze beta x Vout onto them), checked against the design before anything is
-#   reported (`op`: bias current, supply current, input nodes, output common mode, clock phases);
-#   an .ac at `f_ac` with the choppers static (the gain's second method); then a transient from
-#   that .op in which the servo fades out within 1 us, the clock runs from the clock pin and a
-#   differential input of +dv then -dv is applied after the first `settle`: the gain is the
-#   change of the output averaged over whole chop periods, both polarities; the supply current
-#   is I(vdd) averaged over whole chop periods before the first step, the clock generator
-#   included.
+# main (one ngspice process, three files): settle.cir powers the CCIA up from 0 V with the clock
+#   pin held and the bench-only servo on (the circuit's own start-up picks the bias's state and the
+#   divider's); its settled node voltages (`wrnodev`) are the nodesets of bench.cir's .op and the
+#   initial conditions of its transient. bench.cir: an .op with the choppers static, the servo at
+#   the Miller nodes g2 holding outp = outn (the input nodes conserve their differential charge:
+#   an output difference at the .op would freeze beta x Vout onto them), checked against the
+#   design before anything is reported (`op`: bias current, supply current, input nodes, output
+#   common mode, clock phases); an .ac at `f_ac` with the choppers static (the gain's second
+#   method); then the transient, in which the servo fades out within 1 us, the clock runs from the
+#   clock pin and a differential input of +dv then -dv is applied after the first `settle`: the
+#   gain is the change of the output averaged over whole chop periods, both polarities; the supply
+#   current is I(vdd) averaged over whole chop periods before the first step, the clock generator
+#   included; the chop period is checked.
 # pu_deck (the start-up, a process a ramp, run by the reset cell's bench: cells/reset/bench.tcl):
 #   the CCIA from 0 V (`uic`) with the clock running from t = 0 and the on-chip power-on reset.
 namespace eval ::wuchop::cell::ccia {
@@ -34,11 +36,9 @@ namespace eval ::wuchop::cell::ccia {
 # at P NAME -- a node or device of the top as the bench sees it: xccia.NAME.
 proc ::wuchop::cell::ccia::at {name} { return xccia.$name }
 
-# circuit P -- the bench netlist shared by the decks: models, the top's netlist, kit truth, the
-# chip's pins driven by the bench (supply, vcm, vocm, clk, rst, the input), CL on each output.
-proc ::wuchop::cell::ccia::circuit {p {uic 0}} {
-    variable bench
-    set f ::wuchop::sim::fmt
+# circuit P -- the head every deck shares: the title, the corner pair's models, the top's
+# temperature-true netlist, the temperature and the kit truth (the resistors' body factors).
+proc ::wuchop::cell::ccia::circuit {p} {
     set cfg [dict get $p cfg]
     set t "* wuchop ccia bench: [dict get $cfg chip] at [dict get $p run] ([dict get $p section], [dict get $p temp] C, TC reading [dict get $p reading]) (written by wuchop)\n"
     append t ".include [dict get $p models]\n.include [dict get $p netlist]\n.temp [dict get $p temp]\n"
@@ -112,7 +112,7 @@ proc ::wuchop::cell::ccia::op_echo {p} {
 
 # bench_circuit P KIND -- the bench's circuit: KIND bench (the supply and the pins at their
 # values, the clock pin running, the input's steps; the servo fading with `en`; the settled state
-# as nodesets, ns.inc) or settle (the supply and the pins ramped from 0 V in `ramp`, the clock pin
+# as nodesets, ns.inc, for the .op, and as initial conditions, ic.inc, for the transient) or settle (the supply and the pins ramped from 0 V in `ramp`, the clock pin
 # held, the input at its common mode, the servo on throughout, the divider pulled to phase 1).
 proc ::wuchop::cell::ccia::bench_circuit {p kind} {
     variable bench
@@ -143,7 +143,7 @@ proc ::wuchop::cell::ccia::bench_circuit {p kind} {
     append t "Gsv 0 sv outp outn 1\nCsv sv 0 1\n"
     append t "Bsp 0 [at g2p] I=1e-6*v(sv)*v(en)\nBsn [at g2n] 0 I=1e-6*v(sv)*v(en)\n"
     if {$kind eq "bench"} {
-        if {[::wuchop::util::dget $p settle 1]} { append t ".include ns.inc\n" }
+        if {[::wuchop::util::dget $p settle 1]} { append t ".include ns.inc\n.include ic.inc\n" }
         # planted faults only: nodesets of another state (relative to the top's instance)
         dict for {n v} [::wuchop::util::dget $p nodesets {}] { append t ".nodeset v([at $n])=[$f $v]\n" }
     }
@@ -167,14 +167,18 @@ proc ::wuchop::cell::ccia::decks {p} {
     append t ".control\nset num_threads=1\nset noaskquit\n"
     if {[::wuchop::util::dget $p settle 1]} {
         append t "source settle.cir\noption method=gear reltol=1e-4 trtol=1\ntran [$f [expr {$tmax / 4}]] [$f $tset] 0 [$f [expr {4 * $tmax}]] uic\n"
-        append t "wrnodev ns.txt\nshell sh -c \"sed 's/^\\.ic /.nodeset /' ns.txt > ns.inc\"\necho \"@R settled 1\"\n"
+        append t "wrnodev ns.txt\nshell sh -c \"sed 's/^\\.ic /.nodeset /' ns.txt > ns.inc; cp ns.txt ic.inc\"\necho \"@R settled 1\"\n"
     }
     append t "source bench.cir\noption method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7\nop\n"
     append t [op_echo $p]
+    # planted faults only: stop after the .op (the check refuses it before any figure)
+    if {[::wuchop::util::dget $p op_only 0]} { return [dict create main [list files [list run.sp "$t.endc\n.end\n" settle.cir [bench_circuit $p settle] bench.cir [bench_circuit $p bench]]]] }
     append t "ac lin 1 [$f $fac] [$f $fac]\nlet g = v(outp) - v(outn)\nlet gr = real(g)\nlet gi = imag(g)\necho \"@R ac_gain_re \$&gr\"\necho \"@R ac_gain_im \$&gi\"\n"
     # the transient at ngspice's default abstol and vntol (the .op's tighter ones let gear step
     # across a clock edge into a solution past the rails)
-    append t "option abstol=1e-12 vntol=1e-6 trtol=1\ntran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax]\n"
+    # from the settled state itself (its node voltages as .ic, uic): a transient that computes its
+    # own initial .op first has failed Newton at the first clock edge
+    append t "option abstol=1e-12 vntol=1e-6 trtol=1\ntran [$f [expr {$tmax / 4}]] [$f $tend] 0 [$f $tmax][expr {[::wuchop::util::dget $p settle 1] ? " uic" : ""}]\n"
     append t "let vod = v(outp) - v(outn)\nlet voc = (v(outp) + v(outn)) / 2\nlet isup = -i(vdd)\n"
     set k 0
     foreach te [list $t1 $t2 $tend] {
@@ -319,10 +323,12 @@ proc ::wuchop::cell::ccia::parse {p dirs} {
 }
 
 # clock_cvf P DIRS -- the clock generator's dynamic supply current, C V f, as its own bench
-# measured it at this run (cells/clock: the clock with the three choppers' gates as its load); 0
-# when the chip has no clock bench.
+# measured it at this run (cells/clock: the clock with the three choppers' gates as its load).
 proc ::wuchop::cell::ccia::clock_cvf {p dirs} {
-    if {![dict exists $dirs clock.main]} { return 0.0 }
-    set e [::wuchop::cellbench::echoes [::wuchop::cellbench::log $dirs clock.main]]
+    # the clock's bench runs at its own table's TC reading (no resistor in it): this run's, at any
+    set logs [lsort [glob -nocomplain [file join [dict get $p jobdir] sim ccia-[dict get $p run].* clock.main ngspice.log]]]
+    if {[dict exists $dirs clock.main]} { set logs [list [::wuchop::cellbench::log $dirs clock.main]] }
+    if {![llength $logs]} { ::wuchop::util::die "ccia at [dict get $p run].[dict get $p reading]: no clock bench of this run (its C V f is the supply current's second method)" CCIA }
+    set e [::wuchop::cellbench::echoes [lindex $logs 0]]
     return [::wuchop::cellbench::num $e idd_avg "clock bench at [dict get $p run].[dict get $p reading]"]
 }

@@ -3,8 +3,8 @@
 #   startup      chop periods from the end of the supply ramp (decks pu1, pu2 ...) until the
 #                reset has released the input nodes and the outputs (common mode and difference,
 #                each averaged over a chop period) and the supply current stay at their final
-#                values, and those final values are the operating point the main
-#                bench's .op-started run reaches (else the run's whole length: never settled);
+#                values, and those final values are the main bench's checked .op (output common
+#                mode, supply current; else the run's whole length: never settled);
 #                the worse ramp. Second: the same from one-period averages that slide with every
 #                sample instead of fixed windows.
 #   releases     how many times the reset released (falling edges of its drive) in the worse ramp:
@@ -82,10 +82,9 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
     set stop [dict get $su stop]
     set bv [dict get $su band_v]; set bi [dict get $su band]; set bx [dict get $su band_x]
     set vdd [dict get $p supply]; set vcm [dict get $cfg vcm]
-    # the .op-started run's settled outputs and current (the main deck)
-    set e [::wuchop::cellbench::echoes [::wuchop::cellbench::log $dirs ccia.main]]
-    set voc_ref [::wuchop::cellbench::num $e tr_voc0 "the main deck"]
-    set idd_ref [::wuchop::cellbench::num $e tr_idd "the main deck"]
+    # the operating point the start-up must reach: the main bench's checked .op (OP)
+    set voc_ref [expr {([dict get $op op_outp] + [dict get $op op_outn]) / 2}]
+    set idd_ref [dict get $op op_idd]
     set out [dict create startup 0 startup_inst 0 releases 0 rises 0 hold_margin Inf hold_inst Inf ramps {}]
     set k 0
     foreach tr [dict get $su ramps] {

@@ -524,8 +524,10 @@ timer's capacitor charged does not re-arm it (the system pulses rst after a brow
 and the TC readings each table declares; `build/<run>/sim/ccia-<pair>.<reading>/<cell>.<deck>/`):
 - **The operating point, checked before anything is reported.** The main deck first settles the
   CCIA by a power-up from 0 V with the clock pin held (the circuit's own start-up, not a homotopy,
-  picks the bias's state and the divider's), writes the settled node voltages as nodesets
-  (`wrnodev`), loads the bench and computes its `.op` from there. A bench-only servo at the Miller
+  picks the bias's state and the divider's), writes the settled node voltages (`wrnodev`),
+  loads the bench and computes its `.op` from them as nodesets; its transient starts from them as
+  initial conditions (`uic`: a transient that computes its own initial `.op` has failed Newton at
+  the first clock edge). A bench-only servo at the Miller
   nodes g2 (an integrator of outp - outn) holds the output difference at 0 in the `.op` and fades
   out within 1 us of the transient (the input nodes freeze beta x Vout otherwise). The `.op` is
   refused unless the bias current is the core bench's own `.op` at that run and reading (within 2
@@ -951,6 +953,12 @@ unmet list.
 | gds linear across the saturation knee | `::wuchop::gmid::interp coarse`: the table read on 0.2/0.5/0.9/1.3 V points only | the table check's gm/gds (10 %); the limit held at and past on both sides |
 | a MiM array netlisted without mult= | a copy of the test cell's simulation netlist, mult= dropped from every MiM line | MiM mismatch MC: the arrays' sigma far above the kit's law (single units unchanged); the netlist check names mult |
 | a doubled chopped noise, every residual sample sign-flipped, a doubled residual sigma | copies of the flow's core results | xcheck: that pair alone fails |
+| the clock's phases overlapping | a copy of the CCIA's netlist, the phase generator's delayed inputs tied to vss | clock nonoverlap |
+| the reset removed | a copy of the CCIA's netlist, the reset's switches' gates tied off | reset startup (the outputs end off the .op) |
+| the pseudo-resistors' wells at vdd | a copy of the CCIA's netlist, every pseudo-resistor device's bulk on vdd | the CCIA's .op check (input nodes pulled off vcm) |
+| a spurious operating point | the CCIA's .op without its settling power-up, started at the bias's zero state | the CCIA's .op check (the bias current), before any figure |
+| a feedback array of two units | derived design, `cap.fb.n` 2 | arrays ratio_err |
+| a CCIA deck that ran otherwise | copies of the cold pair's main deck at 27 C, with 2 pF on one output | deck read-back, naming the temperature or the loads |
 
 The tolerance cases are derived, not typed: the tolerance is read from the kit's netgen setup
 (`tolerance {w 0.01} {l 0.01}` for the MOS devices) and the sizes from the configuration.
