@@ -76,9 +76,15 @@ test flow-every-row-measured {
             }
         }
     }
+    # the specification's table: measured and passing where the unmet list does not hold the row,
+    # printed unmet where it does (not measured yet)
     foreach {name r} [dict get [::wuchop::spec::load [file join $::ROOT spec ecg-lead.tcl]] rows] {
         foreach run [dict get $r runs] {
-            expect {[regexp -line "^$name +$run +- .* unmet \\(no result of run $run\\)$" $ccia]} "ecg-lead row $name at $run printed unmet"
+            if {[::wuchop::spec::listed $u ecg-lead/$name $run]} {
+                expect {[regexp -line "^$name +$run +- .* unmet \\((no result of run $run|run $run reports no \\S+)\\)$" $ccia]} "ecg-lead row $name at $run printed unmet"
+            } else {
+                expect {[regexp -line "^$name +$run +-?\[0-9\].* pass \\(worst of the TC readings\[: \].*$" $ccia]} "ecg-lead row $name measured and passing at $run, at every TC reading"
+            }
         }
     }
 }

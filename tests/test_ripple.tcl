@@ -102,8 +102,10 @@ test ripple-cli-sized-design-is-the-report {
     set got [dict map {k vu} $pu { lindex $vu 0 }]
     expect {abs([dict get $got vos] - $rvos * 1e-3) < 1e-12} "default offset [dict get $got vos] V is the report's $rvos mV"
     expect {[dict get $got regime] eq $rreg} "regime [dict get $got regime], the report's $rreg"
-    expect {[format %.2f [expr {[dict get $got exact] * 1e3}]] eq $rpp} "pp [dict get $got exact] V, the report's $rpp mV"
-    expect {[format %.3f [expr {abs([dict get $got step]) * 1e3}]] eq $rstep} "step [dict get $got step] V, the report's $rstep mV"
+    # the report prints 2 (pp) and 3 (step) decimals of mV: equal within half its last digit, plus
+    # the design file's 6 significant digits (a value on a rounding edge prints either way)
+    expect {abs([dict get $got exact] * 1e3 - $rpp) <= 0.005 + 1e-5 * $rpp} "pp [dict get $got exact] V, the report's $rpp mV"
+    expect {abs(abs([dict get $got step]) * 1e3 - $rstep) <= 0.0005 + 1e-5 * $rstep} "step [dict get $got step] V, the report's $rstep mV"
     # the design file's values (the sizer's ripple.* at tt, Cin and Cfb, the chip's fchop)
     set p [dict create gm1 [dict get $d ripple.gm1] gm2 [dict get $d ripple.gm2] cm [dict get $d ripple.cm] \
         rm [dict get $d ripple.rm] cin [dict get $d sized.cin] cfb [dict get $d sized.cfb] cp [dict get $d ripple.cp] \

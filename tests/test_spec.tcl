@@ -477,23 +477,37 @@ test spec-unmet-entry-with-runs {
 # the specification that is not built; no ota1 or core row; an item that is built is not listed.
 test spec-unmet-list-holds-everything-not-built {
     set u [::wuchop::spec::unmet [file join $::ROOT spec unmet.txt] $::sp_tables]
+    # the ecg-lead rows: the gain and the supply current measured at the corner pairs (listed at the
+    # Monte Carlo and after extraction only), the others not measured yet (listed at every run)
     foreach {name r} [dict get $::sp_tables ecg-lead rows] {
         expect {[dict exists $u ecg-lead/$name]} "ecg-lead/$name stands in spec/unmet.txt"
-        expect {[string match "not measured*" [dict get $u ecg-lead/$name why]] && ![llength [dict get $u ecg-lead/$name runs]]} "ecg-lead/$name: reason given, every run held"
+        set runs [dict get $u ecg-lead/$name runs]
+        if {$name in {gain supply_current}} {
+            expect {[lsort $runs] eq {mc post} && [string match "not measured at these runs*" [dict get $u ecg-lead/$name why]]} "ecg-lead/$name: held at mc and post only, reason given ($runs)"
+        } else {
+            expect {[string match "not measured*" [dict get $u ecg-lead/$name why]] && ![llength $runs]} "ecg-lead/$name: reason given, every run held"
+        }
     }
     expect {![llength [lsearch -all -glob [dict keys $u] ota1/*]] && ![llength [lsearch -all -glob [dict keys $u] core/*]]} "no ota1 or core row listed"
     set kinds {}
     foreach key [dict keys $::wuchop::specification::items] {
         set b [::wuchop::specification::built $::ROOT $key]
-        expect {$b != [dict exists $u $key]} "$key: [expr {$b ? "built, not listed" : "not built, listed"}]"
+        set held [dict get $::wuchop::specification::items $key held]
+        # built and listed: only an item whose gate is a table with rows the list still holds
+        set open [expr {[lindex $held 0] eq "table" && [llength [lsearch -all -glob [dict keys $u] [lindex $held 1]/*]]}]
+        if {$b && $open} {
+            expect {[dict exists $u $key] && [string match "built, not passing*" [dict get $u $key why]]} "$key: built, listed while its table's rows stand in the list"
+        } else {
+            expect {$b != [dict exists $u $key]} "$key: [expr {$b ? "built, not listed" : "not built, listed"}]"
+        }
         if {!$b} { dict incr kinds [::wuchop::specification::kind $key] }
     }
     # the kinds the specification names and wuchop does not have yet
-    foreach {k n} {cell 6 layout 8 view 4 fault 8 config 1 block 3} {
+    foreach {k n} {cell 0 layout 8 view 4 fault 8 config 1 block 3} {
         expect {[::wuchop::util::dget $kinds $k 0] == $n} "$n unbuilt $k items listed (got [::wuchop::util::dget $kinds $k 0])"
     }
     set listing [::wuchop::spec::unmet_listing $u]
-    expect {[regexp -line {^  cell \(6\):$} $listing] && [regexp -line {^  row \(8\):$} $listing] && [regexp -line "^  [dict size $u] entries$" $listing]} "printed grouped by kind with counts:\n$listing"
+    expect {[regexp -line {^  cell \(1\):$} $listing] && [regexp -line {^  row \(8\):$} $listing] && [regexp -line "^  [dict size $u] entries$" $listing]} "printed grouped by kind with counts:\n$listing"
 }
 
 # Items: built when the evidence exists (planted in a copy of the repository's layout), passing
@@ -531,6 +545,7 @@ test spec-items-built-listed-met {
     set e [dict get [::wuchop::spec::items_check $root $job $none [dict create core $one]] cell:core]
     expect {[dict get $e verdict] eq "failing" && [string match "core/[dict get [lindex $pass 0] row]/[dict get [lindex $pass 0] run] FAIL*" [dict get $e note]]} "one failing line of its table: failing, named ([dict get $e note])"
     # a rows gate: cell:bias on its rows alone (a failing row outside them does not touch it)
+    foreach p [dict get $::wuchop::specification::items cell:bias built] { ::wuchop::util::write_atomic [file join $root $p] "# planted\n" }
     set other [lsearch -inline -not -regexp [lmap l $pass {dict get $l row}] {^(gm1|gm1_drift|bias_pm|powerup)$}]
     set i [lsearch -exact [lmap l $pass {dict get $l row}] $other]
     set e [dict get [::wuchop::spec::items_check $root $job $none [dict create core [lreplace $pass $i $i [dict replace [lindex $pass $i] status FAIL]]]] cell:bias]
@@ -572,7 +587,7 @@ test spec-out-of-reach-best-and-release {
     expect {$rc == 0 && [file exists $dir/release.txt] && [string match "*commit *" [::wuchop::util::read_file $dir/release.txt]]} "only rows out of reach: release cut (got $rc: $out)"
     file delete -force $dir/release.txt
     lassign [sh bin/wuchop release -release $dir/release.txt] rc out
-    expect {$rc == 1 && [string match "*release refused*holds * entries that are not rows out of reach*cell:chopper*" $out] && ![file exists $dir/release.txt]} "the shipped list: release refused, nothing written (got $rc)"
+    expect {$rc == 1 && [string match "*release refused*holds * entries that are not rows out of reach*layout:ecg-lead*" $out] && ![file exists $dir/release.txt]} "the shipped list: release refused, nothing written (got $rc)"
     ::wuchop::util::write_atomic $dir/two.txt "[::wuchop::util::read_file $dir/reach.txt]ota1/dc_gain not measured\n"
     lassign [sh bin/wuchop release -unmet $dir/two.txt -release $dir/release.txt] rc out
     expect {$rc == 1 && [string match "*holds 1 of 2 entries*ota1/dc_gain*" $out]} "one plain entry beside a row out of reach: refused (got $rc: $out)"

@@ -39,7 +39,9 @@ proc ::wuchop::cellbench::benched {cfg} {
 # reading's figures with every reading's in `readings`, as the core's). OVER (planted faults and
 # tests only): netlist (a simulation netlist of the top to use instead of the design's), decks (glob
 # patterns of the CELL.DECK decks to run, default all), only (the cells to read, default all), and
-# any bench parameter (e.g. op_opts). Returns dict cell -> run -> result.
+# any bench parameter (e.g. settle, op_only, nodesets). Returns dict cell -> run -> result. The
+# results of the cells it reads at RUNS are removed first: a run that fails leaves none that
+# looks done.
 proc ::wuchop::cellbench::run {cfg jobdir runs njobs {over {}}} {
     set kit [dict get $cfg pdk]
     set top [::wuchop::cells::top $cfg]
@@ -86,6 +88,11 @@ proc ::wuchop::cellbench::run {cfg jobdir runs njobs {over {}}} {
                 }
             }
         }
+    }
+    foreach c $cells {
+        set tn [table_of $c $cfg]
+        if {$tn eq "" || ([llength $want_cells] && $c ni $want_cells)} continue
+        foreach r $runs { file delete [::wuchop::sim::result_path $jobdir [dict get [::wuchop::spec::named $tn] table cell] $r] }
     }
     set done [::wuchop::sim::pool $pool $njobs]
     set errs {}
