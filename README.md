@@ -39,8 +39,8 @@ bash tools/setup.sh && make        # main job: ecg-lead through every gate, then
 bash tools/setup.sh && make test   # the tests (what CI runs: .ci/run); ends with "N passed, N failed"
 ```
 
-On 2 cores the main job takes about 3.5 minutes and the tests about 17 minutes (measured on this
-machine kind; CI allows 60).
+On 2 cores the main job takes about 14 minutes (the CCIA's benches about 10 of them) and the tests
+about 32 minutes (measured on this machine kind; CI allows 60).
 
 `make` runs the following, in the order of their dependencies; each is a target of its own, and
 each fails the run on a miss:
