@@ -9,19 +9,19 @@
 #   design before anything is reported (`op`: bias current, supply current, input nodes, output
 #   common mode, clock phases); an .ac at `f_ac` with the choppers static (the gain's second
 #   method); then the transient, in which the servo fades out within 1 us, the clock runs from the
-#   clock pin and a differential input of +dv then -dv is applied after the first `settle`: the
+#   clock pin and a differential input of +dv then -dv is applied after `first_step`: the
 #   gain is the change of the output averaged over whole chop periods, both polarities; the supply
 #   current is I(vdd) averaged over whole chop periods before the first step, the clock generator
 #   included; the chop period is checked.
 # pu_deck (the start-up, a process a ramp, run by the reset cell's bench: cells/reset/bench.tcl):
 #   the CCIA from 0 V (`uic`) with the clock running from t = 0 and the on-chip power-on reset.
 namespace eval ::wuchop::cell::ccia {
-    # the transient bench: input step dv (V), first step at `settle` (s), each level held `hold`
+    # the transient bench: input step dv (V), first step at `first_step` (s), each level held `hold`
     # (s), averaged over the last `avg` chop periods of each level; gear, tmax (s); the clock
     # pin's edges (s), its PWL corners' steps through an edge and after it for `edge_hold` (s:
     # clk_source); the .ac's frequency for the static gain (Hz); the settling power-up before
     # the .op: its ramp and length (s: past the reset's release at every corner, the reset's table)
-    variable bench {dv 1e-3 settle 1e-3 hold 1e-3 avg 5 tmax 2e-6 edge 20e-9 edge_step 1e-9 hold_step 20e-9 edge_hold 200e-9 f_ac 10 ramp 10e-6 settle_for 1.5e-3}
+    variable bench {dv 1e-3 first_step 1e-3 hold 1e-3 avg 5 tmax 2e-6 edge 20e-9 edge_step 1e-9 hold_step 20e-9 edge_hold 200e-9 f_ac 10 ramp 10e-6 settle_for 1.5e-3}
     # the operating-point check: the bias current the core's bias diode carries within `ibias`
     # (relative) of the core bench's own .op at the same run and reading (results/core); the
     # supply current above it by the new cells' static share, `idd_extra` {min max} (A); the input
@@ -112,14 +112,16 @@ proc ::wuchop::cell::ccia::op_echo {p} {
 
 # bench_circuit P KIND -- the bench's circuit: KIND bench (the supply and the pins at their
 # values, the clock pin running, the input's steps; the servo fading with `en`; the settled state
-# as nodesets, ns.inc, for the .op, and as initial conditions, ic.inc, for the transient) or settle (the supply and the pins ramped from 0 V in `ramp`, the clock pin
-# held, the input at its common mode, the servo on throughout, the divider pulled to phase 1).
+# as nodesets, ns.inc, for the .op, and as initial conditions, ic.inc, for the transient; P's
+# `settle` 0, a planted fault's, leaves them out) or settle (the supply and the pins ramped from 0 V
+# in `ramp`, the clock pin held, the input at its common mode, the servo on throughout, the divider
+# pulled to phase 1).
 proc ::wuchop::cell::ccia::bench_circuit {p kind} {
     variable bench
     set f ::wuchop::sim::fmt
     set cfg [dict get $p cfg]
     set vdd [dict get $p supply]; set vcm [dict get $cfg vcm]; set vocm [dict get $cfg vocm]
-    lassign [lmap k {dv settle hold ramp} {dict get $bench $k}] dv t1 hold ramp
+    lassign [lmap k {dv first_step hold ramp} {dict get $bench $k}] dv t1 hold ramp
     set t2 [expr {$t1 + $hold}]
     set t [circuit $p]
     if {$kind eq "settle"} {
@@ -160,7 +162,7 @@ proc ::wuchop::cell::ccia::decks {p} {
     set f ::wuchop::sim::fmt
     set cfg [dict get $p cfg]
     set per [expr {1.0 / [dict get $cfg fchop]}]
-    lassign [lmap k {dv settle hold avg tmax f_ac settle_for} {dict get $bench $k}] dv t1 hold navg tmax fac tset
+    lassign [lmap k {dv first_step hold avg tmax f_ac settle_for} {dict get $bench $k}] dv t1 hold navg tmax fac tset
     set t2 [expr {$t1 + $hold}]; set tend [expr {$t2 + $hold}]
     set t "* wuchop ccia bench (main): settle, then the bench from its .op (written by wuchop)\n"
     append t "* (the deck's own circuit is empty: its control loads settle.cir, then bench.cir)\nRdum0 dum0 0 1\nVdum0 dum0 0 0\n"
