@@ -98,8 +98,8 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
             if {![dict exists $cols $c]} { ::wuchop::util::die "$path: no column $c" CCIA }
             dict get $cols $c
         }] op_ on_ xp xn rs is
-        # chop-period averages (trapezoids) from t = 0
-        # whole periods only (the run's last point may fall short of `stop`)
+        # chop-period averages (trapezoids) from t = 0, whole periods only (the run's last point
+        # may fall short of `stop`)
         set np [expr {int(floor([lindex $time end] / $per + 1e-9))}]
         set sums [dict create]
         for {set i 1} {$i < [llength $time]} {incr i} {
@@ -118,7 +118,7 @@ proc ::wuchop::cell::reset::pu_read {p dirs op} {
         set fin [dict create]
         foreach nm {voc vod idd} { dict set fin $nm [expr {[tcl::mathop::+ {*}[lmap j $last {dict get $avg $j $nm}]] / [llength $last]}] }
         set xfin [expr {max(abs([lindex $xp end] - $vcm), abs([lindex $xn end] - $vcm))}]
-        # the operating point reached: the .op-started run's
+        # the operating point reached: the main bench's checked .op
         set match [expr {abs([dict get $fin voc] - $voc_ref) <= $bv && abs([dict get $fin idd] / $idd_ref - 1) <= $bi && $xfin <= $bx}]
         # settled: the first period from which every later one stays in its bands
         set js $np; set jcm $np

@@ -9,7 +9,7 @@ table {cell reset title "power-on and overload reset of the input nodes (the CCI
 # The power-up: the supply, vcm, vocm and the inputs' common mode ramped from 0 V in each of
 # `ramps` (s) with the clock running, `stop` s long; settled when the outputs' common mode and
 # difference (chop-period averages) stay within `band_v` (V) and the supply current within `band`
-# (relative) of their final values, the final values being the .op-started bench's, and the input
+# (relative) of their final values, the final values being the main bench's checked .op, and the input
 # nodes within `band_x` (V) of vcm.
 # The TC reading: card only (Rm, the only kit resistor whose TC the readings differ on, sets a zero near 0.3 MHz in the core; the start-up's milliseconds are the timer's and the loop's 0.1 ms: one reading).
 conditions {
@@ -25,7 +25,7 @@ conditions {
 
 row startup {figure startup unit periods max 20 runs {tt ss ff}
     reason "the timer releases ~C Vtrip/I after the bias starts (1.8 pF x 0.9 V / 2.9 nA = 0.56 ms at the cold pair, after the supply's ramp at worst), the core has settled under the reset by then (its own power-up <= 0.5 ms: spec/core.tcl powerup), and the closed loop's own settling after the release is 10 tau = 10/(2 pi 1.5 kHz) ~ 1 ms: 20 chop periods (2 ms) after the ramp"
-    how "the start-up deck (cells/ccia/bench.tcl pu): chop periods from the ramp's end until the output common mode, difference and supply current (period averages) stay at their final values, which must be the .op-started bench's; the worse ramp; second: from every sample"}
+    how "the start-up decks (pu1, pu2: cells/ccia/bench.tcl pu_deck): chop periods from the ramp's end until the reset has released and the output common mode, difference and supply current (period averages) stay at their final values, which must be the main bench's checked .op; the worse ramp; second: one-period averages sliding with every sample"}
 
 row releases {figure releases unit count min 1 max 1 runs {tt ss ff}
     reason "a reset that fires once: released exactly once after power-up (a second release would be a reset that re-fires in operation)"
@@ -33,7 +33,7 @@ row releases {figure releases unit count min 1 max 1 runs {tt ss ff}
 
 row hold_margin {figure hold_margin unit us min 0 runs {tt ss ff}
     reason "the reset must hold the input nodes until the core has settled under it (else the release freezes a transient's charge onto them): the timer counts ~0.3-0.7 ms from the bias's start, the core's common mode settles within its power-up (<= 0.5 ms) or, with a slow ramp, as the supply ends its ramp"
-    how "the release time less the time the output common mode (period averages) settled, the worse ramp; second: from every sample"}
+    how "the release time less the time the output common mode (period averages) settled, the worse ramp; second: from the output common mode's one-period averages sliding with every sample"}
 
 row idd {figure idd unit nA max 20 floor 0.001 runs {tt ss ff}
     reason "after the release the timer's stack sits at VDS 0 (CT pulled to vdd) and every gate at a rail: junction leakage only, pA; 20 nA is 0.25 % of the specification's 8 uA supply row"

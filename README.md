@@ -545,7 +545,7 @@ and the TC readings each table declares; `build/<run>/sim/ccia-<pair>.<reading>/
 - **Start-up** (the reset's table): the CCIA from 0 V (`uic`), the clock running from t = 0, at a
   10 us and a 1 ms ramp, a deck each: chop periods from the ramp's end until the reset has
   released and the outputs and the supply current (chop-period averages) stay at their final
-  values, which must be the `.op`-started bench's. Second: one-period averages sliding with every
+  values, which must be the main bench's checked `.op`. Second: one-period averages sliding with every
   sample.
 - **The cells' rows:** each chopper's on-resistance as 1/(gds_n + gds_p) of the TGs that are on at the
   CCIA's `.op`, with each device's diffusion resistance in series (second: one chopper alone, `.dc`
